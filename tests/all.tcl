@@ -1,0 +1,31 @@
+# Test runner
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+
+# Simulate and lay out with the IHP kit, whatever the shell had set
+set env(PDK) ihp-sg13g2
+if {![info exists env(PDK_ROOT)]} {
+    set env(PDK_ROOT) /opt/pdk
+}
+configure -testdir $here -singleproc 1 -verbose {body error}
+if {[llength $argv]} {
+    configure {*}$argv
+}
+
+# Keep the running totals, which the last call holds for every file
+set passed 0
+set failed 0
+set skipped 0
+proc ::tcltest::cleanupTestsHook {} {
+    variable numTests
+    set ::passed $numTests(Passed)
+    set ::failed $numTests(Failed)
+    set ::skipped $numTests(Skipped)
+}
+
+runAllTests
+
+puts "$passed passed, $failed failed, $skipped skipped"
+exit [expr {$failed > 0}]

@@ -1,0 +1,5 @@
+# Sizes file without the unit count
+
+hbt_array {
+    rows 5
+}

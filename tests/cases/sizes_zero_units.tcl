@@ -1,0 +1,5 @@
+# Sizes file with no units
+
+hbt_array {
+    units 0
+}

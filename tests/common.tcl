@@ -1,0 +1,58 @@
+# Shared test helpers
+
+set ::root [file dirname [file dirname [file normalize [info script]]]]
+set ::env(PDK_ROOT) [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+set ::env(PDK) ihp-sg13g2
+set ::kit [file join $::env(PDK_ROOT) ihp-sg13g2]
+
+# Run a command, returning its exit status and everything it printed
+proc run {args} {
+    set status [catch {exec {*}$args 2>@1} output options]
+    if {$status} {
+        set code [lindex [dict get $options -errorcode] 0]
+        if {$code eq "CHILDSTATUS"} {
+            set status [lindex [dict get $options -errorcode] 2]
+        } elseif {$code eq "NONE"} {
+            set status 0
+        }
+    }
+    return [list $status $output]
+}
+
+# Run KLayout in batch with the kit's PCells
+proc klayout {script args} {
+    set command [list env KLAYOUT_PATH=[file join $::kit libs.tech klayout] klayout -zz -r $script]
+    foreach {name value} $args {
+        lappend command -rd $name=$value
+    }
+    return [run {*}$command]
+}
+
+# Netlist a schematic with xschem into a folder
+proc netlist {schematic folder} {
+    file mkdir $folder [file join $::root build home .xschem]
+    return [run env HOME=[file join $::root build home] xschem -n -s -q -x \
+        --rcfile [file join $::kit libs.tech xschem xschemrc] -o $folder \
+        --tcl {set undo_type memory; set top_is_subckt 1} $schematic]
+}
+
+# Fresh scratch folder under build/tests
+proc scratch {name} {
+    set folder [file join $::root build tests $name]
+    file delete -force $folder
+    file mkdir $folder
+    return $folder
+}
+
+proc readText {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc writeText {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
