@@ -13,7 +13,12 @@ CELLS := hbt_array
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all netlists layouts schematics test signoff clean
+APT_PACKAGES := tcl8.6 patch make rsync diffutils
+TOOLS := klayout xschem magic netgen ngspice signoff
+
+PYTHON_EXE ?= /opt/eda/bin/python3
+
+.PHONY: all netlists layouts rules schematics install test signoff clean
 
 all: netlists layouts
 
@@ -33,10 +38,25 @@ build/gds/hbt_array.gds: layout/hbt_array.py build/netlist/hbt_array.spice
 	@mkdir -p $(@D)
 	$(KLAYOUT) -r $< -rd netlist=build/netlist/hbt_array.spice -rd gds=$@
 
-test:
+# Install missing Debian packages, and stop where an EDA tool of the image is missing
+install:
+	@missing=$$(for package in $(APT_PACKAGES); do dpkg -s $$package >/dev/null 2>&1 || echo $$package; done); \
+	if [ -n "$$missing" ]; then \
+		echo "installing $$missing"; \
+		apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $$missing; \
+	fi
+	@for tool in $(TOOLS); do command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
+	@test -d $(KIT) || { echo "missing PDK: $(KIT)" >&2; exit 1; }
+	@echo "install: packages and tools present"
+
+# Run the project's own layout rules
+rules: layouts
+	$(PYTHON_EXE) rules/guard_ring.py build/gds/hbt_array.gds hbt_array
+
+test: install
 	tclsh tests/all.tcl
 
-signoff: all
+signoff: install all rules
 	signoff run signoff/bgr.toml
 
 clean:

@@ -104,8 +104,8 @@ def read_netlist(path):
     count = len(units["Q1"])
     if count < 1:
         raise GeneratorError("%s: no Q1 unit" % path)
-    columns = 3 * count + 2
-    expected = {"Q1": count, "Q2": 8 * count, "Q3": count, "QD": 5 * columns - 10 * count}
+    rows, columns = grid_size(count)
+    expected = {"Q1": count, "Q2": 8 * count, "Q3": count, "QD": rows * columns - 10 * count}
     for group in GROUPS:
         if len(units[group]) != expected[group]:
             raise GeneratorError("%s: %d units of %s, expected %d for %d units of Q1"
@@ -119,9 +119,14 @@ def read_netlist(path):
 
 # Placement
 
+def grid_size(count):
+    """Rows and columns: a 5 x (3n + 2) grid inside a ring of dummies."""
+    return 7, 3 * count + 4
+
+
 def place(units, count):
-    """Return a dict (row, column) -> unit on a 5-row common-centroid grid."""
-    columns = 3 * count + 2
+    """Return a dict (row, column) -> unit, and the grid size."""
+    rows, columns = grid_size(count)
     grid = {}
 
     # Centre block Q1, the eight blocks around it Q2
@@ -130,29 +135,29 @@ def place(units, count):
     for block_row in range(3):
         for block_column in range(3):
             for offset in range(count):
-                key = (1 + block_row, 1 + block_column * count + offset)
+                key = (2 + block_row, 2 + block_column * count + offset)
                 if (block_row, block_column) == (1, 1):
                     grid[key] = next(q1)
                 else:
                     grid[key] = next(q2)
 
-    # Q3 on the top and bottom rows, centred
+    # Q3 above and below the core, centred, so its centroid stays on the axis
     centre = (columns - 1) / 2.0
     top = [int(centre - (count // 2) + i) for i in range((count + 1) // 2)]
     bottom = [int(centre + 0.5 - (count // 2) + i) for i in range(count // 2)]
     q3 = iter(units["Q3"])
     for column in top:
-        grid[(4, column)] = next(q3)
+        grid[(rows - 2, column)] = next(q3)
     for column in bottom:
-        grid[(0, column)] = next(q3)
+        grid[(1, column)] = next(q3)
 
-    # Dummies fill the rest of the outer ring
+    # Dummies fill the rest
     dummies = iter(units["QD"])
-    for row in range(5):
+    for row in range(rows):
         for column in range(columns):
             if (row, column) not in grid:
                 grid[(row, column)] = next(dummies)
-    return grid, columns
+    return grid, rows, columns
 
 
 # Drawing helpers
@@ -177,9 +182,9 @@ class Drawing:
 
 # Channels and tracks
 
-def channel_nets(grid, columns):
+def channel_nets(grid, rows):
     """Nets needed in each channel; channel r lies above row r, channel -1 below row 0."""
-    nets = {r: [] for r in range(-1, 5)}
+    nets = {r: [] for r in range(-1, rows)}
     for (row, column), unit in sorted(grid.items()):
         for net, channel in ((unit["C"], row), (unit["E"], row), (unit["B"], row - 1)):
             if net not in nets[channel]:
@@ -187,20 +192,20 @@ def channel_nets(grid, columns):
     return nets
 
 
-def channel_span(row):
+def channel_span(row, rows):
     """Lower and upper y of the tracks in the channel above a row."""
     if row == -1:
         return DEVICE_BOTTOM + 0.2, BASE_BOTTOM - CHANNEL_MARGIN
     low = row * PITCH_Y + COLLECTOR_TOP + CHANNEL_MARGIN
-    if row == 4:
+    if row == rows - 1:
         return low, row * PITCH_Y + DEVICE_TOP - 0.2
     return low, (row + 1) * PITCH_Y + BASE_BOTTOM - CHANNEL_MARGIN
 
 
-def assign_tracks(nets):
+def assign_tracks(nets, rows):
     tracks = {}
     for row, names in nets.items():
-        low, high = channel_span(row)
+        low, high = channel_span(row, rows)
         centre = (low + high) / 2.0
         first = centre - (len(names) - 1) * TRACK_PITCH / 2.0
         if first - TRACK / 2.0 < low or first + (len(names) - 1) * TRACK_PITCH + TRACK / 2.0 > high:
@@ -214,9 +219,9 @@ def assign_tracks(nets):
 
 def build(netlist, gds_path):
     ports, units, count = read_netlist(netlist)
-    grid, columns = place(units, count)
-    nets = channel_nets(grid, columns)
-    tracks = assign_tracks(nets)
+    grid, rows, columns = place(units, count)
+    nets = channel_nets(grid, rows)
+    tracks = assign_tracks(nets, rows)
 
     layout = pya.Layout()
     layout.technology_name = "sg13g2"
@@ -255,7 +260,7 @@ def build(netlist, gds_path):
     ring_left = -DEVICE_HALF_WIDTH - RING_GAP - RING
     ring_right = (columns - 1) * PITCH_X + DEVICE_HALF_WIDTH + RING_GAP + RING
     ring_bottom = DEVICE_BOTTOM - RING_GAP - RING
-    ring_top = 4 * PITCH_Y + DEVICE_TOP + RING_GAP + RING
+    ring_top = (rows - 1) * PITCH_Y + DEVICE_TOP + RING_GAP + RING
 
     # Spines left of the ring, one per port
     spine_x = {}
@@ -286,7 +291,7 @@ def build(netlist, gds_path):
         layout.write(gds_path)
     except RuntimeError as error:
         raise GeneratorError("%s: cannot write the layout (%s)" % (gds_path, error))
-    return grid, columns
+    return grid, rows, columns
 
 
 def draw_ring(draw, left, bottom, right, top):
@@ -315,10 +320,10 @@ def main():
         if name not in arguments:
             fail("missing -rd %s=PATH" % name)
     try:
-        grid, columns = build(arguments["netlist"], arguments["gds"])
+        grid, rows, columns = build(arguments["netlist"], arguments["gds"])
     except GeneratorError as error:
         fail(str(error))
-    print("hbt_array.py: wrote %s, %d units on 5 x %d" % (arguments["gds"], len(grid), columns))
+    print("hbt_array.py: wrote %s, %d units on %d x %d" % (arguments["gds"], len(grid), rows, columns))
 
 
 main()

@@ -5,16 +5,23 @@ set ::env(PDK_ROOT) [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/
 set ::env(PDK) ihp-sg13g2
 set ::kit [file join $::env(PDK_ROOT) ihp-sg13g2]
 
+# Python that carries the klayout module
+set ::python /opt/eda/bin/python3
+if {[info exists ::env(PYTHON_EXE)] && $::env(PYTHON_EXE) ne ""} {
+    set ::python $::env(PYTHON_EXE)
+}
+
 # Run a command, returning its exit status and everything it printed
 proc run {args} {
     set status [catch {exec {*}$args 2>@1} output options]
     if {$status} {
-        set code [lindex [dict get $options -errorcode] 0]
-        if {$code eq "CHILDSTATUS"} {
-            set status [lindex [dict get $options -errorcode] 2]
-        } elseif {$code eq "NONE"} {
-            set status 0
+        set code [dict get $options -errorcode]
+        switch -- [lindex $code 0] {
+            CHILDSTATUS {set status [lindex $code 2]}
+            NONE {set status 0}
+            default {error "cannot run [lindex $args 0]: $output"}
         }
+        regsub {\n?child process exited abnormally$} $output {} output
     }
     return [list $status $output]
 }

@@ -5,7 +5,6 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 set generator [file join $root layout hbt_array.py]
 set rule [file join $root rules guard_ring.py]
-set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "/opt/eda/bin/python3"}]
 set gangmargin [file join $root gangmargin bin gangmargin]
 
 # Build the real netlist and layout through the flow
@@ -54,31 +53,31 @@ test schematic-missing {a missing sizes file fails and names it} -body {
     list $status [string match *no_such_sizes.tcl* $output]
 } -result {1 1}
 
-test netlist-units {the netlist holds n, 8n, n units and the dummies of a 5 x (3n + 2) grid} -body {
+test netlist-units {the netlist holds n, 8n, n units and the dummies of a 7 x (3n + 4) grid} -body {
     unitCounts $realNetlist
-} -result {Q1 1 Q2 8 Q3 1 QD 15}
+} -result {Q1 1 Q2 8 Q3 1 QD 39}
 
 test netlist-nets {Q1 and Q2 are diode-connected on a shared emitter, Q3 has its own collector and base} -body {
     set text [readText $realNetlist]
     list [regexp -line {^XQ1_1 D1 D1 E12 VSS npn13G2 Nx=1$} $text] \
         [regexp -line {^XQ2_8 D2 D2 E12 VSS npn13G2 Nx=1$} $text] \
         [regexp -line {^XQ3_1 C3 B3 VSS VSS npn13G2 Nx=1$} $text] \
-        [regexp -line {^XQD_15 VSS VSS VSS VSS npn13G2 Nx=1$} $text]
+        [regexp -line {^XQD_39 VSS VSS VSS VSS npn13G2 Nx=1$} $text]
 } -result {1 1 1 1}
 
 test layout-built {the flow wrote the layout} -body {
     list $buildStatus [file exists $realGds]
 } -result {0 1}
 
-test layout-two-units {with n = 2 the generator places 40 units on 5 x 8} -body {
+test layout-two-units {with n = 2 the generator places 70 units on 7 x 10} -body {
     set folder [scratch units2]
     writeText [file join $folder sizes.tcl] "hbt_array {units 2}\n"
     run tclsh $gangmargin write-schematic -sizes [file join $folder sizes.tcl] -out $folder
     netlist [file join $folder hbt_array.sch] $folder
     set counts [unitCounts [file join $folder hbt_array.spice]]
     lassign [klayout $generator netlist [file join $folder hbt_array.spice] gds [file join $folder hbt_array.gds]] status output
-    list $counts $status [string match {*40 units on 5 x 8*} $output]
-} -result {{Q1 2 Q2 16 Q3 2 QD 20} 0 1}
+    list $counts $status [string match {*70 units on 7 x 10*} $output]
+} -result {{Q1 2 Q2 16 Q3 2 QD 50} 0 1}
 
 test layout-garbled {a garbled netlist fails and names the file and line} -body {
     lassign [klayout $generator netlist [file join $root tests cases hbt_array_garbled.spice] gds [file join [scratch garbled-gds] out.gds]] status output
@@ -113,7 +112,7 @@ test layout-no-gds-folder {an unwritable layout path fails and names it} -body {
 
 test guard-ring-real {the real cell passes the guard-ring rule} -body {
     lassign [run $python $rule $realGds hbt_array] status output
-    list $status [string match {*guard_ring: PASS*} $output]
+    list $status [string match {*guard_ring: PASS*all 49 npn13G2 emitters enclosed*} $output]
 } -result {0 1}
 
 test guard-ring-removed {a generator copy without the ring makes the guard-ring rule fail} -body {

@@ -137,3 +137,123 @@ C {devices/lab_pin.sym} 2060 690 0 0 {name=l97 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2020 720 0 0 {name=l98 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2060 750 0 0 {name=l99 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2060 720 0 0 {name=l100 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 2200 720 0 0 {name=QD_16 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 2220 690 0 0 {name=l101 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2180 720 0 0 {name=l102 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2220 750 0 0 {name=l103 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2220 720 0 0 {name=l104 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} -200 880 0 0 {name=QD_17 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} -180 850 0 0 {name=l105 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -220 880 0 0 {name=l106 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -180 910 0 0 {name=l107 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -180 880 0 0 {name=l108 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} -40 880 0 0 {name=QD_18 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} -20 850 0 0 {name=l109 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -60 880 0 0 {name=l110 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -20 910 0 0 {name=l111 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -20 880 0 0 {name=l112 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 120 880 0 0 {name=QD_19 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 140 850 0 0 {name=l113 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 100 880 0 0 {name=l114 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 140 910 0 0 {name=l115 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 140 880 0 0 {name=l116 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 280 880 0 0 {name=QD_20 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 300 850 0 0 {name=l117 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 260 880 0 0 {name=l118 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 300 910 0 0 {name=l119 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 300 880 0 0 {name=l120 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 440 880 0 0 {name=QD_21 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 460 850 0 0 {name=l121 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 420 880 0 0 {name=l122 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 460 910 0 0 {name=l123 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 460 880 0 0 {name=l124 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 600 880 0 0 {name=QD_22 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 620 850 0 0 {name=l125 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 580 880 0 0 {name=l126 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 620 910 0 0 {name=l127 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 620 880 0 0 {name=l128 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 760 880 0 0 {name=QD_23 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 780 850 0 0 {name=l129 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 740 880 0 0 {name=l130 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 780 910 0 0 {name=l131 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 780 880 0 0 {name=l132 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 920 880 0 0 {name=QD_24 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 940 850 0 0 {name=l133 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 900 880 0 0 {name=l134 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 940 910 0 0 {name=l135 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 940 880 0 0 {name=l136 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 1080 880 0 0 {name=QD_25 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 1100 850 0 0 {name=l137 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1060 880 0 0 {name=l138 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1100 910 0 0 {name=l139 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1100 880 0 0 {name=l140 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 1240 880 0 0 {name=QD_26 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 1260 850 0 0 {name=l141 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1220 880 0 0 {name=l142 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1260 910 0 0 {name=l143 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1260 880 0 0 {name=l144 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 1400 880 0 0 {name=QD_27 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 1420 850 0 0 {name=l145 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1380 880 0 0 {name=l146 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1420 910 0 0 {name=l147 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1420 880 0 0 {name=l148 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 1560 880 0 0 {name=QD_28 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 1580 850 0 0 {name=l149 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1540 880 0 0 {name=l150 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1580 910 0 0 {name=l151 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1580 880 0 0 {name=l152 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 1720 880 0 0 {name=QD_29 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 1740 850 0 0 {name=l153 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1700 880 0 0 {name=l154 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1740 910 0 0 {name=l155 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1740 880 0 0 {name=l156 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 1880 880 0 0 {name=QD_30 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 1900 850 0 0 {name=l157 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1860 880 0 0 {name=l158 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1900 910 0 0 {name=l159 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1900 880 0 0 {name=l160 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 2040 880 0 0 {name=QD_31 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 2060 850 0 0 {name=l161 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2020 880 0 0 {name=l162 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2060 910 0 0 {name=l163 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2060 880 0 0 {name=l164 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 2200 880 0 0 {name=QD_32 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 2220 850 0 0 {name=l165 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2180 880 0 0 {name=l166 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2220 910 0 0 {name=l167 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2220 880 0 0 {name=l168 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} -200 1040 0 0 {name=QD_33 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} -180 1010 0 0 {name=l169 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -220 1040 0 0 {name=l170 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -180 1070 0 0 {name=l171 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -180 1040 0 0 {name=l172 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} -40 1040 0 0 {name=QD_34 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} -20 1010 0 0 {name=l173 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -60 1040 0 0 {name=l174 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -20 1070 0 0 {name=l175 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -20 1040 0 0 {name=l176 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 120 1040 0 0 {name=QD_35 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 140 1010 0 0 {name=l177 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 100 1040 0 0 {name=l178 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 140 1070 0 0 {name=l179 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 140 1040 0 0 {name=l180 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 280 1040 0 0 {name=QD_36 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 300 1010 0 0 {name=l181 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 260 1040 0 0 {name=l182 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 300 1070 0 0 {name=l183 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 300 1040 0 0 {name=l184 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 440 1040 0 0 {name=QD_37 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 460 1010 0 0 {name=l185 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 420 1040 0 0 {name=l186 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 460 1070 0 0 {name=l187 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 460 1040 0 0 {name=l188 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 600 1040 0 0 {name=QD_38 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 620 1010 0 0 {name=l189 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 580 1040 0 0 {name=l190 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 620 1070 0 0 {name=l191 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 620 1040 0 0 {name=l192 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 760 1040 0 0 {name=QD_39 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 780 1010 0 0 {name=l193 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 740 1040 0 0 {name=l194 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 780 1070 0 0 {name=l195 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 780 1040 0 0 {name=l196 sig_type=std_logic lab=VSS}

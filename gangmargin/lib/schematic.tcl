@@ -5,14 +5,15 @@ namespace eval ::gangmargin {}
 # Pin offsets of the kit's npn13G2 symbol
 set ::gangmargin::npnPins {C {20 -30} B {-20 0} E {20 30} S {20 0}}
 
-# Units of the hbt_array cell for n units of Q1
+# Units of the hbt_array cell for n units of Q1, on a 5 x (3n + 2) grid inside a ring of dummies
 proc ::gangmargin::hbtUnits {units} {
-    set columns [expr {3 * $units + 2}]
+    set rows 7
+    set columns [expr {3 * $units + 4}]
     return [dict create \
         Q1 $units \
         Q2 [expr {8 * $units}] \
         Q3 $units \
-        QD [expr {5 * $columns - 10 * $units}]]
+        QD [expr {$rows * $columns - 10 * $units}]]
 }
 
 # Nets of one unit of each group, by terminal

@@ -1,0 +1,157 @@
+# Guard-ring rule for npn13G2 arrays
+
+import os
+import sys
+
+ACTIV = (1, 0)
+PSD = (14, 0)
+NWELL = (31, 0)
+CONT = (6, 0)
+METAL1 = (8, 0)
+EMWIND = (33, 0)
+
+PASS_STATUS = 0
+FAIL_STATUS = 1
+ERROR_STATUS = 2
+
+LISTED_EMITTERS = 10
+
+
+class CheckError(Exception):
+    pass
+
+
+def report(message):
+    print(f"guard_ring: {message}", flush=True)
+
+
+def first_line(error):
+    text = str(error).strip()
+    return text.splitlines()[0] if text else type(error).__name__
+
+
+def load_cell(db, path, cell_name):
+    if not os.path.exists(path):
+        raise CheckError(f"GDS file {path} does not exist")
+    if not os.path.isfile(path):
+        raise CheckError(f"GDS file {path} is not a regular file")
+
+    layout = db.Layout()
+    try:
+        layout.read(path)
+    except Exception as error:
+        raise CheckError(f"cannot read GDS file {path} ({first_line(error)})")
+
+    cell = layout.cell(cell_name)
+    if cell is None:
+        raise CheckError(f"cell {cell_name} is not in GDS file {path}")
+    return layout, cell
+
+
+def flat_region(db, layout, cell, layer):
+    index = layout.find_layer(*layer)
+    if index is None:
+        return db.Region()
+    return db.Region(cell.begin_shapes_rec(index))
+
+
+def hole_regions(db, polygon):
+    for hole in range(polygon.holes()):
+        yield db.Region(db.Polygon(list(polygon.each_point_hole(hole))))
+
+
+def position(emitter, dbu):
+    center = emitter.bbox().center()
+    return f"({center.x * dbu:.3f}, {center.y * dbu:.3f})"
+
+
+def check(db, path, cell_name):
+    report(f"reading {path}")
+    layout, cell = load_cell(db, path, cell_name)
+    report(f"checking cell {cell_name} (flattened, dbu {layout.dbu} um)")
+
+    # Collect the emitters
+    emitters = flat_region(db, layout, cell, EMWIND).merged()
+    if emitters.is_empty():
+        return FAIL_STATUS, (
+            f"cell {cell_name} has no EmWind {EMWIND[0]}/{EMWIND[1]} shape, "
+            "so there is no npn13G2 to check")
+    report(f"found {emitters.count()} npn13G2 emitters")
+
+    # Find closed ptap rings
+    activ = flat_region(db, layout, cell, ACTIV)
+    psd = flat_region(db, layout, cell, PSD)
+    nwell = flat_region(db, layout, cell, NWELL)
+    substrate = ((activ & psd) - nwell).merged()
+    closed = [polygon for polygon in substrate.each() if polygon.holes() > 0]
+    report(f"found {len(closed)} closed Activ+pSD rings outside NWell")
+
+    # Keep rings tied by Cont under Metal1
+    # The npn13G2 PCell draws its own closed Activ+pSD ring without contacts,
+    # so an untied ring must never count.
+    ties = flat_region(db, layout, cell, CONT).inside(
+        flat_region(db, layout, cell, METAL1))
+    rings = []
+    for polygon in closed:
+        contacts = ties.inside(db.Region(polygon)).count()
+        if contacts:
+            rings.append(polygon)
+            report(f"ring at {polygon.bbox().to_dtype(layout.dbu)} um "
+                   f"carries {contacts} contacts")
+    report(f"{len(rings)} of {len(closed)} closed rings are contacted "
+           "under Metal1")
+
+    # Match every emitter to one hole
+    holes = [hole for ring in rings for hole in hole_regions(db, ring)]
+    stray = []
+    for emitter in emitters.each():
+        single = db.Region(emitter)
+        if not any(not single.inside(hole).is_empty() for hole in holes):
+            stray.append(emitter)
+
+    total = emitters.count()
+    summary = f"{len(rings)} of {len(closed)} closed rings contacted"
+    if stray:
+        positions = " ".join(position(emitter, layout.dbu)
+                             for emitter in stray[:LISTED_EMITTERS])
+        if len(stray) > LISTED_EMITTERS:
+            positions += f" and {len(stray) - LISTED_EMITTERS} more"
+        return FAIL_STATUS, (
+            f"cell {cell_name}: {len(stray)} of {total} npn13G2 emitters "
+            f"not enclosed by a contacted ptap ring ({summary}), "
+            f"at {positions} um")
+    return PASS_STATUS, (
+        f"cell {cell_name}: all {total} npn13G2 emitters enclosed by "
+        f"a contacted ptap ring ({summary})")
+
+
+def main(arguments):
+    if len(arguments) != 2:
+        report("FAIL usage: guard_ring.py GDS CELL")
+        return ERROR_STATUS
+    path, cell_name = arguments
+
+    try:
+        import klayout.db as db
+    except ImportError as error:
+        report(f"FAIL cannot check {path}: klayout module missing "
+               f"from {sys.executable} ({first_line(error)})")
+        return ERROR_STATUS
+
+    # Turn every stop into one FAIL line
+    try:
+        status, message = check(db, path, cell_name)
+    except CheckError as error:
+        report(f"FAIL {error}")
+        return ERROR_STATUS
+    except Exception as error:
+        report(f"FAIL error while checking cell {cell_name} in {path} "
+               f"({type(error).__name__}: {first_line(error)})")
+        return ERROR_STATUS
+
+    report(f"{'PASS' if status == PASS_STATUS else 'FAIL'} {message}")
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
