@@ -18,7 +18,7 @@ TOOLS := klayout xschem magic netgen ngspice signoff
 
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all netlists layouts rules schematics install test signoff clean
+.PHONY: all netlists layouts rules characterise schematics install test signoff clean
 
 all: netlists layouts
 
@@ -52,6 +52,11 @@ install:
 # Run the project's own layout rules
 rules: layouts
 	$(PYTHON_EXE) rules/guard_ring.py build/gds/hbt_array.gds hbt_array
+
+# Characterise the extracted cells at every signoff corner, and the array's mismatch
+characterise: all
+	signoff sim signoff/bgr.toml hbt
+	signoff sim signoff/bgr.toml hbt --corner tt --samples 300
 
 test: install
 	tclsh tests/all.tcl

@@ -54,7 +54,7 @@ This table carries every finding raised against the plan of the bgr block, in th
      - Each npn13G2 instance has its own 10 % area sigma. Over 40 samples the bipolar term is 24 mV at 1:8:1 units and 9 mV at 8:64:8, the mirror term with the lift is 10.9 mV (10/5 um) or 5.9 mV (20/10 um), and the rppd term is 2.7 mV, 28.9 mV in all against the 6 mV stretch row.
      - medium
      - Each device has n units (n : 8n : n), chosen by the sizer against the sigma and area rows, with a sigma report term by term.
-     - Partly. The hbt_array schematic writer and layout generator take any n (test ``layout-two-units`` builds n = 2). The sigma report and the sigma_vref row are not built (``gangmargin:sizer``, ``stretch:sigma_vref``).
+     - Partly. The hbt_array schematic writer and layout generator take any n (test ``layout-two-units`` builds n = 2). On the extracted array at n = 1, 300 mismatch samples give a dVBE sigma of 2.84 mV against 2.76 mV by hand (``make characterise``, report in ``doc/reports/hbt_array.md``), about 20 mV at VREF. The sigma report and the sigma_vref row are not built (``gangmargin:sizer``, ``stretch:sigma_vref``).
    * - 8
      - The distributor's current window and output compliance were too tight.
      - RSET alone spans 8.95 to 11.17 uA, and a VREF sigma of 2 % moves all eight outputs together. An output at 10/1 um has a vdss of 0.20 V at ss and 125 C, so compliance is 0.5 V, above the 0.46 V node of a 2/1 um consumer.
