@@ -19,13 +19,14 @@ BB vdd b I = 1u*V(ctl)*(1 - V(dm)/2)
 BO vdd vref I = 1u*V(ctl)
 
 * Make RC from two RCA segments in parallel, so the lift equals that of the separate variant.
-XRC e12 0 0 rppd w=0.5u l={lrc} b=0 m=2
+XRC1 e12 0 0 rppd w=0.5u l={lrc} b=0
+XRC2 e12 0 0 rppd w=0.5u l={lrc} b=0
 
 * build branch A
 XQ1 a a e12 0 npn13G2 Nx=1
 
 * build branch B
-XR1 b d2 0 rppd w=0.5u l={lr1} b=0 m=1
+XR1 b d2 0 rppd w=0.5u l={lr1} b=0
 XQ2_1 d2 d2 e12 0 npn13G2 Nx=1
 XQ2_2 d2 d2 e12 0 npn13G2 Nx=1
 XQ2_3 d2 d2 e12 0 npn13G2 Nx=1
@@ -36,10 +37,10 @@ XQ2_7 d2 d2 e12 0 npn13G2 Nx=1
 XQ2_8 d2 d2 e12 0 npn13G2 Nx=1
 
 * build the output branch with its VBE multiplier
-XR2 vref c3 0 rppd w=0.5u l={lr2} b=0 m=1
+XR2 vref c3 0 rppd w=0.5u l={lr2} b=0
 XQ3 c3 b3 0 0 npn13G2 Nx=1
-XR3A c3 b3 0 rppd w=0.5u l={lr3a} b=0 m=1
-XR3B b3 0 0 rppd w=0.5u l={lr3b} b=0 m=1
+XR3A c3 b3 0 rppd w=0.5u l={lr3a} b=0
+XR3B b3 0 0 rppd w=0.5u l={lr3b} b=0
 
 * Set every core node near its 27 C value, because zero current also solves the loop.
 .nodeset v(ctl)=5 v(a)=1.05 v(b)=1.05 v(d2)=1.0 v(e12)=0.35
