@@ -37,10 +37,7 @@ proc klayout {script args} {
 
 # Netlist a schematic with xschem into a folder
 proc netlist {schematic folder} {
-    file mkdir $folder [file join $::root build home .xschem]
-    return [run env HOME=[file join $::root build home] xschem -n -s -q -x \
-        --rcfile [file join $::kit libs.tech xschem xschemrc] -o $folder \
-        --tcl {set undo_type memory; set top_is_subckt 1} $schematic]
+    return [run sh [file join $::root xschem netlist.sh] $schematic $folder]
 }
 
 # Fresh scratch folder under build/tests
