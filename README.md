@@ -29,10 +29,10 @@ The continuous integration script `.ci/run` runs `make test`, builds everything,
 
 | Run of `.ci/run` on a clean clone | Wall time |
 |---|---|
-| 8 cores | 32 s |
-| `taskset -c 0,1` | 32 s |
+| 8 cores | 33 s |
+| `taskset -c 0,1` | 34 s |
 
-Both times were measured on this machine at commit 63a4b20, with an empty HOME. No fault, mismatch run or start-up bench is in the flow yet, so both must be measured again when they land.
+Both times were measured on this machine at commit 697525e, on clean clones with an empty HOME. No fault, mismatch run or start-up bench is in the flow yet, so both must be measured again when they land.
 
 ## hbt_array
 
