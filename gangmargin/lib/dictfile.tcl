@@ -45,3 +45,41 @@ proc ::gangmargin::needCount {data path args} {
     }
     return $value
 }
+
+# Fetch a key path that must hold a dict with no key given twice, or check the file's own dict
+proc ::gangmargin::needDict {data path args} {
+    if {[llength $args]} {
+        set data [need $data $path {*}$args]
+        if {![string is list $data] || [llength $data] % 2} {
+            error "$path: key '[join $args .]' is not a dict of names and values"
+        }
+    }
+    set seen {}
+    foreach {key -} $data {
+        if {$key in $seen} {
+            error "$path: key '[join [list {*}$args $key] .]' is given twice"
+        }
+        lappend seen $key
+    }
+    return [dict create {*}$data]
+}
+
+# Refuse any key of a dict outside the allowed ones
+proc ::gangmargin::refuseUnknown {data path allowed args} {
+    foreach key [dict keys $data] {
+        if {$key ni $allowed} {
+            error "$path: key '[join [list {*}$args $key] .]' is unknown, allowed are $allowed"
+        }
+    }
+}
+
+# Read a plain decimal number
+proc ::gangmargin::decimal {value} {
+    # Match a plain decimal and parse it with scan, because string is double takes NaN and hex,
+    # and expr reads 027 as octal.
+    if {![regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $value]} {
+        return {}
+    }
+    scan $value %f number
+    return $number
+}

@@ -1,0 +1,17 @@
+# Corner set with an unbalanced brace
+
+grid {
+    mos {tt ss}
+    hbt {typ wcs}
+    res {typ}
+    vdd {3.0 3.6}
+    temp {-40 125}
+}
+
+points {
+    nominal {mos tt hbt typ res typ vdd 3.3 temp 27}
+}
+
+follow {
+    cap res
+    lvmos mos

@@ -1,0 +1,18 @@
+# Point that sets its own capacitor corner
+
+grid {
+    mos {tt ss}
+    hbt {typ wcs}
+    res {typ}
+    vdd {3.0 3.6}
+    temp {-40 125}
+}
+
+points {
+    nominal {mos tt hbt typ res typ cap bcs vdd 3.3 temp 27}
+}
+
+follow {
+    cap res
+    lvmos mos
+}

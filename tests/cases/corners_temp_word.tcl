@@ -1,0 +1,18 @@
+# Temperature that is not a number
+
+grid {
+    mos {tt ss}
+    hbt {typ wcs}
+    res {typ}
+    vdd {3.0 3.6}
+    temp {-40 hot}
+}
+
+points {
+    nominal {mos tt hbt typ res typ vdd 3.3 temp 27}
+}
+
+follow {
+    cap res
+    lvmos mos
+}

@@ -1,0 +1,18 @@
+# Supply that is not a number
+
+grid {
+    mos {tt ss}
+    hbt {typ wcs}
+    res {typ}
+    vdd {3.0 high}
+    temp {-40 125}
+}
+
+points {
+    nominal {mos tt hbt typ res typ vdd 3.3 temp 27}
+}
+
+follow {
+    cap res
+    lvmos mos
+}

@@ -1,0 +1,107 @@
+# Branch topology reader
+package require tcltest 2.5
+namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+source [file join $::root gangmargin lib dictfile.tcl]
+source [file join $::root gangmargin lib topology.tcl]
+
+set topologyFile [file join $root design bgr.topology.tcl]
+
+# Find a case file
+proc casePath {name} {
+    return [file join $::root tests cases $name]
+}
+
+test topology-real {the bgr_core topology reads with 26 devices and 10 branches} -body {
+    puts "topology: reading design/bgr.topology.tcl"
+    set topology [::gangmargin::readTopology $topologyFile]
+    list [dict keys $topology] [dict get $topology cell] \
+        [dict size [dict get $topology devices]] [dict size [dict get $topology branches]]
+} -result {{cell ports started devices branches} bgr_core 26 10}
+
+test topology-real-accessors {the real file has three switches, three HBTs, five resistors and its ports} -body {
+    puts "topology: accessors on the real file"
+    set topology [::gangmargin::readTopology $topologyFile]
+    list [::gangmargin::devicesWithRole $topology switch] \
+        [::gangmargin::devicesOfKind $topology hbt] \
+        [llength [::gangmargin::devicesOfKind $topology resistor]] \
+        [llength [::gangmargin::devicesOfKind $topology mos]] \
+        [::gangmargin::portNet $topology supply] [::gangmargin::portNet $topology ground] \
+        [dict get $topology started VREF]
+} -result {{M9 M10 M11} {Q1 Q2 Q3} 5 18 VDD VSS {1.0 1.4}}
+
+test topology-current-path {the current path is d s, c e or the resistor ends} -body {
+    puts "topology: current paths"
+    set devices [dict get [::gangmargin::readTopology $topologyFile] devices]
+    list [::gangmargin::currentPath [dict get $devices M5]] \
+        [::gangmargin::currentPath [dict get $devices Q1]] \
+        [::gangmargin::currentPath [dict get $devices R2]]
+} -result {{PB TAIL} {A E12} {VREF C3}}
+
+test topology-small {a small topology without errors reads} -body {
+    puts "topology: reading the small case"
+    set topology [::gangmargin::readTopology [casePath topology_small.tcl]]
+    list [dict get $topology cell] [dict keys [dict get $topology devices]] [dict get $topology branches]
+} -result {pair {M1 M2 R1 Q1} {out {M1 M2} bias {R1 Q1}}}
+
+test topology-model-kind {model kinds, in any case} -body {
+    puts "topology: model kinds"
+    lmap model {sg13_hv_nmos SG13_LV_PMOS npn13G2 NPN13G2 rppd RHIGH rsil cap_cmim sg13_hv_nmosx pnpMPA} {
+        ::gangmargin::modelKind $model
+    }
+} -result {mos mos hbt hbt resistor resistor resistor capacitor {} {}}
+
+test topology-polarity {MOS polarity} -body {
+    puts "topology: MOS polarity"
+    lmap model {sg13_hv_nmos sg13_hv_pmos SG13_LV_NMOS sg13_lv_pmos} {
+        ::gangmargin::mosPolarity $model
+    }
+} -result {n p n p}
+
+test topology-polarity-refused {the polarity of a resistor is refused} -body {
+    puts "topology: polarity of rppd"
+    ::gangmargin::mosPolarity rppd
+} -returnCodes error -result {'rppd' is not a MOS model}
+
+# Refuse each bad case, naming its file and key or branch
+foreach {name about expected} {
+    empty {an empty file} {*topology_empty.tcl: missing key 'cell'}
+    garbled {a file with an unbalanced brace} {*topology_garbled.tcl: not a Tcl dict*}
+    no_branches {a file without branches} {*topology_no_branches.tcl: missing key 'branches'}
+    no_gate {a MOS device without its gate} {*topology_no_gate.tcl: missing key 'devices.M2.g'}
+    unknown_key {an unknown top-level key} {*topology_unknown_key.tcl: key 'supply' is unknown*}
+    unknown_device_key {an unknown device key} {*topology_unknown_device_key.tcl: key 'devices.M2.w' is unknown*}
+    wrong_role {a role outside the list} {*topology_wrong_role.tcl: key 'devices.M2.role' holds 'sink'*}
+    wrong_model {a MOS model in the hbt role} {*topology_wrong_model.tcl: key 'devices.Q1.model' holds 'sg13_hv_nmos', a mos model, where role hbt needs a hbt model}
+    unknown_model {a model the tool does not know} {*topology_unknown_model.tcl: key 'devices.R1.model' holds 'rpoly'*}
+    two_supplies {two supply ports} {*topology_two_supplies.tcl: key 'ports' has 2 supply ports*}
+    port_role {a port role outside the list} {*topology_port_role.tcl: key 'ports.OUT' holds 'monitor'*}
+    resistor_end {a resistor with one end} {*topology_resistor_end.tcl: key 'devices.R1.ends' holds 'VDD', which is not a list of two nets}
+    broken_chain {a branch whose devices share no net} {*topology_broken_chain.tcl: branch 'bias': R1 and M2 share no net}
+    no_supply {a branch that does not reach the supply} {*topology_no_supply.tcl: branch 'out': first device M2 does not touch the supply VDD}
+    no_ground {a branch that does not reach ground} {*topology_no_ground.tcl: branch 'bias': last device R1 does not touch the ground VSS}
+    unknown_member {a branch that names no device} {*topology_unknown_member.tcl: key 'branches.out' names 'M3', which is not a device}
+    no_branch {a device in no branch} {*topology_no_branch.tcl: key 'devices.M3' is in no branch}
+    mixed_group {a group of two models} {*topology_mixed_group.tcl: key 'devices.M2.group' puts sg13_hv_nmos into group 'load', which holds sg13_hv_pmos (M1)}
+    twins {two MOS devices the reader cannot tell apart} {*topology_twins.tcl: key 'devices.M3' cannot be told apart from M2*}
+    started_window {a started window with min above max} {*topology_started_window.tcl: key 'started.OUT' holds '2.5 0.5', where min is not below max}
+} {
+    test topology-refuse-$name "$about is refused" -body {
+        puts "topology: refusing $name"
+        ::gangmargin::readTopology [casePath topology_$name.tcl]
+    } -returnCodes error -match glob -result $expected
+}
+
+test topology-refuse-missing {a missing file is refused and named} -body {
+    puts "topology: refusing a missing file"
+    ::gangmargin::readTopology [casePath topology_no_such_file.tcl]
+} -returnCodes error -match glob -result {*topology_no_such_file.tcl: file not found or not readable}
+
+test topology-refuse-equal-window {a started window with min equal to max is refused} -body {
+    puts "topology: refusing an empty started window"
+    set path [file join [scratch topology-equal-window] topology.tcl]
+    writeText $path [string map {{OUT {0.5 2.5}} {OUT {1.2 1.2}}} [readText [casePath topology_small.tcl]]]
+    ::gangmargin::readTopology $path
+} -returnCodes error -match glob -result {*: key 'started.OUT' holds '1.2 1.2', where min is not below max}
+
+cleanupTests
