@@ -5,9 +5,10 @@ export PDK := ihp-sg13g2
 KIT := $(PDK_ROOT)/$(PDK)
 KLAYOUT := KLAYOUT_PATH=$(KIT)/libs.tech/klayout klayout -zz
 
-CELLS := hbt_array
+CELLS := hbt_array res_array bgr_core
+LAYOUT_CELLS := hbt_array
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-LAYOUTS := $(CELLS:%=build/gds/%.gds)
+LAYOUTS := $(LAYOUT_CELLS:%=build/gds/%.gds)
 
 APT_PACKAGES := tcl8.6 patch make rsync diffutils
 TOOLS := klayout xschem magic netgen ngspice signoff
@@ -26,7 +27,10 @@ schematics:
 	tclsh gangmargin/bin/gangmargin write-schematic
 
 build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/netlist.sh
+	@mkdir -p $(@D)
 	sh xschem/netlist.sh $< $(@D)
+
+build/netlist/bgr_core.spice: xschem/hbt_array.sch xschem/hbt_array.sym xschem/res_array.sch xschem/res_array.sym
 
 build/gds/hbt_array.gds: layout/hbt_array.py build/netlist/hbt_array.spice
 	@mkdir -p $(@D)

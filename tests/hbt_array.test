@@ -2,6 +2,7 @@
 package require tcltest 2.5
 namespace import ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] common.tcl]
+source [file join $root gangmargin lib dictfile.tcl]
 
 set generator [file join $root layout hbt_array.py]
 set rule [file join $root rules guard_ring.py]
@@ -71,7 +72,9 @@ test layout-built {the flow wrote the layout} -body {
 
 test layout-two-units {with n = 2 the generator places 70 units on 7 x 10} -body {
     set folder [scratch units2]
-    writeText [file join $folder sizes.tcl] "hbt_array {units 2}\n"
+    set sizes [::gangmargin::readDictFile [file join $root design sizes.tcl]]
+    dict set sizes hbt_array units 2
+    writeText [file join $folder sizes.tcl] $sizes
     run tclsh $gangmargin write-schematic -sizes [file join $folder sizes.tcl] -out $folder
     netlist [file join $folder hbt_array.sch] $folder
     set counts [unitCounts [file join $folder hbt_array.spice]]

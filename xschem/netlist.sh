@@ -14,6 +14,9 @@ kit=${PDK_ROOT:-/opt/pdk}/ihp-sg13g2
 home=$root/build/home
 mkdir -p "$folder" "$home/.xschem"
 
+# Point xschem at the project's symbols, because it does not search the folder of the schematic
+export XSCHEM_USER_LIBRARY_PATH=$root/xschem
+
 # Keep the undo buffer in memory, because runs that start together can otherwise write no netlist
 cd "$folder"
 HOME=$home PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile "$kit/libs.tech/xschem/xschemrc" -o "$folder" \

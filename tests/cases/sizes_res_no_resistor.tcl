@@ -1,0 +1,13 @@
+# Sizes file without the lift resistor RC
+
+hbt_array {
+    units 1
+}
+
+res_array {
+    unit {w 0.5e-6 l 20.7e-6}
+    R1 {units 1}
+    R2 {units 7}
+    R3A {units 28}
+    R3B {units 188}
+}

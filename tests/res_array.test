@@ -1,0 +1,156 @@
+# res_array schematic writer and bgr_core netlist
+package require tcltest 2.5
+namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+set gangmargin [file join $root gangmargin bin gangmargin]
+set cases [file join $root tests cases]
+
+# Build both netlists through the flow
+puts "res_array: building the res_array and bgr_core netlists with make"
+lassign [run make -C $root build/netlist/res_array.spice build/netlist/bgr_core.spice] buildStatus buildOutput
+if {$buildStatus} {
+    puts $buildOutput
+}
+set resNetlist [file join $root build netlist res_array.spice]
+set coreNetlist [file join $root build netlist bgr_core.spice]
+
+# Run the writer on a case file into a scratch folder
+proc writeCase {name} {
+    set folder [scratch $name]
+    lassign [run tclsh $::gangmargin write-schematic -sizes [file join $::cases $name.tcl] -out $folder] status output
+    return [list $status $output [glob -nocomplain -tails -directory $folder *.sch]]
+}
+
+# Lines of one subcircuit of a netlist
+proc subcircuit {path cell} {
+    set inside 0
+    set lines {}
+    foreach line [split [readText $path] \n] {
+        if {[lindex $line 0] eq ".subckt" && [lindex $line 1] eq $cell} {
+            set inside 1
+        }
+        if {$inside} {
+            lappend lines $line
+            if {[string match .ends* $line]} {
+                break
+            }
+        }
+    }
+    return $lines
+}
+
+# Walk a chain of rppd units from its first net, returning the units passed and the last net
+proc walkChain {lines resistor first} {
+    set steps {}
+    foreach line $lines {
+        if {[regexp "^XR${resistor}_(\\d+) (\\S+) (\\S+) VSS rppd w=0.5e-6 l=20.7e-6 m=1 b=0\$" $line -> index from to]} {
+            dict set steps $from $to
+        }
+    }
+    set net $first
+    set units 0
+    while {[dict exists $steps $net] && $units <= [dict size $steps]} {
+        set net [dict get $steps $net]
+        incr units
+    }
+    return [list $units [dict size $steps] $net]
+}
+
+test schematic-committed {the committed res_array.sch is what the writer makes from design/sizes.tcl} -body {
+    set folder [scratch res-schematic]
+    lassign [run tclsh $gangmargin write-schematic -out $folder] status output
+    list $status [expr {[readText [file join $folder res_array.sch]] eq [readText [file join $root xschem res_array.sch]]}]
+} -result {0 1}
+
+test schematic-both-cells {the writer writes hbt_array.sch and res_array.sch and names both} -body {
+    set folder [scratch res-both]
+    lassign [run tclsh $gangmargin write-schematic -out $folder] status output
+    list $status [lsort [glob -tails -directory $folder *.sch]] \
+        [string match *hbt_array.sch* $output] [string match *res_array.sch* $output]
+} -result {0 {hbt_array.sch res_array.sch} 1 1}
+
+test schematic-garbled {a sizes file with an unbalanced brace in res_array fails and names the file} -body {
+    lassign [writeCase sizes_res_garbled] status output written
+    list $status [string match *sizes_res_garbled.tcl* $output] $written
+} -result {1 1 {}}
+
+test schematic-no-count {a resistor without a unit count fails and names the file and key} -body {
+    lassign [writeCase sizes_res_no_count] status output written
+    list $status [string match {*sizes_res_no_count.tcl: missing key 'res_array.R2.units'*} $output] $written
+} -result {1 1 {}}
+
+test schematic-zero-count {zero units of a resistor is refused, naming the key} -body {
+    lassign [writeCase sizes_res_zero_count] status output written
+    list $status [string match {*sizes_res_zero_count.tcl: key 'res_array.R3B.units' must be a whole number of 1 or more*} $output] $written
+} -result {1 1 {}}
+
+test schematic-unknown {a resistor that res_array does not hold is refused, naming it} -body {
+    lassign [writeCase sizes_res_unknown] status output written
+    list $status [string match {*sizes_res_unknown.tcl: unknown resistor 'res_array.RCB'*} $output] $written
+} -result {1 1 {}}
+
+test schematic-no-resistor {a sizes file without RC fails and names the key} -body {
+    lassign [writeCase sizes_res_no_resistor] status output written
+    list $status [string match {*sizes_res_no_resistor.tcl: missing key 'res_array.RC'} $output] $written
+} -result {1 1 {}}
+
+test schematic-no-unit {a sizes file without the unit length fails and names the key} -body {
+    lassign [writeCase sizes_res_no_unit] status output written
+    list $status [string match {*sizes_res_no_unit.tcl: missing key 'res_array.unit.l'*} $output] $written
+} -result {1 1 {}}
+
+test netlist-built {the flow wrote both netlists} -body {
+    list $buildStatus [file exists $resNetlist] [file exists $coreNetlist]
+} -result {0 1 1}
+
+test netlist-ports {res_array has the ports B D2 VREF C3 B3 E12 VSS in that order} -body {
+    lindex [subcircuit $resNetlist res_array] 0
+} -result {.subckt res_array B D2 VREF C3 B3 E12 VSS}
+
+test netlist-chains {each resistor is a chain of its units between the right nets} -body {
+    set lines [subcircuit $resNetlist res_array]
+    set walks {}
+    foreach {resistor first} {1 B 2 VREF C E12 3A C3 3B B3} {
+        puts "res_array: walking R$resistor from $first"
+        lappend walks R$resistor [walkChain $lines $resistor $first]
+    }
+    set walks
+} -result {R1 {1 1 D2} R2 {7 7 C3} RC {4 4 VSS} R3A {28 28 B3} R3B {188 188 VSS}}
+
+test netlist-units {res_array holds 228 rppd units and nothing else} -body {
+    set units 0
+    set others 0
+    foreach line [lrange [subcircuit $resNetlist res_array] 1 end-1] {
+        if {[regexp {^X\S+ \S+ \S+ VSS rppd } $line]} {
+            incr units
+        } elseif {[regexp {^[A-Za-z]} $line]} {
+            incr others
+        }
+    }
+    list $units $others
+} -result {228 0}
+
+test core-devices {bgr_core has the ports VDD VSS VREF, the arrays, XM1 to XM15 with the cascodes and XCC} -body {
+    set lines [subcircuit $coreNetlist bgr_core]
+    set devices {}
+    foreach line [lrange $lines 1 end-1] {
+        if {[regexp {^([A-Za-z]\S*) } $line -> name]} {
+            lappend devices $name
+        }
+    }
+    set expected {XCC x1 x2 XM1C XM2C XM3C}
+    for {set index 1} {$index <= 15} {incr index} {
+        lappend expected XM$index
+    }
+    list [lindex $lines 0] [expr {[lsort $devices] eq [lsort $expected]}] [expr {"XM12C" in $devices}]
+} -result {{.subckt bgr_core VDD VSS VREF} 1 0}
+
+test core-arrays {bgr_core connects the arrays to the nets of the core} -body {
+    set lines [subcircuit $coreNetlist bgr_core]
+    list [expr {"x1 A D2 E12 C3 B3 VSS hbt_array" in $lines}] \
+        [expr {"x2 B D2 VREF C3 B3 E12 VSS res_array" in $lines}] \
+        [expr {"XCC PB VDD cap_cmim w=26u l=26u m=1" in $lines}]
+} -result {1 1 1}
+
+cleanupTests
