@@ -15,7 +15,7 @@ TOOLS := klayout xschem magic netgen ngspice signoff
 
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all netlists layouts rules characterise schematics install test signoff clean
+.PHONY: all netlists layouts rules characterise margins schematics install test signoff clean
 
 all: netlists layouts
 
@@ -55,6 +55,10 @@ rules: layouts
 characterise: all
 	signoff sim signoff/bgr.toml hbt
 	signoff sim signoff/bgr.toml hbt --corner tt --samples 300
+
+# Read the margin of every core device at every corner of the tool's set
+margins: build/netlist/bgr_core.spice
+	tclsh gangmargin/bin/gangmargin margins
 
 test: install
 	tclsh tests/all.tcl

@@ -1,0 +1,240 @@
+# SPICE netlist reader
+
+namespace eval ::gangmargin {}
+
+# Read a SPICE netlist file into subcircuits
+proc ::gangmargin::readSpice {path} {
+    if {![file readable $path]} {
+        error "$path: netlist not found or not readable"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return [parseSpice $text $path]
+}
+
+# Parse netlist text; the result maps each subcircuit name to its ports and instances
+proc ::gangmargin::parseSpice {text source} {
+    # Join continuation lines, keeping the number of the first line
+    set cards {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim [regsub {;.*$} $line {}]]
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        if {[string index $line 0] eq "+"} {
+            if {![llength $cards]} {
+                error "$source:$number: continuation line with nothing before it"
+            }
+            lset cards end 1 "[lindex $cards end 1] [string range $line 1 end]"
+            continue
+        }
+        lappend cards [list $number $line]
+    }
+
+    set subckts {}
+    set globals {}
+    set current ""
+    foreach card $cards {
+        lassign $card number line
+        if {![string is list $line]} {
+            error "$source:$number: unparsed line: $line"
+        }
+        set words [regsub -all {\s*=\s*} $line =]
+        set first [string tolower [lindex $words 0]]
+
+        # Dot cards
+        if {[string index $first 0] eq "."} {
+            switch -- $first {
+                .subckt {
+                    if {$current ne ""} {
+                        error "$source:$number: .subckt inside subcircuit $current"
+                    }
+                    set current [string tolower [lindex $words 1]]
+                    if {$current eq ""} {
+                        error "$source:$number: .subckt without a name"
+                    }
+                    if {[dict exists $subckts $current]} {
+                        error "$source:$number: subcircuit $current is defined twice"
+                    }
+                    set ports {}
+                    foreach word [lrange $words 2 end] {
+                        if {[string first = $word] >= 0 || [string tolower $word] eq "params:"} {
+                            break
+                        }
+                        lappend ports $word
+                    }
+                    dict set subckts $current [dict create name [lindex $words 1] ports $ports instances {} line $number]
+                }
+                .ends {
+                    if {$current eq ""} {
+                        error "$source:$number: .ends without .subckt"
+                    }
+                    set current ""
+                }
+                .global {
+                    foreach net [lrange $words 1 end] {
+                        lappend globals [string tolower $net]
+                    }
+                }
+                .end - .param - .option - .options - .temp {}
+                default {
+                    error "$source:$number: $first is not read here: $line"
+                }
+            }
+            continue
+        }
+
+        if {$current eq ""} {
+            error "$source:$number: element outside any subcircuit: $line"
+        }
+        set element [parseElement $words $source $number]
+        dict with subckts $current {
+            lappend instances $element
+        }
+    }
+    if {$current ne ""} {
+        error "$source: subcircuit $current has no .ends"
+    }
+    return [dict create subckts $subckts globals $globals source $source]
+}
+
+# Split one element card into name, kind, nodes, model and parameters
+proc ::gangmargin::parseElement {words source number} {
+    set name [lindex $words 0]
+    set letter [string tolower [string index $name 0]]
+    set nodes {}
+    set params {}
+    foreach word [lrange $words 1 end] {
+        if {[string first = $word] >= 0} {
+            lassign [split $word =] key value
+            dict set params [string tolower $key] $value
+        } elseif {[dict size $params]} {
+            error "$source:$number: positional word '$word' after parameters"
+        } else {
+            lappend nodes $word
+        }
+    }
+    switch -- $letter {
+        x {
+            if {[llength $nodes] < 2} {
+                error "$source:$number: subcircuit call $name has no nodes"
+            }
+            set model [lindex $nodes end]
+            set nodes [lrange $nodes 0 end-1]
+            return [dict create name $name kind call model $model nodes $nodes params $params line $number]
+        }
+        r - c {
+            if {[llength $nodes] < 2} {
+                error "$source:$number: $name needs two nodes"
+            }
+            return [dict create name $name kind passive model "" nodes [lrange $nodes 0 1] params $params line $number]
+        }
+    }
+    error "$source:$number: element $name is not a kit device, a subcircuit, or a parasitic R or C"
+}
+
+# Strip the piece suffix that parasitic extraction adds to a net (NET__label2xt0 is NET)
+proc ::gangmargin::baseNet {net} {
+    set index [string first __ $net]
+    if {$index > 0} {
+        set net [string range $net 0 [expr {$index - 1}]]
+    }
+    return $net
+}
+
+# Flatten a cell into its kit devices, each with its instance path and nets at the cell's level
+proc ::gangmargin::flatten {netlist cell} {
+    set subckts [dict get $netlist subckts]
+    set key [string tolower $cell]
+    if {![dict exists $subckts $key]} {
+        error "[dict get $netlist source]: no subcircuit $cell"
+    }
+    set map {}
+    foreach port [dict get $subckts $key ports] {
+        dict set map [string tolower $port] $port
+    }
+    set devices {}
+    flattenInto $netlist $key {} $map devices 0
+    return $devices
+}
+
+proc ::gangmargin::flattenInto {netlist key path map devicesVar depth} {
+    upvar 1 $devicesVar devices
+    if {$depth > 20} {
+        error "[dict get $netlist source]: subcircuit nesting deeper than 20 at [join $path .]"
+    }
+    set subckts [dict get $netlist subckts]
+    set globals [dict get $netlist globals]
+    foreach element [dict get $subckts $key instances] {
+        # Map each node to the cell's level
+        set nets {}
+        foreach node [dict get $element nodes] {
+            set lower [string tolower $node]
+            if {[dict exists $map $lower]} {
+                lappend nets [dict get $map $lower]
+            } elseif {$lower in $globals || $lower eq "0"} {
+                lappend nets $node
+            } elseif {[llength $path]} {
+                lappend nets "[join $path .].$node"
+            } else {
+                lappend nets $node
+            }
+        }
+
+        if {[dict get $element kind] eq "passive"} {
+            continue
+        }
+        set instance [string tolower [dict get $element name]]
+        set model [dict get $element model]
+        set lowerModel [string tolower $model]
+
+        # Descend into the project's own subcircuits
+        if {[dict exists $subckts $lowerModel]} {
+            set ports [dict get $subckts $lowerModel ports]
+            if {[llength $ports] != [llength $nets]} {
+                error "[dict get $netlist source]:[dict get $element line]: [dict get $element name] has [llength $nets] nodes, $model has [llength $ports] ports"
+            }
+            set inner {}
+            foreach port $ports net $nets {
+                dict set inner [string tolower $port] $net
+            }
+            flattenInto $netlist $lowerModel [concat $path [list $instance]] $inner devices [expr {$depth + 1}]
+            continue
+        }
+
+        # Keep a kit device
+        set kind [modelKind $model]
+        switch -- $kind {
+            mos {
+                if {[llength $nets] != 4} {
+                    error "[dict get $netlist source]:[dict get $element line]: MOS device [dict get $element name] needs 4 nodes"
+                }
+                lassign $nets d g s b
+                set terminals [dict create d $d g $g s $s b $b]
+            }
+            hbt {
+                if {[llength $nets] != 4} {
+                    error "[dict get $netlist source]:[dict get $element line]: HBT [dict get $element name] needs 4 nodes"
+                }
+                lassign $nets c b e bulk
+                set terminals [dict create c $c b $b e $e bulk $bulk]
+            }
+            resistor - capacitor {
+                continue
+            }
+            default {
+                error "[dict get $netlist source]:[dict get $element line]: unknown device model $model of [dict get $element name]"
+            }
+        }
+        lappend devices [dict create \
+            path [concat $path [list $instance]] \
+            name [dict get $element name] \
+            model $lowerModel \
+            kind $kind \
+            nets $terminals \
+            params [dict get $element params]]
+    }
+}

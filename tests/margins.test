@@ -1,0 +1,190 @@
+# Margin reader logic
+package require tcltest 2.5
+namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+foreach library {dictfile topology netlist oppoint} {
+    source [file join $::root gangmargin lib $library.tcl]
+}
+
+# One MOS record as the reader makes it
+proc record {corner device margin {role mirror}} {
+    return [dict create corner $corner device $device path [string tolower x$device] role $role kind mos \
+        vds 1.0 vdss 0.2 margin $margin exempt [expr {$role eq "switch"}]]
+}
+
+proc worstOf {records} {
+    set worst [::gangmargin::worstMargin $records]
+    return [list [dict get $worst device] [dict get $worst corner] [dict get $worst margin]]
+}
+
+puts "margins: picking the least margin"
+
+test worst-device-order {the least margin wins over two devices, in either order} -body {
+    list [worstOf [list [record tt M1 120.0] [record tt M4 80.0]]] \
+        [worstOf [list [record tt M4 80.0] [record tt M1 120.0]]]
+} -result {{M4 tt 80.0} {M4 tt 80.0}}
+
+test worst-corner-order {the least margin wins over two corners, in either order} -body {
+    list [worstOf [list [record ss_hot M4 30.0] [record tt M4 90.0]]] \
+        [worstOf [list [record tt M4 90.0] [record ss_hot M4 30.0]]]
+} -result {{M4 ss_hot 30.0} {M4 ss_hot 30.0}}
+
+test worst-negative {a negative margin is less than a small positive one} -body {
+    worstOf [list [record tt M1 5.0] [record tt M4 -12.5]]
+} -result {M4 tt -12.5}
+
+test worst-skips-switch {a switch is exempt, however low its margin} -body {
+    worstOf [list [record tt M10 -400.0 switch] [record tt M4 80.0] [record tt M9 -10.0 switch]]
+} -result {M4 tt 80.0}
+
+test worst-counts-unmatched {a device that matches no topology device is not exempt} -body {
+    worstOf [list [record tt M4 80.0] [record tt "" 12.0 ""]]
+} -result {{} tt 12.0}
+
+test worst-only-switches {with only switches there is no margin, which is an error} -body {
+    worstOf [list [record tt M10 -400.0 switch]]
+} -returnCodes error -match glob -result {no MOS device outside the switches*}
+
+puts "margins: the 50 mV limit"
+
+test limit-either-side {49 mV is below the 50 mV limit and 51 mV is not} -body {
+    set below [::gangmargin::belowLimit [list [record tt M1 51.0] [record tt M4 49.0] [record tt M10 -3.0 switch]] 50]
+    lmap entry $below {dict get $entry device}
+} -result {M4}
+
+test figure-rounds-down {the printed figure never rounds a miss up to the limit} -body {
+    list [::gangmargin::marginFigure 49.996] [::gangmargin::marginFigure 50.004] [::gangmargin::marginFigure -0.001]
+} -result {49.99 50.00 -0.01}
+
+test margin-formula {the margin is |vds| - vdss in mV, with the sign of vds dropped} -body {
+    lmap pair {{0.4093 0.1660} {-0.4093 0.1660} {0.1 0.3}} {format %.3f [::gangmargin::marginMv {*}$pair]}
+} -result {243.300 243.300 -200.000}
+
+puts "margins: matching an extracted netlist"
+
+# Switch MS and the other device MN, with the same gate and other diffusion nets
+set switchTopology {
+    cell switch_pair
+    ports {D supply S ground G output D2 output VSS output}
+    devices {
+        MS {role switch model sg13_hv_nmos d D g G s S b VSS}
+        MN {role input model sg13_hv_nmos d D2 g G s S b VSS}
+    }
+}
+
+test match-magic-form {fingers with swapped or split diffusion nets still match the switch; others do not} -body {
+    set netlist [::gangmargin::readSpice [file join $::root tests cases switch_pair_magic.spice]]
+    set matched [::gangmargin::matchDevices [::gangmargin::flatten $netlist switch_pair] $switchTopology]
+    lmap device $matched {list [dict get $device name] [dict get $device match] [dict get $device role]}
+} -result {{X0 MS switch} {X1 MN input} {X2 MS switch} {X3 {} {}}}
+
+test match-missing {a topology device with no match in the netlist is named} -body {
+    set netlist [::gangmargin::readSpice [file join $::root tests cases switch_pair_magic.spice]]
+    set topology $switchTopology
+    dict set topology devices MX {role load model sg13_hv_pmos d D g G s S b VSS}
+    ::gangmargin::missingDevices [::gangmargin::matchDevices [::gangmargin::flatten $netlist switch_pair] $topology] $topology
+} -result {MX}
+
+test base-net {a net piece loses everything from its first double underscore} -body {
+    list [::gangmargin::baseNet D__label2xt0] [::gangmargin::baseNet NET__3] [::gangmargin::baseNet PB]
+} -result {D NET PB}
+
+puts "margins: netlists that cannot be read"
+
+test netlist-unknown-element {an element that is neither a kit device, a subcircuit nor a parasitic fails} -body {
+    ::gangmargin::parseSpice ".subckt bad A B\nL1 A B 1n\n.ends\n" bad.spice
+} -returnCodes error -match glob -result {bad.spice:2: element L1 *}
+
+set unbalanced ".subckt bad A B\nXR1 A B \{w=1u rppd\n.ends\n"
+
+test netlist-unbalanced {an unbalanced brace is an unparsed line} -body {
+    ::gangmargin::parseSpice $unbalanced bad.spice
+} -returnCodes error -match glob -result {bad.spice:2: unparsed line*}
+
+test netlist-include {an include is refused, not followed} -body {
+    ::gangmargin::parseSpice ".include other.spice\n" bad.spice
+} -returnCodes error -match glob -result {bad.spice:1: .include is not read here*}
+
+test netlist-no-ends {a subcircuit without .ends fails} -body {
+    ::gangmargin::parseSpice ".subckt bad A B\nRw0 A B 1\n" bad.spice
+} -returnCodes error -match glob -result {*has no .ends}
+
+test netlist-unknown-model {a call of a model that is neither defined nor a kit device fails} -body {
+    ::gangmargin::flatten [::gangmargin::parseSpice ".subckt bad A B\nX1 A B mystery\n.ends\n" bad.spice] bad
+} -returnCodes error -match glob -result {*unknown device model mystery*}
+
+test netlist-missing {a missing netlist fails and is named} -body {
+    ::gangmargin::readSpice [file join $::root tests cases no_such_netlist.spice]
+} -returnCodes error -match glob -result {*no_such_netlist.spice: netlist not found*}
+
+puts "margins: ngspice output that cannot be read"
+
+set goodOutput "Circuit: x\ngangmargin-values\n@n.xdut.xm1.nsg13_hv_nmos\[vds\] = 4.093000e-01\nv(vref) = 1.196900e+00\ngangmargin-end\n"
+
+test values-good {a clean block of values reads} -body {
+    set values [::gangmargin::parseValues $goodOutput]
+    list [dict get $values {@n.xdut.xm1.nsg13_hv_nmos[vds]}] [dict get $values v(vref)]
+} -result {4.093000e-01 1.196900e+00}
+
+test values-unparsed {an unparsed line in the block fails} -body {
+    ::gangmargin::parseValues [string map {"v(vref) = 1.196900e+00" "v(vref) = 1.19.6"} $goodOutput]
+} -returnCodes error -match glob -result {unparsed line in the values: v(vref) = 1.19.6}
+
+test values-stray {a stray line in the block fails} -body {
+    ::gangmargin::parseValues [string map {"gangmargin-end" "Warning: vector vce is not available\ngangmargin-end"} $goodOutput]
+} -returnCodes error -match glob -result {unparsed line*}
+
+test values-nan {a value of nan fails} -body {
+    ::gangmargin::parseValues [string map {4.093000e-01 nan} $goodOutput]
+} -returnCodes error -match glob -result {unparsed line*}
+
+test values-cut {a block without its end marker fails} -body {
+    ::gangmargin::parseValues [string map {"gangmargin-end" ""} $goodOutput]
+} -returnCodes error -match glob -result {no complete block*}
+
+test values-none {output without any block fails} -body {
+    ::gangmargin::parseValues "Circuit: x\nno simulations run!\n"
+} -returnCodes error -match glob -result {no complete block*}
+
+test log-error {an error line of ngspice fails the run} -body {
+    ::gangmargin::checkLog "" "Error: unknown subckt: cap_cmim\n" 0
+} -returnCodes error -match glob -result {ngspice: Error: unknown subckt*}
+
+test log-aborted {an aborted op fails the run} -body {
+    ::gangmargin::checkLog "" "op simulation(s) aborted\n" 0
+} -returnCodes error -match glob -result {*aborted*}
+
+test log-status {a non-zero exit status fails the run} -body {
+    ::gangmargin::checkLog "" "" 1
+} -returnCodes error -result {ngspice exited with status 1}
+
+test log-clean {warnings of gmin stepping alone are no failure} -body {
+    ::gangmargin::checkLog "" "Warning: singular matrix:  check node x\nWarning: Dynamic gmin stepping failed\n" 0
+} -result {}
+
+puts "margins: values of one corner"
+
+set device [dict create path {xm4} name XM4 model sg13_hv_nmos kind mos match M4 role tail dummy 0 \
+    nets {d TAIL g NB s VSS b VSS}]
+set topology {cell bgr_core ports {VDD supply VSS ground VREF output} started {VREF {1.0 1.4}} devices {}}
+set values {
+    @n.xdut.xm4.nsg13_hv_nmos[vds] 0.4093 @n.xdut.xm4.nsg13_hv_nmos[vgs] 0.7246
+    @n.xdut.xm4.nsg13_hv_nmos[vdss] 0.1660 @n.xdut.xm4.nsg13_hv_nmos[vth] 0.6
+    @n.xdut.xm4.nsg13_hv_nmos[ids] 5e-6 @n.xdut.xm4.nsg13_hv_nmos[gm] 7e-5
+    @n.xdut.xm4.nsg13_hv_nmos[gds] 4e-7 v(vref) 1.1969
+}
+
+test corner-margin {the margin of one device from its values} -body {
+    set result [::gangmargin::cornerResult [list $device] $topology $values tt]
+    format %.1f [dict get [lindex [dict get $result records] 0] margin]
+} -result {243.3}
+
+test corner-missing-value {a missing value fails, and is named} -body {
+    ::gangmargin::cornerResult [list $device] $topology [dict remove $values {@n.xdut.xm4.nsg13_hv_nmos[vdss]}] tt
+} -returnCodes error -result {tt: no value for @n.xdut.xm4.nsg13_hv_nmos[vdss]}
+
+test corner-not-started {a core outside the started window fails} -body {
+    ::gangmargin::cornerResult [list $device] $topology [dict replace $values v(vref) 0.005] ss_cold
+} -returnCodes error -match glob -result {ss_cold: VREF is 0.0050 V, outside the started window*}
+
+cleanupTests

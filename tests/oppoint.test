@@ -1,0 +1,203 @@
+# Op-point reader runs
+package require tcltest 2.5
+namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+foreach library {dictfile corners topology netlist oppoint} {
+    source [file join $::root gangmargin lib $library.tcl]
+}
+
+set gangmargin [file join $root gangmargin bin gangmargin]
+set cases [file join $root tests cases]
+
+# Build the core netlist through the flow
+puts "oppoint: building the bgr_core netlist with make"
+lassign [run make -C $root build/netlist/bgr_core.spice] buildStatus buildOutput
+if {$buildStatus} {
+    puts $buildOutput
+}
+set coreNetlist [file join $root build netlist bgr_core.spice]
+
+# Last line of a command's output
+proc lastLine {output} {
+    return [lindex [split [string trimright $output \n] \n] end]
+}
+
+# Corner dict at tt and the given supply
+proc ttCorner {vdd} {
+    return [dict create name tt mos tt hbt typ res typ cap typ lvmos tt vdd $vdd temp 27]
+}
+
+puts "oppoint: pinning the output names of the installed models"
+
+test name-pins {every output name the reader asks of PSP and VBIC exists in the installed models} -body {
+    set topology {
+        cell name_pins
+        ports {VDD supply VSS ground}
+        devices {
+            MHN {role mirror model sg13_hv_nmos d HN g HN s VSS}
+            MHP {role mirror model sg13_hv_pmos d HP g HP s VDD}
+            MLN {role mirror model sg13_lv_nmos d LN g LN s VSS}
+            MLP {role mirror model sg13_lv_pmos d LP g LP s VDD}
+            Q1 {role hbt model npn13G2 c Q b Q e VSS}
+        }
+    }
+    set folder [scratch name_pins]
+    set measured [::gangmargin::measure $topology [file join $cases name_pins.spice] \
+        [list tt [::gangmargin::cornerHeader [ttCorner 1.2]]] $folder 1]
+    set names {}
+    foreach record [dict get [lindex [dict get $measured results] 0] records] {
+        set missing {}
+        foreach quantity [expr {[dict get $record kind] eq "mos" ? "vds vgs vdss vth ids gm gds" : "ic vbe vbc vce"}] {
+            if {![dict exists $record $quantity] || ![string is double -strict [dict get $record $quantity]]} {
+                lappend missing $quantity
+            }
+        }
+        lappend names [dict get $record device] $missing
+    }
+    set names
+} -result {MHN {} MHP {} MLN {} MLP {} Q1 {}}
+
+# VBIC's vbe and vbc are taken inside the terminal resistances, so a diode-connected unit shows a few mV of vbc.
+test name-pins-magnitudes {PSP gives a PMOS its vds and vgs as magnitudes, and VCE is vbe - vbc} -body {
+    set records [dict get [lindex [dict get $measured results] 0] records]
+    foreach record $records {
+        set byDevice([dict get $record device]) $record
+    }
+    set pmos $byDevice(MHP)
+    set hbt $byDevice(Q1)
+    list [expr {[dict get $pmos vds] > 0 && [dict get $pmos vgs] > 0}] \
+        [expr {abs([dict get $hbt vce] - ([dict get $hbt vbe] - [dict get $hbt vbc])) < 1e-12}] \
+        [expr {abs([dict get $hbt vbc]) < 0.02 && [dict get $hbt vce] > 0.5}]
+} -result {1 1 1}
+
+puts "oppoint: a run without a DC solution"
+
+test no-dc-solution {ngspice's transient fallback on a deck with no DC solution fails the run} -body {
+    set folder [scratch no_dc_solution]
+    file copy -force [file join $cases no_dc_solution.sp] $folder
+    lassign [run sh -c "cd '$folder' && ngspice -b no_dc_solution.sp >out.txt 2>err.txt; echo \$?"] - code
+    set output [readText [file join $folder out.txt]]
+    set errors [readText [file join $folder err.txt]]
+    list [catch {::gangmargin::checkLog $output $errors [string trim $code]} message] $message
+} -match glob -result {1 {ngspice did not converge*}}
+
+puts "oppoint: the first-cut core at tt"
+
+test core-tt {the reader runs the core at tt and prints the worst margin last} -body {
+    set folder [scratch core_tt]
+    lassign [run tclsh $gangmargin margins -corner tt_typ_typ_3v3_27 -out $folder -jobs 1] status output
+    puts $output
+    list $status [regexp {^min_margin_mv = -?[0-9]+\.[0-9]{2}$} [lastLine $output]]
+} -result {0 1}
+
+test core-table {the margin table holds every MOS device of the topology} -body {
+    set rows {}
+    foreach line [lrange [split [string trim [readText [file join $folder margin_table.csv]]] \n] 1 end] {
+        lappend rows [lindex [split $line ,] 0]
+    }
+    lsort $rows
+} -result {M1 M10 M11 M12 M13 M14 M15 M1C M2 M2C M3 M3C M4 M5 M6 M7 M8 M9}
+
+# M4 at tt prints vds 0.40927 V and vdss 0.16583 V, so by hand its margin is 409.27 - 165.83 = 243.44 mV.
+test core-hand-margin {the margin of M4 at tt agrees with the hand calculation from its printed vds and vdss} -body {
+    set log [readText [file join $folder tt_typ_typ_3v3_27 ngspice.out]]
+    regexp {xm4\.nsg13_hv_nmos\[vds\] = (\S+)} $log -> vds
+    regexp {xm4\.nsg13_hv_nmos\[vdss\] = (\S+)} $log -> vdss
+    set margin ""
+    foreach line [split [readText [file join $folder margins.csv]] \n] {
+        set fields [split $line ,]
+        if {[lindex $fields 1] eq "M4"} {
+            set margin [lindex $fields 11]
+        }
+    }
+    list [expr {abs($vds - 0.40927) < 0.001}] [expr {abs($vdss - 0.16583) < 0.001}] [expr {abs($margin - 243.44) < 0.5}]
+} -result {1 1 1}
+
+test core-header {given a header, the reader runs that one corner as a signoff bench does} -body {
+    set folder [scratch core_header]
+    writeText [file join $folder header.spice] [::gangmargin::cornerHeader [ttCorner 3.3]]
+    lassign [run env SIGNOFF_CORNER=tt SIGNOFF_DIR=$folder tclsh $gangmargin margins \
+        -netlist $coreNetlist -header [file join $folder header.spice] -jobs 1] status output
+    list $status [lastLine $output] [file exists [file join $folder tt ngspice.out]]
+} -match glob -result {0 {min_margin_mv = 243.4*} 1}
+
+puts "oppoint: inputs the reader must refuse"
+
+test cli-empty-topology {an empty topology file fails and is named} -body {
+    lassign [run tclsh $gangmargin margins -topology [file join $cases topology_empty.tcl] -out [scratch cli]] status output
+    list $status [string match *topology_empty.tcl* $output] [string match *min_margin_mv* $output]
+} -result {1 1 0}
+
+test cli-garbled-corners {a garbled corner file fails and is named} -body {
+    set path [file join [scratch cli] corners.tcl]
+    writeText $path "grid \{\n    mos {tt ss}\n"
+    lassign [run tclsh $gangmargin margins -corners $path -out [scratch cli]] status output
+    list $status [string match *corners.tcl* $output] [string match *min_margin_mv* $output]
+} -result {1 1 0}
+
+test cli-no-corner {a pattern that matches no corner fails} -body {
+    lassign [run tclsh $gangmargin margins -corner nokit_* -out [scratch cli]] status output
+    list $status [string match {*no corner matches 'nokit_*'*} $output]
+} -result {1 1}
+
+test cli-missing-netlist {a missing netlist fails and is named} -body {
+    lassign [run tclsh $gangmargin margins -netlist [file join $cases no_such_core.spice] -corner tt_* -out [scratch cli]] status output
+    list $status [string match *no_such_core.spice* $output]
+} -result {1 1}
+
+test cli-device-missing {a netlist that lacks a topology device fails and names it} -body {
+    set folder [scratch cli_missing]
+    set text [regsub -line {^XM4 .*$} [readText $coreNetlist] {}]
+    writeText [file join $folder bgr_core.spice] $text
+    lassign [run tclsh $gangmargin margins -netlist [file join $folder bgr_core.spice] -corner tt_* -out $folder] status output
+    list $status [string match {*matches topology device M4 *} $output]
+} -result {1 1}
+
+test cli-bad-jobs {a run count that is not a whole number fails} -body {
+    lassign [run tclsh $gangmargin margins -jobs two] status output
+    list $status [string match *-jobs* $output]
+} -result {1 1}
+
+puts "oppoint: matching a layout extracted with signoff extract"
+
+# Build the switch_pair layout and extract it with coupling capacitors only and with rc pieces
+set pairFolder [scratch switch_pair]
+lassign [klayout [file join $cases switch_pair.py] gds [file join $pairFolder switch_pair.gds]] pairStatus pairOutput
+puts $pairOutput
+foreach mode {c rc} {
+    puts "oppoint: extracting switch_pair with parasitics $mode"
+    lassign [run sh -c "cd '$root' && signoff extract -j 1 -D parasitics=$mode --to build/tests/switch_pair/$mode tests/cases/switch_pair.toml switch_pair"] extractStatus($mode) extractOutput
+    puts $extractOutput
+}
+
+set switchTopology {
+    cell switch_pair
+    ports {D supply S ground G output D2 output VSS output}
+    devices {
+        MS {role switch model sg13_hv_nmos d D g G s S b VSS}
+        MN {role input model sg13_hv_nmos d D2 g G s S b VSS}
+    }
+}
+
+# Match one extraction: for each device its drain and source order against the schematic, match and role
+proc matchExtracted {mode} {
+    set netlist [::gangmargin::readSpice [file join $::root build tests switch_pair $mode switch_pair.spice]]
+    set rows {}
+    foreach device [::gangmargin::matchDevices [::gangmargin::flatten $netlist switch_pair] $::switchTopology] {
+        set drain [::gangmargin::baseNet [dict get $device nets d]]
+        set order [expr {$drain in {S} ? "swapped" : "same"}]
+        lappend rows [list $order [dict get $device match] [dict get $device role]]
+    }
+    return [lsort $rows]
+}
+
+test extracted-c {both fingers of the switch, one with drain and source swapped, match the switch; the other device does not} -body {
+    list $pairStatus $extractStatus(c) [matchExtracted c]
+} -result {0 0 {{same MN input} {same MS switch} {swapped MS switch}}}
+
+test extracted-rc {with every net split into pieces the same devices match} -body {
+    list $extractStatus(rc) [matchExtracted rc] \
+        [regexp {__} [readText [file join $root build tests switch_pair rc switch_pair.spice]]]
+} -result {0 {{same MN input} {same MS switch} {swapped MS switch}} 1}
+
+cleanupTests
