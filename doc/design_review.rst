@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table carries every finding raised against the plan of the bgr block, in the project's words. The first ten come from the first review of the plan, which was made before any design work. The last row is a case from a second reading of the plan, which was run as a study here. The column "Covered by" names the test, run or signoff item that holds each fix. Where that does not exist yet, it says so, and the matching row of ``signoff/pending`` keeps it open.
+This table carries every finding raised against the plan of the bgr block, in the project's words. The first ten come from the first review of the plan, which was made before any design work. Row 12 is a case from a second reading of the plan, which was run as a study here, and rows 13 to 17 come from a reading of the plan after the lift changed. Rows 18 to 23 were found while the first-cut core and the op-point reader were built, each by the simulation that its row names. The column "Covered by" names the test, run or signoff item that holds each fix. Where that does not exist yet, it says so, and the matching row of ``signoff/pending`` keeps it open.
 
 .. list-table::
    :header-rows: 1
@@ -36,13 +36,13 @@ This table carries every finding raised against the plan of the bgr block, in th
      - Magic writes one device per finger with drain and source in either order, and rc extraction splits nets into NET__n pieces. A conducting switch (VDS 3.6 mV, vdss 186 mV, margin -182 mV) then matches no switch and fails the margin row at every corner.
      - high
      - The reader matches each extracted device on model, gate net and the unordered drain-source pair, after stripping ``__n``. An unmatched device is not exempt.
-     - Not yet. The reader and its swapped-switch and split-net cases come with the op-point reader (``gangmargin:reader``).
+     - The reader (``gangmargin/lib/oppoint.tcl``) matches this way and strips everything from the first ``__`` (see row 23). Tests ``match-magic-form`` (a hand-written netlist in Magic's form with split pieces and an unmatched device), ``extracted-c`` and ``extracted-rc`` (a two-finger switch and a second device on the same gate, laid out and extracted by ``signoff extract`` at test time).
    * - 5
      - The amplifier tail binds at the hot corner, and the budget left out body effect.
      - The input pair's VGS is 63 to 75 mV higher with its source at the tail node, and M4's vdss rises 1.6 times from -40 to 125 C. A 20/2 pair on a 6/2 tail keeps 26 mV at ss_hot, and the crossing ss, hbt_bcs, res_bcs at 125 C keeps 26 mV with a 10/2 tail.
      - high
      - The budget uses bulk-referred VGS and sizes the tail at the hot corner. The crossing ss_hot_bcs is a signoff corner. The hand formulas use EKV with body effect inside the 15 % stack check.
-     - Partly. ss_hot_bcs is a corner of the locked specification, so every signoff bench runs it. The margin row and the stack check are not built (``bgr:spec:margin``, ``gangmargin:sizer``).
+     - Partly. ss_hot_bcs is a corner of the locked specification, and the margin bench runs it on the first-cut schematic: the tail M4 keeps 212.8 mV there with RC of four units (42.6 kohm) and a 10/2 um tail. The stack check is not built (``gangmargin:sizer``), and the margin row waits for the layout (``bgr:spec:margin``).
    * - 6
      - CI time was budgeted for eight cores only.
      - signoff gives each fault copy cores divided by faults. On two cores, with half the work parallel, CI would take about 88 minutes against 60.
@@ -66,7 +66,7 @@ This table carries every finding raised against the plan of the bgr block, in th
      - ngspice's VBIC gives vbe, vbc, ic and ib but no vce, so a reader that asks for vce fails every run.
      - medium
      - VCE is computed as vbe - vbc.
-     - Not yet. The name-pinning test comes with the op-point reader (``gangmargin:reader``).
+     - Test ``name-pins`` runs one device of each kit kind once and fails if any name the reader uses is missing. VBIC takes vbe and vbc inside the terminal resistances, so a diode-connected unit at 40 uA shows 4 mV of vbc (test ``name-pins-magnitudes``).
    * - 10
      - A 3 x 3 hbt_array cannot hold Q1, Q2, Q3 and dummies.
      - 1 + 8 + 1 = 10 active units.
@@ -78,10 +78,76 @@ This table carries every finding raised against the plan of the bgr block, in th
      - The finding expected the locked file to be overwritten or to fail the lock check.
      - none
      - Not taken, because the project copies the whole locked file, rows included, and the lock check compares it. The second point, that the tool's corner set holds every signoff corner, stands.
-     - signoff lock in every CI run. The corner-set test comes with ``design/corners.tcl`` (``gangmargin:corners``).
+     - signoff lock in every CI run, and the tests of ``tests/corners.test`` that hold every signoff corner, as the full tuple, in the tool's set.
    * - 12
      - Separate lift resistors multiply the mirror mismatch and use up the 6 mV sigma.
      - With RCA and RCB, a mirror mismatch d between branches A and B moves VREF by 3.15 V x d and an RCA/RCB mismatch by -2.73 V x dR/R (simulated, against 2.8 V and 2.45 V by hand), so 0.2 % of mirror mismatch costs 6.3 mV.
      - medium
      - The lift becomes one resistor RC of about 35 kohm from the joined emitters of Q1 and Q2 to VSS, carrying both branch currents, and the amplifier compares A and B. The mirror term falls to 0.41 V x d and the resistor term is gone, with the same input common mode from -40 to 125 C. hbt_array brings the joined emitters out as port E12. The planted resistor fault moves from RCB to R1.
-     - The lift study (``design/studies/lift/run_lift.sh``, report in ``doc/reports/lift_mismatch.md``). bgr_core is not built yet, and its pending row carries the rule (``cell:bgr_core``).
+     - The lift study (``design/studies/lift/run_lift.sh``, report in ``doc/reports/lift_mismatch.md``). The first-cut bgr_core schematic has the one resistor RC (four units, 42.6 kohm) from E12 to VSS.
+   * - 13
+     - The TC fit does not survive resistors built from units.
+     - Each rppd unit adds two heads with a temperature coefficient of their own. R2 as 7 units of 20.7 um is 74.61 kohm against 73.77 kohm as one 145 um segment, and 1 % moves the box TC by about 7.5 ppm/C.
+     - high
+     - The schematic draws every resistor as the layout's series units, the sizer fits on that schematic, and the tc row is judged on the extracted netlist.
+     - Partly. ``res_array`` is written from ``design/sizes.tcl`` as chains of one rppd unit (w 0.5 um, l 20.7 um), and test ``netlist-chains`` of ``tests/res_array.test`` walks each chain. The fit and the tc bench are not built (``gangmargin:sizer``, ``bgr:spec:tc``).
+   * - 14
+     - The worst TC is an HBT x RES crossing outside the signoff set.
+     - The IS and sheet corners tilt VREF in proportion to T, multiplied by 1 + R3A/R3B. With an ideal loop and R2 fitted at tt, the signoff pairs give 21.4 to 32.8 ppm/C but hbt_wcs with res_bcs gives 49.3 ppm/C.
+     - high
+     - The fit minimises the worst TC over the signoff corners, and ``make crossings`` lists every pair over 40 ppm/C as a row until the trim lands.
+     - Not yet (``study:crossings``).
+   * - 15
+     - The tool's corner set could not simulate the whole block.
+     - CC is cap_cmim, defined only through cornerCAP, and the distributor's consumer needs cornerMOSlv. Without tt at 3.3 V the corner-set test either fails or, loosened to process names, passes wrongly.
+     - medium
+     - ``design/corners.tcl`` sets cap from res and lv MOS from hv MOS, and adds tt at 3.3 V and 27 C with typical passives.
+     - ``tests/corners.test`` compares each signoff corner as the full tuple, with a case that differs in cap alone. ``make margins`` runs the core with CC at all 271 points.
+   * - 16
+     - The start-up reference read 0 V.
+     - The ``.op`` of a deck whose VDD is ``PWL(0 0 {tramp} {vdd})`` takes the value at t = 0.
+     - medium
+     - VDD is written as ``DC {vdd} PWL(...)``, and an ``.op`` VREF under 1.0 V fails the run.
+     - Not yet (``bgr:spec:startup``).
+   * - 17
+     - The planted resistor fault needed a stated size.
+     - With one common RC, R1 at +9.5 % gives 1.156 V and at -9.5 % 1.234 V, both inside the window.
+     - medium
+     - shift_resistor lengthens R1 by 30 %, and lift_short halves RC and must fail spec:margin at ss_hot_bcs.
+     - Not yet (``fault:shift_resistor``; lift_short comes with the layout of the core).
+   * - 18
+     - A cascoded tail-bias branch gives the core a second zero-current state.
+     - With M12C, the cascode gate PC comes from M14 and M15, M15 from NB, and NB through M12C from PC. In a 1 us power-up at ff, -40 C, the start-up switch pulls PB to 0 V while PC sits at 3.25 V, every cascode stays off and VREF ends at 0.07 mV.
+     - high
+     - M12 feeds M13 without a cascode, so NB follows PB alone and the start-up kick reaches the cascode bias. The tail current does not need the cascode.
+     - The first-cut schematic has no M12C, and the topology's tail_bias branch is M12, M13. The start-up bench that holds it at every corner is not built (``bgr:spec:startup``).
+   * - 19
+     - Amplifier loads at the current density of M1 let the core latch at a high current.
+     - With M7 and M8 at half the width of M1 (the same density at 2.5 uA), the ``.op`` at ff, bcs, 3.6 V finds VREF at 3.30 V (-40 C) and 3.07 V (125 C), and a transient that starts from it stays there after a 50 mV supply step. At that state M7's VSG at 41 uA pulls the load node to the tail node, so both input devices are in triode.
+     - high
+     - M7 and M8 run at half the density of M1 (10/5 um each at 2.5 uA). A 200 uA pull on PB for 2 us then returns to 1.19 V at tt, ss_cold, ss_hot, ff_cold, ff_hot and ss_hot_bcs. The systematic offset this adds is below 0.5 mV at the input (VREF 1.1908 V against 1.1936 V at ff_cold).
+     - The first-cut schematic. The ``.op`` of every one of the 271 tool corners lands in the started window of VREF (``make margins``). The kick study was run as a plain deck outside the project, and no bench holds it yet.
+   * - 20
+     - The rppd unit chains stall ngspice's operating point.
+     - At sf_wcs_wcs_3v6_27 and tt_wcs_bcs_3v6_27 the 228 rppd units leave the matrix singular in gmin stepping; the op takes 62 s and 47 s and then fails.
+     - medium
+     - The reader puts a 10 Tohm shunt on every node and sets reltol to 1e-5. All 271 corners then converge, and the shunt moves VREF by 5 uV at ss_typ_typ_3v6_125. The default reltol of 1e-3 left VREF 0.3 mV from its converged value there.
+     - ``make margins`` in every CI run. The benches of signoff carry no such options yet, which the op, tc and startup benches must settle (``bgr:spec:vref``).
+   * - 21
+     - ngspice reports a transient fallback as a converged operating point.
+     - ngspice 45 runs a transient op when gmin and source stepping fail, and on a deck with no DC solution it prints "Transient op finished successfully" with v(x) = 1e9 V.
+     - medium
+     - The reader fails any run whose log shows the transient fallback, an error line or an aborted simulation.
+     - Test ``no-dc-solution`` runs such a deck through ngspice and the reader's log check.
+   * - 22
+     - A 1 us power-up at ff_hot aborts in ngspice.
+     - A transient from 0 V with a 1 us ramp stops at 0.35 us with "Timestep too small" at Q3 (a plain deck with ``tran 10n 100u 0 50n``).
+     - medium
+     - The startup bench must bound its step and set its solver so that every corner runs to the end; a run that stops is a failure.
+     - Not yet (``bgr:spec:startup``).
+   * - 23
+     - Net pieces of an rc extraction are not named NET__n.
+     - ``signoff extract`` with rc parasitics writes pieces such as ``D__label2xt0``, so stripping a numeric suffix would leave them apart from their net.
+     - low
+     - The reader strips everything from the first ``__``.
+     - Tests ``base-net`` and ``extracted-rc``.

@@ -171,13 +171,18 @@ set values {
     @n.xdut.xm4.nsg13_hv_nmos[vds] 0.4093 @n.xdut.xm4.nsg13_hv_nmos[vgs] 0.7246
     @n.xdut.xm4.nsg13_hv_nmos[vdss] 0.1660 @n.xdut.xm4.nsg13_hv_nmos[vth] 0.6
     @n.xdut.xm4.nsg13_hv_nmos[ids] 5e-6 @n.xdut.xm4.nsg13_hv_nmos[gm] 7e-5
-    @n.xdut.xm4.nsg13_hv_nmos[gds] 4e-7 v(vref) 1.1969
+    @n.xdut.xm4.nsg13_hv_nmos[gds] 4e-7 v(vref) 1.1969 i(vsupply) -2.92e-5
 }
 
 test corner-margin {the margin of one device from its values} -body {
     set result [::gangmargin::cornerResult [list $device] $topology $values tt]
     format %.1f [dict get [lindex [dict get $result records] 0] margin]
 } -result {243.3}
+
+test corner-supply-current {the supply current is the current into the supply pin} -body {
+    set result [::gangmargin::cornerResult [list $device] $topology $values tt]
+    format %.2f [expr {[dict get $result supply_current] * 1e6}]
+} -result {29.20}
 
 test corner-missing-value {a missing value fails, and is named} -body {
     ::gangmargin::cornerResult [list $device] $topology [dict remove $values {@n.xdut.xm4.nsg13_hv_nmos[vdss]}] tt

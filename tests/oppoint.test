@@ -113,6 +113,23 @@ test core-hand-margin {the margin of M4 at tt agrees with the hand calculation f
     list [expr {abs($vds - 0.40927) < 0.001}] [expr {abs($vdss - 0.16583) < 0.001}] [expr {abs($margin - 243.44) < 0.5}]
 } -result {1 1 1}
 
+test core-supply-current {the supply current equals the sum of the currents of the PMOS devices on VDD} -body {
+    set topology [::gangmargin::readTopology [file join $root design bgr.topology.tcl]]
+    set measured [::gangmargin::measure $topology $coreNetlist \
+        [list tt [::gangmargin::cornerHeader [ttCorner 3.3]]] [scratch core_current] 1]
+    set result [lindex [dict get $measured results] 0]
+    set sum 0.0
+    foreach record [dict get $result records] {
+        set name [dict get $record device]
+        if {$name ne "" && [dict get $topology devices $name model] eq "sg13_hv_pmos"
+                && [dict get $topology devices $name s] eq "VDD"} {
+            set sum [expr {$sum + abs([dict get $record ids])}]
+        }
+    }
+    set supply [dict get $result supply_current]
+    list [expr {abs($supply - $sum) / $sum < 0.01}] [expr {$supply > 25e-6 && $supply < 35e-6}]
+} -result {1 1}
+
 test core-header {given a header, the reader runs that one corner as a signoff bench does} -body {
     set folder [scratch core_header]
     writeText [file join $folder header.spice] [::gangmargin::cornerHeader [ttCorner 3.3]]

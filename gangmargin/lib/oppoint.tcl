@@ -136,7 +136,7 @@ proc ::gangmargin::opDeck {topology netlist devices header netlistPath title} {
             lappend lines "print v([benchNode $net $ports])"
         }
     }
-    lappend lines "echo gangmargin-end" ".endc" ".end" ""
+    lappend lines "print i(vsupply)" "echo gangmargin-end" ".endc" ".end" ""
     return [join $lines \n]
 }
 
@@ -241,7 +241,11 @@ proc ::gangmargin::cornerResult {devices topology values corner} {
             dict set nets $net $voltage
         }
     }
-    return [dict create corner $corner records $records nets $nets]
+    if {![dict exists $values i(vsupply)]} {
+        error "$corner: no value for i(vsupply)"
+    }
+    set supplyCurrent [expr {-[dict get $values i(vsupply)]}]
+    return [dict create corner $corner records $records nets $nets supply_current $supplyCurrent]
 }
 
 # Least margin over every MOS record that is not exempt
@@ -495,11 +499,25 @@ proc ::gangmargin::writeReport {measured topology netlistPath outDir worst limit
         set exempt [expr {[dict get $least exempt] ? "switch" : "no"}]
         lappend text "| $name | $role | [format %.1f [dict get $least margin]] | [dict get $least corner] | [format %.4f [expr {abs([dict get $least vds])}]] | [format %.4f [dict get $least vdss]] | $exempt |"
     }
+    set started {}
+    if {[dict exists $topology started]} {
+        set started [dict keys [dict get $topology started]]
+    }
     lappend text "" "## Least margin at each corner" ""
-    lappend text "| Corner | Least margin (mV) | Device |" "|---|---|---|"
+    set header "| Corner | Least margin (mV) | Device |"
+    set rule "|---|---|---|"
+    foreach net $started {
+        append header " $net (V) |"
+        append rule "---|"
+    }
+    lappend text "$header Supply current (uA) |" "$rule---|"
     foreach result $results {
         set least [worstMargin [dict get $result records]]
-        lappend text "| [dict get $result corner] | [format %.1f [dict get $least margin]] | [recordName $least] |"
+        set row "| [dict get $result corner] | [format %.1f [dict get $least margin]] | [recordName $least] |"
+        foreach net $started {
+            append row " [format %.4f [dict get $result nets $net]] |"
+        }
+        lappend text "$row [format %.2f [expr {[dict get $result supply_current] * 1e6}]] |"
     }
     set records {}
     foreach result $results {

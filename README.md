@@ -2,13 +2,13 @@
 
 gangmargin is a Tcl sizing tool for bandgap and bias circuits on IHP SG13G2. It reads |VDS| and VDSAT of every device at every corner, finds the stack that runs out of supply, and fixes it. The tool is proved on one block, `bgr`, a bandgap reference with an eight-output bias distributor that sits beside noisy 1.2 V logic. The specification of the block is `signoff/bgr.limits.toml`, a locked copy that is never edited here.
 
-The block is built one cell at a time. The bipolar array `hbt_array` is the first cell, and it is carried from schematic to layout, DRC, LVS and extraction. Every other cell, bench, tool part and view of the plan stands as a row in `signoff/pending` until it is built.
+The block is built one cell at a time. The bipolar array `hbt_array` is the first cell, and it is carried from schematic to layout, DRC, LVS and extraction. The core `bgr_core` has a first-cut schematic, and the tool's op-point reader reads the margin of each of its devices at every corner. Every other cell, bench, tool part and view of the plan stands as a row in `signoff/pending` until it is built.
 
 | Cell | Contents | State |
 |---|---|---|
 | hbt_array | Q1, Q2 and Q3 of the core in a common-centroid grid with dummies and a guard ring | schematic, layout, DRC, LVS, extraction, bench |
-| res_array | R1, R2, the lift resistor and the multiplier resistors | not built |
-| bgr_core | bandgap core | not built |
+| res_array | R1, R2, the lift resistor RC and the multiplier resistors R3A and R3B, as chains of one rppd unit | schematic |
+| bgr_core | bandgap core: mirror with cascodes, amplifier, start-up, both arrays | first-cut schematic, margin bench |
 | bias_dist | bias distributor | not built |
 | bgr_top | bgr_core and bias_dist | not built |
 
@@ -22,10 +22,11 @@ On a fresh machine, two commands are all you need. Each one installs the Debian 
 |---|---|
 | `make signoff` | builds every netlist and layout from source, runs the own layout rules, then runs `signoff run signoff/bgr.toml` |
 | `make test` | runs every unit test, ending with a line `N passed, N failed, N skipped` |
+| `make margins` | reads the margin of every core device at every corner of the tool's set (`gangmargin margins`) |
 
 Both commands set `PDK=ihp-sg13g2` for their own runs, whatever your shell has.
 
-The continuous integration script `.ci/run` runs `make test`, builds everything, runs `signoff run signoff/bgr.toml` whole and prints `signoff/pending`. It passes with an empty HOME, because xschem is given a home of its own under `build/`.
+The continuous integration script `.ci/run` runs `make test`, builds everything, runs `make margins`, runs `signoff run signoff/bgr.toml` whole and prints `signoff/pending`. It passes with an empty HOME, because xschem is given a home of its own under `build/`.
 
 | Run of `.ci/run` on a clean clone | Wall time |
 |---|---|
@@ -62,21 +63,59 @@ The characterisation and its hand comparison are in `doc/reports/hbt_array.md`.
 
 The project's own rule `rules/guard_ring.py` fails unless every npn13G2 emitter lies inside a closed p+ ring that is tied through contacts under Metal1. Run it with `make rules`, or on any GDS as `$PYTHON_EXE rules/guard_ring.py FILE CELL`. Note that the PCell's own uncontacted ring around each device does not count.
 
+## bgr_core
+
+The core follows the plan. Branch A feeds Q1, branch B feeds R1 and Q2, and one lift resistor RC carries both from the joined emitters E12 to VSS. The output branch feeds R2 and Q3 with its VBE multiplier (R3A, R3B). A PMOS mirror (M1, M2, M3, M12) with cascodes (M1C, M2C, M3C) sets the branch currents from its gate PB, which the amplifier drives. The amplifier is the NMOS pair M5, M6 on the tail M4, with the PMOS loads M7, M8, and M9 to M11 start it. The schematic `xschem/bgr_core.sch` holds the MOS devices and CC, and its two arrays are cells of their own.
+
+| Port | Connection |
+|---|---|
+| VDD | 3.0 to 3.6 V supply |
+| VSS | ground |
+| VREF | bandgap output, for gate loads only |
+
+The sizes are a first cut, picked by hand from the plan's budget, and the equation sizer will replace them. Two devices differ from the plan. M12 feeds M13 without a cascode, and M7 and M8 run at half the current density of M1. Rows 18 and 19 of `doc/design_review.rst` give the failing cases behind both changes. At tt, 27 C and 3.3 V the core gives VREF = 1.1969 V and draws 29.2 uA (`make margins`, corner tt_typ_typ_3v3_27).
+
+`res_array` is written from `design/sizes.tcl` by `make schematics`, as hbt_array is, so that every resistor is drawn as the series units that the layout will use. Its ports are B, D2, VREF, C3, B3, E12 and VSS.
+
+## Margins
+
+`gangmargin margins` reads the operating point of every MOS device and every bipolar unit of a cell at each corner, and reports how much of the supply each device keeps. The margin of a MOS device is |vds| - vdss, taken from PSP's operating-point outputs. The devices listed as switches in `design/bgr.topology.tcl` are exempt. On an extracted netlist, each device is matched to its topology device by model, gate net and the unordered pair of drain and source nets, after any net piece suffix (`__...`) is stripped, so a device that matches nothing is named and is not exempt.
+
+| Option | Default | Meaning |
+|---|---|---|
+| -topology | design/bgr.topology.tcl | cell, ports, started window, devices and branches |
+| -corners | design/corners.tcl | the tool's corner set, 270 grid points and tt at 3.3 V |
+| -corner | * | run only the corners whose names match this pattern |
+| -netlist | build/netlist/CELL.spice | the netlist to read, schematic or extracted |
+| -header | none | run this one ngspice header instead of the corner set, as the signoff bench does |
+| -out | build/runs/margins | one run folder per corner, and the reports |
+| -jobs | number of cores | ngspice runs at a time, each on one thread |
+| -limit | 50 | margin in mV below which a device is listed |
+
+The last line is `min_margin_mv = N`, the least margin rounded down to 0.01 mV, and the line before it names the device and corner. The run folder holds `margins.md` (least margin of each device and of each corner), `margin_table.csv` (device by corner), `margins.csv` (every value of every MOS device) and `hbt.csv` (ic, vbe, vbc and VCE = vbe - vbc of each bipolar unit). A run fails if ngspice reports an error, falls back on a transient op, or lands outside the started window of VREF, or if a value is missing or a printed line does not parse.
+
+The signoff bench `margin` runs the same command on `$SIGNOFF_NETLIST` at each signoff corner. Until bgr_core is laid out, `signoff sim signoff/bgr.toml margin --schematic` runs it on the schematic. The first-cut core keeps at least 153.87 mV over the tool's set and 155.20 mV at the signoff corners. `doc/reports/margins.md` holds the table and the hand check.
+
 ## Tests
 
-The tests are tcltest files in `tests/`, run by `tests/all.tcl`. Test inputs of the project's own are in `tests/cases`, and planted faults are patches in `tests/faults`, applied by the tests to a copy of the project. Each test builds its own files under `build/tests`.
+The tests are tcltest files in `tests/`, run by `tests/all.tcl`. Test inputs of the project's own are in `tests/cases`, and planted faults are patches in `tests/faults`, applied to a copy of the project by the tests or by signoff. The fault `reader_best` makes the reader keep the largest margin, and signoff checks that `tests/margins.test` catches it. Each test builds its own files under `build/tests`.
 
 | File | What it holds |
 |---|---|
 | tests/hbt_array.test | schematic writer, netlist, layout generator for n = 1 and n = 2, bad inputs, guard ring on the real cell and on a copy of the generator with the ring removed |
 | tests/guard_ring.test | guard-ring rule on small layouts with a closed, cut, untied, partial and NWell ring, and on missing or garbled files |
+| tests/res_array.test | res_array schematic writer, bad sizes files, the unit chains, and the bgr_core netlist |
+| tests/corners.test | the tool's corner set, each bad corner file, the ngspice header, and every signoff corner in the set |
+| tests/topology.test | the branch topology and each bad topology file |
+| tests/margins.test | picking the least margin, the 50 mV limit, matching an extracted netlist, bad netlists and bad ngspice output |
+| tests/oppoint.test | the reader's runs: model output names, a deck with no DC solution, the core at tt with a hand check, bad command inputs, and a layout extracted at test time |
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | gangmargin/ | the tool, `bin/gangmargin` and `lib/*.tcl` |
-| design/ | sizes, and studies of the plan (`design/studies`) |
+| design/ | sizes, corner set, topology, and studies of the plan (`design/studies`) |
 | xschem/ | schematics and symbols |
 | layout/ | KLayout generators |
 | rules/ | the project's own layout rules |
@@ -85,4 +124,4 @@ The tests are tcltest files in `tests/`, run by `tests/all.tcl`. Test inputs of 
 | doc/ | design review and reports |
 | tests/ | tcltest files, cases, fixtures and fault patches |
 
-The design review of the plan, with the test or run that covers each finding, is in `doc/design_review.rst`.
+The design review of the plan, with the test or run that covers each finding, is in `doc/design_review.rst`. Reports of characterisation and studies are in `doc/reports`.
