@@ -32,7 +32,7 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/netlist.sh
 
 build/netlist/bgr_core.spice: xschem/hbt_array.sch xschem/hbt_array.sym xschem/res_array.sch xschem/res_array.sym
 
-build/gds/hbt_array.gds: layout/hbt_array.py build/netlist/hbt_array.spice
+build/gds/hbt_array.gds: layout/hbt_array.py layout/drawing.py build/netlist/hbt_array.spice
 	@mkdir -p $(@D)
 	$(KLAYOUT) -r $< -rd netlist=build/netlist/hbt_array.spice -rd gds=$@
 

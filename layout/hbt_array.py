@@ -1,9 +1,14 @@
 # hbt_array layout generator
 
+import os
 import re
 import sys
 
 import pya
+
+# Find the shared drawing helpers beside this generator
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from drawing import Drawing
 
 # Grid and wiring dimensions in um
 PITCH_X = 7.1
@@ -160,26 +165,6 @@ def place(units, count):
     return grid, rows, columns
 
 
-# Drawing helpers
-
-class Drawing:
-    def __init__(self, layout, cell):
-        self.layout = layout
-        self.cell = cell
-        self.index = {name: layout.layer(*number) for name, number in LAYERS.items()}
-
-    def box(self, layer, left, bottom, right, top):
-        self.cell.shapes(self.index[layer]).insert(pya.DBox(left, bottom, right, top))
-
-    def square(self, layer, x, y, size):
-        half = size / 2.0
-        self.box(layer, x - half, y - half, x + half, y + half)
-
-    def label(self, name, x, y):
-        self.square("Metal3.pin", x, y, SPINE)
-        self.cell.shapes(self.index["Metal3.text"]).insert(pya.DText(name, pya.DTrans(x, y)))
-
-
 # Channels and tracks
 
 def channel_nets(grid, rows):
@@ -227,7 +212,7 @@ def build(netlist, gds_path):
     layout.technology_name = "sg13g2"
     layout.dbu = 0.001
     top = layout.create_cell("hbt_array")
-    draw = Drawing(layout, top)
+    draw = Drawing(layout, top, LAYERS, "Metal3", SPINE)
 
     library = pya.Library.library_by_name("SG13_dev")
     if library is None:

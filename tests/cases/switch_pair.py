@@ -1,8 +1,13 @@
 # switch_pair test layout
 
+import os
 import sys
 
 import pya
+
+# Find the shared drawing helpers beside the generators
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "layout"))
+from drawing import Drawing
 
 LAYERS = {
     "GatPoly": (5, 0),
@@ -40,24 +45,6 @@ def fail(message):
     sys.exit(1)
 
 
-class Drawing:
-    def __init__(self, layout, cell):
-        self.layout = layout
-        self.cell = cell
-        self.index = {name: layout.layer(*number) for name, number in LAYERS.items()}
-
-    def box(self, layer, left, bottom, right, top):
-        self.cell.shapes(self.index[layer]).insert(pya.DBox(left, bottom, right, top))
-
-    def square(self, layer, x, y, size):
-        half = size / 2.0
-        self.box(layer, x - half, y - half, x + half, y + half)
-
-    def label(self, name, x, y):
-        self.square("Metal1.pin", x, y, PIN)
-        self.cell.shapes(self.index["Metal1.text"]).insert(pya.DText(name, pya.DTrans(x, y)))
-
-
 def pcell(layout, name, parameters):
     cell = layout.create_cell(name, "SG13_dev", parameters)
     if cell is None:
@@ -77,7 +64,7 @@ def build(gds_path):
     layout.technology_name = "sg13g2"
     layout.dbu = 0.001
     top = layout.create_cell("switch_pair")
-    draw = Drawing(layout, top)
+    draw = Drawing(layout, top, LAYERS, "Metal1", PIN)
 
     if pya.Library.library_by_name("SG13_dev") is None:
         raise GeneratorError("the kit's PCell library SG13_dev is not loaded (set KLAYOUT_PATH to the kit's klayout folder)")
