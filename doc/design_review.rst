@@ -117,16 +117,16 @@ This table carries every finding raised against the plan of the bgr block, in th
      - Not yet (``fault:shift_resistor``; lift_short comes with the layout of the core).
    * - 18
      - A cascoded tail-bias branch gives the core a second zero-current state.
-     - With M12C, the cascode gate PC comes from M14 and M15, M15 from NB, and NB through M12C from PC. In a 1 us power-up at ff, -40 C, the start-up switch pulls PB to 0 V while PC sits at 3.25 V, every cascode stays off and VREF ends at 0.07 mV.
+     - With M12C, the cascode gate PC comes from M14 and M15, M15 from NB, and NB through M12C from PC. In a 1 us power-up at ff, bcs, 3.6 V and -40 C, the start-up switch pulls PB to 0 V while PC sits at 3.25 V and NB at 0.24 V, every cascode stays off and VREF ends at 0.069 mV.
      - high
      - M12 feeds M13 without a cascode, so NB follows PB alone and the start-up kick reaches the cascode bias. The tail current does not need the cascode.
-     - The first-cut schematic has no M12C, and the topology's tail_bias branch is M12, M13. The start-up bench that holds it at every corner is not built (``bgr:spec:startup``).
+     - The first-cut schematic has no M12C, and the topology's tail_bias branch is M12, M13. The states study (``design/studies/states/run_states.sh``, report ``doc/reports/core_states.md``) repeats the power-up with M12C put back, and powers up the drawn core to between 1.1889 and 1.2090 V at the six signoff corners with a 10 ns maximum step. No signoff bench holds it yet (``bgr:spec:startup``).
    * - 19
      - Amplifier loads at the current density of M1 let the core latch at a high current.
-     - With M7 and M8 at half the width of M1 (the same density at 2.5 uA), the ``.op`` at ff, bcs, 3.6 V finds VREF at 3.30 V (-40 C) and 3.07 V (125 C), and a transient that starts from it stays there after a 50 mV supply step. At that state M7's VSG at 41 uA pulls the load node to the tail node, so both input devices are in triode.
+     - With M7 and M8 at half the width of M1 (the same density at 2.5 uA), the ``.op`` at ff, bcs, 3.6 V finds VREF at 3.31 V (-40 C) and 3.13 V (125 C), and a transient from it stays there after a supply step of +50 mV or -50 mV (VREF 3.07 to 3.33 V). In that state M7 carries 46 uA (33 uA at 125 C) and holds the load node PL 18 mV above the tail node, so M5 and M6 sit in triode (VDS - VDSAT of -0.81 and -0.93 V). With these loads the ``.op`` finds no solution at all at tt and at ss_hot.
      - high
-     - M7 and M8 run at half the density of M1 (10/5 um each at 2.5 uA). A 200 uA pull on PB for 2 us then returns to 1.19 V at tt, ss_cold, ss_hot, ff_cold, ff_hot and ss_hot_bcs. The systematic offset this adds is below 0.5 mV at the input (VREF 1.1908 V against 1.1936 V at ff_cold).
-     - The first-cut schematic. The ``.op`` of every one of the 271 tool corners lands in the started window of VREF (``make margins``). The kick study was run as a plain deck outside the project, and no bench holds it yet.
+     - M7 and M8 run at half the density of M1 (10/5 um each at 2.5 uA). A 200 uA pull on PB for 2 us then returns the core to its ``.op`` value, 1.1889 to 1.2090 V, at all six signoff corners, where the equal loads stay latched at 3.34 V (ff_cold) and 3.06 V (ff_hot). At ss_cold and ss_hot_bcs, where both load sizes start, the equal loads put VREF 2.7 and 5.8 mV higher. The input-referred offset of the change has not been computed.
+     - The first-cut schematic, and the states study (``design/studies/states/run_states.sh``, report ``doc/reports/core_states.md``), which runs the ``.op``, the kick and the supply steps. The ``.op`` of every one of the 271 tool corners lands in the started window of VREF (``make margins``). No signoff bench holds the kick yet.
    * - 20
      - The rppd unit chains stall ngspice's operating point.
      - At sf_wcs_wcs_3v6_27 and tt_wcs_bcs_3v6_27 the 228 rppd units leave the matrix singular in gmin stepping; the op takes 62 s and 47 s and then fails.
@@ -140,11 +140,11 @@ This table carries every finding raised against the plan of the bgr block, in th
      - The reader fails any run whose log shows the transient fallback, an error line or an aborted simulation.
      - Test ``no-dc-solution`` runs such a deck through ngspice and the reader's log check.
    * - 22
-     - A 1 us power-up at ff_hot aborts in ngspice.
-     - A transient from 0 V with a 1 us ramp stops at 0.35 us with "Timestep too small" at Q3 (a plain deck with ``tran 10n 100u 0 50n``).
+     - A 1 us power-up aborts in ngspice at most corners with the default solver.
+     - With ``tran 10n 100u 0 50n`` and the trapezoidal method, the power-up of the drawn core stops with "Timestep too small" at tt, ss_cold, ss_hot and ff_hot, between 0.35 and 0.51 us, at Q1 or Q3. With ``method=gear`` it stops at ss_hot_bcs instead. Only a 10 ns maximum step reaches 100 us at all six signoff corners.
      - medium
-     - The startup bench must bound its step and set its solver so that every corner runs to the end; a run that stops is a failure.
-     - Not yet (``bgr:spec:startup``).
+     - The startup bench bounds its step at 10 ns or less and counts a run that stops as a failure.
+     - The states study (``design/studies/states/run_states.sh``, report ``doc/reports/core_states.md``). The startup bench is not built (``bgr:spec:startup``).
    * - 23
      - Net pieces of an rc extraction are not named NET__n.
      - ``signoff extract`` with rc parasitics writes pieces such as ``D__label2xt0``, so stripping a numeric suffix would leave them apart from their net.
