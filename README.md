@@ -28,12 +28,12 @@ Both commands set `PDK=ihp-sg13g2` for their own runs, whatever your shell has.
 
 The continuous integration script `.ci/run` runs `make test`, builds everything, runs `make margins`, runs `signoff run signoff/bgr.toml` whole and prints `signoff/pending`. It passes with an empty HOME, because xschem is given a home of its own under `build/`.
 
-| Run of `.ci/run` on a clean clone | Wall time |
-|---|---|
-| 8 cores | 33 s |
-| `taskset -c 0,1` | 34 s |
+| Run of `.ci/run` on a clean clone | Wall time | of which `make margins` (271 ngspice runs) |
+|---|---|---|
+| 8 cores | 61 s | 25.5 s, 8 runs at a time |
+| `taskset -c 0,1` | 136 s | 91.3 s, 2 runs at a time |
 
-Both times were measured on this machine at commit 697525e, on clean clones with an empty HOME. No fault, mismatch run or start-up bench is in the flow yet, so both must be measured again when they land.
+Both times were measured on this machine at commit e76d597, on clean clones with an empty HOME. No layout fault, mismatch run or start-up bench is in the flow yet, so both must be measured again when they land.
 
 ## hbt_array
 
