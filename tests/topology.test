@@ -20,12 +20,17 @@ test topology-real {the bgr_core topology reads with 26 devices and 10 branches}
 } -result {{cell ports started devices branches} bgr_core 26 10}
 
 test topology-real-accessors {the real file has three switches, three HBTs, five resistors and its ports} -body {
-    puts "topology: accessors on the real file"
+    puts "topology: devices and ports of the real file"
     set topology [::gangmargin::readTopology $topologyFile]
-    list [::gangmargin::devicesWithRole $topology switch] \
-        [::gangmargin::devicesOfKind $topology hbt] \
-        [llength [::gangmargin::devicesOfKind $topology resistor]] \
-        [llength [::gangmargin::devicesOfKind $topology mos]] \
+    set switches {}
+    set kinds {}
+    dict for {name device} [dict get $topology devices] {
+        if {[dict get $device role] eq "switch"} {
+            lappend switches $name
+        }
+        dict lappend kinds [::gangmargin::modelKind [dict get $device model]] $name
+    }
+    list $switches [dict get $kinds hbt] [llength [dict get $kinds resistor]] [llength [dict get $kinds mos]] \
         [::gangmargin::portNet $topology supply] [::gangmargin::portNet $topology ground] \
         [dict get $topology started VREF]
 } -result {{M9 M10 M11} {Q1 Q2 Q3} 5 18 VDD VSS {1.0 1.4}}
@@ -50,18 +55,6 @@ test topology-model-kind {model kinds, in any case} -body {
         ::gangmargin::modelKind $model
     }
 } -result {mos mos hbt hbt resistor resistor resistor capacitor {} {}}
-
-test topology-polarity {MOS polarity} -body {
-    puts "topology: MOS polarity"
-    lmap model {sg13_hv_nmos sg13_hv_pmos SG13_LV_NMOS sg13_lv_pmos} {
-        ::gangmargin::mosPolarity $model
-    }
-} -result {n p n p}
-
-test topology-polarity-refused {the polarity of a resistor is refused} -body {
-    puts "topology: polarity of rppd"
-    ::gangmargin::mosPolarity rppd
-} -returnCodes error -result {'rppd' is not a MOS model}
 
 # Refuse each bad case, naming its file and key or branch
 foreach {name about expected} {

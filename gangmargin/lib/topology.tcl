@@ -33,15 +33,6 @@ proc ::gangmargin::modelKind {model} {
     return {}
 }
 
-# Give the polarity of a MOS model, n or p
-proc ::gangmargin::mosPolarity {model} {
-    if {[modelKind $model] ne "mos"} {
-        error "'$model' is not a MOS model"
-    }
-    regexp {_([np])mos$} [string tolower $model] -> polarity
-    return $polarity
-}
-
 # List the nets that carry the current of one device
 proc ::gangmargin::currentPath {device} {
     switch -- [modelKind [dict get $device model]] {
@@ -60,28 +51,6 @@ proc ::gangmargin::portNet {topology role} {
         }
     }
     error "topology of [dict get $topology cell] has no $role port"
-}
-
-# List the devices whose model is of one kind
-proc ::gangmargin::devicesOfKind {topology kind} {
-    set names {}
-    dict for {name device} [dict get $topology devices] {
-        if {[modelKind [dict get $device model]] eq $kind} {
-            lappend names $name
-        }
-    }
-    return $names
-}
-
-# List the devices that have one role
-proc ::gangmargin::devicesWithRole {topology role} {
-    set names {}
-    dict for {name device} [dict get $topology devices] {
-        if {[dict get $device role] eq $role} {
-            lappend names $name
-        }
-    }
-    return $names
 }
 
 # Check that a value is one net name
