@@ -155,16 +155,21 @@ proc ::gangmargin::readCorners {path} {
     return $result
 }
 
+# Folder of the IHP kit, under PDK_ROOT or /opt/pdk
+proc ::gangmargin::kitPath {} {
+    set root /opt/pdk
+    if {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne ""} {
+        set root $::env(PDK_ROOT)
+    }
+    return [file join [file normalize $root] ihp-sg13g2]
+}
+
 # Write the ngspice header of one corner
 proc ::gangmargin::cornerHeader {corner {seed 1}} {
     if {![string is entier -strict $seed] || $seed < 1} {
         error "corner [dict get $corner name]: seed must be a whole number of 1 or more, not '$seed'"
     }
-    set kit /opt/pdk
-    if {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne ""} {
-        set kit $::env(PDK_ROOT)
-    }
-    set models [file join [file normalize $kit] ihp-sg13g2 libs.tech ngspice models]
+    set models [file join [kitPath] libs.tech ngspice models]
 
     # List the model libraries and their sections
     set libraries [list \

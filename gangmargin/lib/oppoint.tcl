@@ -359,7 +359,7 @@ proc ::gangmargin::measure {topology netlistPath runs outDir jobs} {
     }
 
     # Copy the kit's ngspice set-up beside each deck
-    set kit [file join [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}] ihp-sg13g2]
+    set kit [kitPath]
     set spiceinit [file join $kit libs.tech ngspice .spiceinit]
     if {![file exists $spiceinit]} {
         error "$spiceinit: the kit's ngspice set-up is missing"
