@@ -19,3 +19,26 @@ res_array {
     R3A {units 28}
     R3B {units 188}
 }
+
+# First-cut MOS and MIM capacitor sizes of bgr_core, in metres, with ng the finger count
+bgr_core {
+    M1 {w 10e-6 l 5e-6 ng 2}
+    M2 {w 10e-6 l 5e-6 ng 2}
+    M3 {w 10e-6 l 5e-6 ng 2}
+    M12 {w 10e-6 l 5e-6 ng 2}
+    M1C {w 10e-6 l 1e-6 ng 2}
+    M2C {w 10e-6 l 1e-6 ng 2}
+    M3C {w 10e-6 l 1e-6 ng 2}
+    M14 {w 1e-6 l 10e-6 ng 1}
+    M15 {w 5e-6 l 2e-6 ng 1}
+    M13 {w 10e-6 l 2e-6 ng 2}
+    M4 {w 10e-6 l 2e-6 ng 2}
+    M5 {w 20e-6 l 2e-6 ng 4}
+    M6 {w 20e-6 l 2e-6 ng 4}
+    M7 {w 10e-6 l 5e-6 ng 2}
+    M8 {w 10e-6 l 5e-6 ng 2}
+    M9 {w 1e-6 l 1e-6 ng 1}
+    M10 {w 2e-6 l 1e-6 ng 1}
+    M11 {w 0.3e-6 l 10e-6 ng 1}
+    CC {w 26e-6 l 26e-6}
+}

@@ -63,12 +63,12 @@ test schematic-committed {the committed res_array.sch is what the writer makes f
     list $status [expr {[readText [file join $folder res_array.sch]] eq [readText [file join $root xschem res_array.sch]]}]
 } -result {0 1}
 
-test schematic-both-cells {the writer writes hbt_array.sch and res_array.sch and names both} -body {
+test schematic-every-cell {the writer writes all three schematics and names each} -body {
     set folder [scratch res-both]
     lassign [run tclsh $gangmargin write-schematic -out $folder] status output
     list $status [lsort [glob -tails -directory $folder *.sch]] \
-        [string match *hbt_array.sch* $output] [string match *res_array.sch* $output]
-} -result {0 {hbt_array.sch res_array.sch} 1 1}
+        [string match *hbt_array.sch* $output] [string match *res_array.sch* $output] [string match *bgr_core.sch* $output]
+} -result {0 {bgr_core.sch hbt_array.sch res_array.sch} 1 1 1}
 
 test schematic-garbled {a sizes file with an unbalanced brace in res_array fails and names the file} -body {
     lassign [writeCase sizes_res_garbled] status output written

@@ -8,6 +8,16 @@ set ::gangmargin::npnPins {C {20 -30} B {-20 0} E {20 30} S {20 0}}
 # Pin offsets of the kit's rppd symbol
 set ::gangmargin::rppdPins {P {0 -30} M {0 30}}
 
+# Folder of the committed schematics, found from this file so that any working folder will do
+set ::gangmargin::xschemFolder [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] xschem]
+
+# Symbols of bgr_core that take their sizes from the sizes file, with the keys each takes
+set ::gangmargin::sizedSymbols {
+    sg13_hv_pmos {w l ng}
+    sg13_hv_nmos {w l ng}
+    cap_cmim {w l}
+}
+
 # Resistors of the res_array cell and the nets at the ends of each chain
 set ::gangmargin::resistorEnds {
     R1 {B D2}
@@ -147,19 +157,261 @@ proc ::gangmargin::resArraySchematic {width length counts} {
     return "[join $lines \n]\n"
 }
 
-# Write every generated schematic from the sizes file, checking all sizes before writing any
-proc ::gangmargin::writeSchematics {sizesPath outDir} {
+# Write a length in metres in xschem's micron form, rounded to 1 nm
+proc ::gangmargin::microns {metres} {
+    set nanometres [expr {round($metres * 1e9)}]
+    set fraction [string trimright [format %03d [expr {$nanometres % 1000}]] 0]
+    set text [expr {$nanometres / 1000}]
+    if {$fraction ne ""} {
+        append text . $fraction
+    }
+    return ${text}u
+}
+
+# Name of the instance a record of a schematic holds, for messages
+proc ::gangmargin::recordLabel {record} {
+    if {[regexp {name=([^\s\\{}]+)} $record -> name]} {
+        return "instance '$name'"
+    }
+    return "the record"
+}
+
+# Split a schematic into records, each as its first line and its first and last index
+proc ::gangmargin::schematicRecords {text path} {
+    set records {}
+    set start 0
+    set first 1
+    set line 1
+    set depth 0
+    set index 0
+    while {[regexp -indices -start $index {[\\{}\n]} $text match]} {
+        set index [lindex $match 0]
+        switch -- [string index $text $index] {
+            "\\" {
+                incr index
+                if {[string index $text $index] eq "\n"} {
+                    incr line
+                }
+            }
+            "\{" {
+                incr depth
+            }
+            "\}" {
+                if {[incr depth -1] < 0} {
+                    error "$path: line $line: [recordLabel [string range $text $start $index]] has a closing brace without an opening one"
+                }
+            }
+            "\n" {
+                if {$depth == 0} {
+                    lappend records [list $first $start [expr {$index - 1}]]
+                    set start [expr {$index + 1}]
+                    set first [expr {$line + 1}]
+                }
+                incr line
+            }
+        }
+        incr index
+    }
+    if {$depth > 0} {
+        error "$path: line $first: the braces of [recordLabel [string range $text $start end]] do not close"
+    }
+    if {$start < [string length $text]} {
+        lappend records [list $first $start [expr {[string length $text] - 1}]]
+    }
+    return $records
+}
+
+# Find the key=value words of an attribute string, as key, value start and value end
+proc ::gangmargin::attributeWords {attributes} {
+    set words {}
+    set index 0
+    while {[regexp -indices -start $index {\S} $attributes match]} {
+        set index [lindex $match 0]
+
+        # Skip a word that sets nothing
+        if {![regexp -indices -start $index {\A[^\s=]+=} $attributes match]} {
+            regexp -indices -start $index {\A\S+} $attributes match
+            set index [expr {[lindex $match 1] + 1}]
+            continue
+        }
+        set key [string range $attributes $index [expr {[lindex $match 1] - 1}]]
+        set index [expr {[lindex $match 1] + 1}]
+
+        # Read a quoted or a bare value
+        if {[string index $attributes $index] eq "\""} {
+            if {![regexp -indices -start $index {\A"(?:[^"\\]|\\.)*"} $attributes match]} {
+                return -code error "the quote of '$key' does not close"
+            }
+            lappend words $key [expr {$index + 1}] [expr {[lindex $match 1] - 1}]
+        } else {
+            regexp -indices -start $index {\A(?:[^\s\\]|\\.)*} $attributes match
+            lappend words $key $index [lindex $match 1]
+        }
+        set index [expr {[lindex $match 1] + 1}]
+    }
+    return $words
+}
+
+# Instances of a schematic by name, each a list of its symbol, line and the places of its attributes
+proc ::gangmargin::schematicInstances {text path} {
+    variable sizedSymbols
+    set instances {}
+    foreach record [schematicRecords $text $path] {
+        lassign $record line start end
+        set body [string range $text $start $end]
+        if {![string match "C *" $body]} {
+            continue
+        }
+        set label [recordLabel $body]
+        if {![regexp -indices {^C \{((?:[^\\{}]|\\.)*)\} +\S+ +\S+ +\S+ +\S+ +\{((?:[^\\{}]|\\.)*)\}[ \t\r]*$} $body -> symbolSpan attributeSpan]} {
+            error "$path: line $line: cannot parse the attribute braces of $label"
+        }
+        set symbol [file rootname [file tail [string range $body {*}$symbolSpan]]]
+        set offset [expr {$start + [lindex $attributeSpan 0]}]
+        set attributes [string range $body {*}$attributeSpan]
+        if {[catch {attributeWords $attributes} words]} {
+            error "$path: line $line: cannot parse the attribute braces of $label: $words"
+        }
+
+        # Place each value in the whole text
+        set places {}
+        set name ""
+        foreach {key first last} $words {
+            if {$key eq "name"} {
+                set name [string range $attributes $first $last]
+            }
+            dict lappend places $key [list [expr {$offset + $first}] [expr {$offset + $last}]]
+        }
+        if {$name eq ""} {
+            if {[dict exists $sizedSymbols $symbol]} {
+                error "$path: line $line: the $symbol has no name"
+            }
+            continue
+        }
+        dict lappend instances $name [dict create symbol $symbol line $line places $places]
+    }
+    return $instances
+}
+
+# Fetch a device length in metres, from 1 nm up to below 1 mm
+proc ::gangmargin::needDeviceLength {data path args} {
+    set value [need $data $path {*}$args]
+    set number [decimal $value]
+    if {$number eq "" || $number < 1e-9 || $number >= 1e-3} {
+        error "$path: key '[join $args .]' must be a plain number of metres, at least 1e-9 and below 1e-3, such as 10e-6, not '$value'"
+    }
+    return $number
+}
+
+# Fetch a finger count, a plain whole number of 1 or more
+proc ::gangmargin::needFingers {data path args} {
+    set value [need $data $path {*}$args]
+    if {![regexp {^[0-9]+$} $value] || [scan $value %d] < 1} {
+        error "$path: key '[join $args .]' must be a whole number of 1 or more, not '$value'"
+    }
+    return [scan $value %d]
+}
+
+# Text of bgr_core.sch with the sizes of the section put into the schematic at path
+proc ::gangmargin::coreSchematic {sizes sizesPath path} {
+    variable sizedSymbols
+    if {![file readable $path]} {
+        error "$path: schematic not found or not readable"
+    }
+
+    # Read bytes, so that line ends and any other text come back as they were
+    set channel [open $path r]
+    fconfigure $channel -translation binary
+    set text [read $channel]
+    close $channel
+    set instances [schematicInstances $text $path]
+    set section [needDict $sizes $sizesPath bgr_core]
+
+    # Refuse a drawn-twice instance that takes sizes or is given them
+    dict for {name copies} $instances {
+        set symbol [dict get [lindex $copies 0] symbol]
+        if {[llength $copies] > 1 && ([dict exists $sizedSymbols $symbol] || [dict exists $section $name])} {
+            set lines [lmap copy $copies {dict get $copy line}]
+            error "$path: instance '$name' is in the schematic [llength $copies] times, on lines [join $lines {, }]"
+        }
+    }
+
+    set edits {}
+    dict for {name -} $section {
+        if {![dict exists $instances $name]} {
+            error "$sizesPath: instance 'bgr_core.$name' is not in $path"
+        }
+        set instance [lindex [dict get $instances $name] 0]
+        set symbol [dict get $instance symbol]
+        if {![dict exists $sizedSymbols $symbol]} {
+            error "$sizesPath: instance 'bgr_core.$name' is a $symbol in $path, not a device the section sizes"
+        }
+
+        # Check the keys against the symbol
+        set keys [dict get $sizedSymbols $symbol]
+        set entry [needDict $sizes $sizesPath bgr_core $name]
+        if {[dict exists $entry ng] && "ng" ni $keys} {
+            error "$sizesPath: key 'bgr_core.$name.ng' is not allowed, because $name is a $symbol, which has no fingers"
+        }
+        refuseUnknown $entry $sizesPath $keys bgr_core $name
+
+        # Turn each size into the text of its attribute
+        foreach key $keys {
+            if {$key eq "ng"} {
+                set value [needFingers $sizes $sizesPath bgr_core $name ng]
+            } else {
+                set value [microns [needDeviceLength $sizes $sizesPath bgr_core $name $key]]
+            }
+            set places [dict get $instance places]
+            if {![dict exists $places $key]} {
+                error "$path: line [dict get $instance line]: instance '$name' has no '$key' attribute to set"
+            }
+            if {[llength [dict get $places $key]] > 1} {
+                error "$path: line [dict get $instance line]: instance '$name' gives '$key' more than once"
+            }
+            lappend edits [list {*}[lindex [dict get $places $key] 0] $value]
+        }
+    }
+
+    # Refuse a sized instance that the section leaves out, so that no size is left stale
+    dict for {name copies} $instances {
+        set symbol [dict get [lindex $copies 0] symbol]
+        if {[dict exists $sizedSymbols $symbol] && ![dict exists $section $name]} {
+            error "$sizesPath: missing instance 'bgr_core.$name', a $symbol of $path"
+        }
+    }
+
+    # Replace from the end, so that the places still to come keep their index
+    foreach edit [lsort -integer -decreasing -index 0 $edits] {
+        lassign $edit first last value
+        set text [string range $text 0 $first-1]$value[string range $text $last+1 end]
+    }
+    return $text
+}
+
+# Write every generated schematic from the sizes file, checking all inputs before writing any
+proc ::gangmargin::writeSchematics {sizesPath outDir {sourceDir ""}} {
+    variable xschemFolder
+    if {$sourceDir eq ""} {
+        set sourceDir $xschemFolder
+    }
     set sizes [readDictFile $sizesPath]
     set units [needCount $sizes $sizesPath hbt_array units]
     lassign [resistorSizes $sizes $sizesPath] width length counts
     set texts [dict create \
         hbt_array.sch [hbtArraySchematic $units] \
-        res_array.sch [resArraySchematic $width $length $counts]]
+        res_array.sch [resArraySchematic $width $length $counts] \
+        bgr_core.sch [coreSchematic $sizes $sizesPath [file join $sourceDir bgr_core.sch]]]
+    if {![file isdirectory $outDir]} {
+        error "$outDir: output folder not found"
+    }
 
+    # Write bytes, so that bgr_core.sch keeps the line ends it was read with
     set targets {}
     dict for {name text} $texts {
         set target [file join $outDir $name]
         set channel [open $target w]
+        fconfigure $channel -translation binary
         puts -nonewline $channel $text
         close $channel
         lappend targets $target
