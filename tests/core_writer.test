@@ -209,7 +209,7 @@ test core-braces-no-opening {attributes without their opening brace fail, naming
 } -result {1 1 1}
 
 test core-no-attribute {a MOS of the schematic without an ng attribute to set fails, naming it} -body {
-    failingSource no-attribute {^(C .*\{name=M15 .*) ng=1(.*)$} {\1\2} \
+    failingSource no-attribute {^(C .*\{name=M15 .*) ng=\d+(.*)$} {\1\2} \
         {line * instance 'M15' has no 'ng' attribute to set*}
 } -result {1 1 1}
 

@@ -108,17 +108,27 @@ test netlist-ports {res_array has the ports B D2 VREF C3 B3 E12 VSS in that orde
     lindex [subcircuit $resNetlist res_array] 0
 } -result {.subckt res_array B D2 VREF C3 B3 E12 VSS}
 
-test netlist-chains {each resistor is a chain of its units between the right nets} -body {
+# Unit counts of the committed sizes
+set sizes [dict get [readText [file join $root design sizes.tcl]] res_array]
+set counts {}
+foreach resistor {R1 R2 RC R3A R3B} {
+    dict set counts $resistor [dict get $sizes $resistor units]
+}
+
+test netlist-chains {each resistor is a chain of its units from design/sizes.tcl between the right nets} -body {
     set lines [subcircuit $resNetlist res_array]
     set walks {}
-    foreach {resistor first} {1 B 2 VREF C E12 3A C3 3B B3} {
+    set expected {}
+    foreach {resistor first last} {1 B D2 2 VREF C3 C E12 VSS 3A C3 B3 3B B3 VSS} {
         puts "res_array: walking R$resistor from $first"
         lappend walks R$resistor [walkChain $lines $resistor $first]
+        set count [dict get $counts R$resistor]
+        lappend expected R$resistor [list $count $count $last]
     }
-    set walks
-} -result {R1 {1 1 D2} R2 {7 7 C3} RC {4 4 VSS} R3A {28 28 B3} R3B {188 188 VSS}}
+    expr {$walks eq $expected ? "match" : "walked $walks, expected $expected"}
+} -result match
 
-test netlist-units {res_array holds 228 rppd units and nothing else} -body {
+test netlist-units {res_array holds the units of design/sizes.tcl and nothing else} -body {
     set units 0
     set others 0
     foreach line [lrange [subcircuit $resNetlist res_array] 1 end-1] {
@@ -128,8 +138,8 @@ test netlist-units {res_array holds 228 rppd units and nothing else} -body {
             incr others
         }
     }
-    list $units $others
-} -result {228 0}
+    list [expr {$units - [tcl::mathop::+ {*}[dict values $counts]]}] $others
+} -result {0 0}
 
 test core-devices {bgr_core has the ports VDD VSS VREF, the arrays, XM1 to XM15 with the cascodes and XCC} -body {
     set lines [subcircuit $coreNetlist bgr_core]

@@ -14,8 +14,9 @@ kit=${PDK_ROOT:-/opt/pdk}/ihp-sg13g2
 home=$root/build/home
 mkdir -p "$folder" "$home/.xschem"
 
-# Point xschem at the project's symbols, because it does not search the folder of the schematic
-export XSCHEM_USER_LIBRARY_PATH=$root/xschem
+# Point xschem at the schematic's own folder, then the project's symbols, because it does not
+# search the folder of the schematic; a sized copy elsewhere then netlists its own sub-cells
+export XSCHEM_USER_LIBRARY_PATH=$(dirname "$schematic"):$root/xschem
 
 # Keep the undo buffer in memory, because runs that start together can otherwise write no netlist
 cd "$folder"

@@ -89,7 +89,8 @@ proc ::gangmargin::benchNode {net ports} {
 }
 
 # Text of the op deck of one corner
-proc ::gangmargin::opDeck {topology netlist devices header netlistPath title} {
+#   nets: further cell nets whose voltages are printed
+proc ::gangmargin::opDeck {topology netlist devices header netlistPath title {nets {}}} {
     variable mosQuantities
     variable hbtQuantities
     set cell [dict get $topology cell]
@@ -135,6 +136,9 @@ proc ::gangmargin::opDeck {topology netlist devices header netlistPath title} {
         foreach net [dict keys [dict get $topology started]] {
             lappend lines "print v([benchNode $net $ports])"
         }
+    }
+    foreach net $nets {
+        lappend lines "print v([benchNode $net $ports])"
     }
     lappend lines "print i(vsupply)" "echo gangmargin-end" ".endc" ".end" ""
     return [join $lines \n]
@@ -197,7 +201,7 @@ proc ::gangmargin::marginMv {vds vdss} {
 }
 
 # Operating points of one corner from its values
-proc ::gangmargin::cornerResult {devices topology values corner} {
+proc ::gangmargin::cornerResult {devices topology values corner {nets {}}} {
     variable mosQuantities
     variable hbtQuantities
     set records {}
@@ -226,7 +230,7 @@ proc ::gangmargin::cornerResult {devices topology values corner} {
     }
 
     # Check the started window
-    set nets {}
+    set started {}
     if {[dict exists $topology started]} {
         dict for {net window} [dict get $topology started] {
             set vector "v([benchNode $net [dict get $topology ports]])"
@@ -238,14 +242,24 @@ proc ::gangmargin::cornerResult {devices topology values corner} {
             if {$voltage < $low || $voltage > $high} {
                 error "$corner: $net is [format %.4f $voltage] V, outside the started window $low to $high V, so the operating point is not the started core"
             }
-            dict set nets $net $voltage
+            dict set started $net $voltage
         }
     }
     if {![dict exists $values i(vsupply)]} {
         error "$corner: no value for i(vsupply)"
     }
     set supplyCurrent [expr {-[dict get $values i(vsupply)]}]
-    return [dict create corner $corner records $records nets $nets supply_current $supplyCurrent]
+
+    # Read the further nets
+    set voltages {}
+    foreach net $nets {
+        set vector "v([benchNode $net [dict get $topology ports]])"
+        if {![dict exists $values $vector]} {
+            error "$corner: no value for $vector"
+        }
+        dict set voltages $net [dict get $values $vector]
+    }
+    return [dict create corner $corner records $records nets $started supply_current $supplyCurrent voltages $voltages]
 }
 
 # Least margin over every MOS record that is not exempt
@@ -348,7 +362,8 @@ proc ::gangmargin::writeFile {path text} {
 
 # Simulate every corner and read its operating points
 #   runs: list of corner name and header text pairs
-proc ::gangmargin::measure {topology netlistPath runs outDir jobs} {
+#   nets: further cell nets whose voltages each result holds
+proc ::gangmargin::measure {topology netlistPath runs outDir jobs {nets {}}} {
     set netlistPath [file normalize $netlistPath]
     set netlist [readSpice $netlistPath]
     set cell [dict get $topology cell]
@@ -373,7 +388,7 @@ proc ::gangmargin::measure {topology netlistPath runs outDir jobs} {
         file delete -force $folder
         file mkdir $folder
         file copy -force $spiceinit [file join $folder .spiceinit]
-        writeFile [file join $folder deck.sp] [opDeck $topology $netlist $devices $header $netlistPath "gangmargin margins: $cell at $corner"]
+        writeFile [file join $folder deck.sp] [opDeck $topology $netlist $devices $header $netlistPath "gangmargin margins: $cell at $corner" $nets]
         lappend folders $folder
     }
 
@@ -388,7 +403,7 @@ proc ::gangmargin::measure {topology netlistPath runs outDir jobs} {
         if {[catch {
             checkLog $output $errors $status
             set values [parseValues $output]
-            lappend results [cornerResult $devices $topology $values $corner]
+            lappend results [cornerResult $devices $topology $values $corner $nets]
         } message]} {
             error "$corner: $message (log in $folder)"
         }

@@ -24,15 +24,27 @@ mkdir -p "$build"
 echo "states: writing the core variants from $netlist"
 cp "$netlist" "$build/drawn.spice"
 
-# put the cascode M12C back between M12 and NB
-awk '
-    $1 == "XM12" { $2 = "N12"; print; print "XM12C NB PC N12 VDD sg13_hv_pmos w=10u l=1u ng=2 m=1"; next }
+# put the cascode M12C back between M12 and NB, drawn as M1C
+cascode=$(awk '$1 == "XM1C" { for (i = 6; i <= NF; i++) if ($i ~ /^(w|l|ng)=/) printf " %s", $i }' "$netlist")
+awk -v size="$cascode" '
+    $1 == "XM12" { $2 = "N12"; print; print "XM12C NB PC N12 VDD sg13_hv_pmos" size " m=1"; next }
     { print }
 ' "$netlist" > "$build/cascode.spice"
 
-# set the loads M7 and M8 to the current density of M1
-awk '
-    $1 == "XM7" || $1 == "XM8" { sub(/ w=10u l=5u ng=2 /, " w=5u l=5u ng=1 ") }
+# set the loads M7 and M8 to the current density of M1: half its width at its length, for half its current
+load=$(awk '$1 == "XM1" {
+    for (i = 6; i <= NF; i++) {
+        if ($i ~ /^w=/) { width = substr($i, 3); sub(/u$/, "", width) }
+        if ($i ~ /^l=/) length_ = $i
+    }
+    printf " w=%gu %s ng=1", width / 2, length_
+}' "$netlist")
+awk -v size="$load" '
+    $1 == "XM7" || $1 == "XM8" {
+        line = $1 " " $2 " " $3 " " $4 " " $5 " " $6 size
+        for (i = 7; i <= NF; i++) if ($i !~ /^(w|l|ng)=/) line = line " " $i
+        print line; next
+    }
     { print }
 ' "$netlist" > "$build/equal.spice"
 

@@ -1,0 +1,664 @@
+# Equation sizer
+
+namespace eval ::gangmargin {}
+
+# Sweep classes that the sized devices need: model and length of every MOS device in a group or listed
+proc ::gangmargin::specClasses {spec topology} {
+    set classes {}
+    dict for {group entry} [dict get $spec groups] {
+        foreach name [dict get $entry members] {
+            set class [classKey [dict get $topology devices $name model] [dict get $entry l]]
+            if {$class ni $classes} {
+                lappend classes $class
+            }
+        }
+    }
+    dict for {name entry} [dict get $spec devices] {
+        set class [classKey [dict get $topology devices $name model] [dict get $entry l]]
+        if {$class ni $classes} {
+            lappend classes $class
+        }
+    }
+    return $classes
+}
+
+# Width on the layout grid and finger count for a W/L at a length
+proc ::gangmargin::drawnSize {spec ratio length} {
+    set grid [dict get $spec width_grid]
+    set width [expr {max(1, round($ratio * $length / $grid)) * $grid}]
+    set fingers [expr {int(ceil($width / [dict get $spec finger] - 1e-9))}]
+    return [dict create w $width l $length ng $fingers]
+}
+
+# Sizes for one choice of the lift resistor count and the searched inversion levels
+#   currents: device currents at the sizing corner; searched: device name to its chosen IC
+proc ::gangmargin::sizesFor {spec topology model currents units liftUnits searched} {
+    set sizes [passiveSizes $spec $units $liftUnits]
+
+    # MOS devices for their inversion coefficient
+    set core {}
+    dict for {name device} [dict get $topology devices] {
+        if {[modelKind [dict get $device model]] ne "mos"} {
+            continue
+        }
+        if {[dict exists $spec fixed $name]} {
+            dict set core $name [dict get $spec fixed $name]
+            continue
+        }
+        if {[dict exists $spec devices $name]} {
+            set entry [dict get $spec devices $name]
+            set ic [expr {[dict exists $searched $name] ? [dict get $searched $name] : [lindex [dict get $entry ic] 0]}]
+        } else {
+            set entry [dict get $spec groups [dict get $device group]]
+            set ic [lindex [dict get $entry ic] 0]
+        }
+        set length [dict get $entry l]
+        set class [classKey [dict get $device model] $length]
+        set current [dict get $currents $name]
+        if {$current <= 0} {
+            error "device $name carries no current at the sizing corner, so it cannot be sized for an inversion level"
+        }
+        set ratio [expr {$current / ($ic * [dict get $model mos $class ispec])}]
+        dict set core $name [drawnSize $spec $ratio $length]
+    }
+    dict for {name size} [dict get $spec fixed] {
+        if {![dict exists $core $name]} {
+            dict set core $name $size
+        }
+    }
+    dict set sizes bgr_core $core
+    return $sizes
+}
+
+# HBT and resistor unit counts
+proc ::gangmargin::passiveSizes {spec units liftUnits} {
+    set sizes [dict create hbt_array [dict create units [dict get $spec hbt units]]]
+    dict set sizes res_array unit [dict get $spec resistors unit]
+    dict for {name rule} [dict get $spec resistors] {
+        switch -- [expr {$name eq "unit" ? "unit" : [dict get $rule kind]}] {
+            unit {}
+            current {dict set sizes res_array $name units $units}
+            ratio {dict set sizes res_array $name units [expr {[dict get $rule ratio] * $units}]}
+            search {dict set sizes res_array $name units $liftUnits}
+        }
+    }
+    return $sizes
+}
+
+# Least hand spare of each stack over a set of corner models, and where it falls
+proc ::gangmargin::leastSpares {spec topology sizes models} {
+    set least {}
+    dict for {corner model} $models {
+        set context [handContext $spec $topology $sizes $model]
+        foreach stack [handStacks $context $topology [dict get $spec margin]] {
+            set label "[dict get $stack branch] [dict get $stack top]-[dict get $stack bottom]"
+            if {![dict exists $least $label] || [dict get $stack spare] < [lindex [dict get $least $label] 0]} {
+                dict set least $label [list [dict get $stack spare] $corner]
+            }
+        }
+    }
+    return $least
+}
+
+# True when spares a rank above spares b: the least spare first, then the next, and so on
+proc ::gangmargin::leximinAbove {a b} {
+    set first [lsort -real [lmap {label entry} $a {lindex $entry 0}]]
+    set second [lsort -real [lmap {label entry} $b {lindex $entry 0}]]
+    foreach x $first y $second {
+        if {abs($x - $y) > 1e-6} {
+            return [expr {$x > $y}]
+        }
+    }
+    return 0
+}
+
+# Size the core: inversion levels at the sizing corner, then the least lift count that leaves every
+# stack its guard at every corner, with the searched devices chosen for the best least spares
+proc ::gangmargin::sizeDesign {spec topology models} {
+    set sizing [dict get $spec sizing_corner]
+    if {![dict exists $models $sizing]} {
+        error "the sizing corner $sizing is not among the corners run"
+    }
+    set model [dict get $models $sizing]
+    set ut [dict get $model ut]
+
+    # Count the PTAT resistor's units for the branch current
+    set hbt [dict get $model hbt]
+    set resistor [dict get $spec current_resistor]
+    set ohms [expr {[dict get $hbt nf] * $ut * log([dict get $spec hbt ratio]) / [dict get $spec current]}]
+    set units [expr {max(1, round($ohms / [dict get $model unit_ohms]))}]
+
+    # Take the device currents at the sizing corner with the specified branch current
+    set lift [dict get $spec lift_resistor]
+    set liftCounts [dict get $spec resistors $lift units]
+    set searchedNames {}
+    dict for {name entry} [dict get $spec devices] {
+        if {[llength [dict get $entry ic]] > 1} {
+            lappend searchedNames $name
+        }
+    }
+    set draft [passiveSizes $spec $units [lindex $liftCounts 0]]
+    set currents [dict get [handContext $spec $topology $draft $model [dict get $spec current]] device_currents]
+
+    # List every combination of the searched inversion levels
+    set combinations [list {}]
+    foreach name $searchedNames {
+        set next {}
+        foreach combination $combinations {
+            foreach ic [dict get $spec devices $name ic] {
+                lappend next [dict merge $combination [dict create $name $ic]]
+            }
+        }
+        set combinations $next
+    }
+
+    # Search the lift count upwards, with the best combination at each
+    set guard [dict get $spec resistors $lift guard]
+    set table {}
+    set chosen {}
+    foreach count $liftCounts {
+        set best {}
+        foreach combination $combinations {
+            set sizes [sizesFor $spec $topology $model $currents $units $count $combination]
+            set spares [leastSpares $spec $topology $sizes $models]
+            lappend table [dict create lift $count searched $combination spares $spares]
+            if {![llength $best] || [leximinAbove $spares [dict get $best spares]]} {
+                set best [dict create lift $count searched $combination spares $spares sizes $sizes]
+            }
+        }
+        set least [lindex [lsort -real [lmap {label entry} [dict get $best spares] {lindex $entry 0}]] 0]
+        if {$least >= $guard} {
+            set chosen $best
+            break
+        }
+        if {![llength $chosen] || [leximinAbove [dict get $best spares] [dict get $chosen spares]]} {
+            set chosen $best
+        }
+    }
+    set least [lindex [lsort -real [lmap {label entry} [dict get $chosen spares] {lindex $entry 0}]] 0]
+    dict set chosen met [expr {$least >= $guard}]
+    dict set chosen least $least
+    dict set chosen table $table
+    dict set chosen units $units
+    dict set chosen currents $currents
+    return $chosen
+}
+
+# Text of design/sizes.tcl
+proc ::gangmargin::sizesText {sizes specPath} {
+    set lines [list "# Device sizes of the bgr block" \
+        "# Written by gangmargin size from $specPath; change the specification and run the sizer again" ""]
+    lappend lines "hbt_array \{" "    units [dict get $sizes hbt_array units]" "\}" ""
+    lappend lines "res_array \{" "    unit \{" \
+        "        w [metres [dict get $sizes res_array unit w]]" \
+        "        l [metres [dict get $sizes res_array unit l]]" "    \}"
+    dict for {name entry} [dict get $sizes res_array] {
+        if {$name ne "unit"} {
+            lappend lines "    $name \{units [dict get $entry units]\}"
+        }
+    }
+    lappend lines "\}" "" "# MOS and MIM capacitor sizes of bgr_core, in metres, with ng the finger count" "bgr_core \{"
+    dict for {name size} [dict get $sizes bgr_core] {
+        set fields "w [metres [dict get $size w]] l [metres [dict get $size l]]"
+        if {[dict exists $size ng]} {
+            append fields " ng [dict get $size ng]"
+        }
+        lappend lines "    $name \{$fields\}"
+    }
+    lappend lines "\}"
+    return "[join $lines \n]\n"
+}
+
+# A length in metres, to the nanometre, written in microns
+proc ::gangmargin::metres {value} {
+    return "[format %g [expr {round($value * 1e9) / 1000.0}]]e-6"
+}
+
+# Drawn W and L of each topology MOS device in a flattened netlist, fingers and parallel devices summed
+proc ::gangmargin::netlistGeometry {devices} {
+    set geometry {}
+    foreach device $devices {
+        set name [dict get $device match]
+        if {$name eq "" || [dict get $device kind] ne "mos"} {
+            continue
+        }
+        set params [dict get $device params]
+        foreach key {w l} {
+            if {![dict exists $params $key] || [set $key [spiceNumber [dict get $params $key]]] eq ""} {
+                error "device [join [dict get $device path] .] has no readable $key"
+            }
+        }
+        set total [expr {[dict exists $geometry $name] ? [dict get $geometry $name w] + $w : $w}]
+        dict set geometry $name [dict create w $total l $l]
+    }
+    return $geometry
+}
+
+# Current density id / (W/L) of every group member at one corner
+proc ::gangmargin::groupDensities {result spec geometry} {
+    set currents {}
+    foreach record [dict get $result records] {
+        set name [dict get $record device]
+        if {$name ne "" && [dict get $record kind] eq "mos"} {
+            dict set currents $name [expr {([dict exists $currents $name] ? [dict get $currents $name] : 0.0) + abs([dict get $record ids])}]
+        }
+    }
+    set densities {}
+    dict for {group entry} [dict get $spec groups] {
+        foreach name [dict get $entry members] {
+            if {![dict exists $currents $name] || ![dict exists $geometry $name]} {
+                error "[dict get $result corner]: no simulated current or drawn size of $name"
+            }
+            set ratio [expr {[dict get $geometry $name w] / [dict get $geometry $name l]}]
+            dict set densities $group $name [expr {[dict get $currents $name] / $ratio}]
+        }
+    }
+    return $densities
+}
+
+# Spread of each group's densities: the largest over the least, less one, with both devices named
+proc ::gangmargin::densitySpreads {densities} {
+    set spreads {}
+    dict for {group members} $densities {
+        set low {}
+        set high {}
+        dict for {name density} $members {
+            if {![llength $low] || $density < [lindex $low 1]} {
+                set low [list $name $density]
+            }
+            if {![llength $high] || $density > [lindex $high 1]} {
+                set high [list $name $density]
+            }
+        }
+        if {[lindex $low 1] <= 0} {
+            error "group $group: device [lindex $low 0] carries no current"
+        }
+        dict set spreads $group [dict create spread [expr {[lindex $high 1] / [lindex $low 1] - 1.0}] \
+            low [lindex $low 0] high [lindex $high 0] low_density [lindex $low 1] high_density [lindex $high 1]]
+    }
+    return $spreads
+}
+
+# Text of the area-scaling deck of one corner: each group member diode-connected at its own
+# current and source bias, drawn as is and at twice its W and L
+proc ::gangmargin::areaDeck {header result spec topology geometry sizes title} {
+    set lines [list "* $title" $header ""]
+    set voltages [dict get $result voltages]
+    set records [recordsByDevice $result]
+    set index 0
+    set names {}
+    dict for {group entry} [dict get $spec groups] {
+        foreach name [dict get $entry members] {
+            set device [dict get $topology devices $name]
+            set model [dict get $device model]
+            set size [dict get $sizes bgr_core $name]
+            set current [expr {abs([dict get $records $name ids])}]
+            set vsb [expr {abs([dict get $voltages [dict get $device s]] - [dict get $voltages [dict get $device b]])}]
+            foreach scale {1 2} {
+                incr index
+                set w [expr {$scale * [dict get $size w]}]
+                set l [expr {$scale * [dict get $size l]}]
+                if {$model eq "sg13_hv_pmos"} {
+                    lappend lines "vs$index s$index 0 [expr {-$vsb}]" "ib$index d$index 0 $current"
+                } else {
+                    lappend lines "vs$index s$index 0 $vsb" "ib$index 0 d$index $current"
+                }
+                lappend lines "xm$index d$index d$index s$index 0 $model w=$w l=$l ng=[dict get $size ng] m=1"
+            }
+            lappend names $name
+        }
+    }
+    lappend lines "" ".control" "set num_threads=1" "op" "echo gangmargin-values"
+    for {set k 1} {$k <= $index} {incr k} {
+        lappend lines "print v(d$k)-v(s$k)"
+    }
+    lappend lines "echo gangmargin-end" ".endc" ".end" ""
+    return [list [join $lines \n] $names]
+}
+
+# Run the area-scaling deck of every corner; give each member's VGS shift by corner
+proc ::gangmargin::measureAreaShifts {corners results spec topology geometry sizes outDir jobs} {
+    set spiceinit [file join [kitPath] libs.tech ngspice .spiceinit]
+    set folders {}
+    set order {}
+    foreach corner $corners result $results {
+        set folder [file join $outDir [dict get $corner name]]
+        file delete -force $folder
+        file mkdir $folder
+        file copy -force $spiceinit [file join $folder .spiceinit]
+        dict set result voltages [portNet $topology supply] [dict get $corner vdd]
+        dict set result voltages [portNet $topology ground] 0.0
+        lassign [areaDeck [cornerHeader $corner] $result $spec $topology $geometry $sizes \
+            "gangmargin size: area scaling at [dict get $corner name]"] text names
+        writeFile [file join $folder deck.sp] $text
+        lappend folders $folder
+        set order $names
+    }
+    set started [clock milliseconds]
+    set statuses [runDecks $folders $jobs]
+    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+
+    set shifts {}
+    foreach corner $corners {folder status} $statuses {
+        set name [dict get $corner name]
+        if {[catch {
+            checkLog [readFile [file join $folder ngspice.out]] [readFile [file join $folder ngspice.err]] $status
+            set values [parseValues [readFile [file join $folder ngspice.out]]]
+            set index 0
+            foreach device $order {
+                set pair {}
+                foreach scale {1 2} {
+                    incr index
+                    set vector "v(d$index)-v(s$index)"
+                    if {![dict exists $values $vector]} {
+                        error "no value for $vector"
+                    }
+                    lappend pair [dict get $values $vector]
+                }
+                dict set shifts $name $device [expr {abs(abs([lindex $pair 1]) - abs([lindex $pair 0]))}]
+            }
+        } message]} {
+            error "$name: area scaling: $message (log in $folder)"
+        }
+    }
+    return [dict create shifts $shifts seconds $seconds runs [llength $folders]]
+}
+
+# Largest shift of each device over the corners, and every shift at or over the limit
+proc ::gangmargin::areaMisses {shifts limit} {
+    set misses {}
+    dict for {corner devices} $shifts {
+        dict for {name shift} $devices {
+            if {$shift >= $limit} {
+                lappend misses "$corner: $name moves VGS by [format %.2f [expr {1000.0 * $shift}]] mV at four times its area, not under [format %.1f [expr {1000.0 * $limit}]] mV"
+            }
+        }
+    }
+    return $misses
+}
+
+# Density misses of one corner
+proc ::gangmargin::densityMisses {spreads tolerance corner} {
+    set misses {}
+    dict for {group entry} $spreads {
+        if {[dict get $entry spread] > $tolerance} {
+            lappend misses "$corner: group $group, [dict get $entry high] runs at [format %.2f [expr {100.0 * [dict get $entry spread]}]] % above the density of [dict get $entry low], over the [format %.1f [expr {100.0 * $tolerance}]] % allowed"
+        }
+    }
+    return $misses
+}
+
+# Commit of the working tree, marked when it holds changes
+proc ::gangmargin::runCommit {} {
+    set root [file dirname $::gangmargin::xschemFolder]
+    if {[catch {exec git -C $root rev-parse --short HEAD} commit]} {
+        return "no git commit"
+    }
+    if {![catch {exec git -C $root status --porcelain --untracked-files=no} changes] && $changes ne ""} {
+        append commit " with changes"
+    }
+    return $commit
+}
+
+# Write the sizing report and its tables
+proc ::gangmargin::writeSizeReport {outDir run spec chosen models stackRows spreadRows shifts misses} {
+    set sizing [dict get $spec sizing_corner]
+    set text {}
+    lappend text "# Sizing of [dict get $spec cell]" ""
+    lappend text "Run: $run" ""
+
+    # Device models at the sizing corner
+    lappend text "## Device models at $sizing" ""
+    lappend text "| Model | L (um) | VT0 (V) | gamma (V^0.5) | phi (V) | n | Is per square (nA) | theta (1/V) | Saturation factor |" "|---|---|---|---|---|---|---|---|---|"
+    dict for {class model} [dict get $models $sizing mos] {
+        lassign $class device length
+        lappend text [format "| %s | %g | %.4f | %.4f | %.3f | %.3f | %.2f | %.3f | %.3f |" $device [expr {$length * 1e6}] \
+            [dict get $model vt0] [dict get $model gamma] [dict get $model phi] [dict get $model n] \
+            [expr {[dict get $model ispec] * 1e9}] [dict get $model theta] [dict get $model kappa]]
+    }
+    set hbt [dict get $models $sizing hbt]
+    lappend text "" [format "One npn13G2 unit: nf %.4f, IS %.4g A. One rppd unit: %.1f ohm." [dict get $hbt nf] [dict get $hbt is] [dict get $models $sizing unit_ohms]] ""
+
+    # Search of the lift and the searched devices
+    lappend text "## Lift and bias search" ""
+    lappend text "[dict get $spec current_resistor] takes [dict get $chosen units] units for the branch current. [dict get $spec lift_resistor] takes the least unit count whose least hand spare over every stack and corner is at least the guard of [format %.0f [expr {1000.0 * [dict get $spec resistors [dict get $spec lift_resistor] guard]}]] mV; the searched devices take the inversion level with the best least spares at that count." ""
+    lappend text "| [dict get $spec lift_resistor] units | Searched | Least hand spare (mV) | Stack | Corner |" "|---|---|---|---|---|"
+    foreach row [dict get $chosen table] {
+        set worst {}
+        dict for {label entry} [dict get $row spares] {
+            if {![llength $worst] || [lindex $entry 0] < [lindex $worst 1]} {
+                set worst [list $label {*}$entry]
+            }
+        }
+        set searched [join [lmap {name ic} [dict get $row searched] {string cat "$name IC " [format %g $ic]}] ", "]
+        lappend text [format "| %d | %s | %.1f | %s | %s |" [dict get $row lift] $searched [expr {1000.0 * [lindex $worst 1]}] [lindex $worst 0] [lindex $worst 2]]
+    }
+    set searched [join [lmap {name ic} [dict get $chosen searched] {string cat "$name IC " [format %g $ic]}] ", "]
+    lappend text "" "Chosen: [dict get $chosen lift] units, $searched, least hand spare [format %.1f [expr {1000.0 * [dict get $chosen least]}]] mV." ""
+
+    # Sizes
+    lappend text "## Sizes" ""
+    lappend text "| Device | W (um) | L (um) | ng | Current at $sizing (uA) |" "|---|---|---|---|---|"
+    dict for {name size} [dict get $chosen sizes bgr_core] {
+        set current [expr {[dict exists $chosen currents $name] ? [format %.3f [expr {1e6 * [dict get $chosen currents $name]}]] : "-"}]
+        lappend text [format "| %s | %g | %g | %s | %s |" $name [expr {1e6 * [dict get $size w]}] [expr {1e6 * [dict get $size l]}] \
+            [expr {[dict exists $size ng] ? [dict get $size ng] : "-"}] $current]
+    }
+    lappend text ""
+
+    # Stack summary at every corner
+    lappend text "## Stacks at every corner" ""
+    lappend text "Spare is room less need; a saturated device needs its VDSAT and the margin. Errors are hand against simulated, for each branch's whole need and each node that a follower fixes." ""
+    lappend text "| Corner | Least spare, simulated (mV) | Stack | Least spare, hand (mV) | Largest need error (%) | Branch | Largest node error (%) | Node |" "|---|---|---|---|---|---|---|---|"
+    set byCorner {}
+    foreach row $stackRows {
+        dict lappend byCorner [dict get $row corner] $row
+    }
+    dict for {corner rows} $byCorner {
+        set simLeast {}
+        set handLeast {}
+        set needs {}
+        set nodes {}
+        foreach row $rows {
+            if {![llength $simLeast] || [dict get $row sim spare] < [lindex $simLeast 0]} {
+                set simLeast [list [dict get $row sim spare] [dict get $row label]]
+            }
+            if {![llength $handLeast] || [dict get $row hand spare] < $handLeast} {
+                set handLeast [dict get $row hand spare]
+            }
+            dict set needs [dict get $row branch] hand [expr {([dict exists $needs [dict get $row branch] hand] ? [dict get $needs [dict get $row branch] hand] : 0) + [dict get $row hand need]}]
+            dict set needs [dict get $row branch] sim [expr {([dict exists $needs [dict get $row branch] sim] ? [dict get $needs [dict get $row branch] sim] : 0) + [dict get $row sim need]}]
+            if {[dict get $row fixed]} {
+                dict set nodes [dict get $row bottom] [stackError [dict get $row hand bottom_voltage] [dict get $row sim bottom_voltage]]
+            }
+        }
+        set needWorst {0 -}
+        dict for {branch pair} $needs {
+            set error [stackError [dict get $pair hand] [dict get $pair sim]]
+            if {$error > [lindex $needWorst 0]} {
+                set needWorst [list $error $branch]
+            }
+        }
+        set nodeWorst {0 -}
+        dict for {net error} $nodes {
+            if {$error > [lindex $nodeWorst 0]} {
+                set nodeWorst [list $error $net]
+            }
+        }
+        lappend text [format "| %s | %.1f | %s | %.1f | %.1f | %s | %.1f | %s |" $corner [expr {1000.0 * [lindex $simLeast 0]}] [lindex $simLeast 1] \
+            [expr {1000.0 * $handLeast}] [expr {100.0 * [lindex $needWorst 0]}] [lindex $needWorst 1] [expr {100.0 * [lindex $nodeWorst 0]}] [lindex $nodeWorst 1]]
+    }
+    lappend text ""
+
+    # Stack table in full at the sizing corner
+    lappend text "## Stacks at $sizing in full" ""
+    lappend text "| Stack | Devices | Room, hand (V) | Room, simulated (V) | Need, hand (V) | Need, simulated (V) | Spare, hand (mV) | Spare, simulated (mV) |" "|---|---|---|---|---|---|---|---|"
+    foreach row [dict get $byCorner $sizing] {
+        lappend text [format "| %s | %s | %.4f | %.4f | %.4f | %.4f | %.1f | %.1f |" [dict get $row label] [join [dict get $row devices] {, }] \
+            [dict get $row hand room] [dict get $row sim room] [dict get $row hand need] [dict get $row sim need] \
+            [expr {1000.0 * [dict get $row hand spare]}] [expr {1000.0 * [dict get $row sim spare]}]]
+    }
+    lappend text ""
+
+    # Density
+    lappend text "## Current density of the matched groups" ""
+    lappend text "Density is the simulated id over the drawn W/L. The spread is the largest over the least in the group, less one; the limit is [format %.1f [expr {100.0 * [dict get $spec density_tolerance]}]] %." ""
+    lappend text "| Group | Largest spread (%) | Corner | Densest | Least dense |" "|---|---|---|---|---|"
+    set largest {}
+    foreach row $spreadRows {
+        dict for {group entry} [dict get $row spreads] {
+            if {![dict exists $largest $group] || [dict get $entry spread] > [dict get $largest $group spread]} {
+                dict set largest $group [dict merge $entry [dict create corner [dict get $row corner]]]
+            }
+        }
+    }
+    dict for {group entry} $largest {
+        lappend text [format "| %s | %.2f | %s | %s | %s |" $group [expr {100.0 * [dict get $entry spread]}] [dict get $entry corner] [dict get $entry high] [dict get $entry low]]
+    }
+    lappend text ""
+
+    # Area scaling
+    lappend text "## Area scaling" ""
+    lappend text "Each matched device, diode-connected at its simulated current and source bias, against the same device at twice its W and L; the limit is [format %.1f [expr {1000.0 * [dict get $spec area_shift]}]] mV." ""
+    lappend text "| Device | Largest VGS shift (mV) | Corner |" "|---|---|---|"
+    set largest {}
+    dict for {corner devices} $shifts {
+        dict for {name shift} $devices {
+            if {![dict exists $largest $name] || $shift > [lindex [dict get $largest $name] 0]} {
+                dict set largest $name [list $shift $corner]
+            }
+        }
+    }
+    dict for {name entry} $largest {
+        lappend text [format "| %s | %.2f | %s |" $name [expr {1000.0 * [lindex $entry 0]}] [lindex $entry 1]]
+    }
+    lappend text ""
+
+    # Misses
+    lappend text "## Misses" ""
+    if {[llength $misses]} {
+        foreach miss $misses {
+            lappend text "- $miss"
+        }
+    } else {
+        lappend text "None."
+    }
+    writeFile [file join $outDir size.md] "[join $text \n]\n"
+
+    # Full stack table
+    set lines [list [csvLine {corner branch top bottom devices room_hand room_sim need_hand need_sim spare_hand spare_sim}]]
+    foreach row $stackRows {
+        lappend lines [csvLine [list [dict get $row corner] [dict get $row branch] [dict get $row top] [dict get $row bottom] \
+            [join [dict get $row devices] " "] [format %.5f [dict get $row hand room]] [format %.5f [dict get $row sim room]] \
+            [format %.5f [dict get $row hand need]] [format %.5f [dict get $row sim need]] \
+            [format %.5f [dict get $row hand spare]] [format %.5f [dict get $row sim spare]]]]
+    }
+    writeFile [file join $outDir stacks.csv] "[join $lines \n]\n"
+    return [file join $outDir size.md]
+}
+
+# Size the core, write its sizes and schematics, and check the sized core at every corner
+#   settings: spec topology corners corner sizes schematics out jobs
+proc ::gangmargin::runSize {settings} {
+    dict with settings {}
+    set started [clock milliseconds]
+    set topologyData [readTopology $topology]
+    set specData [readSpec $spec $topologyData]
+    set chosenCorners {}
+    foreach entry [readCorners $corners] {
+        foreach pattern $corner {
+            if {[string match $pattern [dict get $entry name]]} {
+                lappend chosenCorners $entry
+                break
+            }
+        }
+    }
+    if {![llength $chosenCorners]} {
+        error "$corners: no corner matches '$corner'"
+    }
+    if {[dict get $specData sizing_corner] ni [lmap entry $chosenCorners {dict get $entry name}]} {
+        error "the sizing corner [dict get $specData sizing_corner] of $spec is not among the corners matching '$corner'"
+    }
+    if {![file isdirectory $schematics]} {
+        error "$schematics: schematic folder not found"
+    }
+    file mkdir $out
+    set count [llength $chosenCorners]
+
+    # Extract the device models
+    puts "gangmargin: device sweeps at $count corners, $jobs at a time"
+    set classes [specClasses $specData $topologyData]
+    set unit [dict get $specData resistors unit]
+    set measuredModels [measureModels $chosenCorners $classes [dict get $specData current] \
+        [list [dict get $unit w] [dict get $unit l]] [file join $out models] $jobs]
+    set models [dict get $measuredModels models]
+
+    # Size and write
+    puts "gangmargin: sizing at [dict get $specData sizing_corner], searching the lift and bias over $count corners"
+    set chosen [sizeDesign $specData $topologyData $models]
+    writeFile $sizes [sizesText [dict get $chosen sizes] $spec]
+    set written [writeSchematics $sizes $schematics]
+    puts "gangmargin: wrote $sizes and [join $written {, }]"
+
+    # Netlist the sized core
+    set netlistDir [file join $out netlist]
+    set script [file join $::gangmargin::xschemFolder netlist.sh]
+    if {[catch {exec sh $script [file join $schematics bgr_core.sch] $netlistDir 2>@1} message]} {
+        error "netlisting the sized core failed: $message"
+    }
+    set netlist [file join $netlistDir bgr_core.spice]
+
+    # Simulate the operating point at every corner
+    puts "gangmargin: op runs of the sized core at $count corners"
+    set runs {}
+    foreach entry $chosenCorners {
+        lappend runs [dict get $entry name] [cornerHeader $entry]
+    }
+    set measured [measure $topologyData $netlist $runs [file join $out op] $jobs [stackNets $topologyData]]
+
+    # Compare the stacks, and check the densities
+    set misses {}
+    if {![dict get $chosen met]} {
+        lappend misses "no [dict get $specData lift_resistor] unit count leaves every stack the guard; the best leaves [format %.1f [expr {1000.0 * [dict get $chosen least]}]] mV"
+    }
+    set geometry [netlistGeometry [dict get $measured devices]]
+    set stackRows {}
+    set spreadRows {}
+    set margin [dict get $specData margin]
+    set rails [list [portNet $topologyData supply] [portNet $topologyData ground]]
+    foreach entry $chosenCorners result [dict get $measured results] {
+        set name [dict get $entry name]
+        set context [handContext $specData $topologyData [dict get $chosen sizes] [dict get $models $name]]
+        set hand [handStacks $context $topologyData $margin]
+        set branches {}
+        foreach stack $hand {
+            if {[dict get $stack branch] ni $branches} {
+                lappend branches [dict get $stack branch]
+            }
+        }
+        set sim [simStacks $result $topologyData $margin [dict get $entry vdd] $branches]
+        lappend misses {*}[stackMisses $hand $sim [dict get $specData stack_tolerance] $name $topologyData]
+        foreach handStack $hand simStack $sim {
+            lappend stackRows [dict create corner $name branch [dict get $handStack branch] \
+                label "[dict get $handStack branch] [dict get $handStack top]-[dict get $handStack bottom]" \
+                top [dict get $handStack top] bottom [dict get $handStack bottom] devices [dict get $handStack devices] \
+                fixed [expr {[dict get $handStack bottom] ni $rails}] hand $handStack sim $simStack]
+        }
+        set spreads [densitySpreads [groupDensities $result $specData $geometry]]
+        lappend spreadRows [dict create corner $name spreads $spreads]
+        lappend misses {*}[densityMisses $spreads [dict get $specData density_tolerance] $name]
+    }
+
+    # Scale each matched device's area
+    puts "gangmargin: area-scaling runs at $count corners"
+    set area [measureAreaShifts $chosenCorners [dict get $measured results] $specData $topologyData $geometry \
+        [dict get $chosen sizes] [file join $out area] $jobs]
+    lappend misses {*}[areaMisses [dict get $area shifts] [dict get $specData area_shift]]
+
+    # Report
+    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+    set total [expr {[dict get $measuredModels runs] + [dict get $measured runs] + [dict get $area runs]}]
+    set run "gangmargin size at [runCommit], $count corners matching '$corner', $total ngspice runs ([dict get $measuredModels runs] device sweeps, [dict get $measured runs] op runs of the sized core, [dict get $area runs] area-scaling runs), $jobs at a time, [format %.1f $seconds] s of wall time"
+    set report [writeSizeReport $out $run $specData $chosen $models $stackRows $spreadRows [dict get $area shifts] $misses]
+    return [dict create misses $misses report $report run $run]
+}

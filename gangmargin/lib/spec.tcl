@@ -1,0 +1,276 @@
+# Design specification reader
+
+namespace eval ::gangmargin {
+    variable specKeys {
+        cell supply temperature current vref margin stack_tolerance density_tolerance area_shift
+        sigma_vref area_um2 sizing_corner width_grid finger hbt branches groups devices fixed resistors
+    }
+}
+
+# Fetch a plain number, optionally above zero or inside a range
+proc ::gangmargin::needNumber {data path args} {
+    set value [need $data $path {*}$args]
+    set number [decimal $value]
+    if {$number eq ""} {
+        error "$path: key '[join $args .]' must be a number, not '$value'"
+    }
+    return $number
+}
+
+proc ::gangmargin::needPositive {data path args} {
+    set number [needNumber $data $path {*}$args]
+    if {$number <= 0} {
+        error "$path: key '[join $args .]' must be above 0, not $number"
+    }
+    return $number
+}
+
+# Check a low, nominal, high triple
+proc ::gangmargin::needRange {data path key} {
+    set range [needDict $data $path $key]
+    refuseUnknown $range $path {min nominal max} $key
+    set low [needNumber $data $path $key min]
+    set nominal [needNumber $data $path $key nominal]
+    set high [needNumber $data $path $key max]
+    if {!($low <= $nominal && $nominal <= $high)} {
+        error "$path: key '$key' must hold min <= nominal <= max, not $low, $nominal, $high"
+    }
+    return [dict create min $low nominal $nominal max $high]
+}
+
+# Check one MOS sizing entry: ic and l
+proc ::gangmargin::checkSizing {data path args} {
+    set entry [needDict $data $path {*}$args]
+    refuseUnknown $entry $path {ic l} {*}$args
+    set length [needPositive $data $path {*}$args l]
+    set values [need $data $path {*}$args ic]
+    if {![string is list $values] || ![llength $values]} {
+        error "$path: key '[join $args .].ic' must be one number or a list of numbers, not '$values'"
+    }
+    set checked {}
+    foreach value $values {
+        set number [decimal $value]
+        if {$number eq "" || $number <= 0} {
+            error "$path: key '[join $args .].ic' holds '$value', which is not a number above 0"
+        }
+        lappend checked $number
+    }
+    return [dict create ic $checked l $length]
+}
+
+# Check a branch current: a multiple, a divider, or a multiple minus another branch
+proc ::gangmargin::checkBranchCurrent {path branch value topology} {
+    set number [decimal $value]
+    if {$number ne ""} {
+        if {$number < 0} {
+            error "$path: key 'branches.$branch' must not be negative, not $number"
+        }
+        return [list multiple $number]
+    }
+    if {[llength $value] == 3 && [lindex $value 0] eq "divider"} {
+        lassign $value -> hbt resistor
+        set devices [dict get $topology devices]
+        if {![dict exists $devices $hbt] || [dict get $devices $hbt role] ne "hbt"} {
+            error "$path: key 'branches.$branch' names '$hbt', which is not an HBT of the topology"
+        }
+        if {![dict exists $devices $resistor] || [dict get $devices $resistor role] ne "resistor"} {
+            error "$path: key 'branches.$branch' names '$resistor', which is not a resistor of the topology"
+        }
+        return [list divider $hbt $resistor]
+    }
+    if {[llength $value] == 3 && [lindex $value 1] eq "minus"} {
+        set number [decimal [lindex $value 0]]
+        set other [lindex $value 2]
+        if {$number eq "" || $number < 0} {
+            error "$path: key 'branches.$branch' must begin with a multiple, not '[lindex $value 0]'"
+        }
+        if {![dict exists $topology branches $other] || $other eq $branch} {
+            error "$path: key 'branches.$branch' subtracts '$other', which is not another branch"
+        }
+        return [list minus $number $other]
+    }
+    error "$path: key 'branches.$branch' holds '$value', which is not a multiple, {divider HBT RESISTOR} or {MULTIPLE minus BRANCH}"
+}
+
+# Read and check the specification against the topology
+proc ::gangmargin::readSpec {path topology} {
+    variable specKeys
+    set data [needDict [readDictFile $path] $path]
+    refuseUnknown $data $path $specKeys
+    set spec [dict create source $path]
+
+    # Check the cell
+    set cell [need $data $path cell]
+    if {$cell ne [dict get $topology cell]} {
+        error "$path: key 'cell' holds '$cell', but the topology is of [dict get $topology cell]"
+    }
+    dict set spec cell $cell
+
+    # Check the range, targets and limits
+    dict set spec supply [needRange $data $path supply]
+    dict set spec temperature [needRange $data $path temperature]
+    foreach key {current vref margin stack_tolerance density_tolerance area_shift sigma_vref area_um2 width_grid finger} {
+        dict set spec $key [needPositive $data $path $key]
+    }
+    foreach key {stack_tolerance density_tolerance} {
+        if {[dict get $spec $key] >= 1} {
+            error "$path: key '$key' is a fraction and must be under 1, not [dict get $spec $key]"
+        }
+    }
+    set corner [need $data $path sizing_corner]
+    if {![regexp {^\w+$} $corner]} {
+        error "$path: key 'sizing_corner' holds '$corner', which is not a corner name"
+    }
+    dict set spec sizing_corner $corner
+
+    # Check the bipolar pair
+    set hbt [needDict $data $path hbt]
+    refuseUnknown $hbt $path {ratio units current_branch} hbt
+    dict set spec hbt ratio [needCount $data $path hbt ratio]
+    dict set spec hbt units [needCount $data $path hbt units]
+    if {[dict get $spec hbt ratio] < 2} {
+        error "$path: key 'hbt.ratio' must be 2 or more, not [dict get $spec hbt ratio]"
+    }
+    set reference [need $data $path hbt current_branch]
+    if {![dict exists $topology branches $reference]} {
+        error "$path: key 'hbt.current_branch' holds '$reference', which is not a branch of the topology"
+    }
+    dict set spec hbt current_branch $reference
+
+    # Check a current for every branch, and no other
+    set branches [needDict $data $path branches]
+    foreach branch [dict keys [dict get $topology branches]] {
+        if {![dict exists $branches $branch]} {
+            error "$path: key 'branches' has no current for branch '$branch' of the topology"
+        }
+    }
+    foreach branch [dict keys $branches] {
+        if {![dict exists $topology branches $branch]} {
+            error "$path: key 'branches.$branch' is not a branch of the topology"
+        }
+        dict set spec branches $branch [checkBranchCurrent $path $branch [dict get $branches $branch] $topology]
+    }
+
+    # Check the groups against the topology's MOS groups
+    set topologyGroups {}
+    dict for {name device} [dict get $topology devices] {
+        if {[modelKind [dict get $device model]] eq "mos" && [dict exists $device group]} {
+            dict lappend topologyGroups [dict get $device group] $name
+        }
+    }
+    set groups [needDict $data $path groups]
+    foreach group [dict keys $topologyGroups] {
+        if {![dict exists $groups $group]} {
+            error "$path: key 'groups' has no entry for MOS group '$group' of the topology"
+        }
+    }
+    foreach group [dict keys $groups] {
+        if {![dict exists $topologyGroups $group]} {
+            error "$path: key 'groups.$group' is not a MOS group of the topology"
+        }
+        set sizing [checkSizing $data $path groups $group]
+        if {[llength [dict get $sizing ic]] != 1} {
+            error "$path: key 'groups.$group.ic' must be one number, because a group is not searched"
+        }
+        dict set spec groups $group [dict merge $sizing [dict create members [dict get $topologyGroups $group]]]
+    }
+
+    # Check that every MOS device is sized exactly once
+    set sized {}
+    foreach group [dict keys $topologyGroups] {
+        foreach name [dict get $topologyGroups $group] {
+            dict set sized $name "groups.$group"
+        }
+    }
+    set devices [needDict $data $path devices]
+    foreach name [dict keys $devices] {
+        if {![dict exists $topology devices $name] || [modelKind [dict get $topology devices $name model]] ne "mos"} {
+            error "$path: key 'devices.$name' is not a MOS device of the topology"
+        }
+        if {[dict exists $sized $name]} {
+            error "$path: key 'devices.$name' sizes a device already sized by [dict get $sized $name]"
+        }
+        dict set sized $name "devices.$name"
+        dict set spec devices $name [checkSizing $data $path devices $name]
+    }
+    set fixed [needDict $data $path fixed]
+    foreach name [dict keys $fixed] {
+        set entry [needDict $data $path fixed $name]
+        set isMos [expr {[dict exists $topology devices $name] && [modelKind [dict get $topology devices $name model]] eq "mos"}]
+        if {$isMos} {
+            if {[dict exists $sized $name]} {
+                error "$path: key 'fixed.$name' sizes a device already sized by [dict get $sized $name]"
+            }
+            dict set sized $name "fixed.$name"
+            refuseUnknown $entry $path {w l ng} fixed $name
+            set size [dict create w [needPositive $data $path fixed $name w] l [needPositive $data $path fixed $name l] \
+                ng [needCount $data $path fixed $name ng]]
+        } elseif {[dict exists $topology devices $name]} {
+            error "$path: key 'fixed.$name' is a [dict get $topology devices $name role] of the topology, which is not sized here"
+        } else {
+            refuseUnknown $entry $path {w l} fixed $name
+            set size [dict create w [needPositive $data $path fixed $name w] l [needPositive $data $path fixed $name l]]
+        }
+        dict set spec fixed $name $size
+    }
+    dict for {name device} [dict get $topology devices] {
+        if {[modelKind [dict get $device model]] eq "mos" && ![dict exists $sized $name]} {
+            error "$path: MOS device $name of the topology is sized nowhere (groups, devices or fixed)"
+        }
+    }
+
+    # Check the resistors
+    set resistors [needDict $data $path resistors]
+    set unit [needDict $data $path resistors unit]
+    refuseUnknown $unit $path {w l} resistors unit
+    dict set spec resistors unit [dict create w [needPositive $data $path resistors unit w] l [needPositive $data $path resistors unit l]]
+    set rules {}
+    dict for {name device} [dict get $topology devices] {
+        if {[dict get $device role] eq "resistor" && ![dict exists $resistors $name]} {
+            error "$path: key 'resistors' has no entry for resistor '$name' of the topology"
+        }
+    }
+    foreach name [dict keys $resistors] {
+        if {$name eq "unit"} {
+            continue
+        }
+        if {![dict exists $topology devices $name] || [dict get $topology devices $name role] ne "resistor"} {
+            error "$path: key 'resistors.$name' is not a resistor of the topology"
+        }
+        set entry [needDict $data $path resistors $name]
+        if {[dict exists $entry from]} {
+            refuseUnknown $entry $path {from} resistors $name
+            if {[dict get $entry from] ne "current"} {
+                error "$path: key 'resistors.$name.from' must be 'current', not '[dict get $entry from]'"
+            }
+            set rule [dict create kind current]
+        } elseif {[dict exists $entry ratio]} {
+            refuseUnknown $entry $path {ratio} resistors $name
+            set rule [dict create kind ratio ratio [needCount $data $path resistors $name ratio]]
+        } elseif {[dict exists $entry units]} {
+            refuseUnknown $entry $path {units guard} resistors $name
+            set counts [need $data $path resistors $name units]
+            if {![string is list $counts] || ![llength $counts]} {
+                error "$path: key 'resistors.$name.units' must be a list of unit counts"
+            }
+            foreach count $counts {
+                if {![string is entier -strict $count] || $count < 1} {
+                    error "$path: key 'resistors.$name.units' holds '$count', which is not a whole number of 1 or more"
+                }
+            }
+            set rule [dict create kind search units [lsort -integer -unique $counts] guard [needNumber $data $path resistors $name guard]]
+        } else {
+            error "$path: key 'resistors.$name' needs one of 'from current', 'ratio N' or 'units {N ...} guard V'"
+        }
+        dict lappend rules [dict get $rule kind] $name
+        dict set spec resistors $name $rule
+    }
+    foreach kind {current search} {
+        if {![dict exists $rules $kind] || [llength [dict get $rules $kind]] != 1} {
+            error "$path: key 'resistors' needs exactly one resistor of kind '$kind', not [expr {[dict exists $rules $kind] ? [llength [dict get $rules $kind]] : 0}]"
+        }
+    }
+    dict set spec current_resistor [lindex [dict get $rules current] 0]
+    dict set spec lift_resistor [lindex [dict get $rules search] 0]
+    return $spec
+}

@@ -1,0 +1,460 @@
+# Stack arithmetic of the branches
+
+namespace eval ::gangmargin {}
+
+# Nets of a branch from the supply down to ground
+proc ::gangmargin::branchNets {topology branch} {
+    set supply [portNet $topology supply]
+    set ground [portNet $topology ground]
+    set nets [list $supply]
+    set previous $supply
+    foreach name [dict get $topology branches $branch] {
+        set ends [currentPath [dict get $topology devices $name]]
+        set index [lsearch -exact $ends $previous]
+        if {$index < 0} {
+            error "branch $branch: device $name does not continue from net $previous"
+        }
+        set previous [lindex $ends [expr {1 - $index}]]
+        lappend nets $previous
+    }
+    if {$previous ne $ground} {
+        error "branch $branch ends on net $previous, not on ground $ground"
+    }
+    return $nets
+}
+
+# Resistor of the topology between two nets, either way round
+proc ::gangmargin::resistorBetween {topology first second} {
+    dict for {name device} [dict get $topology devices] {
+        if {[dict get $device role] eq "resistor" && [lsort [dict get $device ends]] eq [lsort [list $first $second]]} {
+            return $name
+        }
+    }
+    return ""
+}
+
+# Kind of a device's term in a stack: drop, saturation or switch
+proc ::gangmargin::termKind {topology name} {
+    set device [dict get $topology devices $name]
+    switch -- [dict get $device role] {
+        switch {return switch}
+        resistor {return drop}
+        hbt {
+            if {[dict get $device b] eq [dict get $device c]} {
+                return drop
+            }
+            if {[resistorBetween $topology [dict get $device c] [dict get $device b]] ne ""
+                    && [resistorBetween $topology [dict get $device b] [dict get $device e]] ne ""} {
+                return drop
+            }
+            error "HBT $name is neither diode-connected nor fed by a divider, so it has no hand drop"
+        }
+    }
+    if {[dict get $device g] eq [dict get $device d]} {
+        return drop
+    }
+    return saturation
+}
+
+# Whether a MOS device fixes its source from its gate: its gate is not its drain and its source is no rail
+proc ::gangmargin::isFollower {topology name} {
+    set device [dict get $topology devices $name]
+    if {[modelKind [dict get $device model]] ne "mos" || [dict get $device role] eq "switch"} {
+        return 0
+    }
+    set rails [list [portNet $topology supply] [portNet $topology ground]]
+    return [expr {[dict get $device g] ne [dict get $device d] && [dict get $device s] ni $rails}]
+}
+
+# Segments of a branch between nodes that rails or followers fix
+proc ::gangmargin::branchSegments {topology branch} {
+    set nets [branchNets $topology $branch]
+    set names [dict get $topology branches $branch]
+    set fixed [list 0 [expr {[llength $names]}]]
+
+    # Fix the source node of each follower; the follower itself sits on its drain side
+    set index 0
+    foreach name $names {
+        if {[isFollower $topology $name]} {
+            set source [dict get $topology devices $name s]
+            lappend fixed [lsearch -exact $nets $source]
+        }
+        incr index
+    }
+    set fixed [lsort -integer -unique $fixed]
+    set segments {}
+    foreach top [lrange $fixed 0 end-1] bottom [lrange $fixed 1 end] {
+        lappend segments [dict create top [lindex $nets $top] bottom [lindex $nets $bottom] \
+            devices [lrange $names $top [expr {$bottom - 1}]]]
+    }
+    return $segments
+}
+
+# Parse a SPICE number with an optional scale suffix
+proc ::gangmargin::spiceNumber {text} {
+    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+    if {![regexp -nocase {^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*$} $text -> number suffix]} {
+        return {}
+    }
+    set value [decimal $number]
+    if {$suffix ne ""} {
+        set value [expr {$value * [dict get $scales [string tolower $suffix]]}]
+    }
+    return $value
+}
+
+# Hand context of one corner: currents, resistances and device models
+#   sizes: the sizes dict; model: one corner of measureModels; current: the branch current, or "" to take it from R1
+proc ::gangmargin::handContext {spec topology sizes model {current ""}} {
+    set ut [dict get $model ut]
+    set context [dict create ut $ut vdd [dict get $model vdd] model $model sizes $sizes]
+
+    # Resistances from unit counts
+    set unitOhms [dict get $model unit_ohms]
+    set ohms {}
+    dict for {name device} [dict get $topology devices] {
+        if {[dict get $device role] eq "resistor"} {
+            dict set ohms $name [expr {[dict get $sizes res_array $name units] * $unitOhms}]
+        }
+    }
+    dict set context ohms $ohms
+
+    # Branch current from the PTAT resistor
+    set hbt [dict get $model hbt]
+    set ratio [dict get $spec hbt ratio]
+    if {$current eq ""} {
+        set current [expr {[dict get $hbt nf] * $ut * log($ratio) / [dict get $ohms [dict get $spec current_resistor]]}]
+    }
+    dict set context current $current
+
+    # Units of each HBT
+    set units [hbtUnits [dict get $sizes hbt_array units]]
+    dict set context units $units
+
+    # Resolve the branch currents, the dividers from the HBT currents they feed
+    set divider {}
+    for {set pass 0} {$pass < 4} {incr pass} {
+        set branchCurrents {}
+        dict for {branch rule} [dict get $spec branches] {
+            if {[lindex $rule 0] eq "multiple"} {
+                dict set branchCurrents $branch [expr {[lindex $rule 1] * $current}]
+            } elseif {[lindex $rule 0] eq "divider"} {
+                dict set branchCurrents $branch [expr {[dict exists $divider $branch] ? [dict get $divider $branch] : 0.0}]
+            }
+        }
+        dict for {branch rule} [dict get $spec branches] {
+            if {[lindex $rule 0] eq "minus"} {
+                dict set branchCurrents $branch [expr {[lindex $rule 1] * $current - [dict get $branchCurrents [lindex $rule 2]]}]
+            }
+        }
+        set deviceCurrents {}
+        dict for {branch names} [dict get $topology branches] {
+            foreach name $names {
+                dict set deviceCurrents $name [expr {([dict exists $deviceCurrents $name] ? [dict get $deviceCurrents $name] : 0.0)
+                    + [dict get $branchCurrents $branch]}]
+            }
+        }
+        dict for {branch rule} [dict get $spec branches] {
+            if {[lindex $rule 0] eq "divider"} {
+                lassign $rule -> device resistor
+                set vbe [handVbe $hbt [expr {[dict get $deviceCurrents $device] / [dict get $units $device]}] $ut]
+                dict set divider $branch [expr {$vbe / [dict get $ohms $resistor]}]
+            }
+        }
+    }
+    dict set context branch_currents $branchCurrents
+    dict set context device_currents $deviceCurrents
+    return $context
+}
+
+# Model and W/L of a MOS device from the sizes
+proc ::gangmargin::mosGeometry {context topology name} {
+    set size [dict get $context sizes bgr_core $name]
+    set key [classKey [dict get $topology devices $name model] [dict get $size l]]
+    if {![dict exists $context model mos $key]} {
+        error "no device model for [join $key {, l = }] (device $name)"
+    }
+    return [list [dict get $context model mos $key] [expr {[dict get $size w] / [dict get $size l]}]]
+}
+
+# Hand drop of a device, given the node voltages known so far; empty while it cannot be told
+proc ::gangmargin::handDrop {context topology name voltages} {
+    set device [dict get $topology devices $name]
+    set current [dict get $context device_currents $name]
+    set ut [dict get $context ut]
+    switch -- [dict get $device role] {
+        resistor {
+            return [expr {$current * [dict get $context ohms $name]}]
+        }
+        hbt {
+            set vbe [handVbe [dict get $context model hbt] [expr {$current / [dict get $context units $name]}] $ut]
+            if {[dict get $device b] eq [dict get $device c]} {
+                return $vbe
+            }
+            set upper [resistorBetween $topology [dict get $device c] [dict get $device b]]
+            set lower [resistorBetween $topology [dict get $device b] [dict get $device e]]
+            return [expr {$vbe * (1.0 + [dict get $context ohms $upper] / [dict get $context ohms $lower])}]
+        }
+    }
+    if {![dict exists $voltages [dict get $device s]] || ![dict exists $voltages [dict get $device b]]} {
+        return {}
+    }
+    lassign [mosGeometry $context $topology $name] model ratio
+    set vsb [expr {abs([dict get $voltages [dict get $device s]] - [dict get $voltages [dict get $device b]])}]
+    return [handVgs $model $current $ratio $vsb $ut]
+}
+
+# Hand saturation voltage of a MOS device
+proc ::gangmargin::handSaturation {context topology name} {
+    lassign [mosGeometry $context $topology $name] model ratio
+    return [handVdsat $model [dict get $context device_currents $name] $ratio [dict get $context ut]]
+}
+
+# Whether a branch is summed: it carries current and holds no switch
+proc ::gangmargin::summedBranch {context topology branch} {
+    if {[dict get $context branch_currents $branch] <= 0} {
+        return 0
+    }
+    foreach name [dict get $topology branches $branch] {
+        if {[dict get $topology devices $name role] eq "switch"} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# Hand voltage of every net that drops from a rail or a follower fix
+proc ::gangmargin::handVoltages {context topology} {
+    set supply [portNet $topology supply]
+    set ground [portNet $topology ground]
+    set voltages [dict create $supply [dict get $context vdd] $ground 0.0]
+    set branches {}
+    dict for {branch names} [dict get $topology branches] {
+        if {[summedBranch $context $topology $branch]} {
+            dict set branches $branch [branchNets $topology $branch]
+        }
+    }
+
+    set progress 1
+    while {$progress} {
+        set progress 0
+        dict for {branch nets} $branches {
+            set names [dict get $topology branches $branch]
+            set last [llength $names]
+            for {set index 1} {$index < $last} {incr index} {
+                set net [lindex $nets $index]
+                if {[dict exists $voltages $net]} {
+                    continue
+                }
+
+                # Sum the drops down to ground, or up to the supply
+                foreach {from to sign base} [list $index $last 1 0.0 0 $index -1 [dict get $context vdd]] {
+                    set sum 0.0
+                    foreach name [lrange $names $from [expr {$to - 1}]] {
+                        if {[termKind $topology $name] ne "drop"} {
+                            set sum {}
+                            break
+                        }
+                        set drop [handDrop $context $topology $name $voltages]
+                        if {$drop eq ""} {
+                            set sum {}
+                            break
+                        }
+                        set sum [expr {$sum + $drop}]
+                    }
+                    if {$sum ne ""} {
+                        dict set voltages $net [expr {$base + $sign * $sum}]
+                        set progress 1
+                        break
+                    }
+                }
+            }
+        }
+
+        # Fix the source of each follower whose gate and bulk are known
+        dict for {name device} [dict get $topology devices] {
+            if {![isFollower $topology $name] || [dict exists $voltages [dict get $device s]]} {
+                continue
+            }
+            if {![dict exists $voltages [dict get $device g]] || ![dict exists $voltages [dict get $device b]]} {
+                continue
+            }
+            dict set voltages [dict get $device s] [followerSource $context $topology $name $voltages]
+            set progress 1
+        }
+    }
+    return $voltages
+}
+
+# Source voltage of a follower in saturation; the body effect is solved by iteration, which
+# converges because the threshold moves by well under a volt per volt of source
+proc ::gangmargin::followerSource {context topology name voltages} {
+    set device [dict get $topology devices $name]
+    lassign [mosGeometry $context $topology $name] model ratio
+    set drive [expr {[dict get $model vt0] + [gateDrive $model [dict get $context device_currents $name] $ratio [dict get $context ut]]}]
+    set gate [dict get $voltages [dict get $device g]]
+    set bulk [dict get $voltages [dict get $device b]]
+    set sign [expr {[dict get $device model] eq "sg13_hv_pmos" ? -1.0 : 1.0}]
+    set vsb 0.0
+    for {set step 0} {$step < 100} {incr step} {
+        set next [expr {max(0.0, $sign * ($gate - $bulk) - $drive - [bodyShift $model $vsb])}]
+        if {abs($next - $vsb) < 1e-9} {
+            break
+        }
+        set vsb $next
+    }
+    return [expr {$bulk + $sign * $vsb}]
+}
+
+# Hand stacks of one corner: for each segment of each summed branch, its room, need and spare
+proc ::gangmargin::handStacks {context topology margin} {
+    set voltages [handVoltages $context $topology]
+    set stacks {}
+    dict for {branch names} [dict get $topology branches] {
+        if {![summedBranch $context $topology $branch]} {
+            continue
+        }
+        foreach segment [branchSegments $topology $branch] {
+            set top [dict get $segment top]
+            set bottom [dict get $segment bottom]
+            foreach net [list $top $bottom] {
+                if {![dict exists $voltages $net]} {
+                    error "branch $branch: net $net has no hand voltage"
+                }
+            }
+            set need 0.0
+            set terms {}
+            foreach name [dict get $segment devices] {
+                if {[termKind $topology $name] eq "drop"} {
+                    set term [handDrop $context $topology $name $voltages]
+                } else {
+                    set term [expr {[handSaturation $context $topology $name] + $margin}]
+                }
+                dict set terms $name $term
+                set need [expr {$need + $term}]
+            }
+            set room [expr {[dict get $voltages $top] - [dict get $voltages $bottom]}]
+            lappend stacks [dict create branch $branch top $top bottom $bottom devices [dict get $segment devices] \
+                top_voltage [dict get $voltages $top] bottom_voltage [dict get $voltages $bottom] \
+                room $room need $need spare [expr {$room - $need}] terms $terms]
+        }
+    }
+    return $stacks
+}
+
+# First simulated record of each topology device
+proc ::gangmargin::recordsByDevice {result} {
+    set byDevice {}
+    foreach record [dict get $result records] {
+        set name [dict get $record device]
+        if {$name ne "" && ![dict exists $byDevice $name]} {
+            dict set byDevice $name $record
+        }
+    }
+    return $byDevice
+}
+
+# Simulated stacks of one corner, segment by segment as the hand stacks
+#   result: one corner of measure, with the voltages of every net of the topology
+proc ::gangmargin::simStacks {result topology margin vdd branches} {
+    set voltages [dict get $result voltages]
+    dict set voltages [portNet $topology supply] $vdd
+    dict set voltages [portNet $topology ground] 0.0
+    set records [recordsByDevice $result]
+    set stacks {}
+    foreach branch $branches {
+        foreach segment [branchSegments $topology $branch] {
+            set need 0.0
+            set terms {}
+            foreach name [dict get $segment devices] {
+                set device [dict get $topology devices $name]
+                if {[dict get $device role] eq "resistor"} {
+                    lassign [dict get $device ends] first second
+                    set term [expr {abs([dict get $voltages $first] - [dict get $voltages $second])}]
+                } else {
+                    if {![dict exists $records $name]} {
+                        error "[dict get $result corner]: no simulated values of $name"
+                    }
+                    set record [dict get $records $name]
+                    if {[dict get $device role] eq "hbt"} {
+                        set term [dict get $record [expr {[dict get $device b] eq [dict get $device c] ? "vbe" : "vce"}]]
+                    } elseif {[termKind $topology $name] eq "drop"} {
+                        set term [expr {abs([dict get $record vgs])}]
+                    } else {
+                        set term [expr {[dict get $record vdss] + $margin}]
+                    }
+                }
+                dict set terms $name $term
+                set need [expr {$need + $term}]
+            }
+            set top [dict get $voltages [dict get $segment top]]
+            set bottom [dict get $voltages [dict get $segment bottom]]
+            set room [expr {$top - $bottom}]
+            lappend stacks [dict create branch $branch top [dict get $segment top] bottom [dict get $segment bottom] \
+                devices [dict get $segment devices] top_voltage $top bottom_voltage $bottom \
+                room $room need $need spare [expr {$room - $need}] terms $terms]
+        }
+    }
+    return $stacks
+}
+
+# Nets of every summed branch, for the op deck to print
+proc ::gangmargin::stackNets {topology} {
+    set nets {}
+    set ground [portNet $topology ground]
+    dict for {branch names} [dict get $topology branches] {
+        foreach net [branchNets $topology $branch] {
+            if {$net ne $ground && $net ni $nets} {
+                lappend nets $net
+            }
+        }
+    }
+    return $nets
+}
+
+# Compare hand and simulated stacks of one corner; list each miss
+#   A segment misses when either side's need exceeds its room. Each branch's whole need, and each
+#   node that a follower fixes, is compared hand against simulated within the tolerance.
+proc ::gangmargin::stackMisses {hand sim tolerance corner topology} {
+    set rails [list [portNet $topology supply] [portNet $topology ground]]
+    set misses {}
+    set needs {}
+    set nodes {}
+    foreach handStack $hand simStack $sim {
+        set branch [dict get $handStack branch]
+        set label "$branch [dict get $handStack top] to [dict get $handStack bottom]"
+        foreach side {hand sim} stack [list $handStack $simStack] {
+            if {[dict get $stack spare] < 0} {
+                lappend misses "$corner: stack $label misses its room by [format %.1f [expr {-1000.0 * [dict get $stack spare]}]] mV ($side)"
+            }
+        }
+        dict set needs $branch hand [expr {([dict exists $needs $branch hand] ? [dict get $needs $branch hand] : 0.0) + [dict get $handStack need]}]
+        dict set needs $branch sim [expr {([dict exists $needs $branch sim] ? [dict get $needs $branch sim] : 0.0) + [dict get $simStack need]}]
+        set bottom [dict get $handStack bottom]
+        if {$bottom ni $rails} {
+            dict set nodes $bottom [list [dict get $handStack bottom_voltage] [dict get $simStack bottom_voltage]]
+        }
+    }
+    dict for {branch pair} $needs {
+        set error [stackError [dict get $pair hand] [dict get $pair sim]]
+        if {$error > $tolerance} {
+            lappend misses "$corner: branch $branch, hand need [format %.4f [dict get $pair hand]] V is [format %.1f [expr {100.0 * $error}]] % from simulated [format %.4f [dict get $pair sim]] V"
+        }
+    }
+    dict for {net pair} $nodes {
+        lassign $pair handVoltage simVoltage
+        set error [stackError $handVoltage $simVoltage]
+        if {$error > $tolerance} {
+            lappend misses "$corner: node $net, hand [format %.4f $handVoltage] V is [format %.1f [expr {100.0 * $error}]] % from simulated [format %.4f $simVoltage] V"
+        }
+    }
+    return $misses
+}
+
+# Relative error of a hand figure against the simulated one
+proc ::gangmargin::stackError {hand sim} {
+    if {$sim == 0} {
+        return [expr {$hand == 0 ? 0.0 : Inf}]
+    }
+    return [expr {abs($hand - $sim) / abs($sim)}]
+}

@@ -1,0 +1,326 @@
+# Equation sizer: specification, device model, stack arithmetic and checks
+package require tcltest 2.5
+namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+foreach library {dictfile corners topology netlist oppoint ekv stacks spec schematic sizer} {
+    source [file join $::root gangmargin lib $library.tcl]
+}
+
+set gangmargin [file join $root gangmargin bin gangmargin]
+set topology [::gangmargin::readTopology [file join $root design bgr.topology.tcl]]
+set specPath [file join $root design bgr.spec.tcl]
+
+# Read the committed specification with one edit, from a scratch copy
+proc specWith {old new} {
+    set text [readText $::specPath]
+    if {[string first $old $text] < 0} {
+        error "test edit '$old' is not in the specification"
+    }
+    set path [file join [scratch spec-edit] bgr.spec.tcl]
+    writeText $path [string map [list $old $new] $text]
+    return [::gangmargin::readSpec $path $::topology]
+}
+
+proc specError {old new} {
+    if {[catch {specWith $old $new} message]} {
+        return $message
+    }
+    return "no error"
+}
+
+puts "sizer: reading the specification"
+
+test spec-committed {the committed specification reads, with R1 for the current and RC searched} -body {
+    set spec [::gangmargin::readSpec $specPath $topology]
+    list [dict get $spec current_resistor] [dict get $spec lift_resistor] [dict get $spec groups tail members] \
+        [dict get $spec branches output] [dict get $spec branches multiplier]
+} -result {R1 RC {M13 M4} {minus 1.0 multiplier} {divider Q3 R3B}}
+
+test spec-missing {a missing specification fails and names the file} -body {
+    catch {::gangmargin::readSpec [file join $root design nofile.tcl] $topology} message
+    string match *nofile.tcl*not* $message
+} -result 1
+
+test spec-garbled {an unbalanced brace fails} -body {
+    string match {*not a Tcl dict*} [specError "tail {ic 4.5 l 5e-6}" "tail \{ic 4.5 l 5e-6"]
+} -result 1
+
+test spec-unknown-key {an unknown key fails and names it} -body {
+    specError "vref 1.2" "vref 1.2\nvreff 1.2"
+} -match glob -result {*key 'vreff' is unknown*}
+
+test spec-group-missing {a topology group with no sizing fails} -body {
+    specError "    tail {ic 4.5 l 5e-6}\n" ""
+} -match glob -result {*no entry for MOS group 'tail'*}
+
+test spec-sized-twice {a grouped device also listed under devices fails} -body {
+    specError "    M15 {ic 4.5 l 5e-6}" "    M15 {ic 4.5 l 5e-6}\n    M4 {ic 4.5 l 5e-6}"
+} -match glob -result {*devices.M4' sizes a device already sized by groups.tail*}
+
+test spec-sized-nowhere {a MOS device sized nowhere fails} -body {
+    specError "    M15 {ic 4.5 l 5e-6}\n" ""
+} -match glob -result {*M15 of the topology is sized nowhere*}
+
+test spec-branch-grammar {a branch current outside the grammar fails} -body {
+    specError "output {1 minus multiplier}" "output {1 plus multiplier}"
+} -match glob -result {*branches.output' holds '1 plus multiplier'*}
+
+test spec-two-current-resistors {two resistors set from the current fail} -body {
+    specError "R2 {ratio 7}" "R2 {from current}"
+} -match glob -result {*exactly one resistor of kind 'current', not 2*}
+
+test spec-tolerance {a stack tolerance given in percent fails} -body {
+    specError "stack_tolerance 0.15" "stack_tolerance 15"
+} -match glob -result {*'stack_tolerance' is a fraction*}
+
+puts "sizer: hand formulas against a hand calculation"
+
+# Model used by the hand calculations below
+set model {vt0 0.55 gamma 0.6 phi 0.9 n 1.3 ispec 200e-9 theta 0.0 kappa 1.0}
+
+test hand-vgs {VGS at IC 1 with 0.3 V of source bias, worked out by hand} -body {
+    # UT at 27 C is 0.0258649 V and v(1) = 2 ln(e - 1) = 1.082632, so the drive is
+    # 1.3 x 0.0258649 x 1.082632 = 0.036403 V. The body shift is 0.6 (sqrt(1.2) - sqrt(0.9)) = 0.088057 V.
+    # VGS = 0.55 + 0.088057 + 0.036403 = 0.674460 V.
+    set ut [::gangmargin::thermalVoltage 27]
+    format %.5f [::gangmargin::handVgs $model 1e-6 5.0 0.3 $ut]
+} -result 0.67446
+
+test hand-vdsat {VDSAT at IC 1, worked out by hand, and with a saturation factor of 0.9} -body {
+    # 2 UT sqrt(1.25) + 3 UT = 0.0258649 x 5.236068 = 0.135431 V, and 0.9 of that is 0.121888 V
+    set ut [::gangmargin::thermalVoltage 27]
+    list [format %.5f [::gangmargin::handVdsat $model 1e-6 5.0 $ut]] \
+        [format %.5f [::gangmargin::handVdsat [dict replace $model kappa 0.9] 1e-6 5.0 $ut]]
+} -result {0.13543 0.12189}
+
+test hand-vgs-mobility {mobility reduction raises VGS in strong inversion only} -body {
+    set ut [::gangmargin::thermalVoltage 27]
+    set reduced [dict replace $model theta 0.5]
+    list [expr {abs([::gangmargin::handVgs $reduced 2e-9 5.0 0 $ut] - [::gangmargin::handVgs $model 2e-9 5.0 0 $ut]) < 1e-4}] \
+        [expr {[::gangmargin::handVgs $reduced 50e-6 5.0 0 $ut] - [::gangmargin::handVgs $model 50e-6 5.0 0 $ut] > 0.02}]
+} -result {1 1}
+
+# Corner model with round numbers for the stack calculation
+proc roundModel {} {
+    set mos {vt0 0.6 gamma 0.5 phi 0.8 n 1.4 ispec 100e-9 theta 0.0 kappa 1.0}
+    set model [dict create ut 0.025 temp 17 vdd 3.0 unit_ohms 10000.0 hbt {nf 1.0 is 1e-17} mos {}]
+    foreach class {{sg13_hv_pmos 5e-6} {sg13_hv_pmos 3e-6} {sg13_hv_pmos 10e-6} {sg13_hv_nmos 5e-6} {sg13_hv_nmos 1e-6} {sg13_hv_pmos 1e-6}} {
+        dict set model mos [::gangmargin::classKey {*}$class] $mos
+    }
+    return $model
+}
+
+# Sizes of the stack calculation: RC of 4 units, M5 39.7/5 um, M4 26.5/5 um
+proc roundSizes {} {
+    set sizes [::gangmargin::readDictFile [file join $::root design sizes.tcl]]
+    dict set sizes res_array RC units 4
+    dict set sizes res_array R1 units 1
+    dict set sizes hbt_array units 1
+    dict set sizes bgr_core M5 {w 39.7e-6 l 5e-6 ng 8}
+    dict set sizes bgr_core M6 {w 39.7e-6 l 5e-6 ng 8}
+    dict set sizes bgr_core M4 {w 26.5e-6 l 5e-6 ng 6}
+    dict set sizes bgr_core M13 {w 26.5e-6 l 5e-6 ng 6}
+    return $sizes
+}
+
+test hand-tail-stack {the amplifier's tail stack, worked out by hand} -body {
+    # I = UT ln 8 / R1 = 0.025 x 2.079442 / 10 kohm = 5.19860 uA.
+    # V(A) = VBE1 + 2 I RC = 0.025 ln(5.19860e-6 / 1e-17) + 10.3972 uA x 40 kohm = 0.674421 + 0.415888 = 1.090309 V.
+    # M5 carries I/2 at W/L 7.94, so IC = 2.59930e-6 / (100e-9 x 7.94) = 3.27368 and
+    # v(IC) = 2 ln(exp(sqrt(3.27368)) - 1) = 3.260975, a drive of 1.4 x 0.025 x 3.260975 = 0.114134 V.
+    # V(TAIL) solves V = 1.090309 - 0.6 - 0.114134 - 0.5 (sqrt(0.8 + V) - sqrt(0.8)), which gives 0.299180 V.
+    # M4 carries I at W/L 5.3, so IC = 9.80869 and VDSAT = 0.025 (2 sqrt(10.05869) + 3) = 0.233577 V;
+    # with the 50 mV margin the stack needs 0.283577 V and has 15.6 mV to spare.
+    set spec [::gangmargin::readSpec $specPath $topology]
+    set context [::gangmargin::handContext $spec $topology [roundSizes] [roundModel]]
+    foreach stack [::gangmargin::handStacks $context $topology 0.05] {
+        if {[dict get $stack branch] eq "amplifier_a" && [dict get $stack top] eq "TAIL"} {
+            set tail $stack
+        }
+    }
+    list [format %.4f [expr {[dict get $context current] * 1e6}]] [format %.4f [dict get $tail room]] \
+        [format %.4f [dict get $tail need]] [format %.4f [dict get $tail spare]]
+} -result {5.1986 0.2992 0.2836 0.0156}
+
+puts "sizer: device model extraction from synthetic sweeps"
+
+# Currents of an EKV device with the square-root body law, over a gate sweep, and its EKV
+# saturation voltage scaled by 0.9
+proc ekvSweep {model ratio ut vsb} {
+    set gates {}
+    set currents {}
+    set saturations {}
+    set shift [expr {[dict get $model gamma] * (sqrt([dict get $model phi] + $vsb) - sqrt([dict get $model phi]))}]
+    for {set step 0} {$step <= 600} {incr step} {
+        set gate [expr {$step * 0.005}]
+        set v [expr {($gate - [dict get $model vt0] - $shift) / ([dict get $model n] * $ut)}]
+        lappend gates $gate
+        set ic [expr {log(1.0 + exp($v / 2.0)) ** 2}]
+        lappend currents [expr {[dict get $model ispec] * $ratio * $ic + 1e-15}]
+        lappend saturations [expr {0.9 * (2.0 * $ut * sqrt($ic + 0.25) + 3.0 * $ut)}]
+    }
+    return [list $gates $currents $saturations]
+}
+
+# Gate and current columns of a sweep, as the body sweeps are read
+proc bodyOf {sweep} {
+    return [lrange $sweep 0 1]
+}
+
+test extract-recovers {extraction gives back the parameters of a synthetic EKV device} -body {
+    set truth {vt0 0.6 gamma 0.7 phi 0.9 n 1.35 ispec 150e-9}
+    set ut [::gangmargin::thermalVoltage 27]
+    lassign [ekvSweep $truth 2.0 $ut 0.0] gates currents saturations
+    set bodies [list [bodyOf [ekvSweep $truth 2.0 $ut 0.3]] [bodyOf [ekvSweep $truth 2.0 $ut 1.0]]]
+    set result [::gangmargin::extractMos $gates $currents $saturations $bodies 2.0 $ut {0.3 1.0}]
+    list [expr {abs([dict get $result n] - 1.35) < 0.01}] [expr {abs([dict get $result vt0] - 0.6) < 0.003}] \
+        [expr {abs([dict get $result ispec] / 150e-9 - 1) < 0.05}] [expr {abs([dict get $result gamma] - 0.7) < 0.03}] \
+        [expr {[dict get $result theta] < 0.02}] [expr {abs([dict get $result kappa] - 0.9) < 0.01}]
+} -result {1 1 1 1 1 1}
+
+test extract-short-sweep {a sweep that ends before moderate inversion fails} -body {
+    set truth {vt0 0.6 gamma 0.7 phi 0.9 n 1.35 ispec 150e-9}
+    set ut [::gangmargin::thermalVoltage 27]
+    lassign [ekvSweep $truth 2.0 $ut 0.0] gates currents saturations
+    set bodies [list [bodyOf [ekvSweep $truth 2.0 $ut 0.3]] [bodyOf [ekvSweep $truth 2.0 $ut 1.0]]]
+    catch {::gangmargin::extractMos [lrange $gates 0 100] [lrange $currents 0 100] [lrange $saturations 0 100] $bodies 2.0 $ut {0.3 1.0}} message
+    set message
+} -result {the sweep ends before moderate inversion (IC = 1)}
+
+test extract-no-body {body sweeps equal to the plain sweep fail} -body {
+    set truth {vt0 0.6 gamma 0.7 phi 0.9 n 1.35 ispec 150e-9}
+    set ut [::gangmargin::thermalVoltage 27]
+    set plain [ekvSweep $truth 2.0 $ut 0.0]
+    catch {::gangmargin::extractMos {*}$plain [list [bodyOf $plain] [bodyOf $plain]] 2.0 $ut {0.3 1.0}} message
+    string match {*show no body effect*} $message
+} -result 1
+
+test extract-hbt {ideality and saturation current come back from VBE at I/8 and I} -body {
+    set ut 0.0258
+    set currents {}
+    set voltages {}
+    for {set step 1} {$step <= 16} {incr step} {
+        set current [expr {$step * 0.625e-6}]
+        lappend currents $current
+        lappend voltages [expr {1.02 * $ut * log($current / 2e-17)}]
+    }
+    set hbt [::gangmargin::extractHbt $currents $voltages 5e-6 $ut]
+    list [format %.4f [dict get $hbt nf]] [format %.3g [dict get $hbt is]]
+} -result {1.0200 2e-17}
+
+test columns-garbled {a sweep file with a line that is not two numbers fails and names the line} -body {
+    set path [file join [scratch columns] sweep.txt]
+    writeText $path " 0.0 1e-12\n 0.005 nan\n"
+    catch {::gangmargin::readColumns $path} message
+    set message
+} -match glob -result {*line 2 is not 2 numbers*}
+
+test columns-missing {a missing sweep file fails} -body {
+    catch {::gangmargin::readColumns [file join [scratch columns-missing] sweep.txt]} message
+    set message
+} -match glob -result {*sweep output missing}
+
+puts "sizer: checks just inside and just past their limits"
+
+# One stack pair for the check
+proc stackPair {handNeed simNeed {handSpare 0.1} {simSpare 0.1} {bottom VSS} {handNode 0} {simNode 0}} {
+    set common [dict create branch a top VDD bottom $bottom devices {M1} room 1.0]
+    return [list [dict merge $common [dict create need $handNeed spare $handSpare bottom_voltage $handNode]] \
+        [dict merge $common [dict create need $simNeed spare $simSpare bottom_voltage $simNode]]]
+}
+
+proc missesOf {pair} {
+    lassign $pair hand sim
+    return [::gangmargin::stackMisses [list $hand] [list $sim] 0.15 tt $::topology]
+}
+
+test stack-tolerance-edges {a need 14.9 % off passes and one 15.1 % off fails, above or below} -body {
+    list [llength [missesOf [stackPair 1.149 1.0]]] [llength [missesOf [stackPair 1.151 1.0]]] \
+        [llength [missesOf [stackPair 0.851 1.0]]] [llength [missesOf [stackPair 0.849 1.0]]]
+} -result {0 1 0 1}
+
+test stack-node-edges {a follower-fixed node 15.1 % off fails, and one 14.9 % off passes} -body {
+    list [llength [missesOf [stackPair 1.0 1.0 0.1 0.1 TAIL 0.3453 0.3]]] \
+        [llength [missesOf [stackPair 1.0 1.0 0.1 0.1 TAIL 0.3447 0.3]]]
+} -result {1 0}
+
+test stack-room {a stack whose need passes its room fails, on either side} -body {
+    list [lindex [missesOf [stackPair 1.0 1.0 -0.001 0.1]] 0] [lindex [missesOf [stackPair 1.0 1.0 0.1 -0.001]] 0]
+} -result {{tt: stack a VDD to VSS misses its room by 1.0 mV (hand)} {tt: stack a VDD to VSS misses its room by 1.0 mV (sim)}}
+
+test density-edges {a group 5.01 % apart fails and one 4.99 % apart passes} -body {
+    set over [::gangmargin::densitySpreads {tail {M13 1.0501 M4 1.0}}]
+    set under [::gangmargin::densitySpreads {tail {M13 1.0499 M4 1.0}}]
+    list [llength [::gangmargin::densityMisses $over 0.05 tt]] [llength [::gangmargin::densityMisses $under 0.05 tt]]
+} -result {1 0}
+
+test density-order {the spread names the same devices with the members in either order} -body {
+    set first [::gangmargin::densitySpreads {mirror {M1 1.0 M2 1.2 M3 1.1}}]
+    set second [::gangmargin::densitySpreads {mirror {M3 1.1 M2 1.2 M1 1.0}}]
+    list [dict get $first mirror high] [dict get $first mirror low] [dict get $second mirror high] [dict get $second mirror low] \
+        [format %.3f [dict get $first mirror spread]] [format %.3f [dict get $second mirror spread]]
+} -result {M2 M1 M2 M1 0.200 0.200}
+
+test area-edges {a VGS shift of 10.0 mV fails and one of 9.99 mV passes} -body {
+    list [llength [::gangmargin::areaMisses {tt {M4 0.0100}} 0.010]] [llength [::gangmargin::areaMisses {tt {M4 0.00999}} 0.010]]
+} -result {1 0}
+
+test least-spare-order {the least spare of a stack is kept over two corners in either order} -body {
+    set spec [::gangmargin::readSpec $specPath $topology]
+    set cold [roundModel]
+    set hot [dict replace [roundModel] ut 0.033]
+    set first [::gangmargin::leastSpares $spec $topology [roundSizes] [dict create cold $cold hot $hot]]
+    set second [::gangmargin::leastSpares $spec $topology [roundSizes] [dict create hot $hot cold $cold]]
+    expr {[dict get $first {amplifier_a TAIL-VSS}] eq [dict get $second {amplifier_a TAIL-VSS}]}
+} -result 1
+
+test leximin-order {the search ranks by the least spare, then the next, in either order} -body {
+    set low {a {0.05 tt} b {0.30 tt}}
+    set high {a {0.06 tt} b {0.10 tt}}
+    set tied {a {0.06 tt} b {0.20 tt}}
+    list [::gangmargin::leximinAbove $high $low] [::gangmargin::leximinAbove $low $high] \
+        [::gangmargin::leximinAbove $tied $high] [::gangmargin::leximinAbove $high $tied]
+} -result {1 0 1 0}
+
+puts "sizer: the command on the core at two corners, and the body-effect patch"
+
+# Run the sizer at the sizing corner and ss_bcs_bcs_3v0_125 into a scratch folder
+proc sizeRun {tool folder} {
+    file mkdir [file join $folder xschem]
+    foreach file [glob -directory [file join $::root xschem] *.sch *.sym *.sh] {
+        file copy -force $file [file join $folder xschem]
+    }
+    return [run tclsh $tool size -spec $::specPath -corner {tt_typ_typ_3v3_27 ss_bcs_bcs_3v0_125} \
+        -sizes [file join $folder sizes.tcl] -schematics [file join $folder xschem] -out [file join $folder run] -jobs 2]
+}
+
+test size-two-corners {the sizer passes its checks at the sizing corner and ss_bcs_bcs_3v0_125} -body {
+    lassign [sizeRun $gangmargin [scratch size-good]] status output
+    list $status [lindex [split [string trim $output] \n] end]
+} -result {0 {size_misses = 0}}
+
+test size-no-body-effect {a copy without body effect misses the tail node at ss_bcs_bcs_3v0_125} -body {
+    set folder [scratch size-no-body]
+    file copy [file join $root gangmargin] [file join $folder gangmargin]
+    lassign [run patch -s -d $folder -p1 -i [file join $root tests faults no_body_effect.patch]] patchStatus patchOutput
+    lassign [sizeRun [file join $folder gangmargin bin gangmargin] $folder] status output
+    set tail [regexp {MISS ss_bcs_bcs_3v0_125: node TAIL, hand \S+ V is (\S+) %} $output -> error]
+    list $patchStatus $status $tail [expr {$tail && $error > 15.0}]
+} -result {0 1 1 1}
+
+test size-bad-jobs {a job count that is not a whole number fails} -body {
+    lassign [run tclsh $gangmargin size -jobs two] status output
+    list $status [string match {*-jobs must be a whole number*} $output]
+} -result {1 1}
+
+test size-no-corner {a corner pattern that matches nothing fails} -body {
+    lassign [run tclsh $gangmargin size -corner nokit_corner -out [scratch size-no-corner]] status output
+    list $status [string match {*no corner matches 'nokit_corner'*} $output]
+} -result {1 1}
+
+test size-sizing-corner-left-out {corners that leave out the sizing corner fail} -body {
+    lassign [run tclsh $gangmargin size -corner ss_bcs_bcs_3v0_125 -out [scratch size-left-out]] status output
+    list $status [string match {*sizing corner tt_typ_typ_3v3_27*is not among*} $output]
+} -result {1 1}
+
+cleanupTests
