@@ -15,7 +15,7 @@ TOOLS := klayout xschem magic netgen ngspice signoff
 
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all netlists layouts rules characterise margins schematics install test signoff clean
+.PHONY: all netlists layouts rules characterise margins size size-check schematics install test signoff clean
 
 all: netlists layouts
 
@@ -55,6 +55,24 @@ rules: layouts
 characterise: all
 	signoff sim signoff/bgr.toml hbt
 	signoff sim signoff/bgr.toml hbt --corner tt --samples 300
+
+# Size the core from design/bgr.spec.tcl, writing design/sizes.tcl and the schematics
+size:
+	tclsh gangmargin/bin/gangmargin size
+
+# Size into a scratch copy and fail unless the committed sizes and schematics are what the sizer writes
+SIZE_DIR := build/size
+size-check:
+	rm -rf $(SIZE_DIR)
+	mkdir -p $(SIZE_DIR)/xschem
+	cp xschem/*.sch xschem/*.sym xschem/netlist.sh $(SIZE_DIR)/xschem/
+	tclsh gangmargin/bin/gangmargin size -sizes $(SIZE_DIR)/sizes.tcl -schematics $(SIZE_DIR)/xschem -out $(SIZE_DIR)/run
+	@for file in design/sizes.tcl:sizes.tcl xschem/hbt_array.sch:xschem/hbt_array.sch \
+		xschem/res_array.sch:xschem/res_array.sch xschem/bgr_core.sch:xschem/bgr_core.sch; do \
+		committed=$${file%%:*}; written=$(SIZE_DIR)/$${file#*:}; \
+		cmp -s $$committed $$written || { echo "size-check: $$committed is not what gangmargin size writes ($$written); run make size" >&2; exit 1; }; \
+	done
+	@echo "size-check: the committed sizes and schematics are what the sizer writes"
 
 # Read the margin of every core device at every corner of the tool's set
 margins: build/netlist/bgr_core.spice
