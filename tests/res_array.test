@@ -109,7 +109,8 @@ test netlist-ports {res_array has the ports B D2 VREF C3 B3 E12 VSS in that orde
 } -result {.subckt res_array B D2 VREF C3 B3 E12 VSS}
 
 # Unit counts of the committed sizes
-set sizes [dict get [readText [file join $root design sizes.tcl]] res_array]
+source [file join $root gangmargin lib dictfile.tcl]
+set sizes [dict get [::gangmargin::readDictFile [file join $root design sizes.tcl]] res_array]
 set counts {}
 foreach resistor {R1 R2 RC R3A R3B} {
     dict set counts $resistor [dict get $sizes $resistor units]

@@ -284,6 +284,16 @@ test leximin-order {the search ranks by the least spare, then the next, in eithe
 
 puts "sizer: the command on the core at two corners, and the body-effect patch"
 
+# The tt corner of the tool's set
+proc ttCorner {} {
+    foreach corner [::gangmargin::readCorners [file join $::root design corners.tcl]] {
+        if {[dict get $corner name] eq "tt_typ_typ_3v3_27"} {
+            return $corner
+        }
+    }
+    error "no tt corner in the corner set"
+}
+
 # Run the sizer at the sizing corner and ss_bcs_bcs_3v0_125 into a scratch folder
 proc sizeRun {tool folder} {
     file mkdir [file join $folder xschem]
@@ -298,6 +308,55 @@ test size-two-corners {the sizer passes its checks at the sizing corner and ss_b
     lassign [sizeRun $gangmargin [scratch size-good]] status output
     list $status [lindex [split [string trim $output] \n] end]
 } -result {0 {size_misses = 0}}
+
+# Row of a CSV table of the sizer's run whose first fields match
+proc csvRow {path args} {
+    foreach line [split [readText $path] \n] {
+        set fields [split $line ,]
+        if {[lrange $fields 0 [expr {[llength $args] - 1}]] eq $args} {
+            return $fields
+        }
+    }
+    error "$path: no row $args"
+}
+
+# Value printed for a vector in an ngspice log
+proc logValue {path vector} {
+    if {![regexp "[string map {[ \\[ ] \\] . \\.} $vector] = (\\S+)" [readText $path] -> value]} {
+        error "$path: no value for $vector"
+    }
+    return $value
+}
+
+test size-density-hand {the tail's density spread at tt agrees with one worked out from the op currents} -body {
+    # Both devices are drawn 28.8/5 um, so the spread is the ratio of their currents less one
+    set run [file join $root build tests size-good run]
+    set log [file join $run op tt_typ_typ_3v3_27 ngspice.out]
+    set m4 [expr {abs([logValue $log {@n.xdut.xm4.nsg13_hv_nmos[ids]}])}]
+    set m13 [expr {abs([logValue $log {@n.xdut.xm13.nsg13_hv_nmos[ids]}])}]
+    set hand [expr {100.0 * (max($m4, $m13) / min($m4, $m13) - 1.0)}]
+    set reported [lindex [csvRow [file join $run density.csv] tt_typ_typ_3v3_27 tail] 2]
+    expr {abs($hand - $reported) < 0.01 ? "agree" : "hand $hand, reported $reported"}
+} -result agree
+
+test size-area-second-run {the area shift of M4 at tt agrees with a deck written here} -body {
+    # Drive M4 and a copy at twice its W and L from its own op current, with its source at the tail node
+    set run [file join $root build tests size-good run]
+    set log [file join $run op tt_typ_typ_3v3_27 ngspice.out]
+    set current [expr {abs([logValue $log {@n.xdut.xm4.nsg13_hv_nmos[ids]}])}]
+    set folder [scratch size-area]
+    set size [dict get [::gangmargin::readDictFile [file join $root build tests size-good sizes.tcl]] bgr_core M4]
+    set deck [list "* M4 at two sizes" [::gangmargin::cornerHeader [ttCorner]] \
+        "ia 0 a $current" "xa a a 0 0 sg13_hv_nmos w=[dict get $size w] l=[dict get $size l] ng=[dict get $size ng]" \
+        "ib 0 b $current" "xb b b 0 0 sg13_hv_nmos w=[expr {2 * [dict get $size w]}] l=[expr {2 * [dict get $size l]}] ng=[dict get $size ng]" \
+        ".control" "op" "print v(b)-v(a)" ".endc" ".end"]
+    writeText [file join $folder deck.sp] [join $deck \n]\n
+    file copy -force [file join $kit libs.tech ngspice .spiceinit] $folder
+    lassign [run sh -c "cd $folder && ngspice -b deck.sp"] status output
+    regexp {v\(b\)-v\(a\) = (\S+)} $output -> shift
+    set reported [lindex [csvRow [file join $run area.csv] tt_typ_typ_3v3_27 M4] 2]
+    expr {abs(1000.0 * abs($shift) - $reported) < 0.05 ? "agree" : "second run [expr {1000.0 * $shift}] mV, reported $reported mV"}
+} -result agree
 
 test size-no-body-effect {a copy without body effect misses the tail node at ss_bcs_bcs_3v0_125} -body {
     set folder [scratch size-no-body]
@@ -322,5 +381,12 @@ test size-sizing-corner-left-out {corners that leave out the sizing corner fail}
     lassign [run tclsh $gangmargin size -corner ss_bcs_bcs_3v0_125 -out [scratch size-left-out]] status output
     list $status [string match {*sizing corner tt_typ_typ_3v3_27*is not among*} $output]
 } -result {1 1}
+
+test size-outside-range {a corner outside the specification's supply range fails before any run} -body {
+    set folder [scratch size-range]
+    writeText [file join $folder bgr.spec.tcl] [string map {"max 3.6" "max 3.5"} [readText $specPath]]
+    lassign [run tclsh $gangmargin size -spec [file join $folder bgr.spec.tcl] -out [file join $folder run]] status output
+    list $status [string match {*has vdd 3.6, outside the supply range*} $output] [file exists [file join $folder run models]]
+} -result {1 1 0}
 
 cleanupTests

@@ -405,7 +405,7 @@ proc ::gangmargin::writeSizeReport {outDir run spec chosen models stackRows spre
     set sizing [dict get $spec sizing_corner]
     set text {}
     lappend text "# Sizing of [dict get $spec cell]" ""
-    lappend text "Run: $run" ""
+    lappend text "Written by gangmargin size from [dict get $spec source]. Run: $run." ""
 
     # Device models at the sizing corner
     lappend text "## Device models at $sizing" ""
@@ -445,6 +445,19 @@ proc ::gangmargin::writeSizeReport {outDir run spec chosen models stackRows spre
             [expr {[dict exists $size ng] ? [dict get $size ng] : "-"}] $current]
     }
     lappend text ""
+
+    # Output and drawn area
+    set gateArea 0.0
+    set capacitorArea 0.0
+    dict for {name size} [dict get $chosen sizes bgr_core] {
+        if {[dict exists $size ng]} {
+            set gateArea [expr {$gateArea + [dict get $size w] * [dict get $size l]}]
+        } else {
+            set capacitorArea [expr {$capacitorArea + [dict get $size w] * [dict get $size l]}]
+        }
+    }
+    lappend text [format "The output at %s is %.4f V in the operating point of the sized core, against a target of %g V; the output resistors are first-cut ratios until the zero-TC fit. The MOS gates take %.0f um2 and CC %.0f um2, against the %g um2 area target of the block, which the layout judges." \
+        $sizing [dict get $chosen vref] [dict get $spec vref] [expr {$gateArea * 1e12}] [expr {$capacitorArea * 1e12}] [dict get $spec area_um2]] ""
 
     # Stack summary at every corner
     lappend text "## Stacks at every corner" ""
@@ -554,6 +567,23 @@ proc ::gangmargin::writeSizeReport {outDir run spec chosen models stackRows spre
             [format %.5f [dict get $row hand spare]] [format %.5f [dict get $row sim spare]]]]
     }
     writeFile [file join $outDir stacks.csv] "[join $lines \n]\n"
+
+    # Density and area tables
+    set lines [list [csvLine {corner group spread_percent densest least_dense}]]
+    foreach row $spreadRows {
+        dict for {group entry} [dict get $row spreads] {
+            lappend lines [csvLine [list [dict get $row corner] $group [format %.4f [expr {100.0 * [dict get $entry spread]}]] \
+                [dict get $entry high] [dict get $entry low]]]
+        }
+    }
+    writeFile [file join $outDir density.csv] "[join $lines \n]\n"
+    set lines [list [csvLine {corner device shift_mv}]]
+    dict for {corner devices} $shifts {
+        dict for {name shift} $devices {
+            lappend lines [csvLine [list $corner $name [format %.4f [expr {1000.0 * $shift}]]]]
+        }
+    }
+    writeFile [file join $outDir area.csv] "[join $lines \n]\n"
     return [file join $outDir size.md]
 }
 
@@ -578,6 +608,14 @@ proc ::gangmargin::runSize {settings} {
     }
     if {[dict get $specData sizing_corner] ni [lmap entry $chosenCorners {dict get $entry name}]} {
         error "the sizing corner [dict get $specData sizing_corner] of $spec is not among the corners matching '$corner'"
+    }
+    foreach entry $chosenCorners {
+        foreach {axis key} {vdd supply temp temperature} {
+            set value [dict get $entry $axis]
+            if {$value < [dict get $specData $key min] || $value > [dict get $specData $key max]} {
+                error "corner [dict get $entry name] has $axis $value, outside the $key range of $spec"
+            }
+        }
     }
     if {![file isdirectory $schematics]} {
         error "$schematics: schematic folder not found"
@@ -656,6 +694,11 @@ proc ::gangmargin::runSize {settings} {
     lappend misses {*}[areaMisses [dict get $area shifts] [dict get $specData area_shift]]
 
     # Report
+    foreach entry $chosenCorners result [dict get $measured results] {
+        if {[dict get $entry name] eq [dict get $specData sizing_corner]} {
+            dict set chosen vref [dict get $result voltages [portNet $topologyData output]]
+        }
+    }
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
     set total [expr {[dict get $measuredModels runs] + [dict get $measured runs] + [dict get $area runs]}]
     set run "gangmargin size at [runCommit], $count corners matching '$corner', $total ngspice runs ([dict get $measuredModels runs] device sweeps, [dict get $measured runs] op runs of the sized core, [dict get $area runs] area-scaling runs), $jobs at a time, [format %.1f $seconds] s of wall time"
