@@ -42,7 +42,7 @@ This table carries every finding raised against the plan of the bgr block, in th
      - The input pair's VGS is 63 to 75 mV higher with its source at the tail node, and M4's vdss rises 1.6 times from -40 to 125 C. A 20/2 pair on a 6/2 tail keeps 26 mV at ss_hot, and the crossing ss, hbt_bcs, res_bcs at 125 C keeps 26 mV with a 10/2 tail.
      - high
      - The budget uses bulk-referred VGS and sizes the tail at the hot corner. The crossing ss_hot_bcs is a signoff corner. The hand formulas use EKV with body effect inside the 15 % stack check.
-     - Partly. ss_hot_bcs is a corner of the locked specification, and the margin bench runs it on the first-cut schematic: the tail M4 keeps 212.8 mV there with RC of four units (42.6 kohm) and a 10/2 um tail. The stack check is not built (``gangmargin:sizer``), and the margin row waits for the layout (``bgr:spec:margin``).
+     - ss_hot_bcs is a corner of the locked specification, and the margin bench runs it on the sized schematic, where the tail M4 keeps 107.45 mV with RC of three units and a 28.8/5 um tail. ``gangmargin size`` sizes RC for the tail's guard over all 271 corners and holds every stack within 15 % of the operating point, with a square-root body law in the EKV formula (``make size-check`` in every CI run). Test ``size-no-body-effect`` runs a copy without body effect, which misses the tail node by 34.7 % at ss_bcs_bcs_3v0_125. The margin row waits for the layout (``bgr:spec:margin``).
    * - 6
      - CI time was budgeted for eight cores only.
      - signoff gives each fault copy cores divided by faults. On two cores, with half the work parallel, CI would take about 88 minutes against 60.
@@ -151,3 +151,27 @@ This table carries every finding raised against the plan of the bgr block, in th
      - low
      - The reader strips everything from the first ``__``.
      - Tests ``base-net`` and ``extracted-rc``.
+   * - 24
+     - The first-cut lengths fail the area-scaling check.
+     - Diode-connected at their own current, NMOS devices at L = 2 um move VGS by 12.7 to 17.8 mV (tail, W/L 5) and 13.3 to 20.4 mV (pair, W/L 10) when W and L are doubled, over tt, ss and ff from -40 to 125 C. The 10/1 um PMOS cascodes move by 14.5 to 19.4 mV.
+     - medium
+     - The specification draws the NMOS groups and M15 at L = 5 um and the cascodes at L = 3 um. The largest shift of the sized core is 9.20 mV (M4 and M13 at ff_bcs_wcs_3v0_125).
+     - The area-scaling check of ``gangmargin size`` at all 271 corners (``make size-check``), and test ``area-edges``.
+   * - 25
+     - The EKV saturation voltage reads high against PSP's vdss.
+     - 2 UT sqrt(IC + 1/4) + 3 UT lies 3 to 5 % above vdss in weak inversion and 9 to 28 % above it from IC = 0.5 upwards (sg13_hv_nmos and sg13_hv_pmos at L = 3 and 5 um, tt, 27 C), so the amplifier branch's hand need ran 16 % over the simulated one at ss_bcs_bcs_3v0_m40.
+     - medium
+     - The sizer scales the EKV value by a saturation factor of each model, length and corner, measured once from PSP's vdss at IC = 1 in the device sweep (0.88 to 0.90 at tt). The largest branch need error over the 271 corners is then 5.3 %.
+     - The stack check of ``gangmargin size`` (``make size-check``), and tests ``hand-vdsat`` and ``extract-recovers``.
+   * - 26
+     - The specific current was read at the wrong gm/ID.
+     - For the interpolation IC = ln^2(1 + exp(v / 2)), gm n UT / ID is (1 - exp(-sqrt(IC))) / sqrt(IC), which is 0.632 at IC = 1. The value 0.618 belongs to the charge-based form IC = q^2 + q. Read at 0.618, a synthetic device came back with its threshold more than 3 mV off and its specific current more than 5 % off.
+     - low
+     - The extraction reads IC = 1 where gm n UT / ID is 1 - 1/e.
+     - Test ``extract-recovers``, which extracts a synthetic EKV device.
+   * - 27
+     - EKV without mobility reduction, and a linear body effect, miss strong inversion and the cascodes.
+     - With the specific current from IC = 1, the hand VSG of the mirror (IC 25) is 38 mV low and of M14 (IC 270) 111 mV low at tt. A body effect linear in the source bias, taken at 0.3 V, puts the cascodes' VSG 42 to 77 mV high at their 0.9 V of source bias.
+     - medium
+     - The model carries a mobility reduction theta, fitted from the sweep over IC 0.3 to 500, and a square-root body law with gamma and phi from sweeps at 0.3 and 1.0 V of source bias. The largest node error over the 271 corners is then 4.3 %.
+     - The stack check of ``gangmargin size``, and tests ``hand-vgs``, ``hand-vgs-mobility`` and ``hand-tail-stack``.

@@ -2,13 +2,13 @@
 
 gangmargin is a Tcl sizing tool for bandgap and bias circuits on IHP SG13G2. It reads |VDS| and VDSAT of every device at every corner, finds the stack that runs out of supply, and fixes it. The tool is proved on one block, `bgr`, a bandgap reference with an eight-output bias distributor that sits beside noisy 1.2 V logic. The specification of the block is `signoff/bgr.limits.toml`, a locked copy that is never edited here.
 
-The block is built one cell at a time. The bipolar array `hbt_array` is the first cell, and it is carried from schematic to layout, DRC, LVS and extraction. The core `bgr_core` has a first-cut schematic, and the tool's op-point reader reads the margin of each of its devices at every corner. Every other cell, bench, tool part and view of the plan stands as a row in `signoff/pending` until it is built.
+The block is built one cell at a time. The bipolar array `hbt_array` is the first cell, and it is carried from schematic to layout, DRC, LVS and extraction. The core `bgr_core` has a schematic whose sizes come from the tool's equation sizer, and the tool's op-point reader reads the margin of each of its devices at every corner. Every other cell, bench, tool part and view of the plan stands as a row in `signoff/pending` until it is built.
 
 | Cell | Contents | State |
 |---|---|---|
 | hbt_array | Q1, Q2 and Q3 of the core in a common-centroid grid with dummies and a guard ring | schematic, layout, DRC, LVS, extraction, bench |
 | res_array | R1, R2, the lift resistor RC and the multiplier resistors R3A and R3B, as chains of one rppd unit | schematic |
-| bgr_core | bandgap core: mirror with cascodes, amplifier, start-up, both arrays | first-cut schematic, margin bench |
+| bgr_core | bandgap core: mirror with cascodes, amplifier, start-up, both arrays | schematic sized by `gangmargin size`, margin bench |
 | bias_dist | bias distributor | not built |
 | bgr_top | bgr_core and bias_dist | not built |
 
@@ -23,10 +23,12 @@ On a fresh machine, two commands are all you need. Each one installs the Debian 
 | `make signoff` | builds every netlist and layout from source, runs the own layout rules, then runs `signoff run signoff/bgr.toml` |
 | `make test` | runs every unit test, ending with a line `N passed, N failed, N skipped` |
 | `make margins` | reads the margin of every core device at every corner of the tool's set (`gangmargin margins`) |
+| `make size` | sizes the core from `design/bgr.spec.tcl` and writes `design/sizes.tcl` and the schematics (`gangmargin size`) |
+| `make size-check` | sizes the core into `build/size` and fails unless the committed sizes and schematics are what the sizer writes |
 
 Both commands set `PDK=ihp-sg13g2` for their own runs, whatever your shell has.
 
-The continuous integration script `.ci/run` runs `make test`, builds everything, runs `make margins`, runs `signoff run signoff/bgr.toml` whole and prints `signoff/pending`. It passes with an empty HOME, because xschem is given a home of its own under `build/`.
+The continuous integration script `.ci/run` runs `make test`, builds everything, runs `make size-check` and `make margins`, runs `signoff run signoff/bgr.toml` whole and prints `signoff/pending`. It passes with an empty HOME, because xschem is given a home of its own under `build/`.
 
 | Run of `.ci/run` on a clean clone | Wall time | of which `make margins` (271 ngspice runs) |
 |---|---|---|
@@ -73,9 +75,44 @@ The core follows the plan. Branch A feeds Q1, branch B feeds R1 and Q2, and one 
 | VSS | ground |
 | VREF | bandgap output, for gate loads only |
 
-The sizes are a first cut, picked by hand from the plan's budget, and the equation sizer will replace them. Two devices differ from the plan. M12 feeds M13 without a cascode, and M7 and M8 run at half the current density of M1. Rows 18 and 19 of `doc/design_review.rst` give the failing cases behind both changes. At tt, 27 C and 3.3 V the core gives VREF = 1.1969 V and draws 29.2 uA (`make margins`, corner tt_typ_typ_3v3_27).
+Its W, L and finger counts, and the unit counts of its arrays, are written by `gangmargin size` (see Sizing below) into `design/sizes.tcl`, and from there into the schematics by the schematic writer, which changes only the w, l and ng values of the drawn instances. Two devices differ from the plan. M12 feeds M13 without a cascode, and M7 and M8 run at half the current density of M1. Rows 18 and 19 of `doc/design_review.rst` give the failing cases behind both changes. At tt, 27 C and 3.3 V the sized core gives VREF = 1.1990 V and draws 29.40 uA (`make margins`, corner tt_typ_typ_3v3_27).
 
 `res_array` is written from `design/sizes.tcl` by `make schematics`, as hbt_array is, so that every resistor is drawn as the series units that the layout will use. Its ports are B, D2, VREF, C3, B3, E12 and VSS.
+
+## Sizing
+
+`gangmargin size` sizes the core from `design/bgr.spec.tcl`, writes `design/sizes.tcl` and the three schematics, and then checks the sized core at every corner of the tool's set. The specification holds the supply and temperature range, the branch current (5 uA at 27 C), the 50 mV margin, the 15 % stack tolerance, the 5 % density tolerance and the 10 mV area-scaling limit. It also gives each matched group an inversion coefficient and a length, the currents of the branches, and the rule for each resistor.
+
+The sizer first runs a short DC sweep of sg13_hv_nmos and sg13_hv_pmos at each length in use, one npn13G2 unit and one rppd unit at every corner. From each gate sweep it takes the slope factor n from weak inversion, the specific current and VT0 where gm n UT / ID = 1 - 1/e (IC = 1), a mobility reduction theta from IC 0.3 to 500, and gamma and phi of the square-root body law from sweeps at 0.3 V and 1.0 V of source bias. It also takes a saturation factor that matches the EKV saturation voltage to PSP's vdss at IC = 1. The hand formulas are then
+
+| Quantity | Hand formula |
+|---|---|
+| VGS in saturation | VT0 + gamma (sqrt(phi + VSB) - sqrt(phi)) + n UT v(IC'), with v(IC) = 2 ln(exp(sqrt(IC)) - 1) and IC' = IC (1 + theta UT v(IC')) |
+| VDSAT | saturation factor x (2 UT sqrt(IC + 1/4) + 3 UT) |
+| VBE of one unit | nf UT ln(I / IS) |
+| Branch current | nf UT ln 8 / R1 |
+
+Widths come from the inversion coefficient of each group at the sizing corner (tt_typ_typ_3v3_27), on a 0.1 um grid with fingers of at most 5 um. R1 takes the unit count for 5 uA. RC takes the least unit count at which every stack keeps a hand spare of at least 50 mV at every corner, and M14 takes, from a list of inversion levels, the one with the best least spares.
+
+Each branch of the topology is cut into stacks at the nodes that rails or followers fix (the tail node under M5 and M6, and the cascode sources under PC). A saturated device needs its VDSAT and the margin, a diode, an HBT or a resistor needs its drop, and the room is the voltage between the stack's ends. The command fails, and names the stack or device and the corner, when:
+
+- a stack's need exceeds its room, by hand or in the simulated operating point,
+- a branch's whole hand need, or a node that a follower fixes, is more than 15 % from the simulated one,
+- two members of a matched group differ in id / (W/L) by more than 5 %,
+- a matched device, diode-connected at its simulated current and source bias, moves VGS by 10 mV or more when W and L are doubled.
+
+| Option | Default | Meaning |
+|---|---|---|
+| -spec | design/bgr.spec.tcl | the specification |
+| -topology | design/bgr.topology.tcl | the branch topology |
+| -corners | design/corners.tcl | the tool's corner set |
+| -corner | * | glob patterns of the corners to run, which must take in the sizing corner |
+| -sizes | design/sizes.tcl | the sizes file to write |
+| -schematics | xschem | the folder of the schematics to write and netlist |
+| -out | build/runs/size | run folders, `size.md` and `stacks.csv` |
+| -jobs | number of cores | ngspice runs at a time, each on one thread |
+
+The last line is `size_misses = N`. The report `size.md` holds the device models at the sizing corner, the lift and bias search, the sizes, the least spares and largest errors at every corner, the stacks in full at the sizing corner, the density spread of each group and the largest area-scaling shift of each device. `stacks.csv` holds every stack at every corner. The report of the committed sizes is `doc/reports/size.md`.
 
 ## Margins
 
@@ -94,11 +131,11 @@ The sizes are a first cut, picked by hand from the plan's budget, and the equati
 
 The last line is `min_margin_mv = N`, the least margin rounded down to 0.01 mV, and the line before it names the device and corner. The run folder holds `margins.md` (least margin of each device and of each corner), `margin_table.csv` (device by corner), `margins.csv` (every value of every MOS device) and `hbt.csv` (ic, vbe, vbc and VCE = vbe - vbc of each bipolar unit). A run fails if ngspice reports an error, falls back on a transient op, or lands outside the started window of VREF, or if a value is missing or a printed line does not parse.
 
-The signoff bench `margin` runs the same command on `$SIGNOFF_NETLIST` at each signoff corner. Until bgr_core is laid out, `signoff sim signoff/bgr.toml margin --schematic` runs it on the schematic. The first-cut core keeps at least 153.87 mV over the tool's set and 155.20 mV at the signoff corners. `doc/reports/margins.md` holds the table and the hand check.
+The signoff bench `margin` runs the same command on `$SIGNOFF_NETLIST` at each signoff corner. Until bgr_core is laid out, `signoff sim signoff/bgr.toml margin --schematic` runs it on the schematic. The sized core keeps at least 107.45 mV over the tool's set, in M4 at ss_bcs_bcs_3v0_125, which is the signoff corner ss_hot_bcs. `doc/reports/margins.md` holds the table and the hand check.
 
 ## Tests
 
-The tests are tcltest files in `tests/`, run by `tests/all.tcl`. Test inputs of the project's own are in `tests/cases`, and planted faults are patches in `tests/faults`, applied to a copy of the project by the tests or by signoff. The fault `reader_best` makes the reader keep the largest margin, and signoff checks that `tests/margins.test` catches it. Each test builds its own files under `build/tests`.
+The tests are tcltest files in `tests/`, run by `tests/all.tcl`. Test inputs of the project's own are in `tests/cases`, and planted faults are patches in `tests/faults`, applied to a copy of the project by the tests or by signoff. The fault `reader_best` makes the reader keep the largest margin, and signoff checks that `tests/margins.test` catches it. The patch `no_body_effect` takes body effect out of the hand formulas, and `tests/sizer.test` checks that the stack check then fails on the tail node. Each test builds its own files under `build/tests`.
 
 | File | What it holds |
 |---|---|
@@ -109,13 +146,15 @@ The tests are tcltest files in `tests/`, run by `tests/all.tcl`. Test inputs of 
 | tests/topology.test | the branch topology and each bad topology file |
 | tests/margins.test | picking the least margin, the 50 mV limit, matching an extracted netlist, bad netlists and bad ngspice output |
 | tests/oppoint.test | the reader's runs: model output names, a deck with no DC solution, the core at tt with a hand check, bad command inputs, and a layout extracted at test time |
+| tests/core_writer.test | the bgr_core part of the schematic writer, each bad sizes file or schematic, and the written sizes in the netlist |
+| tests/sizer.test | the specification and each bad edit of it, the hand formulas against hand calculations, extraction from synthetic sweeps, each check just inside and just past its limit, the sizer on the core at two corners, and the copy without body effect |
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | gangmargin/ | the tool, `bin/gangmargin` and `lib/*.tcl` |
-| design/ | sizes, corner set, topology, and studies of the plan (`design/studies`) |
+| design/ | specification, generated sizes, corner set, topology, and studies of the plan (`design/studies`) |
 | xschem/ | schematics and symbols |
 | layout/ | KLayout generators |
 | rules/ | the project's own layout rules |

@@ -155,3 +155,19 @@ The decks are a study of the core's states and are never part of the signed-off 
 - a start-up bench with a real start-up source, since the kick is an ideal current source
 - mismatch, the extracted netlist and the `rshunt` and `reltol` options that the margin bench uses
 - the input-referred offset of the load sizes, since the study compares VREF only
+
+## Sized core
+
+The tables above are from the first-cut sizes. The study was run again on the core that `gangmargin size` sized (commit f9f0043, whose sizes the later commits keep), in 197 s of wall time. The runner now takes the cascode variant's M12C from the size of M1C, and the equal loads at half the width of M1 at its length, so the edits follow the sizes.
+
+| Corner | VREF at 100 us, 10 ns step (V) | default setting | VREF peak (V) | PC (V) | PB (V) |
+|---|---|---|---|---|---|
+| tt | 1.1990 | reaches 100 us | 1.7060 | 1.4651 | 2.1875 |
+| ss_cold | 1.2016 | reaches 100 us | 1.7571 | 1.3467 | 1.8810 |
+| ss_hot | 1.2120 | stopped at 0.600 us | 1.7071 | 0.8361 | 1.8076 |
+| ff_cold | 1.1924 | reaches 100 us | 1.6736 | 1.9906 | 2.5631 |
+| ff_hot | 1.1926 | reaches 100 us | 1.6125 | 1.4286 | 2.4679 |
+| ss_hot_bcs | 1.1923 | stopped at 0.592 us | 1.5999 | 0.6693 | 1.7422 |
+
+The sized core powers up at all six corners with the 10 ns step and with gear, to the same VREF. The default setting stops at ss_hot and ss_hot_bcs, both at the Q1 unit. The cascode variant still stays off at ff_cold, with VREF at 7.75e-05 V under all three settings. The kick returns the drawn core to its `.op` value at all six corners. With the equal loads the `.op` now starts at ss_cold, ss_hot, ff_cold and ss_hot_bcs, and finds no solution at tt and ff_hot, so the sized core no longer shows the latched state at ff_cold, but the equal loads still leave two corners without an operating point. The drawn loads stay at half the density of M1.
+

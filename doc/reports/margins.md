@@ -1,15 +1,15 @@
-# Margins of the first-cut bgr core
+# Margins of the sized bgr core
 
-The first-cut core is the schematic `xschem/bgr_core.sch`, hand-sized from the first-cut budget of the plan, with the arrays `hbt_array` (n = 1) and `res_array` (units of 0.5 x 20.7 um rppd: R1 1, R2 7, RC 4, R3A 28, R3B 188). Its devices and nets are listed in `design/bgr.topology.tcl`.
+The core is the schematic `xschem/bgr_core.sch`, whose sizes `gangmargin size` writes from `design/bgr.spec.tcl` (report `doc/reports/size.md`), with the arrays `hbt_array` (n = 1) and `res_array` (units of 0.5 x 20.7 um rppd: R1 1, R2 7, RC 3, R3A 28, R3B 188). Its devices and nets are listed in `design/bgr.topology.tcl`.
 
 | Group | Devices | Size (W/L in um, fingers) |
 |---|---|---|
-| Mirror | M1, M2, M3, M12 | 10/5, 2 |
-| Cascodes | M1C, M2C, M3C | 10/1, 2 |
-| Cascode bias | M14 (diode), M15 | 1/10, 1 and 5/2, 1 |
-| Tail and its bias | M4, M13 | 10/2, 2 |
-| Input pair | M5, M6 | 20/2, 4 |
-| Loads | M7, M8 | 10/5, 2 |
+| Mirror | M1, M2, M3, M12 | 9/5, 2 |
+| Cascodes | M1C, M2C, M3C | 26.1/3, 6 |
+| Cascode bias | M14 (diode), M15 | 1.4/10, 1 and 14.4/5, 3 |
+| Tail and its bias | M4, M13 | 28.8/5, 6 |
+| Input pair | M5, M6 | 43.3/5, 9 |
+| Loads | M7, M8 | 9/5, 2 |
 | Start-up | M9, M10, M11 | 1/1, 2/1 and 0.3/10 |
 | Compensation | CC | cap_cmim 26 x 26 um |
 
@@ -21,32 +21,32 @@ Two devices differ from the plan, and rows 18 and 19 of the design review give t
 
 ## Results
 
-The sweep below is from `make margins` in a CI run on a clean clone of commit 45526a1, on 8 cores: 271 ngspice runs, 8 at a time, 31.6 s of wall time. Every run converged, and VREF lay between 1.1813 and 1.2175 V over the whole set.
+The sweep below is from `make margins` in a CI run on a clean clone of commit 0d35e31, on 8 cores: 271 ngspice runs, 8 at a time, 22.5 s of wall time. Every run converged, and VREF lay between 1.1843 and 1.2204 V over the whole set.
 
 | Device | Role | Least margin (mV) | Corner |
 |---|---|---|---|
-| M15 | bias | 153.9 | ss_wcs_bcs_3v0_125 |
-| M4 | tail | 176.5 | ss_bcs_bcs_3v0_m40 |
-| M3C | cascode | 276.7 | ss_wcs_bcs_3v0_125 |
-| M1C, M2C | cascode | 298.9, 299.7 | ss_wcs_bcs_3v0_125 |
-| M13 | tail | 412.9 | ff_bcs_wcs_3v0_125 |
-| M1, M2, M3 | mirror | 416.5 to 416.6 | sf_bcs_wcs_3v0_m40 |
-| M7 | load | 574.3 | ff_bcs_wcs_3v0_125 |
-| M8 | load | 745.6 | ff_bcs_wcs_3v6_125 |
-| M14 | bias | 1038.7 | ff_bcs_wcs_3v0_m40 |
-| M5, M6 | input | 1134.6, 1329.7 | fs_wcs_bcs_3v0_125 |
-| M12 | mirror | 1834.8 | ss_wcs_bcs_3v0_125 |
+| M4 | tail | 107.5 | ss_bcs_bcs_3v0_125 |
+| M1, M2, M3 | mirror | 269.2 to 269.3 | ff_bcs_wcs_3v0_m40 |
+| M13 | tail | 382.3 | ff_bcs_wcs_3v0_125 |
+| M15 | bias | 447.8 | ss_wcs_bcs_3v0_125 |
+| M3C | cascode | 502.7 | ss_wcs_bcs_3v0_125 |
+| M7 | load | 586.3 | ff_bcs_wcs_3v0_125 |
+| M1C, M2C | cascode | 672.8, 673.1 | ss_wcs_bcs_3v0_125 |
+| M8 | load | 766.2 | ff_bcs_wcs_3v6_125 |
+| M14 | bias | 980.5 | ff_bcs_wcs_3v0_m40 |
+| M5, M6 | input | 1201.6, 1406.6 | fs_wcs_bcs_3v0_125 |
+| M12 | mirror | 1848.2 | ss_wcs_bcs_3v0_125 |
 
-The worst margin is 153.87 mV, in the cascode-bias sink M15 at ss, hbt_wcs, res_bcs, 3.0 V and 125 C, where the long diode M14 needs about 2.6 V of VSG for its current and leaves the cascode gate PC, which is the drain of M15, at 0.378 V. The tail M4 keeps at least 176.5 mV. With four units of RC (42.6 kohm) the lift grows faster than the tail's vdss, so M4 binds cold rather than hot in this core.
+The worst margin is 107.45 mV, in the tail M4 at ss, hbt_bcs, res_bcs, 3.0 V and 125 C, which is the signoff corner ss_hot_bcs, with |vds| 0.3277 V against vdss 0.2202 V. This is the corner that the plan expected to bind. The sizer chose three units of RC (32.0 kohm at tt), the least count that leaves the tail its hand guard, so the tail now binds hot. The first-cut core, with four units of RC and a 1/10 um diode M14, bound at M15 (153.87 mV) instead.
 
 At the six signoff corners, `signoff sim signoff/bgr.toml margin --schematic` gives the following least margins.
 
 | Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot | ss_hot_bcs |
 |---|---|---|---|---|---|---|
-| Least margin (mV) | 243.43 | 196.86 | 245.58 | 259.33 | 296.79 | 155.20 |
+| Least margin (mV) | 161.77 | 133.01 | 140.00 | 193.83 | 188.80 | 107.45 |
 
 Every figure is above the 50 mV limit. The margin row stays on `signoff/pending` until bgr_core is laid out.
 
 ## Hand check
 
-At tt the run prints vds = 0.40927 V and vdss = 0.16583 V for M4, so its margin is 409.27 - 165.83 = 243.44 mV. The reader reports 243.43 mV. Test `core-hand-margin` of `tests/oppoint.test` holds this comparison within 0.5 mV, which catches a factor of 2 or a swapped sign.
+At tt the run prints vds = 0.32580 V and vdss = 0.16403 V for M4, so its margin is 325.80 - 164.03 = 161.77 mV. The reader reports 161.77 mV. Test `core-hand-margin` of `tests/oppoint.test` holds this comparison within 0.5 mV, which catches a factor of 2 or a swapped sign.
