@@ -49,9 +49,34 @@ proc failingRun {name sizes {source ""}} {
     return [list $status $output $kept]
 }
 
-# Run the writer on a case file of sizes and match its message
+# The committed sizes with one edit for each bad sizes file
+proc editedSizes {name} {
+    set text [readText [file join $::root design sizes.tcl]]
+    switch -- $name {
+        no_section {set applied [regsub {\n[^\n]*\nbgr_core \{.*$} $text "\n" text]}
+        not_drawn {set applied [regsub {\n    CC } $text "\n    M16 \{w 10e-6 l 2e-6 ng 2\}\n    CC " text]}
+        unknown_key {set applied [regsub {(\n    M5 \{[^\}]*)\}} $text "\\1 m 2\}" text]}
+        no_length {set applied [regsub {(\n    M6 \{w \S+) l \S+} $text {\1} text]}
+        width_microns {set applied [regsub {(\n    M7 \{w) \S+} $text {\1 10u} text]}
+        length_negative {set applied [regsub {(\n    M8 \{w \S+ l )(\S+)} $text {\1-\2} text]}
+        fingers_zero {set applied [regsub {(\n    M13 \{[^\}]* ng )\d+} $text {\10} text]}
+        fingers_fraction {set applied [regsub {(\n    M14 \{[^\}]* ng )\d+} $text {\11.5} text]}
+        cap_fingers {set applied [regsub {(\n    CC \{[^\}]*)\}} $text "\\1 ng 1\}" text]}
+        left_out {set applied [regsub {\n    M9 \{[^\}]*\}} $text "" text]}
+        given_twice {set applied [regsub {(\n    M4 \{[^\}]*\})} $text {\1\1} text]}
+        default {error "no edit named $name"}
+    }
+    if {!$applied} {
+        error "edit $name does not apply to design/sizes.tcl"
+    }
+    return $text
+}
+
+# Run the writer on the committed sizes with one edit and match its message
 proc failingCase {name pattern} {
-    set sizes [file join $::cases core_writer_$name.tcl]
+    set edited [editedSizes $name]
+    set sizes [file join [scratch core-writer-sizes-$name] core_writer_$name.tcl]
+    writeText $sizes $edited
     lassign [failingRun $name $sizes] status output kept
     list $status [string match "*core_writer_$name.tcl: $pattern" $output] $kept
 }
