@@ -401,7 +401,8 @@ proc ::gangmargin::runCommit {} {
 }
 
 # Write the sizing report and its tables
-proc ::gangmargin::writeSizeReport {outDir run spec chosen models stackRows spreadRows shifts misses} {
+#   errors: stackErrors of each corner
+proc ::gangmargin::writeSizeReport {outDir run spec chosen models stackRows errors spreadRows shifts misses} {
     set sizing [dict get $spec sizing_corner]
     set text {}
     lappend text "# Sizing of [dict get $spec cell]" ""
@@ -470,8 +471,6 @@ proc ::gangmargin::writeSizeReport {outDir run spec chosen models stackRows spre
     dict for {corner rows} $byCorner {
         set simLeast {}
         set handLeast {}
-        set needs {}
-        set nodes {}
         foreach row $rows {
             if {![llength $simLeast] || [dict get $row sim spare] < [lindex $simLeast 0]} {
                 set simLeast [list [dict get $row sim spare] [dict get $row label]]
@@ -479,27 +478,20 @@ proc ::gangmargin::writeSizeReport {outDir run spec chosen models stackRows spre
             if {![llength $handLeast] || [dict get $row hand spare] < $handLeast} {
                 set handLeast [dict get $row hand spare]
             }
-            dict set needs [dict get $row branch] hand [expr {([dict exists $needs [dict get $row branch] hand] ? [dict get $needs [dict get $row branch] hand] : 0) + [dict get $row hand need]}]
-            dict set needs [dict get $row branch] sim [expr {([dict exists $needs [dict get $row branch] sim] ? [dict get $needs [dict get $row branch] sim] : 0) + [dict get $row sim need]}]
-            if {[dict get $row fixed]} {
-                dict set nodes [dict get $row bottom] [stackError [dict get $row hand bottom_voltage] [dict get $row sim bottom_voltage]]
-            }
         }
-        set needWorst {0 -}
-        dict for {branch pair} $needs {
-            set error [stackError [dict get $pair hand] [dict get $pair sim]]
-            if {$error > [lindex $needWorst 0]} {
-                set needWorst [list $error $branch]
+        set worst {}
+        foreach table {needs nodes} {
+            set largest {0 -}
+            dict for {name entry} [dict get $errors $corner $table] {
+                if {[dict get $entry error] > [lindex $largest 0]} {
+                    set largest [list [dict get $entry error] $name]
+                }
             }
+            lappend worst {*}$largest
         }
-        set nodeWorst {0 -}
-        dict for {net error} $nodes {
-            if {$error > [lindex $nodeWorst 0]} {
-                set nodeWorst [list $error $net]
-            }
-        }
+        lassign $worst needError needBranch nodeError node
         lappend text [format "| %s | %.1f | %s | %.1f | %.1f | %s | %.1f | %s |" $corner [expr {1000.0 * [lindex $simLeast 0]}] [lindex $simLeast 1] \
-            [expr {1000.0 * $handLeast}] [expr {100.0 * [lindex $needWorst 0]}] [lindex $needWorst 1] [expr {100.0 * [lindex $nodeWorst 0]}] [lindex $nodeWorst 1]]
+            [expr {1000.0 * $handLeast}] [expr {100.0 * $needError}] $needBranch [expr {100.0 * $nodeError}] $node]
     }
     lappend text ""
 
@@ -661,9 +653,9 @@ proc ::gangmargin::runSize {settings} {
     }
     set geometry [netlistGeometry [dict get $measured devices]]
     set stackRows {}
+    set errors {}
     set spreadRows {}
     set margin [dict get $specData margin]
-    set rails [list [portNet $topologyData supply] [portNet $topologyData ground]]
     foreach entry $chosenCorners result [dict get $measured results] {
         set name [dict get $entry name]
         set context [handContext $specData $topologyData [dict get $chosen sizes] [dict get $models $name]]
@@ -676,11 +668,12 @@ proc ::gangmargin::runSize {settings} {
         }
         set sim [simStacks $result $topologyData $margin [dict get $entry vdd] $branches]
         lappend misses {*}[stackMisses $hand $sim [dict get $specData stack_tolerance] $name $topologyData]
+        dict set errors $name [stackErrors $hand $sim $topologyData]
         foreach handStack $hand simStack $sim {
             lappend stackRows [dict create corner $name branch [dict get $handStack branch] \
                 label "[dict get $handStack branch] [dict get $handStack top]-[dict get $handStack bottom]" \
                 top [dict get $handStack top] bottom [dict get $handStack bottom] devices [dict get $handStack devices] \
-                fixed [expr {[dict get $handStack bottom] ni $rails}] hand $handStack sim $simStack]
+                hand $handStack sim $simStack]
         }
         set spreads [densitySpreads [groupDensities $result $specData $geometry]]
         lappend spreadRows [dict create corner $name spreads $spreads]
@@ -702,6 +695,6 @@ proc ::gangmargin::runSize {settings} {
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
     set total [expr {[dict get $measuredModels runs] + [dict get $measured runs] + [dict get $area runs]}]
     set run "gangmargin size at [runCommit], $count corners matching '$corner', $total ngspice runs ([dict get $measuredModels runs] device sweeps, [dict get $measured runs] op runs of the sized core, [dict get $area runs] area-scaling runs), $jobs at a time, [format %.1f $seconds] s of wall time"
-    set report [writeSizeReport $out $run $specData $chosen $models $stackRows $spreadRows [dict get $area shifts] $misses]
+    set report [writeSizeReport $out $run $specData $chosen $models $stackRows $errors $spreadRows [dict get $area shifts] $misses]
     return [dict create misses $misses report $report run $run]
 }

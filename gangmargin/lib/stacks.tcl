@@ -412,40 +412,53 @@ proc ::gangmargin::stackNets {topology} {
     return $nets
 }
 
-# Compare hand and simulated stacks of one corner; list each miss
-#   A segment misses when either side's need exceeds its room. Each branch's whole need, and each
-#   node that a follower fixes, is compared hand against simulated within the tolerance.
-proc ::gangmargin::stackMisses {hand sim tolerance corner topology} {
+# Hand against simulated figures of one corner: each branch's whole need, and each node that a
+# follower fixes, with the relative error of each
+proc ::gangmargin::stackErrors {hand sim topology} {
     set rails [list [portNet $topology supply] [portNet $topology ground]]
-    set misses {}
     set needs {}
     set nodes {}
     foreach handStack $hand simStack $sim {
         set branch [dict get $handStack branch]
-        set label "$branch [dict get $handStack top] to [dict get $handStack bottom]"
+        foreach side {hand sim} stack [list $handStack $simStack] {
+            set sum [expr {[dict exists $needs $branch $side] ? [dict get $needs $branch $side] : 0.0}]
+            dict set needs $branch $side [expr {$sum + [dict get $stack need]}]
+        }
+        set bottom [dict get $handStack bottom]
+        if {$bottom ni $rails} {
+            dict set nodes $bottom [dict create hand [dict get $handStack bottom_voltage] sim [dict get $simStack bottom_voltage]]
+        }
+    }
+    foreach table {needs nodes} {
+        dict for {name pair} [set $table] {
+            dict set $table $name error [stackError [dict get $pair hand] [dict get $pair sim]]
+        }
+    }
+    return [dict create needs $needs nodes $nodes]
+}
+
+# Compare hand and simulated stacks of one corner; list each miss
+#   A segment misses when either side's need exceeds its room. Each branch's whole need, and each
+#   node that a follower fixes, is compared hand against simulated within the tolerance.
+proc ::gangmargin::stackMisses {hand sim tolerance corner topology} {
+    set misses {}
+    foreach handStack $hand simStack $sim {
+        set label "[dict get $handStack branch] [dict get $handStack top] to [dict get $handStack bottom]"
         foreach side {hand sim} stack [list $handStack $simStack] {
             if {[dict get $stack spare] < 0} {
                 lappend misses "$corner: stack $label misses its room by [format %.1f [expr {-1000.0 * [dict get $stack spare]}]] mV ($side)"
             }
         }
-        dict set needs $branch hand [expr {([dict exists $needs $branch hand] ? [dict get $needs $branch hand] : 0.0) + [dict get $handStack need]}]
-        dict set needs $branch sim [expr {([dict exists $needs $branch sim] ? [dict get $needs $branch sim] : 0.0) + [dict get $simStack need]}]
-        set bottom [dict get $handStack bottom]
-        if {$bottom ni $rails} {
-            dict set nodes $bottom [list [dict get $handStack bottom_voltage] [dict get $simStack bottom_voltage]]
+    }
+    set errors [stackErrors $hand $sim $topology]
+    dict for {branch entry} [dict get $errors needs] {
+        if {[dict get $entry error] > $tolerance} {
+            lappend misses "$corner: branch $branch, hand need [format %.4f [dict get $entry hand]] V is [format %.1f [expr {100.0 * [dict get $entry error]}]] % from simulated [format %.4f [dict get $entry sim]] V"
         }
     }
-    dict for {branch pair} $needs {
-        set error [stackError [dict get $pair hand] [dict get $pair sim]]
-        if {$error > $tolerance} {
-            lappend misses "$corner: branch $branch, hand need [format %.4f [dict get $pair hand]] V is [format %.1f [expr {100.0 * $error}]] % from simulated [format %.4f [dict get $pair sim]] V"
-        }
-    }
-    dict for {net pair} $nodes {
-        lassign $pair handVoltage simVoltage
-        set error [stackError $handVoltage $simVoltage]
-        if {$error > $tolerance} {
-            lappend misses "$corner: node $net, hand [format %.4f $handVoltage] V is [format %.1f [expr {100.0 * $error}]] % from simulated [format %.4f $simVoltage] V"
+    dict for {net entry} [dict get $errors nodes] {
+        if {[dict get $entry error] > $tolerance} {
+            lappend misses "$corner: node $net, hand [format %.4f [dict get $entry hand]] V is [format %.1f [expr {100.0 * [dict get $entry error]}]] % from simulated [format %.4f [dict get $entry sim]] V"
         }
     }
     return $misses
