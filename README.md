@@ -30,12 +30,12 @@ Both commands set `PDK=ihp-sg13g2` for their own runs, whatever your shell has.
 
 The continuous integration script `.ci/run` runs `make test`, builds everything, runs `make size-check` and `make margins`, runs `signoff run signoff/bgr.toml` whole and prints `signoff/pending`. It passes with an empty HOME, because xschem is given a home of its own under `build/`.
 
-| Run of `.ci/run` on a clean clone | Wall time | of which `make margins` (271 ngspice runs) |
-|---|---|---|
-| 8 cores | 61 s | 25.5 s, 8 runs at a time |
-| `taskset -c 0,1` | 136 s | 91.3 s, 2 runs at a time |
+| Run of `.ci/run` on a clean clone | Wall time | of which `make size-check` (813 ngspice runs) | of which `make margins` (271 ngspice runs) |
+|---|---|---|---|
+| 8 cores | 143 s | 84.0 s, 8 runs at a time | 22.5 s, 8 runs at a time |
+| `taskset -c 0,1` | 320 s | 208.5 s, 2 runs at a time | 67.9 s, 2 runs at a time |
 
-Both times were measured on this machine at commit e76d597, on clean clones with an empty HOME. No layout fault, mismatch run or start-up bench is in the flow yet, so both must be measured again when they land.
+Both times were measured on this machine at commit 0d35e31, on clean clones with an empty HOME. During the two-core run the unit tests of another checkout ran on the other six cores. No layout fault, mismatch run or start-up bench is in the flow yet, so both must be measured again when they land.
 
 ## hbt_array
 
@@ -112,7 +112,7 @@ Each branch of the topology is cut into stacks at the nodes that rails or follow
 | -out | build/runs/size | run folders, `size.md` and `stacks.csv` |
 | -jobs | number of cores | ngspice runs at a time, each on one thread |
 
-The last line is `size_misses = N`. The report `size.md` holds the device models at the sizing corner, the lift and bias search, the sizes, the least spares and largest errors at every corner, the stacks in full at the sizing corner, the density spread of each group and the largest area-scaling shift of each device. `stacks.csv` holds every stack at every corner. The report of the committed sizes is `doc/reports/size.md`.
+The sizing run of `make size-check` in the CI runs above took 84.0 s on 8 cores and 208.5 s on 2 cores, with 813 ngspice runs: 271 device sweeps, 271 op runs of the sized core and 271 area-scaling runs, one per corner each. The last line is `size_misses = N`. The report `size.md` holds the device models at the sizing corner, the lift and bias search, the sizes, the least spares and largest errors at every corner, the stacks in full at the sizing corner, the density spread of each group and the largest area-scaling shift of each device. `stacks.csv` holds every stack at every corner. The report of the committed sizes is `doc/reports/size.md`.
 
 ## Margins
 
