@@ -60,3 +60,22 @@ proc writeText {path text} {
     puts -nonewline $channel $text
     close $channel
 }
+
+# Copy a committed file with its edits into a scratch folder under a case's file name
+proc editedCase {base name args} {
+    if {[llength $args] == 0 || [llength $args] % 2} {
+        error "case $name: edits must come as pattern and replacement pairs"
+    }
+    set text [readText [file join $::root $base]]
+    foreach {pattern replacement} $args {
+        # Refuse an edit that matches nowhere or in several places, because the case would then read the wrong file
+        set places [regexp -all -- $pattern $text]
+        if {$places != 1} {
+            error "case $name: edit '$pattern' matches $places places of $base, not one"
+        }
+        regsub -- $pattern $text $replacement text
+    }
+    set path [file join [scratch case-[file rootname $name]] $name]
+    writeText $path $text
+    return $path
+}

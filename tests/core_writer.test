@@ -49,34 +49,27 @@ proc failingRun {name sizes {source ""}} {
     return [list $status $output $kept]
 }
 
-# The committed sizes with one edit for each bad sizes file
-proc editedSizes {name} {
-    set text [readText [file join $::root design sizes.tcl]]
+# Edit of the committed sizes for each bad sizes file: a pattern and its replacement
+proc sizesEdit {name} {
     switch -- $name {
-        no_section {set applied [regsub {\n[^\n]*\nbgr_core \{.*$} $text "\n" text]}
-        not_drawn {set applied [regsub {\n    CC } $text "\n    M16 \{w 10e-6 l 2e-6 ng 2\}\n    CC " text]}
-        unknown_key {set applied [regsub {(\n    M5 \{[^\}]*)\}} $text "\\1 m 2\}" text]}
-        no_length {set applied [regsub {(\n    M6 \{w \S+) l \S+} $text {\1} text]}
-        width_microns {set applied [regsub {(\n    M7 \{w) \S+} $text {\1 10u} text]}
-        length_negative {set applied [regsub {(\n    M8 \{w \S+ l )(\S+)} $text {\1-\2} text]}
-        fingers_zero {set applied [regsub {(\n    M13 \{[^\}]* ng )\d+} $text {\10} text]}
-        fingers_fraction {set applied [regsub {(\n    M14 \{[^\}]* ng )\d+} $text {\11.5} text]}
-        cap_fingers {set applied [regsub {(\n    CC \{[^\}]*)\}} $text "\\1 ng 1\}" text]}
-        left_out {set applied [regsub {\n    M9 \{[^\}]*\}} $text "" text]}
-        given_twice {set applied [regsub {(\n    M4 \{[^\}]*\})} $text {\1\1} text]}
-        default {error "no edit named $name"}
+        no_section {return [list {\n[^\n]*\nbgr_core \{.*$} "\n"]}
+        not_drawn {return [list {\n    CC } "\n    M16 \{w 10e-6 l 2e-6 ng 2\}\n    CC "]}
+        unknown_key {return [list {(\n    M5 \{[^\}]*)\}} "\\1 m 2\}"]}
+        no_length {return [list {(\n    M6 \{w \S+) l \S+} {\1}]}
+        width_microns {return [list {(\n    M7 \{w) \S+} {\1 10u}]}
+        length_negative {return [list {(\n    M8 \{w \S+ l )(\S+)} {\1-\2}]}
+        fingers_zero {return [list {(\n    M13 \{[^\}]* ng )\d+} {\10}]}
+        fingers_fraction {return [list {(\n    M14 \{[^\}]* ng )\d+} {\11.5}]}
+        cap_fingers {return [list {(\n    CC \{[^\}]*)\}} "\\1 ng 1\}"]}
+        left_out {return [list {\n    M9 \{[^\}]*\}} ""]}
+        given_twice {return [list {(\n    M4 \{[^\}]*\})} {\1\1}]}
     }
-    if {!$applied} {
-        error "edit $name does not apply to design/sizes.tcl"
-    }
-    return $text
+    error "no edit named $name"
 }
 
 # Run the writer on the committed sizes with one edit and match its message
 proc failingCase {name pattern} {
-    set edited [editedSizes $name]
-    set sizes [file join [scratch core-writer-sizes-$name] core_writer_$name.tcl]
-    writeText $sizes $edited
+    set sizes [editedCase design/sizes.tcl core_writer_$name.tcl {*}[sizesEdit $name]]
     lassign [failingRun $name $sizes] status output kept
     list $status [string match "*core_writer_$name.tcl: $pattern" $output] $kept
 }

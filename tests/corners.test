@@ -15,6 +15,36 @@ proc casePath {name} {
     return [file join $::root tests cases $name]
 }
 
+# The committed corner set with one edit for each bad case
+# The point cases also rename the nominal point to nominal, the name that their expected messages give.
+proc cornersCase {name} {
+    set file corners_$name.tcl
+    switch -- $name {
+        garbled {set edits [list {\}\s*$} ""]}
+        unknown_key {set edits [list {\}\s*$} "\}\n\nseeds {1 2 3}\n"]}
+        no_temp {set edits [list {\n    temp \{[^\}]*\}} ""]}
+        grid_unknown {set edits [list {(\n    res \{[^\}]*\})} "\\1\n    cap {typ}"]}
+        empty_list {set edits [list {(\n    hbt \{)[^\}]*} {\1}]}
+        mos_value {set edits [list {(\n    mos \{[^\}]*)} {\1 xx}]}
+        hbt_value {set edits [list {(\n    hbt \{[^\}]*)} {\1 fast}]}
+        res_value {set edits [list {(\n    res \{[^\}]*)} {\1 ss}]}
+        vdd_word {set edits [list {(\n    vdd \{[^\}]*)} {\1 high}]}
+        temp_word {set edits [list {(\n    temp \{[^\}]*)} {\1 hot}]}
+        repeated_value {set edits [list {(\n    mos \{)[^\}]*} {\1tt ss tt}]}
+        same_supply {set edits [list {(\n    vdd \{)[^\}]*} {\13 3.6 3.0}]}
+        point_missing {set edits [list {(\npoints \{\n    )\S+( \{[^\}]*) temp [^\s\}]+} {\1nominal\2}]}
+        point_unknown {set edits [list {(\npoints \{\n    )\S+( \{[^\}]*)} {\1nominal\2 cap bcs}]}
+        point_value {set edits [list {(\npoints \{\n    )\S+( \{[^\}]* vdd) [^\s\}]+} {\1nominal\2 5.5}]}
+        point_grid_name {set edits [list {(\npoints \{\n    )\S+} {\1ss_wcs_typ_3v0_m40}]}
+        point_twice {set edits [list {(\npoints \{\n    )\S+( \{[^\}]*\})} "\\1nominal\\2\n    nominal\\2"]}
+        follow_missing {set edits [list {\n    lvmos \S+} ""]}
+        follow_unknown {set edits [list {(\n    lvmos \S+)} "\\1\n    hbt res"]}
+        follow_source {set edits [list {(\n    cap )\S+} {\1mos}]}
+        default {error "no corners case named $name"}
+    }
+    editedCase design/corners.tcl $file {*}$edits
+}
+
 # Write a one-point grid at a supply and a temperature
 proc boundFile {name vdd temp} {
     set path [file join [scratch corners-$name] corners.tcl]
@@ -131,9 +161,11 @@ foreach {name about expected} {
     follow_unknown {an unknown follower} {*corners_follow_unknown.tcl: key 'follow.hbt' is unknown*}
     follow_source {cap that follows mos} {*corners_follow_source.tcl: key 'follow.cap' holds 'mos', which is not res}
 } {
-    test corners-refuse-$name "$about is refused" -body {
+    test corners-refuse-$name "$about is refused" -setup {
+        set path [cornersCase $name]
+    } -body {
         puts "corners: refusing $name"
-        ::gangmargin::readCorners [casePath corners_$name.tcl]
+        ::gangmargin::readCorners $path
     } -returnCodes error -match glob -result $expected
 }
 

@@ -17,6 +17,17 @@ if {$buildStatus} {
 set realNetlist [file join $root build netlist hbt_array.spice]
 set realGds [file join $root build gds hbt_array.gds]
 
+# The committed sizes with one edit for each bad hbt_array case
+proc hbtSizes {name} {
+    switch -- $name {
+        sizes_garbled {set edits [list {(\nhbt_array \{[^\}]*)\}} {\1}]}
+        sizes_no_units {set edits [list {(\nhbt_array \{[^\}]*)units \S+} {\1rows 5}]}
+        sizes_zero_units {set edits [list {(\nhbt_array \{[^\}]*units )\d+} {\10}]}
+        default {error "no hbt_array sizes case named $name"}
+    }
+    editedCase design/sizes.tcl $name.tcl {*}$edits
+}
+
 # Count units per group in a netlist
 proc unitCounts {path} {
     set counts {Q1 0 Q2 0 Q3 0 QD 0}
@@ -35,17 +46,17 @@ test schematic-committed {the committed schematic is what the writer makes from 
 } -result {0 1}
 
 test schematic-garbled {a sizes file with an unbalanced brace fails and names the file} -body {
-    lassign [run tclsh $gangmargin write-schematic -sizes [file join $root tests cases sizes_garbled.tcl] -out [scratch garbled]] status output
+    lassign [run tclsh $gangmargin write-schematic -sizes [hbtSizes sizes_garbled] -out [scratch garbled]] status output
     list $status [string match *sizes_garbled.tcl* $output]
 } -result {1 1}
 
 test schematic-no-units {a sizes file without units fails and names the key} -body {
-    lassign [run tclsh $gangmargin write-schematic -sizes [file join $root tests cases sizes_no_units.tcl] -out [scratch nounits]] status output
+    lassign [run tclsh $gangmargin write-schematic -sizes [hbtSizes sizes_no_units] -out [scratch nounits]] status output
     list $status [string match *hbt_array.units* $output]
 } -result {1 1}
 
 test schematic-zero-units {zero units is refused} -body {
-    lassign [run tclsh $gangmargin write-schematic -sizes [file join $root tests cases sizes_zero_units.tcl] -out [scratch zerounits]] status output
+    lassign [run tclsh $gangmargin write-schematic -sizes [hbtSizes sizes_zero_units] -out [scratch zerounits]] status output
     list $status [string match {*whole number of 1 or more*} $output]
 } -result {1 1}
 

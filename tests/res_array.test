@@ -4,7 +4,6 @@ namespace import ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 set gangmargin [file join $root gangmargin bin gangmargin]
-set cases [file join $root tests cases]
 
 # Build both netlists through the flow
 puts "res_array: building the res_array and bgr_core netlists with make"
@@ -15,10 +14,25 @@ if {$buildStatus} {
 set resNetlist [file join $root build netlist res_array.spice]
 set coreNetlist [file join $root build netlist bgr_core.spice]
 
-# Run the writer on a case file into a scratch folder
+# The committed sizes with one edit for each bad res_array case
+proc resSizes {name} {
+    switch -- $name {
+        sizes_res_garbled {set edits [list {(\n    R1 \{[^\}]*)\}} {\1}]}
+        sizes_res_no_count {set edits [list {(\n    R2 \{)[^\}]*} {\1}]}
+        sizes_res_zero_count {set edits [list {(\n    R3B \{[^\}]*units )\d+} {\10}]}
+        sizes_res_unknown {set edits [list {(\n    RC \{[^\}]*\})} "\\1\n    RCB {units 4}"]}
+        sizes_res_no_resistor {set edits [list {\n    RC \{[^\}]*\}} ""]}
+        sizes_res_no_unit {set edits [list {(\n    unit \{[^\}]*\S)\s+l [^\s\}]+} {\1}]}
+        default {error "no res_array sizes case named $name"}
+    }
+    editedCase design/sizes.tcl $name.tcl {*}$edits
+}
+
+# Run the writer on a case into a scratch folder
 proc writeCase {name} {
+    set sizes [resSizes $name]
     set folder [scratch $name]
-    lassign [run tclsh $::gangmargin write-schematic -sizes [file join $::cases $name.tcl] -out $folder] status output
+    lassign [run tclsh $::gangmargin write-schematic -sizes $sizes -out $folder] status output
     return [list $status $output [glob -nocomplain -tails -directory $folder *.sch]]
 }
 

@@ -12,6 +12,39 @@ proc casePath {name} {
     return [file join $::root tests cases $name]
 }
 
+# The small topology with one edit for each bad case
+proc topologyCase {name} {
+    set file topology_$name.tcl
+    switch -- $name {
+        empty {return [casePath $file]}
+        garbled {set edits [list {\}\s*$} ""]}
+        no_branches {set edits [list {\nbranches \{.*$} ""]}
+        no_gate {set edits [list {(\n    M2 \{[^\}]*) g \S+} {\1}]}
+        unknown_key {set edits [list {(\ncell \S+)} "\\1\n\nsupply 3.3"]}
+        unknown_device_key {set edits [list {(\n    M2 \{[^\}]*)} {\1 w 10u}]}
+        wrong_role {set edits [list {(\n    M2 \{role )tail} {\1sink}]}
+        wrong_model {set edits [list {(\n    Q1 \{[^\}]* model )npn13G2} {\1sg13_hv_nmos}]}
+        unknown_model {set edits [list {(\n    R1 \{[^\}]* model )rppd} {\1rpoly}]}
+        two_supplies {set edits [list {(\n    VDD supply)} "\\1\n    VDD2 supply"]}
+        port_role {set edits [list {(\n    OUT )output} {\1monitor}]}
+        resistor_end {set edits [list {(\n    R1 \{[^\}]* ends \{VDD) BIAS} {\1}]}
+        broken_chain {set edits [list {(\n    bias \{R1 )Q1} {\1M2}]}
+        no_supply {set edits [list {(\n    out \{)M1 } {\1}]}
+        no_ground {set edits [list {(\n    bias \{R1) Q1} {\1}]}
+        unknown_member {set edits [list {(\n    out \{M1 )M2} {\1M3}]}
+        no_branch {set edits [list {(\n    Q1 \{[^\}]*\})} "\\1\n    M3 {role bias model sg13_hv_nmos d BIAS g BIAS s VSS b VSS}"]}
+        mixed_group {set edits [list {(\n    M2 \{[^\}]*)} {\1 group load}]}
+        twins {
+            set edits [list {(\n    M2 \{[^\}]*\})} "\\1\n    M3 {role tail model sg13_hv_nmos d VSS g BIAS s OUT b VSS}" \
+                {(\n    bias \{[^\}]*\})} "\\1\n    twin {M1 M3}"]
+        }
+        started_window {set edits [list {(\n    OUT )\{0.5 2.5\}} {\1{2.5 0.5}}]}
+        equal_window {set edits [list {(\n    OUT )\{0.5 2.5\}} {\1{1.2 1.2}}]}
+        default {error "no topology case named $name"}
+    }
+    editedCase tests/cases/topology_small.tcl $file {*}$edits
+}
+
 test topology-real {the bgr_core topology reads with 26 devices and 10 branches} -body {
     puts "topology: reading design/bgr.topology.tcl"
     set topology [::gangmargin::readTopology $topologyFile]
@@ -79,9 +112,11 @@ foreach {name about expected} {
     twins {two MOS devices the reader cannot tell apart} {*topology_twins.tcl: key 'devices.M3' cannot be told apart from M2*}
     started_window {a started window with min above max} {*topology_started_window.tcl: key 'started.OUT' holds '2.5 0.5', where min is not below max}
 } {
-    test topology-refuse-$name "$about is refused" -body {
+    test topology-refuse-$name "$about is refused" -setup {
+        set path [topologyCase $name]
+    } -body {
         puts "topology: refusing $name"
-        ::gangmargin::readTopology [casePath topology_$name.tcl]
+        ::gangmargin::readTopology $path
     } -returnCodes error -match glob -result $expected
 }
 
@@ -90,10 +125,10 @@ test topology-refuse-missing {a missing file is refused and named} -body {
     ::gangmargin::readTopology [casePath topology_no_such_file.tcl]
 } -returnCodes error -match glob -result {*topology_no_such_file.tcl: file not found or not readable}
 
-test topology-refuse-equal-window {a started window with min equal to max is refused} -body {
+test topology-refuse-equal-window {a started window with min equal to max is refused} -setup {
+    set path [topologyCase equal_window]
+} -body {
     puts "topology: refusing an empty started window"
-    set path [file join [scratch topology-equal-window] topology.tcl]
-    writeText $path [string map {{OUT {0.5 2.5}} {OUT {1.2 1.2}}} [readText [casePath topology_small.tcl]]]
     ::gangmargin::readTopology $path
 } -returnCodes error -match glob -result {*: key 'started.OUT' holds '1.2 1.2', where min is not below max}
 

@@ -1,5 +1,0 @@
-# Sizes file without the unit count
-
-hbt_array {
-    rows 5
-}

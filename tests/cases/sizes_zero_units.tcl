@@ -1,5 +1,0 @@
-# Sizes file with no units
-
-hbt_array {
-    units 0
-}
