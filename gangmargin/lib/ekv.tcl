@@ -375,33 +375,20 @@ proc ::gangmargin::classKey {model length} {
 proc ::gangmargin::measureModels {corners classes hbtCurrent unit outDir jobs} {
     variable sweepWidth
     variable sweepBody
-    set spiceinit [file join [kitPath] libs.tech ngspice .spiceinit]
-    if {![file exists $spiceinit]} {
-        error "$spiceinit: the kit's ngspice set-up is missing"
-    }
-    set ::env(PDK) ihp-sg13g2
-    set ::env(PDK_ROOT) [file dirname [kitPath]]
-
-    set folders {}
+    set decks {}
     foreach corner $corners {
-        set folder [file join $outDir [dict get $corner name]]
-        file delete -force $folder
-        file mkdir $folder
-        file copy -force $spiceinit [file join $folder .spiceinit]
-        writeFile [file join $folder deck.sp] [sweepDeck [cornerHeader $corner] $classes $hbtCurrent $unit \
+        lappend decks [dict get $corner name] [sweepDeck [cornerHeader $corner] $classes $hbtCurrent $unit \
             "gangmargin size: device sweeps at [dict get $corner name]"]
-        lappend folders $folder
     }
-    set started [clock milliseconds]
-    set statuses [runDecks $folders $jobs]
-    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+    set ran [runCornerDecks $decks $outDir $jobs]
 
     set models {}
-    foreach corner $corners {folder status} $statuses {
+    foreach corner $corners {
         set name [dict get $corner name]
+        set run [dict get $ran runs $name]
+        set folder [dict get $run folder]
         if {[catch {
-            checkLog [readFile [file join $folder ngspice.out]] [readFile [file join $folder ngspice.err]] $status
-            set values [parseValues [readFile [file join $folder ngspice.out]]]
+            set values [cornerValues $run]
             if {![dict exists $values i(vr)]} {
                 error "no value for i(vr)"
             }
@@ -434,5 +421,5 @@ proc ::gangmargin::measureModels {corners classes hbtCurrent unit outDir jobs} {
         }
         dict set models $name $model
     }
-    return [dict create models $models seconds $seconds runs [llength $folders]]
+    return [dict create models $models seconds [dict get $ran seconds] runs [llength $corners]]
 }

@@ -373,7 +373,26 @@ proc ::gangmargin::measure {topology netlistPath runs outDir jobs {nets {}}} {
         error "$netlistPath: no device of $cell matches topology device [join $missing {, }] (by model, gate and drain-source nets)"
     }
 
-    # Copy the kit's ngspice set-up beside each deck
+    set decks {}
+    foreach {corner header} $runs {
+        lappend decks $corner [opDeck $topology $netlist $devices $header $netlistPath "gangmargin margins: $cell at $corner" $nets]
+    }
+    set ran [runCornerDecks $decks $outDir $jobs]
+
+    set results {}
+    dict for {corner run} [dict get $ran runs] {
+        if {[catch {
+            lappend results [cornerResult $devices $topology [cornerValues $run] $corner $nets]
+        } message]} {
+            error "$corner: $message (log in [dict get $run folder])"
+        }
+    }
+    return [dict create devices $devices results $results seconds [dict get $ran seconds] runs [dict size [dict get $ran runs]] jobs $jobs]
+}
+
+# Run each named deck in a folder of its own beside the kit's ngspice set-up, jobs at a time
+#   decks: name and deck text pairs; gives each run's folder and exit status, and the wall time
+proc ::gangmargin::runCornerDecks {decks outDir jobs} {
     set kit [kitPath]
     set spiceinit [file join $kit libs.tech ngspice .spiceinit]
     if {![file exists $spiceinit]} {
@@ -383,32 +402,31 @@ proc ::gangmargin::measure {topology netlistPath runs outDir jobs {nets {}}} {
     set ::env(PDK_ROOT) [file dirname $kit]
 
     set folders {}
-    foreach {corner header} $runs {
-        set folder [file join $outDir $corner]
+    foreach {name text} $decks {
+        set folder [file join $outDir $name]
         file delete -force $folder
         file mkdir $folder
         file copy -force $spiceinit [file join $folder .spiceinit]
-        writeFile [file join $folder deck.sp] [opDeck $topology $netlist $devices $header $netlistPath "gangmargin margins: $cell at $corner" $nets]
+        writeFile [file join $folder deck.sp] $text
         lappend folders $folder
     }
 
     set started [clock milliseconds]
     set statuses [runDecks $folders $jobs]
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
-
-    set results {}
-    foreach {corner header} $runs {folder status} $statuses {
-        set output [readFile [file join $folder ngspice.out]]
-        set errors [readFile [file join $folder ngspice.err]]
-        if {[catch {
-            checkLog $output $errors $status
-            set values [parseValues $output]
-            lappend results [cornerResult $devices $topology $values $corner $nets]
-        } message]} {
-            error "$corner: $message (log in $folder)"
-        }
+    set runs {}
+    foreach {name text} $decks {folder status} $statuses {
+        dict set runs $name [dict create folder $folder status $status]
     }
-    return [dict create devices $devices results $results seconds $seconds runs [llength $folders] jobs $jobs]
+    return [dict create runs $runs seconds $seconds]
+}
+
+# Values of one run, after its log shows a true solution
+proc ::gangmargin::cornerValues {run} {
+    set folder [dict get $run folder]
+    set output [readFile [file join $folder ngspice.out]]
+    checkLog $output [readFile [file join $folder ngspice.err]] [dict get $run status]
+    return [parseValues $output]
 }
 
 # Name of a record in the tables: its topology device, or its instance path

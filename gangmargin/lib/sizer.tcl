@@ -318,32 +318,23 @@ proc ::gangmargin::areaDeck {header result spec topology geometry sizes title} {
 
 # Run the area-scaling deck of every corner; give each member's VGS shift by corner
 proc ::gangmargin::measureAreaShifts {corners results spec topology geometry sizes outDir jobs} {
-    set spiceinit [file join [kitPath] libs.tech ngspice .spiceinit]
-    set folders {}
+    set decks {}
     set order {}
     foreach corner $corners result $results {
-        set folder [file join $outDir [dict get $corner name]]
-        file delete -force $folder
-        file mkdir $folder
-        file copy -force $spiceinit [file join $folder .spiceinit]
         dict set result voltages [portNet $topology supply] [dict get $corner vdd]
         dict set result voltages [portNet $topology ground] 0.0
         lassign [areaDeck [cornerHeader $corner] $result $spec $topology $geometry $sizes \
-            "gangmargin size: area scaling at [dict get $corner name]"] text names
-        writeFile [file join $folder deck.sp] $text
-        lappend folders $folder
-        set order $names
+            "gangmargin size: area scaling at [dict get $corner name]"] text order
+        lappend decks [dict get $corner name] $text
     }
-    set started [clock milliseconds]
-    set statuses [runDecks $folders $jobs]
-    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+    set ran [runCornerDecks $decks $outDir $jobs]
 
     set shifts {}
-    foreach corner $corners {folder status} $statuses {
+    foreach corner $corners {
         set name [dict get $corner name]
+        set run [dict get $ran runs $name]
         if {[catch {
-            checkLog [readFile [file join $folder ngspice.out]] [readFile [file join $folder ngspice.err]] $status
-            set values [parseValues [readFile [file join $folder ngspice.out]]]
+            set values [cornerValues $run]
             set index 0
             foreach device $order {
                 set pair {}
@@ -358,10 +349,10 @@ proc ::gangmargin::measureAreaShifts {corners results spec topology geometry siz
                 dict set shifts $name $device [expr {abs(abs([lindex $pair 1]) - abs([lindex $pair 0]))}]
             }
         } message]} {
-            error "$name: area scaling: $message (log in $folder)"
+            error "$name: area scaling: $message (log in [dict get $run folder])"
         }
     }
-    return [dict create shifts $shifts seconds $seconds runs [llength $folders]]
+    return [dict create shifts $shifts seconds [dict get $ran seconds] runs [llength $corners]]
 }
 
 # Largest shift of each device over the corners, and every shift at or over the limit
