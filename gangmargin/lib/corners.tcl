@@ -155,6 +155,23 @@ proc ::gangmargin::readCorners {path} {
     return $result
 }
 
+# Corners of a corner file whose names match any of the glob patterns
+proc ::gangmargin::matchCorners {path patterns} {
+    set matched {}
+    foreach entry [readCorners $path] {
+        foreach pattern $patterns {
+            if {[string match $pattern [dict get $entry name]]} {
+                lappend matched $entry
+                break
+            }
+        }
+    }
+    if {![llength $matched]} {
+        error "$path: no corner matches '$patterns'"
+    }
+    return $matched
+}
+
 # Folder of the IHP kit, under PDK_ROOT or /opt/pdk
 proc ::gangmargin::kitPath {} {
     set root /opt/pdk

@@ -20,7 +20,7 @@ proc ::gangmargin::thermalVoltage {temperature} {
     return [expr {1.380649e-23 * ($temperature + 273.15) / 1.602176634e-19}]
 }
 
-# EKV forward charge of an inversion coefficient, in units of UT
+# Pinch-off voltage above the source for an inversion coefficient, in units of UT
 proc ::gangmargin::inversionVoltage {ic} {
     if {$ic <= 0} {
         error "inversion coefficient must be above 0, not $ic"
@@ -57,18 +57,6 @@ proc ::gangmargin::ekvSaturation {ic ut} {
 # Base-emitter voltage of one HBT unit carrying current
 proc ::gangmargin::handVbe {hbt current ut} {
     return [expr {[dict get $hbt nf] * $ut * log($current / [dict get $hbt is])}]
-}
-
-# Sweep classes of a device list: one per model and length
-proc ::gangmargin::sweepClasses {devices} {
-    set classes {}
-    foreach device $devices {
-        set class [list [dict get $device model] [dict get $device l]]
-        if {$class ni $classes} {
-            lappend classes $class
-        }
-    }
-    return [lsort -index 1 -real [lsort -index 0 $classes]]
 }
 
 proc ::gangmargin::sweepSign {model} {
@@ -137,9 +125,7 @@ proc ::gangmargin::readColumns {path {count 2}} {
     if {![file readable $path]} {
         error "$path: sweep output missing"
     }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [readFile $path]
     set columns [lrepeat $count {}]
     set number 0
     set points 0

@@ -136,6 +136,19 @@ proc ::gangmargin::parseElement {words source number} {
     error "$source:$number: element $name is not a kit device, a subcircuit, or a parasitic R or C"
 }
 
+# Parse a SPICE number with an optional scale suffix
+proc ::gangmargin::spiceNumber {text} {
+    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+    if {![regexp -nocase {^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*$} $text -> number suffix]} {
+        return {}
+    }
+    set value [decimal $number]
+    if {$suffix ne ""} {
+        set value [expr {$value * [dict get $scales [string tolower $suffix]]}]
+    }
+    return $value
+}
+
 # Strip the piece suffix that parasitic extraction adds to a net (NET__label2xt0 is NET)
 proc ::gangmargin::baseNet {net} {
     set index [string first __ $net]

@@ -100,6 +100,11 @@ proc ::gangmargin::leastSpares {spec topology sizes models} {
     return $least
 }
 
+# Least spare of a table of least spares
+proc ::gangmargin::leastOf {spares} {
+    return [lindex [lsort -real [lmap {label entry} $spares {lindex $entry 0}]] 0]
+}
+
 # True when spares a rank above spares b: the least spare first, then the next, and so on
 proc ::gangmargin::leximinAbove {a b} {
     set first [lsort -real [lmap {label entry} $a {lindex $entry 0}]]
@@ -124,7 +129,6 @@ proc ::gangmargin::sizeDesign {spec topology models} {
 
     # Count the PTAT resistor's units for the branch current
     set hbt [dict get $model hbt]
-    set resistor [dict get $spec current_resistor]
     set ohms [expr {[dict get $hbt nf] * $ut * log([dict get $spec hbt ratio]) / [dict get $spec current]}]
     set units [expr {max(1, round($ohms / [dict get $model unit_ohms]))}]
 
@@ -166,8 +170,7 @@ proc ::gangmargin::sizeDesign {spec topology models} {
                 set best [dict create lift $count searched $combination spares $spares sizes $sizes]
             }
         }
-        set least [lindex [lsort -real [lmap {label entry} [dict get $best spares] {lindex $entry 0}]] 0]
-        if {$least >= $guard} {
+        if {[leastOf [dict get $best spares]] >= $guard} {
             set chosen $best
             break
         }
@@ -175,7 +178,7 @@ proc ::gangmargin::sizeDesign {spec topology models} {
             set chosen $best
         }
     }
-    set least [lindex [lsort -real [lmap {label entry} [dict get $chosen spares] {lindex $entry 0}]] 0]
+    set least [leastOf [dict get $chosen spares]]
     dict set chosen met [expr {$least >= $guard}]
     dict set chosen least $least
     dict set chosen table $table
@@ -281,7 +284,7 @@ proc ::gangmargin::densitySpreads {densities} {
 
 # Text of the area-scaling deck of one corner: each group member diode-connected at its own
 # current and source bias, drawn as is and at twice its W and L
-proc ::gangmargin::areaDeck {header result spec topology geometry sizes title} {
+proc ::gangmargin::areaDeck {header result spec topology sizes title} {
     set lines [list "* $title" $header ""]
     set voltages [dict get $result voltages]
     set records [recordsByDevice $result]
@@ -317,13 +320,13 @@ proc ::gangmargin::areaDeck {header result spec topology geometry sizes title} {
 }
 
 # Run the area-scaling deck of every corner; give each member's VGS shift by corner
-proc ::gangmargin::measureAreaShifts {corners results spec topology geometry sizes outDir jobs} {
+proc ::gangmargin::measureAreaShifts {corners results spec topology sizes outDir jobs} {
     set decks {}
     set order {}
     foreach corner $corners result $results {
         dict set result voltages [portNet $topology supply] [dict get $corner vdd]
         dict set result voltages [portNet $topology ground] 0.0
-        lassign [areaDeck [cornerHeader $corner] $result $spec $topology $geometry $sizes \
+        lassign [areaDeck [cornerHeader $corner] $result $spec $topology $sizes \
             "gangmargin size: area scaling at [dict get $corner name]"] text order
         lappend decks [dict get $corner name] $text
     }
@@ -355,7 +358,7 @@ proc ::gangmargin::measureAreaShifts {corners results spec topology geometry siz
     return [dict create shifts $shifts seconds [dict get $ran seconds] runs [llength $corners]]
 }
 
-# Largest shift of each device over the corners, and every shift at or over the limit
+# Every area shift at or over the limit
 proc ::gangmargin::areaMisses {shifts limit} {
     set misses {}
     dict for {corner devices} $shifts {
@@ -577,18 +580,7 @@ proc ::gangmargin::runSize {settings} {
     set started [clock milliseconds]
     set topologyData [readTopology $topology]
     set specData [readSpec $spec $topologyData]
-    set chosenCorners {}
-    foreach entry [readCorners $corners] {
-        foreach pattern $corner {
-            if {[string match $pattern [dict get $entry name]]} {
-                lappend chosenCorners $entry
-                break
-            }
-        }
-    }
-    if {![llength $chosenCorners]} {
-        error "$corners: no corner matches '$corner'"
-    }
+    set chosenCorners [matchCorners $corners $corner]
     if {[dict get $specData sizing_corner] ni [lmap entry $chosenCorners {dict get $entry name}]} {
         error "the sizing corner [dict get $specData sizing_corner] of $spec is not among the corners matching '$corner'"
     }
@@ -673,7 +665,7 @@ proc ::gangmargin::runSize {settings} {
 
     # Scale each matched device's area
     puts "gangmargin: area-scaling runs at $count corners"
-    set area [measureAreaShifts $chosenCorners [dict get $measured results] $specData $topologyData $geometry \
+    set area [measureAreaShifts $chosenCorners [dict get $measured results] $specData $topologyData \
         [dict get $chosen sizes] [file join $out area] $jobs]
     lappend misses {*}[areaMisses [dict get $area shifts] [dict get $specData area_shift]]
 

@@ -70,16 +70,13 @@ proc ::gangmargin::isFollower {topology name} {
 proc ::gangmargin::branchSegments {topology branch} {
     set nets [branchNets $topology $branch]
     set names [dict get $topology branches $branch]
-    set fixed [list 0 [expr {[llength $names]}]]
+    set fixed [list 0 [llength $names]]
 
     # Fix the source node of each follower; the follower itself sits on its drain side
-    set index 0
     foreach name $names {
         if {[isFollower $topology $name]} {
-            set source [dict get $topology devices $name s]
-            lappend fixed [lsearch -exact $nets $source]
+            lappend fixed [lsearch -exact $nets [dict get $topology devices $name s]]
         }
-        incr index
     }
     set fixed [lsort -integer -unique $fixed]
     set segments {}
@@ -88,19 +85,6 @@ proc ::gangmargin::branchSegments {topology branch} {
             devices [lrange $names $top [expr {$bottom - 1}]]]
     }
     return $segments
-}
-
-# Parse a SPICE number with an optional scale suffix
-proc ::gangmargin::spiceNumber {text} {
-    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
-    if {![regexp -nocase {^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*$} $text -> number suffix]} {
-        return {}
-    }
-    set value [decimal $number]
-    if {$suffix ne ""} {
-        set value [expr {$value * [dict get $scales [string tolower $suffix]]}]
-    }
-    return $value
 }
 
 # Hand context of one corner: currents, resistances and device models
@@ -322,24 +306,29 @@ proc ::gangmargin::handStacks {context topology margin} {
                     error "branch $branch: net $net has no hand voltage"
                 }
             }
-            set need 0.0
             set terms {}
             foreach name [dict get $segment devices] {
                 if {[termKind $topology $name] eq "drop"} {
-                    set term [handDrop $context $topology $name $voltages]
+                    dict set terms $name [handDrop $context $topology $name $voltages]
                 } else {
-                    set term [expr {[handSaturation $context $topology $name] + $margin}]
+                    dict set terms $name [expr {[handSaturation $context $topology $name] + $margin}]
                 }
-                dict set terms $name $term
-                set need [expr {$need + $term}]
             }
-            set room [expr {[dict get $voltages $top] - [dict get $voltages $bottom]}]
-            lappend stacks [dict create branch $branch top $top bottom $bottom devices [dict get $segment devices] \
-                top_voltage [dict get $voltages $top] bottom_voltage [dict get $voltages $bottom] \
-                room $room need $need spare [expr {$room - $need}] terms $terms]
+            lappend stacks [stackRecord $branch $segment $voltages $terms]
         }
     }
     return $stacks
+}
+
+# One stack: its ends and their voltages, the term of each device, room, need and spare
+proc ::gangmargin::stackRecord {branch segment voltages terms} {
+    set top [dict get $segment top]
+    set bottom [dict get $segment bottom]
+    set room [expr {[dict get $voltages $top] - [dict get $voltages $bottom]}]
+    set need [tcl::mathop::+ 0.0 {*}[dict values $terms]]
+    return [dict create branch $branch top $top bottom $bottom devices [dict get $segment devices] \
+        top_voltage [dict get $voltages $top] bottom_voltage [dict get $voltages $bottom] \
+        room $room need $need spare [expr {$room - $need}] terms $terms]
 }
 
 # First simulated record of each topology device
@@ -364,7 +353,6 @@ proc ::gangmargin::simStacks {result topology margin vdd branches} {
     set stacks {}
     foreach branch $branches {
         foreach segment [branchSegments $topology $branch] {
-            set need 0.0
             set terms {}
             foreach name [dict get $segment devices] {
                 set device [dict get $topology devices $name]
@@ -385,14 +373,8 @@ proc ::gangmargin::simStacks {result topology margin vdd branches} {
                     }
                 }
                 dict set terms $name $term
-                set need [expr {$need + $term}]
             }
-            set top [dict get $voltages [dict get $segment top]]
-            set bottom [dict get $voltages [dict get $segment bottom]]
-            set room [expr {$top - $bottom}]
-            lappend stacks [dict create branch $branch top [dict get $segment top] bottom [dict get $segment bottom] \
-                devices [dict get $segment devices] top_voltage $top bottom_voltage $bottom \
-                room $room need $need spare [expr {$room - $need}] terms $terms]
+            lappend stacks [stackRecord $branch $segment $voltages $terms]
         }
     }
     return $stacks

@@ -122,7 +122,7 @@ The sizing run of `make size-check` in the CI runs above took 84.0 s on 8 cores 
 |---|---|---|
 | -topology | design/bgr.topology.tcl | cell, ports, started window, devices and branches |
 | -corners | design/corners.tcl | the tool's corner set, 270 grid points and tt at 3.3 V |
-| -corner | * | run only the corners whose names match this pattern |
+| -corner | * | run only the corners whose names match one of these glob patterns |
 | -netlist | build/netlist/CELL.spice | the netlist to read, schematic or extracted |
 | -header | none | run this one ngspice header instead of the corner set, as the signoff bench does |
 | -out | build/runs/margins | one run folder per corner, and the reports |
