@@ -15,7 +15,7 @@ TOOLS := klayout xschem magic netgen ngspice signoff
 
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all netlists layouts rules characterise margins size size-check schematics install test signoff clean
+.PHONY: all netlists layouts rules characterise margins stability size size-check reports schematics install test signoff clean
 
 all: netlists layouts
 
@@ -66,7 +66,8 @@ size-check:
 	rm -rf $(SIZE_DIR)
 	mkdir -p $(SIZE_DIR)/xschem
 	cp xschem/*.sch xschem/*.sym xschem/netlist.sh $(SIZE_DIR)/xschem/
-	tclsh gangmargin/bin/gangmargin size -sizes $(SIZE_DIR)/sizes.tcl -schematics $(SIZE_DIR)/xschem -out $(SIZE_DIR)/run
+	tclsh gangmargin/bin/gangmargin size -sizes $(SIZE_DIR)/sizes.tcl -schematics $(SIZE_DIR)/xschem -out $(SIZE_DIR)/run \
+		$(if $(SAMPLES),-samples $(SAMPLES))
 	@for file in design/sizes.tcl:sizes.tcl xschem/hbt_array.sch:xschem/hbt_array.sch \
 		xschem/res_array.sch:xschem/res_array.sch xschem/bgr_core.sch:xschem/bgr_core.sch; do \
 		committed=$${file%%:*}; written=$(SIZE_DIR)/$${file#*:}; \
@@ -74,9 +75,23 @@ size-check:
 	done
 	@echo "size-check: the committed sizes and schematics are what the sizer writes"
 
+# Write doc/reports/size.md and sizing.md from a size-check run that also reads a 40-sample mismatch run of the
+# committed schematic
+MISMATCH_VALUES := build/signoff/bgr.sim.op/spec/values.csv
+reports: build/netlist/bgr_core.spice
+	signoff sim signoff/bgr.toml op --schematic --corner tt
+	$(MAKE) size-check SAMPLES=$(MISMATCH_VALUES)
+	cp $(SIZE_DIR)/run/size.md doc/reports/size.md
+	cp $(SIZE_DIR)/run/sizing.md doc/reports/sizing.md
+
 # Read the margin of every core device at every corner of the tool's set
 margins: build/netlist/bgr_core.spice
 	tclsh gangmargin/bin/gangmargin margins
+
+# Read the loop's phase margin at the signoff corners for each CC candidate, and step the current into PB
+CC_SIDES := 10 14 18 22 26 30 36
+stability: build/netlist/bgr_core.spice
+	tclsh gangmargin/bin/gangmargin stability -cc "$(CC_SIDES)"
 
 test: install
 	tclsh tests/all.tcl

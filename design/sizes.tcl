@@ -2,19 +2,19 @@
 # Written by gangmargin size from design/bgr.spec.tcl; change the specification and run the sizer again
 
 hbt_array {
-    units 1
+    units 12
 }
 
 res_array {
     unit {
-        w 0.5e-6
-        l 20.7e-6
+        w 1e-6
+        l 10.4e-6
     }
-    R1 {units 1}
-    RC {units 3}
-    R2 {units 7}
-    R3A {units 28}
-    R3B {units 188}
+    R1 {units 4}
+    RC {units 14}
+    R2 {units 33}
+    R3A {units 34}
+    R3B {units 228}
 }
 
 # MOS and MIM capacitor sizes of bgr_core, in metres, with ng the finger count
@@ -30,12 +30,12 @@ bgr_core {
     M15 {w 14.4e-6 l 5e-6 ng 3}
     M13 {w 28.8e-6 l 5e-6 ng 6}
     M4 {w 28.8e-6 l 5e-6 ng 6}
-    M5 {w 43.3e-6 l 5e-6 ng 9}
-    M6 {w 43.3e-6 l 5e-6 ng 9}
+    M5 {w 90.7e-6 l 10e-6 ng 19}
+    M6 {w 90.7e-6 l 10e-6 ng 19}
     M7 {w 9e-6 l 5e-6 ng 2}
     M8 {w 9e-6 l 5e-6 ng 2}
     M9 {w 1e-6 l 1e-6 ng 1}
     M10 {w 2e-6 l 1e-6 ng 1}
     M11 {w 0.3e-6 l 10e-6 ng 1}
-    CC {w 26e-6 l 26e-6}
+    CC {w 40e-6 l 40e-6}
 }

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table carries every finding raised against the plan of the bgr block, in the project's words. The first ten come from the first review of the plan, which was made before any design work. Row 12 is a case from a second reading of the plan, which was run as a study here, and rows 13 to 17 come from a reading of the plan after the lift changed. Rows 18 to 23 were found while the first-cut core and the op-point reader were built, each by the simulation that its row names. The column "Covered by" names the test, run or signoff item that holds each fix. Where that does not exist yet, it says so, and the matching row of ``signoff/pending`` keeps it open.
+This table carries every finding raised against the plan of the bgr block, in the project's words. The first ten come from the first review of the plan, which was made before any design work. Row 12 is a case from a second reading of the plan, which was run as a study here, and rows 13 to 17 come from a reading of the plan after the lift changed. Rows 18 to 23 were found while the first-cut core and the op-point reader were built, rows 24 to 27 while the equation sizer was built, and rows 28 to 31 in the sizing study, each by the simulation or run that its row names. The column "Covered by" names the test, run or signoff item that holds each fix. Where that does not exist yet, it says so, and the matching row of ``signoff/pending`` keeps it open.
 
 .. list-table::
    :header-rows: 1
@@ -18,7 +18,7 @@ This table carries every finding raised against the plan of the bgr block, in th
      - The npn13G2 model has an activation energy of 1.056 eV, so the flat point of VBE + (R2/R1) dVBE lies near 1.04 V. An ideal-loop core at hbt_typ gives 18 ppm/C at 1.04 V and 470 ppm/C at 1.20 V.
      - high
      - Q3 gets a VBE multiplier (R3A, R3B, about 1.15). The sizer fits R2/R1 and the multiplier from a simulated temperature sweep. hbt_array brings the collector and base of Q3 out separately (ports C3 and B3) for it.
-     - Not yet. The vref and tc benches and the sizer's fit test are not built (pending rows ``bgr:spec:vref``, ``bgr:spec:tc``, ``gangmargin:sizer``).
+     - ``gangmargin size`` fits R2, R3A and R3B from temperature sweeps of the unit-drawn core at the signoff corners (``make size-check`` in every CI run). The sized schematic gives VREF 1.1849 V at tt and a worst box TC of 21.7 ppm/C (``doc/reports/sizing.md``), and the op bench gives the same VREF on the schematic (``signoff sim signoff/bgr.toml op --schematic``). Tests ``fit-flat``, ``fit-just-past``, ``fit-worst-corner`` and ``fit-worst-corner-swapped`` hold the fit on a synthetic core. The tc bench is not built (``bgr:spec:tc``).
    * - 2
      - The tail_triode fault, planted by narrowing M4 alone, raises the margin of M4.
      - M4 mirrors M13, so its VDSAT follows M13's gate. At ss and 125 C, M4 from 20 um to 1 um takes the tail current from 4.8 to 0.25 uA and the margin from +37 to +179 mV, so spec:margin never flips.
@@ -42,7 +42,7 @@ This table carries every finding raised against the plan of the bgr block, in th
      - The input pair's VGS is 63 to 75 mV higher with its source at the tail node, and M4's vdss rises 1.6 times from -40 to 125 C. A 20/2 pair on a 6/2 tail keeps 26 mV at ss_hot, and the crossing ss, hbt_bcs, res_bcs at 125 C keeps 26 mV with a 10/2 tail.
      - high
      - The budget uses bulk-referred VGS and sizes the tail at the hot corner. The crossing ss_hot_bcs is a signoff corner. The hand formulas use EKV with body effect inside the 15 % stack check.
-     - ss_hot_bcs is a corner of the locked specification, and the margin bench runs it on the sized schematic, where the tail M4 keeps 107.45 mV with RC of three units and a 28.8/5 um tail. ``gangmargin size`` sizes RC for the tail's guard over all 271 corners and holds every stack within 15 % of the operating point, with a square-root body law in the EKV formula (``make size-check`` in every CI run). Test ``size-no-body-effect`` runs a copy without body effect, which misses the tail node by 34.7 % at ss_bcs_bcs_3v0_125. The margin row waits for the layout (``bgr:spec:margin``).
+     - ss_hot_bcs is a corner of the locked specification, and the margin bench runs it on the sized schematic, where the tail M4 keeps 105.70 mV with RC of 14 units of 10.4 um and a 28.8/5 um tail. ``gangmargin size`` sizes RC for the tail's guard over all 271 corners and holds every stack within 15 % of the operating point, with a square-root body law in the EKV formula (``make size-check`` in every CI run). Test ``size-no-body-effect`` runs a copy without body effect, which misses the tail node by more than 15 % at ss_bcs_bcs_3v0_125. The sizer's option table (``doc/reports/sizing.md``) gives the tail's hand margin for each repair: -223 mV with no lift, a longer pair or the cascodes alone, -164 mV with a tail four times wider, and 101 mV with either lift. The margin row waits for the layout (``bgr:spec:margin``).
    * - 6
      - CI time was budgeted for eight cores only.
      - signoff gives each fault copy cores divided by faults. On two cores, with half the work parallel, CI would take about 88 minutes against 60.
@@ -54,7 +54,7 @@ This table carries every finding raised against the plan of the bgr block, in th
      - Each npn13G2 instance has its own 10 % area sigma. Over 40 samples the bipolar term is 24 mV at 1:8:1 units and 9 mV at 8:64:8, the mirror term with the lift is 10.9 mV (10/5 um) or 5.9 mV (20/10 um), and the rppd term is 2.7 mV, 28.9 mV in all against the 6 mV stretch row.
      - medium
      - Each device has n units (n : 8n : n), chosen by the sizer against the sigma and area rows, with a sigma report term by term.
-     - Partly. The hbt_array schematic writer and layout generator take any n (test ``layout-two-units`` builds n = 2). On the extracted array at n = 1, 300 mismatch samples give a dVBE sigma of 2.84 mV against 2.76 mV by hand (``make characterise``, report in ``doc/reports/hbt_array.md``), about 20 mV at VREF. The sigma report and the sigma_vref row are not built (``gangmargin:sizer``, ``stretch:sigma_vref``).
+     - The mismatch budget of ``gangmargin size`` adds the HBT, pair, mirror and resistor terms and chooses n = 12 with the pair drawn at twice its W and L: 8.85 mV by the budget against 8.60 mV from 40 samples of the schematic (``signoff sim signoff/bgr.toml op --schematic``, report ``doc/reports/sizing.md``). No candidate meets 6 mV inside the 40,000 um2 area estimate, so the sigma target is given up and stays on ``stretch:sigma_vref``. Tests ``budget-hbt-hand``, ``budget-largest`` and ``budget-separate-larger``.
    * - 8
      - The distributor's current window and output compliance were too tight.
      - RSET alone spans 8.95 to 11.17 uA, and a VREF sigma of 2 % moves all eight outputs together. An output at 10/1 um has a vdss of 0.20 V at ss and 125 C, so compliance is 0.5 V, above the 0.46 V node of a 2/1 um consumer.
@@ -71,8 +71,8 @@ This table carries every finding raised against the plan of the bgr block, in th
      - A 3 x 3 hbt_array cannot hold Q1, Q2, Q3 and dummies.
      - 1 + 8 + 1 = 10 active units.
      - medium
-     - The grid is 5 rows by 3n + 2 columns (5 x 5 for n = 1). Q1 sits in the centre, Q2 around it, and Q3 and the dummies on the outer ring, inside a contacted p+ guard ring.
-     - signoff drc, lvs and pex of hbt_array in every CI run, the guard-ring rule (``rules/guard_ring.py``) with its tests, and tests ``netlist-units`` and ``layout-two-units``.
+     - The grid is the near-square one whose outline has the shortest long side (7 x 5 units with the dummy ring for n = 1). Q1 sits in the centre, Q2 around it and Q3 outside that, in pairs mirrored through the centre, inside a ring of dummies and a contacted p+ guard ring.
+     - signoff drc, lvs and pex of hbt_array in every CI run, the guard-ring rule (``rules/guard_ring.py``) with its tests, and tests ``netlist-units``, ``grid-rule-agrees``, ``grid-placement-all`` and ``layout-grid-*``. The grid rule and sign-off at n = 16 and 20 are in ``doc/reports/hbt_array.md``.
    * - 11
      - The margin and iout rows would be lost in the lock copy (not taken).
      - The finding expected the locked file to be overwritten or to fail the lock check.
@@ -84,25 +84,25 @@ This table carries every finding raised against the plan of the bgr block, in th
      - With RCA and RCB, a mirror mismatch d between branches A and B moves VREF by 3.15 V x d and an RCA/RCB mismatch by -2.73 V x dR/R (simulated, against 2.8 V and 2.45 V by hand), so 0.2 % of mirror mismatch costs 6.3 mV.
      - medium
      - The lift becomes one resistor RC of about 35 kohm from the joined emitters of Q1 and Q2 to VSS, carrying both branch currents, and the amplifier compares A and B. The mirror term falls to 0.41 V x d and the resistor term is gone, with the same input common mode from -40 to 125 C. hbt_array brings the joined emitters out as port E12. The planted resistor fault moves from RCB to R1.
-     - The lift study (``design/studies/lift/run_lift.sh``, report in ``doc/reports/lift_mismatch.md``). The first-cut bgr_core schematic has the one resistor RC (four units, 42.6 kohm) from E12 to VSS.
+     - The lift study (``design/studies/lift/run_lift.sh``, report in ``doc/reports/lift_mismatch.md``). The sized bgr_core has the one resistor RC (14 units, 38.4 kohm) from E12 to VSS. The sizer's option table sets the separate lift's offset terms beside the common lift's at the sized point (17.3 and 5.2 mV against 2.1 mV), and test ``lift-separate-study`` holds its formula within 5 % of the study's 3.15 V and -2.73 V.
    * - 13
      - The TC fit does not survive resistors built from units.
      - Each rppd unit adds two heads with a temperature coefficient of their own. R2 as 7 units of 20.7 um is 74.61 kohm against 73.77 kohm as one 145 um segment, and 1 % moves the box TC by about 7.5 ppm/C.
      - high
      - The schematic draws every resistor as the layout's series units, the sizer fits on that schematic, and the tc row is judged on the extracted netlist.
-     - Partly. ``res_array`` is written from ``design/sizes.tcl`` as chains of one rppd unit (w 0.5 um, l 20.7 um), and test ``netlist-chains`` of ``tests/res_array.test`` walks each chain. The fit and the tc bench are not built (``gangmargin:sizer``, ``bgr:spec:tc``).
+     - ``res_array`` is written from ``design/sizes.tcl`` as chains of one rppd unit (now w 1 um, l 10.4 um), and the zero-TC fit runs on that netlist (``make size-check``). Tests ``core-resistor-units`` (every resistor of the netlisted core is a chain of the unit), ``core-resistor-units-planted`` (a longer unit is caught), ``res-spice-xschem`` and ``netlist-chains``. The tc bench on the extracted core is not built (``bgr:spec:tc``).
    * - 14
      - The worst TC is an HBT x RES crossing outside the signoff set.
      - The IS and sheet corners tilt VREF in proportion to T, multiplied by 1 + R3A/R3B. With an ideal loop and R2 fitted at tt, the signoff pairs give 21.4 to 32.8 ppm/C but hbt_wcs with res_bcs gives 49.3 ppm/C.
      - high
      - The fit minimises the worst TC over the signoff corners, and ``make crossings`` lists every pair over 40 ppm/C as a row until the trim lands.
-     - Not yet (``study:crossings``).
+     - The fit takes the worst box TC over the signoff corners (tests ``fit-worst-corner`` and ``fit-worst-corner-swapped``). The sizer sweeps the nine HBT x RES pairs at tt and 3.3 V, all under 40 ppm/C (worst 38.5 ppm/C at hbt_wcs with res_bcs, ``doc/reports/sizing.md``). ``make crossings`` at the other processes and supplies is not built (``study:crossings``).
    * - 15
      - The tool's corner set could not simulate the whole block.
      - CC is cap_cmim, defined only through cornerCAP, and the distributor's consumer needs cornerMOSlv. Without tt at 3.3 V the corner-set test either fails or, loosened to process names, passes wrongly.
      - medium
      - ``design/corners.tcl`` sets cap from res and lv MOS from hv MOS, and adds tt at 3.3 V and 27 C with typical passives.
-     - ``tests/corners.test`` compares each signoff corner as the full tuple, with a case that differs in cap alone. ``make margins`` runs the core with CC at all 271 points.
+     - ``tests/corners.test`` compares each signoff corner as the full tuple, with a case that differs in cap alone. ``make margins`` runs the core with CC at all 271 points, and the sizer's fit and loop-gain runs take the signoff corners from the same set.
    * - 16
      - The start-up reference read 0 V.
      - The ``.op`` of a deck whose VDD is ``PWL(0 0 {tramp} {vdd})`` takes the value at t = 0.
@@ -175,3 +175,27 @@ This table carries every finding raised against the plan of the bgr block, in th
      - medium
      - The model carries a mobility reduction theta, fitted from the sweep over IC 0.3 to 500, and a square-root body law with gamma and phi from sweeps at 0.3 and 1.0 V of source bias. The largest node error over the 271 corners is then 4.3 %.
      - The stack check of ``gangmargin size``, and tests ``hand-vgs``, ``hand-vgs-mobility`` and ``hand-tail-stack``.
+   * - 28
+     - With R1 as one rppd unit, the zero-TC fit cannot reach VREF.
+     - The flat point needs R2/R1 to a fraction of a unit. At n = 18 with R1 one unit of 41.4 um, R2 of 7 units gave a VREF near 1.11 V that fell with temperature and 9 units one near 1.22 V that rose, and the fit ended at a worst box TC of 109 ppm/C.
+     - high
+     - The unit is 10.4 um long, so R1 takes four units and one unit of R2 moves VREF by about 14 mV. The multiplier ratio R3A/R3B takes the finer steps.
+     - ``make size-check``, whose fit gives a worst box TC of 21.7 ppm/C with R2 of 33 units.
+   * - 29
+     - The resistor ratio takes 2.8 mV of VREF sigma at a width of 0.5 um.
+     - One rppd unit of 0.5 x 20.7 um has a relative sigma of 0.68 % (200 units with the kit's mismatch models), and R2/R1 reaches VREF through I R2.
+     - medium
+     - The unit is 1 um wide. The resistor term is then 1.38 mV.
+     - The budget of ``gangmargin size`` (``doc/reports/sizing.md``), which measures the unit's sigma in every run.
+   * - 30
+     - Scaling the input pair for mismatch costs phase margin.
+     - With the pair at 10 um instead of 5 um, the phase margin at tt with CC of 26 um fell from 62.0 to 32.6 degrees (``gangmargin stability -cc``), and with the loads at twice their W and L as well no CC up to 36 um kept 45 degrees.
+     - medium
+     - The loads are never scaled, and CC is sized from the loop gain at every signoff corner after the budget. CC is 40 um, with 55.4 degrees at ff_hot.
+     - The loop-gain runs of ``gangmargin size`` (``make size-check``) and the stability bench (``signoff sim signoff/bgr.toml stability --schematic``).
+   * - 31
+     - The 6 mV sigma and 40,000 um2 area targets cannot both be met.
+     - The HBT term grows with n because the PTAT share I R2 rises as VBE falls. By the budget, 6 mV needs the pair at three times its W and L, the mirror doubled and more HBT units than the area estimate holds.
+     - medium
+     - The sizer keeps the area and takes the least sigma inside it, because a trim can take out an offset later but not area.
+     - The budget table of ``doc/reports/sizing.md`` and the pending row ``stretch:sigma_vref``.

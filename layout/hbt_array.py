@@ -1,5 +1,6 @@
 # hbt_array layout generator
 
+import math
 import os
 import re
 import sys
@@ -21,6 +22,9 @@ SPINE = 0.4
 SPINE_PITCH = 0.9
 RING = 0.6
 RING_GAP = 1.0
+PSD_OVERHANG = 0.1
+SPINE_GAP = 1.0
+TOP_MARGIN = 1.5
 
 # Terminal shapes of one npn13G2 unit, relative to its origin
 COLLECTOR_TOP = 1.25
@@ -105,7 +109,7 @@ def read_netlist(path):
     if sorted(ports) != sorted(PORTS):
         raise GeneratorError("%s: ports are %s, expected %s" % (path, " ".join(ports), " ".join(PORTS)))
 
-    # Check the unit counts against the grid
+    # Check the unit counts against the grid, which the schematic writer sized the dummies for
     count = len(units["Q1"])
     if count < 1:
         raise GeneratorError("%s: no Q1 unit" % path)
@@ -113,8 +117,8 @@ def read_netlist(path):
     expected = {"Q1": count, "Q2": 8 * count, "Q3": count, "QD": rows * columns - 10 * count}
     for group in GROUPS:
         if len(units[group]) != expected[group]:
-            raise GeneratorError("%s: %d units of %s, expected %d for %d units of Q1"
-                                 % (path, len(units[group]), group, expected[group], count))
+            raise GeneratorError("%s: %d units of %s, expected %d for n = %d on a %d x %d grid"
+                                 % (path, len(units[group]), group, expected[group], count, rows, columns))
     for group in GROUPS:
         for unit in units[group]:
             if unit["S"] != "VSS":
@@ -122,47 +126,138 @@ def read_netlist(path):
     return ports, units, count
 
 
-# Placement
+# Grid
+
+def outline(rows, columns):
+    """Width and height in um of the cell for a grid of rows x columns units."""
+    left, bottom, right, top = ring_box(rows, columns)
+    width = right + PSD_OVERHANG - (spine_positions(left)[PORTS[-1]] - SPINE / 2)
+    height = top + TOP_MARGIN - (bottom - PSD_OVERHANG)
+    return width, height
+
 
 def grid_size(count):
-    """Rows and columns: a 5 x (3n + 2) grid inside a ring of dummies."""
-    return 7, 3 * count + 4
+    """Rows and columns of the grid, dummy ring included, by the rule of hbtGrid in the schematic writer."""
+    # Leave three spare units for an odd count, for the mirrors of the three that balance Q3
+    least = 10 * count + (3 if count % 2 else 0)
+    best = None
+    for inner_rows in range(1, least + 1):
+        inner_columns = -(-least // inner_rows)
 
+        # Keep both sides odd for an odd count, so that Q1 has a centre unit, and one side even otherwise
+        if count % 2:
+            if inner_rows % 2 == 0:
+                continue
+            inner_columns += 1 - inner_columns % 2
+        elif inner_rows % 2 and inner_columns % 2:
+            inner_columns += 1
+
+        # Keep the grid whose outline has the shortest long side, then the least area
+        width, height = outline(inner_rows + 2, inner_columns + 2)
+        width_nm, height_nm = round(width * 1000), round(height * 1000)
+        key = (max(width_nm, height_nm), width_nm * height_nm, inner_rows)
+        if best is None or key < best[0]:
+            best = (key, inner_rows + 2, inner_columns + 2)
+    return best[1], best[2]
+
+
+# Placement
 
 def place(units, count):
     """Return a dict (row, column) -> unit, and the grid size."""
     rows, columns = grid_size(count)
+    inner_rows, inner_columns = rows - 2, columns - 2
+
+    # Order the inner cells by distance from the centre, in doubled offsets so that every one is whole
+    def offset(cell):
+        return 2 * cell[0] - (inner_rows - 1), 2 * cell[1] - (inner_columns - 1)
+
+    def distance(cell):
+        dy, dx = offset(cell)
+        return round((dx * PITCH_X) ** 2 + (dy * PITCH_Y) ** 2, 6)
+
+    def angle(cell):
+        dy, dx = offset(cell)
+        return round(math.atan2(dy, dx) % (2 * math.pi), 9)
+
+    cells = sorted(((row, column) for row in range(inner_rows) for column in range(inner_columns)),
+                   key=lambda cell: (distance(cell), angle(cell)))
+    rank = {cell: position for position, cell in enumerate(cells)}
+    by_offset = {offset(cell): cell for cell in cells}
+    free = set(cells)
+    chosen = {group: [] for group in GROUPS}
+
+    def mirror(cell):
+        return inner_rows - 1 - cell[0], inner_columns - 1 - cell[1]
+
+    def take(group, taken):
+        for cell in taken:
+            free.remove(cell)
+            chosen[group].append(cell)
+
+    def nearest_pairs(group, number):
+        for cell in cells:
+            if number == 0:
+                break
+            partner = mirror(cell)
+            if cell in free and partner in free and cell != partner:
+                take(group, (cell, partner))
+                number -= 1
+        if number:
+            raise GeneratorError("the %d x %d grid has no room for %s" % (rows, columns, group))
+
+    # Place Q1 on the centre unit and in mirrored pairs
+    if count % 2:
+        take("Q1", [cells[0]])
+    nearest_pairs("Q1", count // 2)
+
+    # Place the three that balance an odd Q3 before Q2, so that they can reach into Q2's ring
+    if count % 2 and count > 1:
+        take("Q3", balanced_triple(free, rank, offset, by_offset, mirror, 9 * count))
+
+    # Place Q2 in mirrored pairs
+    nearest_pairs("Q2", 4 * count)
+
+    # Place Q3 in mirrored pairs, or its lone unit at n = 1 on the nearest free cell
+    if count == 1:
+        take("Q3", [min(free, key=lambda cell: rank[cell])])
+    nearest_pairs("Q3", (count - len(chosen["Q3"])) // 2)
+
+    # Put the units on the grid, inside a ring of dummies
     grid = {}
-
-    # Centre block Q1, the eight blocks around it Q2
-    q2 = iter(units["Q2"])
-    q1 = iter(units["Q1"])
-    for block_row in range(3):
-        for block_column in range(3):
-            for offset in range(count):
-                key = (2 + block_row, 2 + block_column * count + offset)
-                if (block_row, block_column) == (1, 1):
-                    grid[key] = next(q1)
-                else:
-                    grid[key] = next(q2)
-
-    # Q3 above and below the core, centred, so its centroid stays on the axis
-    centre = (columns - 1) / 2.0
-    top = [int(centre - (count // 2) + i) for i in range((count + 1) // 2)]
-    bottom = [int(centre + 0.5 - (count // 2) + i) for i in range(count // 2)]
-    q3 = iter(units["Q3"])
-    for column in top:
-        grid[(rows - 2, column)] = next(q3)
-    for column in bottom:
-        grid[(1, column)] = next(q3)
-
-    # Dummies fill the rest
+    for group in ("Q1", "Q2", "Q3"):
+        for cell, unit in zip(chosen[group], units[group]):
+            grid[(cell[0] + 1, cell[1] + 1)] = unit
     dummies = iter(units["QD"])
     for row in range(rows):
         for column in range(columns):
             if (row, column) not in grid:
                 grid[(row, column)] = next(dummies)
     return grid, rows, columns
+
+
+def balanced_triple(free, rank, offset, by_offset, mirror, core):
+    """Three free cells whose offsets add up to zero.
+
+    Their mirrors can pair with nothing and become dummies. Take the three that, with their mirrors, cost
+    the fewest and the outermost cells of the first core ranks, where Q1 and Q2 would sit, and then the
+    three nearest the centre.
+    """
+    candidates = sorted(free, key=lambda cell: rank[cell])
+    best = None
+    for first, one in enumerate(candidates):
+        for two in candidates[first + 1:]:
+            three = by_offset.get(tuple(-a - b for a, b in zip(offset(one), offset(two))))
+            if three not in free or rank[three] <= rank[two]:
+                continue
+            triple = (one, two, three)
+            depths = [core - rank[cell] for cell in triple + tuple(mirror(cell) for cell in triple) if rank[cell] < core]
+            key = (sum(depths), len(depths), rank[three], rank[one] + rank[two])
+            if best is None or key < best[0]:
+                best = (key, triple)
+    if best is None:
+        raise GeneratorError("no three free units balance Q3 about the centre")
+    return list(best[1])
 
 
 # Channels and tracks
@@ -242,17 +337,12 @@ def build(netlist, gds_path):
         draw.square("Via2", x, track, VIA)
 
     # Ring outline around the units and the outer channels
-    ring_left = -DEVICE_HALF_WIDTH - RING_GAP - RING
-    ring_right = (columns - 1) * PITCH_X + DEVICE_HALF_WIDTH + RING_GAP + RING
-    ring_bottom = DEVICE_BOTTOM - RING_GAP - RING
-    ring_top = (rows - 1) * PITCH_Y + DEVICE_TOP + RING_GAP + RING
+    ring_left, ring_bottom, ring_right, ring_top = ring_box(rows, columns)
 
     # Spines left of the ring, one per port
-    spine_x = {}
-    for position, name in enumerate(PORTS):
-        spine_x[name] = ring_left - 1.0 - SPINE / 2 - position * SPINE_PITCH
+    spine_x = spine_positions(ring_left)
     spine_bottom = min(tracks.values()) - TRACK / 2
-    cell_top = ring_top + 1.5
+    cell_top = ring_top + TOP_MARGIN
     for name, x in spine_x.items():
         draw.box("Metal3", x - SPINE / 2, spine_bottom, x + SPINE / 2, cell_top)
         draw.label(name, x, cell_top - SPINE / 2)
@@ -276,12 +366,24 @@ def build(netlist, gds_path):
         layout.write(gds_path)
     except RuntimeError as error:
         raise GeneratorError("%s: cannot write the layout (%s)" % (gds_path, error))
-    return grid, rows, columns
+    return grid, rows, columns, count, top.dbbox()
+
+
+def ring_box(rows, columns):
+    """Outer edges of the substrate ring around a grid of rows x columns units."""
+    return (-DEVICE_HALF_WIDTH - RING_GAP - RING,
+            DEVICE_BOTTOM - RING_GAP - RING,
+            (columns - 1) * PITCH_X + DEVICE_HALF_WIDTH + RING_GAP + RING,
+            (rows - 1) * PITCH_Y + DEVICE_TOP + RING_GAP + RING)
+
+
+def spine_positions(ring_left):
+    return {name: ring_left - SPINE_GAP - SPINE / 2 - position * SPINE_PITCH for position, name in enumerate(PORTS)}
 
 
 def draw_ring(draw, left, bottom, right, top):
     inner = (left + RING, bottom + RING, right - RING, top - RING)
-    for layer, grow in (("Activ", 0.0), ("pSD", 0.1), ("Metal1", 0.0)):
+    for layer, grow in (("Activ", 0.0), ("pSD", PSD_OVERHANG), ("Metal1", 0.0)):
         region = pya.Region(pya.Box(pya.DBox(left - grow, bottom - grow, right + grow, top + grow).to_itype(0.001)))
         region -= pya.Region(pya.Box(pya.DBox(inner[0] + grow, inner[1] + grow, inner[2] - grow, inner[3] - grow).to_itype(0.001)))
         draw.cell.shapes(draw.index[layer]).insert(region)
@@ -299,16 +401,55 @@ def draw_ring(draw, left, bottom, right, top):
             draw.square("Cont", x, y0 + 0.08 + step * pitch, 0.16)
 
 
+# Placement summary
+
+def centroid_offsets(grid, rows, columns, group):
+    """Offset in um of a group's centroid from the centre of the unit grid, in x and y."""
+    cells = [cell for cell, unit in grid.items() if unit["name"].startswith(group + "_")]
+    x_sum = sum(2 * column - (columns - 1) for row, column in cells)
+    y_sum = sum(2 * row - (rows - 1) for row, column in cells)
+    return x_sum * PITCH_X / (2 * len(cells)), y_sum * PITCH_Y / (2 * len(cells))
+
+
+def summary(grid, rows, columns, box, count):
+    values = [("n", count), ("rows", rows), ("columns", columns), ("dummies", rows * columns - 10 * count),
+              ("width_um", "%.3f" % box.width()), ("height_um", "%.3f" % box.height()),
+              ("area_um2", "%.2f" % (box.width() * box.height())), ("aspect", "%.4f" % (box.width() / box.height()))]
+    for group in ("Q1", "Q2", "Q3"):
+        x, y = centroid_offsets(grid, rows, columns, group)
+        values.append(("%s_offset_x_um" % group.lower(), "%.3f" % (x + 0.0)))
+        values.append(("%s_offset_y_um" % group.lower(), "%.3f" % (y + 0.0)))
+    return ["%s = %s" % pair for pair in values]
+
+
+def summary_path(gds_path):
+    stem = gds_path[:-4] if gds_path.endswith(".gds") else gds_path
+    return stem + ".place.txt"
+
+
 def main():
     arguments = globals()
     for name in ("netlist", "gds"):
         if name not in arguments:
             fail("missing -rd %s=PATH" % name)
     try:
-        grid, rows, columns = build(arguments["netlist"], arguments["gds"])
+        grid, rows, columns, count, box = build(arguments["netlist"], arguments["gds"])
     except GeneratorError as error:
         fail(str(error))
-    print("hbt_array.py: wrote %s, %d units on %d x %d" % (arguments["gds"], len(grid), rows, columns))
+
+    # Write the summary beside the layout and print it
+    lines = summary(grid, rows, columns, box, count)
+    path = summary_path(arguments["gds"])
+    header = "# hbt_array placement, generated by layout/hbt_array.py from %s" % arguments["netlist"]
+    try:
+        with open(path, "w") as handle:
+            handle.write("\n".join([header] + lines) + "\n")
+    except OSError as error:
+        fail("%s: cannot write the placement summary (%s)" % (path, error.strerror))
+    for line in lines:
+        print(line)
+    print("hbt_array.py: wrote %s and %s, %d units on %d x %d" % (arguments["gds"], path, len(grid), rows, columns))
 
 
-main()
+if __name__ == "__main__":
+    main()

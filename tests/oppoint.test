@@ -110,8 +110,8 @@ test core-hand-margin {the margin of M4 at tt agrees with the hand calculation f
             set margin [lindex $fields 11]
         }
     }
-    # 1000 x (0.32580 - 0.16403) = 161.77 mV
-    list [expr {abs($vds - 0.32580) < 0.001}] [expr {abs($vdss - 0.16403) < 0.001}] [expr {abs($margin - 161.77) < 0.5}]
+    # 1000 x (0.32302 - 0.16279) = 160.23 mV
+    list [expr {abs($vds - 0.32302) < 0.001}] [expr {abs($vdss - 0.16279) < 0.001}] [expr {abs($margin - 160.23) < 0.5}]
 } -result {1 1 1}
 
 test core-supply-current {the supply current equals the sum of the currents of the PMOS devices on VDD} -body {
@@ -137,7 +137,7 @@ test core-header {given a header, the reader runs that one corner as a signoff b
     lassign [run env SIGNOFF_CORNER=tt SIGNOFF_DIR=$folder tclsh $gangmargin margins \
         -netlist $coreNetlist -header [file join $folder header.spice] -jobs 1] status output
     list $status [lastLine $output] [file exists [file join $folder tt ngspice.out]]
-} -match glob -result {0 {min_margin_mv = 161.7*} 1}
+} -match glob -result {0 {min_margin_mv = 160.2*} 1}
 
 puts "oppoint: inputs the reader must refuse"
 

@@ -58,7 +58,7 @@ proc subcircuit {path cell} {
 proc walkChain {lines resistor first} {
     set steps {}
     foreach line $lines {
-        if {[regexp "^XR${resistor}_(\\d+) (\\S+) (\\S+) VSS rppd w=0.5e-6 l=20.7e-6 m=1 b=0\$" $line -> index from to]} {
+        if {[regexp "^XR${resistor}_(\\d+) (\\S+) (\\S+) VSS rppd w=$::unitWidth l=$::unitLength m=1 b=0\$" $line -> index from to]} {
             dict set steps $from $to
         }
     }
@@ -129,6 +129,11 @@ set counts {}
 foreach resistor {R1 R2 RC R3A R3B} {
     dict set counts $resistor [dict get $sizes $resistor units]
 }
+set unitWidth [dict get $sizes unit w]
+set unitLength [dict get $sizes unit l]
+
+# Side of CC as xschem writes it, in um
+set ccSide "[format %g [expr {[dict get [::gangmargin::readDictFile [file join $root design sizes.tcl]] bgr_core CC w] * 1e6}]]u"
 
 test netlist-chains {each resistor is a chain of its units from design/sizes.tcl between the right nets} -body {
     set lines [subcircuit $resNetlist res_array]
@@ -175,7 +180,7 @@ test core-arrays {bgr_core connects the arrays to the nets of the core} -body {
     set lines [subcircuit $coreNetlist bgr_core]
     list [expr {"x1 A D2 E12 C3 B3 VSS hbt_array" in $lines}] \
         [expr {"x2 B D2 VREF C3 B3 E12 VSS res_array" in $lines}] \
-        [expr {"XCC PB VDD cap_cmim w=26u l=26u m=1" in $lines}]
+        [expr {"XCC PB VDD cap_cmim w=$::ccSide l=$::ccSide m=1" in $lines}]
 } -result {1 1 1}
 
 cleanupTests

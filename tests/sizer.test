@@ -66,8 +66,40 @@ test spec-branch-grammar {a branch current outside the grammar fails} -body {
 } -match glob -result {*branches.output' holds '1 plus multiplier'*}
 
 test spec-two-current-resistors {two resistors set from the current fail} -body {
-    specError "R2 {ratio 7}" "R2 {from current}"
+    specError "R2 {fit 34}" "R2 {from current}"
 } -match glob -result {*exactly one resistor of kind 'current', not 2*}
+
+test spec-fit-partial {fitting R2 alone, with R3A and R3B as ratios, fails} -body {
+    specError "R3A {fit 29}\n    R3B {fit 161}" "R3A {ratio 7}\n    R3B {ratio 40}"
+} -match glob -result {*fits R2, but the zero-TC fit sets R2, R3A and R3B together*}
+
+test spec-fit-wrong-resistor {a fitted R1 fails} -body {
+    specError "R1 {from current}" "R1 {fit 4}"
+} -match glob -result {*resistors.R1.fit' is for R2, R3A and R3B*}
+
+test spec-fit-settings-missing {fitted resistors without tc_fit fail} -body {
+    specError "    r2_span 2\n" ""
+} -match glob -result {*missing key 'tc_fit.r2_span'*}
+
+test spec-fit-range {an R3B range with the most first fails} -body {
+    specError "r3b_range {60 240}" "r3b_range {240 60}"
+} -match glob -result {*tc_fit.r3b_range' must be two unit counts, least first*}
+
+test spec-scales {a group scale of 0 fails} -body {
+    specError "pair {ic 1.5 l 5e-6 scales {1 2 3}}" "pair {ic 1.5 l 5e-6 scales {0 2}}"
+} -match glob -result {*groups.pair.scales' holds '0'*}
+
+test spec-hbt-units {an HBT unit count of 2.5 fails} -body {
+    specError "units {1 2 4 6 8 10 12 14 16 18 20 22 24 26 28 30}" "units {1 2.5 4}"
+} -match glob -result {*hbt.units' holds '2.5'*}
+
+test spec-compensation-side {a CC side of -10 um fails} -body {
+    specError "sides {14 18 22 26 30 36 40 44 50}" "sides {-10 14 18}"
+} -match glob -result {*compensation.sides' holds '-10'*}
+
+test spec-compensation-fixed {a compensation capacitor also fixed by hand fails} -body {
+    specError "    M11 {w 0.3e-6 l 10e-6 ng 1}\n" "    M11 {w 0.3e-6 l 10e-6 ng 1}\n    CC {w 26e-6 l 26e-6}\n"
+} -match glob -result {*compensation.capacitor' names 'CC', which is sized elsewhere*}
 
 test spec-tolerance {a stack tolerance given in percent fails} -body {
     specError "stack_tolerance 0.15" "stack_tolerance 15"
@@ -294,13 +326,29 @@ proc ttCorner {} {
     error "no tt corner in the corner set"
 }
 
+# Specification for the quick runs: R2, R3A and R3B at fixed ratios to R1 in place of the zero-TC fit, CC
+# fixed, and one HBT unit count, so that the run holds no temperature sweeps or loop-gain runs
+proc quickSpec {folder} {
+    set text [readText $::specPath]
+    regsub {\n# Zero-TC fit.*?\ntc_fit \{.*?\n\}\n} $text "\n" text
+    regsub {\n# Compensation capacitor.*?\ncompensation \{.*?\n\}\n} $text "\n" text
+    set text [string map {
+        "R2 {fit 34}" "R2 {ratio 9}" "R3A {fit 29}" "R3A {ratio 7}" "R3B {fit 161}" "R3B {ratio 40}"
+        "    M11 {w 0.3e-6 l 10e-6 ng 1}\n" "    M11 {w 0.3e-6 l 10e-6 ng 1}\n    CC {w 26e-6 l 26e-6}\n"
+    } $text]
+    regsub {units \{1 2 4 6[^\}]*\}} $text {units {4}} text
+    set path [file join $folder bgr.spec.tcl]
+    writeText $path $text
+    return $path
+}
+
 # Run the sizer at the sizing corner and ss_bcs_bcs_3v0_125 into a scratch folder
 proc sizeRun {tool folder} {
     file mkdir [file join $folder xschem]
     foreach file [glob -directory [file join $::root xschem] *.sch *.sym *.sh] {
         file copy -force $file [file join $folder xschem]
     }
-    return [run tclsh $tool size -spec $::specPath -corner {tt_typ_typ_3v3_27 ss_bcs_bcs_3v0_125} \
+    return [run tclsh $tool size -spec [quickSpec $folder] -corner {tt_typ_typ_3v3_27 ss_bcs_bcs_3v0_125} \
         -sizes [file join $folder sizes.tcl] -schematics [file join $folder xschem] -out [file join $folder run] -jobs 2]
 }
 

@@ -66,12 +66,12 @@ C {devices/lab_pin.sym} 260 -170 2 0 {name=l41 sig_type=std_logic lab=PB}
 C {devices/lab_pin.sym} 220 -200 0 0 {name=l42 sig_type=std_logic lab=PL}
 C {devices/lab_pin.sym} 260 -230 2 0 {name=l43 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 260 -200 2 0 {name=l44 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 -60 0 0 {name=M6 l=5u w=43.3u ng=9 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -60 0 0 {name=M6 l=10u w=90.7u ng=19 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -90 2 0 {name=l45 sig_type=std_logic lab=PL}
 C {devices/lab_pin.sym} -20 -60 0 0 {name=l46 sig_type=std_logic lab=B}
 C {devices/lab_pin.sym} 20 -30 2 0 {name=l47 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 20 -60 2 0 {name=l48 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 240 -60 0 0 {name=M5 l=5u w=43.3u ng=9 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 240 -60 0 0 {name=M5 l=10u w=90.7u ng=19 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 260 -90 2 0 {name=l49 sig_type=std_logic lab=PB}
 C {devices/lab_pin.sym} 220 -60 0 0 {name=l50 sig_type=std_logic lab=A}
 C {devices/lab_pin.sym} 260 -30 2 0 {name=l51 sig_type=std_logic lab=TAIL}
@@ -86,7 +86,7 @@ C {devices/lab_pin.sym} 500 50 2 0 {name=l57 sig_type=std_logic lab=NB}
 C {devices/lab_pin.sym} 460 80 0 0 {name=l58 sig_type=std_logic lab=NB}
 C {devices/lab_pin.sym} 500 110 2 0 {name=l59 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 500 80 2 0 {name=l60 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 720 -200 0 0 {name=CC model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 720 -200 0 0 {name=CC model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 720 -230 2 0 {name=l61 sig_type=std_logic lab=PB}
 C {devices/lab_pin.sym} 720 -170 2 0 {name=l62 sig_type=std_logic lab=VDD}
 T {Bipolar and resistor arrays, start-up} -100 200 0 0 0.4 0.4 {}

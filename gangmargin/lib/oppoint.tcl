@@ -88,11 +88,16 @@ proc ::gangmargin::benchNode {net ports} {
     return "xdut.[string tolower $net]"
 }
 
-# Text of the op deck of one corner
-#   nets: further cell nets whose voltages are printed
-proc ::gangmargin::opDeck {topology netlist devices header netlistPath title {nets {}}} {
-    variable mosQuantities
-    variable hbtQuantities
+# First lines of a deck of the cell: title, corner header, netlist and solver options
+proc ::gangmargin::deckPreamble {title header netlistPath} {
+    # Shunt every node with 10 Tohm, because the rppd units leave the matrix singular in gmin stepping
+    # at some corners, where the op then takes a minute and fails; the shunt moves VREF by under 10 uV.
+    # Tighten reltol too, because the default 1e-3 leaves VREF up to 0.3 mV off its converged value.
+    return [list "* $title" $header ".include $netlistPath" ".option rshunt=1e13 reltol=1e-5" ""]
+}
+
+# Supply source and cell instance of a bench
+proc ::gangmargin::benchLines {topology netlist} {
     set cell [dict get $topology cell]
     set ports [dict get $topology ports]
     set subckt [dict get $netlist subckts [string tolower $cell]]
@@ -110,18 +115,22 @@ proc ::gangmargin::opDeck {topology netlist devices header netlistPath title {ne
         switch -- $kind {
             supply {set supply [string tolower $port]}
             ground - output {}
-            input {error "port $port of $cell is an input, which the margin bench does not drive"}
+            input {error "port $port of $cell is an input, which the bench does not drive"}
             default {error "port $port of $cell is not in the topology's ports"}
         }
         lappend nodes [benchNode $port $ports]
     }
+    return [list "Vsupply $supply 0 {vdd}" "xdut [join $nodes] $cell"]
+}
 
-    # Shunt every node with 10 Tohm, because the rppd units leave the matrix singular in gmin stepping
-    # at some corners, where the op then takes a minute and fails; the shunt moves VREF by under 10 uV.
-    # Tighten reltol too, because the default 1e-3 leaves VREF up to 0.3 mV off its converged value.
-    set lines [list "* $title" $header ".include $netlistPath" ".option rshunt=1e13 reltol=1e-5" ""]
-    lappend lines "Vsupply $supply 0 {vdd}"
-    lappend lines "xdut [join $nodes] $cell"
+# Text of the op deck of one corner
+#   nets: further cell nets whose voltages are printed
+proc ::gangmargin::opDeck {topology netlist devices header netlistPath title {nets {}}} {
+    variable mosQuantities
+    variable hbtQuantities
+    set ports [dict get $topology ports]
+    set lines [deckPreamble $title $header $netlistPath]
+    lappend lines {*}[benchLines $topology $netlist]
     lappend lines "" ".control" "set num_threads=1" "op" "echo gangmargin-values"
     foreach device $devices {
         if {[dict get $device dummy]} {

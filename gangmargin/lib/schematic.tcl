@@ -27,10 +27,46 @@ set ::gangmargin::resistorEnds {
     R3B {B3 VSS}
 }
 
-# Units of the hbt_array cell for n units of Q1, on a 5 x (3n + 2) grid inside a ring of dummies
+# Outline of the hbt_array layout in nm, the unit pitch and what the ring and port spines add. The layout
+# generator draws the same figures and refuses a netlist whose dummies do not fill its own grid.
+set ::gangmargin::hbtOutline {pitch_x 7100 pitch_y 7500 margin_x 15900 margin_y 11910}
+
+# Rows and columns of the hbt_array grid, dummy ring included, for n units of Q1
+proc ::gangmargin::hbtGrid {units} {
+    variable hbtOutline
+    set odd [expr {$units % 2}]
+
+    # Leave three spare units for an odd n, for the mirrors of the three that balance Q3
+    set least [expr {10 * $units + 3 * $odd}]
+    set best {}
+    for {set rows 1} {$rows <= $least} {incr rows} {
+        set columns [expr {($least + $rows - 1) / $rows}]
+
+        # Keep both sides odd for an odd n, so that Q1 has a centre unit, and one side even otherwise
+        if {$odd} {
+            if {$rows % 2 == 0} {
+                continue
+            }
+            incr columns [expr {1 - $columns % 2}]
+        } elseif {$rows % 2 && $columns % 2} {
+            incr columns
+        }
+
+        # Keep the grid whose outline has the shortest long side, then the least area
+        set width [expr {[dict get $hbtOutline pitch_x] * ($columns + 1) + [dict get $hbtOutline margin_x]}]
+        set height [expr {[dict get $hbtOutline pitch_y] * ($rows + 1) + [dict get $hbtOutline margin_y]}]
+        set side [expr {max($width, $height)}]
+        set area [expr {$width * $height}]
+        if {$best eq "" || $side < [lindex $best 0] || ($side == [lindex $best 0] && $area < [lindex $best 1])} {
+            set best [list $side $area [expr {$rows + 2}] [expr {$columns + 2}]]
+        }
+    }
+    return [lrange $best 2 3]
+}
+
+# Units of the hbt_array cell for n units of Q1, with the dummies that fill its grid
 proc ::gangmargin::hbtUnits {units} {
-    set rows 7
-    set columns [expr {3 * $units + 4}]
+    lassign [hbtGrid $units] rows columns
     return [dict create \
         Q1 $units \
         Q2 [expr {8 * $units}] \

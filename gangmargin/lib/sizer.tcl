@@ -7,9 +7,11 @@ proc ::gangmargin::specClasses {spec topology} {
     set classes {}
     dict for {group entry} [dict get $spec groups] {
         foreach name [dict get $entry members] {
-            set class [classKey [dict get $topology devices $name model] [dict get $entry l]]
-            if {$class ni $classes} {
-                lappend classes $class
+            foreach scale [dict get $entry scales] {
+                set class [classKey [dict get $topology devices $name model] [expr {[dict get $entry l] * $scale}]]
+                if {$class ni $classes} {
+                    lappend classes $class
+                }
             }
         }
     }
@@ -66,13 +68,19 @@ proc ::gangmargin::sizesFor {spec topology model currents units liftUnits search
             dict set core $name $size
         }
     }
+
+    # Draw the compensation capacitor at its largest side until the loop-gain runs size it
+    if {[dict exists $spec compensation]} {
+        set side [expr {[lindex [dict get $spec compensation sides] end] * 1e-6}]
+        dict set core [dict get $spec compensation capacitor] [dict create w $side l $side]
+    }
     dict set sizes bgr_core $core
     return $sizes
 }
 
 # HBT and resistor unit counts
 proc ::gangmargin::passiveSizes {spec units liftUnits} {
-    set sizes [dict create hbt_array [dict create units [dict get $spec hbt units]]]
+    set sizes [dict create hbt_array [dict create units [lindex [dict get $spec hbt units] 0]]]
     dict set sizes res_array unit [dict get $spec resistors unit]
     dict for {name rule} [dict get $spec resistors] {
         switch -- [expr {$name eq "unit" ? "unit" : [dict get $rule kind]}] {
@@ -80,6 +88,7 @@ proc ::gangmargin::passiveSizes {spec units liftUnits} {
             current {dict set sizes res_array $name units $units}
             ratio {dict set sizes res_array $name units [expr {[dict get $rule ratio] * $units}]}
             search {dict set sizes res_array $name units $liftUnits}
+            fit {dict set sizes res_array $name units [dict get $rule units]}
         }
     }
     return $sizes
@@ -185,6 +194,30 @@ proc ::gangmargin::sizeDesign {spec topology models} {
     dict set chosen units $units
     dict set chosen currents $currents
     return $chosen
+}
+
+# Specification of the budget's choice: one HBT unit count, and each scaled group drawn at its length
+# times the scale
+proc ::gangmargin::chosenSpec {spec choice} {
+    dict set spec hbt units [list [dict get $choice units]]
+    dict for {group entry} [dict get $spec groups] {
+        set scale [expr {[dict exists $choice scales $group] ? [dict get $choice scales $group] : 1}]
+        dict set spec groups $group l [expr {[dict get $entry l] * $scale}]
+        dict set spec groups $group scales 1
+    }
+    return $spec
+}
+
+# Write the sizes and the schematics, and netlist the core; returns the netlist's path
+proc ::gangmargin::writeSized {sizes specPath sizesPath schematics netlistDir} {
+    writeFile $sizesPath [sizesText $sizes $specPath]
+    set written [writeSchematics $sizesPath $schematics]
+    puts "gangmargin: wrote $sizesPath and [join $written {, }]"
+    set script [file join $::gangmargin::xschemFolder netlist.sh]
+    if {[catch {exec sh $script [file join $schematics bgr_core.sch] $netlistDir 2>@1} message]} {
+        error "netlisting the sized core failed: $message"
+    }
+    return [file join $netlistDir bgr_core.spice]
 }
 
 # Text of design/sizes.tcl
@@ -605,21 +638,90 @@ proc ::gangmargin::runSize {settings} {
     set measuredModels [measureModels $chosenCorners $classes [dict get $specData current] \
         [list [dict get $unit w] [dict get $unit l]] [file join $out models] $jobs]
     set models [dict get $measuredModels models]
+    set sizingCorner [lindex [matchCorners $corners [list [dict get $specData sizing_corner]]] 0]
+    set sizingModel [dict get $models [dict get $specData sizing_corner]]
+
+    # Choose the HBT units and the group areas against the sigma and area targets
+    puts "gangmargin: mismatch budget at [dict get $specData sizing_corner]"
+    set constants [kitMismatch]
+    set unitSigma [measureUnitSigma $sizingCorner $unit [file join $out mismatch] 200]
+    set draft [sizeDesign [chosenSpec $specData [dict create units [lindex [dict get $specData hbt units] 0]]] $topologyData $models]
+    set budget [chooseBudget $specData $topologyData [dict get $draft sizes] $sizingModel $constants [dict get $unitSigma sigma]]
+    set choice [dict get $budget chosen]
+    set pairScale [expr {[dict exists $choice scales pair] ? [dict get $choice scales pair] : 1}]
+    set longer [expr {double([tcl::mathfunc::max {*}[dict get $specData groups pair scales]]) / $pairScale}]
+    puts "gangmargin: [dict get $choice units] HBT units, scales [dict get $choice scales], VREF sigma [format %.2f [expr {1e3 * [dict get $choice sigma]}]] mV by the budget"
+    set specData [chosenSpec $specData $choice]
 
     # Size and write
     puts "gangmargin: sizing at [dict get $specData sizing_corner], searching the lift and bias over $count corners"
     set chosen [sizeDesign $specData $topologyData $models]
-    writeFile $sizes [sizesText [dict get $chosen sizes] $spec]
-    set written [writeSchematics $sizes $schematics]
-    puts "gangmargin: wrote $sizes and [join $written {, }]"
+    set netlist [writeSized [dict get $chosen sizes] $spec $sizes $schematics [file join $out netlist]]
 
-    # Netlist the sized core
-    set netlistDir [file join $out netlist]
-    set script [file join $::gangmargin::xschemFolder netlist.sh]
-    if {[catch {exec sh $script [file join $schematics bgr_core.sch] $netlistDir 2>@1} message]} {
-        error "netlisting the sized core failed: $message"
+    # Fit the output resistors on the unit-drawn schematic
+    set fit {}
+    set fitRuns 0
+    if {[dict exists $specData tc_fit]} {
+        set settings [dict get $specData tc_fit]
+        set tcCorners [matchCorners $corners [dict get $settings corners]]
+        if {[llength $tcCorners] != [llength [dict get $settings corners]]} {
+            error "tc_fit.corners of $spec names corners that $corners does not hold"
+        }
+        puts "gangmargin: zero-TC fit over [llength $tcCorners] corners"
+        set fitSettings [dict create reference [dict get $specData sizing_corner] target [dict get $specData vref] \
+            window [dict get $settings window] r2_span [dict get $settings r2_span] \
+            r3b_low [lindex [dict get $settings r3b_range] 0] r3b_high [lindex [dict get $settings r3b_range] 1]]
+        set counts [dict map {name entry} [dict filter [dict get $chosen sizes res_array] key R*] {dict get $entry units}]
+        set fit [fitTc [list ::gangmargin::fitSimulate $topologyData [readFile $netlist] $unit $tcCorners [file join $out tc] $jobs] \
+            $counts $fitSettings]
+        set fitRuns [dict get $fit runs]
+        dict for {name units} [dict get $fit counts] {
+            dict set chosen sizes res_array $name units $units
+        }
+        set netlist [writeSized [dict get $chosen sizes] $spec $sizes $schematics [file join $out netlist]]
+        dict set fit misses [tcMisses $fit [dict merge $settings $fitSettings]]
+
+        # Sweep the nine HBT and resistor pairs at the typical process and supply
+        puts "gangmargin: temperature sweeps of the nine HBT and resistor pairs"
+        set crossings [crossingCorners $sizingCorner]
+        set crossingRun [lindex [simulateTc $topologyData [readFile $netlist] $unit [list [dict get $fit counts]] \
+            $crossings [file join $out crossings] $jobs] 0]
+        dict set fit crossings [dict get $crossingRun curves]
+        incr fitRuns [dict get $crossingRun runs]
     }
-    set netlist [file join $netlistDir bgr_core.spice]
+
+    # Size the compensation capacitor from the phase margin at the signoff corners
+    set compensation {}
+    set stabilityFindings {}
+    set loopCount 0
+    if {[dict exists $specData compensation] && [dict exists $specData tc_fit]} {
+        set settings [dict get $specData compensation]
+        puts "gangmargin: loop gain at [llength $tcCorners] corners for CC sides [dict get $settings sides] um"
+        set loopRuns {}
+        foreach entry $tcCorners {
+            lappend loopRuns [dict get $entry name] [cornerHeader $entry]
+        }
+        set compensation [measureLoops $topologyData $netlist $loopRuns [dict get $settings sides] [file join $out loop] $jobs]
+        set target [expr {[dict get $settings minimum] + [dict get $settings guard]}]
+        if {[catch {leastCompensation [dict get $compensation rows] [dict get $settings guard] [dict get $settings minimum]} choice]} {
+            # Keep the side with the best worst margin, and list the miss
+            set summary [compensationSummary [dict get $compensation rows] $target]
+            set choice [lindex $summary 0]
+            foreach entry $summary {
+                if {[dict get $entry pm] > [dict get $choice pm]} {
+                    set choice $entry
+                }
+            }
+            set choice [dict merge $choice [dict create target $target summary $summary]]
+            lappend stabilityFindings [format "phase margin %.2f deg at %s with the best CC of %g um, under %g deg" \
+                [dict get $choice pm] [dict get $choice corner] [dict get $choice side] $target]
+        }
+        dict set compensation choice $choice
+        set side [expr {[dict get $choice side] * 1e-6}]
+        dict set chosen sizes bgr_core [dict get $settings capacitor] [dict create w $side l $side]
+        set netlist [writeSized [dict get $chosen sizes] $spec $sizes $schematics [file join $out netlist]]
+        set loopCount [dict get $compensation runs]
+    }
 
     # Simulate the operating point at every corner
     puts "gangmargin: op runs of the sized core at $count corners"
@@ -669,15 +771,45 @@ proc ::gangmargin::runSize {settings} {
         [dict get $chosen sizes] [file join $out area] $jobs]
     lappend misses {*}[areaMisses [dict get $area shifts] [dict get $specData area_shift]]
 
+    # Weigh the repairs of the tail, and budget the chosen core
+    puts "gangmargin: repair options and the mismatch budget of the sized core"
+    set crossing [expr {[dict exists $models ss_bcs_bcs_3v0_125] ? "ss_bcs_bcs_3v0_125" : [dict get $specData sizing_corner]}]
+    set options [optionTable $specData $topologyData [dict get $chosen sizes] $models $constants [dict get $unitSigma sigma] $crossing $longer]
+    set finalPoint [budgetPoint $specData [dict get $chosen sizes] $sizingModel common]
+    set finalSigmas [budgetSigmas $specData $topologyData [dict get $chosen sizes] $sizingModel $constants [dict get $unitSigma sigma]]
+    set finalTerms [budgetTerms $finalPoint $finalSigmas]
+
     # Report
     foreach entry $chosenCorners result [dict get $measured results] {
         if {[dict get $entry name] eq [dict get $specData sizing_corner]} {
             dict set chosen vref [dict get $result voltages [portNet $topologyData output]]
+            dict set chosen gm_id [measuredGmId $result $specData]
         }
     }
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
-    set total [expr {[dict get $measuredModels runs] + [dict get $measured runs] + [dict get $area runs]}]
-    set run "gangmargin size at [runCommit], $count corners matching '$corner', $total ngspice runs ([dict get $measuredModels runs] device sweeps, [dict get $measured runs] op runs of the sized core, [dict get $area runs] area-scaling runs), $jobs at a time, [format %.1f $seconds] s of wall time"
+    set total [expr {[dict get $measuredModels runs] + 1 + $fitRuns + $loopCount + [dict get $measured runs] + [dict get $area runs]}]
+    set run "gangmargin size at [runCommit], $count corners matching '$corner', $total ngspice runs ([dict get $measuredModels runs] device sweeps, 1 resistor mismatch run, $fitRuns temperature sweeps, $loopCount loop-gain and closed-loop runs, [dict get $measured runs] op runs of the sized core, [dict get $area runs] area-scaling runs), $jobs at a time on [coreCount] cores, [format %.1f $seconds] s of wall time"
     set report [writeSizeReport $out $run $specData $chosen $models $stackRows $errors $spreadRows [dict get $area shifts] $misses]
-    return [dict create misses $misses report $report run $run]
+    set study [dict create run $run budget $budget point $finalPoint sigmas $finalSigmas terms $finalTerms \
+        unit_sigma $unitSigma options $options crossing $crossing fit $fit measured $measured corners $chosenCorners \
+        sizes [dict get $chosen sizes] vref [dict get $chosen vref] gm_id [dict get $chosen gm_id] samples $samples \
+        compensation $compensation]
+    set sizingReport [writeSizingReport $out $specData $study]
+    set findings [concat [expr {[llength $fit] ? [dict get $fit misses] : {}}] $stabilityFindings]
+    return [dict create misses $misses findings $findings report $report sizing_report $sizingReport run $run]
+}
+
+# Simulated gm/ID of the first member of the mirror, pair and load groups at one corner
+proc ::gangmargin::measuredGmId {result spec} {
+    set values {}
+    foreach group {mirror pair load} {
+        set name [lindex [dict get $spec groups $group members] 0]
+        foreach record [dict get $result records] {
+            if {[dict get $record device] eq $name} {
+                dict set values $group [expr {abs([dict get $record gm] / [dict get $record ids])}]
+                break
+            }
+        }
+    }
+    return $values
 }

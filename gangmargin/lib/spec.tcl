@@ -4,6 +4,7 @@ namespace eval ::gangmargin {
     variable specKeys {
         cell supply temperature current vref margin stack_tolerance density_tolerance area_shift
         sigma_vref area_um2 sizing_corner width_grid finger hbt branches groups devices fixed resistors
+        tc_fit compensation
     }
 }
 
@@ -38,10 +39,23 @@ proc ::gangmargin::needRange {data path key} {
     return [dict create min $low nominal $nominal max $high]
 }
 
-# Check one MOS sizing entry: ic and l
+# Check one MOS sizing entry: ic, l, and the area scales that the mismatch budget may choose from
 proc ::gangmargin::checkSizing {data path args} {
     set entry [needDict $data $path {*}$args]
-    refuseUnknown $entry $path {ic l} {*}$args
+    refuseUnknown $entry $path {ic l scales} {*}$args
+    set scales 1
+    if {[dict exists $entry scales]} {
+        set scales [need $data $path {*}$args scales]
+        if {![string is list $scales] || ![llength $scales]} {
+            error "$path: key '[join $args .].scales' must be a list of whole numbers"
+        }
+        foreach scale $scales {
+            if {![string is entier -strict $scale] || $scale < 1} {
+                error "$path: key '[join $args .].scales' holds '$scale', which is not a whole number of 1 or more"
+            }
+        }
+        set scales [lsort -integer -unique $scales]
+    }
     set length [needPositive $data $path {*}$args l]
     set values [need $data $path {*}$args ic]
     if {![string is list $values] || ![llength $values]} {
@@ -55,7 +69,7 @@ proc ::gangmargin::checkSizing {data path args} {
         }
         lappend checked $number
     }
-    return [dict create ic $checked l $length]
+    return [dict create ic $checked l $length scales $scales]
 }
 
 # Check a branch current: a multiple, a divider, or a multiple minus another branch
@@ -127,7 +141,16 @@ proc ::gangmargin::readSpec {path topology} {
     set hbt [needDict $data $path hbt]
     refuseUnknown $hbt $path {ratio units current_branch} hbt
     dict set spec hbt ratio [needCount $data $path hbt ratio]
-    dict set spec hbt units [needCount $data $path hbt units]
+    set counts [need $data $path hbt units]
+    if {![string is list $counts] || ![llength $counts]} {
+        error "$path: key 'hbt.units' must be a list of unit counts"
+    }
+    foreach count $counts {
+        if {![string is entier -strict $count] || $count < 1} {
+            error "$path: key 'hbt.units' holds '$count', which is not a whole number of 1 or more"
+        }
+    }
+    dict set spec hbt units [lsort -integer -unique $counts]
     if {[dict get $spec hbt ratio] < 2} {
         error "$path: key 'hbt.ratio' must be 2 or more, not [dict get $spec hbt ratio]"
     }
@@ -244,6 +267,12 @@ proc ::gangmargin::readSpec {path topology} {
                 error "$path: key 'resistors.$name.from' must be 'current', not '[dict get $entry from]'"
             }
             set rule [dict create kind current]
+        } elseif {[dict exists $entry fit]} {
+            refuseUnknown $entry $path {fit} resistors $name
+            if {$name ni {R2 R3A R3B}} {
+                error "$path: key 'resistors.$name.fit' is for R2, R3A and R3B, which the zero-TC fit sets"
+            }
+            set rule [dict create kind fit units [needCount $data $path resistors $name fit]]
         } elseif {[dict exists $entry ratio]} {
             refuseUnknown $entry $path {ratio} resistors $name
             set rule [dict create kind ratio ratio [needCount $data $path resistors $name ratio]]
@@ -260,7 +289,7 @@ proc ::gangmargin::readSpec {path topology} {
             }
             set rule [dict create kind search units [lsort -integer -unique $counts] guard [needNumber $data $path resistors $name guard]]
         } else {
-            error "$path: key 'resistors.$name' needs one of 'from current', 'ratio N' or 'units {N ...} guard V'"
+            error "$path: key 'resistors.$name' needs one of 'from current', 'ratio N', 'fit N' or 'units {N ...} guard V'"
         }
         dict lappend rules [dict get $rule kind] $name
         dict set spec resistors $name $rule
@@ -272,5 +301,69 @@ proc ::gangmargin::readSpec {path topology} {
     }
     dict set spec current_resistor [lindex [dict get $rules current] 0]
     dict set spec lift_resistor [lindex [dict get $rules search] 0]
+
+    # Check the zero-TC fit, when the output resistors are fitted
+    set fitted [expr {[dict exists $rules fit] ? [lsort [dict get $rules fit]] : {}}]
+    if {[llength $fitted] && $fitted ne {R2 R3A R3B}} {
+        error "$path: key 'resistors' fits [join $fitted {, }], but the zero-TC fit sets R2, R3A and R3B together"
+    }
+    if {([llength $fitted] > 0) != [dict exists $data tc_fit]} {
+        error "$path: key 'tc_fit' must be given exactly when R2, R3A and R3B are fitted"
+    }
+    if {[llength $fitted]} {
+        dict set spec tc_fit [checkTcFit $data $path]
+    }
+
+    # Check the compensation capacitor's candidates
+    if {[dict exists $data compensation]} {
+        set entry [needDict $data $path compensation]
+        refuseUnknown $entry $path {capacitor sides guard minimum} compensation
+        set capacitor [need $data $path compensation capacitor]
+        if {[dict exists $topology devices $capacitor] || [dict exists $spec fixed $capacitor]} {
+            error "$path: key 'compensation.capacitor' names '$capacitor', which is sized elsewhere"
+        }
+        set sides [need $data $path compensation sides]
+        if {![string is list $sides] || ![llength $sides]} {
+            error "$path: key 'compensation.sides' must be a list of square sides in um"
+        }
+        foreach side $sides {
+            if {[decimal $side] eq "" || $side <= 0} {
+                error "$path: key 'compensation.sides' holds '$side', which is not a side above 0 um"
+            }
+        }
+        dict set spec compensation [dict create capacitor $capacitor sides [lsort -real $sides] \
+            guard [needNumber $data $path compensation guard] minimum [needPositive $data $path compensation minimum]]
+    }
     return $spec
+}
+
+# Check the settings of the zero-TC fit
+proc ::gangmargin::checkTcFit {data path} {
+    set entry [needDict $data $path tc_fit]
+    refuseUnknown $entry $path {corners limit window r2_span r3b_range vref_range} tc_fit
+    set corners [need $data $path tc_fit corners]
+    if {![string is list $corners] || ![llength $corners]} {
+        error "$path: key 'tc_fit.corners' must be a list of corner names"
+    }
+    set fit [dict create corners $corners]
+    dict set fit limit [needPositive $data $path tc_fit limit]
+    dict set fit window [needPositive $data $path tc_fit window]
+    set span [need $data $path tc_fit r2_span]
+    if {![string is entier -strict $span] || $span < 0} {
+        error "$path: key 'tc_fit.r2_span' must be a whole number of 0 or more, not '$span'"
+    }
+    dict set fit r2_span $span
+    set range [need $data $path tc_fit r3b_range]
+    if {[llength $range] != 2 || ![string is entier -strict [lindex $range 0]] || ![string is entier -strict [lindex $range 1]]
+        || [lindex $range 0] < 2 || [lindex $range 1] < [lindex $range 0]} {
+        error "$path: key 'tc_fit.r3b_range' must be two unit counts, least first, from 2 up, not '$range'"
+    }
+    dict set fit r3b_range $range
+    set window [need $data $path tc_fit vref_range]
+    if {[llength $window] != 2 || [decimal [lindex $window 0]] eq "" || [decimal [lindex $window 1]] eq ""
+        || [lindex $window 0] >= [lindex $window 1]} {
+        error "$path: key 'tc_fit.vref_range' must be two voltages, lowest first, not '$window'"
+    }
+    dict set fit vref_range $window
+    return $fit
 }

@@ -1,0 +1,252 @@
+# Sizing study report
+
+namespace eval ::gangmargin {
+    # Words of the repair options, in the table's order
+    variable optionWords {
+        none {No repair} {Plain NMOS pair, no lift}
+        longer_l {Longer L on M5 and M6} {Pair at the longest length of the specification, same W/L, no lift}
+        wider_m4 {Wider M4} {Tail pair M4 and M13 four times wider at the same current, no lift}
+        separate_lift {Separate lift RCA and RCB} {One resistor of twice RC under each HBT}
+        common_lift {Common lift RC} {One resistor RC from the joined emitters to VSS}
+        cascoded_output {Cascoded output mirror} {Cascodes only, no lift}
+    }
+}
+
+proc ::gangmargin::mv {volts} {
+    return [format %.2f [expr {1e3 * $volts}]]
+}
+
+proc ::gangmargin::um2 {squareMetres} {
+    return [format %.0f [expr {1e12 * $squareMetres}]]
+}
+
+# Sigma of VREF and the sample count from the values.csv of a signoff mismatch run of the op bench
+proc ::gangmargin::readMismatchSigma {path} {
+    if {![file readable $path]} {
+        error "$path: mismatch run values not found"
+    }
+    set found {}
+    foreach line [split [readFile $path] \n] {
+        if {[regexp {^sigma_vref,"([^"]*sigma of (\d+) samples[^"]*)",([^,]+),V,(\w+)} $line -> where count value netlist]} {
+            set number [decimal $value]
+            if {$number eq "" || $number <= 0} {
+                error "$path: sigma_vref value '$value' is not a number above 0"
+            }
+            set found [dict create sigma $number count $count where $where netlist $netlist]
+        }
+    }
+    if {![llength $found]} {
+        error "$path: no sigma_vref row"
+    }
+    return $found
+}
+
+# Write doc-ready sizing.md beside the run
+proc ::gangmargin::writeSizingReport {outDir spec study} {
+    variable optionWords
+    set budget [dict get $study budget]
+    set choice [dict get $budget chosen]
+    set sizes [dict get $study sizes]
+    set point [dict get $study point]
+    set lines [list "# Sizing study of bgr_core" ""]
+    lappend lines "Written by gangmargin size from [dict get $spec source]. Run: [dict get $study run]." ""
+    lappend lines "The sized core carries [dict get $sizes hbt_array units] : [expr {[dict get $spec hbt ratio] * [dict get $sizes hbt_array units]}] : [dict get $sizes hbt_array units] HBT units and the common lift RC of [dict get $sizes res_array RC units] units, with R2, R3A and R3B fitted for the least worst box TC. At [dict get $spec sizing_corner] VREF is [format %.4f [dict get $study vref]] V." ""
+
+    # Repair options
+    set crossing [dict get $study crossing]
+    lappend lines "## Repair of the amplifier tail" ""
+    lappend lines "Each option is drawn into the sized core and its tail margin is worked out by the hand model (VDS - VDSAT of M4, with the body effect of the pair) at every corner of the run. The area is the change of the layout estimate against no repair, and the sigma is the budget's VREF sigma for that option at [dict get $choice units] HBT units." ""
+    lappend lines "| Option | Drawn as | Tail margin at $crossing (mV) | Least tail margin (mV) | Corner | Area (um2) | VREF sigma (mV) |"
+    lappend lines "|---|---|---|---|---|---|---|"
+    set rows [dict create]
+    foreach row [dict get $study options] {
+        dict set rows [dict get $row option] $row
+    }
+    foreach {option title words} $optionWords {
+        set row [dict get $rows $option]
+        lappend lines "| $title | $words | [format %.1f [dict get $row crossing]] | [format %.1f [dict get $row least]] | [dict get $row least_corner] | [um2 [dict get $row area]] | [mv [dict get $row sigma]] |"
+    }
+    lappend lines ""
+    set margin [expr {1e3 * [dict get $spec margin]}]
+    set passing [lmap row [dict get $study options] {expr {[dict get $row least] >= $margin ? [dict get $row option] : [continue]}}]
+    set titles {}
+    foreach {key title words} $optionWords {
+        dict set titles $key $title
+    }
+    set best [leastBy [lmap row [dict get $study options] {expr {[dict get $row option] in $passing ? $row : [continue]}}] sigma area]
+    if {[llength $passing]} {
+        lappend lines "The options with a least tail margin of at least [format %g $margin] mV repair the tail: [join [lmap option $passing {dict get $titles $option}] {, }]. Of those, the option \"[dict get $titles [dict get $best option]]\" has the least VREF sigma, so the schematic carries it. The cascodes stay as well, for the output impedance and PSRR that they give, not for the tail." ""
+    } else {
+        lappend lines "No option leaves the tail [format %g $margin] mV at every corner of the run." ""
+    }
+
+    # Lift slopes side by side
+    set separate [liftSlopes separate [dict replace $point rc [expr {2 * [dict get $point rc]}]]]
+    set common [liftSlopes common $point]
+    set mirrorSigma [expr {sqrt(2.0) * [dict get $study sigmas mirror]}]
+    set unitSigma [dict get $study unit_sigma sigma]
+    set liftSigma [expr {$unitSigma / sqrt(2.0 * [dict get $sizes res_array RC units]) * sqrt(2.0)}]
+    lappend lines "The two lifts differ in their offset terms. With d the split of the A and B branch currents and dR/R that of RCA against RCB, the loop equation gives dVREF = (I R2 + m VT) dI/I, with dI/I = (1/ln 8 + 1/2 + RC/R1) d - (RC/R1) dR/R for the separate lift and (1/ln 8 + 1/2) d for the common one. At the sized point (I = [format %.3f [expr {1e6 * [dict get $point current]}]] uA, R1 = [format %.2f [expr {1e-3 * [dict get $point r1]}]] kohm, R2 = [format %.2f [expr {1e-3 * [dict get $point r2]}]] kohm, m = [format %.4f [dict get $point multiplier]], common RC = [format %.2f [expr {1e-3 * [dict get $point rc]}]] kohm):" ""
+    lappend lines "| Term | Separate lift | Common lift | Sigma of the split | Separate (mV) | Common (mV) |"
+    lappend lines "|---|---|---|---|---|---|"
+    lappend lines "| Mirror, dVREF/dd (V) | [format %.3f [dict get $separate mirror]] | [format %.3f [dict get $common mirror]] | [format %.3f [expr {100 * $mirrorSigma}]] % | [mv [expr {abs([dict get $separate mirror]) * $mirrorSigma}]] | [mv [expr {abs([dict get $common mirror]) * $mirrorSigma}]] |"
+    lappend lines "| Lift resistor, dVREF/d(dR/R) (V) | [format %.3f [dict get $separate resistor]] | none | [format %.3f [expr {100 * $liftSigma}]] % | [mv [expr {abs([dict get $separate resistor]) * $liftSigma}]] | 0 |"
+    lappend lines ""
+
+    # Mismatch budget
+    lappend lines "## Mismatch budget" ""
+    lappend lines "The budget takes the kit's mismatch constants (per-instance npn13G2 area sigma [format %.3f [dict get $study sigmas hbt_unit]], MOS threshold and current-factor coefficients from the thick-oxide mismatch library) and gm/ID from the EKV interpolation at each group's inversion level. One rppd unit has a relative sigma of [format %.3f [expr {100 * $unitSigma}]] %, from [dict get $study unit_sigma count] units in one run with the kit's mismatch models." ""
+    lappend lines "| Term | Formula | Sigma of VREF (mV) |"
+    lappend lines "|---|---|---|"
+    set formulas {
+        hbt {VT sigma_area sqrt(1/n + 1/8n) (I R2 + m VT)/(I R1), with m VT sigma_area / sqrt(n) of Q3}
+        pair {sqrt(2) (sigma_VT,in (+) gm_load/gm_in sigma_VT,load) (I R2 + m VT)/(I R1)}
+        mirror {(I R2 + m VT) sigma_I sqrt(1/ln^2 8 + (1 + 1/ln 8)^2 + 1)}
+        resistor {I R2 sigma(R2/R1) (+) (m - 1) VBE3 sigma(R3A/R3B)}
+    }
+    dict for {name value} [dict get $study terms] {
+        lappend lines "| $name | [dict get $formulas $name] | [mv $value] |"
+    }
+    set total [budgetTotal [dict get $study terms]]
+    lappend lines "| total | root sum of squares | [mv [dict get $total sigma]] |" ""
+
+    set gmIds [dict get $study sigmas gm_id]
+    lappend lines "gm/ID of the budget against the simulated operating point at [dict get $spec sizing_corner]:" ""
+    lappend lines "| Group | Hand gm/ID (1/V) | Simulated gm/ID (1/V) | Ratio |"
+    lappend lines "|---|---|---|---|"
+    dict for {group value} $gmIds {
+        set simulated [dict get $study gm_id $group]
+        lappend lines "| $group | [format %.2f $value] | [format %.2f $simulated] | [format %.3f [expr {$value / $simulated}]] |"
+    }
+    lappend lines ""
+
+    # Unit count and areas
+    set sigmaLimit [mv [dict get $spec sigma_vref]]
+    lappend lines "### Unit count and device areas" ""
+    lappend lines "The budget weighs every HBT unit count of the specification against every area scale of the pair, load and mirror groups (W and L both times the scale). The area is a layout estimate: the hbt_array outline of the generator's grid rule, MOS gate area times [dict get $::gangmargin::areaEstimate mos_factor], rppd units at their pitch with heads, the MIM plate at the largest CC candidate (CC is sized after the budget), [um2 [dict get $::gangmargin::areaEstimate distributor]] um2 for the distributor, and [dict get $::gangmargin::areaEstimate routing] times the sum for routing. The table gives the least-area scales at each unit count that meet $sigmaLimit mV, or the least sigma where none does." ""
+    lappend lines "| HBT units | Scales | VREF sigma (mV) | Largest term | hbt_array (um2) | Block estimate (um2) |"
+    lappend lines "|---|---|---|---|---|---|"
+    foreach units [lsort -integer -unique [lmap candidate [dict get $budget candidates] {dict get $candidate units}]] {
+        set matching [lmap candidate [dict get $budget candidates] {expr {[dict get $candidate units] == $units ? $candidate : [continue]}}]
+        set meeting [lmap candidate $matching {expr {[dict get $candidate sigma] <= [dict get $spec sigma_vref] ? $candidate : [continue]}}]
+        set best [expr {[llength $meeting] ? [leastBy $meeting area sigma] : [leastBy $matching sigma area]}]
+        lappend lines "| $units | [scaleWords [dict get $best scales]] | [mv [dict get $best sigma]] | [dict get $best largest] | [um2 [dict get $best parts hbt]] | [um2 [dict get $best area]] |"
+    }
+    lappend lines ""
+    set gaveUp [dict get $budget gave_up]
+    set words [dict create \
+        none "It meets both the $sigmaLimit mV sigma target and the [dict get $spec area_um2] um2 area target, so neither is given up." \
+        sigma "No candidate meets both targets, so the sigma target is given up and the area kept, because a trim can take out an offset later but not area. Inside [dict get $spec area_um2] um2 the least sigma is [mv [dict get $choice sigma]] mV." \
+        both "No candidate fits [dict get $spec area_um2] um2, so both targets are given up, with the least area."]
+    lappend lines "Chosen: [dict get $choice units] units with [scaleWords [dict get $choice scales]], [mv [dict get $choice sigma]] mV and [um2 [dict get $choice area]] um2 by the estimate. [dict get $words $gaveUp]" ""
+
+    # Budget against the mismatch run
+    lappend lines "### Budget against a mismatch run" ""
+    if {[dict get $study samples] ne ""} {
+        set measured [readMismatchSigma [dict get $study samples]]
+        lappend lines "The run `signoff sim signoff/bgr.toml op --schematic --corner tt` on the [dict get $measured netlist] of this core gave a VREF sigma of [mv [dict get $measured sigma]] mV over [dict get $measured count] samples, against [mv [dict get $total sigma]] mV from the budget, a ratio of [format %.2f [expr {[dict get $total sigma] / [dict get $measured sigma]}]]. A 40-sample sigma is itself uncertain by about 11 %." ""
+    } else {
+        lappend lines "This run was not given the values of a mismatch run (option -samples), so the budget stands alone here." ""
+    }
+
+    # Zero-TC fit
+    set fit [dict get $study fit]
+    if {[llength $fit]} {
+        lappend lines "## Zero-TC fit" ""
+        lappend lines "R2, R3A and R3B are fitted on the core netlist whose resistors are series chains of the rppd unit, from temperature sweeps of -40 to 125 C in 5 C steps at the signoff corners. Each pass steps R2, R3A and R3B once, fits VREF at every point as linear in R2, R3A/R3B and 1/R3B, and takes the counts with the least worst box TC that keep VREF at [dict get $spec sizing_corner] within the window of the target; the choice is then simulated." ""
+        lappend lines "| Pass | R2, R3A, R3B | Worst TC simulated (ppm/C) | Chosen | Worst TC predicted (ppm/C) | Worst TC of the choice, simulated (ppm/C) |"
+        lappend lines "|---|---|---|---|---|---|"
+        set pass 0
+        foreach entry [dict get $fit passes] {
+            incr pass
+            set simulated [expr {[dict exists $entry simulated] ? [format %.2f [lindex [dict get $entry simulated] 0]] : "same counts"}]
+            lappend lines "| $pass | [countWords [dict get $entry counts]] | [format %.2f [lindex [dict get $entry worst] 0]] | [countWords [dict get $entry chosen]] | [format %.2f [dict get $entry predicted worst]] | $simulated |"
+        }
+        lappend lines ""
+        lappend lines "Fitted: [countWords [dict get $fit counts]] units[expr {[dict get $fit settled] ? "" : ", after the last allowed pass (the fit had not settled)"}]." ""
+        lappend lines "| Corner | VREF at 27 C (V) | Least (V) | Most (V) | Box TC (ppm/C) |"
+        lappend lines "|---|---|---|---|---|"
+        dict for {corner figures} [dict get $fit curves] {
+            lappend lines "| $corner | [format %.4f [dict get $figures vref27]] | [format %.4f [dict get $figures min]] | [format %.4f [dict get $figures max]] | [format %.1f [dict get $figures tc_ppm]] |"
+        }
+        lappend lines ""
+        lappend lines "### HBT and resistor corner pairs" ""
+        lappend lines "At tt MOS, 3.3 V, with the fitted counts. A pair over [dict get $spec tc_fit limit] ppm/C stands as a study:crossings row on signoff/pending." ""
+        lappend lines "| HBT | RES | VREF at 27 C (V) | Box TC (ppm/C) | Over the limit |"
+        lappend lines "|---|---|---|---|---|"
+        dict for {corner figures} [dict get $fit crossings] {
+            lassign [split $corner _] -> hbt res
+            set over [expr {[dict get $figures tc_ppm] > [dict get $spec tc_fit limit] ? "yes" : "no"}]
+            lappend lines "| $hbt | $res | [format %.4f [dict get $figures vref27]] | [format %.1f [dict get $figures tc_ppm]] | $over |"
+        }
+        lappend lines ""
+        if {[llength [dict get $fit misses]]} {
+            lappend lines "Unmet by the fit: [join [dict get $fit misses] {; }]." ""
+        }
+    }
+
+    # Phase margin
+    set compensation [dict get $study compensation]
+    if {[llength $compensation]} {
+        set choice [dict get $compensation choice]
+        lappend lines "## Loop stability" ""
+        lappend lines "The loop is broken at PB by a Tian probe at each signoff corner, for each square CC side of the specification. CC takes the least side whose worst phase margin is at least [format %g [dict get $choice target]] degrees, the 45 degrees of the rule plus the guard. The hand UGF is gm of the input times gm of the mirror times R1 over 2 pi times the capacitance on PB." ""
+        set corners {}
+        foreach row [dict get $compensation rows] {
+            if {[dict get $row corner] ni $corners} {
+                lappend corners [dict get $row corner]
+            }
+        }
+        lappend lines "| CC (um) | [join $corners { | }] | Worst |"
+        lappend lines "|---[string repeat {|---} [llength $corners]]|---|"
+        foreach entry [dict get $choice summary] {
+            set cells {}
+            foreach corner $corners {
+                foreach row [dict get $compensation rows] {
+                    if {[dict get $row side] == [dict get $entry side] && [dict get $row corner] eq $corner} {
+                        lappend cells [format %.2f [dict get $row pm]]
+                    }
+                }
+            }
+            lappend lines "| [format %g [dict get $entry side]] | [join $cells { | }] | [format %.2f [dict get $entry pm]] |"
+        }
+        lappend lines ""
+        foreach row [dict get $compensation rows] {
+            if {[dict get $row side] == [dict get $choice side] && [dict get $row corner] eq [dict get $spec sizing_corner]} {
+                lappend lines "Chosen: CC of [format %g [dict get $choice side]] um, worst phase margin [format %.2f [dict get $choice pm]] degrees at [dict get $choice corner]. At [dict get $spec sizing_corner] the UGF is [format %.1f [expr {[dict get $row ugf] / 1e3}]] kHz against [format %.1f [expr {[dict get $row hand] / 1e3}]] kHz by hand." ""
+            }
+        }
+    }
+
+    # Margins of the sized core
+    lappend lines "## Margins of the sized core" ""
+    lappend lines "Least VDS - VDSAT of every MOS device outside the start-up switches, from the op runs of this sizing run." ""
+    lappend lines "| Corner | Least margin (mV) | Device |"
+    lappend lines "|---|---|---|"
+    set overall {}
+    foreach result [dict get $study measured results] {
+        set worst [worstMargin [dict get $result records]]
+        if {[dict get $result corner] in [concat [expr {[llength $fit] ? [dict get $spec tc_fit corners] : {}}] [list [dict get $spec sizing_corner]]]} {
+            lappend lines "| [dict get $result corner] | [format %.2f [dict get $worst margin]] | [recordName $worst] |"
+        }
+        if {![llength $overall] || [dict get $worst margin] < [dict get $overall margin]} {
+            set overall $worst
+        }
+    }
+    lappend lines "" "Over all [llength [dict get $study measured results]] corners of the run the least is [format %.2f [dict get $overall margin]] mV, in [recordName $overall] at [dict get $overall corner]." ""
+
+    set path [file join $outDir sizing.md]
+    writeFile $path "[join $lines \n]\n"
+    return $path
+}
+
+proc ::gangmargin::scaleWords {scales} {
+    if {![dict size $scales]} {
+        return "no scaling"
+    }
+    return [join [lmap {group scale} $scales {string cat "$group x$scale"}] {, }]
+}
+
+proc ::gangmargin::countWords {counts} {
+    return "[dict get $counts R2], [dict get $counts R3A], [dict get $counts R3B]"
+}

@@ -8,7 +8,7 @@ The block is built one cell at a time. The bipolar array `hbt_array` is the firs
 |---|---|---|
 | hbt_array | Q1, Q2 and Q3 of the core in a common-centroid grid with dummies and a guard ring | schematic, layout, DRC, LVS, extraction, bench |
 | res_array | R1, R2, the lift resistor RC and the multiplier resistors R3A and R3B, as chains of one rppd unit | schematic |
-| bgr_core | bandgap core: mirror with cascodes, amplifier, start-up, both arrays | schematic sized by `gangmargin size`, margin bench |
+| bgr_core | bandgap core: mirror with cascodes, amplifier, start-up, both arrays | schematic sized by `gangmargin size`, margin and stability benches |
 | bias_dist | bias distributor | not built |
 | bgr_top | bgr_core and bias_dist | not built |
 
@@ -23,6 +23,7 @@ On a fresh machine, two commands are all you need. Each one installs the Debian 
 | `make signoff` | builds every netlist and layout from source, runs the own layout rules, then runs `signoff run signoff/bgr.toml` |
 | `make test` | runs every unit test, ending with a line `N passed, N failed, N skipped` |
 | `make margins` | reads the margin of every core device at every corner of the tool's set (`gangmargin margins`) |
+| `make stability` | reads the loop's phase margin at the six signoff corners for each CC candidate, and steps a current into PB (`gangmargin stability`) |
 | `make size` | sizes the core from `design/bgr.spec.tcl` and writes `design/sizes.tcl` and the schematics (`gangmargin size`) |
 | `make size-check` | sizes the core into `build/size` and fails unless the committed sizes and schematics are what the sizer writes |
 
@@ -52,14 +53,14 @@ The array holds the three bipolar devices of the core as separate npn13G2 units 
 
 The unit count n is set in one place, `design/sizes.tcl`, which the sizer will write. The schematic `xschem/hbt_array.sch` is generated from it by `make schematics` (`gangmargin write-schematic`), so you never edit the schematic itself. xschem netlists it to `build/netlist/hbt_array.spice` in the build.
 
-The layout generator `layout/hbt_array.py` reads the units and their nets from that netlist, never from a copy of them, and refuses a netlist whose unit counts do not fit the grid. It places a grid of 5 rows by 3n + 2 columns (5 x 5 for n = 1). Q1 sits in the centre, the eight blocks of Q2 around it, and Q3 and dummies on the outer ring of that grid, with Q3 centred above the core (and below it as well from n = 2). A further ring of dummies surrounds the grid, so no active unit is at an edge, which gives 7 x 7 units for n = 1. A contacted p+ ring closes around the whole array. Collectors and bases are wired on Metal1 stubs to Metal2 tracks between the rows, emitters rise on Metal3, and every port is a Metal3 spine labelled at the top edge.
+The layout generator `layout/hbt_array.py` reads the units and their nets from that netlist, never from a copy of them, and refuses a netlist whose unit counts do not fit the grid. The grid is chosen to be near square. Of the grids that hold the 10n active units, it takes the one whose cell outline has the shortest long side, and the schematic writer applies the same rule (`hbtGrid`) to set the number of dummies. Q1 sits in the centre, Q2 in the ring around it and Q3 outside that, each in pairs of units mirrored through the centre, so that every centroid lies on the centre of the array. Only at n = 1 is one offset left, where the single Q3 unit sits two rows above the centre. A ring of dummies surrounds the grid, so no active unit is at an edge, which gives 7 rows by 5 columns for n = 1 and 16 by 17 for n = 20. A contacted p+ ring closes around the whole array. Collectors and bases are wired on Metal1 stubs to Metal2 tracks between the rows, emitters rise on Metal3, and every port is a Metal3 spine labelled at the top edge. Beside the GDS the generator writes `build/gds/hbt_array.place.txt`, which gives the grid, the outline and the centroid offset of each group. The rule and its figures for n = 1 to 25 are in `doc/reports/hbt_array.md`.
 
 | Figure | Value | Source |
 |---|---|---|
-| Area | 3329 um2 | `signoff run signoff/bgr.toml`, item hbt_array.area_um2 |
-| Wiring capacitance | 142 fF | the same run, hbt_array.wiring_fF |
+| Area | 2521 um2 | `signoff run signoff/bgr.toml`, item hbt_array.area_um2 |
+| Wiring capacitance | 114 fF | the same run, hbt_array.wiring_fF |
 | dVBE at 5 uA, tt, 27 C | 55.17 mV | `make characterise` |
-| sigma of dVBE, 300 samples | 2.84 mV | `make characterise` |
+| sigma of dVBE, 300 samples | 2.82 mV | `make characterise` |
 
 The characterisation and its hand comparison are in `doc/reports/hbt_array.md`.
 
@@ -94,6 +95,12 @@ The sizer first runs a short DC sweep of sg13_hv_nmos and sg13_hv_pmos at each l
 
 Widths come from the inversion coefficient of each group at the sizing corner (tt_typ_typ_3v3_27), on a 0.1 um grid with fingers of at most 5 um. R1 takes the unit count for 5 uA. RC takes the least unit count at which every stack keeps a hand spare of at least 50 mV at every corner, and M14 takes, from a list of inversion levels, the one with the best least spares.
 
+Before the widths are set, a mismatch budget chooses the HBT unit count n (Q1 : Q2 : Q3 = n : 8n : n) and the factor by which the pair and the mirror are drawn larger (W and L both times the factor). It adds four terms of VREF sigma: the HBT areas from the kit's 10 % per-instance sigma, the offset of the amplifier, the mirror, and the resistor ratios, the last from the sigma of one rppd unit that a run of 200 units gives. It weighs each candidate against the 6 mV sigma target and the 40,000 um2 area target of the specification, with the area from a layout estimate. Where no candidate meets both, it keeps the area and takes the least sigma inside it.
+
+After the widths, R2, R3A and R3B are fitted on the core netlist, whose resistors are chains of the one rppd unit that the layout uses. Each pass sweeps the core from -40 to 125 C at the four distinct signoff corners (ss_cold and ss_hot differ only in temperature), steps each of R2, R3A and R3B once, models VREF at every point as linear in R2, R3A/R3B and 1/R3B, and takes the counts with the least worst box TC that keep VREF at tt within 20 mV of 1.20 V. The choice is simulated, and the fit stops when the model promises less than 0.5 ppm/C more, or after three passes. The nine HBT and resistor corner pairs are then swept at tt and 3.3 V. Last, CC takes the least square side of the specification's list whose phase margin is at least 50 degrees at every signoff corner, from the loop-gain runs of `gangmargin stability`.
+
+The sizer also weighs the repairs of the amplifier tail (no repair, a longer input pair, a wider tail, separate lift resistors, the common lift, the cascoded output mirror) by their hand tail margin at every corner, their area and their VREF sigma, and sets the separate lift's offset terms beside the common lift's. A miss of the TC limit, of the VREF range or of the phase margin is printed as `UNMET`, counted in `tc_unmet = N`, and does not fail the command, because those rows stand on `signoff/pending` until they are met. The corner set already loads cornerCAP with the resistor corner and cornerMOSlv with the hv MOS corner, and holds tt at 3.3 V, so the fit and the loop-gain runs use the signoff corners as full tuples.
+
 Each branch of the topology is cut into stacks at the nodes that rails or followers fix (the tail node under M5 and M6, and the cascode sources under PC). A saturated device needs its VDSAT and the margin, a diode, an HBT or a resistor needs its drop, and the room is the voltage between the stack's ends. The command fails, and names the stack or device and the corner, when:
 
 - a stack's need exceeds its room, by hand or in the simulated operating point,
@@ -111,6 +118,7 @@ Each branch of the topology is cut into stacks at the nodes that rails or follow
 | -schematics | xschem | the folder of the schematics to write and netlist |
 | -out | build/runs/size | run folders, `size.md` and `stacks.csv` |
 | -jobs | number of cores | ngspice runs at a time, each on one thread |
+| -samples | none | values.csv of a 40-sample `signoff sim ... op` run of the same core, for the budget's comparison |
 
 The sizing run of `make size-check` in the CI runs above took 84.0 s on 8 cores and 208.5 s on 2 cores, with 813 ngspice runs: 271 device sweeps, 271 op runs of the sized core and 271 area-scaling runs, one per corner each. The last line is `size_misses = N`. The report `size.md` holds the device models at the sizing corner, the lift and bias search, the sizes, the least spares and largest errors at every corner, the stacks in full at the sizing corner, the density spread of each group and the largest area-scaling shift of each device. `stacks.csv` holds every stack at every corner. The report of the committed sizes is `doc/reports/size.md`.
 
@@ -133,18 +141,43 @@ The last line is `min_margin_mv = N`, the least margin rounded down to 0.01 mV, 
 
 The signoff bench `margin` runs the same command on `$SIGNOFF_NETLIST` at each signoff corner. Until bgr_core is laid out, `signoff sim signoff/bgr.toml margin --schematic` runs it on the schematic. The sized core keeps at least 107.45 mV over the tool's set, in M4 at ss_bcs_bcs_3v0_125, which is the signoff corner ss_hot_bcs. `doc/reports/margins.md` holds the table and the hand check.
 
+## Stability
+
+`gangmargin stability` reads the phase margin of the core's loop and the response of VREF to a small current step into PB. The amplifier drives PB, the gate of the mirror M1, M2, M3 and M12, and the loop closes through branches A and B back to the amplifier inputs. The command breaks the loop at PB by moving the four mirror gates to a new net PB_far, and joins the two nets with a Tian probe, a zero-volt AC source and an AC current source. Two AC runs, one for each source, give the loop gain T, which is positive for negative feedback, so the phase margin is 180 degrees plus the phase of T where |T| = 1. The drains of M5, M8 and M9 and the plate of CC stay on PB. Each loop-gain run must hold VREF within 20 uV of a closed-loop op run at the same corner, or the command fails.
+
+The step bench adds a 100 nA current source into PB inside the core, with its edge at 2 us, and runs 40 us of transient. Since it needs no break, it also runs on an extracted netlist. Where PB comes in extraction pieces (`PB__*`), no single wire carries the loop, so the command says so and runs the step alone. VREF has settled once it stays within 1 % of its shift from the final value.
+
+| Option | Default | Meaning |
+|---|---|---|
+| -topology | design/bgr.topology.tcl | cell, ports, started window and devices |
+| -corners | design/corners.tcl | the tool's corner set |
+| -corner | none | run the tool corners whose names match these glob patterns, instead of the signoff corners |
+| -limits | signoff/bgr.limits.toml | the file whose `[[corner]]` tables give the signoff corners |
+| -netlist | build/netlist/CELL.spice | the netlist to read, schematic or extracted |
+| -header | none | run this one ngspice header instead, as the signoff bench does |
+| -name | SIGNOFF_CORNER, or header | the name of the header's run |
+| -out | build/runs/stability | one run folder per deck, and the reports |
+| -jobs | number of cores | ngspice runs at a time, each on one thread |
+| -cc | none | square CC sides in um to size from, or CC as drawn without it |
+| -guard | 5 | degrees of phase margin above 45 that CC must keep at every corner |
+
+The command ends with `name = number` figures. With -cc the first is `cc_um`, the least side that keeps 45 degrees plus the guard at every corner, and the command exits 1 if no side does. Then `pm_deg` gives the worst margin over the corners, rounded down to 0.01 degree, for that side or for CC as drawn, and `ugf_khz` the unity-gain frequency at that corner. The last four, `peak_mv`, `overshoot_pct`, `rings` and `settle_us`, are the worst of each step figure over the corners. Each loop-gain folder holds `loopgain.txt`, the magnitude in dB and the phase in degrees against frequency. The run folder holds `stability.md` and `stability.csv`.
+
+The signoff bench `stability` runs the same command on `$SIGNOFF_NETLIST` at each signoff corner, and `signoff sim signoff/bgr.toml stability --schematic` runs it on the schematic. The specification has no row on the phase margin or the step, so `signoff run` leaves the bench out, and it gates nothing. `doc/reports/stability.md` holds the tables for each CC candidate and the hand check of the unity-gain frequency. To size CC from another tool, call `::gangmargin::sizeCompensation topology netlistPath runs sides outDir jobs ?guard? ?minimum?`, which returns the loop-gain rows and the choice.
+
 ## Tests
 
-The tests are tcltest files in `tests/`, run by `tests/all.tcl`. Test inputs of the project's own are in `tests/cases`, and planted faults are patches in `tests/faults`, applied to a copy of the project by the tests or by signoff. The fault `reader_best` makes the reader keep the largest margin, and signoff checks that `tests/margins.test` catches it. The patch `no_body_effect` takes body effect out of the hand formulas, and `tests/sizer.test` checks that the stack check then fails on the tail node. Each test builds its own files under `build/tests`.
+The tests are tcltest files in `tests/`, run by `tests/all.tcl`. Test inputs of the project's own are in `tests/cases`, and planted faults are patches in `tests/faults`, applied to a copy of the project by the tests or by signoff. The fault `reader_best` makes the reader keep the largest margin, and signoff checks that `tests/margins.test` catches it. The fault `cc_best` makes CC sizing keep the best corner of each candidate, and `tests/stability.test` catches it. The patch `no_body_effect` takes body effect out of the hand formulas, and `tests/sizer.test` checks that the stack check then fails on the tail node. Each test builds its own files under `build/tests`.
 
 | File | What it holds |
 |---|---|
-| tests/hbt_array.test | schematic writer, netlist, layout generator for n = 1 and n = 2, bad inputs, guard ring on the real cell and on a copy of the generator with the ring removed |
+| tests/hbt_array.test | schematic writer, netlist, the grid rule and placement for every n from 1 to 30, layout generator for n = 1, 2, 4, 15, 16 and 25, bad inputs and counts, guard ring on the real cell and on a copy of the generator with the ring removed |
 | tests/guard_ring.test | guard-ring rule on small layouts with a closed, cut, untied, partial and NWell ring, and on missing or garbled files |
 | tests/res_array.test | res_array schematic writer, bad sizes files, the unit chains, and the bgr_core netlist |
 | tests/corners.test | the tool's corner set, each bad corner file, the ngspice header, and every signoff corner in the set |
 | tests/topology.test | the branch topology and each bad topology file |
 | tests/margins.test | picking the least margin, the 50 mV limit, matching an extracted netlist, bad netlists and bad ngspice output |
+| tests/stability.test | the phase-margin reader on synthetic curves and bad ones, the CC choice, Tian's probe on an ideal loop, the break at PB, the step figures, the signoff corners, and the core's loop at tt with the hand check |
 | tests/oppoint.test | the reader's runs: model output names, a deck with no DC solution, the core at tt with a hand check, bad command inputs, and a layout extracted at test time |
 | tests/core_writer.test | the bgr_core part of the schematic writer, each bad sizes file or schematic, and the written sizes in the netlist |
 | tests/sizer.test | the specification and each bad edit of it, the hand formulas against hand calculations, extraction from synthetic sweeps, each check just inside and just past its limit, the sizer on the core at two corners, and the copy without body effect |
