@@ -88,9 +88,9 @@ resistors {
     unit {w 1e-6 l 10.4e-6}
     R1 {from current}
     RC {units {8 10 12 14 16 18 20 24 28 32} guard 0.05}
-    R2 {fit 34}
-    R3A {fit 29}
-    R3B {fit 161}
+    R2 {fit 33}
+    R3A {fit 34}
+    R3B {fit 228}
 }
 
 # Zero-TC fit over the signoff corners, named as in the tool's set: box TC limit in ppm/C,

@@ -195,7 +195,7 @@ This table carries every finding raised against the plan of the bgr block, in th
      - The loop-gain runs of ``gangmargin size`` (``make size-check``) and the stability bench (``signoff sim signoff/bgr.toml stability --schematic``).
    * - 31
      - The 6 mV sigma and 40,000 um2 area targets cannot both be met.
-     - The HBT term grows with n because the PTAT share I R2 rises as VBE falls. By the budget, 6 mV needs the pair at three times its W and L, the mirror doubled and more HBT units than the area estimate holds.
+     - The HBT term grows with n because the PTAT share I R2 rises as VBE falls. By the budget, even 30 HBT units with the pair at three times and the mirror at twice their W and L give 6.37 mV, at an estimated 62,700 um2.
      - medium
      - The sizer keeps the area and takes the least sigma inside it, because a trim can take out an offset later but not area.
      - The budget table of ``doc/reports/sizing.md`` and the pending row ``stretch:sigma_vref``.

@@ -247,13 +247,34 @@ test budget-separate-larger {the separate lift's mirror term is the larger, with
     list [expr {[dict get $separate mirror] > 5 * [dict get $common mirror]}] [expr {[dict get $separate resistor] > [dict get $common resistor]}]
 } -result {1 1}
 
-test budget-choice-gives-up-sigma {with nothing meeting both targets, the area is kept and sigma given up} -body {
-    set candidates {}
-    foreach {units sigma area} {10 8e-3 30e-9 20 6.5e-3 39e-9 30 5.5e-3 45e-9} {
-        lappend candidates [dict create units $units sigma $sigma area $area]
-    }
-    dict get [::gangmargin::leastBy [lmap c $candidates {expr {[dict get $c area] <= 40e-9 ? $c : [continue]}}] sigma area] units
-} -result 20
+# Budget candidates from units, sigma in mV and area in um2
+proc candidates {rows} {
+    return [lmap {units sigma area} $rows {dict create units $units sigma [expr {$sigma * 1e-3}] area [expr {$area * 1e-12}]}]
+}
+
+test budget-decision-both {with candidates meeting both targets, the least area of them is chosen, in both orders} -body {
+    set rows {10 8.0 30000 20 5.9 39000 30 5.5 39500}
+    list [dict get [::gangmargin::budgetDecision [candidates $rows] 6e-3 40000e-12] chosen units] \
+        [dict get [::gangmargin::budgetDecision [lreverse [candidates $rows]] 6e-3 40000e-12] chosen units] \
+        [dict get [::gangmargin::budgetDecision [candidates $rows] 6e-3 40000e-12] gave_up]
+} -result {20 20 none}
+
+test budget-decision-sigma {with nothing meeting both, the area is kept and the least sigma inside it chosen} -body {
+    set rows {10 8.0 30000 20 6.5 39000 30 5.5 45000}
+    list [dict get [::gangmargin::budgetDecision [candidates $rows] 6e-3 40000e-12] chosen units] \
+        [dict get [::gangmargin::budgetDecision [lreverse [candidates $rows]] 6e-3 40000e-12] chosen units] \
+        [dict get [::gangmargin::budgetDecision [candidates $rows] 6e-3 40000e-12] gave_up]
+} -result {20 20 sigma}
+
+test budget-decision-edge {a candidate just past the sigma target does not count as meeting it} -body {
+    set rows {20 6.001 39000 30 5.999 40001}
+    dict get [::gangmargin::budgetDecision [candidates $rows] 6e-3 40000e-12] gave_up
+} -result sigma
+
+test budget-decision-empty {no candidates fail} -body {
+    catch {::gangmargin::budgetDecision {} 6e-3 40000e-12} message
+    set message
+} -result {no candidate for the mismatch budget}
 
 test kit-mismatch {the kit's mismatch constants read as the library gives them} -body {
     set constants [::gangmargin::kitMismatch]

@@ -287,23 +287,26 @@ proc ::gangmargin::chooseBudget {spec topology sizes model constants unitSigma} 
         }
     }
 
-    # Least area that meets both. Else keep the area and take the least sigma inside it, because a
-    # trim can take out an offset later but not area; with nothing inside the area, the least area.
-    set sigmaLimit [dict get $spec sigma_vref]
-    set areaLimit [expr {[dict get $spec area_um2] * 1e-12}]
+    set decision [budgetDecision $candidates [dict get $spec sigma_vref] [expr {[dict get $spec area_um2] * 1e-12}]]
+    return [dict merge $decision [dict create candidates $candidates]]
+}
+
+# Choose among candidates with sigma and area: the least area that meets both targets. Else keep the area and
+# take the least sigma inside it, because a trim can take out an offset later but not area; with nothing inside
+# the area, the least area.
+proc ::gangmargin::budgetDecision {candidates sigmaLimit areaLimit} {
+    if {![llength $candidates]} {
+        error "no candidate for the mismatch budget"
+    }
     set both [lmap candidate $candidates {expr {[dict get $candidate sigma] <= $sigmaLimit && [dict get $candidate area] <= $areaLimit ? $candidate : [continue]}}]
     set inside [lmap candidate $candidates {expr {[dict get $candidate area] <= $areaLimit ? $candidate : [continue]}}]
     if {[llength $both]} {
-        set chosen [leastBy $both area sigma]
-        set gaveUp none
-    } elseif {[llength $inside]} {
-        set chosen [leastBy $inside sigma area]
-        set gaveUp sigma
-    } else {
-        set chosen [leastBy $candidates area sigma]
-        set gaveUp both
+        return [dict create chosen [leastBy $both area sigma] gave_up none]
     }
-    return [dict create chosen $chosen gave_up $gaveUp candidates $candidates]
+    if {[llength $inside]} {
+        return [dict create chosen [leastBy $inside sigma area] gave_up sigma]
+    }
+    return [dict create chosen [leastBy $candidates area sigma] gave_up both]
 }
 
 # Candidate with the least first key, then the least second

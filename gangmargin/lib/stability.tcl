@@ -535,19 +535,24 @@ proc ::gangmargin::sideLabel {side} {
     return "[string map {. p} [format %g $side]]um"
 }
 
+# Read a netlist whole and parsed, with its normalised path
+proc ::gangmargin::readNetlistText {netlistPath} {
+    set netlistPath [file normalize $netlistPath]
+    set text [readFile $netlistPath]
+    if {$text eq ""} {
+        error "$netlistPath: netlist not found or empty"
+    }
+    return [list $netlistPath $text [parseSpice $text $netlistPath]]
+}
+
 # Measure the loop gain at each CC side and run, against the closed loop's operating point
 #   sides: square CC sides in um, or none for the capacitor as drawn
 #   runs: corner name and header text pairs
 proc ::gangmargin::measureLoops {topology netlistPath runs sides outDir jobs} {
     variable loopNet
     variable loopVrefLimit
-    set netlistPath [file normalize $netlistPath]
+    lassign [readNetlistText $netlistPath] netlistPath text netlist
     set cell [dict get $topology cell]
-    set text [readFile $netlistPath]
-    if {$text eq ""} {
-        error "$netlistPath: netlist not found or empty"
-    }
-    set netlist [parseSpice $text $netlistPath]
     set broken [breakLoop $text $topology $loopNet]
     set vectors [handVectors $topology $netlist $loopNet]
     set prints [concat [list v([benchNode VREF [dict get $topology ports]])] {*}[dict values $vectors]]
@@ -786,13 +791,8 @@ proc ::gangmargin::measureSteps {topology netlistPath runs outDir jobs} {
     variable loopNet
     variable stepBench
     variable settleBand
-    set netlistPath [file normalize $netlistPath]
+    lassign [readNetlistText $netlistPath] netlistPath text netlist
     set cell [dict get $topology cell]
-    set text [readFile $netlistPath]
-    if {$text eq ""} {
-        error "$netlistPath: netlist not found or empty"
-    }
-    set netlist [parseSpice $text $netlistPath]
     file mkdir $outDir
     set path [file join [file normalize $outDir] $cell.step.spice]
     writeFile $path [injectStep $text $topology $loopNet]

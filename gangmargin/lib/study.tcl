@@ -135,9 +135,9 @@ proc ::gangmargin::writeSizingReport {outDir spec study} {
     lappend lines ""
     set gaveUp [dict get $budget gave_up]
     set words [dict create \
-        none "It meets both the $sigmaLimit mV sigma target and the [dict get $spec area_um2] um2 area target, so neither is given up." \
-        sigma "No candidate meets both targets, so the sigma target is given up and the area kept, because a trim can take out an offset later but not area. Inside [dict get $spec area_um2] um2 the least sigma is [mv [dict get $choice sigma]] mV." \
-        both "No candidate fits [dict get $spec area_um2] um2, so both targets are given up, with the least area."]
+        none "It meets both the $sigmaLimit mV sigma target and the [format %.0f [dict get $spec area_um2]] um2 area target, so neither is given up." \
+        sigma "No candidate meets both targets, so the sigma target is given up and the area kept, because a trim can take out an offset later but not area. Inside [format %.0f [dict get $spec area_um2]] um2 the least sigma is [mv [dict get $choice sigma]] mV." \
+        both "No candidate fits [format %.0f [dict get $spec area_um2]] um2, so both targets are given up, with the least area."]
     lappend lines "Chosen: [dict get $choice units] units with [scaleWords [dict get $choice scales]], [mv [dict get $choice sigma]] mV and [um2 [dict get $choice area]] um2 by the estimate. [dict get $words $gaveUp]" ""
 
     # Budget against the mismatch run

@@ -26,6 +26,7 @@ On a fresh machine, two commands are all you need. Each one installs the Debian 
 | `make stability` | reads the loop's phase margin at the six signoff corners for each CC candidate, and steps a current into PB (`gangmargin stability`) |
 | `make size` | sizes the core from `design/bgr.spec.tcl` and writes `design/sizes.tcl` and the schematics (`gangmargin size`) |
 | `make size-check` | sizes the core into `build/size` and fails unless the committed sizes and schematics are what the sizer writes |
+| `make reports` | runs the 40-sample op bench on the committed schematic, then `make size-check` with its values, and copies `size.md` and `sizing.md` into `doc/reports` |
 
 Both commands set `PDK=ihp-sg13g2` for their own runs, whatever your shell has.
 
@@ -76,7 +77,7 @@ The core follows the plan. Branch A feeds Q1, branch B feeds R1 and Q2, and one 
 | VSS | ground |
 | VREF | bandgap output, for gate loads only |
 
-Its W, L and finger counts, and the unit counts of its arrays, are written by `gangmargin size` (see Sizing below) into `design/sizes.tcl`, and from there into the schematics by the schematic writer, which changes only the w, l and ng values of the drawn instances. Two devices differ from the plan. M12 feeds M13 without a cascode, and M7 and M8 run at half the current density of M1. Rows 18 and 19 of `doc/design_review.rst` give the failing cases behind both changes. At tt, 27 C and 3.3 V the sized core gives VREF = 1.1990 V and draws 29.40 uA (`make margins`, corner tt_typ_typ_3v3_27).
+Its W, L and finger counts, and the unit counts of its arrays, are written by `gangmargin size` (see Sizing below) into `design/sizes.tcl`, and from there into the schematics by the schematic writer, which changes only the w, l and ng values of the drawn instances. Two devices differ from the plan. M12 feeds M13 without a cascode, and M7 and M8 run at half the current density of M1. Rows 18 and 19 of `doc/design_review.rst` give the failing cases behind both changes. At tt, 27 C and 3.3 V the sized core gives VREF = 1.1849 V and draws 28.59 uA (`signoff sim signoff/bgr.toml op --schematic`). The sizing study behind the unit count, the fitted resistors and CC is in `doc/reports/sizing.md`.
 
 `res_array` is written from `design/sizes.tcl` by `make schematics`, as hbt_array is, so that every resistor is drawn as the series units that the layout will use. Its ports are B, D2, VREF, C3, B3, E12 and VSS.
 
@@ -139,7 +140,7 @@ The sizing run of `make size-check` in the CI runs above took 84.0 s on 8 cores 
 
 The last line is `min_margin_mv = N`, the least margin rounded down to 0.01 mV, and the line before it names the device and corner. The run folder holds `margins.md` (least margin of each device and of each corner), `margin_table.csv` (device by corner), `margins.csv` (every value of every MOS device) and `hbt.csv` (ic, vbe, vbc and VCE = vbe - vbc of each bipolar unit). A run fails if ngspice reports an error, falls back on a transient op, or lands outside the started window of VREF, or if a value is missing or a printed line does not parse.
 
-The signoff bench `margin` runs the same command on `$SIGNOFF_NETLIST` at each signoff corner. Until bgr_core is laid out, `signoff sim signoff/bgr.toml margin --schematic` runs it on the schematic. The sized core keeps at least 107.45 mV over the tool's set, in M4 at ss_bcs_bcs_3v0_125, which is the signoff corner ss_hot_bcs. `doc/reports/margins.md` holds the table and the hand check.
+The signoff bench `margin` runs the same command on `$SIGNOFF_NETLIST` at each signoff corner. Until bgr_core is laid out, `signoff sim signoff/bgr.toml margin --schematic` runs it on the schematic. The sized core keeps at least 105.70 mV over the tool's set, in M4 at ss_bcs_bcs_3v0_125, which is the signoff corner ss_hot_bcs (the op runs of `make size-check`). `doc/reports/margins.md` holds the table and the hand check.
 
 ## Stability
 
@@ -181,6 +182,7 @@ The tests are tcltest files in `tests/`, run by `tests/all.tcl`. Test inputs of 
 | tests/oppoint.test | the reader's runs: model output names, a deck with no DC solution, the core at tt with a hand check, bad command inputs, and a layout extracted at test time |
 | tests/core_writer.test | the bgr_core part of the schematic writer, each bad sizes file or schematic, and the written sizes in the netlist |
 | tests/sizer.test | the specification and each bad edit of it, the hand formulas against hand calculations, extraction from synthetic sweeps, each check just inside and just past its limit, the sizer on the core at two corners, and the copy without body effect |
+| tests/study.test | the box TC against a hand calculation and on bad sweeps, the zero-TC fit on a synthetic core (just inside and just past 40 ppm/C, the worst corner in both orders), the unit chains of every core resistor with a planted long unit, the lift slopes against the lift study, the budget terms and the kit's mismatch constants |
 
 ## Repository
 

@@ -1,38 +1,52 @@
 # Sizing of bgr_core
 
-Written by gangmargin size from design/bgr.spec.tcl. Run: gangmargin size at 0d35e31, 271 corners matching '*', 813 ngspice runs (271 device sweeps, 271 op runs of the sized core, 271 area-scaling runs), 8 at a time, 84.0 s of wall time.
+Written by gangmargin size from design/bgr.spec.tcl. Run: gangmargin size at a4b16c4 with changes, 271 corners matching '*', 919 ngspice runs (271 device sweeps, 1 resistor mismatch run, 45 temperature sweeps, 60 loop-gain and closed-loop runs, 271 op runs of the sized core, 271 area-scaling runs), 8 at a time on 8 cores, 400.6 s of wall time.
 
 ## Device models at tt_typ_typ_3v3_27
 
 | Model | L (um) | VT0 (V) | gamma (V^0.5) | phi (V) | n | Is per square (nA) | theta (1/V) | Saturation factor |
 |---|---|---|---|---|---|---|---|---|
 | sg13_hv_pmos | 5 | 0.6500 | 1.0095 | 1.044 | 1.507 | 92.52 | 0.253 | 0.884 |
+| sg13_hv_pmos | 10 | 0.6503 | 1.0077 | 1.043 | 1.501 | 89.44 | 0.231 | 0.882 |
 | sg13_hv_pmos | 3 | 0.6489 | 1.0114 | 1.046 | 1.513 | 95.93 | 0.279 | 0.885 |
 | sg13_hv_nmos | 5 | 0.5514 | 0.6363 | 0.922 | 1.341 | 192.67 | 0.000 | 0.895 |
-| sg13_hv_pmos | 10 | 0.6503 | 1.0077 | 1.043 | 1.501 | 89.44 | 0.231 | 0.882 |
+| sg13_hv_nmos | 10 | 0.5428 | 0.6435 | 0.923 | 1.340 | 183.77 | 0.000 | 0.892 |
+| sg13_hv_nmos | 15 | 0.5396 | 0.6462 | 0.925 | 1.338 | 179.88 | 0.000 | 0.891 |
 
-One npn13G2 unit: nf 1.0257, IS 1.281e-17 A. One rppd unit: 10651.8 ohm.
+One npn13G2 unit: nf 1.0257, IS 1.281e-17 A. One rppd unit: 2742.0 ohm.
 
 ## Lift and bias search
 
-R1 takes 1 units for the branch current. RC takes the least unit count whose least hand spare over every stack and corner is at least the guard of 50 mV; the searched devices take the inversion level with the best least spares at that count.
+R1 takes 4 units for the branch current. RC takes the least unit count whose least hand spare over every stack and corner is at least the guard of 50 mV; the searched devices take the inversion level with the best least spares at that count.
 
 | RC units | Searched | Least hand spare (mV) | Stack | Corner |
 |---|---|---|---|---|
-| 2 | M14 IC 100 | -59.2 | amplifier_a TAIL-VSS | ss_bcs_bcs_3v0_125 |
-| 2 | M14 IC 150 | -59.2 | amplifier_a TAIL-VSS | ss_bcs_bcs_3v0_125 |
-| 2 | M14 IC 200 | -59.2 | amplifier_a TAIL-VSS | ss_bcs_bcs_3v0_125 |
-| 2 | M14 IC 300 | -307.3 | cascode_bias VDD-VSS | ss_wcs_bcs_3v0_125 |
-| 2 | M14 IC 400 | -734.4 | cascode_bias VDD-VSS | ss_wcs_bcs_3v0_125 |
-| 2 | M14 IC 600 | -1451.7 | cascode_bias VDD-VSS | ss_wcs_bcs_3v0_125 |
-| 3 | M14 IC 100 | 28.7 | a VDD-N1 | ff_bcs_wcs_3v0_m40 |
-| 3 | M14 IC 150 | 51.3 | amplifier_a TAIL-VSS | ss_bcs_bcs_3v0_27 |
-| 3 | M14 IC 200 | 51.3 | amplifier_a TAIL-VSS | ss_bcs_bcs_3v0_27 |
-| 3 | M14 IC 300 | -307.3 | cascode_bias VDD-VSS | ss_wcs_bcs_3v0_125 |
-| 3 | M14 IC 400 | -734.4 | cascode_bias VDD-VSS | ss_wcs_bcs_3v0_125 |
-| 3 | M14 IC 600 | -1451.7 | cascode_bias VDD-VSS | ss_wcs_bcs_3v0_125 |
+| 8 | M14 IC 100 | -114.9 | amplifier_a TAIL-VSS | ss_bcs_bcs_3v0_125 |
+| 8 | M14 IC 150 | -114.9 | amplifier_a TAIL-VSS | ss_bcs_bcs_3v0_125 |
+| 8 | M14 IC 200 | -114.9 | amplifier_a TAIL-VSS | ss_bcs_bcs_3v0_125 |
+| 8 | M14 IC 300 | -261.0 | cascode_bias VDD-VSS | ss_wcs_bcs_3v0_125 |
+| 8 | M14 IC 400 | -678.9 | cascode_bias VDD-VSS | ss_wcs_bcs_3v0_125 |
+| 8 | M14 IC 600 | -1380.1 | cascode_bias VDD-VSS | ss_wcs_bcs_3v0_125 |
+| 10 | M14 IC 100 | -59.6 | amplifier_a TAIL-VSS | ss_bcs_bcs_3v0_125 |
+| 10 | M14 IC 150 | -59.6 | amplifier_a TAIL-VSS | ss_bcs_bcs_3v0_125 |
+| 10 | M14 IC 200 | -59.6 | amplifier_a TAIL-VSS | ss_bcs_bcs_3v0_125 |
+| 10 | M14 IC 300 | -261.0 | cascode_bias VDD-VSS | ss_wcs_bcs_3v0_125 |
+| 10 | M14 IC 400 | -678.9 | cascode_bias VDD-VSS | ss_wcs_bcs_3v0_125 |
+| 10 | M14 IC 600 | -1380.1 | cascode_bias VDD-VSS | ss_wcs_bcs_3v0_125 |
+| 12 | M14 IC 100 | -3.8 | amplifier_a TAIL-VSS | ss_bcs_bcs_3v0_125 |
+| 12 | M14 IC 150 | -3.8 | amplifier_a TAIL-VSS | ss_bcs_bcs_3v0_125 |
+| 12 | M14 IC 200 | -3.8 | amplifier_a TAIL-VSS | ss_bcs_bcs_3v0_125 |
+| 12 | M14 IC 300 | -261.0 | cascode_bias VDD-VSS | ss_wcs_bcs_3v0_125 |
+| 12 | M14 IC 400 | -678.9 | cascode_bias VDD-VSS | ss_wcs_bcs_3v0_125 |
+| 12 | M14 IC 600 | -1380.1 | cascode_bias VDD-VSS | ss_wcs_bcs_3v0_125 |
+| 14 | M14 IC 100 | 26.7 | a VDD-N1 | ff_bcs_wcs_3v0_m40 |
+| 14 | M14 IC 150 | 51.2 | amplifier_a TAIL-VSS | ss_bcs_bcs_3v0_27 |
+| 14 | M14 IC 200 | 51.2 | amplifier_a TAIL-VSS | ss_bcs_bcs_3v0_27 |
+| 14 | M14 IC 300 | -261.0 | cascode_bias VDD-VSS | ss_wcs_bcs_3v0_125 |
+| 14 | M14 IC 400 | -678.9 | cascode_bias VDD-VSS | ss_wcs_bcs_3v0_125 |
+| 14 | M14 IC 600 | -1380.1 | cascode_bias VDD-VSS | ss_wcs_bcs_3v0_125 |
 
-Chosen: 3 units, M14 IC 200, least hand spare 51.3 mV.
+Chosen: 14 units, M14 IC 200, least hand spare 51.2 mV.
 
 ## Sizes
 
@@ -49,16 +63,16 @@ Chosen: 3 units, M14 IC 200, least hand spare 51.3 mV.
 | M15 | 14.4 | 5 | 3 | 2.5 |
 | M13 | 28.8 | 5 | 6 | 5.0 |
 | M4 | 28.8 | 5 | 6 | 5.0 |
-| M5 | 43.3 | 5 | 9 | 2.5 |
-| M6 | 43.3 | 5 | 9 | 2.5 |
+| M5 | 90.7 | 10 | 19 | 2.5 |
+| M6 | 90.7 | 10 | 19 | 2.5 |
 | M7 | 9 | 5 | 2 | 2.5 |
 | M8 | 9 | 5 | 2 | 2.5 |
 | M9 | 1 | 1 | 1 | 0.0 |
 | M10 | 2 | 1 | 1 | 0.0 |
 | M11 | 0.3 | 10 | 1 | 0.0 |
-| CC | 26 | 26 | - | - |
+| CC | 40 | 40 | - | - |
 
-The output at tt_typ_typ_3v3_27 is 1.1990 V in the operating point of the sized core, against a target of 1.2 V; the output resistors are first-cut ratios until the zero-TC fit. The MOS gates take 1318 um2 and CC 676 um2, against the 40000 um2 area target of the block, which the layout judges.
+The output at tt_typ_typ_3v3_27 is 1.1849 V in the operating point of the sized core, against a target of 1.2 V; the output resistors are first-cut ratios until the zero-TC fit. The MOS gates take 2699 um2 and CC 1600 um2, against the 40000 um2 area target of the block, which the layout judges.
 
 ## Stacks at every corner
 
@@ -66,296 +80,296 @@ Spare is room less need; a saturated device needs its VDSAT and the margin. Erro
 
 | Corner | Least spare, simulated (mV) | Stack | Least spare, hand (mV) | Largest need error (%) | Branch | Largest node error (%) | Node |
 |---|---|---|---|---|---|---|---|
-| tt_typ_typ_3v0_m40 | 111.8 | amplifier_a TAIL-VSS | 102.7 | 5.0 | amplifier_a | 0.8 | N3 |
-| tt_typ_typ_3v0_27 | 111.5 | amplifier_a TAIL-VSS | 103.8 | 3.5 | amplifier_a | 1.2 | N3 |
-| tt_typ_typ_3v0_125 | 112.5 | amplifier_a TAIL-VSS | 110.8 | 3.7 | cascode_bias | 3.1 | N3 |
-| tt_typ_typ_3v6_m40 | 112.3 | amplifier_a TAIL-VSS | 102.7 | 5.0 | amplifier_a | 0.5 | N3 |
-| tt_typ_typ_3v6_27 | 112.0 | amplifier_a TAIL-VSS | 103.8 | 3.5 | amplifier_a | 0.8 | N3 |
-| tt_typ_typ_3v6_125 | 113.0 | amplifier_a TAIL-VSS | 110.8 | 3.5 | tail_bias | 2.1 | N3 |
-| tt_typ_bcs_3v0_m40 | 105.5 | amplifier_a TAIL-VSS | 95.7 | 5.2 | amplifier_a | 1.0 | N3 |
-| tt_typ_bcs_3v0_27 | 104.1 | amplifier_a TAIL-VSS | 95.8 | 3.6 | amplifier_a | 1.5 | N3 |
-| tt_typ_bcs_3v0_125 | 103.1 | amplifier_a TAIL-VSS | 101.1 | 4.4 | cascode_bias | 4.0 | N3 |
-| tt_typ_bcs_3v6_m40 | 106.0 | amplifier_a TAIL-VSS | 95.7 | 5.2 | amplifier_a | 0.6 | N3 |
-| tt_typ_bcs_3v6_27 | 104.7 | amplifier_a TAIL-VSS | 95.8 | 3.6 | amplifier_a | 1.0 | N3 |
-| tt_typ_bcs_3v6_125 | 103.7 | amplifier_a TAIL-VSS | 101.1 | 4.0 | cascode_bias | 2.8 | N3 |
-| tt_typ_wcs_3v0_m40 | 117.1 | amplifier_a TAIL-VSS | 108.7 | 4.8 | amplifier_a | 0.7 | N3 |
-| tt_typ_wcs_3v0_27 | 117.8 | amplifier_a TAIL-VSS | 110.7 | 3.4 | amplifier_a | 1.0 | N3 |
-| tt_typ_wcs_3v0_125 | 120.5 | amplifier_a TAIL-VSS | 119.3 | 3.2 | tail_bias | 2.4 | N3 |
-| tt_typ_wcs_3v6_m40 | 117.7 | amplifier_a TAIL-VSS | 108.7 | 4.8 | amplifier_a | 0.4 | N3 |
-| tt_typ_wcs_3v6_27 | 118.3 | amplifier_a TAIL-VSS | 110.7 | 3.4 | amplifier_a | 0.6 | N3 |
-| tt_typ_wcs_3v6_125 | 121.0 | amplifier_a TAIL-VSS | 119.3 | 3.2 | tail_bias | 1.6 | N3 |
-| tt_bcs_typ_3v0_m40 | 107.9 | amplifier_a TAIL-VSS | 98.8 | 5.0 | amplifier_a | 0.8 | N3 |
-| tt_bcs_typ_3v0_27 | 106.6 | amplifier_a TAIL-VSS | 98.9 | 3.5 | amplifier_a | 1.2 | N3 |
-| tt_bcs_typ_3v0_125 | 106.0 | amplifier_a TAIL-VSS | 104.4 | 3.7 | cascode_bias | 3.1 | N3 |
-| tt_bcs_typ_3v6_m40 | 108.5 | amplifier_a TAIL-VSS | 98.8 | 5.0 | amplifier_a | 0.5 | N3 |
-| tt_bcs_typ_3v6_27 | 107.1 | amplifier_a TAIL-VSS | 98.9 | 3.5 | amplifier_a | 0.8 | N3 |
-| tt_bcs_typ_3v6_125 | 106.5 | amplifier_a TAIL-VSS | 104.4 | 3.4 | tail_bias | 2.1 | N3 |
-| tt_bcs_bcs_3v0_m40 | 101.7 | amplifier_a TAIL-VSS | 91.9 | 5.2 | amplifier_a | 1.0 | N3 |
-| tt_bcs_bcs_3v0_27 | 99.2 | amplifier_a TAIL-VSS | 90.9 | 3.6 | amplifier_a | 1.5 | N3 |
-| tt_bcs_bcs_3v0_125 | 96.6 | amplifier_a TAIL-VSS | 94.6 | 4.4 | cascode_bias | 4.0 | N3 |
-| tt_bcs_bcs_3v6_m40 | 102.2 | amplifier_a TAIL-VSS | 91.9 | 5.2 | amplifier_a | 0.6 | N3 |
-| tt_bcs_bcs_3v6_27 | 99.8 | amplifier_a TAIL-VSS | 90.9 | 3.6 | amplifier_a | 1.0 | N3 |
-| tt_bcs_bcs_3v6_125 | 97.2 | amplifier_a TAIL-VSS | 94.6 | 4.0 | cascode_bias | 2.8 | N3 |
-| tt_bcs_wcs_3v0_m40 | 113.4 | amplifier_a TAIL-VSS | 104.8 | 4.8 | amplifier_a | 0.7 | N3 |
-| tt_bcs_wcs_3v0_27 | 112.9 | amplifier_a TAIL-VSS | 105.8 | 3.4 | amplifier_a | 1.0 | N3 |
-| tt_bcs_wcs_3v0_125 | 114.0 | amplifier_a TAIL-VSS | 112.8 | 3.2 | tail_bias | 2.4 | N3 |
-| tt_bcs_wcs_3v6_m40 | 113.9 | amplifier_a TAIL-VSS | 104.8 | 4.8 | amplifier_a | 0.4 | N3 |
-| tt_bcs_wcs_3v6_27 | 113.4 | amplifier_a TAIL-VSS | 105.8 | 3.4 | amplifier_a | 0.6 | N3 |
-| tt_bcs_wcs_3v6_125 | 114.6 | amplifier_a TAIL-VSS | 112.8 | 3.2 | tail_bias | 1.6 | N3 |
-| tt_wcs_typ_3v0_m40 | 116.7 | amplifier_a TAIL-VSS | 107.6 | 5.0 | amplifier_a | 0.8 | N3 |
-| tt_wcs_typ_3v0_27 | 117.8 | amplifier_a TAIL-VSS | 110.1 | 3.5 | amplifier_a | 1.2 | N3 |
-| tt_wcs_typ_3v0_125 | 120.9 | amplifier_a TAIL-VSS | 119.2 | 3.7 | cascode_bias | 3.1 | N3 |
-| tt_wcs_typ_3v6_m40 | 117.2 | amplifier_a TAIL-VSS | 107.6 | 5.0 | amplifier_a | 0.5 | N3 |
-| tt_wcs_typ_3v6_27 | 118.3 | amplifier_a TAIL-VSS | 110.1 | 3.5 | amplifier_a | 0.8 | N3 |
-| tt_wcs_typ_3v6_125 | 121.4 | amplifier_a TAIL-VSS | 119.2 | 3.5 | tail_bias | 2.1 | N3 |
-| tt_wcs_bcs_3v0_m40 | 110.4 | amplifier_a TAIL-VSS | 100.6 | 5.2 | amplifier_a | 1.0 | N3 |
-| tt_wcs_bcs_3v0_27 | 110.5 | amplifier_a TAIL-VSS | 102.1 | 3.6 | amplifier_a | 1.5 | N3 |
-| tt_wcs_bcs_3v0_125 | 111.5 | amplifier_a TAIL-VSS | 109.4 | 4.4 | cascode_bias | 4.0 | N3 |
-| tt_wcs_bcs_3v6_m40 | 111.0 | amplifier_a TAIL-VSS | 100.6 | 5.2 | amplifier_a | 0.6 | N3 |
-| tt_wcs_bcs_3v6_27 | 111.0 | amplifier_a TAIL-VSS | 102.1 | 3.6 | amplifier_a | 1.0 | N3 |
-| tt_wcs_bcs_3v6_125 | 112.1 | amplifier_a TAIL-VSS | 109.4 | 4.0 | cascode_bias | 2.8 | N3 |
-| tt_wcs_wcs_3v0_m40 | 122.1 | amplifier_a TAIL-VSS | 113.6 | 4.8 | amplifier_a | 0.7 | N3 |
-| tt_wcs_wcs_3v0_27 | 124.1 | amplifier_a TAIL-VSS | 117.1 | 3.4 | amplifier_a | 1.0 | N3 |
-| tt_wcs_wcs_3v0_125 | 128.9 | amplifier_a TAIL-VSS | 127.7 | 3.2 | tail_bias | 2.4 | N3 |
-| tt_wcs_wcs_3v6_m40 | 122.6 | amplifier_a TAIL-VSS | 113.6 | 4.8 | amplifier_a | 0.4 | N3 |
-| tt_wcs_wcs_3v6_27 | 124.6 | amplifier_a TAIL-VSS | 117.1 | 3.4 | amplifier_a | 0.6 | N3 |
-| tt_wcs_wcs_3v6_125 | 129.4 | amplifier_a TAIL-VSS | 127.7 | 3.2 | tail_bias | 1.6 | N3 |
-| ss_typ_typ_3v0_m40 | 72.6 | amplifier_a TAIL-VSS | 63.2 | 5.1 | amplifier_a | 0.9 | N3 |
-| ss_typ_typ_3v0_27 | 72.5 | amplifier_a TAIL-VSS | 64.3 | 3.7 | amplifier_a | 1.3 | N3 |
-| ss_typ_typ_3v0_125 | 73.5 | amplifier_a TAIL-VSS | 69.4 | 3.9 | cascode_bias | 3.3 | N3 |
-| ss_typ_typ_3v6_m40 | 73.2 | amplifier_a TAIL-VSS | 63.2 | 5.1 | amplifier_a | 0.6 | N3 |
-| ss_typ_typ_3v6_27 | 73.0 | amplifier_a TAIL-VSS | 64.3 | 3.7 | amplifier_a | 0.9 | N3 |
-| ss_typ_typ_3v6_125 | 74.0 | amplifier_a TAIL-VSS | 69.4 | 3.5 | cascode_bias | 2.3 | N3 |
-| ss_typ_bcs_3v0_m40 | 66.2 | amplifier_a TAIL-VSS | 56.0 | 5.3 | amplifier_a | 1.1 | N3 |
-| ss_typ_bcs_3v0_27 | 65.0 | amplifier_a TAIL-VSS | 56.1 | 3.8 | amplifier_a | 1.6 | N3 |
-| ss_typ_bcs_3v0_125 | 63.9 | amplifier_a TAIL-VSS | 59.3 | 4.7 | cascode_bias | 4.3 | N3 |
-| ss_typ_bcs_3v6_m40 | 66.8 | amplifier_a TAIL-VSS | 56.0 | 5.3 | amplifier_a | 0.7 | N3 |
-| ss_typ_bcs_3v6_27 | 65.5 | amplifier_a TAIL-VSS | 56.1 | 3.8 | amplifier_a | 1.1 | N3 |
-| ss_typ_bcs_3v6_125 | 64.5 | amplifier_a TAIL-VSS | 59.3 | 4.2 | cascode_bias | 3.0 | N3 |
-| ss_typ_wcs_3v0_m40 | 78.2 | amplifier_a TAIL-VSS | 69.3 | 5.0 | amplifier_a | 0.8 | N3 |
-| ss_typ_wcs_3v0_27 | 78.9 | amplifier_a TAIL-VSS | 71.4 | 3.5 | amplifier_a | 1.1 | N3 |
-| ss_typ_wcs_3v0_125 | 81.7 | amplifier_a TAIL-VSS | 78.2 | 3.3 | cascode_bias | 2.6 | N3 |
-| ss_typ_wcs_3v6_m40 | 78.7 | amplifier_a TAIL-VSS | 69.3 | 5.0 | amplifier_a | 0.5 | N3 |
-| ss_typ_wcs_3v6_27 | 79.4 | amplifier_a TAIL-VSS | 71.4 | 3.5 | amplifier_a | 0.7 | N3 |
-| ss_typ_wcs_3v6_125 | 82.3 | amplifier_a TAIL-VSS | 78.2 | 2.9 | cascode_bias | 1.8 | N3 |
-| ss_bcs_typ_3v0_m40 | 68.9 | amplifier_a TAIL-VSS | 59.4 | 5.1 | amplifier_a | 0.9 | N3 |
-| ss_bcs_typ_3v0_27 | 67.6 | amplifier_a TAIL-VSS | 59.5 | 3.7 | amplifier_a | 1.3 | N3 |
-| ss_bcs_typ_3v0_125 | 67.1 | amplifier_a TAIL-VSS | 63.1 | 3.9 | cascode_bias | 3.3 | N3 |
-| ss_bcs_typ_3v6_m40 | 69.4 | amplifier_a TAIL-VSS | 59.4 | 5.1 | amplifier_a | 0.6 | N3 |
-| ss_bcs_typ_3v6_27 | 68.2 | amplifier_a TAIL-VSS | 59.5 | 3.7 | amplifier_a | 0.9 | N3 |
-| ss_bcs_typ_3v6_125 | 67.6 | amplifier_a TAIL-VSS | 63.1 | 3.5 | cascode_bias | 2.3 | N3 |
-| ss_bcs_bcs_3v0_m40 | 62.4 | amplifier_a TAIL-VSS | 52.3 | 5.3 | amplifier_a | 1.1 | N3 |
-| ss_bcs_bcs_3v0_27 | 60.1 | amplifier_a TAIL-VSS | 51.3 | 3.8 | amplifier_a | 1.6 | N3 |
-| ss_bcs_bcs_3v0_125 | 57.5 | amplifier_a TAIL-VSS | 53.0 | 4.7 | cascode_bias | 4.3 | N3 |
-| ss_bcs_bcs_3v6_m40 | 63.0 | amplifier_a TAIL-VSS | 52.3 | 5.3 | amplifier_a | 0.7 | N3 |
-| ss_bcs_bcs_3v6_27 | 60.6 | amplifier_a TAIL-VSS | 51.3 | 3.8 | amplifier_a | 1.1 | N3 |
-| ss_bcs_bcs_3v6_125 | 58.0 | amplifier_a TAIL-VSS | 53.0 | 4.2 | cascode_bias | 3.0 | N3 |
-| ss_bcs_wcs_3v0_m40 | 74.4 | amplifier_a TAIL-VSS | 65.5 | 5.0 | amplifier_a | 0.8 | N3 |
-| ss_bcs_wcs_3v0_27 | 74.1 | amplifier_a TAIL-VSS | 66.5 | 3.5 | amplifier_a | 1.1 | N3 |
-| ss_bcs_wcs_3v0_125 | 75.3 | amplifier_a TAIL-VSS | 71.8 | 3.3 | cascode_bias | 2.6 | N3 |
-| ss_bcs_wcs_3v6_m40 | 74.9 | amplifier_a TAIL-VSS | 65.5 | 4.9 | amplifier_a | 0.5 | N3 |
-| ss_bcs_wcs_3v6_27 | 74.6 | amplifier_a TAIL-VSS | 66.5 | 3.5 | amplifier_a | 0.7 | N3 |
-| ss_bcs_wcs_3v6_125 | 75.9 | amplifier_a TAIL-VSS | 71.8 | 2.9 | cascode_bias | 1.8 | N3 |
-| ss_wcs_typ_3v0_m40 | 77.5 | amplifier_a TAIL-VSS | 68.1 | 5.1 | amplifier_a | 0.9 | N3 |
-| ss_wcs_typ_3v0_27 | 78.7 | amplifier_a TAIL-VSS | 70.6 | 3.7 | amplifier_a | 1.3 | N3 |
-| ss_wcs_typ_3v0_125 | 81.8 | amplifier_a TAIL-VSS | 77.7 | 3.9 | cascode_bias | 3.3 | N3 |
-| ss_wcs_typ_3v6_m40 | 78.0 | amplifier_a TAIL-VSS | 68.1 | 5.1 | amplifier_a | 0.6 | N3 |
-| ss_wcs_typ_3v6_27 | 79.3 | amplifier_a TAIL-VSS | 70.6 | 3.6 | amplifier_a | 0.9 | N3 |
-| ss_wcs_typ_3v6_125 | 82.3 | amplifier_a TAIL-VSS | 77.7 | 3.5 | cascode_bias | 2.3 | N3 |
-| ss_wcs_bcs_3v0_m40 | 71.1 | amplifier_a TAIL-VSS | 60.9 | 5.3 | amplifier_a | 1.1 | N3 |
-| ss_wcs_bcs_3v0_27 | 71.2 | amplifier_a TAIL-VSS | 62.4 | 3.8 | amplifier_a | 1.6 | N3 |
-| ss_wcs_bcs_3v0_125 | 72.2 | amplifier_a TAIL-VSS | 67.6 | 4.7 | cascode_bias | 4.3 | N3 |
-| ss_wcs_bcs_3v6_m40 | 71.6 | amplifier_a TAIL-VSS | 60.9 | 5.3 | amplifier_a | 0.7 | N3 |
-| ss_wcs_bcs_3v6_27 | 71.8 | amplifier_a TAIL-VSS | 62.4 | 3.8 | amplifier_a | 1.1 | N3 |
-| ss_wcs_bcs_3v6_125 | 72.8 | amplifier_a TAIL-VSS | 67.6 | 4.2 | cascode_bias | 3.0 | N3 |
-| ss_wcs_wcs_3v0_m40 | 83.0 | amplifier_a TAIL-VSS | 74.2 | 5.0 | amplifier_a | 0.8 | N3 |
-| ss_wcs_wcs_3v0_27 | 85.2 | amplifier_a TAIL-VSS | 77.7 | 3.5 | amplifier_a | 1.1 | N3 |
-| ss_wcs_wcs_3v0_125 | 90.0 | amplifier_a TAIL-VSS | 86.4 | 3.3 | cascode_bias | 2.6 | N3 |
-| ss_wcs_wcs_3v6_m40 | 83.5 | amplifier_a TAIL-VSS | 74.2 | 4.9 | amplifier_a | 0.5 | N3 |
-| ss_wcs_wcs_3v6_27 | 85.7 | amplifier_a TAIL-VSS | 77.7 | 3.5 | amplifier_a | 0.7 | N3 |
-| ss_wcs_wcs_3v6_125 | 90.5 | amplifier_a TAIL-VSS | 86.4 | 2.9 | cascode_bias | 1.8 | N3 |
-| ff_typ_typ_3v0_m40 | 153.3 | amplifier_a TAIL-VSS | 144.6 | 4.8 | amplifier_a | 0.8 | N3 |
-| ff_typ_typ_3v0_27 | 152.9 | amplifier_a TAIL-VSS | 147.7 | 3.0 | amplifier_a | 1.1 | N3 |
-| ff_typ_typ_3v0_125 | 153.9 | amplifier_a TAIL-VSS | 156.8 | 4.3 | tail_bias | 2.8 | N3 |
-| ff_typ_typ_3v6_m40 | 153.8 | amplifier_a TAIL-VSS | 144.6 | 4.8 | amplifier_a | 0.5 | N3 |
-| ff_typ_typ_3v6_27 | 153.4 | amplifier_a TAIL-VSS | 147.7 | 2.9 | amplifier_a | 0.7 | N3 |
-| ff_typ_typ_3v6_125 | 154.5 | amplifier_a TAIL-VSS | 156.8 | 4.3 | tail_bias | 1.9 | N3 |
-| ff_typ_bcs_3v0_m40 | 147.1 | amplifier_a TAIL-VSS | 137.7 | 5.0 | amplifier_a | 0.9 | N3 |
-| ff_typ_bcs_3v0_27 | 145.8 | amplifier_a TAIL-VSS | 140.0 | 3.1 | amplifier_a | 1.4 | N3 |
-| ff_typ_bcs_3v0_125 | 144.8 | amplifier_a TAIL-VSS | 147.6 | 4.6 | tail_bias | 3.7 | N3 |
-| ff_typ_bcs_3v6_m40 | 147.7 | amplifier_a TAIL-VSS | 137.7 | 5.0 | amplifier_a | 0.6 | N3 |
-| ff_typ_bcs_3v6_27 | 146.3 | amplifier_a TAIL-VSS | 140.0 | 3.1 | amplifier_a | 0.9 | N3 |
-| ff_typ_bcs_3v6_125 | 145.4 | amplifier_a TAIL-VSS | 147.6 | 4.6 | tail_bias | 2.6 | N3 |
-| ff_typ_wcs_3v0_m40 | 158.5 | amplifier_a TAIL-VSS | 150.5 | 4.6 | amplifier_a | 0.6 | N3 |
-| ff_typ_wcs_3v0_27 | 159.0 | amplifier_a TAIL-VSS | 154.3 | 2.8 | amplifier_a | 0.9 | N3 |
-| ff_typ_wcs_3v0_125 | 161.8 | amplifier_a TAIL-VSS | 164.9 | 4.0 | tail_bias | 2.1 | N3 |
-| ff_typ_wcs_3v6_m40 | 159.1 | amplifier_a TAIL-VSS | 150.5 | 4.6 | amplifier_a | 0.4 | N3 |
-| ff_typ_wcs_3v6_27 | 159.5 | amplifier_a TAIL-VSS | 154.3 | 2.8 | amplifier_a | 0.5 | N3 |
-| ff_typ_wcs_3v6_125 | 162.3 | amplifier_a TAIL-VSS | 164.9 | 4.0 | tail_bias | 1.4 | N3 |
-| ff_bcs_typ_3v0_m40 | 149.4 | amplifier_a TAIL-VSS | 140.7 | 4.8 | amplifier_a | 0.8 | N3 |
-| ff_bcs_typ_3v0_27 | 148.0 | amplifier_a TAIL-VSS | 142.7 | 3.0 | amplifier_a | 1.1 | N3 |
-| ff_bcs_typ_3v0_125 | 147.4 | amplifier_a TAIL-VSS | 150.3 | 4.3 | tail_bias | 2.8 | N3 |
-| ff_bcs_typ_3v6_m40 | 150.0 | amplifier_a TAIL-VSS | 140.7 | 4.8 | amplifier_a | 0.5 | N3 |
-| ff_bcs_typ_3v6_27 | 148.5 | amplifier_a TAIL-VSS | 142.7 | 3.0 | amplifier_a | 0.7 | N3 |
-| ff_bcs_typ_3v6_125 | 147.9 | amplifier_a TAIL-VSS | 150.3 | 4.3 | tail_bias | 1.9 | N3 |
-| ff_bcs_bcs_3v0_m40 | 143.3 | amplifier_a TAIL-VSS | 133.9 | 5.0 | amplifier_a | 0.9 | N3 |
-| ff_bcs_bcs_3v0_27 | 140.8 | amplifier_a TAIL-VSS | 135.0 | 3.1 | amplifier_a | 1.4 | N3 |
-| ff_bcs_bcs_3v0_125 | 138.2 | amplifier_a TAIL-VSS | 141.0 | 4.6 | tail_bias | 3.7 | N3 |
-| ff_bcs_bcs_3v6_m40 | 143.8 | amplifier_a TAIL-VSS | 133.9 | 5.0 | amplifier_a | 0.6 | N3 |
-| ff_bcs_bcs_3v6_27 | 141.3 | amplifier_a TAIL-VSS | 135.0 | 3.1 | amplifier_a | 0.9 | N3 |
-| ff_bcs_bcs_3v6_125 | 138.8 | amplifier_a TAIL-VSS | 141.0 | 4.6 | tail_bias | 2.6 | N3 |
-| ff_bcs_wcs_3v0_m40 | 154.7 | amplifier_a TAIL-VSS | 146.6 | 4.6 | amplifier_a | 0.6 | N3 |
-| ff_bcs_wcs_3v0_27 | 154.1 | amplifier_a TAIL-VSS | 149.4 | 2.9 | amplifier_a | 0.9 | N3 |
-| ff_bcs_wcs_3v0_125 | 155.2 | amplifier_a TAIL-VSS | 158.3 | 4.0 | tail_bias | 2.1 | N3 |
-| ff_bcs_wcs_3v6_m40 | 155.2 | amplifier_a TAIL-VSS | 146.6 | 4.6 | amplifier_a | 0.4 | N3 |
-| ff_bcs_wcs_3v6_27 | 154.6 | amplifier_a TAIL-VSS | 149.4 | 2.8 | amplifier_a | 0.5 | N3 |
-| ff_bcs_wcs_3v6_125 | 155.7 | amplifier_a TAIL-VSS | 158.3 | 4.0 | tail_bias | 1.4 | N3 |
-| ff_wcs_typ_3v0_m40 | 158.2 | amplifier_a TAIL-VSS | 149.6 | 4.8 | amplifier_a | 0.8 | N3 |
-| ff_wcs_typ_3v0_27 | 159.3 | amplifier_a TAIL-VSS | 154.1 | 2.9 | amplifier_a | 1.1 | N3 |
-| ff_wcs_typ_3v0_125 | 162.4 | amplifier_a TAIL-VSS | 165.3 | 4.3 | tail_bias | 2.8 | N3 |
-| ff_wcs_typ_3v6_m40 | 158.8 | amplifier_a TAIL-VSS | 149.6 | 4.8 | amplifier_a | 0.5 | N3 |
-| ff_wcs_typ_3v6_27 | 159.8 | amplifier_a TAIL-VSS | 154.1 | 2.9 | amplifier_a | 0.7 | N3 |
-| ff_wcs_typ_3v6_125 | 163.0 | amplifier_a TAIL-VSS | 165.3 | 4.3 | tail_bias | 1.9 | N3 |
-| ff_wcs_bcs_3v0_m40 | 152.1 | amplifier_a TAIL-VSS | 142.7 | 5.0 | amplifier_a | 0.9 | N3 |
-| ff_wcs_bcs_3v0_27 | 152.2 | amplifier_a TAIL-VSS | 146.4 | 3.1 | amplifier_a | 1.4 | N3 |
-| ff_wcs_bcs_3v0_125 | 153.3 | amplifier_a TAIL-VSS | 156.0 | 4.6 | tail_bias | 3.7 | N3 |
-| ff_wcs_bcs_3v6_m40 | 152.7 | amplifier_a TAIL-VSS | 142.7 | 5.0 | amplifier_a | 0.6 | N3 |
-| ff_wcs_bcs_3v6_27 | 152.7 | amplifier_a TAIL-VSS | 146.4 | 3.0 | amplifier_a | 0.9 | N3 |
-| ff_wcs_bcs_3v6_125 | 153.9 | amplifier_a TAIL-VSS | 156.0 | 4.6 | tail_bias | 2.6 | N3 |
-| ff_wcs_wcs_3v0_m40 | 163.5 | amplifier_a TAIL-VSS | 155.5 | 4.6 | amplifier_a | 0.6 | N3 |
-| ff_wcs_wcs_3v0_27 | 165.4 | amplifier_a TAIL-VSS | 160.7 | 2.8 | amplifier_a | 0.9 | N3 |
-| ff_wcs_wcs_3v0_125 | 170.2 | amplifier_a TAIL-VSS | 173.3 | 4.0 | tail_bias | 2.1 | N3 |
-| ff_wcs_wcs_3v6_m40 | 164.0 | amplifier_a TAIL-VSS | 155.5 | 4.6 | amplifier_a | 0.4 | N3 |
-| ff_wcs_wcs_3v6_27 | 165.9 | amplifier_a TAIL-VSS | 160.7 | 2.8 | amplifier_a | 0.5 | N3 |
-| ff_wcs_wcs_3v6_125 | 170.8 | amplifier_a TAIL-VSS | 173.3 | 4.0 | tail_bias | 1.4 | N3 |
-| sf_typ_typ_3v0_m40 | 92.2 | amplifier_a TAIL-VSS | 82.9 | 5.1 | amplifier_a | 0.8 | N3 |
-| sf_typ_typ_3v0_27 | 92.0 | amplifier_a TAIL-VSS | 84.1 | 3.6 | amplifier_a | 1.2 | N3 |
-| sf_typ_typ_3v0_125 | 93.0 | amplifier_a TAIL-VSS | 90.1 | 3.7 | cascode_bias | 3.0 | N3 |
-| sf_typ_typ_3v6_m40 | 92.7 | amplifier_a TAIL-VSS | 82.9 | 5.0 | amplifier_a | 0.5 | N3 |
-| sf_typ_typ_3v6_27 | 92.5 | amplifier_a TAIL-VSS | 84.1 | 3.6 | amplifier_a | 0.8 | N3 |
-| sf_typ_typ_3v6_125 | 93.5 | amplifier_a TAIL-VSS | 90.1 | 3.7 | tail_bias | 2.0 | N3 |
-| sf_typ_bcs_3v0_m40 | 85.9 | amplifier_a TAIL-VSS | 75.8 | 5.3 | amplifier_a | 1.0 | N3 |
-| sf_typ_bcs_3v0_27 | 84.6 | amplifier_a TAIL-VSS | 76.0 | 3.7 | amplifier_a | 1.4 | N3 |
-| sf_typ_bcs_3v0_125 | 83.5 | amplifier_a TAIL-VSS | 80.1 | 4.4 | cascode_bias | 3.9 | N3 |
-| sf_typ_bcs_3v6_m40 | 86.4 | amplifier_a TAIL-VSS | 75.8 | 5.2 | amplifier_a | 0.6 | N3 |
-| sf_typ_bcs_3v6_27 | 85.1 | amplifier_a TAIL-VSS | 76.0 | 3.7 | amplifier_a | 1.0 | N3 |
-| sf_typ_bcs_3v6_125 | 84.1 | amplifier_a TAIL-VSS | 80.1 | 4.0 | cascode_bias | 2.7 | N3 |
-| sf_typ_wcs_3v0_m40 | 97.7 | amplifier_a TAIL-VSS | 89.0 | 4.9 | amplifier_a | 0.7 | N3 |
-| sf_typ_wcs_3v0_27 | 98.4 | amplifier_a TAIL-VSS | 91.1 | 3.4 | amplifier_a | 1.0 | N3 |
-| sf_typ_wcs_3v0_125 | 101.2 | amplifier_a TAIL-VSS | 98.7 | 3.4 | tail_bias | 2.3 | N3 |
-| sf_typ_wcs_3v6_m40 | 98.2 | amplifier_a TAIL-VSS | 89.0 | 4.9 | amplifier_a | 0.4 | N3 |
-| sf_typ_wcs_3v6_27 | 98.9 | amplifier_a TAIL-VSS | 91.1 | 3.4 | amplifier_a | 0.6 | N3 |
-| sf_typ_wcs_3v6_125 | 101.6 | amplifier_a TAIL-VSS | 98.7 | 3.4 | tail_bias | 1.5 | N3 |
-| sf_bcs_typ_3v0_m40 | 88.4 | amplifier_a TAIL-VSS | 79.1 | 5.1 | amplifier_a | 0.8 | N3 |
-| sf_bcs_typ_3v0_27 | 87.1 | amplifier_a TAIL-VSS | 79.2 | 3.6 | amplifier_a | 1.2 | N3 |
-| sf_bcs_typ_3v0_125 | 86.6 | amplifier_a TAIL-VSS | 83.7 | 3.7 | cascode_bias | 3.0 | N3 |
-| sf_bcs_typ_3v6_m40 | 89.0 | amplifier_a TAIL-VSS | 79.1 | 5.0 | amplifier_a | 0.5 | N3 |
-| sf_bcs_typ_3v6_27 | 87.6 | amplifier_a TAIL-VSS | 79.2 | 3.6 | amplifier_a | 0.8 | N3 |
-| sf_bcs_typ_3v6_125 | 87.1 | amplifier_a TAIL-VSS | 83.7 | 3.7 | tail_bias | 2.0 | N3 |
-| sf_bcs_bcs_3v0_m40 | 82.1 | amplifier_a TAIL-VSS | 72.0 | 5.3 | amplifier_a | 1.0 | N3 |
-| sf_bcs_bcs_3v0_27 | 79.7 | amplifier_a TAIL-VSS | 71.1 | 3.7 | amplifier_a | 1.4 | N3 |
-| sf_bcs_bcs_3v0_125 | 77.1 | amplifier_a TAIL-VSS | 73.7 | 4.4 | cascode_bias | 3.9 | N3 |
-| sf_bcs_bcs_3v6_m40 | 82.6 | amplifier_a TAIL-VSS | 72.0 | 5.3 | amplifier_a | 0.6 | N3 |
-| sf_bcs_bcs_3v6_27 | 80.2 | amplifier_a TAIL-VSS | 71.1 | 3.7 | amplifier_a | 1.0 | N3 |
-| sf_bcs_bcs_3v6_125 | 77.6 | amplifier_a TAIL-VSS | 73.7 | 4.0 | cascode_bias | 2.7 | N3 |
-| sf_bcs_wcs_3v0_m40 | 93.9 | amplifier_a TAIL-VSS | 85.1 | 4.9 | amplifier_a | 0.7 | N3 |
-| sf_bcs_wcs_3v0_27 | 93.5 | amplifier_a TAIL-VSS | 86.2 | 3.4 | amplifier_a | 1.0 | N3 |
-| sf_bcs_wcs_3v0_125 | 94.7 | amplifier_a TAIL-VSS | 92.2 | 3.4 | tail_bias | 2.3 | N3 |
-| sf_bcs_wcs_3v6_m40 | 94.4 | amplifier_a TAIL-VSS | 85.1 | 4.9 | amplifier_a | 0.4 | N3 |
-| sf_bcs_wcs_3v6_27 | 94.0 | amplifier_a TAIL-VSS | 86.2 | 3.4 | amplifier_a | 0.6 | N3 |
-| sf_bcs_wcs_3v6_125 | 95.2 | amplifier_a TAIL-VSS | 92.2 | 3.4 | tail_bias | 1.5 | N3 |
-| sf_wcs_typ_3v0_m40 | 97.1 | amplifier_a TAIL-VSS | 87.8 | 5.0 | amplifier_a | 0.8 | N3 |
-| sf_wcs_typ_3v0_27 | 98.3 | amplifier_a TAIL-VSS | 90.4 | 3.6 | amplifier_a | 1.2 | N3 |
-| sf_wcs_typ_3v0_125 | 101.4 | amplifier_a TAIL-VSS | 98.4 | 3.7 | cascode_bias | 3.0 | N3 |
-| sf_wcs_typ_3v6_m40 | 97.6 | amplifier_a TAIL-VSS | 87.8 | 5.0 | amplifier_a | 0.5 | N3 |
-| sf_wcs_typ_3v6_27 | 98.8 | amplifier_a TAIL-VSS | 90.4 | 3.5 | amplifier_a | 0.8 | N3 |
-| sf_wcs_typ_3v6_125 | 101.9 | amplifier_a TAIL-VSS | 98.4 | 3.7 | tail_bias | 2.0 | N3 |
-| sf_wcs_bcs_3v0_m40 | 90.8 | amplifier_a TAIL-VSS | 80.8 | 5.2 | amplifier_a | 1.0 | N3 |
-| sf_wcs_bcs_3v0_27 | 90.9 | amplifier_a TAIL-VSS | 82.3 | 3.7 | amplifier_a | 1.4 | N3 |
-| sf_wcs_bcs_3v0_125 | 91.9 | amplifier_a TAIL-VSS | 88.5 | 4.4 | cascode_bias | 3.9 | N3 |
-| sf_wcs_bcs_3v6_m40 | 91.3 | amplifier_a TAIL-VSS | 80.8 | 5.2 | amplifier_a | 0.6 | N3 |
-| sf_wcs_bcs_3v6_27 | 91.4 | amplifier_a TAIL-VSS | 82.3 | 3.7 | amplifier_a | 1.0 | N3 |
-| sf_wcs_bcs_3v6_125 | 92.4 | amplifier_a TAIL-VSS | 88.5 | 4.0 | cascode_bias | 2.7 | N3 |
-| sf_wcs_wcs_3v0_m40 | 102.6 | amplifier_a TAIL-VSS | 93.9 | 4.9 | amplifier_a | 0.7 | N3 |
-| sf_wcs_wcs_3v0_27 | 104.7 | amplifier_a TAIL-VSS | 97.4 | 3.4 | amplifier_a | 1.0 | N3 |
-| sf_wcs_wcs_3v0_125 | 109.5 | amplifier_a TAIL-VSS | 107.0 | 3.4 | tail_bias | 2.3 | N3 |
-| sf_wcs_wcs_3v6_m40 | 103.1 | amplifier_a TAIL-VSS | 93.9 | 4.9 | amplifier_a | 0.4 | N3 |
-| sf_wcs_wcs_3v6_27 | 105.2 | amplifier_a TAIL-VSS | 97.4 | 3.4 | amplifier_a | 0.6 | N3 |
-| sf_wcs_wcs_3v6_125 | 110.0 | amplifier_a TAIL-VSS | 107.0 | 3.4 | tail_bias | 1.5 | N3 |
-| fs_typ_typ_3v0_m40 | 132.4 | amplifier_a TAIL-VSS | 123.6 | 4.9 | amplifier_a | 0.9 | N3 |
-| fs_typ_typ_3v0_27 | 132.1 | amplifier_a TAIL-VSS | 124.7 | 3.4 | amplifier_a | 1.2 | N3 |
-| fs_typ_typ_3v0_125 | 133.1 | amplifier_a TAIL-VSS | 133.6 | 3.6 | cascode_bias | 3.1 | N3 |
-| fs_typ_typ_3v6_m40 | 133.0 | amplifier_a TAIL-VSS | 123.6 | 4.9 | amplifier_a | 0.5 | N3 |
-| fs_typ_typ_3v6_27 | 132.6 | amplifier_a TAIL-VSS | 124.7 | 3.4 | amplifier_a | 0.8 | N3 |
-| fs_typ_typ_3v6_125 | 133.7 | amplifier_a TAIL-VSS | 133.6 | 3.2 | cascode_bias | 2.1 | N3 |
-| fs_typ_bcs_3v0_m40 | 126.2 | amplifier_a TAIL-VSS | 116.7 | 5.1 | amplifier_a | 1.0 | N3 |
-| fs_typ_bcs_3v0_27 | 124.8 | amplifier_a TAIL-VSS | 116.8 | 3.6 | amplifier_a | 1.5 | N3 |
-| fs_typ_bcs_3v0_125 | 123.8 | amplifier_a TAIL-VSS | 124.1 | 4.4 | cascode_bias | 4.1 | N3 |
-| fs_typ_bcs_3v6_m40 | 126.8 | amplifier_a TAIL-VSS | 116.7 | 5.1 | amplifier_a | 0.7 | N3 |
-| fs_typ_bcs_3v6_27 | 125.4 | amplifier_a TAIL-VSS | 116.8 | 3.6 | amplifier_a | 1.0 | N3 |
-| fs_typ_bcs_3v6_125 | 124.4 | amplifier_a TAIL-VSS | 124.1 | 3.9 | cascode_bias | 2.8 | N3 |
-| fs_typ_wcs_3v0_m40 | 137.7 | amplifier_a TAIL-VSS | 129.5 | 4.7 | amplifier_a | 0.7 | N3 |
-| fs_typ_wcs_3v0_27 | 138.3 | amplifier_a TAIL-VSS | 131.6 | 3.3 | amplifier_a | 1.0 | N3 |
-| fs_typ_wcs_3v0_125 | 141.0 | amplifier_a TAIL-VSS | 141.9 | 3.0 | cascode_bias | 2.4 | N3 |
-| fs_typ_wcs_3v6_m40 | 138.3 | amplifier_a TAIL-VSS | 129.5 | 4.7 | amplifier_a | 0.4 | N3 |
-| fs_typ_wcs_3v6_27 | 138.8 | amplifier_a TAIL-VSS | 131.6 | 3.3 | amplifier_a | 0.6 | N3 |
-| fs_typ_wcs_3v6_125 | 141.6 | amplifier_a TAIL-VSS | 141.9 | 3.0 | tail_bias | 1.6 | N3 |
-| fs_bcs_typ_3v0_m40 | 128.6 | amplifier_a TAIL-VSS | 119.7 | 4.9 | amplifier_a | 0.8 | N3 |
-| fs_bcs_typ_3v0_27 | 127.1 | amplifier_a TAIL-VSS | 119.8 | 3.4 | amplifier_a | 1.2 | N3 |
-| fs_bcs_typ_3v0_125 | 126.6 | amplifier_a TAIL-VSS | 127.1 | 3.6 | cascode_bias | 3.1 | N3 |
-| fs_bcs_typ_3v6_m40 | 129.1 | amplifier_a TAIL-VSS | 119.7 | 4.9 | amplifier_a | 0.5 | N3 |
-| fs_bcs_typ_3v6_27 | 127.7 | amplifier_a TAIL-VSS | 119.8 | 3.4 | amplifier_a | 0.8 | N3 |
-| fs_bcs_typ_3v6_125 | 127.1 | amplifier_a TAIL-VSS | 127.1 | 3.2 | cascode_bias | 2.1 | N3 |
-| fs_bcs_bcs_3v0_m40 | 122.3 | amplifier_a TAIL-VSS | 112.8 | 5.1 | amplifier_a | 1.0 | N3 |
-| fs_bcs_bcs_3v0_27 | 119.9 | amplifier_a TAIL-VSS | 111.9 | 3.6 | amplifier_a | 1.5 | N3 |
-| fs_bcs_bcs_3v0_125 | 117.3 | amplifier_a TAIL-VSS | 117.6 | 4.4 | cascode_bias | 4.1 | N3 |
-| fs_bcs_bcs_3v6_m40 | 122.9 | amplifier_a TAIL-VSS | 112.8 | 5.1 | amplifier_a | 0.7 | N3 |
-| fs_bcs_bcs_3v6_27 | 120.5 | amplifier_a TAIL-VSS | 111.9 | 3.6 | amplifier_a | 1.0 | N3 |
-| fs_bcs_bcs_3v6_125 | 117.9 | amplifier_a TAIL-VSS | 117.6 | 3.9 | cascode_bias | 2.8 | N3 |
-| fs_bcs_wcs_3v0_m40 | 133.9 | amplifier_a TAIL-VSS | 125.7 | 4.7 | amplifier_a | 0.7 | N3 |
-| fs_bcs_wcs_3v0_27 | 133.4 | amplifier_a TAIL-VSS | 126.7 | 3.3 | amplifier_a | 1.0 | N3 |
-| fs_bcs_wcs_3v0_125 | 134.5 | amplifier_a TAIL-VSS | 135.4 | 3.0 | cascode_bias | 2.4 | N3 |
-| fs_bcs_wcs_3v6_m40 | 134.5 | amplifier_a TAIL-VSS | 125.7 | 4.7 | amplifier_a | 0.4 | N3 |
-| fs_bcs_wcs_3v6_27 | 133.9 | amplifier_a TAIL-VSS | 126.7 | 3.3 | amplifier_a | 0.6 | N3 |
-| fs_bcs_wcs_3v6_125 | 135.1 | amplifier_a TAIL-VSS | 135.4 | 3.0 | tail_bias | 1.6 | N3 |
-| fs_wcs_typ_3v0_m40 | 137.3 | amplifier_a TAIL-VSS | 128.6 | 4.9 | amplifier_a | 0.9 | N3 |
-| fs_wcs_typ_3v0_27 | 138.4 | amplifier_a TAIL-VSS | 131.1 | 3.4 | amplifier_a | 1.2 | N3 |
-| fs_wcs_typ_3v0_125 | 141.5 | amplifier_a TAIL-VSS | 142.1 | 3.6 | cascode_bias | 3.1 | N3 |
-| fs_wcs_typ_3v6_m40 | 137.9 | amplifier_a TAIL-VSS | 128.6 | 4.9 | amplifier_a | 0.5 | N3 |
-| fs_wcs_typ_3v6_27 | 139.0 | amplifier_a TAIL-VSS | 131.1 | 3.4 | amplifier_a | 0.8 | N3 |
-| fs_wcs_typ_3v6_125 | 142.1 | amplifier_a TAIL-VSS | 142.1 | 3.2 | cascode_bias | 2.1 | N3 |
-| fs_wcs_bcs_3v0_m40 | 131.1 | amplifier_a TAIL-VSS | 121.7 | 5.1 | amplifier_a | 1.0 | N3 |
-| fs_wcs_bcs_3v0_27 | 131.2 | amplifier_a TAIL-VSS | 123.2 | 3.6 | amplifier_a | 1.5 | N3 |
-| fs_wcs_bcs_3v0_125 | 132.3 | amplifier_a TAIL-VSS | 132.5 | 4.4 | cascode_bias | 4.1 | N3 |
-| fs_wcs_bcs_3v6_m40 | 131.7 | amplifier_a TAIL-VSS | 121.7 | 5.1 | amplifier_a | 0.7 | N3 |
-| fs_wcs_bcs_3v6_27 | 131.8 | amplifier_a TAIL-VSS | 123.2 | 3.5 | amplifier_a | 1.0 | N3 |
-| fs_wcs_bcs_3v6_125 | 132.9 | amplifier_a TAIL-VSS | 132.5 | 3.9 | cascode_bias | 2.8 | N3 |
-| fs_wcs_wcs_3v0_m40 | 142.7 | amplifier_a TAIL-VSS | 134.5 | 4.7 | amplifier_a | 0.7 | N3 |
-| fs_wcs_wcs_3v0_27 | 144.6 | amplifier_a TAIL-VSS | 138.0 | 3.3 | amplifier_a | 1.0 | N3 |
-| fs_wcs_wcs_3v0_125 | 149.4 | amplifier_a TAIL-VSS | 150.3 | 3.0 | cascode_bias | 2.4 | N3 |
-| fs_wcs_wcs_3v6_m40 | 143.2 | amplifier_a TAIL-VSS | 134.5 | 4.7 | amplifier_a | 0.4 | N3 |
-| fs_wcs_wcs_3v6_27 | 145.2 | amplifier_a TAIL-VSS | 138.0 | 3.3 | amplifier_a | 0.6 | N3 |
-| fs_wcs_wcs_3v6_125 | 150.0 | amplifier_a TAIL-VSS | 150.3 | 3.0 | tail_bias | 1.6 | N3 |
-| tt_typ_typ_3v3_27 | 111.8 | amplifier_a TAIL-VSS | 103.8 | 3.5 | amplifier_a | 1.0 | N3 |
+| tt_typ_typ_3v0_m40 | 111.0 | amplifier_a TAIL-VSS | 103.0 | 4.9 | amplifier_a | 0.8 | N3 |
+| tt_typ_typ_3v0_27 | 110.1 | amplifier_a TAIL-VSS | 103.5 | 3.5 | amplifier_a | 1.1 | N3 |
+| tt_typ_typ_3v0_125 | 110.2 | amplifier_a TAIL-VSS | 109.9 | 3.5 | cascode_bias | 2.8 | N3 |
+| tt_typ_typ_3v6_m40 | 111.2 | amplifier_a TAIL-VSS | 103.0 | 4.9 | amplifier_a | 0.5 | N3 |
+| tt_typ_typ_3v6_27 | 110.3 | amplifier_a TAIL-VSS | 103.5 | 3.4 | amplifier_a | 0.7 | N3 |
+| tt_typ_typ_3v6_125 | 110.4 | amplifier_a TAIL-VSS | 109.9 | 3.4 | tail_bias | 2.0 | N3 |
+| tt_typ_bcs_3v0_m40 | 104.8 | amplifier_a TAIL-VSS | 96.2 | 5.1 | amplifier_a | 1.0 | N3 |
+| tt_typ_bcs_3v0_27 | 103.0 | amplifier_a TAIL-VSS | 95.7 | 3.6 | amplifier_a | 1.4 | N3 |
+| tt_typ_bcs_3v0_125 | 101.1 | amplifier_a TAIL-VSS | 100.4 | 4.2 | cascode_bias | 3.7 | N3 |
+| tt_typ_bcs_3v6_m40 | 105.1 | amplifier_a TAIL-VSS | 96.2 | 5.1 | amplifier_a | 0.6 | N3 |
+| tt_typ_bcs_3v6_27 | 103.2 | amplifier_a TAIL-VSS | 95.7 | 3.6 | amplifier_a | 0.9 | N3 |
+| tt_typ_bcs_3v6_125 | 101.3 | amplifier_a TAIL-VSS | 100.4 | 3.8 | cascode_bias | 2.6 | N3 |
+| tt_typ_wcs_3v0_m40 | 116.2 | amplifier_a TAIL-VSS | 108.8 | 4.7 | amplifier_a | 0.7 | N3 |
+| tt_typ_wcs_3v0_27 | 116.2 | amplifier_a TAIL-VSS | 110.3 | 3.3 | amplifier_a | 0.9 | N3 |
+| tt_typ_wcs_3v0_125 | 118.0 | amplifier_a TAIL-VSS | 118.1 | 3.1 | tail_bias | 2.2 | N3 |
+| tt_typ_wcs_3v6_m40 | 116.4 | amplifier_a TAIL-VSS | 108.8 | 4.7 | amplifier_a | 0.4 | N3 |
+| tt_typ_wcs_3v6_27 | 116.4 | amplifier_a TAIL-VSS | 110.3 | 3.3 | amplifier_a | 0.6 | N3 |
+| tt_typ_wcs_3v6_125 | 118.2 | amplifier_a TAIL-VSS | 118.1 | 3.1 | tail_bias | 1.5 | N3 |
+| tt_bcs_typ_3v0_m40 | 107.3 | amplifier_a TAIL-VSS | 99.1 | 4.9 | amplifier_a | 0.8 | N3 |
+| tt_bcs_typ_3v0_27 | 105.4 | amplifier_a TAIL-VSS | 98.6 | 3.4 | amplifier_a | 1.1 | N3 |
+| tt_bcs_typ_3v0_125 | 103.9 | amplifier_a TAIL-VSS | 103.5 | 3.5 | cascode_bias | 2.8 | N3 |
+| tt_bcs_typ_3v6_m40 | 107.5 | amplifier_a TAIL-VSS | 99.1 | 4.9 | amplifier_a | 0.5 | N3 |
+| tt_bcs_typ_3v6_27 | 105.5 | amplifier_a TAIL-VSS | 98.6 | 3.4 | amplifier_a | 0.7 | N3 |
+| tt_bcs_typ_3v6_125 | 104.1 | amplifier_a TAIL-VSS | 103.5 | 3.4 | tail_bias | 2.0 | N3 |
+| tt_bcs_bcs_3v0_m40 | 101.2 | amplifier_a TAIL-VSS | 92.4 | 5.1 | amplifier_a | 0.9 | N3 |
+| tt_bcs_bcs_3v0_27 | 98.2 | amplifier_a TAIL-VSS | 90.9 | 3.6 | amplifier_a | 1.4 | N3 |
+| tt_bcs_bcs_3v0_125 | 94.8 | amplifier_a TAIL-VSS | 94.0 | 4.2 | cascode_bias | 3.7 | N3 |
+| tt_bcs_bcs_3v6_m40 | 101.4 | amplifier_a TAIL-VSS | 92.4 | 5.1 | amplifier_a | 0.6 | N3 |
+| tt_bcs_bcs_3v6_27 | 98.4 | amplifier_a TAIL-VSS | 90.9 | 3.6 | amplifier_a | 0.9 | N3 |
+| tt_bcs_bcs_3v6_125 | 95.0 | amplifier_a TAIL-VSS | 94.0 | 3.8 | cascode_bias | 2.6 | N3 |
+| tt_bcs_wcs_3v0_m40 | 112.5 | amplifier_a TAIL-VSS | 105.0 | 4.7 | amplifier_a | 0.7 | N3 |
+| tt_bcs_wcs_3v0_27 | 111.5 | amplifier_a TAIL-VSS | 105.4 | 3.3 | amplifier_a | 0.9 | N3 |
+| tt_bcs_wcs_3v0_125 | 111.7 | amplifier_a TAIL-VSS | 111.7 | 3.1 | tail_bias | 2.2 | N3 |
+| tt_bcs_wcs_3v6_m40 | 112.7 | amplifier_a TAIL-VSS | 105.0 | 4.7 | amplifier_a | 0.4 | N3 |
+| tt_bcs_wcs_3v6_27 | 111.7 | amplifier_a TAIL-VSS | 105.4 | 3.3 | amplifier_a | 0.6 | N3 |
+| tt_bcs_wcs_3v6_125 | 111.9 | amplifier_a TAIL-VSS | 111.7 | 3.1 | tail_bias | 1.5 | N3 |
+| tt_wcs_typ_3v0_m40 | 115.7 | amplifier_a TAIL-VSS | 107.9 | 4.9 | amplifier_a | 0.8 | N3 |
+| tt_wcs_typ_3v0_27 | 116.3 | amplifier_a TAIL-VSS | 109.8 | 3.5 | amplifier_a | 1.1 | N3 |
+| tt_wcs_typ_3v0_125 | 118.4 | amplifier_a TAIL-VSS | 118.2 | 3.5 | cascode_bias | 2.8 | N3 |
+| tt_wcs_typ_3v6_m40 | 116.0 | amplifier_a TAIL-VSS | 107.9 | 4.9 | amplifier_a | 0.5 | N3 |
+| tt_wcs_typ_3v6_27 | 116.5 | amplifier_a TAIL-VSS | 109.8 | 3.5 | amplifier_a | 0.7 | N3 |
+| tt_wcs_typ_3v6_125 | 118.6 | amplifier_a TAIL-VSS | 118.2 | 3.4 | tail_bias | 2.0 | N3 |
+| tt_wcs_bcs_3v0_m40 | 109.6 | amplifier_a TAIL-VSS | 101.1 | 5.1 | amplifier_a | 1.0 | N3 |
+| tt_wcs_bcs_3v0_27 | 109.1 | amplifier_a TAIL-VSS | 102.0 | 3.6 | amplifier_a | 1.4 | N3 |
+| tt_wcs_bcs_3v0_125 | 109.3 | amplifier_a TAIL-VSS | 108.7 | 4.2 | cascode_bias | 3.7 | N3 |
+| tt_wcs_bcs_3v6_m40 | 109.8 | amplifier_a TAIL-VSS | 101.1 | 5.1 | amplifier_a | 0.6 | N3 |
+| tt_wcs_bcs_3v6_27 | 109.4 | amplifier_a TAIL-VSS | 102.0 | 3.6 | amplifier_a | 0.9 | N3 |
+| tt_wcs_bcs_3v6_125 | 109.5 | amplifier_a TAIL-VSS | 108.7 | 3.8 | cascode_bias | 2.6 | N3 |
+| tt_wcs_wcs_3v0_m40 | 121.0 | amplifier_a TAIL-VSS | 113.7 | 4.7 | amplifier_a | 0.7 | N3 |
+| tt_wcs_wcs_3v0_27 | 122.4 | amplifier_a TAIL-VSS | 116.6 | 3.3 | amplifier_a | 0.9 | N3 |
+| tt_wcs_wcs_3v0_125 | 126.2 | amplifier_a TAIL-VSS | 126.5 | 3.1 | tail_bias | 2.2 | N3 |
+| tt_wcs_wcs_3v6_m40 | 121.2 | amplifier_a TAIL-VSS | 113.7 | 4.7 | amplifier_a | 0.4 | N3 |
+| tt_wcs_wcs_3v6_27 | 122.6 | amplifier_a TAIL-VSS | 116.6 | 3.3 | amplifier_a | 0.6 | N3 |
+| tt_wcs_wcs_3v6_125 | 126.4 | amplifier_a TAIL-VSS | 126.5 | 3.1 | tail_bias | 1.5 | N3 |
+| ss_typ_typ_3v0_m40 | 71.8 | amplifier_a TAIL-VSS | 63.4 | 5.1 | amplifier_a | 0.9 | N3 |
+| ss_typ_typ_3v0_27 | 71.1 | amplifier_a TAIL-VSS | 64.0 | 3.6 | amplifier_a | 1.3 | N3 |
+| ss_typ_typ_3v0_125 | 71.3 | amplifier_a TAIL-VSS | 68.5 | 3.7 | cascode_bias | 3.1 | N3 |
+| ss_typ_typ_3v6_m40 | 72.0 | amplifier_a TAIL-VSS | 63.4 | 5.1 | amplifier_a | 0.6 | N3 |
+| ss_typ_typ_3v6_27 | 71.3 | amplifier_a TAIL-VSS | 64.0 | 3.6 | amplifier_a | 0.8 | N3 |
+| ss_typ_typ_3v6_125 | 71.5 | amplifier_a TAIL-VSS | 68.5 | 3.4 | cascode_bias | 2.1 | N3 |
+| ss_typ_bcs_3v0_m40 | 65.6 | amplifier_a TAIL-VSS | 56.5 | 5.3 | amplifier_a | 1.0 | N3 |
+| ss_typ_bcs_3v0_27 | 63.8 | amplifier_a TAIL-VSS | 56.1 | 3.8 | amplifier_a | 1.5 | N3 |
+| ss_typ_bcs_3v0_125 | 61.9 | amplifier_a TAIL-VSS | 58.6 | 4.5 | cascode_bias | 4.0 | N3 |
+| ss_typ_bcs_3v6_m40 | 65.8 | amplifier_a TAIL-VSS | 56.5 | 5.3 | amplifier_a | 0.7 | N3 |
+| ss_typ_bcs_3v6_27 | 64.0 | amplifier_a TAIL-VSS | 56.1 | 3.7 | amplifier_a | 1.0 | N3 |
+| ss_typ_bcs_3v6_125 | 62.1 | amplifier_a TAIL-VSS | 58.6 | 4.0 | cascode_bias | 2.8 | N3 |
+| ss_typ_wcs_3v0_m40 | 77.2 | amplifier_a TAIL-VSS | 69.3 | 4.9 | amplifier_a | 0.7 | N3 |
+| ss_typ_wcs_3v0_27 | 77.4 | amplifier_a TAIL-VSS | 70.9 | 3.5 | amplifier_a | 1.0 | N3 |
+| ss_typ_wcs_3v0_125 | 79.3 | amplifier_a TAIL-VSS | 77.0 | 3.1 | cascode_bias | 2.4 | N3 |
+| ss_typ_wcs_3v6_m40 | 77.4 | amplifier_a TAIL-VSS | 69.3 | 4.9 | amplifier_a | 0.5 | N3 |
+| ss_typ_wcs_3v6_27 | 77.6 | amplifier_a TAIL-VSS | 70.9 | 3.5 | amplifier_a | 0.7 | N3 |
+| ss_typ_wcs_3v6_125 | 79.5 | amplifier_a TAIL-VSS | 77.0 | 2.8 | cascode_bias | 1.6 | N3 |
+| ss_bcs_typ_3v0_m40 | 68.2 | amplifier_a TAIL-VSS | 59.6 | 5.1 | amplifier_a | 0.9 | N3 |
+| ss_bcs_typ_3v0_27 | 66.4 | amplifier_a TAIL-VSS | 59.2 | 3.6 | amplifier_a | 1.2 | N3 |
+| ss_bcs_typ_3v0_125 | 65.0 | amplifier_a TAIL-VSS | 62.1 | 3.7 | cascode_bias | 3.1 | N3 |
+| ss_bcs_typ_3v6_m40 | 68.4 | amplifier_a TAIL-VSS | 59.6 | 5.0 | amplifier_a | 0.6 | N3 |
+| ss_bcs_typ_3v6_27 | 66.6 | amplifier_a TAIL-VSS | 59.2 | 3.6 | amplifier_a | 0.8 | N3 |
+| ss_bcs_typ_3v6_125 | 65.2 | amplifier_a TAIL-VSS | 62.1 | 3.3 | cascode_bias | 2.1 | N3 |
+| ss_bcs_bcs_3v0_m40 | 61.9 | amplifier_a TAIL-VSS | 52.7 | 5.3 | amplifier_a | 1.0 | N3 |
+| ss_bcs_bcs_3v0_27 | 59.1 | amplifier_a TAIL-VSS | 51.2 | 3.8 | amplifier_a | 1.5 | N3 |
+| ss_bcs_bcs_3v0_125 | 55.7 | amplifier_a TAIL-VSS | 52.3 | 4.4 | cascode_bias | 4.0 | N3 |
+| ss_bcs_bcs_3v6_m40 | 62.1 | amplifier_a TAIL-VSS | 52.7 | 5.2 | amplifier_a | 0.7 | N3 |
+| ss_bcs_bcs_3v6_27 | 59.3 | amplifier_a TAIL-VSS | 51.2 | 3.7 | amplifier_a | 1.0 | N3 |
+| ss_bcs_bcs_3v6_125 | 55.9 | amplifier_a TAIL-VSS | 52.3 | 4.0 | cascode_bias | 2.8 | N3 |
+| ss_bcs_wcs_3v0_m40 | 73.6 | amplifier_a TAIL-VSS | 65.6 | 4.9 | amplifier_a | 0.7 | N3 |
+| ss_bcs_wcs_3v0_27 | 72.7 | amplifier_a TAIL-VSS | 66.1 | 3.5 | amplifier_a | 1.0 | N3 |
+| ss_bcs_wcs_3v0_125 | 73.1 | amplifier_a TAIL-VSS | 70.6 | 3.1 | cascode_bias | 2.4 | N3 |
+| ss_bcs_wcs_3v6_m40 | 73.8 | amplifier_a TAIL-VSS | 65.6 | 4.9 | amplifier_a | 0.5 | N3 |
+| ss_bcs_wcs_3v6_27 | 72.9 | amplifier_a TAIL-VSS | 66.1 | 3.5 | amplifier_a | 0.6 | N3 |
+| ss_bcs_wcs_3v6_125 | 73.2 | amplifier_a TAIL-VSS | 70.6 | 2.8 | cascode_bias | 1.6 | N3 |
+| ss_wcs_typ_3v0_m40 | 76.6 | amplifier_a TAIL-VSS | 68.3 | 5.1 | amplifier_a | 0.9 | N3 |
+| ss_wcs_typ_3v0_27 | 77.2 | amplifier_a TAIL-VSS | 70.3 | 3.6 | amplifier_a | 1.3 | N3 |
+| ss_wcs_typ_3v0_125 | 79.4 | amplifier_a TAIL-VSS | 76.7 | 3.8 | cascode_bias | 3.1 | N3 |
+| ss_wcs_typ_3v6_m40 | 76.8 | amplifier_a TAIL-VSS | 68.3 | 5.1 | amplifier_a | 0.6 | N3 |
+| ss_wcs_typ_3v6_27 | 77.4 | amplifier_a TAIL-VSS | 70.3 | 3.6 | amplifier_a | 0.8 | N3 |
+| ss_wcs_typ_3v6_125 | 79.6 | amplifier_a TAIL-VSS | 76.7 | 3.4 | cascode_bias | 2.1 | N3 |
+| ss_wcs_bcs_3v0_m40 | 70.3 | amplifier_a TAIL-VSS | 61.3 | 5.3 | amplifier_a | 1.0 | N3 |
+| ss_wcs_bcs_3v0_27 | 69.9 | amplifier_a TAIL-VSS | 62.3 | 3.8 | amplifier_a | 1.5 | N3 |
+| ss_wcs_bcs_3v0_125 | 70.0 | amplifier_a TAIL-VSS | 66.9 | 4.5 | cascode_bias | 4.0 | N3 |
+| ss_wcs_bcs_3v6_m40 | 70.5 | amplifier_a TAIL-VSS | 61.3 | 5.3 | amplifier_a | 0.7 | N3 |
+| ss_wcs_bcs_3v6_27 | 70.1 | amplifier_a TAIL-VSS | 62.3 | 3.8 | amplifier_a | 1.0 | N3 |
+| ss_wcs_bcs_3v6_125 | 70.3 | amplifier_a TAIL-VSS | 66.9 | 4.1 | cascode_bias | 2.8 | N3 |
+| ss_wcs_wcs_3v0_m40 | 81.9 | amplifier_a TAIL-VSS | 74.2 | 4.9 | amplifier_a | 0.8 | N3 |
+| ss_wcs_wcs_3v0_27 | 83.5 | amplifier_a TAIL-VSS | 77.2 | 3.5 | amplifier_a | 1.0 | N3 |
+| ss_wcs_wcs_3v0_125 | 87.4 | amplifier_a TAIL-VSS | 85.2 | 3.2 | cascode_bias | 2.4 | N3 |
+| ss_wcs_wcs_3v6_m40 | 82.1 | amplifier_a TAIL-VSS | 74.2 | 4.9 | amplifier_a | 0.5 | N3 |
+| ss_wcs_wcs_3v6_27 | 83.7 | amplifier_a TAIL-VSS | 77.2 | 3.5 | amplifier_a | 0.7 | N3 |
+| ss_wcs_wcs_3v6_125 | 87.6 | amplifier_a TAIL-VSS | 85.2 | 2.8 | cascode_bias | 1.6 | N3 |
+| ff_typ_typ_3v0_m40 | 152.5 | amplifier_a TAIL-VSS | 144.9 | 4.7 | amplifier_a | 0.7 | N3 |
+| ff_typ_typ_3v0_27 | 151.5 | amplifier_a TAIL-VSS | 147.4 | 3.0 | amplifier_a | 1.0 | N3 |
+| ff_typ_typ_3v0_125 | 151.6 | amplifier_a TAIL-VSS | 156.0 | 4.2 | tail_bias | 2.6 | N3 |
+| ff_typ_typ_3v6_m40 | 152.7 | amplifier_a TAIL-VSS | 144.9 | 4.7 | amplifier_a | 0.4 | N3 |
+| ff_typ_typ_3v6_27 | 151.7 | amplifier_a TAIL-VSS | 147.4 | 3.0 | amplifier_a | 0.7 | N3 |
+| ff_typ_typ_3v6_125 | 151.8 | amplifier_a TAIL-VSS | 156.0 | 4.2 | tail_bias | 1.8 | N3 |
+| ff_typ_bcs_3v0_m40 | 146.5 | amplifier_a TAIL-VSS | 138.3 | 4.9 | amplifier_a | 0.9 | N3 |
+| ff_typ_bcs_3v0_27 | 144.6 | amplifier_a TAIL-VSS | 139.9 | 3.1 | amplifier_a | 1.3 | N3 |
+| ff_typ_bcs_3v0_125 | 142.7 | amplifier_a TAIL-VSS | 147.0 | 4.5 | tail_bias | 3.4 | N3 |
+| ff_typ_bcs_3v6_m40 | 146.7 | amplifier_a TAIL-VSS | 138.3 | 4.9 | amplifier_a | 0.6 | N3 |
+| ff_typ_bcs_3v6_27 | 144.8 | amplifier_a TAIL-VSS | 139.9 | 3.1 | amplifier_a | 0.8 | N3 |
+| ff_typ_bcs_3v6_125 | 142.9 | amplifier_a TAIL-VSS | 147.0 | 4.5 | tail_bias | 2.4 | N3 |
+| ff_typ_wcs_3v0_m40 | 157.6 | amplifier_a TAIL-VSS | 150.7 | 4.5 | amplifier_a | 0.6 | N3 |
+| ff_typ_wcs_3v0_27 | 157.5 | amplifier_a TAIL-VSS | 153.8 | 2.9 | amplifier_a | 0.8 | N3 |
+| ff_typ_wcs_3v0_125 | 159.3 | amplifier_a TAIL-VSS | 163.9 | 3.9 | tail_bias | 1.9 | N3 |
+| ff_typ_wcs_3v6_m40 | 157.8 | amplifier_a TAIL-VSS | 150.7 | 4.5 | amplifier_a | 0.4 | N3 |
+| ff_typ_wcs_3v6_27 | 157.7 | amplifier_a TAIL-VSS | 153.8 | 2.9 | amplifier_a | 0.5 | N3 |
+| ff_typ_wcs_3v6_125 | 159.4 | amplifier_a TAIL-VSS | 163.9 | 3.9 | tail_bias | 1.3 | N3 |
+| ff_bcs_typ_3v0_m40 | 148.8 | amplifier_a TAIL-VSS | 141.1 | 4.7 | amplifier_a | 0.7 | N3 |
+| ff_bcs_typ_3v0_27 | 146.7 | amplifier_a TAIL-VSS | 142.5 | 3.0 | amplifier_a | 1.0 | N3 |
+| ff_bcs_typ_3v0_125 | 145.3 | amplifier_a TAIL-VSS | 149.5 | 4.2 | tail_bias | 2.5 | N3 |
+| ff_bcs_typ_3v6_m40 | 149.0 | amplifier_a TAIL-VSS | 141.1 | 4.7 | amplifier_a | 0.4 | N3 |
+| ff_bcs_typ_3v6_27 | 146.9 | amplifier_a TAIL-VSS | 142.5 | 3.0 | amplifier_a | 0.6 | N3 |
+| ff_bcs_typ_3v6_125 | 145.4 | amplifier_a TAIL-VSS | 149.5 | 4.2 | tail_bias | 1.8 | N3 |
+| ff_bcs_bcs_3v0_m40 | 142.8 | amplifier_a TAIL-VSS | 134.4 | 4.9 | amplifier_a | 0.9 | N3 |
+| ff_bcs_bcs_3v0_27 | 139.8 | amplifier_a TAIL-VSS | 135.0 | 3.1 | amplifier_a | 1.3 | N3 |
+| ff_bcs_bcs_3v0_125 | 136.4 | amplifier_a TAIL-VSS | 140.5 | 4.5 | tail_bias | 3.4 | N3 |
+| ff_bcs_bcs_3v6_m40 | 143.0 | amplifier_a TAIL-VSS | 134.4 | 4.9 | amplifier_a | 0.5 | N3 |
+| ff_bcs_bcs_3v6_27 | 140.0 | amplifier_a TAIL-VSS | 135.0 | 3.1 | amplifier_a | 0.8 | N3 |
+| ff_bcs_bcs_3v6_125 | 136.6 | amplifier_a TAIL-VSS | 140.5 | 4.5 | tail_bias | 2.4 | N3 |
+| ff_bcs_wcs_3v0_m40 | 153.9 | amplifier_a TAIL-VSS | 146.8 | 4.5 | amplifier_a | 0.6 | N3 |
+| ff_bcs_wcs_3v0_27 | 152.7 | amplifier_a TAIL-VSS | 148.9 | 2.9 | amplifier_a | 0.8 | N3 |
+| ff_bcs_wcs_3v0_125 | 152.9 | amplifier_a TAIL-VSS | 157.4 | 3.9 | tail_bias | 1.9 | N3 |
+| ff_bcs_wcs_3v6_m40 | 154.1 | amplifier_a TAIL-VSS | 146.8 | 4.5 | amplifier_a | 0.3 | N3 |
+| ff_bcs_wcs_3v6_27 | 152.9 | amplifier_a TAIL-VSS | 148.9 | 2.9 | amplifier_a | 0.5 | N3 |
+| ff_bcs_wcs_3v6_125 | 153.0 | amplifier_a TAIL-VSS | 157.4 | 3.9 | tail_bias | 1.3 | N3 |
+| ff_wcs_typ_3v0_m40 | 157.3 | amplifier_a TAIL-VSS | 149.9 | 4.8 | amplifier_a | 0.7 | N3 |
+| ff_wcs_typ_3v0_27 | 157.8 | amplifier_a TAIL-VSS | 153.8 | 3.0 | amplifier_a | 1.0 | N3 |
+| ff_wcs_typ_3v0_125 | 159.9 | amplifier_a TAIL-VSS | 164.5 | 4.2 | tail_bias | 2.6 | N3 |
+| ff_wcs_typ_3v6_m40 | 157.6 | amplifier_a TAIL-VSS | 149.9 | 4.7 | amplifier_a | 0.4 | N3 |
+| ff_wcs_typ_3v6_27 | 158.0 | amplifier_a TAIL-VSS | 153.8 | 3.0 | amplifier_a | 0.7 | N3 |
+| ff_wcs_typ_3v6_125 | 160.1 | amplifier_a TAIL-VSS | 164.5 | 4.2 | tail_bias | 1.8 | N3 |
+| ff_wcs_bcs_3v0_m40 | 151.4 | amplifier_a TAIL-VSS | 143.3 | 5.0 | amplifier_a | 0.9 | N3 |
+| ff_wcs_bcs_3v0_27 | 150.8 | amplifier_a TAIL-VSS | 146.3 | 3.1 | amplifier_a | 1.3 | N3 |
+| ff_wcs_bcs_3v0_125 | 151.0 | amplifier_a TAIL-VSS | 155.4 | 4.5 | tail_bias | 3.4 | N3 |
+| ff_wcs_bcs_3v6_m40 | 151.6 | amplifier_a TAIL-VSS | 143.3 | 5.0 | amplifier_a | 0.6 | N3 |
+| ff_wcs_bcs_3v6_27 | 151.0 | amplifier_a TAIL-VSS | 146.3 | 3.1 | amplifier_a | 0.8 | N3 |
+| ff_wcs_bcs_3v6_125 | 151.2 | amplifier_a TAIL-VSS | 155.4 | 4.5 | tail_bias | 2.4 | N3 |
+| ff_wcs_wcs_3v0_m40 | 162.5 | amplifier_a TAIL-VSS | 155.6 | 4.6 | amplifier_a | 0.6 | N3 |
+| ff_wcs_wcs_3v0_27 | 163.8 | amplifier_a TAIL-VSS | 160.2 | 2.9 | amplifier_a | 0.8 | N3 |
+| ff_wcs_wcs_3v0_125 | 167.5 | amplifier_a TAIL-VSS | 172.4 | 3.9 | tail_bias | 1.9 | N3 |
+| ff_wcs_wcs_3v6_m40 | 162.7 | amplifier_a TAIL-VSS | 155.6 | 4.6 | amplifier_a | 0.4 | N3 |
+| ff_wcs_wcs_3v6_27 | 164.0 | amplifier_a TAIL-VSS | 160.2 | 2.9 | amplifier_a | 0.5 | N3 |
+| ff_wcs_wcs_3v6_125 | 167.7 | amplifier_a TAIL-VSS | 172.4 | 3.9 | tail_bias | 1.3 | N3 |
+| sf_typ_typ_3v0_m40 | 91.4 | amplifier_a TAIL-VSS | 83.1 | 5.0 | amplifier_a | 0.8 | N3 |
+| sf_typ_typ_3v0_27 | 90.6 | amplifier_a TAIL-VSS | 83.8 | 3.5 | amplifier_a | 1.1 | N3 |
+| sf_typ_typ_3v0_125 | 90.7 | amplifier_a TAIL-VSS | 89.1 | 3.6 | tail_bias | 2.7 | N3 |
+| sf_typ_typ_3v6_m40 | 91.6 | amplifier_a TAIL-VSS | 83.1 | 5.0 | amplifier_a | 0.5 | N3 |
+| sf_typ_typ_3v6_27 | 90.8 | amplifier_a TAIL-VSS | 83.8 | 3.5 | amplifier_a | 0.7 | N3 |
+| sf_typ_typ_3v6_125 | 90.9 | amplifier_a TAIL-VSS | 89.1 | 3.6 | tail_bias | 1.9 | N3 |
+| sf_typ_bcs_3v0_m40 | 85.2 | amplifier_a TAIL-VSS | 76.3 | 5.2 | amplifier_a | 0.9 | N3 |
+| sf_typ_bcs_3v0_27 | 83.4 | amplifier_a TAIL-VSS | 75.9 | 3.7 | amplifier_a | 1.4 | N3 |
+| sf_typ_bcs_3v0_125 | 81.5 | amplifier_a TAIL-VSS | 79.4 | 4.2 | cascode_bias | 3.6 | N3 |
+| sf_typ_bcs_3v6_m40 | 85.4 | amplifier_a TAIL-VSS | 76.3 | 5.2 | amplifier_a | 0.6 | N3 |
+| sf_typ_bcs_3v6_27 | 83.5 | amplifier_a TAIL-VSS | 75.9 | 3.7 | amplifier_a | 0.9 | N3 |
+| sf_typ_bcs_3v6_125 | 81.7 | amplifier_a TAIL-VSS | 79.4 | 3.9 | tail_bias | 2.5 | N3 |
+| sf_typ_wcs_3v0_m40 | 96.7 | amplifier_a TAIL-VSS | 89.1 | 4.8 | amplifier_a | 0.7 | N3 |
+| sf_typ_wcs_3v0_27 | 96.8 | amplifier_a TAIL-VSS | 90.6 | 3.4 | amplifier_a | 0.9 | N3 |
+| sf_typ_wcs_3v0_125 | 98.7 | amplifier_a TAIL-VSS | 97.5 | 3.3 | tail_bias | 2.1 | N3 |
+| sf_typ_wcs_3v6_m40 | 96.9 | amplifier_a TAIL-VSS | 89.1 | 4.8 | amplifier_a | 0.4 | N3 |
+| sf_typ_wcs_3v6_27 | 97.0 | amplifier_a TAIL-VSS | 90.6 | 3.4 | amplifier_a | 0.6 | N3 |
+| sf_typ_wcs_3v6_125 | 98.8 | amplifier_a TAIL-VSS | 97.5 | 3.3 | tail_bias | 1.4 | N3 |
+| sf_bcs_typ_3v0_m40 | 87.7 | amplifier_a TAIL-VSS | 79.3 | 5.0 | amplifier_a | 0.8 | N3 |
+| sf_bcs_typ_3v0_27 | 85.9 | amplifier_a TAIL-VSS | 78.9 | 3.5 | amplifier_a | 1.1 | N3 |
+| sf_bcs_typ_3v0_125 | 84.5 | amplifier_a TAIL-VSS | 82.7 | 3.6 | tail_bias | 2.7 | N3 |
+| sf_bcs_typ_3v6_m40 | 87.9 | amplifier_a TAIL-VSS | 79.3 | 5.0 | amplifier_a | 0.5 | N3 |
+| sf_bcs_typ_3v6_27 | 86.0 | amplifier_a TAIL-VSS | 78.9 | 3.5 | amplifier_a | 0.7 | N3 |
+| sf_bcs_typ_3v6_125 | 84.6 | amplifier_a TAIL-VSS | 82.7 | 3.6 | tail_bias | 1.9 | N3 |
+| sf_bcs_bcs_3v0_m40 | 81.5 | amplifier_a TAIL-VSS | 72.5 | 5.2 | amplifier_a | 0.9 | N3 |
+| sf_bcs_bcs_3v0_27 | 78.6 | amplifier_a TAIL-VSS | 71.0 | 3.7 | amplifier_a | 1.4 | N3 |
+| sf_bcs_bcs_3v0_125 | 75.2 | amplifier_a TAIL-VSS | 73.1 | 4.2 | cascode_bias | 3.6 | N3 |
+| sf_bcs_bcs_3v6_m40 | 81.7 | amplifier_a TAIL-VSS | 72.5 | 5.2 | amplifier_a | 0.6 | N3 |
+| sf_bcs_bcs_3v6_27 | 78.8 | amplifier_a TAIL-VSS | 71.0 | 3.6 | amplifier_a | 0.9 | N3 |
+| sf_bcs_bcs_3v6_125 | 75.4 | amplifier_a TAIL-VSS | 73.1 | 3.9 | tail_bias | 2.5 | N3 |
+| sf_bcs_wcs_3v0_m40 | 93.0 | amplifier_a TAIL-VSS | 85.2 | 4.8 | amplifier_a | 0.7 | N3 |
+| sf_bcs_wcs_3v0_27 | 92.1 | amplifier_a TAIL-VSS | 85.7 | 3.4 | amplifier_a | 0.9 | N3 |
+| sf_bcs_wcs_3v0_125 | 92.4 | amplifier_a TAIL-VSS | 91.1 | 3.3 | tail_bias | 2.1 | N3 |
+| sf_bcs_wcs_3v6_m40 | 93.2 | amplifier_a TAIL-VSS | 85.2 | 4.8 | amplifier_a | 0.4 | N3 |
+| sf_bcs_wcs_3v6_27 | 92.2 | amplifier_a TAIL-VSS | 85.7 | 3.4 | amplifier_a | 0.6 | N3 |
+| sf_bcs_wcs_3v6_125 | 92.5 | amplifier_a TAIL-VSS | 91.1 | 3.4 | tail_bias | 1.4 | N3 |
+| sf_wcs_typ_3v0_m40 | 96.1 | amplifier_a TAIL-VSS | 88.0 | 5.0 | amplifier_a | 0.8 | N3 |
+| sf_wcs_typ_3v0_27 | 96.7 | amplifier_a TAIL-VSS | 90.1 | 3.5 | amplifier_a | 1.1 | N3 |
+| sf_wcs_typ_3v0_125 | 98.9 | amplifier_a TAIL-VSS | 97.4 | 3.6 | tail_bias | 2.8 | N3 |
+| sf_wcs_typ_3v6_m40 | 96.3 | amplifier_a TAIL-VSS | 88.0 | 5.0 | amplifier_a | 0.5 | N3 |
+| sf_wcs_typ_3v6_27 | 96.9 | amplifier_a TAIL-VSS | 90.1 | 3.5 | amplifier_a | 0.7 | N3 |
+| sf_wcs_typ_3v6_125 | 99.1 | amplifier_a TAIL-VSS | 97.4 | 3.6 | tail_bias | 1.9 | N3 |
+| sf_wcs_bcs_3v0_m40 | 90.0 | amplifier_a TAIL-VSS | 81.2 | 5.2 | amplifier_a | 0.9 | N3 |
+| sf_wcs_bcs_3v0_27 | 89.5 | amplifier_a TAIL-VSS | 82.2 | 3.7 | amplifier_a | 1.4 | N3 |
+| sf_wcs_bcs_3v0_125 | 89.7 | amplifier_a TAIL-VSS | 87.7 | 4.2 | cascode_bias | 3.6 | N3 |
+| sf_wcs_bcs_3v6_m40 | 90.2 | amplifier_a TAIL-VSS | 81.2 | 5.2 | amplifier_a | 0.6 | N3 |
+| sf_wcs_bcs_3v6_27 | 89.7 | amplifier_a TAIL-VSS | 82.2 | 3.7 | amplifier_a | 0.9 | N3 |
+| sf_wcs_bcs_3v6_125 | 89.8 | amplifier_a TAIL-VSS | 87.7 | 3.9 | tail_bias | 2.5 | N3 |
+| sf_wcs_wcs_3v0_m40 | 101.5 | amplifier_a TAIL-VSS | 94.0 | 4.8 | amplifier_a | 0.7 | N3 |
+| sf_wcs_wcs_3v0_27 | 103.0 | amplifier_a TAIL-VSS | 96.9 | 3.4 | amplifier_a | 0.9 | N3 |
+| sf_wcs_wcs_3v0_125 | 106.8 | amplifier_a TAIL-VSS | 105.8 | 3.3 | tail_bias | 2.1 | N3 |
+| sf_wcs_wcs_3v6_m40 | 101.6 | amplifier_a TAIL-VSS | 94.0 | 4.8 | amplifier_a | 0.4 | N3 |
+| sf_wcs_wcs_3v6_27 | 103.1 | amplifier_a TAIL-VSS | 96.9 | 3.4 | amplifier_a | 0.6 | N3 |
+| sf_wcs_wcs_3v6_125 | 107.0 | amplifier_a TAIL-VSS | 105.8 | 3.3 | tail_bias | 1.4 | N3 |
+| fs_typ_typ_3v0_m40 | 131.7 | amplifier_a TAIL-VSS | 123.9 | 4.8 | amplifier_a | 0.8 | N3 |
+| fs_typ_typ_3v0_27 | 130.7 | amplifier_a TAIL-VSS | 124.5 | 3.4 | amplifier_a | 1.2 | N3 |
+| fs_typ_typ_3v0_125 | 130.8 | amplifier_a TAIL-VSS | 132.7 | 3.5 | cascode_bias | 2.9 | N3 |
+| fs_typ_typ_3v6_m40 | 131.9 | amplifier_a TAIL-VSS | 123.9 | 4.8 | amplifier_a | 0.5 | N3 |
+| fs_typ_typ_3v6_27 | 131.0 | amplifier_a TAIL-VSS | 124.5 | 3.4 | amplifier_a | 0.7 | N3 |
+| fs_typ_typ_3v6_125 | 131.1 | amplifier_a TAIL-VSS | 132.7 | 3.1 | tail_bias | 2.0 | N3 |
+| fs_typ_bcs_3v0_m40 | 125.6 | amplifier_a TAIL-VSS | 117.2 | 5.0 | amplifier_a | 1.0 | N3 |
+| fs_typ_bcs_3v0_27 | 123.7 | amplifier_a TAIL-VSS | 116.8 | 3.5 | amplifier_a | 1.4 | N3 |
+| fs_typ_bcs_3v0_125 | 121.8 | amplifier_a TAIL-VSS | 123.4 | 4.2 | cascode_bias | 3.8 | N3 |
+| fs_typ_bcs_3v6_m40 | 125.8 | amplifier_a TAIL-VSS | 117.2 | 5.0 | amplifier_a | 0.6 | N3 |
+| fs_typ_bcs_3v6_27 | 123.9 | amplifier_a TAIL-VSS | 116.8 | 3.5 | amplifier_a | 0.9 | N3 |
+| fs_typ_bcs_3v6_125 | 122.1 | amplifier_a TAIL-VSS | 123.4 | 3.8 | cascode_bias | 2.6 | N3 |
+| fs_typ_wcs_3v0_m40 | 136.9 | amplifier_a TAIL-VSS | 129.7 | 4.6 | amplifier_a | 0.7 | N3 |
+| fs_typ_wcs_3v0_27 | 136.8 | amplifier_a TAIL-VSS | 131.2 | 3.3 | amplifier_a | 1.0 | N3 |
+| fs_typ_wcs_3v0_125 | 138.6 | amplifier_a TAIL-VSS | 140.8 | 2.9 | tail_bias | 2.2 | N3 |
+| fs_typ_wcs_3v6_m40 | 137.1 | amplifier_a TAIL-VSS | 129.7 | 4.6 | amplifier_a | 0.4 | N3 |
+| fs_typ_wcs_3v6_27 | 137.0 | amplifier_a TAIL-VSS | 131.2 | 3.2 | amplifier_a | 0.6 | N3 |
+| fs_typ_wcs_3v6_125 | 138.8 | amplifier_a TAIL-VSS | 140.8 | 2.9 | tail_bias | 1.5 | N3 |
+| fs_bcs_typ_3v0_m40 | 128.0 | amplifier_a TAIL-VSS | 120.1 | 4.8 | amplifier_a | 0.8 | N3 |
+| fs_bcs_typ_3v0_27 | 126.0 | amplifier_a TAIL-VSS | 119.6 | 3.4 | amplifier_a | 1.2 | N3 |
+| fs_bcs_typ_3v0_125 | 124.5 | amplifier_a TAIL-VSS | 126.3 | 3.4 | cascode_bias | 2.9 | N3 |
+| fs_bcs_typ_3v6_m40 | 128.2 | amplifier_a TAIL-VSS | 120.1 | 4.8 | amplifier_a | 0.5 | N3 |
+| fs_bcs_typ_3v6_27 | 126.2 | amplifier_a TAIL-VSS | 119.6 | 3.4 | amplifier_a | 0.7 | N3 |
+| fs_bcs_typ_3v6_125 | 124.7 | amplifier_a TAIL-VSS | 126.3 | 3.1 | tail_bias | 2.0 | N3 |
+| fs_bcs_bcs_3v0_m40 | 121.9 | amplifier_a TAIL-VSS | 113.4 | 5.0 | amplifier_a | 1.0 | N3 |
+| fs_bcs_bcs_3v0_27 | 118.9 | amplifier_a TAIL-VSS | 111.9 | 3.5 | amplifier_a | 1.4 | N3 |
+| fs_bcs_bcs_3v0_125 | 115.5 | amplifier_a TAIL-VSS | 117.0 | 4.2 | cascode_bias | 3.8 | N3 |
+| fs_bcs_bcs_3v6_m40 | 122.1 | amplifier_a TAIL-VSS | 113.4 | 5.0 | amplifier_a | 0.6 | N3 |
+| fs_bcs_bcs_3v6_27 | 119.1 | amplifier_a TAIL-VSS | 111.9 | 3.5 | amplifier_a | 0.9 | N3 |
+| fs_bcs_bcs_3v6_125 | 115.7 | amplifier_a TAIL-VSS | 117.0 | 3.7 | cascode_bias | 2.6 | N3 |
+| fs_bcs_wcs_3v0_m40 | 133.2 | amplifier_a TAIL-VSS | 125.9 | 4.6 | amplifier_a | 0.7 | N3 |
+| fs_bcs_wcs_3v0_27 | 132.0 | amplifier_a TAIL-VSS | 126.2 | 3.2 | amplifier_a | 0.9 | N3 |
+| fs_bcs_wcs_3v0_125 | 132.2 | amplifier_a TAIL-VSS | 134.3 | 2.9 | tail_bias | 2.2 | N3 |
+| fs_bcs_wcs_3v6_m40 | 133.4 | amplifier_a TAIL-VSS | 125.9 | 4.6 | amplifier_a | 0.4 | N3 |
+| fs_bcs_wcs_3v6_27 | 132.2 | amplifier_a TAIL-VSS | 126.2 | 3.2 | amplifier_a | 0.6 | N3 |
+| fs_bcs_wcs_3v6_125 | 132.4 | amplifier_a TAIL-VSS | 134.3 | 2.9 | tail_bias | 1.5 | N3 |
+| fs_wcs_typ_3v0_m40 | 136.5 | amplifier_a TAIL-VSS | 128.9 | 4.8 | amplifier_a | 0.8 | N3 |
+| fs_wcs_typ_3v0_27 | 137.0 | amplifier_a TAIL-VSS | 130.8 | 3.4 | amplifier_a | 1.2 | N3 |
+| fs_wcs_typ_3v0_125 | 139.1 | amplifier_a TAIL-VSS | 141.1 | 3.5 | cascode_bias | 2.9 | N3 |
+| fs_wcs_typ_3v6_m40 | 136.7 | amplifier_a TAIL-VSS | 128.9 | 4.8 | amplifier_a | 0.5 | N3 |
+| fs_wcs_typ_3v6_27 | 137.2 | amplifier_a TAIL-VSS | 130.8 | 3.4 | amplifier_a | 0.8 | N3 |
+| fs_wcs_typ_3v6_125 | 139.3 | amplifier_a TAIL-VSS | 141.1 | 3.1 | tail_bias | 2.0 | N3 |
+| fs_wcs_bcs_3v0_m40 | 130.4 | amplifier_a TAIL-VSS | 122.2 | 5.0 | amplifier_a | 1.0 | N3 |
+| fs_wcs_bcs_3v0_27 | 129.9 | amplifier_a TAIL-VSS | 123.1 | 3.5 | amplifier_a | 1.4 | N3 |
+| fs_wcs_bcs_3v0_125 | 130.1 | amplifier_a TAIL-VSS | 131.8 | 4.2 | cascode_bias | 3.8 | N3 |
+| fs_wcs_bcs_3v6_m40 | 130.7 | amplifier_a TAIL-VSS | 122.2 | 5.0 | amplifier_a | 0.6 | N3 |
+| fs_wcs_bcs_3v6_27 | 130.1 | amplifier_a TAIL-VSS | 123.1 | 3.5 | amplifier_a | 0.9 | N3 |
+| fs_wcs_bcs_3v6_125 | 130.3 | amplifier_a TAIL-VSS | 131.8 | 3.8 | cascode_bias | 2.6 | N3 |
+| fs_wcs_wcs_3v0_m40 | 141.7 | amplifier_a TAIL-VSS | 134.7 | 4.7 | amplifier_a | 0.7 | N3 |
+| fs_wcs_wcs_3v0_27 | 143.0 | amplifier_a TAIL-VSS | 137.5 | 3.3 | amplifier_a | 1.0 | N3 |
+| fs_wcs_wcs_3v0_125 | 146.8 | amplifier_a TAIL-VSS | 149.2 | 2.9 | cascode_bias | 2.2 | N3 |
+| fs_wcs_wcs_3v6_m40 | 141.9 | amplifier_a TAIL-VSS | 134.7 | 4.6 | amplifier_a | 0.4 | N3 |
+| fs_wcs_wcs_3v6_27 | 143.2 | amplifier_a TAIL-VSS | 137.5 | 3.2 | amplifier_a | 0.6 | N3 |
+| fs_wcs_wcs_3v6_125 | 147.0 | amplifier_a TAIL-VSS | 149.2 | 2.9 | tail_bias | 1.5 | N3 |
+| tt_typ_typ_3v3_27 | 110.2 | amplifier_a TAIL-VSS | 103.5 | 3.5 | amplifier_a | 0.9 | N3 |
 
 ## Stacks at tt_typ_typ_3v3_27 in full
 
 | Stack | Devices | Room, hand (V) | Room, simulated (V) | Need, hand (V) | Need, simulated (V) | Spare, hand (mV) | Spare, simulated (mV) |
 |---|---|---|---|---|---|---|---|
-| a VDD-N1 | M1 | 0.7172 | 0.6923 | 0.3745 | 0.3615 | 342.7 | 330.8 |
-| a N1-VSS | M1C, Q1, RC | 2.5828 | 2.6077 | 1.2750 | 1.2740 | 1307.8 | 1333.6 |
-| b VDD-N2 | M2 | 0.7172 | 0.6923 | 0.3745 | 0.3615 | 342.7 | 330.8 |
-| b N2-VSS | M2C, R1, Q2, RC | 2.5828 | 2.6077 | 1.2750 | 1.2739 | 1307.8 | 1333.7 |
-| output VDD-N3 | M3 | 0.7172 | 0.6923 | 0.3745 | 0.3615 | 342.7 | 330.7 |
-| output N3-VSS | M3C, R2, Q3 | 2.5828 | 2.6077 | 1.4336 | 1.4339 | 1149.2 | 1173.8 |
-| multiplier VDD-N3 | M3 | 0.7172 | 0.6923 | 0.3745 | 0.3615 | 342.7 | 330.7 |
-| multiplier N3-VSS | M3C, R2, R3A, R3B | 2.5828 | 2.6077 | 1.4336 | 1.4345 | 1149.2 | 1173.2 |
-| tail_bias VDD-VSS | M12, M13 | 3.3000 | 3.3000 | 1.0674 | 1.0607 | 2232.6 | 2239.3 |
-| amplifier_a VDD-TAIL | M8, M5 | 2.9742 | 2.9742 | 0.4818 | 0.4660 | 2492.3 | 2508.2 |
-| amplifier_a TAIL-VSS | M4 | 0.3258 | 0.3258 | 0.2220 | 0.2140 | 103.8 | 111.8 |
-| amplifier_b VDD-TAIL | M7, M6 | 2.9742 | 2.9742 | 1.1456 | 1.1513 | 1828.5 | 1822.9 |
-| amplifier_b TAIL-VSS | M4 | 0.3258 | 0.3258 | 0.2220 | 0.2140 | 103.8 | 111.8 |
-| cascode_bias VDD-VSS | M14, M15 | 3.3000 | 3.3000 | 2.0887 | 2.0492 | 1211.3 | 1250.8 |
+| a VDD-N1 | M1 | 0.7057 | 0.6821 | 0.3708 | 0.3577 | 334.8 | 324.3 |
+| a N1-VSS | M1C, Q1, RC | 2.5943 | 2.6179 | 1.2618 | 1.2604 | 1332.5 | 1357.6 |
+| b VDD-N2 | M2 | 0.7057 | 0.6821 | 0.3708 | 0.3577 | 334.8 | 324.3 |
+| b N2-VSS | M2C, R1, Q2, RC | 2.5943 | 2.6179 | 1.2618 | 1.2603 | 1332.5 | 1357.7 |
+| output VDD-N3 | M3 | 0.7057 | 0.6820 | 0.3708 | 0.3577 | 334.8 | 324.3 |
+| output N3-VSS | M3C, R2, Q3 | 2.5943 | 2.6180 | 1.4197 | 1.4185 | 1174.6 | 1199.5 |
+| multiplier VDD-N3 | M3 | 0.7057 | 0.6820 | 0.3708 | 0.3577 | 334.8 | 324.3 |
+| multiplier N3-VSS | M3C, R2, R3A, R3B | 2.5943 | 2.6180 | 1.4197 | 1.4185 | 1174.6 | 1199.5 |
+| tail_bias VDD-VSS | M12, M13 | 3.3000 | 3.3000 | 1.0612 | 1.0542 | 2238.8 | 2245.8 |
+| amplifier_a VDD-TAIL | M8, M5 | 2.9758 | 2.9770 | 0.4781 | 0.4627 | 2497.7 | 2514.3 |
+| amplifier_a TAIL-VSS | M4 | 0.3242 | 0.3230 | 0.2206 | 0.2128 | 103.5 | 110.2 |
+| amplifier_b VDD-TAIL | M7, M6 | 2.9758 | 2.9770 | 1.1397 | 1.1455 | 1836.1 | 1831.5 |
+| amplifier_b TAIL-VSS | M4 | 0.3242 | 0.3230 | 0.2206 | 0.2128 | 103.5 | 110.2 |
+| cascode_bias VDD-VSS | M14, M15 | 3.3000 | 3.3000 | 2.0681 | 2.0303 | 1231.9 | 1269.7 |
 
 ## Current density of the matched groups
 
@@ -365,9 +379,9 @@ Density is the simulated id over the drawn W/L. The spread is the largest over t
 |---|---|---|---|---|
 | mirror | 0.61 | ff_bcs_wcs_3v6_m40 | M12 | M3 |
 | load | 0.07 | ff_bcs_bcs_3v0_125 | M8 | M7 |
-| cascode | 0.00 | tt_typ_wcs_3v0_m40 | M1C | M3C |
-| pair | 0.09 | sf_bcs_wcs_3v6_125 | M5 | M6 |
-| tail | 2.74 | ss_bcs_bcs_3v0_m40 | M13 | M4 |
+| cascode | 0.00 | ff_bcs_bcs_3v0_125 | M1C | M3C |
+| pair | 0.10 | sf_bcs_wcs_3v6_125 | M5 | M6 |
+| tail | 2.76 | ss_bcs_bcs_3v0_m40 | M13 | M4 |
 
 ## Area scaling
 
@@ -375,19 +389,19 @@ Each matched device, diode-connected at its simulated current and source bias, a
 
 | Device | Largest VGS shift (mV) | Corner |
 |---|---|---|
-| M1 | 8.48 | ff_wcs_bcs_3v0_125 |
-| M2 | 8.48 | ff_wcs_bcs_3v0_125 |
-| M3 | 8.48 | ff_wcs_bcs_3v0_125 |
-| M12 | 8.49 | ff_bcs_bcs_3v0_125 |
-| M7 | 6.18 | ff_wcs_bcs_3v6_125 |
-| M8 | 6.18 | ff_wcs_bcs_3v6_125 |
-| M1C | 6.31 | ff_bcs_bcs_3v0_m40 |
-| M2C | 6.31 | ff_bcs_bcs_3v0_m40 |
-| M3C | 6.31 | ff_typ_bcs_3v0_m40 |
-| M5 | 7.70 | ff_bcs_wcs_3v0_125 |
-| M6 | 7.70 | ff_bcs_wcs_3v0_125 |
-| M13 | 9.15 | ff_bcs_wcs_3v0_125 |
-| M4 | 9.15 | ff_bcs_wcs_3v0_125 |
+| M1 | 8.36 | ff_wcs_bcs_3v6_125 |
+| M2 | 8.36 | ff_wcs_bcs_3v6_125 |
+| M3 | 8.36 | ff_wcs_bcs_3v6_125 |
+| M12 | 8.38 | ff_typ_bcs_3v6_125 |
+| M7 | 6.10 | ff_wcs_bcs_3v6_125 |
+| M8 | 6.10 | ff_wcs_bcs_3v6_125 |
+| M1C | 6.27 | ff_typ_bcs_3v0_m40 |
+| M2C | 6.27 | ff_typ_bcs_3v0_m40 |
+| M3C | 6.27 | ff_typ_bcs_3v0_m40 |
+| M5 | 4.80 | ff_bcs_bcs_3v0_125 |
+| M6 | 4.80 | ff_bcs_bcs_3v0_125 |
+| M13 | 9.16 | ff_typ_wcs_3v0_125 |
+| M4 | 9.16 | ff_bcs_wcs_3v0_125 |
 
 ## Misses
 
