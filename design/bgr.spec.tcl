@@ -83,14 +83,15 @@ compensation {
 # that leaves every stack the guard above its need, and R2, R3A and R3B fitted for the least box
 # TC from the given start. The unit is 1 um wide, because at 0.5 um the R2/R1 ratio alone gave
 # 2.8 mV of VREF sigma, and short enough that R1 takes four units, because with R1 as one unit a
-# step of R2 moved the flat VREF by about 150 mV.
+# step of R2 moved the flat VREF by about 150 mV. The mismatch budget's area estimate takes the
+# fit's start counts, so the unit count it chooses depends on them as well as on the fit.
 resistors {
     unit {w 1e-6 l 10.4e-6}
     R1 {from current}
     RC {units {8 10 12 14 16 18 20 24 28 32} guard 0.05}
-    R2 {fit 33}
-    R3A {fit 34}
-    R3B {fit 228}
+    R2 {fit 34}
+    R3A {fit 29}
+    R3B {fit 161}
 }
 
 # Zero-TC fit over the signoff corners, named as in the tool's set: box TC limit in ppm/C,

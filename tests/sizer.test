@@ -66,11 +66,11 @@ test spec-branch-grammar {a branch current outside the grammar fails} -body {
 } -match glob -result {*branches.output' holds '1 plus multiplier'*}
 
 test spec-two-current-resistors {two resistors set from the current fail} -body {
-    specError "R2 {fit 33}" "R2 {from current}"
+    specError "R2 {fit 34}" "R2 {from current}"
 } -match glob -result {*exactly one resistor of kind 'current', not 2*}
 
 test spec-fit-partial {fitting R2 alone, with R3A and R3B as ratios, fails} -body {
-    specError "R3A {fit 34}\n    R3B {fit 228}" "R3A {ratio 7}\n    R3B {ratio 40}"
+    specError "R3A {fit 29}\n    R3B {fit 161}" "R3A {ratio 7}\n    R3B {ratio 40}"
 } -match glob -result {*fits R2, but the zero-TC fit sets R2, R3A and R3B together*}
 
 test spec-fit-wrong-resistor {a fitted R1 fails} -body {
@@ -333,7 +333,7 @@ proc quickSpec {folder} {
     regsub {\n# Zero-TC fit.*?\ntc_fit \{.*?\n\}\n} $text "\n" text
     regsub {\n# Compensation capacitor.*?\ncompensation \{.*?\n\}\n} $text "\n" text
     set text [string map {
-        "R2 {fit 33}" "R2 {ratio 9}" "R3A {fit 34}" "R3A {ratio 7}" "R3B {fit 228}" "R3B {ratio 40}"
+        "R2 {fit 34}" "R2 {ratio 9}" "R3A {fit 29}" "R3A {ratio 7}" "R3B {fit 161}" "R3B {ratio 40}"
         "    M11 {w 0.3e-6 l 10e-6 ng 1}\n" "    M11 {w 0.3e-6 l 10e-6 ng 1}\n    CC {w 26e-6 l 26e-6}\n"
     } $text]
     regsub {units \{1 2 4 6[^\}]*\}} $text {units {4}} text

@@ -292,6 +292,17 @@ proc ::gangmargin::probeCards {net far} {
     return [list "Vloop $net $far DC 0 AC 0" "Iloop 0 $net DC 0 AC 0"]
 }
 
+# Parse a netlist that must hold the topology's cell; returns the cell, the parsed netlist and the cell's key
+proc ::gangmargin::cellNetlist {text topology} {
+    set cell [dict get $topology cell]
+    set netlist [parseSpice $text "$cell netlist"]
+    set key [string tolower $cell]
+    if {![dict exists $netlist subckts $key]} {
+        error "netlist has no subcircuit $cell"
+    }
+    return [list $cell $netlist $key]
+}
+
 # Break the loop at a net of the cell: move every MOS gate on it to a far net, and put the Tian probe between
 # the two. Drains, capacitors and everything else on the net stay where they are.
 #
@@ -300,12 +311,7 @@ proc ::gangmargin::probeCards {net far} {
 # on either side, as a capacitor to the supply carries no loop signal, and Tian's T is the same either way.
 proc ::gangmargin::breakLoop {text topology net} {
     variable farSuffix
-    set cell [dict get $topology cell]
-    set netlist [parseSpice $text "$cell netlist"]
-    set key [string tolower $cell]
-    if {![dict exists $netlist subckts $key]} {
-        error "netlist has no subcircuit $cell"
-    }
+    lassign [cellNetlist $text $topology] cell netlist key
 
     # Refuse a net in extraction pieces, where no single wire carries the loop
     set far $net$farSuffix
@@ -391,12 +397,7 @@ proc ::gangmargin::breakLoop {text topology net} {
 # Add the current step into a net of the cell, as a source before the cell's .ends
 proc ::gangmargin::injectStep {text topology net} {
     variable stepBench
-    set cell [dict get $topology cell]
-    set netlist [parseSpice $text "$cell netlist"]
-    set key [string tolower $cell]
-    if {![dict exists $netlist subckts $key]} {
-        error "netlist has no subcircuit $cell"
-    }
+    lassign [cellNetlist $text $topology] cell netlist key
     set found 0
     foreach element [dict get $netlist subckts $key instances] {
         foreach node [dict get $element nodes] {
