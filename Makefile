@@ -89,7 +89,7 @@ margins: build/netlist/bgr_core.spice
 	tclsh gangmargin/bin/gangmargin margins
 
 # Read the loop's phase margin at the signoff corners for each CC candidate, and step the current into PB
-CC_SIDES := 10 14 18 22 26 30 36
+CC_SIDES := 14 18 22 26 30 36 40 44 50
 stability: build/netlist/bgr_core.spice
 	tclsh gangmargin/bin/gangmargin stability -cc "$(CC_SIDES)"
 

@@ -1,6 +1,6 @@
 # Sizing study of bgr_core
 
-Written by gangmargin size from design/bgr.spec.tcl. Run: gangmargin size at a4b16c4 with changes, 271 corners matching '*', 919 ngspice runs (271 device sweeps, 1 resistor mismatch run, 45 temperature sweeps, 60 loop-gain and closed-loop runs, 271 op runs of the sized core, 271 area-scaling runs), 8 at a time on 8 cores, 400.6 s of wall time.
+Written by gangmargin size from design/bgr.spec.tcl. Run: gangmargin size at 996e664, 271 corners matching '*', 919 ngspice runs (271 device sweeps, 1 resistor mismatch run, 45 temperature sweeps, 60 loop-gain and closed-loop runs, 271 op runs of the sized core, 271 area-scaling runs), 8 at a time on 8 cores, 359.4 s of wall time.
 
 The sized core carries 12 : 96 : 12 HBT units and the common lift RC of 14 units, with R2, R3A and R3B fitted for the least worst box TC. At tt_typ_typ_3v3_27 VREF is 1.1849 V.
 
@@ -69,7 +69,7 @@ The budget weighs every HBT unit count of the specification against every area s
 | 28 | mirror x2, pair x3 | 6.49 | hbt | 21023 | 61291 |
 | 30 | mirror x2, pair x3 | 6.37 | hbt | 22154 | 62704 |
 
-Chosen: 12 units with mirror x1, pair x2, 9.14 mV and 39328 um2 by the estimate. No candidate meets both targets, so the sigma target is given up and the area kept, because a trim can take out an offset later but not area. Inside 40000.0 um2 the least sigma is 9.14 mV.
+Chosen: 12 units with mirror x1, pair x2, 9.14 mV and 39328 um2 by the estimate. No candidate meets both targets, so the sigma target is given up and the area kept, because a trim can take out an offset later but not area. Inside 40000 um2 the least sigma is 9.14 mV.
 
 ### Budget against a mismatch run
 
