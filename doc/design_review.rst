@@ -42,7 +42,7 @@ This table carries every finding raised against the plan of the bgr block, in th
      - The input pair's VGS is 63 to 75 mV higher with its source at the tail node, and M4's vdss rises 1.6 times from -40 to 125 C. A 20/2 pair on a 6/2 tail keeps 26 mV at ss_hot, and the crossing ss, hbt_bcs, res_bcs at 125 C keeps 26 mV with a 10/2 tail.
      - high
      - The budget uses bulk-referred VGS and sizes the tail at the hot corner. The crossing ss_hot_bcs is a signoff corner. The hand formulas use EKV with body effect inside the 15 % stack check.
-     - ss_hot_bcs is a corner of the locked specification, and the margin bench runs it on the sized schematic, where the tail M4 keeps 105.70 mV with RC of 14 units of 10.4 um and a 28.8/5 um tail. ``gangmargin size`` sizes RC for the tail's guard over all 271 corners and holds every stack within 15 % of the operating point, with a square-root body law in the EKV formula (``make size-check`` in every CI run). Test ``size-no-body-effect`` runs a copy without body effect, which misses the tail node by more than 15 % at ss_bcs_bcs_3v0_125. The sizer's option table (``doc/reports/sizing.md``) gives the tail's hand margin for each repair: -223 mV with no lift, a longer pair or the cascodes alone, -164 mV with a tail four times wider, and 101 mV with either lift. The margin row waits for the layout (``bgr:spec:margin``).
+     - ss_hot_bcs is a corner of the locked specification, and the margin bench runs it on the sized schematic, where the tail M4 keeps 105.69 mV with RC of 14 units of 10.4 um and a 28.8/5 um tail. ``gangmargin size`` sizes RC for the tail's guard over all 271 corners and holds every stack within 15 % of the operating point, with a square-root body law in the EKV formula (``make size-check`` in every CI run). Test ``size-no-body-effect`` runs a copy without body effect, which misses the tail node by more than 15 % at ss_bcs_bcs_3v0_125. The sizer's option table (``doc/reports/sizing.md``) gives the tail's hand margin for each repair: -223 mV with no lift, a longer pair or the cascodes alone, -164 mV with a tail four times wider, and 101 mV with either lift. The margin row waits for the layout (``bgr:spec:margin``).
    * - 6
      - CI time was budgeted for eight cores only.
      - signoff gives each fault copy cores divided by faults. On two cores, with half the work parallel, CI would take about 88 minutes against 60.

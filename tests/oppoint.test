@@ -98,7 +98,6 @@ test core-table {the margin table holds every MOS device of the topology} -body 
     lsort $rows
 } -result {M1 M10 M11 M12 M13 M14 M15 M1C M2 M2C M3 M3C M4 M5 M6 M7 M8 M9}
 
-# M4 at tt prints vds 0.40927 V and vdss 0.16583 V, so by hand its margin is 409.27 - 165.83 = 243.44 mV.
 test core-hand-margin {the margin of M4 at tt agrees with the hand calculation from its printed vds and vdss} -body {
     set log [readText [file join $folder tt_typ_typ_3v3_27 ngspice.out]]
     regexp {xm4\.nsg13_hv_nmos\[vds\] = (\S+)} $log -> vds

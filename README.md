@@ -58,10 +58,12 @@ The layout generator `layout/hbt_array.py` reads the units and their nets from t
 
 | Figure | Value | Source |
 |---|---|---|
-| Area | 2521 um2 | `signoff run signoff/bgr.toml`, item hbt_array.area_um2 |
-| Wiring capacitance | 114 fF | the same run, hbt_array.wiring_fF |
-| dVBE at 5 uA, tt, 27 C | 55.17 mV | `make characterise` |
-| sigma of dVBE, 300 samples | 2.82 mV | `make characterise` |
+| Area | 10215 um2 | `signoff run signoff/bgr.toml` in the CI run at 6fc4cc5, item hbt_array.area_um2 |
+| Wiring capacitance | 805 fF | the same run, hbt_array.wiring_fF |
+| dVBE at 5 uA, tt, 27 C | 55.05 mV | `make characterise` at 6fc4cc5 |
+| sigma of dVBE, 300 samples | 0.87 mV | `make characterise` at 6fc4cc5 |
+
+These figures are for n = 12, the unit count that the sizer chose. The figures for n = 1 are in `doc/reports/hbt_array.md`.
 
 The characterisation and its hand comparison are in `doc/reports/hbt_array.md`.
 
@@ -140,7 +142,7 @@ The sizing run of `make size-check` in the CI runs above took 84.0 s on 8 cores 
 
 The last line is `min_margin_mv = N`, the least margin rounded down to 0.01 mV, and the line before it names the device and corner. The run folder holds `margins.md` (least margin of each device and of each corner), `margin_table.csv` (device by corner), `margins.csv` (every value of every MOS device) and `hbt.csv` (ic, vbe, vbc and VCE = vbe - vbc of each bipolar unit). A run fails if ngspice reports an error, falls back on a transient op, or lands outside the started window of VREF, or if a value is missing or a printed line does not parse.
 
-The signoff bench `margin` runs the same command on `$SIGNOFF_NETLIST` at each signoff corner. Until bgr_core is laid out, `signoff sim signoff/bgr.toml margin --schematic` runs it on the schematic. The sized core keeps at least 105.70 mV over the tool's set, in M4 at ss_bcs_bcs_3v0_125, which is the signoff corner ss_hot_bcs (the op runs of `make size-check`). `doc/reports/margins.md` holds the table and the hand check.
+The signoff bench `margin` runs the same command on `$SIGNOFF_NETLIST` at each signoff corner. Until bgr_core is laid out, `signoff sim signoff/bgr.toml margin --schematic` runs it on the schematic. The sized core keeps at least 105.69 mV over the tool's set, in M4 at ss_bcs_bcs_3v0_125, which is the signoff corner ss_hot_bcs (`make margins` at 6fc4cc5). `doc/reports/margins.md` holds the table and the hand check.
 
 ## Stability
 

@@ -1,8 +1,8 @@
 # hbt_array characterisation
 
-The bipolar array holds Q1, Q2 and Q3 of the bandgap core at n : 8n : n units of npn13G2 (Nx = 1 each), with n = 1 in the committed sizes. The bench `benches/hbt.sp` forces 5 uA into the diode nodes D1 and D2 with the emitters E12 on ground, and 5 uA into Q3 with its collector and base tied, and prints the PTAT voltage dVBE = V(D1) - V(D2), its ratio to VT ln 8, and VBE of Q3.
+The bipolar array holds Q1, Q2 and Q3 of the bandgap core at n : 8n : n units of npn13G2 (Nx = 1 each), with n = 12 in the committed sizes. The bench `benches/hbt.sp` forces 5 uA into the diode nodes D1 and D2 with the emitters E12 on ground, and 5 uA into Q3 with its collector and base tied, and prints the PTAT voltage dVBE = V(D1) - V(D2), its ratio to VT ln 8, and VBE of Q3.
 
-Every figure below was produced by `signoff sim signoff/bgr.toml hbt` on the netlist that Magic extracted from the hbt_array layout. The mismatch rows come from the same command with `--corner tt --samples 40` and `--samples 300`.
+Every figure below was produced by `signoff sim signoff/bgr.toml hbt` on the netlist that Magic extracted from the hbt_array layout. The mismatch rows come from the same command with `--corner tt --samples 40` and `--samples 300`. The sections Corners and Mismatch at tt were run at n = 1, before the sizing study; the section At the sized unit count holds the figures at n = 12.
 
 ## Corners
 
@@ -29,6 +29,24 @@ Each npn13G2 instance of the kit's mismatch model carries its own saturation-cur
 The hand figures take a 10 % sigma of the saturation current per unit, so sigma of VBE is VT x 0.1 = 2.6 mV for one unit, and sigma of dVBE is 2.6 mV x sqrt(1 + 1/8). The 300-sample run agrees within 2 % for dVBE. For VBE of Q3 it lies 11 % above the hand figure. A 300-sample sigma is itself uncertain by about 4 % and a 40-sample one by about 11 %, so that figure sits between two and three of its own standard errors high.
 
 The core multiplies dVBE by about R2/R1 = 7 at VREF, so the array alone gives about 20 mV of VREF sigma at n = 1, against the 6 mV stretch row. The unit count n must be chosen by the sizer, and sigma falls as 1/sqrt(n).
+
+## At the sized unit count
+
+The sizer chose n = 12 (`doc/reports/sizing.md`), so the committed array holds 12 : 96 : 12 units on a grid of 12 x 14 with 48 dummies. `make characterise` at 6fc4cc5 gives the figures below on its extracted netlist. By hand, the dVBE sigma is 2.6 mV x sqrt(1/12 + 1/96) = 0.80 mV and the VBE sigma of Q3 is 2.6 mV / sqrt(12) = 0.75 mV.
+
+| Corner | dVBE (mV) | dVBE / (VT ln 8) | VBE of Q3 (mV) |
+|---|---|---|---|
+| tt | 55.05 | 1.0235 | 642.2 |
+| ss_cold | 42.29 | 1.0122 | 745.2 |
+| ss_hot | 74.28 | 1.0411 | 501.5 |
+| ff_cold | 42.28 | 1.0120 | 734.4 |
+| ff_hot | 74.26 | 1.0409 | 482.6 |
+| ss_hot_bcs | 74.26 | 1.0409 | 482.6 |
+
+| Figure | 300 samples | By hand |
+|---|---|---|
+| sigma of dVBE | 0.87 mV | 0.80 mV |
+| sigma of VBE of Q3 | 0.74 mV | 0.75 mV |
 
 ## Grid
 
