@@ -422,6 +422,17 @@ def summary(grid, rows, columns, box, count):
     return ["%s = %s" % pair for pair in values]
 
 
+def plan(count):
+    """Summary lines of the grid for n units of Q1, from the rule and the placement alone."""
+    rows, columns = grid_size(count)
+    sizes = {"Q1": count, "Q2": 8 * count, "Q3": count, "QD": rows * columns - 10 * count}
+    units = {group: [{"name": "%s_%d" % (group, index)} for index in range(1, number + 1)]
+             for group, number in sizes.items()}
+    grid, rows, columns = place(units, count)
+    width, height = outline(rows, columns)
+    return summary(grid, rows, columns, pya.DBox(0, 0, width, height), count)
+
+
 def summary_path(gds_path):
     stem = gds_path[:-4] if gds_path.endswith(".gds") else gds_path
     return stem + ".place.txt"
@@ -429,6 +440,15 @@ def summary_path(gds_path):
 
 def main():
     arguments = globals()
+
+    # Print the plan of a unit count alone, for the sizer's report
+    if "plan_units" in arguments:
+        if not re.match(r"^[1-9][0-9]*$", arguments["plan_units"]):
+            fail("-rd plan_units must be a unit count of 1 or more, not '%s'" % arguments["plan_units"])
+        for line in plan(int(arguments["plan_units"])):
+            print(line)
+        return
+
     for name in ("netlist", "gds"):
         if name not in arguments:
             fail("missing -rd %s=PATH" % name)

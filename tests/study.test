@@ -276,6 +276,23 @@ test budget-decision-empty {no candidates fail} -body {
     set message
 } -result {no candidate for the mismatch budget}
 
+test hbt-plan-area {the budget's hbt_array area is the generator's planned outline at 1, 12 and 25 units} -body {
+    lmap units {1 12 25} {
+        set plan [::gangmargin::hbtPlan $units]
+        expr {abs([dict get $plan area_um2] - 1e12 * [::gangmargin::hbtArea $units]) < 0.05}
+    }
+} -result {1 1 1}
+
+test hbt-plan-centred {the planned centroids at 12 units sit on the centre} -body {
+    set plan [::gangmargin::hbtPlan 12]
+    lmap key {q1_offset_x_um q1_offset_y_um q2_offset_x_um q2_offset_y_um q3_offset_x_um q3_offset_y_um} {dict get $plan $key}
+} -result {0.000 0.000 0.000 0.000 0.000 0.000}
+
+test hbt-plan-bad {a unit count of 0 fails} -body {
+    catch {::gangmargin::hbtPlan 0} message
+    string match {*plan_units must be a unit count of 1 or more*} $message
+} -result 1
+
 test kit-mismatch {the kit's mismatch constants read as the library gives them} -body {
     set constants [::gangmargin::kitMismatch]
     list [expr {[dict get $constants sg13_hv_nmos avt] == 7e-9}] [expr {[dict get $constants sg13_hv_pmos abeta] == 4e-9}] \

@@ -12,6 +12,9 @@ namespace eval ::gangmargin {
     }
 }
 
+# Folder of the layout generators, found from this file so that any working folder will do
+set ::gangmargin::layoutFolder [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] layout]
+
 proc ::gangmargin::mv {volts} {
     return [format %.2f [expr {1e3 * $volts}]]
 }
@@ -39,6 +42,28 @@ proc ::gangmargin::readMismatchSigma {path} {
         error "$path: no sigma_vref row"
     }
     return $found
+}
+
+# Grid, outline and centroid offsets of hbt_array for a unit count, from the layout generator's plan
+proc ::gangmargin::hbtPlan {units} {
+    set generator [file join $::gangmargin::layoutFolder hbt_array.py]
+    set kit [kitPath]
+    if {[catch {exec env KLAYOUT_PATH=[file join $kit libs.tech klayout] klayout -zz -r $generator -rd plan_units=$units 2>@1} output]} {
+        error "hbt_array plan for $units units failed: $output"
+    }
+    set plan {}
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (\S+)$} [string trim $line] -> name value]} {
+            dict set plan $name $value
+        }
+    }
+    foreach key {rows columns dummies width_um height_um area_um2 aspect q1_offset_x_um q1_offset_y_um
+            q2_offset_x_um q2_offset_y_um q3_offset_x_um q3_offset_y_um} {
+        if {![dict exists $plan $key] || [decimal [dict get $plan $key]] eq ""} {
+            error "hbt_array plan for $units units gave no number for $key: $output"
+        }
+    }
+    return $plan
 }
 
 # Write doc-ready sizing.md beside the run
@@ -139,6 +164,16 @@ proc ::gangmargin::writeSizingReport {outDir spec study} {
         sigma "No candidate meets both targets, so the sigma target is given up and the area kept, because a trim can take out an offset later but not area. Inside [format %.0f [dict get $spec area_um2]] um2 the least sigma is [mv [dict get $choice sigma]] mV." \
         both "No candidate fits [format %.0f [dict get $spec area_um2]] um2, so both targets are given up, with the least area."]
     lappend lines "Chosen: [dict get $choice units] units with [scaleWords [dict get $choice scales]], [mv [dict get $choice sigma]] mV and [um2 [dict get $choice area]] um2 by the estimate. [dict get $words $gaveUp]" ""
+
+    # Array at the chosen count
+    set units [dict get $sizes hbt_array units]
+    set plan [hbtPlan $units]
+    lappend lines "### hbt_array at $units units" ""
+    lappend lines "The layout generator's plan of the array at the chosen count (`klayout -zz -r layout/hbt_array.py -rd plan_units=$units`), with the dummy ring and the guard ring in the outline:" ""
+    lappend lines "| Grid | Dummies | Width (um) | Height (um) | Area (um2) | Aspect | Q1 offset x, y (um) | Q2 offset x, y (um) | Q3 offset x, y (um) |"
+    lappend lines "|---|---|---|---|---|---|---|---|---|"
+    lappend lines "| [dict get $plan rows] x [dict get $plan columns] | [dict get $plan dummies] | [dict get $plan width_um] | [dict get $plan height_um] | [dict get $plan area_um2] | [dict get $plan aspect] | [dict get $plan q1_offset_x_um], [dict get $plan q1_offset_y_um] | [dict get $plan q2_offset_x_um], [dict get $plan q2_offset_y_um] | [dict get $plan q3_offset_x_um], [dict get $plan q3_offset_y_um] |"
+    lappend lines ""
 
     # Budget against the mismatch run
     lappend lines "### Budget against a mismatch run" ""

@@ -32,12 +32,12 @@ Both commands set `PDK=ihp-sg13g2` for their own runs, whatever your shell has.
 
 The continuous integration script `.ci/run` runs `make test`, builds everything, runs `make size-check` and `make margins`, runs `signoff run signoff/bgr.toml` whole and prints `signoff/pending`. It passes with an empty HOME, because xschem is given a home of its own under `build/`.
 
-| Run of `.ci/run` on a clean clone | Wall time | of which `make size-check` (813 ngspice runs) | of which `make margins` (271 ngspice runs) |
+| Run of `.ci/run` on a clean clone | Wall time | of which `make size-check` (919 ngspice runs) | of which `make margins` (271 ngspice runs) |
 |---|---|---|---|
-| 8 cores | 143 s | 84.0 s, 8 runs at a time | 22.5 s, 8 runs at a time |
-| `taskset -c 0,1` | 320 s | 208.5 s, 2 runs at a time | 67.9 s, 2 runs at a time |
+| 8 cores, at 6fc4cc5 | 791 s | 449.1 s, 8 runs at a time | 127.5 s, 8 runs at a time |
+| `taskset -c 0,1`, at 95c40bb | 1302 s | 840.4 s, 2 runs at a time | 251.2 s, 2 runs at a time |
 
-Both times were measured on this machine at commit 0d35e31, on clean clones with an empty HOME. During the two-core run the unit tests of another checkout ran on the other six cores. No layout fault, mismatch run or start-up bench is in the flow yet, so both must be measured again when they land.
+Both were measured on this machine on clean clones with an empty HOME. The two commits differ in reports and tests alone. During the two-core run, a unit-test file and a few KLayout runs of this checkout ran on two of the other six cores for about a minute. No layout fault or start-up bench is in the flow yet, so both must be measured again when they land.
 
 ## hbt_array
 
@@ -54,7 +54,7 @@ The array holds the three bipolar devices of the core as separate npn13G2 units 
 
 The unit count n is set in one place, `design/sizes.tcl`, which the sizer will write. The schematic `xschem/hbt_array.sch` is generated from it by `make schematics` (`gangmargin write-schematic`), so you never edit the schematic itself. xschem netlists it to `build/netlist/hbt_array.spice` in the build.
 
-The layout generator `layout/hbt_array.py` reads the units and their nets from that netlist, never from a copy of them, and refuses a netlist whose unit counts do not fit the grid. The grid is chosen to be near square. Of the grids that hold the 10n active units, it takes the one whose cell outline has the shortest long side, and the schematic writer applies the same rule (`hbtGrid`) to set the number of dummies. Q1 sits in the centre, Q2 in the ring around it and Q3 outside that, each in pairs of units mirrored through the centre, so that every centroid lies on the centre of the array. Only at n = 1 is one offset left, where the single Q3 unit sits two rows above the centre. A ring of dummies surrounds the grid, so no active unit is at an edge, which gives 7 rows by 5 columns for n = 1 and 16 by 17 for n = 20. A contacted p+ ring closes around the whole array. Collectors and bases are wired on Metal1 stubs to Metal2 tracks between the rows, emitters rise on Metal3, and every port is a Metal3 spine labelled at the top edge. Beside the GDS the generator writes `build/gds/hbt_array.place.txt`, which gives the grid, the outline and the centroid offset of each group. The rule and its figures for n = 1 to 25 are in `doc/reports/hbt_array.md`.
+The layout generator `layout/hbt_array.py` reads the units and their nets from that netlist, never from a copy of them, and refuses a netlist whose unit counts do not fit the grid. The grid is chosen to be near square. Of the grids that hold the 10n active units, it takes the one whose cell outline has the shortest long side, and the schematic writer applies the same rule (`hbtGrid`) to set the number of dummies. Q1 sits in the centre, Q2 in the ring around it and Q3 outside that, each in pairs of units mirrored through the centre, so that every centroid lies on the centre of the array. Only at n = 1 is one offset left, where the single Q3 unit sits two rows above the centre. A ring of dummies surrounds the grid, so no active unit is at an edge, which gives 7 rows by 5 columns for n = 1 and 16 by 17 for n = 20. A contacted p+ ring closes around the whole array. Collectors and bases are wired on Metal1 stubs to Metal2 tracks between the rows, emitters rise on Metal3, and every port is a Metal3 spine labelled at the top edge. Beside the GDS the generator writes `build/gds/hbt_array.place.txt`, which gives the grid, the outline and the centroid offset of each group. Given `-rd plan_units=N` in place of a netlist, it prints the same figures for N units without drawing, which the sizer's report takes. The rule and its figures for n = 1 to 25 are in `doc/reports/hbt_array.md`.
 
 | Figure | Value | Source |
 |---|---|---|
@@ -123,7 +123,7 @@ Each branch of the topology is cut into stacks at the nodes that rails or follow
 | -jobs | number of cores | ngspice runs at a time, each on one thread |
 | -samples | none | values.csv of a 40-sample `signoff sim ... op` run of the same core, for the budget's comparison |
 
-The sizing run of `make size-check` in the CI runs above took 84.0 s on 8 cores and 208.5 s on 2 cores, with 813 ngspice runs: 271 device sweeps, 271 op runs of the sized core and 271 area-scaling runs, one per corner each. The last line is `size_misses = N`. The report `size.md` holds the device models at the sizing corner, the lift and bias search, the sizes, the least spares and largest errors at every corner, the stacks in full at the sizing corner, the density spread of each group and the largest area-scaling shift of each device. `stacks.csv` holds every stack at every corner. The report of the committed sizes is `doc/reports/size.md`.
+The sizing run of `make size-check` in the CI runs above took 449.1 s on 8 cores and 840.4 s on 2 cores, with 919 ngspice runs: 271 device sweeps, one resistor mismatch run, 45 temperature sweeps, 60 loop-gain and closed-loop runs, 271 op runs of the sized core and 271 area-scaling runs. The last line is `size_misses = N`. The report `sizing.md` holds the repair options, the mismatch budget with its candidates and its comparison with a 40-sample run, the plan of hbt_array at the chosen count, the fit with the nine corner pairs, the phase margin of every CC side and the margins of the sized core, and `doc/reports/sizing.md` is the committed copy from `make reports`. The report `size.md` holds the device models at the sizing corner, the lift and bias search, the sizes, the least spares and largest errors at every corner, the stacks in full at the sizing corner, the density spread of each group and the largest area-scaling shift of each device. `stacks.csv` holds every stack at every corner. The report of the committed sizes is `doc/reports/size.md`.
 
 ## Margins
 
