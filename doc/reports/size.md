@@ -1,6 +1,6 @@
 # Sizing of bgr_core
 
-Written by gangmargin size from design/bgr.spec.tcl. Run: gangmargin size at 996e664, 271 corners matching '*', 919 ngspice runs (271 device sweeps, 1 resistor mismatch run, 45 temperature sweeps, 60 loop-gain and closed-loop runs, 271 op runs of the sized core, 271 area-scaling runs), 8 at a time on 8 cores, 359.4 s of wall time.
+Written by gangmargin size from design/bgr.spec.tcl. Run: gangmargin size at 5f1a231, 271 corners matching '*', 919 ngspice runs (271 device sweeps, 1 resistor mismatch run, 45 temperature sweeps, 60 loop-gain and closed-loop runs, 271 op runs of the sized core, 271 area-scaling runs), 8 at a time on 8 cores, 362.0 s of wall time.
 
 ## Device models at tt_typ_typ_3v3_27
 

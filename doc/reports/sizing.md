@@ -1,6 +1,6 @@
 # Sizing study of bgr_core
 
-Written by gangmargin size from design/bgr.spec.tcl. Run: gangmargin size at 996e664, 271 corners matching '*', 919 ngspice runs (271 device sweeps, 1 resistor mismatch run, 45 temperature sweeps, 60 loop-gain and closed-loop runs, 271 op runs of the sized core, 271 area-scaling runs), 8 at a time on 8 cores, 359.4 s of wall time.
+Written by gangmargin size from design/bgr.spec.tcl. Run: gangmargin size at 5f1a231, 271 corners matching '*', 919 ngspice runs (271 device sweeps, 1 resistor mismatch run, 45 temperature sweeps, 60 loop-gain and closed-loop runs, 271 op runs of the sized core, 271 area-scaling runs), 8 at a time on 8 cores, 362.0 s of wall time.
 
 The sized core carries 12 : 96 : 12 HBT units and the common lift RC of 14 units, with R2, R3A and R3B fitted for the least worst box TC. At tt_typ_typ_3v3_27 VREF is 1.1849 V.
 
@@ -70,6 +70,14 @@ The budget weighs every HBT unit count of the specification against every area s
 | 30 | mirror x2, pair x3 | 6.37 | hbt | 22154 | 62704 |
 
 Chosen: 12 units with mirror x1, pair x2, 9.14 mV and 39328 um2 by the estimate. No candidate meets both targets, so the sigma target is given up and the area kept, because a trim can take out an offset later but not area. Inside 40000 um2 the least sigma is 9.14 mV.
+
+### hbt_array at 12 units
+
+The layout generator's plan of the array at the chosen count (`klayout -zz -r layout/hbt_array.py -rd plan_units=12`), with the dummy ring and the guard ring in the outline:
+
+| Grid | Dummies | Width (um) | Height (um) | Area (um2) | Aspect | Q1 offset x, y (um) | Q2 offset x, y (um) | Q3 offset x, y (um) |
+|---|---|---|---|---|---|---|---|---|
+| 12 x 14 | 48 | 108.200 | 94.410 | 10215.16 | 1.1461 | 0.000, 0.000 | 0.000, 0.000 | 0.000, 0.000 |
 
 ### Budget against a mismatch run
 
