@@ -409,6 +409,7 @@ test size-area-second-run {the area shift of M4 at tt agrees with a deck written
 test size-no-body-effect {a copy without body effect misses the tail node at ss_bcs_bcs_3v0_125} -body {
     set folder [scratch size-no-body]
     file copy [file join $root gangmargin] [file join $folder gangmargin]
+    file copy [file join $root layout] [file join $folder layout]
     lassign [run patch -s -d $folder -p1 -i [file join $root tests faults no_body_effect.patch]] patchStatus patchOutput
     lassign [sizeRun [file join $folder gangmargin bin gangmargin] $folder] status output
     set tail [regexp {MISS ss_bcs_bcs_3v0_125: node TAIL, hand \S+ V is (\S+) %} $output -> error]
