@@ -100,8 +100,8 @@ proc ::gangmargin::budgetTerms {point sigmas} {
     dict set terms pair [expr {$offset * $inputGain}]
 
     # Mirror: M1, M2 and M3 each with their own error; a separate lift adds RC/R1 to the A and B terms
-    set lift [expr {$lift eq "separate" ? $rc / $r1 : 0.0}]
-    set coefficient [expr {sqrt((1.0 / $log + $lift) ** 2 + (1.0 + 1.0 / $log + $lift) ** 2 + 1.0)}]
+    set liftRatio [expr {$lift eq "separate" ? $rc / $r1 : 0.0}]
+    set coefficient [expr {sqrt((1.0 / $log + $liftRatio) ** 2 + (1.0 + 1.0 / $log + $liftRatio) ** 2 + 1.0)}]
     dict set terms mirror [expr {$gain * $coefficient * [dict get $sigmas mirror]}]
 
     # Resistor ratios: R2/R1 through I R2, R3A/R3B through the multiplier
@@ -110,7 +110,7 @@ proc ::gangmargin::budgetTerms {point sigmas} {
     set resistor [expr {hypot($current * $r2 * $ratioR2, ($multiplier - 1.0) * $vbe3 * $ratioR3)}]
 
     # A separate lift adds the mismatch of RCA against RCB, each of the common count times two
-    if {$lift > 0} {
+    if {$liftRatio > 0} {
         set each [expr {$unitSigma / sqrt(2.0 * [dict get $counts RC])}]
         set resistor [expr {hypot($resistor, $gain * $rc / $r1 * sqrt(2.0) * $each)}]
     }
@@ -188,13 +188,13 @@ proc ::gangmargin::estimateArea {sizes} {
 }
 
 # Sizes with the groups' W and L both times their scale, so that W/L and the current density stay
-proc ::gangmargin::scaledSizes {sizes spec topology scales} {
+proc ::gangmargin::scaledSizes {sizes spec scales} {
     dict for {group scale} $scales {
         foreach name [dict get $spec groups $group members] {
             set size [dict get $sizes bgr_core $name]
             dict set size w [expr {[dict get $size w] * $scale}]
             dict set size l [expr {[dict get $size l] * $scale}]
-            dict set size ng [expr {int(ceil([dict get $size w] / [dict get $spec finger] - 1e-9))}]
+            dict set size ng [fingerCount $spec [dict get $size w]]
             dict set sizes bgr_core $name $size
         }
     }
@@ -205,7 +205,7 @@ proc ::gangmargin::scaledSizes {sizes spec topology scales} {
 proc ::gangmargin::budgetPoint {spec sizes model lift} {
     set ut [dict get $model ut]
     set ohms [dict get $model unit_ohms]
-    set counts [dict map {name entry} [dict filter [dict get $sizes res_array] key R*] {dict get $entry units}]
+    set counts [resistorCounts $sizes]
     set current [dict get $spec current]
     set units [dict get $sizes hbt_array units]
 
@@ -247,7 +247,7 @@ proc ::gangmargin::budgetSigmas {spec topology sizes model constants unitSigma} 
     dict set sigmas load_vt [voltageSigma $constants $deviceModel $size [dict get $gmIds load]]
     dict set sigmas load_ratio [expr {[dict get $gmIds load] / [dict get $gmIds pair]}]
     dict set sigmas resistor_unit $unitSigma
-    dict set sigmas counts [dict map {name entry} [dict filter [dict get $sizes res_array] key R*] {dict get $entry units}]
+    dict set sigmas counts [resistorCounts $sizes]
     dict set sigmas gm_id $gmIds
     return $sigmas
 }
@@ -276,7 +276,7 @@ proc ::gangmargin::chooseBudget {spec topology sizes model constants unitSigma} 
     set candidates {}
     foreach units [dict get $spec hbt units] {
         foreach scales [scaleCombinations $spec] {
-            set trial [scaledSizes $sizes $spec $topology $scales]
+            set trial [scaledSizes $sizes $spec $scales]
             dict set trial hbt_array units $units
             set terms [budgetTerms [budgetPoint $spec $trial $model common] \
                 [budgetSigmas $spec $topology $trial $model $constants $unitSigma]]
@@ -399,7 +399,7 @@ proc ::gangmargin::optionTable {spec topology sizes models constants unitSigma c
     # Draw each option
     set variants [dict create \
         none [dict create sizes $noLift lift common] \
-        longer_l [dict create sizes [scaledSizes $noLift $spec $topology [list pair $longer]] lift common] \
+        longer_l [dict create sizes [scaledSizes $noLift $spec [list pair $longer]] lift common] \
         wider_m4 [dict create sizes [widerGroup $noLift $spec tail 4] lift common] \
         separate_lift [dict create sizes $sizes lift separate] \
         common_lift [dict create sizes $sizes lift common] \
@@ -441,7 +441,7 @@ proc ::gangmargin::widerGroup {sizes spec group factor} {
     foreach name [dict get $spec groups $group members] {
         set size [dict get $sizes bgr_core $name]
         dict set size w [expr {[dict get $size w] * $factor}]
-        dict set size ng [expr {int(ceil([dict get $size w] / [dict get $spec finger] - 1e-9))}]
+        dict set size ng [fingerCount $spec [dict get $size w]]
         dict set sizes bgr_core $name $size
     }
     return $sizes

@@ -209,3 +209,12 @@ proc ::gangmargin::cornerHeader {corner {seed 1}} {
     append text ".param vdd=[dict get $corner vdd]\n"
     return $text
 }
+
+# Run list of corners for the per-corner runners: each corner's name and its header
+proc ::gangmargin::cornerRuns {corners} {
+    set runs {}
+    foreach corner $corners {
+        lappend runs [dict get $corner name] [cornerHeader $corner]
+    }
+    return $runs
+}

@@ -28,8 +28,17 @@ proc ::gangmargin::specClasses {spec topology} {
 proc ::gangmargin::drawnSize {spec ratio length} {
     set grid [dict get $spec width_grid]
     set width [expr {max(1, round($ratio * $length / $grid)) * $grid}]
-    set fingers [expr {int(ceil($width / [dict get $spec finger] - 1e-9))}]
-    return [dict create w $width l $length ng $fingers]
+    return [dict create w $width l $length ng [fingerCount $spec $width]]
+}
+
+# Fingers of at most the specification's finger width for a total width
+proc ::gangmargin::fingerCount {spec width} {
+    return [expr {int(ceil($width / [dict get $spec finger] - 1e-9))}]
+}
+
+# Unit count of each resistor of the sizes
+proc ::gangmargin::resistorCounts {sizes} {
+    return [dict map {name entry} [dict filter [dict get $sizes res_array] key R*] {dict get $entry units}]
 }
 
 # Sizes for one choice of the lift resistor count and the searched inversion levels
@@ -671,7 +680,7 @@ proc ::gangmargin::runSize {settings} {
         set fitSettings [dict create reference [dict get $specData sizing_corner] target [dict get $specData vref] \
             window [dict get $settings window] r2_span [dict get $settings r2_span] \
             r3b_low [lindex [dict get $settings r3b_range] 0] r3b_high [lindex [dict get $settings r3b_range] 1]]
-        set counts [dict map {name entry} [dict filter [dict get $chosen sizes res_array] key R*] {dict get $entry units}]
+        set counts [resistorCounts [dict get $chosen sizes]]
         set fit [fitTc [list ::gangmargin::fitSimulate $topologyData [readFile $netlist] $unit $tcCorners [file join $out tc] $jobs] \
             $counts $fitSettings]
         set fitRuns [dict get $fit runs]
@@ -697,24 +706,14 @@ proc ::gangmargin::runSize {settings} {
     if {[dict exists $specData compensation] && [dict exists $specData tc_fit]} {
         set settings [dict get $specData compensation]
         puts "gangmargin: loop gain at [llength $tcCorners] corners for CC sides [dict get $settings sides] um"
-        set loopRuns {}
-        foreach entry $tcCorners {
-            lappend loopRuns [dict get $entry name] [cornerHeader $entry]
-        }
-        set compensation [measureLoops $topologyData $netlist $loopRuns [dict get $settings sides] [file join $out loop] $jobs]
-        set target [expr {[dict get $settings minimum] + [dict get $settings guard]}]
-        if {[catch {leastCompensation [dict get $compensation rows] [dict get $settings guard] [dict get $settings minimum]} choice]} {
-            # Keep the side with the best worst margin, and list the miss
-            set summary [compensationSummary [dict get $compensation rows] $target]
-            set choice [lindex $summary 0]
-            foreach entry $summary {
-                if {[dict get $entry pm] > [dict get $choice pm]} {
-                    set choice $entry
-                }
-            }
-            set choice [dict merge $choice [dict create target $target summary $summary]]
+        set compensation [measureLoops $topologyData $netlist [cornerRuns $tcCorners] [dict get $settings sides] \
+            [file join $out loop] $jobs]
+
+        # Keep the side with the best worst margin where none keeps the target, and list the miss
+        set choice [compensationChoice [dict get $compensation rows] [dict get $settings guard] [dict get $settings minimum]]
+        if {![dict get $choice met]} {
             lappend stabilityFindings [format "phase margin %.2f deg at %s with the best CC of %g um, under %g deg" \
-                [dict get $choice pm] [dict get $choice corner] [dict get $choice side] $target]
+                [dict get $choice pm] [dict get $choice corner] [dict get $choice side] [dict get $choice target]]
         }
         dict set compensation choice $choice
         set side [expr {[dict get $choice side] * 1e-6}]
@@ -725,11 +724,7 @@ proc ::gangmargin::runSize {settings} {
 
     # Simulate the operating point at every corner
     puts "gangmargin: op runs of the sized core at $count corners"
-    set runs {}
-    foreach entry $chosenCorners {
-        lappend runs [dict get $entry name] [cornerHeader $entry]
-    }
-    set measured [measure $topologyData $netlist $runs [file join $out op] $jobs [stackNets $topologyData]]
+    set measured [measure $topologyData $netlist [cornerRuns $chosenCorners] [file join $out op] $jobs [stackNets $topologyData]]
 
     # Compare the stacks, and check the densities
     set misses {}

@@ -683,8 +683,9 @@ proc ::gangmargin::compensationSummary {rows target} {
     return $summary
 }
 
-# Least CC side whose worst phase margin over the corners is at least the minimum plus the guard
-proc ::gangmargin::leastCompensation {rows {guard 5} {minimum ""}} {
+# Least CC side whose worst phase margin over the corners is at least the minimum plus the guard, with met 1;
+# where no side keeps it, the side with the best worst margin, with met 0
+proc ::gangmargin::compensationChoice {rows {guard 5} {minimum ""}} {
     variable leastMargin
     if {$minimum eq ""} {
         set minimum $leastMargin
@@ -693,7 +694,7 @@ proc ::gangmargin::leastCompensation {rows {guard 5} {minimum ""}} {
     set summary [compensationSummary $rows $target]
     foreach entry $summary {
         if {[dict get $entry meets]} {
-            return [dict merge $entry [dict create target $target summary $summary]]
+            return [dict merge $entry [dict create target $target summary $summary met 1]]
         }
     }
     set best [lindex $summary 0]
@@ -702,7 +703,16 @@ proc ::gangmargin::leastCompensation {rows {guard 5} {minimum ""}} {
             set best $entry
         }
     }
-    error "no CC candidate keeps [format %g $target] deg of phase margin at every corner; the best is [format %g [dict get $best side]] um with [format %.2f [dict get $best pm]] deg at [dict get $best corner]"
+    return [dict merge $best [dict create target $target summary $summary met 0]]
+}
+
+# Least CC side that keeps the margin, failing where none does
+proc ::gangmargin::leastCompensation {rows {guard 5} {minimum ""}} {
+    set choice [compensationChoice $rows $guard $minimum]
+    if {![dict get $choice met]} {
+        error "no CC candidate keeps [format %g [dict get $choice target]] deg of phase margin at every corner; the best is [format %g [dict get $choice side]] um with [format %.2f [dict get $choice pm]] deg at [dict get $choice corner]"
+    }
+    return $choice
 }
 
 # Size CC: run the loop gain at each candidate side and corner, and take the least side that keeps the margin

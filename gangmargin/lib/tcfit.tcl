@@ -16,7 +16,6 @@ proc ::gangmargin::boxTc {temps values} {
     variable tcLow
     variable tcHigh
     variable tcStep
-    variable tcReference
     if {[llength $temps] != [llength $values]} {
         error "the sweep has [llength $temps] temperatures and [llength $values] values"
     }
@@ -45,10 +44,16 @@ proc ::gangmargin::boxTc {temps values} {
         }
     }
 
+    return [boxSpread $temps $values]
+}
+
+# Box TC figures of a sweep already checked, which the fit's predictions use unchecked
+proc ::gangmargin::boxSpread {temps values} {
+    variable tcReference
     set high [tcl::mathfunc::max {*}$values]
     set low [tcl::mathfunc::min {*}$values]
     set reference [interpolate $temps $values $tcReference]
-    set tc [expr {1e6 * ($high - $low) / ($reference * ($tcHigh - $tcLow))}]
+    set tc [expr {1e6 * ($high - $low) / ($reference * ([lindex $temps end] - [lindex $temps 0]))}]
     return [dict create tc_ppm $tc vref27 $reference min $low max $high]
 }
 
@@ -151,8 +156,9 @@ proc ::gangmargin::simulateTc {topology netlistText unit countSets corners outDi
         set tag [join [lmap {name count} $counts {string cat $name $count}] _]
         lappend tags $tag
         set netlistPath [file normalize [file join $outDir $tag.spice]]
-        writeFile $netlistPath [withResistors $netlistText $unit $counts]
-        set netlist [parseSpice [readFile $netlistPath] $netlistPath]
+        set text [withResistors $netlistText $unit $counts]
+        writeFile $netlistPath $text
+        set netlist [parseSpice $text $netlistPath]
         foreach sweep $sweeps {
             set corner [dict get $sweep corner]
             lappend decks $tag/[dict get $corner name] [tcDeck [cornerHeader $corner] $topology $netlist $netlistPath \
@@ -262,7 +268,6 @@ proc ::gangmargin::invert3 {rows} {
 
 # Predicted box TC at every corner and VREF at the reference corner for a set of counts
 proc ::gangmargin::predictTc {model counts reference} {
-    variable tcReference
     set delta [lmap a [fitKnobs $counts] b [dict get $model knobs] {expr {$a - $b}}]
     lassign $delta d0 d1 d2
     set worst -1.0
@@ -273,16 +278,15 @@ proc ::gangmargin::predictTc {model counts reference} {
         foreach value [dict get $figures values] slope [dict get $model slopes $corner] {
             lappend values [expr {$value + [lindex $slope 0] * $d0 + [lindex $slope 1] * $d1 + [lindex $slope 2] * $d2}]
         }
-        set temps [dict get $figures temps]
-        set at27 [interpolate $temps $values $tcReference]
-        set tc [expr {1e6 * ([tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values]) / ($at27 * ([lindex $temps end] - [lindex $temps 0]))}]
+        set spread [boxSpread [dict get $figures temps] $values]
+        set tc [dict get $spread tc_ppm]
         dict set tcs $corner $tc
         if {$tc > $worst} {
             set worst $tc
             set worstCorner $corner
         }
         if {$corner eq $reference} {
-            set vref $at27
+            set vref [dict get $spread vref27]
         }
     }
     return [dict create worst $worst corner $worstCorner tcs $tcs vref $vref]
