@@ -97,6 +97,16 @@ test spec-compensation-side {a CC side of -10 um fails} -body {
     specError "sides {14 18 22 26 30 36 40 44 50}" "sides {-10 14 18}"
 } -match glob -result {*compensation.sides' holds '-10'*}
 
+test spec-compensation-alone {a compensation capacitor without the zero-TC fit fails, as its corners come from there} -body {
+    set text [readText $specPath]
+    regsub {\n# Zero-TC fit.*?\ntc_fit \{.*?\n\}\n} $text "\n" text
+    set text [string map {"R2 {fit 34}" "R2 {ratio 9}" "R3A {fit 29}" "R3A {ratio 7}" "R3B {fit 161}" "R3B {ratio 40}"} $text]
+    set path [file join [scratch spec-compensation-alone] bgr.spec.tcl]
+    writeText $path $text
+    catch {::gangmargin::readSpec $path $topology} message
+    set message
+} -match glob -result {*key 'compensation' needs 'tc_fit'*}
+
 test spec-compensation-fixed {a compensation capacitor also fixed by hand fails} -body {
     specError "    M11 {w 0.3e-6 l 10e-6 ng 1}\n" "    M11 {w 0.3e-6 l 10e-6 ng 1}\n    CC {w 26e-6 l 26e-6}\n"
 } -match glob -result {*compensation.capacitor' names 'CC', which is sized elsewhere*}

@@ -703,7 +703,7 @@ proc ::gangmargin::runSize {settings} {
     set compensation {}
     set stabilityFindings {}
     set loopCount 0
-    if {[dict exists $specData compensation] && [dict exists $specData tc_fit]} {
+    if {[dict exists $specData compensation]} {
         set settings [dict get $specData compensation]
         puts "gangmargin: loop gain at [llength $tcCorners] corners for CC sides [dict get $settings sides] um"
         set compensation [measureLoops $topologyData $netlist [cornerRuns $tcCorners] [dict get $settings sides] \

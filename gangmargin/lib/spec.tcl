@@ -316,6 +316,9 @@ proc ::gangmargin::readSpec {path topology} {
 
     # Check the compensation capacitor's candidates
     if {[dict exists $data compensation]} {
+        if {![dict exists $data tc_fit]} {
+            error "$path: key 'compensation' needs 'tc_fit', whose corners the loop-gain runs take"
+        }
         set entry [needDict $data $path compensation]
         refuseUnknown $entry $path {capacitor sides guard minimum} compensation
         set capacitor [need $data $path compensation capacitor]
