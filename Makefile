@@ -15,7 +15,7 @@ TOOLS := klayout xschem magic netgen ngspice signoff
 
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all netlists layouts rules characterise margins stability size size-check reports schematics install test signoff clean
+.PHONY: all netlists layouts rules characterise margins stability benches size size-check reports schematics install test signoff clean
 
 all: netlists layouts
 
@@ -87,6 +87,11 @@ reports: build/netlist/bgr_core.spice
 # Read the margin of every core device at every corner of the tool's set
 margins: build/netlist/bgr_core.spice
 	tclsh gangmargin/bin/gangmargin margins
+
+# Run the core benches on the schematic at the six signoff corners, the op bench with its 40 samples at tt
+BENCHES := op tc psrr startup margin
+benches: build/netlist/bgr_core.spice
+	@for bench in $(BENCHES); do signoff sim signoff/bgr.toml $$bench --schematic || exit 1; done
 
 # Read the loop's phase margin at the signoff corners for each CC candidate, and step the current into PB
 CC_SIDES := 14 18 22 26 30 36 40 44 50

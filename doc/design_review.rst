@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table carries every finding raised against the plan of the bgr block, in the project's words. The first ten come from the first review of the plan, which was made before any design work. Row 12 is a case from a second reading of the plan, which was run as a study here, and rows 13 to 17 come from a reading of the plan after the lift changed. Rows 18 to 23 were found while the first-cut core and the op-point reader were built, rows 24 to 27 while the equation sizer was built, and rows 28 to 31 in the sizing study, each by the simulation or run that its row names. The column "Covered by" names the test, run or signoff item that holds each fix. Where that does not exist yet, it says so, and the matching row of ``signoff/pending`` keeps it open.
+This table carries every finding raised against the plan of the bgr block, in the project's words. The first ten come from the first review of the plan, which was made before any design work. Row 12 is a case from a second reading of the plan, which was run as a study here, and rows 13 to 17 come from a reading of the plan after the lift changed. Rows 18 to 23 were found while the first-cut core and the op-point reader were built, rows 24 to 27 while the equation sizer was built, rows 28 to 31 in the sizing study, and row 32 while the core benches were built, each by the simulation or run that its row names. The column "Covered by" names the test, run or signoff item that holds each fix. Where that does not exist yet, it says so, and the matching row of ``signoff/pending`` keeps it open.
 
 .. list-table::
    :header-rows: 1
@@ -18,7 +18,7 @@ This table carries every finding raised against the plan of the bgr block, in th
      - The npn13G2 model has an activation energy of 1.056 eV, so the flat point of VBE + (R2/R1) dVBE lies near 1.04 V. An ideal-loop core at hbt_typ gives 18 ppm/C at 1.04 V and 470 ppm/C at 1.20 V.
      - high
      - Q3 gets a VBE multiplier (R3A, R3B, about 1.15). The sizer fits R2/R1 and the multiplier from a simulated temperature sweep. hbt_array brings the collector and base of Q3 out separately (ports C3 and B3) for it.
-     - ``gangmargin size`` fits R2, R3A and R3B from temperature sweeps of the unit-drawn core at the signoff corners (``make size-check`` in every CI run). The sized schematic gives VREF 1.1849 V at tt and a worst box TC of 21.7 ppm/C (``doc/reports/sizing.md``), and the op bench gives the same VREF on the schematic (``signoff sim signoff/bgr.toml op --schematic``). Tests ``fit-flat``, ``fit-just-past``, ``fit-worst-corner`` and ``fit-worst-corner-swapped`` hold the fit on a synthetic core. The tc bench is not built (``bgr:spec:tc``).
+     - ``gangmargin size`` fits R2, R3A and R3B from temperature sweeps of the unit-drawn core at the signoff corners (``make size-check`` in every CI run). The sized schematic gives VREF 1.1849 V at tt and a worst box TC of 21.7 ppm/C (``doc/reports/sizing.md``), and the op bench gives the same VREF on the schematic (``signoff sim signoff/bgr.toml op --schematic``). Tests ``fit-flat``, ``fit-just-past``, ``fit-worst-corner`` and ``fit-worst-corner-swapped`` hold the fit on a synthetic core. The tc bench gives 21.67 ppm/C at ss_cold and ss_hot on the schematic (item tc/schematic), and test ``tc-op-runs`` holds it within 0.1 ppm/C of separate op runs. The row waits for the layout (``bgr:spec:tc``).
    * - 2
      - The tail_triode fault, planted by narrowing M4 alone, raises the margin of M4.
      - M4 mirrors M13, so its VDSAT follows M13's gate. At ss and 125 C, M4 from 20 um to 1 um takes the tail current from 4.8 to 0.25 uA and the margin from +37 to +179 mV, so spec:margin never flips.
@@ -30,7 +30,7 @@ This table carries every finding raised against the plan of the bgr block, in th
      - A dead core at ss and -40 C holds VREF at 5 mV from 5 to 200 us, so a final value taken at the end of the run gives a start-up time of 0.99 us.
      - high
      - The final value is the ``.op`` of the same deck. The measure has no value if VREF ends below 1.0 V or more than 1 % from the ``.op``. Ramps of 1 us and 1 ms are run.
-     - Not yet. The startup bench is not built (``bgr:spec:startup``).
+     - The startup bench (``benches/startup.sp``, read by ``gangmargin figure startup``) at every signoff corner and both ramps, 1.329 us at worst on the schematic (item startup/schematic). Test ``startup-no-switches`` runs the core without its start-up circuit at ss_cold, which has no figure at either ramp, and the reader's tests in ``tests/figures.test`` give a core that never starts and an end more than 1 % from the ``.op``. The row waits for the layout (``bgr:spec:startup``).
    * - 4
      - The start-up switches lose their exemption on the extracted netlist.
      - Magic writes one device per finger with drain and source in either order, and rc extraction splits nets into NET__n pieces. A conducting switch (VDS 3.6 mV, vdss 186 mV, margin -182 mV) then matches no switch and fails the margin row at every corner.
@@ -108,7 +108,7 @@ This table carries every finding raised against the plan of the bgr block, in th
      - The ``.op`` of a deck whose VDD is ``PWL(0 0 {tramp} {vdd})`` takes the value at t = 0.
      - medium
      - VDD is written as ``DC {vdd} PWL(...)``, and an ``.op`` VREF under 1.0 V fails the run.
-     - Not yet (``bgr:spec:startup``).
+     - The startup bench writes VDD this way, and the reader fails a run whose ``.op`` VREF is under 1.0 V (test ``startup-low-op`` in ``tests/figures.test``). The ``.op`` gives 1.177 to 1.193 V at the six signoff corners.
    * - 17
      - The planted resistor fault needed a stated size.
      - With one common RC, R1 at +9.5 % gives 1.156 V and at -9.5 % 1.234 V, both inside the window.
@@ -132,7 +132,7 @@ This table carries every finding raised against the plan of the bgr block, in th
      - At sf_wcs_wcs_3v6_27 and tt_wcs_bcs_3v6_27 the 228 rppd units leave the matrix singular in gmin stepping; the op takes 62 s and 47 s and then fails.
      - medium
      - The reader puts a 10 Tohm shunt on every node and sets reltol to 1e-5. All 271 corners then converge, and the shunt moves VREF by 5 uV at ss_typ_typ_3v6_125. The default reltol of 1e-3 left VREF 0.3 mV from its converged value there.
-     - ``make margins`` in every CI run. The benches of signoff carry no such options yet, which the op, tc and startup benches must settle (``bgr:spec:vref``).
+     - ``make margins`` in every CI run. The op, tc, psrr and startup benches of signoff carry the same two options.
    * - 21
      - ngspice reports a transient fallback as a converged operating point.
      - ngspice 45 runs a transient op when gmin and source stepping fail, and on a deck with no DC solution it prints "Transient op finished successfully" with v(x) = 1e9 V.
@@ -144,7 +144,7 @@ This table carries every finding raised against the plan of the bgr block, in th
      - With ``tran 10n 100u 0 50n`` and the trapezoidal method, the power-up of the drawn core stops with "Timestep too small" at tt, ss_cold, ss_hot and ff_hot, between 0.35 and 0.51 us, at Q1 or Q3. With ``method=gear`` it stops at ss_hot_bcs instead. Only a 10 ns maximum step reaches 100 us at all six signoff corners.
      - medium
      - The startup bench bounds its step at 10 ns or less and counts a run that stops as a failure.
-     - The states study (``design/studies/states/run_states.sh``, report ``doc/reports/core_states.md``). The startup bench is not built (``bgr:spec:startup``).
+     - The states study (``design/studies/states/run_states.sh``, report ``doc/reports/core_states.md``). The startup bench holds its step to 10 ns on the 1 us ramp and 1 us on the 1 ms ramp, and every one of its twelve runs on the schematic reaches its stop time. The reader fails a transient that ends early (test ``startup-short`` in ``tests/figures.test``).
    * - 23
      - Net pieces of an rc extraction are not named NET__n.
      - ``signoff extract`` with rc parasitics writes pieces such as ``D__label2xt0``, so stripping a numeric suffix would leave them apart from their net.
@@ -199,3 +199,9 @@ This table carries every finding raised against the plan of the bgr block, in th
      - medium
      - The sizer keeps the area and takes the least sigma inside it, because a trim can take out an offset later but not area.
      - The budget table of ``doc/reports/sizing.md`` and the pending row ``stretch:sigma_vref``.
+   * - 32
+     - An ``.op`` VREF of 1.0 V or more does not show that the core starts.
+     - Without M9, M10 and M11 the ``.op`` at ss_cold still gives 1.1883 V, the started state, because it is solved by gmin stepping and not by a power-up. The transient from 0 V leaves VREF under 0.5 mV at all six signoff corners and both ramps.
+     - medium
+     - The startup bench tells a dead core by the end of its transient, where VREF under 1.0 V leaves the run without a figure. signoff counts such a run as an error, which a ``[[fault]]`` entry does not take as a catch, so the dead core is a project test and not a signoff fault.
+     - Test ``startup-no-switches`` in ``tests/benches.test`` on a copy patched by ``tests/faults/dead_core.patch``, and ``startup-dead`` and ``startup-command-dead`` in ``tests/figures.test``.

@@ -126,7 +126,9 @@ proc ::gangmargin::readColumns {path {count 2}} {
         error "$path: sweep output missing"
     }
     set text [readFile $path]
-    set columns [lrepeat $count {}]
+    for {set index 0} {$index < $count} {incr index} {
+        set column($index) {}
+    }
     set number 0
     set points 0
     foreach line [split $text \n] {
@@ -140,7 +142,7 @@ proc ::gangmargin::readColumns {path {count 2}} {
         }
         set index 0
         foreach value $values {
-            lset columns $index [concat [lindex $columns $index] $value]
+            lappend column($index) $value
             incr index
         }
         incr points
@@ -148,7 +150,26 @@ proc ::gangmargin::readColumns {path {count 2}} {
     if {$points < 3} {
         error "$path: sweep holds $points points, too few to extract from"
     }
+    set columns {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend columns $column($index)
+    }
     return $columns
+}
+
+# Refuse a sweep or waveform whose two lists differ in length, hold too few points or hold anything but numbers
+proc ::gangmargin::checkSeries {what xs ys least} {
+    if {[llength $xs] != [llength $ys]} {
+        error "the $what has [llength $xs] points of its scale and [llength $ys] values"
+    }
+    if {[llength $xs] < $least} {
+        error "the $what holds [llength $xs] points"
+    }
+    foreach value [concat $xs $ys] {
+        if {![string is double -strict $value] || $value != $value} {
+            error "the $what holds '$value', which is not a number"
+        }
+    }
 }
 
 # Interpolate x where a list crosses a level, from index k-1 to k

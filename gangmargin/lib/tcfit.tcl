@@ -12,21 +12,12 @@ namespace eval ::gangmargin {
 }
 
 # Box TC of a sweep: the spread of VREF over the range against VREF at 27 C times the span, in ppm/C
-proc ::gangmargin::boxTc {temps values} {
+#   reference: VREF simulated at 27 C, or interpolated from the sweep where none is given
+proc ::gangmargin::boxTc {temps values {reference ""}} {
     variable tcLow
     variable tcHigh
     variable tcStep
-    if {[llength $temps] != [llength $values]} {
-        error "the sweep has [llength $temps] temperatures and [llength $values] values"
-    }
-    if {[llength $temps] < 2} {
-        error "the sweep holds [llength $temps] points"
-    }
-    foreach value [concat $temps $values] {
-        if {![string is double -strict $value] || $value != $value} {
-            error "the sweep holds '$value', which is not a number"
-        }
-    }
+    checkSeries sweep $temps $values 2
 
     # Check the range and the step, so that a run that stopped early can't pass
     if {abs([lindex $temps 0] - $tcLow) > 1e-6 || abs([lindex $temps end] - $tcHigh) > 1e-6} {
@@ -43,16 +34,21 @@ proc ::gangmargin::boxTc {temps values} {
             error "the sweep holds VREF = $value V, so the core is not on its operating state"
         }
     }
+    if {$reference ne "" && (![string is double -strict $reference] || !($reference > 0))} {
+        error "VREF at 27 C is '$reference', not a voltage above 0 V"
+    }
 
-    return [boxSpread $temps $values]
+    return [boxSpread $temps $values $reference]
 }
 
 # Box TC figures of a sweep already checked, which the fit's predictions use unchecked
-proc ::gangmargin::boxSpread {temps values} {
+proc ::gangmargin::boxSpread {temps values {reference ""}} {
     variable tcReference
     set high [tcl::mathfunc::max {*}$values]
     set low [tcl::mathfunc::min {*}$values]
-    set reference [interpolate $temps $values $tcReference]
+    if {$reference eq ""} {
+        set reference [interpolate $temps $values $tcReference]
+    }
     set tc [expr {1e6 * ($high - $low) / ($reference * ([lindex $temps end] - [lindex $temps 0]))}]
     return [dict create tc_ppm $tc vref27 $reference min $low max $high]
 }

@@ -2,13 +2,13 @@
 
 gangmargin is a Tcl sizing tool for bandgap and bias circuits on IHP SG13G2. It reads |VDS| and VDSAT of every device at every corner, finds the stack that runs out of supply, and fixes it. The tool is proved on one block, `bgr`, a bandgap reference with an eight-output bias distributor that sits beside noisy 1.2 V logic. The specification of the block is `signoff/bgr.limits.toml`, a locked copy that is never edited here.
 
-The block is built one cell at a time. The bipolar array `hbt_array` is the first cell, and it is carried from schematic to layout, DRC, LVS and extraction. The core `bgr_core` has a schematic whose sizes come from the tool's equation sizer, and the tool's op-point reader reads the margin of each of its devices at every corner. Every other cell, bench, tool part and view of the plan stands as a row in `signoff/pending` until it is built.
+The block is built one cell at a time. The bipolar array `hbt_array` is the first cell, and it is carried from schematic to layout, DRC, LVS and extraction. The core `bgr_core` has a schematic whose sizes come from the tool's equation sizer, the tool's op-point reader reads the margin of each of its devices at every corner, and signoff holds the schematic to every row of the core with the op, tc, psrr, startup and margin benches. Every other cell, bench, tool part and view of the plan stands as a row in `signoff/pending` until it is built.
 
 | Cell | Contents | State |
 |---|---|---|
 | hbt_array | Q1, Q2 and Q3 of the core in a common-centroid grid with dummies and a guard ring | schematic, layout, DRC, LVS, extraction, bench |
 | res_array | R1, R2, the lift resistor RC and the multiplier resistors R3A and R3B, as chains of one rppd unit | schematic |
-| bgr_core | bandgap core: mirror with cascodes, amplifier, start-up, both arrays | schematic sized by `gangmargin size`, margin and stability benches |
+| bgr_core | bandgap core: mirror with cascodes, amplifier, start-up, both arrays | schematic sized by `gangmargin size`, op, tc, psrr, startup, margin and stability benches |
 | bias_dist | bias distributor | not built |
 | bgr_top | bgr_core and bias_dist | not built |
 
@@ -23,6 +23,7 @@ On a fresh machine, two commands are all you need. Each one installs the Debian 
 | `make signoff` | builds every netlist and layout from source, runs the own layout rules, then runs `signoff run signoff/bgr.toml` |
 | `make test` | runs every unit test, ending with a line `N passed, N failed, N skipped` |
 | `make margins` | reads the margin of every core device at every corner of the tool's set (`gangmargin margins`) |
+| `make benches` | runs the op, tc, psrr, startup and margin benches of signoff on the core's schematic at the six signoff corners, and the op bench's 40 samples at tt |
 | `make stability` | reads the loop's phase margin at the six signoff corners for each CC candidate, and steps a current into PB (`gangmargin stability`) |
 | `make size` | sizes the core from `design/bgr.spec.tcl` and writes `design/sizes.tcl` and the schematics (`gangmargin size`) |
 | `make size-check` | sizes the core into `build/size` and fails unless the committed sizes and schematics are what the sizer writes |
@@ -82,6 +83,35 @@ The core follows the plan. Branch A feeds Q1, branch B feeds R1 and Q2, and one 
 Its W, L and finger counts, and the unit counts of its arrays, are written by `gangmargin size` (see Sizing below) into `design/sizes.tcl`, and from there into the schematics by the schematic writer, which changes only the w, l and ng values of the drawn instances. Two devices differ from the plan. M12 feeds M13 without a cascode, and M7 and M8 run at half the current density of M1. Rows 18 and 19 of `doc/design_review.rst` give the failing cases behind both changes. At tt, 27 C and 3.3 V the sized core gives VREF = 1.1849 V and draws 28.59 uA (`signoff sim signoff/bgr.toml op --schematic`). The sizing study behind the unit count, the fitted resistors and CC is in `doc/reports/sizing.md`.
 
 `res_array` is written from `design/sizes.tcl` by `make schematics`, as hbt_array is, so that every resistor is drawn as the series units that the layout will use. Its ports are B, D2, VREF, C3, B3, E12 and VSS.
+
+## Core benches
+
+signoff judges the core by five benches, each run at the six signoff corners. Until bgr_core is laid out, the item ROW/schematic holds its schematic to each row, and the row itself stays on `signoff/pending` for the missing layout. `make benches` runs them all on the schematic, and `signoff sim signoff/bgr.toml BENCH --schematic` runs one.
+
+| Bench | Deck | Stimulus and analysis | Figures |
+|---|---|---|---|
+| op | `benches/op.sp` | `.op` at the corner's supply | `vref`, `idd_ua` |
+| tc | `benches/tc.sp` | `dc temp` from 25 down to -40 C and from 30 up to 125 C in 5 C steps, and one point at 27 C | `tc_ppm` |
+| psrr | `benches/psrr.sp` | 1 V of AC in series with VDD, 10 Hz to 100 MHz | `psrr_10k_db`, `psrr_1m_db` |
+| startup | `benches/startup.sp` | VDD as `DC {vdd} PWL(0 0 {tramp} {vdd})`, `.op`, then a transient from 0 V to tramp + 100 us | `t_start_us` |
+| margin | `gangmargin margins` | the reader's op run | `min_margin_mv` |
+
+Every deck shunts each node with 10 Tohm and sets reltol to 1e-5, as the reader does. The tc and startup decks write their waveforms into the run folder, and signoff's post script `gangmargin figure tc|startup` turns them into the figure (give `-dir FOLDER` to run it by hand). The box TC is (max - min) / (VREF at 27 C x 165 C), with VREF at 27 C from its own point, and a sweep that does not run from -40 to 125 C in steps of at most 5 C fails. The start-up time runs from the end of the ramp until VREF enters a band of 1 % about the `.op` value of the same deck and stays there, floored at 0. The run has no figure, and fails, if the `.op` gives VREF under 1.0 V, if VREF ends under 1.0 V or more than 1 % from the `.op` value, or if the transient stops early. The maximum step is 10 ns on the 1 us ramp and 1 us on the 1 ms ramp. Both figures are rounded up, so that rounding never brings a miss under its limit.
+
+Note that the `.op` of a core without its start-up circuit still lands on the started state, so only the end of the transient shows a dead core. signoff counts a run without a figure as an error, which a `[[fault]]` entry does not take as a catch, so the dead core is held by `tests/benches.test` rather than by signoff.
+
+| Row | Limit | Schematic | Corner |
+|---|---|---|---|
+| vref | 1.15 to 1.25 V at tt | 1.1849 V | tt |
+| tc | at most 40 ppm/C | 21.67 ppm/C | ss_cold, ss_hot |
+| psrr_10k | at most -60 dB | -65.20 dB | ff_hot |
+| idd | at most 80 uA | 41.74 uA, core alone | ff_hot |
+| startup | at most 50 us | 1.329 us | ss_cold, 1 us ramp |
+| margin | at least 50 mV | 105.69 mV | ss_hot_bcs |
+| sigma_vref (stretch) | at most 6 mV | 8.60 mV, missed | tt, 40 samples |
+| psrr_1m (stretch) | at most -30 dB | -31.24 dB | ss_hot |
+
+The figures are from `signoff run signoff/bgr.toml` on the schematic. `doc/reports/core_benches.md` gives every corner, the start-up waveforms and the second check of each kind of figure: the op bench's VREF against the bandgap equation worked by hand, its supply current against the sum of the PMOS currents, the TC against separate op runs, and the PSRR at 10 kHz against a transient.
 
 ## Sizing
 
@@ -170,7 +200,7 @@ The signoff bench `stability` runs the same command on `$SIGNOFF_NETLIST` at eac
 
 ## Tests
 
-The tests are tcltest files in `tests/`, run by `tests/all.tcl`. Test inputs of the project's own are in `tests/cases`, and planted faults are patches in `tests/faults`, applied to a copy of the project by the tests or by signoff. The fault `reader_best` makes the reader keep the largest margin, and signoff checks that `tests/margins.test` catches it. The fault `cc_best` makes CC sizing keep the best corner of each candidate, and `tests/stability.test` catches it. The patch `no_body_effect` takes body effect out of the hand formulas, and `tests/sizer.test` checks that the stack check then fails on the tail node. Each test builds its own files under `build/tests`.
+The tests are tcltest files in `tests/`, run by `tests/all.tcl`. Test inputs of the project's own are in `tests/cases`, and planted faults are patches in `tests/faults`, applied to a copy of the project by the tests or by signoff. The fault `reader_best` makes the reader keep the largest margin, and signoff checks that `tests/margins.test` catches it. The fault `cc_best` makes CC sizing keep the best corner of each candidate, and `tests/stability.test` catches it. The patch `no_body_effect` takes body effect out of the hand formulas, and `tests/sizer.test` checks that the stack check then fails on the tail node. The patch `dead_core` takes the start-up circuit out of the core's schematic, and `tests/benches.test` checks that the startup bench then has no figure at ss_cold with either ramp. Each test builds its own files under `build/tests`.
 
 | File | What it holds |
 |---|---|
@@ -184,6 +214,8 @@ The tests are tcltest files in `tests/`, run by `tests/all.tcl`. Test inputs of 
 | tests/oppoint.test | the reader's runs: model output names, a deck with no DC solution, the core at tt with a hand check, bad command inputs, and a layout extracted at test time |
 | tests/core_writer.test | the bgr_core part of the schematic writer, each bad sizes file or schematic, and the written sizes in the netlist |
 | tests/sizer.test | the specification and each bad edit of it, the hand formulas against hand calculations, extraction from synthetic sweeps, each check just inside and just past its limit, the sizer on the core at two corners, and the copy without body effect |
+| tests/figures.test | the tc and startup readers and the sine amplitude on synthetic inputs worked by hand, just inside and just past 40 ppm/C, both orders of approach, missing, garbled and short inputs, and the `figure` command |
+| tests/benches.test | the op, tc, psrr and startup decks run as signoff assembles them, each against a hand calculation or a second simulation, and the core without its start-up circuit |
 | tests/study.test | the box TC against a hand calculation and on bad sweeps, the zero-TC fit on a synthetic core (just inside and just past 40 ppm/C, the worst corner in both orders), the unit chains of every core resistor with a planted long unit, the lift slopes against the lift study, the budget terms and the kit's mismatch constants |
 
 ## Repository
