@@ -48,7 +48,7 @@ This table carries every finding raised against the plan of the bgr block, in th
      - signoff gives each fault copy cores divided by faults. On two cores, with half the work parallel, CI would take about 88 minutes against 60.
      - high
      - The target is under 30 minutes on eight cores. The wall time of .ci/run is measured on eight cores and once with ``taskset -c 0,1`` and written in the README. The start-up bench bounds its time step.
-     - The README records both times for the hbt_array flow. No fault or start-up bench runs yet, so the two-core figure must be measured again when they land.
+     - The README records both times. At 1e6a655, with the start-up bench and two faults, .ci/run took 895 s on eight cores and 1850 s with ``taskset -c 0,1``. The startup bench holds its step to 10 ns on the 1 us ramp and 1 us on the 1 ms ramp. No layout fault runs yet, so the two-core figure must be measured again when the first one lands.
    * - 7
      - The mismatch budget missed its two largest terms.
      - Each npn13G2 instance has its own 10 % area sigma. Over 40 samples the bipolar term is 24 mV at 1:8:1 units and 9 mV at 8:64:8, the mirror term with the lift is 10.9 mV (10/5 um) or 5.9 mV (20/10 um), and the rppd term is 2.7 mV, 28.9 mV in all against the 6 mV stretch row.

@@ -33,12 +33,12 @@ Both commands set `PDK=ihp-sg13g2` for their own runs, whatever your shell has.
 
 The continuous integration script `.ci/run` runs `make test`, builds everything, runs `make size-check` and `make margins`, runs `signoff run signoff/bgr.toml` whole and prints `signoff/pending`. It passes with an empty HOME, because xschem is given a home of its own under `build/`.
 
-| Run of `.ci/run` on a clean clone | Wall time | of which `make size-check` (919 ngspice runs) | of which `make margins` (271 ngspice runs) |
-|---|---|---|---|
-| 8 cores, at 6fc4cc5 | 791 s | 449.1 s, 8 runs at a time | 127.5 s, 8 runs at a time |
-| `taskset -c 0,1`, at 95c40bb | 1302 s | 840.4 s, 2 runs at a time | 251.2 s, 2 runs at a time |
+| Run of `.ci/run` on a clean clone at 1e6a655 | Wall time | of which `make size-check` (919 ngspice runs) | of which `make margins` (271 ngspice runs) | of which the spec check of signoff |
+|---|---|---|---|---|
+| 8 cores | 895 s | 417.1 s, 8 runs at a time | 163.6 s, 8 runs at a time | 46 s |
+| `taskset -c 0,1` | 1850 s | 1014.1 s, 2 runs at a time | 333.7 s, 2 runs at a time | 212 s |
 
-Both were measured on this machine on clean clones with an empty HOME. The two commits differ in reports and tests alone. During the two-core run, a unit-test file and a few KLayout runs of this checkout ran on two of the other six cores for about a minute. No layout fault or start-up bench is in the flow yet, so both must be measured again when they land.
+Both were measured on this machine with an empty HOME, the two-core run after the eight-core one, with nothing else of this checkout running. The same 271 runs of `make margins` took 127.5 s on 8 cores at 6fc4cc5, so the machine ran about a quarter slower than on that day. The start-up bench is in both runs, and no layout fault is in the flow yet, so both must be measured again when the first one lands.
 
 ## hbt_array
 
@@ -111,7 +111,7 @@ Note that the `.op` of a core without its start-up circuit still lands on the st
 | sigma_vref (stretch) | at most 6 mV | 8.60 mV, missed | tt, 40 samples |
 | psrr_1m (stretch) | at most -30 dB | -31.24 dB | ss_hot |
 
-The figures are from `signoff run signoff/bgr.toml` on the schematic. `doc/reports/core_benches.md` gives every corner, the start-up waveforms and the second check of each kind of figure: the op bench's VREF against the bandgap equation worked by hand, its supply current against the sum of the PMOS currents, the TC against separate op runs, and the PSRR at 10 kHz against a transient.
+The figures are from `signoff run signoff/bgr.toml` in the CI run at 1e6a655 on 8 cores. `doc/reports/core_benches.md` gives every corner, the start-up overshoot and supply, and the second check of each kind of figure: the op bench's VREF against the bandgap equation worked by hand, its supply current against the sum of the PMOS currents, the TC against separate op runs, and the PSRR at 10 kHz against a transient.
 
 ## Sizing
 
@@ -153,7 +153,7 @@ Each branch of the topology is cut into stacks at the nodes that rails or follow
 | -jobs | number of cores | ngspice runs at a time, each on one thread |
 | -samples | none | values.csv of a 40-sample `signoff sim ... op` run of the same core, for the budget's comparison |
 
-The sizing run of `make size-check` in the CI runs above took 449.1 s on 8 cores and 840.4 s on 2 cores, with 919 ngspice runs: 271 device sweeps, one resistor mismatch run, 45 temperature sweeps, 60 loop-gain and closed-loop runs, 271 op runs of the sized core and 271 area-scaling runs. The last line is `size_misses = N`. The report `sizing.md` holds the repair options, the mismatch budget with its candidates and its comparison with a 40-sample run, the plan of hbt_array at the chosen count, the fit with the nine corner pairs, the phase margin of every CC side and the margins of the sized core, and `doc/reports/sizing.md` is the committed copy from `make reports`. The report `size.md` holds the device models at the sizing corner, the lift and bias search, the sizes, the least spares and largest errors at every corner, the stacks in full at the sizing corner, the density spread of each group and the largest area-scaling shift of each device. `stacks.csv` holds every stack at every corner. The report of the committed sizes is `doc/reports/size.md`.
+The sizing run of `make size-check` in the CI runs above took 417.1 s on 8 cores and 1014.1 s on 2 cores, with 919 ngspice runs: 271 device sweeps, one resistor mismatch run, 45 temperature sweeps, 60 loop-gain and closed-loop runs, 271 op runs of the sized core and 271 area-scaling runs. The last line is `size_misses = N`. The report `sizing.md` holds the repair options, the mismatch budget with its candidates and its comparison with a 40-sample run, the plan of hbt_array at the chosen count, the fit with the nine corner pairs, the phase margin of every CC side and the margins of the sized core, and `doc/reports/sizing.md` is the committed copy from `make reports`. The report `size.md` holds the device models at the sizing corner, the lift and bias search, the sizes, the least spares and largest errors at every corner, the stacks in full at the sizing corner, the density spread of each group and the largest area-scaling shift of each device. `stacks.csv` holds every stack at every corner. The report of the committed sizes is `doc/reports/size.md`.
 
 ## Margins
 

@@ -20,7 +20,7 @@ The start-up figure is the time from the end of the ramp until VREF enters a ban
 
 ## Results
 
-The figures are from `signoff run signoff/bgr.toml`, run on the working tree of this change before its commit (spec check 41 s on 8 cores).
+The figures are from `signoff run signoff/bgr.toml` in the CI run at 1e6a655 on 8 cores, whose spec check took 46 s. The figures of the second checks are from `tests/benches.test` in the same run.
 
 | Corner | VREF at 27 C (V) | TC (ppm/C) | PSRR 10 kHz (dB) | PSRR 1 MHz (dB) | IDD (uA) | Start-up, 1 us ramp (us) | Start-up, 1 ms ramp (us) | Margin (mV) |
 |---|---|---|---|---|---|---|---|---|
