@@ -240,6 +240,13 @@ test startup-garbled {a nan in startup.txt fails} -body {
     set message
 } -match glob -result {*startup.txt: line 301 is not 2 numbers*}
 
+test startup-time-falls {a time that runs back in startup.txt fails} -body {
+    set folder [startupFolder start-time-falls 1.2 {settling 0.6 1.2 5.0}]
+    editLine [file join $folder startup.txt] 300 " 2.9000000000e-05  1.1 "
+    catch {startupTime $folder} message
+    set message
+} -match glob -result {*transient's scale falls from 2.99e-5 to 2.9e-5}
+
 test startup-no-op {a missing op.txt fails} -body {
     set folder [startupFolder start-no-op 1.2 {settling 0.6 1.2 5.0}]
     file delete [file join $folder op.txt]
@@ -281,6 +288,13 @@ test sine-garbled {a nan in the waveform fails} -body {
     catch {::gangmargin::sineAmplitude $times $values 10e3 5} message
     set message
 } -match glob -result {*holds 'nan', which is not a number*}
+
+test sine-time-falls {a waveform whose time runs back fails} -body {
+    lassign [sineWave 2e-3 0.0 10e3 6.4] times values
+    lset times 100 [lindex $times 98]
+    catch {::gangmargin::sineAmplitude $times $values 10e3 5} message
+    set message
+} -match glob -result {*waveform's scale falls from*}
 
 puts "figures: command line"
 

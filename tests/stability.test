@@ -306,6 +306,19 @@ test step-before-delay {a response that ends before the step fails} -body {
     ::gangmargin::stepFigures {0 1e-7 2e-7 3e-7 4e-7 5e-7 6e-7 7e-7 8e-7 9e-7} [lrepeat 10 1.2] 2e-6
 } -returnCodes error -match glob -result {step response: runs from 0 to 9e-7 s, which does not hold the step*}
 
+test step-too-few {a response of 9 points fails} -body {
+    ::gangmargin::stepFigures {0 1e-6 2e-6 3e-6 4e-6 5e-6 6e-6 7e-6 8e-6} {1.2 1.2 1.2 1.19 1.18 1.18 1.18 1.18 1.18} 2e-6
+} -returnCodes error -result {the step response holds 9 points}
+
+test step-time-falls {a response whose time runs back fails} -body {
+    set times {}
+    for {set k 0} {$k < 20} {incr k} {
+        lappend times [expr {$k * 1e-6}]
+    }
+    lset times 10 5e-6
+    ::gangmargin::stepFigures $times [lrepeat 20 1.2] 2e-6
+} -returnCodes error -result {the step response's scale falls from 9e-6 to 5e-6}
+
 puts "stability: signoff corners"
 
 test signoff-corners {the six signoff corners are tool corners, by their signoff names} -body {

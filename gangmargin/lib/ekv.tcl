@@ -157,7 +157,8 @@ proc ::gangmargin::readColumns {path {count 2}} {
     return $columns
 }
 
-# Refuse a sweep or waveform whose two lists differ in length, hold too few points or hold anything but numbers
+# Refuse a sweep or waveform whose two lists differ in length, hold too few points or anything but numbers,
+# or whose scale falls
 proc ::gangmargin::checkSeries {what xs ys least} {
     if {[llength $xs] != [llength $ys]} {
         error "the $what has [llength $xs] points of its scale and [llength $ys] values"
@@ -168,6 +169,11 @@ proc ::gangmargin::checkSeries {what xs ys least} {
     foreach value [concat $xs $ys] {
         if {![string is double -strict $value] || $value != $value} {
             error "the $what holds '$value', which is not a number"
+        }
+    }
+    for {set k 1} {$k < [llength $xs]} {incr k} {
+        if {[lindex $xs $k] < [lindex $xs $k-1]} {
+            error "the $what's scale falls from [lindex $xs $k-1] to [lindex $xs $k]"
         }
     }
 }

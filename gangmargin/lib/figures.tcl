@@ -48,11 +48,6 @@ proc ::gangmargin::startupTime {times values final tramp tstop} {
             error "the $name is '$value', not a number above 0"
         }
     }
-    for {set k 1} {$k < [llength $times]} {incr k} {
-        if {[lindex $times $k] < [lindex $times $k-1]} {
-            error "time falls from [lindex $times $k-1] to [lindex $times $k] s"
-        }
-    }
 
     # Refuse a reference or an end that is not the started core
     if {$final < $startFloor} {

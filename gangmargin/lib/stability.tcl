@@ -733,17 +733,7 @@ proc ::gangmargin::sizeCompensation {topology netlistPath runs sides outDir jobs
 # change of side of the final value between two excursions outside the band.
 proc ::gangmargin::stepFigures {times values delay {band 0.01}} {
     variable leastShift
-    set count [llength $times]
-    if {$count < 10 || [llength $values] != $count} {
-        error "step response: $count times and [llength $values] values, too few to read"
-    }
-    set previous -1e300
-    foreach time $times {
-        if {$time < $previous} {
-            error "step response: time $time s runs back from $previous s"
-        }
-        set previous $time
-    }
+    checkSeries "step response" $times $values 10
     if {[lindex $times 0] >= $delay || [lindex $times end] <= $delay} {
         error "step response: runs from [lindex $times 0] to [lindex $times end] s, which does not hold the step at $delay s"
     }
