@@ -56,3 +56,21 @@ branches {
     startup_sense {M11 M10}
     startup_kick {M8 M9}
 }
+
+# Cells of the core drawn from the sizes, with the core net on each of their ports
+arrays {
+    hbt {cell hbt_array dummy QD ports {D1 A D2 D2 E12 E12 C3 C3 B3 B3 VSS VSS}}
+    resistor {cell res_array ports {B B D2 D2 VREF VREF C3 C3 B3 B3 E12 E12 VSS VSS}}
+}
+
+# Parts of the bandgap: the HBT pair with the larger second, the PTAT resistor, the common lift, the
+# resistor that carries I R2 into the output, the divider of the VBE multiplier, and the net where the
+# loop breaks
+bandgap {
+    pair {Q1 Q2}
+    ptat R1
+    lift RC
+    output R2
+    multiplier {R3A R3B}
+    loop PB
+}

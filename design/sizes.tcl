@@ -1,4 +1,4 @@
-# Device sizes of the bgr block
+# Device sizes of bgr_core
 # Written by gangmargin size from design/bgr.spec.tcl; change the specification and run the sizer again
 
 hbt_array {

@@ -4,6 +4,7 @@ namespace import ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 source [file join $root gangmargin lib dictfile.tcl]
 source [file join $root gangmargin lib schematic.tcl]
+source [file join $root gangmargin lib topology.tcl]
 
 set generator [file join $root layout hbt_array.py]
 set rule [file join $root rules guard_ring.py]
@@ -100,8 +101,9 @@ test schematic-missing {a missing sizes file fails and names it} -body {
 
 # Unit count and grid of the committed sizes
 set committedUnits [dict get [::gangmargin::readDictFile [file join $root design sizes.tcl]] hbt_array units]
-lassign [::gangmargin::hbtGrid $committedUnits] committedRows committedColumns
-set committedCounts [::gangmargin::hbtUnits $committedUnits]
+set coreTopology [::gangmargin::readTopology [file join $root design bgr.topology.tcl]]
+lassign [::gangmargin::hbtGrid $committedUnits [expr {10 * $committedUnits}]] committedRows committedColumns
+set committedCounts [::gangmargin::hbtUnits $coreTopology 8 $committedUnits]
 
 test netlist-units {the netlist holds n, 8n, n units and the dummies of the committed grid} -body {
     expr {[unitCounts $realNetlist] eq $committedCounts ? "match" : "[unitCounts $realNetlist] against $committedCounts"}
@@ -130,8 +132,8 @@ test grid-rule-agrees {for every n from 1 to 30 the generator and the schematic 
     set differ {}
     foreach line [split [string trim $output] \n] {
         lassign $line units rows columns
-        if {[list $rows $columns] ne [::gangmargin::hbtGrid $units]} {
-            lappend differ "n = $units: $rows x $columns against [::gangmargin::hbtGrid $units]"
+        if {[list $rows $columns] ne [::gangmargin::hbtGrid $units [expr {10 * $units}]]} {
+            lappend differ "n = $units: $rows x $columns against [::gangmargin::hbtGrid $units [expr {10 * $units}]]"
         }
     }
     list $status [llength [split [string trim $output] \n]] $differ
@@ -141,7 +143,7 @@ test grid-shortest-side {for every n from 1 to 30 no grid that holds the units h
     set shorter {}
     dict with ::gangmargin::hbtOutline {}
     for {set units 1} {$units <= 30} {incr units} {
-        lassign [::gangmargin::hbtGrid $units] rows columns
+        lassign [::gangmargin::hbtGrid $units [expr {10 * $units}]] rows columns
         set chosen [expr {max($pitch_x * ($columns - 1) + $margin_x, $pitch_y * ($rows - 1) + $margin_y)}]
         set least [expr {10 * $units + ($units % 2 ? 3 : 0)}]
 
@@ -177,7 +179,7 @@ test grid-placement-all {for every n from 1 to 30 each unit is placed once, the 
 
 # Build and check the array at odd and even n, small and large
 foreach units {1 2 4 15 16 25} {
-    lassign [::gangmargin::hbtGrid $units] gridRows gridColumns
+    lassign [::gangmargin::hbtGrid $units [expr {10 * $units}]] gridRows gridColumns
     set unitsFolder [file join $root build tests units$units]
     set summaryPath [file join $unitsFolder hbt_array.place.txt]
 

@@ -167,7 +167,7 @@ test cli-device-missing {a netlist that lacks a topology device fails and names 
     set text [regsub -line {^XM4 .*$} [readText $coreNetlist] {}]
     writeText [file join $folder bgr_core.spice] $text
     lassign [run tclsh $gangmargin margins -netlist [file join $folder bgr_core.spice] -corner tt_* -out $folder] status output
-    list $status [string match {*matches topology device M4 *} $output]
+    list $status [string match {*matches key 'devices.M4' of *bgr.topology.tcl *} $output]
 } -result {1 1}
 
 test cli-bad-jobs {a run count that is not a whole number fails} -body {

@@ -67,15 +67,15 @@ test spec-branch-grammar {a branch current outside the grammar fails} -body {
 
 test spec-two-current-resistors {two resistors set from the current fail} -body {
     specError "R2 {fit 34}" "R2 {from current}"
-} -match glob -result {*exactly one resistor of kind 'current', not 2*}
+} -match glob -result {*key 'resistors.R2.from' is for the PTAT resistor of a bandgap topology, and R2 is not one}
 
 test spec-fit-partial {fitting R2 alone, with R3A and R3B as ratios, fails} -body {
     specError "R3A {fit 29}\n    R3B {fit 161}" "R3A {ratio 7}\n    R3B {ratio 40}"
-} -match glob -result {*fits R2, but the zero-TC fit sets R2, R3A and R3B together*}
+} -match glob -result {*fits R2, but the zero-TC fit sets R2, R3A, R3B together*}
 
 test spec-fit-wrong-resistor {a fitted R1 fails} -body {
     specError "R1 {from current}" "R1 {fit 4}"
-} -match glob -result {*resistors.R1.fit' is for R2, R3A and R3B*}
+} -match glob -result {*resistors.R1.fit' is for the output and multiplier resistors of a bandgap topology*}
 
 test spec-fit-settings-missing {fitted resistors without tc_fit fail} -body {
     specError "    r2_span 2\n" ""
@@ -154,14 +154,14 @@ proc roundModel {} {
 
 # Sizes of the stack calculation: RC of 4 units, M5 39.7/5 um, M4 26.5/5 um
 proc roundSizes {} {
-    set sizes [::gangmargin::readDictFile [file join $::root design sizes.tcl]]
-    dict set sizes res_array RC units 4
-    dict set sizes res_array R1 units 1
-    dict set sizes hbt_array units 1
-    dict set sizes bgr_core M5 {w 39.7e-6 l 5e-6 ng 8}
-    dict set sizes bgr_core M6 {w 39.7e-6 l 5e-6 ng 8}
-    dict set sizes bgr_core M4 {w 26.5e-6 l 5e-6 ng 6}
-    dict set sizes bgr_core M13 {w 26.5e-6 l 5e-6 ng 6}
+    set sizes [::gangmargin::readSizes [file join $::root design sizes.tcl] $::topology]
+    dict set sizes resistors RC units 4
+    dict set sizes resistors R1 units 1
+    dict set sizes hbt units 1
+    dict set sizes devices M5 {w 39.7e-6 l 5e-6 ng 8}
+    dict set sizes devices M6 {w 39.7e-6 l 5e-6 ng 8}
+    dict set sizes devices M4 {w 26.5e-6 l 5e-6 ng 6}
+    dict set sizes devices M13 {w 26.5e-6 l 5e-6 ng 6}
     return $sizes
 }
 
@@ -266,9 +266,16 @@ puts "sizer: checks just inside and just past their limits"
 
 # One stack pair for the check
 proc stackPair {handNeed simNeed {handSpare 0.1} {simSpare 0.1} {bottom VSS} {handNode 0} {simNode 0}} {
-    set common [dict create branch a top VDD bottom $bottom devices {M1} room 1.0]
+    set common [dict create branch a top VDD bottom $bottom devices {M1} room 1.0 driven 0]
     return [list [dict merge $common [dict create need $handNeed spare $handSpare bottom_voltage $handNode]] \
         [dict merge $common [dict create need $simNeed spare $simSpare bottom_voltage $simNode]]]
+}
+
+# One stack pair under an input that a current drives, with the top's hand and simulated voltages
+proc drivenPair {handTop simTop {spare 0.0}} {
+    set common [dict create branch reference top IREF bottom VSS devices {M1} driven 1 bottom_voltage 0.0]
+    return [list [dict merge $common [dict create room $handTop need $handTop spare $spare top_voltage $handTop]] \
+        [dict merge $common [dict create room $simTop need $simTop spare $spare top_voltage $simTop]]]
 }
 
 proc missesOf {pair} {
@@ -289,6 +296,15 @@ test stack-node-edges {a follower-fixed node 15.1 % off fails, and one 14.9 % of
 test stack-room {a stack whose need passes its room fails, on either side} -body {
     list [lindex [missesOf [stackPair 1.0 1.0 -0.001 0.1]] 0] [lindex [missesOf [stackPair 1.0 1.0 0.1 -0.001]] 0]
 } -result {{tt: stack a VDD to VSS misses its room by 1.0 mV (hand)} {tt: stack a VDD to VSS misses its room by 1.0 mV (sim)}}
+
+test stack-driven-room {the room of a stack under a current-driven input is not checked, on either side} -body {
+    llength [missesOf [drivenPair 1.5 1.5 -1e-9]]
+} -result 0
+
+test stack-driven-node {the top of a current-driven stack 15.1 % off fails, and one 14.9 % off passes, above or below} -body {
+    list [llength [missesOf [drivenPair 1.151 1.0]]] [llength [missesOf [drivenPair 1.149 1.0]]] \
+        [llength [missesOf [drivenPair 0.849 1.0]]] [llength [missesOf [drivenPair 0.851 1.0]]]
+} -result {2 0 2 0}
 
 test density-edges {a group 5.01 % apart fails and one 4.99 % apart passes} -body {
     set over [::gangmargin::densitySpreads {tail {M13 1.0501 M4 1.0}}]

@@ -164,24 +164,24 @@ test cc-either-side {CC sizing rejects the curve just under 45 deg and accepts t
 test cc-under-alone {the curve just under 45 deg alone fails the sizing} -body {
     set margin [::gangmargin::phaseMargin {*}[::gangmargin::readLoopGain [casePath loop_pm_under.txt]]]
     ::gangmargin::leastCompensation [list [dict merge $margin {side 10 corner tt}]] 0
-} -returnCodes error -result {no CC candidate keeps 45 deg of phase margin at every corner; the best is 10 um with 44.89 deg at tt}
+} -returnCodes error -result {no capacitor candidate keeps 45 deg of phase margin at every corner; the best is 10 um with 44.89 deg at tt}
 
 test cc-default-guard {the default guard asks for 50 deg, which the curve just over 45 deg misses} -body {
     set margin [::gangmargin::phaseMargin {*}[::gangmargin::readLoopGain [casePath loop_pm_over.txt]]]
     ::gangmargin::leastCompensation [list [dict merge $margin {side 14 corner tt}]]
-} -returnCodes error -match glob -result {no CC candidate keeps 50 deg*}
+} -returnCodes error -match glob -result {no capacitor candidate keeps 50 deg*}
 
 test cc-none {no candidate that keeps the margin fails, and names the best} -body {
     ::gangmargin::leastCompensation [tableRows] 20
-} -returnCodes error -result {no CC candidate keeps 65 deg of phase margin at every corner; the best is 22 um with 61.00 deg at tt}
+} -returnCodes error -result {no capacitor candidate keeps 65 deg of phase margin at every corner; the best is 22 um with 61.00 deg at tt}
 
 test cc-missing-corner {a side without one of the corners fails} -body {
     ::gangmargin::leastCompensation [lrange [tableRows] 0 end-1]
-} -returnCodes error -result {CC 22 um has no loop gain at ss_hot}
+} -returnCodes error -result {capacitor side 22 um has no loop gain at ss_hot}
 
 test cc-no-rows {no rows at all fails} -body {
     ::gangmargin::leastCompensation {}
-} -returnCodes error -result {no loop-gain rows to choose a CC from}
+} -returnCodes error -result {no loop-gain rows to choose a capacitor from}
 
 puts "stability: the Tian probe on an ideal loop"
 
@@ -259,7 +259,7 @@ test resize-cc {resizing CC changes its w and l and nothing else} -body {
 
 test resize-bad-side {a CC side that is no length fails} -body {
     ::gangmargin::resizeCompensation $coreText $topology PB -3
-} -returnCodes error -result {CC side '-3' is not a length above 0 um}
+} -returnCodes error -result {capacitor side '-3' is not a length above 0 um}
 
 test resize-no-cc {a core without CC fails} -body {
     ::gangmargin::resizeCompensation [regsub {\nXCC [^\n]*} $coreText {}] $topology PB 14
@@ -383,7 +383,7 @@ test command-pieces {on a PB in extraction pieces the command runs the step alon
 test command-bad-cc {a CC list with a word in it fails} -body {
     lassign [run tclsh $gangmargin stability -cc "10 big"] status output
     list $status $output
-} -result {1 {gangmargin: -cc holds 'big', which is not a CC side above 0 um}}
+} -result {1 {gangmargin: -cc holds 'big', which is not a capacitor side above 0 um}}
 
 test command-bad-guard {a negative guard fails} -body {
     lassign [run tclsh $gangmargin stability -guard -2] status output

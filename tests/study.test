@@ -32,7 +32,10 @@ proc synthetic {corners countSets} {
 }
 
 set fitStart {R1 4 RC 16 R2 36 R3A 18 R3B 120}
-set fitSettings {reference tt target 1.2 window 0.02 r2_span 2 r3b_low 60 r3b_high 240 limit 40 vref_range {1.15 1.25}}
+set fitNames {output R2 upper R3A lower R3B}
+set fitSettings [dict create reference tt target 1.2 window 0.02 r2_span 2 r3b_low 60 r3b_high 240 limit 40 vref_range {1.15 1.25} \
+    names $fitNames]
+set topology [::gangmargin::readTopology [file join $root design bgr.topology.tcl]]
 
 proc fitWorst {corners} {
     set fit [::gangmargin::fitTc [list synthetic $corners] $::fitStart $::fitSettings]
@@ -105,7 +108,7 @@ test fit-worst-corner-swapped {the same with the two corners' weights the other 
 
 test fit-window {counts that leave VREF outside the window are never chosen} -body {
     set model [dict create knobs {36 0.15 0.00833} base [dict create tt [dict create temps $temps values [line 0]]] \
-        slopes [dict create tt [lrepeat [llength $temps] {0.05 0.0 0.0}]]]
+        slopes [dict create tt [lrepeat [llength $temps] {0.05 0.0 0.0}]] names $fitNames]
     catch {::gangmargin::bestCounts $model $fitStart tt 1.5 0.02 {r2_span 2 r3b_low 60 r3b_high 70}} message
     set message
 } -match glob -result {*no unit counts put VREF within 0.02 V of 1.5 V*}
@@ -113,12 +116,12 @@ test fit-window {counts that leave VREF outside the window are never chosen} -bo
 puts "study: resistor chains"
 
 test res-spice-chain {R2 of three units is a chain from VREF to C3 through two inner nets} -body {
-    set text [::gangmargin::resArraySpice {w 1e-6 l 10.4e-6} {R2 3} {B D2 VREF C3 B3 E12 VSS}]
+    set text [::gangmargin::resArraySpice $topology {w 1e-6 l 10.4e-6} {R2 3} {B D2 VREF C3 B3 E12 VSS}]
     lrange [split $text \n] 1 end-1
 } -result {{XR2_1 VREF R2_1 VSS rppd w=1u l=10.4u m=1 b=0} {XR2_2 R2_1 R2_2 VSS rppd w=1u l=10.4u m=1 b=0} {XR2_3 R2_2 C3 VSS rppd w=1u l=10.4u m=1 b=0}}
 
 test res-spice-bad-count {a unit count of 0 fails} -body {
-    catch {::gangmargin::resArraySpice {w 1e-6 l 10.4e-6} {R2 0} {B D2 VREF C3 B3 E12 VSS}} message
+    catch {::gangmargin::resArraySpice $topology {w 1e-6 l 10.4e-6} {R2 0} {B D2 VREF C3 B3 E12 VSS}} message
     set message
 } -match glob -result {*R2: unit count must be a whole number of 1 or more*}
 
@@ -128,11 +131,11 @@ test res-spice-xschem {the fit's res_array text is what xschem netlists from the
     set sizes "hbt_array {units 1}\nres_array {unit {w 1e-6 l 10.4e-6} [join [lmap {name count} $counts {string cat "$name {units $count}"}] { }]}\n"
     writeText [file join $folder sizes.tcl] $sizes
     file copy [file join $root xschem res_array.sym] $folder
-    writeText [file join $folder res_array.sch] [::gangmargin::resArraySchematic 1u 10.4u $counts]
+    writeText [file join $folder res_array.sch] [::gangmargin::resArraySchematic $topology 1u 10.4u $counts]
     lassign [netlist [file join $folder res_array.sch] $folder] status output
     set netlisted [readText [file join $folder res_array.spice]]
     regexp {(?n)^\.subckt res_array[^\n]*\n(?:\*[^\n]*\n)?((?:[^\n]*\n)*?)\.ends} $netlisted -> body
-    set written [::gangmargin::resArraySpice {w 1e-6 l 10.4e-6} $counts {B D2 VREF C3 B3 E12 VSS}]
+    set written [::gangmargin::resArraySpice $topology {w 1e-6 l 10.4e-6} $counts {B D2 VREF C3 B3 E12 VSS}]
     expr {[string trim $body] eq [join [lrange [split $written \n] 1 end-1] \n]}
 } -result 1
 
@@ -157,7 +160,7 @@ proc chainProblems {text sizes} {
     # Follow each chain from its first net to its last
     set problems {}
     set counted 0
-    foreach {name ends} $::gangmargin::resistorEnds {
+    foreach {name ends} [::gangmargin::resistorEnds $::topology] {
         lassign $ends first last
         set chain [lmap entry $units {expr {[string match -nocase "${name}_*" [dict get $entry name]] ? $entry : [continue]}}]
         incr counted [llength $chain]
@@ -235,13 +238,13 @@ test budget-hbt-hand {the HBT term at one unit, worked out by hand} -body {
     # so the term is sqrt(20.531^2 + 2.9745^2) = 20.745 mV
     set point [dict merge $studyPoint {lift common vbe3 0.7}]
     set sigmas {hbt_unit 0.1 units 1 mirror 0 pair_vt 0 load_vt 0 load_ratio 0 resistor_unit 0
-        counts {R1 1 R2 7 R3A 1 R3B 1 RC 1}}
+        counts {ptat 1 output 7 upper 1 lower 1 lift 1}}
     format %.2f [expr {1e3 * [dict get [::gangmargin::budgetTerms $point $sigmas] hbt]}]
 } -result 20.75
 
 test budget-separate-larger {the separate lift's mirror term is the larger, with the same device sigma} -body {
     set sigmas {hbt_unit 0.1 units 1 mirror 0.003 pair_vt 0 load_vt 0 load_ratio 0 resistor_unit 0.003
-        counts {R1 4 R2 28 R3A 18 R3B 120 RC 16}}
+        counts {ptat 4 output 28 upper 18 lower 120 lift 16}}
     set common [::gangmargin::budgetTerms [dict merge $studyPoint {lift common vbe3 0.7}] $sigmas]
     set separate [::gangmargin::budgetTerms [dict merge $studyPoint {lift separate vbe3 0.7}] $sigmas]
     list [expr {[dict get $separate mirror] > 5 * [dict get $common mirror]}] [expr {[dict get $separate resistor] > [dict get $common resistor]}]
@@ -278,18 +281,18 @@ test budget-decision-empty {no candidates fail} -body {
 
 test hbt-plan-area {the budget's hbt_array area is the generator's planned outline at 1, 12 and 25 units} -body {
     lmap units {1 12 25} {
-        set plan [::gangmargin::hbtPlan $units]
-        expr {abs([dict get $plan area_um2] - 1e12 * [::gangmargin::hbtArea $units]) < 0.05}
+        set plan [::gangmargin::hbtPlan hbt_array $units]
+        expr {abs([dict get $plan area_um2] - 1e12 * [::gangmargin::hbtArea $units [expr {10 * $units}]]) < 0.05}
     }
 } -result {1 1 1}
 
 test hbt-plan-centred {the planned centroids at 12 units sit on the centre} -body {
-    set plan [::gangmargin::hbtPlan 12]
+    set plan [::gangmargin::hbtPlan hbt_array 12]
     lmap key {q1_offset_x_um q1_offset_y_um q2_offset_x_um q2_offset_y_um q3_offset_x_um q3_offset_y_um} {dict get $plan $key}
 } -result {0.000 0.000 0.000 0.000 0.000 0.000}
 
 test hbt-plan-bad {a unit count of 0 fails} -body {
-    catch {::gangmargin::hbtPlan 0} message
+    catch {::gangmargin::hbtPlan hbt_array 0} message
     string match {*plan_units must be a unit count of 1 or more*} $message
 } -result 1
 

@@ -50,7 +50,7 @@ test topology-real {the bgr_core topology reads with 26 devices and 10 branches}
     set topology [::gangmargin::readTopology $topologyFile]
     list [dict keys $topology] [dict get $topology cell] \
         [dict size [dict get $topology devices]] [dict size [dict get $topology branches]]
-} -result {{cell ports started devices branches} bgr_core 26 10}
+} -result {{cell ports drives devices started branches arrays bandgap source} bgr_core 26 10}
 
 test topology-real-accessors {the real file has three switches, three HBTs, five resistors and its ports} -body {
     puts "topology: devices and ports of the real file"
@@ -104,7 +104,7 @@ foreach {name about expected} {
     port_role {a port role outside the list} {*topology_port_role.tcl: key 'ports.OUT' holds 'monitor'*}
     resistor_end {a resistor with one end} {*topology_resistor_end.tcl: key 'devices.R1.ends' holds 'VDD', which is not a list of two nets}
     broken_chain {a branch whose devices share no net} {*topology_broken_chain.tcl: branch 'bias': R1 and M2 share no net}
-    no_supply {a branch that does not reach the supply} {*topology_no_supply.tcl: branch 'out': first device M2 does not touch the supply VDD}
+    no_supply {a branch that does not reach the supply} {*topology_no_supply.tcl: branch 'out': first device M2 does not touch the supply VDD or a current-driven input}
     no_ground {a branch that does not reach ground} {*topology_no_ground.tcl: branch 'bias': last device R1 does not touch the ground VSS}
     unknown_member {a branch that names no device} {*topology_unknown_member.tcl: key 'branches.out' names 'M3', which is not a device}
     no_branch {a device in no branch} {*topology_no_branch.tcl: key 'devices.M3' is in no branch}
@@ -131,5 +131,35 @@ test topology-refuse-equal-window {a started window with min equal to max is ref
     puts "topology: refusing an empty started window"
     ::gangmargin::readTopology $path
 } -returnCodes error -match glob -result {*: key 'started.OUT' holds '1.2 1.2', where min is not below max}
+
+# The core's topology with one edit of its arrays or bandgap roles
+foreach {name about pattern replacement expected} {
+    pair_one {a bandgap pair of one HBT} {pair \{Q1 Q2\}} {pair {Q1}}
+        {*: key 'bandgap.pair' must name 2 hbts, not 'Q1'}
+    ptat_missing {a PTAT resistor the topology does not hold} {ptat R1} {ptat R9}
+        {*: key 'bandgap.ptat' names 'R9', which is not a resistor of the topology}
+    lift_hbt {a lift that is an HBT} {lift RC} {lift Q3}
+        {*: key 'bandgap.lift' names 'Q3', which is not a resistor of the topology}
+    loop_net {a loop net that no device touches} {loop PB} {loop PX}
+        {*: key 'bandgap.loop' names net 'PX', which no device touches}
+    role_missing {a bandgap without its multiplier} {\n    multiplier \{R3A R3B\}} {}
+        {*: missing key 'bandgap.multiplier'}
+    two_input_groups {amplifier inputs in two groups} {(M6 \{role input[^\}]*group )pair} {\1pair2}
+        {*: key 'bandgap' needs the inputs of the topology in one group, not 2}
+    array_port {an HBT array without a port on a net of its HBTs} { C3 C3 B3 B3 VSS VSS} { B3 B3 VSS VSS}
+        {*: key 'arrays.hbt.ports' has no port for net C3 of Q3}
+    array_kind {an array of a kind the tool does not draw} {(\narrays \{)} {\1\n    mos {cell mos_array ports {VSS VSS}}}
+        {*: key 'arrays.mos' is unknown, allowed are hbt resistor}
+    array_dummy {dummies named as an HBT} {dummy QD} {dummy Q2}
+        {*: key 'arrays.hbt.dummy' holds 'Q2', which is not one word apart from the HBT names}
+    array_cell {an array named as the core} {cell res_array} {cell bgr_core}
+        {*: key 'arrays.resistor.cell' holds 'bgr_core', which is not one word naming a cell other than bgr_core}
+} {
+    test topology-core-$name "$about is refused with the key" -body {
+        puts "topology: refusing $name"
+        set path [editedCase design/bgr.topology.tcl topology_$name.tcl $pattern [string map {\\n \n} $replacement]]
+        ::gangmargin::readTopology $path
+    } -returnCodes error -match glob -result $expected
+}
 
 cleanupTests

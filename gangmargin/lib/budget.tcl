@@ -78,7 +78,7 @@ proc ::gangmargin::liftSlopes {kind point} {
 # Terms of the VREF sigma, in volts, from the operating point and the device sigmas
 #   point: current, r1, r2, multiplier, vbe3, vt, ratio, rc, lift (separate or common)
 #   sigmas: hbt_unit, units, mirror, pair_vt, load_vt, load_ratio (gm of the load over gm of the input),
-#   resistor_unit, counts (R1 R2 R3A R3B RC)
+#   resistor_unit, counts (by role: ptat, output, upper and lower of the multiplier, lift)
 proc ::gangmargin::budgetTerms {point sigmas} {
     dict with point {}
     set gain [expr {$current * $r2 + $multiplier * $vt}]
@@ -89,7 +89,7 @@ proc ::gangmargin::budgetTerms {point sigmas} {
     set counts [dict get $sigmas counts]
     set terms {}
 
-    # HBT areas: Q1 against Q2 at the input, Q3 through the multiplier
+    # HBT areas: the pair at the input, the output HBT through the multiplier
     set hbt [dict get $sigmas hbt_unit]
     set pairHbt [expr {$vt * $hbt * sqrt(1.0 / $units + 1.0 / ($ratio * $units)) * $inputGain}]
     set outputHbt [expr {$multiplier * $vt * $hbt / sqrt($units)}]
@@ -99,19 +99,20 @@ proc ::gangmargin::budgetTerms {point sigmas} {
     set offset [expr {sqrt(2.0) * hypot([dict get $sigmas pair_vt], [dict get $sigmas load_ratio] * [dict get $sigmas load_vt])}]
     dict set terms pair [expr {$offset * $inputGain}]
 
-    # Mirror: M1, M2 and M3 each with their own error; a separate lift adds RC/R1 to the A and B terms
+    # Mirror: the three branch devices each with their own error; a separate lift adds its ratio to the PTAT
+    # resistor to the first two terms
     set liftRatio [expr {$lift eq "separate" ? $rc / $r1 : 0.0}]
     set coefficient [expr {sqrt((1.0 / $log + $liftRatio) ** 2 + (1.0 + 1.0 / $log + $liftRatio) ** 2 + 1.0)}]
     dict set terms mirror [expr {$gain * $coefficient * [dict get $sigmas mirror]}]
 
-    # Resistor ratios: R2/R1 through I R2, R3A/R3B through the multiplier
-    set ratioR2 [expr {$unitSigma * sqrt(1.0 / [dict get $counts R1] + 1.0 / [dict get $counts R2])}]
-    set ratioR3 [expr {$unitSigma * sqrt(1.0 / [dict get $counts R3A] + 1.0 / [dict get $counts R3B])}]
+    # Resistor ratios: output over PTAT through I R2, upper over lower through the multiplier
+    set ratioR2 [expr {$unitSigma * sqrt(1.0 / [dict get $counts ptat] + 1.0 / [dict get $counts output])}]
+    set ratioR3 [expr {$unitSigma * sqrt(1.0 / [dict get $counts upper] + 1.0 / [dict get $counts lower])}]
     set resistor [expr {hypot($current * $r2 * $ratioR2, ($multiplier - 1.0) * $vbe3 * $ratioR3)}]
 
-    # A separate lift adds the mismatch of RCA against RCB, each of the common count times two
+    # A separate lift adds the mismatch of its two resistors, each of the common count times two
     if {$liftRatio > 0} {
-        set each [expr {$unitSigma / sqrt(2.0 * [dict get $counts RC])}]
+        set each [expr {$unitSigma / sqrt(2.0 * [dict get $counts lift])}]
         set resistor [expr {hypot($resistor, $gain * $rc / $r1 * sqrt(2.0) * $each)}]
     }
     dict set terms resistor $resistor
@@ -147,24 +148,26 @@ namespace eval ::gangmargin {
     }
 }
 
-# Area of the hbt_array outline for n units of Q1, in square metres
-proc ::gangmargin::hbtArea {units} {
+# Area of the HBT array's outline for n units of the first HBT and a total of units, in square metres
+proc ::gangmargin::hbtArea {units total} {
     variable hbtOutline
-    lassign [hbtGrid $units] rows columns
+    lassign [hbtGrid $units $total] rows columns
     set width [expr {[dict get $hbtOutline pitch_x] * ($columns - 1) + [dict get $hbtOutline margin_x]}]
     set height [expr {[dict get $hbtOutline pitch_y] * ($rows - 1) + [dict get $hbtOutline margin_y]}]
     return [expr {$width * $height * 1e-18}]
 }
 
 # Estimated area of the block for a set of sizes, by part, in square metres
-proc ::gangmargin::estimateArea {sizes} {
+proc ::gangmargin::estimateArea {sizes topology spec} {
     variable areaEstimate
     dict with areaEstimate {}
-    set parts [dict create hbt [hbtArea [dict get $sizes hbt_array units]]]
+    set units [dict get $sizes hbt units]
+    set counts [dict remove [hbtUnits $topology [dict get $spec hbt ratio] $units] [dict get $topology arrays hbt dummy]]
+    set parts [dict create hbt [hbtArea $units [tcl::mathop::+ {*}[dict values $counts]]]]
 
     set mos 0.0
     set capacitor 0.0
-    dict for {name size} [dict get $sizes bgr_core] {
+    dict for {name size} [dict get $sizes devices] {
         if {[dict exists $size ng]} {
             set mos [expr {$mos + $mos_factor * [dict get $size w] * [dict get $size l]}]
         } else {
@@ -174,9 +177,9 @@ proc ::gangmargin::estimateArea {sizes} {
     dict set parts mos $mos
     dict set parts capacitor $capacitor
 
-    set unit [dict get $sizes res_array unit]
+    set unit [dict get $sizes resistors unit]
     set count 0
-    dict for {name entry} [dict get $sizes res_array] {
+    dict for {name entry} [dict get $sizes resistors] {
         if {$name ne "unit"} {
             incr count [dict get $entry units]
         }
@@ -191,63 +194,72 @@ proc ::gangmargin::estimateArea {sizes} {
 proc ::gangmargin::scaledSizes {sizes spec scales} {
     dict for {group scale} $scales {
         foreach name [dict get $spec groups $group members] {
-            set size [dict get $sizes bgr_core $name]
+            set size [dict get $sizes devices $name]
             dict set size w [expr {[dict get $size w] * $scale}]
             dict set size l [expr {[dict get $size l] * $scale}]
             dict set size ng [fingerCount $spec [dict get $size w]]
-            dict set sizes bgr_core $name $size
+            dict set sizes devices $name $size
         }
     }
     return $sizes
 }
 
+# Unit counts of the budget's resistors, by role
+proc ::gangmargin::budgetCounts {topology sizes} {
+    set counts [resistorCounts $sizes]
+    lassign [bandgapRole $topology multiplier] upper lower
+    return [dict create ptat [dict get $counts [bandgapRole $topology ptat]] output [dict get $counts [bandgapRole $topology output]] \
+        upper [dict get $counts $upper] lower [dict get $counts $lower] lift [dict get $counts [bandgapRole $topology lift]]]
+}
+
 # Operating point of the budget at the sizing corner, from the hand model and the unit counts
-proc ::gangmargin::budgetPoint {spec sizes model lift} {
+proc ::gangmargin::budgetPoint {spec topology sizes model lift} {
     set ut [dict get $model ut]
     set ohms [dict get $model unit_ohms]
-    set counts [resistorCounts $sizes]
+    set counts [budgetCounts $topology $sizes]
     set current [dict get $spec current]
-    set units [dict get $sizes hbt_array units]
+    set units [dict get $sizes hbt units]
 
-    # Q3 carries the branch current less the divider's
+    # The output HBT carries the branch current less the divider's
     set hbt [dict get $model hbt]
     set vbe3 [handVbe $hbt [expr {$current / $units}] $ut]
-    set divider [expr {[dict get $counts R3B] * $ohms}]
+    set divider [expr {[dict get $counts lower] * $ohms}]
     for {set pass 0} {$pass < 4} {incr pass} {
         set vbe3 [handVbe $hbt [expr {($current - $vbe3 / $divider) / $units}] $ut]
     }
-    set rc [expr {[dict get $counts RC] * $ohms * ($lift eq "separate" ? 2 : 1)}]
-    return [dict create current $current r1 [expr {[dict get $counts R1] * $ohms}] r2 [expr {[dict get $counts R2] * $ohms}] \
-        multiplier [expr {1.0 + double([dict get $counts R3A]) / [dict get $counts R3B]}] vbe3 $vbe3 vt $ut \
+    set rc [expr {[dict get $counts lift] * $ohms * ($lift eq "separate" ? 2 : 1)}]
+    return [dict create current $current r1 [expr {[dict get $counts ptat] * $ohms}] r2 [expr {[dict get $counts output] * $ohms}] \
+        multiplier [expr {1.0 + double([dict get $counts upper]) / [dict get $counts lower]}] vbe3 $vbe3 vt $ut \
         ratio [dict get $spec hbt ratio] rc $rc lift $lift]
 }
 
-# Device sigmas of the budget for a set of sizes: gm/ID from each group's inversion level
+# Device sigmas of the budget for a set of sizes: gm/ID from the inversion level of the mirror, input and load groups
 proc ::gangmargin::budgetSigmas {spec topology sizes model constants unitSigma} {
     set ut [dict get $model ut]
     set gmIds {}
     set geometry {}
-    foreach group {mirror pair load} {
+    foreach role {mirror input load} {
+        set group [dict get $topology bandgap group_$role]
         set name [lindex [dict get $spec groups $group members] 0]
-        set size [dict get $sizes bgr_core $name]
+        set size [dict get $sizes devices $name]
         set class [classKey [dict get $topology devices $name model] [dict get $size l]]
         if {![dict exists $model mos $class]} {
             error "no device sweep of [join $class {, l = }] for the mismatch budget"
         }
         set ic [lindex [dict get $spec groups $group ic] 0]
         dict set gmIds $group [handGmId $ic [dict get $model mos $class n] $ut]
-        dict set geometry $group [list [dict get $topology devices $name model] $size]
+        dict set geometry $role [list [dict get $topology devices $name model] $size [dict get $gmIds $group]]
     }
-    set sigmas [dict create hbt_unit [dict get $constants npn13G2 area] units [dict get $sizes hbt_array units]]
-    lassign [dict get $geometry mirror] deviceModel size
-    dict set sigmas mirror [currentSigma $constants $deviceModel $size [dict get $gmIds mirror]]
-    lassign [dict get $geometry pair] deviceModel size
-    dict set sigmas pair_vt [voltageSigma $constants $deviceModel $size [dict get $gmIds pair]]
-    lassign [dict get $geometry load] deviceModel size
-    dict set sigmas load_vt [voltageSigma $constants $deviceModel $size [dict get $gmIds load]]
-    dict set sigmas load_ratio [expr {[dict get $gmIds load] / [dict get $gmIds pair]}]
+    set sigmas [dict create hbt_unit [dict get $constants npn13G2 area] units [dict get $sizes hbt units]]
+    lassign [dict get $geometry mirror] deviceModel size gmId
+    dict set sigmas mirror [currentSigma $constants $deviceModel $size $gmId]
+    lassign [dict get $geometry input] deviceModel size inputGmId
+    dict set sigmas pair_vt [voltageSigma $constants $deviceModel $size $inputGmId]
+    lassign [dict get $geometry load] deviceModel size gmId
+    dict set sigmas load_vt [voltageSigma $constants $deviceModel $size $gmId]
+    dict set sigmas load_ratio [expr {$gmId / $inputGmId}]
     dict set sigmas resistor_unit $unitSigma
-    dict set sigmas counts [resistorCounts $sizes]
+    dict set sigmas counts [budgetCounts $topology $sizes]
     dict set sigmas gm_id $gmIds
     return $sigmas
 }
@@ -277,11 +289,11 @@ proc ::gangmargin::chooseBudget {spec topology sizes model constants unitSigma} 
     foreach units [dict get $spec hbt units] {
         foreach scales [scaleCombinations $spec] {
             set trial [scaledSizes $sizes $spec $scales]
-            dict set trial hbt_array units $units
-            set terms [budgetTerms [budgetPoint $spec $trial $model common] \
+            dict set trial hbt units $units
+            set terms [budgetTerms [budgetPoint $spec $topology $trial $model common] \
                 [budgetSigmas $spec $topology $trial $model $constants $unitSigma]]
             set total [budgetTotal $terms]
-            set area [estimateArea $trial]
+            set area [estimateArea $trial $topology $spec]
             lappend candidates [dict create units $units scales $scales terms $terms sigma [dict get $total sigma] \
                 largest [dict get $total largest] area [dict get $area total] parts $area]
         }
@@ -364,6 +376,9 @@ proc ::gangmargin::tailMargins {spec topology sizes models} {
         set least ""
         set binding 1e9
         foreach stack [handStacks $context $topology $margin] {
+            if {[dict get $stack driven]} {
+                continue
+            }
             set spare [dict get $stack spare]
             set binding [expr {min($binding, $spare)}]
             if {[dict get $stack bottom] ne $ground} {
@@ -392,15 +407,15 @@ proc ::gangmargin::tailMargins {spec topology sizes models} {
 #   longer: the factor on the pair's W and L of the longer-L option
 proc ::gangmargin::optionTable {spec topology sizes models constants unitSigma crossing longer} {
     set sizing [dict get $models [dict get $spec sizing_corner]]
-    set lift [dict get $spec lift_resistor]
-    set noLift [dict replace $sizes res_array [dict replace [dict get $sizes res_array] $lift {units 0}]]
-    set liftUnits [dict get $sizes res_array $lift units]
+    set lift [bandgapRole $topology lift]
+    set noLift [dict replace $sizes resistors [dict replace [dict get $sizes resistors] $lift {units 0}]]
+    set liftUnits [dict get $sizes resistors $lift units]
 
     # Draw each option
     set variants [dict create \
         none [dict create sizes $noLift lift common] \
-        longer_l [dict create sizes [scaledSizes $noLift $spec [list pair $longer]] lift common] \
-        wider_m4 [dict create sizes [widerGroup $noLift $spec tail 4] lift common] \
+        longer_l [dict create sizes [scaledSizes $noLift $spec [list [dict get $topology bandgap group_input] $longer]] lift common] \
+        wider_tail [dict create sizes [widerGroup $noLift $spec [dict get $topology bandgap group_tail] 4] lift common] \
         separate_lift [dict create sizes $sizes lift separate] \
         common_lift [dict create sizes $sizes lift common] \
         cascoded_output [dict create sizes $noLift lift common]]
@@ -415,16 +430,16 @@ proc ::gangmargin::optionTable {spec topology sizes models constants unitSigma c
                 set least [list [dict get $entry margin] $corner]
             }
         }
-        set area [dict get [estimateArea $trial] total]
+        set area [dict get [estimateArea $trial $topology $spec] total]
         if {$option eq "separate_lift"} {
             # Two lift resistors of twice the units each, against the one common resistor
             set area [expr {$area + 3 * $liftUnits * [unitArea $sizes] * [dict get $::gangmargin::areaEstimate routing]}]
         }
-        if {$option in {none longer_l wider_m4}} {
+        if {$option in {none longer_l wider_tail}} {
             # Without the cascodes and their bias branch
             set area [expr {$area - [cascodeArea $spec $topology $sizes]}]
         }
-        set terms [budgetTerms [budgetPoint $spec $trial $sizing [dict get $variant lift]] \
+        set terms [budgetTerms [budgetPoint $spec $topology $trial $sizing [dict get $variant lift]] \
             [budgetSigmas $spec $topology $trial $sizing $constants $unitSigma]]
         lappend rows [dict create option $option crossing [dict get $margins $crossing margin] \
             least [lindex $least 0] least_corner [lindex $least 1] area $area \
@@ -439,10 +454,10 @@ proc ::gangmargin::optionTable {spec topology sizes models constants unitSigma c
 # Sizes with one group's width times a factor, its length kept
 proc ::gangmargin::widerGroup {sizes spec group factor} {
     foreach name [dict get $spec groups $group members] {
-        set size [dict get $sizes bgr_core $name]
+        set size [dict get $sizes devices $name]
         dict set size w [expr {[dict get $size w] * $factor}]
         dict set size ng [fingerCount $spec [dict get $size w]]
-        dict set sizes bgr_core $name $size
+        dict set sizes devices $name $size
     }
     return $sizes
 }
@@ -450,7 +465,7 @@ proc ::gangmargin::widerGroup {sizes spec group factor} {
 # Estimated area of one rppd unit with its share of spacing and heads
 proc ::gangmargin::unitArea {sizes} {
     variable areaEstimate
-    set unit [dict get $sizes res_array unit]
+    set unit [dict get $sizes resistors unit]
     return [expr {([dict get $unit w] + [dict get $areaEstimate resistor_space]) * ([dict get $unit l] + [dict get $areaEstimate resistor_heads])}]
 }
 
@@ -460,7 +475,7 @@ proc ::gangmargin::cascodeArea {spec topology sizes} {
     set area 0.0
     dict for {name device} [dict get $topology devices] {
         if {[dict get $device role] in {cascode bias}} {
-            set size [dict get $sizes bgr_core $name]
+            set size [dict get $sizes devices $name]
             set area [expr {$area + [dict get $areaEstimate mos_factor] * [dict get $size w] * [dict get $size l]}]
         }
     }

@@ -68,7 +68,8 @@ proc ::gangmargin::sweepSign {model} {
 }
 
 # Text of the sweep deck of one corner
-#   classes: model and length pairs; hbtCurrent: current of the HBT extraction; unit: rppd width and length
+#   classes: model and length pairs; hbtCurrent: current of the HBT extraction; unit: rppd width and length.
+#   An empty current or unit leaves out the HBT or the resistor.
 proc ::gangmargin::sweepDeck {header classes hbtCurrent unit title} {
     variable sweepDrain
     variable sweepBody
@@ -92,13 +93,19 @@ proc ::gangmargin::sweepDeck {header classes hbtCurrent unit title} {
     }
 
     # Place one HBT unit, diode-connected, and one resistor unit
-    lassign $unit width length
-    lappend lines "iq 0 cq $hbtCurrent"
-    lappend lines "xq cq cq 0 0 npn13G2 Nx=1"
-    lappend lines "vr r 0 1"
-    lappend lines "xr r 0 0 rppd w=$width l=$length m=1 b=0"
+    if {$hbtCurrent ne ""} {
+        lappend lines "iq 0 cq $hbtCurrent"
+        lappend lines "xq cq cq 0 0 npn13G2 Nx=1"
+    }
+    set prints {}
+    if {[llength $unit]} {
+        lassign $unit width length
+        lappend lines "vr r 0 1"
+        lappend lines "xr r 0 0 rppd w=$width l=$length m=1 b=0"
+        set prints [list "print i(vr)"]
+    }
 
-    lappend lines "" ".control" "set num_threads=1" "set wr_singlescale" "save all [join $saved]" "op" "echo gangmargin-values" "print i(vr)" "echo gangmargin-end"
+    lappend lines "" ".control" "set num_threads=1" "set wr_singlescale" "save all [join $saved]" "op" "echo gangmargin-values" {*}$prints "echo gangmargin-end"
     set index 0
     foreach class $classes {
         lassign $class model
@@ -114,8 +121,10 @@ proc ::gangmargin::sweepDeck {header classes hbtCurrent unit title} {
             lappend lines "dc vg$index 0 $top $step" "wrdata sweep${index}_b$body.txt i(vd$index)"
         }
     }
-    set step [expr {$hbtCurrent / 8.0}]
-    lappend lines "dc iq $step [expr {2.0 * $hbtCurrent}] $step" "wrdata hbt.txt v(cq)"
+    if {$hbtCurrent ne ""} {
+        set step [expr {$hbtCurrent / 8.0}]
+        lappend lines "dc iq $step [expr {2.0 * $hbtCurrent}] $step" "wrdata hbt.txt v(cq)"
+    }
     lappend lines ".endc" ".end" ""
     return [join $lines \n]
 }
@@ -402,12 +411,14 @@ proc ::gangmargin::measureModels {corners classes hbtCurrent unit outDir jobs} {
         set folder [dict get $run folder]
         if {[catch {
             set values [cornerValues $run]
-            if {![dict exists $values i(vr)]} {
-                error "no value for i(vr)"
-            }
             set ut [thermalVoltage [dict get $corner temp]]
-            set model [dict create ut $ut temp [dict get $corner temp] vdd [dict get $corner vdd] \
-                unit_ohms [expr {-1.0 / [dict get $values i(vr)]}]]
+            set model [dict create ut $ut temp [dict get $corner temp] vdd [dict get $corner vdd]]
+            if {[llength $unit]} {
+                if {![dict exists $values i(vr)]} {
+                    error "no value for i(vr)"
+                }
+                dict set model unit_ohms [expr {-1.0 / [dict get $values i(vr)]}]
+            }
             set index 0
             foreach class $classes {
                 incr index
@@ -424,12 +435,14 @@ proc ::gangmargin::measureModels {corners classes hbtCurrent unit outDir jobs} {
                     error "$device, l = $length: $message"
                 }
             }
-            lassign [readColumns [file join $folder hbt.txt]] currents voltages
-            dict set model hbt [extractHbt $currents $voltages $hbtCurrent $ut]
+            if {$hbtCurrent ne ""} {
+                lassign [readColumns [file join $folder hbt.txt]] currents voltages
+                dict set model hbt [extractHbt $currents $voltages $hbtCurrent $ut]
+            }
         } message]} {
             error "$name: device sweeps: $message (log in $folder)"
         }
-        if {[dict get $model unit_ohms] <= 0} {
+        if {[dict exists $model unit_ohms] && [dict get $model unit_ohms] <= 0} {
             error "$name: the resistor unit reads [dict get $model unit_ohms] ohm (log in $folder)"
         }
         dict set models $name $model

@@ -114,13 +114,25 @@ proc ::gangmargin::benchLines {topology netlist} {
         }
         switch -- $kind {
             supply {set supply [string tolower $port]}
-            ground - output {}
-            input {error "port $port of $cell is an input, which the bench does not drive"}
+            ground - output - input {}
             default {error "port $port of $cell is not in the topology's ports"}
         }
         lappend nodes [benchNode $port $ports]
     }
-    return [list "Vsupply $supply 0 {vdd}" "xdut [join $nodes] $cell"]
+    set lines [list "Vsupply $supply 0 {vdd}"]
+
+    # Drive each input: a voltage to ground, or a current from the supply into the port
+    dict for {net drive} [expr {[dict exists $topology drives] ? [dict get $topology drives] : {}}] {
+        lassign $drive kind value
+        set node [benchNode $net $ports]
+        if {$kind eq "voltage"} {
+            lappend lines "Vdrive_$node $node 0 $value"
+        } else {
+            lappend lines "Idrive_$node $supply $node $value"
+        }
+    }
+    lappend lines "xdut [join $nodes] $cell"
+    return $lines
 }
 
 # Text of the op deck of one corner
@@ -379,7 +391,9 @@ proc ::gangmargin::measure {topology netlistPath runs outDir jobs {nets {}}} {
     set devices [matchDevices [flatten $netlist $cell] $topology]
     set missing [missingDevices $devices $topology]
     if {[llength $missing]} {
-        error "$netlistPath: no device of $cell matches topology device [join $missing {, }] (by model, gate and drain-source nets)"
+        set keys [join [lmap name $missing {string cat 'devices.$name'}] {, }]
+        set source [expr {[dict exists $topology source] ? " of [dict get $topology source]" : ""}]
+        error "$netlistPath: no device of $cell matches key $keys$source (by model, gate and drain-source nets)"
     }
 
     set decks {}

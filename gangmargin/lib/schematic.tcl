@@ -18,31 +18,23 @@ set ::gangmargin::sizedSymbols {
     cap_cmim {w l}
 }
 
-# Resistors of the res_array cell and the nets at the ends of each chain
-set ::gangmargin::resistorEnds {
-    R1 {B D2}
-    R2 {VREF C3}
-    RC {E12 VSS}
-    R3A {C3 B3}
-    R3B {B3 VSS}
-}
-
 # Outline of the hbt_array layout in nm, the unit pitch and what the ring and port spines add. The layout
 # generator draws the same figures and refuses a netlist whose dummies do not fill its own grid.
 set ::gangmargin::hbtOutline {pitch_x 7100 pitch_y 7500 margin_x 15900 margin_y 11910}
 
-# Rows and columns of the hbt_array grid, dummy ring included, for n units of Q1
-proc ::gangmargin::hbtGrid {units} {
+# Rows and columns of the HBT array's grid, dummy ring included, for n units of the first HBT and
+# a total of all the HBTs' units
+proc ::gangmargin::hbtGrid {units total} {
     variable hbtOutline
     set odd [expr {$units % 2}]
 
-    # Leave three spare units for an odd n, for the mirrors of the three that balance Q3
-    set least [expr {10 * $units + 3 * $odd}]
+    # Leave three spare units for an odd n, for the mirrors of the three that balance the output HBT
+    set least [expr {$total + 3 * $odd}]
     set best {}
     for {set rows 1} {$rows <= $least} {incr rows} {
         set columns [expr {($least + $rows - 1) / $rows}]
 
-        # Keep both sides odd for an odd n, so that Q1 has a centre unit, and one side even otherwise
+        # Keep both sides odd for an odd n, so that the first HBT has a centre unit, and one side even otherwise
         if {$odd} {
             if {$rows % 2 == 0} {
                 continue
@@ -64,47 +56,63 @@ proc ::gangmargin::hbtGrid {units} {
     return [lrange $best 2 3]
 }
 
-# Units of the hbt_array cell for n units of Q1, with the dummies that fill its grid
-proc ::gangmargin::hbtUnits {units} {
-    lassign [hbtGrid $units] rows columns
-    return [dict create \
-        Q1 $units \
-        Q2 [expr {8 * $units}] \
-        Q3 $units \
-        QD [expr {$rows * $columns - 10 * $units}]]
-}
-
-# Nets of one unit of each group, by terminal
-proc ::gangmargin::hbtNets {group} {
-    switch -- $group {
-        Q1 {return {C D1 B D1 E E12 S VSS}}
-        Q2 {return {C D2 B D2 E E12 S VSS}}
-        Q3 {return {C C3 B B3 E VSS S VSS}}
-        QD {return {C VSS B VSS E VSS S VSS}}
+# Units of each HBT of a bandgap for n units: the pair's second takes the ratio times n and every other HBT n.
+# The array's dummies, last, fill its grid.
+proc ::gangmargin::hbtUnits {topology ratio units} {
+    set counts {}
+    set second [lindex [bandgapRole $topology pair] 1]
+    foreach name [dict get $topology arrays hbt members] {
+        dict set counts $name [expr {$name eq $second ? $ratio * $units : $units}]
     }
-    error "unknown hbt group '$group'"
+    set total [tcl::mathop::+ {*}[dict values $counts]]
+    lassign [hbtGrid $units $total] rows columns
+    dict set counts [dict get $topology arrays hbt dummy] [expr {$rows * $columns - $total}]
+    return $counts
 }
 
-# Text of hbt_array.sch for the given unit count
-proc ::gangmargin::hbtArraySchematic {units} {
+# Nets of one unit of each HBT inside the array, by terminal, with the substrate and the dummies on ground
+proc ::gangmargin::hbtNets {topology name} {
+    set array [dict get $topology arrays hbt]
+    set ground [arrayPort $array [portNet $topology ground]]
+    if {$name eq [dict get $array dummy]} {
+        return [list C $ground B $ground E $ground S $ground]
+    }
+    set device [dict get $topology devices $name]
+    return [list C [arrayPort $array [dict get $device c]] B [arrayPort $array [dict get $device b]] \
+        E [arrayPort $array [dict get $device e]] S $ground]
+}
+
+# Port of an array cell on a core net
+proc ::gangmargin::arrayPort {array net} {
+    dict for {port portNet} [dict get $array ports] {
+        if {$portNet eq $net} {
+            return $port
+        }
+    }
+    error "[dict get $array cell] has no port on net $net"
+}
+
+# Text of the HBT array's schematic for the given unit count
+proc ::gangmargin::hbtArraySchematic {topology ratio units} {
     variable npnPins
+    set cell [dict get $topology arrays hbt cell]
     set lines {}
     lappend lines "v {xschem version=3.4.4 file_version=1.2" "}"
     lappend lines "G {}" "K {}" "V {}" "S {}" "E {}"
-    lappend lines "T {hbt_array: written by gangmargin write-schematic from design/sizes.tcl (units = $units). Edit the sizes, not this file.} -200 -260 0 0 0.4 0.4 {}"
+    lappend lines "T {$cell: written by gangmargin write-schematic from design/sizes.tcl (units = $units). Edit the sizes, not this file.} -200 -260 0 0 0.4 0.4 {}"
 
     # Place the ports
     set x -200
-    foreach port {D1 D2 E12 C3 B3 VSS} {
+    foreach port [dict keys [dict get $topology arrays hbt ports]] {
         lappend lines "C {devices/iopin.sym} $x -160 0 0 {name=p_$port lab=$port}"
         incr x 140
     }
 
-    # Place each group on its own row
+    # Place each HBT on its own row
     set label 0
     set y 0
-    dict for {group count} [hbtUnits $units] {
-        set nets [hbtNets $group]
+    dict for {group count} [hbtUnits $topology $ratio $units] {
+        set nets [hbtNets $topology $group]
         for {set index 1} {$index <= $count} {incr index} {
             set x [expr {-200 + (($index - 1) % 16) * 160}]
             set row [expr {$y + (($index - 1) / 16) * 160}]
@@ -128,32 +136,21 @@ proc ::gangmargin::needLength {data path args} {
     return $value
 }
 
-# Unit size and unit count of each resistor, checked against the cell's resistor set
-proc ::gangmargin::resistorSizes {sizes path} {
-    variable resistorEnds
-    set entry [need $sizes $path res_array]
-    if {![string is list $entry] || [llength $entry] % 2} {
-        error "$path: key 'res_array' is not a dict of the unit size and resistors"
+# Ends of each resistor chain inside the resistor array, by the array's ports
+proc ::gangmargin::resistorEnds {topology} {
+    set array [dict get $topology arrays resistor]
+    set ends {}
+    foreach name [dict get $array members] {
+        dict set ends $name [lmap net [dict get $topology devices $name ends] {arrayPort $array $net}]
     }
-    foreach key [dict keys $entry] {
-        if {$key ne "unit" && ![dict exists $resistorEnds $key]} {
-            error "$path: unknown resistor 'res_array.$key', expected one of [dict keys $resistorEnds]"
-        }
-    }
-    set width [needLength $sizes $path res_array unit w]
-    set length [needLength $sizes $path res_array unit l]
-    set counts {}
-    foreach resistor [dict keys $resistorEnds] {
-        need $sizes $path res_array $resistor
-        dict set counts $resistor [needCount $sizes $path res_array $resistor units]
-    }
-    return [list $width $length $counts]
+    return $ends
 }
 
-# Text of res_array.sch for the given unit size and counts
-proc ::gangmargin::resArraySchematic {width length counts} {
+# Text of the resistor array's schematic for the given unit size and counts
+proc ::gangmargin::resArraySchematic {topology width length counts} {
     variable rppdPins
-    variable resistorEnds
+    set cell [dict get $topology arrays resistor cell]
+    set resistorEnds [resistorEnds $topology]
     set summary {}
     dict for {resistor count} $counts {
         lappend summary "$resistor $count"
@@ -161,11 +158,11 @@ proc ::gangmargin::resArraySchematic {width length counts} {
     set lines {}
     lappend lines "v {xschem version=3.4.4 file_version=1.2" "}"
     lappend lines "G {}" "K {}" "V {}" "S {}" "E {}"
-    lappend lines "T {res_array: written by gangmargin write-schematic from design/sizes.tcl ([join $summary {, }] units of w = $width, l = $length). Edit the sizes, not this file.} -200 -260 0 0 0.4 0.4 {}"
+    lappend lines "T {$cell: written by gangmargin write-schematic from design/sizes.tcl ([join $summary {, }] units of w = $width, l = $length). Edit the sizes, not this file.} -200 -260 0 0 0.4 0.4 {}"
 
     # Place the ports
     set x -200
-    foreach port {B D2 VREF C3 B3 E12 VSS} {
+    foreach port [dict keys [dict get $topology arrays resistor ports]] {
         lappend lines "C {devices/iopin.sym} $x -160 0 0 {name=p_$port lab=$port}"
         incr x 140
     }
@@ -174,6 +171,9 @@ proc ::gangmargin::resArraySchematic {width length counts} {
     set label 0
     set y 0
     dict for {resistor count} $counts {
+        if {![dict exists $resistorEnds $resistor]} {
+            error "unknown resistor '$resistor', expected one of [dict keys $resistorEnds]"
+        }
         lassign [dict get $resistorEnds $resistor] first last
         set previous $first
         for {set index 1} {$index <= $count} {incr index} {
@@ -181,7 +181,7 @@ proc ::gangmargin::resArraySchematic {width length counts} {
             set nets [dict create P $previous M $next]
             set x [expr {-200 + (($index - 1) % 24) * 120}]
             set row [expr {$y + (($index - 1) / 24) * 140}]
-            lappend lines "C {sg13g2_pr/rppd.sym} $x $row 0 0 {name=${resistor}_$index w=$width l=$length model=rppd body=VSS spiceprefix=X b=0 m=1}"
+            lappend lines "C {sg13g2_pr/rppd.sym} $x $row 0 0 {name=${resistor}_$index w=$width l=$length model=rppd body=[arrayPort [dict get $topology arrays resistor] [portNet $topology ground]] spiceprefix=X b=0 m=1}"
             dict for {pin offset} $rppdPins {
                 lassign $offset dx dy
                 lappend lines "C {devices/lab_pin.sym} [expr {$x + $dx}] [expr {$row + $dy}] 0 0 {name=l[incr label] sig_type=std_logic lab=[dict get $nets $pin]}"
@@ -348,8 +348,48 @@ proc ::gangmargin::needFingers {data path args} {
     return [scan $value %d]
 }
 
-# Text of bgr_core.sch with the sizes of the section put into the schematic at path
-proc ::gangmargin::coreSchematic {sizes sizesPath path} {
+# Sizes of the cell and its arrays from the data of a sizes file: the MOS and capacitor sizes, the HBT
+# unit count and the resistor unit with each resistor's count
+proc ::gangmargin::sizesFromData {data path topology} {
+    set cell [dict get $topology cell]
+    set sections [list $cell]
+    set sizes [dict create devices [needDict $data $path $cell]]
+    if {[dict exists $topology arrays hbt]} {
+        set array [dict get $topology arrays hbt cell]
+        lappend sections $array
+        dict set sizes hbt units [needCount $data $path $array units]
+        refuseUnknown [needDict $data $path $array] $path {units} $array
+    }
+    if {[dict exists $topology arrays resistor]} {
+        set array [dict get $topology arrays resistor cell]
+        set members [dict get $topology arrays resistor members]
+        lappend sections $array
+        set entry [need $data $path $array]
+        if {![string is list $entry] || [llength $entry] % 2} {
+            error "$path: key '$array' is not a dict of the unit size and resistors"
+        }
+        foreach key [dict keys $entry] {
+            if {$key ne "unit" && $key ni $members} {
+                error "$path: unknown resistor '$array.$key', expected one of $members"
+            }
+        }
+        dict set sizes resistors unit [dict create w [needLength $data $path $array unit w] l [needLength $data $path $array unit l]]
+        foreach resistor $members {
+            need $data $path $array $resistor
+            dict set sizes resistors $resistor [dict create units [needCount $data $path $array $resistor units]]
+        }
+    }
+    refuseUnknown $data $path $sections
+    return $sizes
+}
+
+# Read a sizes file against the topology
+proc ::gangmargin::readSizes {path topology} {
+    return [sizesFromData [needDict [readDictFile $path] $path] $path $topology]
+}
+
+# Text of the cell's schematic with the sizes of its section put into the schematic at path
+proc ::gangmargin::coreSchematic {sizes sizesPath path cell} {
     variable sizedSymbols
     if {![file readable $path]} {
         error "$path: schematic not found or not readable"
@@ -361,7 +401,7 @@ proc ::gangmargin::coreSchematic {sizes sizesPath path} {
     set text [read $channel]
     close $channel
     set instances [schematicInstances $text $path]
-    set section [needDict $sizes $sizesPath bgr_core]
+    set section [needDict $sizes $sizesPath $cell]
 
     # Refuse a drawn-twice instance that takes sizes or is given them
     dict for {name copies} $instances {
@@ -375,28 +415,28 @@ proc ::gangmargin::coreSchematic {sizes sizesPath path} {
     set edits {}
     dict for {name -} $section {
         if {![dict exists $instances $name]} {
-            error "$sizesPath: instance 'bgr_core.$name' is not in $path"
+            error "$sizesPath: instance '$cell.$name' is not in $path"
         }
         set instance [lindex [dict get $instances $name] 0]
         set symbol [dict get $instance symbol]
         if {![dict exists $sizedSymbols $symbol]} {
-            error "$sizesPath: instance 'bgr_core.$name' is a $symbol in $path, not a device the section sizes"
+            error "$sizesPath: instance '$cell.$name' is a $symbol in $path, not a device the section sizes"
         }
 
         # Check the keys against the symbol
         set keys [dict get $sizedSymbols $symbol]
-        set entry [needDict $sizes $sizesPath bgr_core $name]
+        set entry [needDict $sizes $sizesPath $cell $name]
         if {[dict exists $entry ng] && "ng" ni $keys} {
-            error "$sizesPath: key 'bgr_core.$name.ng' is not allowed, because $name is a $symbol, which has no fingers"
+            error "$sizesPath: key '$cell.$name.ng' is not allowed, because $name is a $symbol, which has no fingers"
         }
-        refuseUnknown $entry $sizesPath $keys bgr_core $name
+        refuseUnknown $entry $sizesPath $keys $cell $name
 
         # Turn each size into the text of its attribute
         foreach key $keys {
             if {$key eq "ng"} {
-                set value [needFingers $sizes $sizesPath bgr_core $name ng]
+                set value [needFingers $sizes $sizesPath $cell $name ng]
             } else {
-                set value [microns [needDeviceLength $sizes $sizesPath bgr_core $name $key]]
+                set value [microns [needDeviceLength $sizes $sizesPath $cell $name $key]]
             }
             set places [dict get $instance places]
             if {![dict exists $places $key]} {
@@ -413,7 +453,7 @@ proc ::gangmargin::coreSchematic {sizes sizesPath path} {
     dict for {name copies} $instances {
         set symbol [dict get [lindex $copies 0] symbol]
         if {[dict exists $sizedSymbols $symbol] && ![dict exists $section $name]} {
-            error "$sizesPath: missing instance 'bgr_core.$name', a $symbol of $path"
+            error "$sizesPath: missing instance '$cell.$name', a $symbol of $path"
         }
     }
 
@@ -426,23 +466,31 @@ proc ::gangmargin::coreSchematic {sizes sizesPath path} {
 }
 
 # Write every generated schematic from the sizes file, checking all inputs before writing any
-proc ::gangmargin::writeSchematics {sizesPath outDir {sourceDir ""}} {
+#   ratio: the HBT pair's ratio, for a topology with an HBT array
+proc ::gangmargin::writeSchematics {sizesPath outDir topology ratio {sourceDir ""}} {
     variable xschemFolder
     if {$sourceDir eq ""} {
         set sourceDir $xschemFolder
     }
-    set sizes [readDictFile $sizesPath]
-    set units [needCount $sizes $sizesPath hbt_array units]
-    lassign [resistorSizes $sizes $sizesPath] width length counts
-    set texts [dict create \
-        hbt_array.sch [hbtArraySchematic $units] \
-        res_array.sch [resArraySchematic $width $length $counts] \
-        bgr_core.sch [coreSchematic $sizes $sizesPath [file join $sourceDir bgr_core.sch]]]
+    set data [needDict [readDictFile $sizesPath] $sizesPath]
+    set sizes [sizesFromData $data $sizesPath $topology]
+    set cell [dict get $topology cell]
+    set texts {}
+    if {[dict exists $topology arrays hbt]} {
+        dict set texts [dict get $topology arrays hbt cell].sch [hbtArraySchematic $topology $ratio [dict get $sizes hbt units]]
+    }
+    if {[dict exists $topology arrays resistor]} {
+        set unit [dict get $sizes resistors unit]
+        set counts [dict map {name entry} [dict remove [dict get $sizes resistors] unit] {dict get $entry units}]
+        dict set texts [dict get $topology arrays resistor cell].sch \
+            [resArraySchematic $topology [dict get $unit w] [dict get $unit l] $counts]
+    }
+    dict set texts $cell.sch [coreSchematic $data $sizesPath [file join $sourceDir $cell.sch] $cell]
     if {![file isdirectory $outDir]} {
         error "$outDir: output folder not found"
     }
 
-    # Write bytes, so that bgr_core.sch keeps the line ends it was read with
+    # Write bytes, so that the cell's schematic keeps the line ends it was read with
     set targets {}
     dict for {name text} $texts {
         set target [file join $outDir $name]

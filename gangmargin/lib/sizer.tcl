@@ -38,7 +38,10 @@ proc ::gangmargin::fingerCount {spec width} {
 
 # Unit count of each resistor of the sizes
 proc ::gangmargin::resistorCounts {sizes} {
-    return [dict map {name entry} [dict filter [dict get $sizes res_array] key R*] {dict get $entry units}]
+    if {![dict exists $sizes resistors]} {
+        return {}
+    }
+    return [dict map {name entry} [dict remove [dict get $sizes resistors] unit] {dict get $entry units}]
 }
 
 # Sizes for one choice of the lift resistor count and the searched inversion levels
@@ -83,21 +86,28 @@ proc ::gangmargin::sizesFor {spec topology model currents units liftUnits search
         set side [expr {[lindex [dict get $spec compensation sides] end] * 1e-6}]
         dict set core [dict get $spec compensation capacitor] [dict create w $side l $side]
     }
-    dict set sizes bgr_core $core
+    dict set sizes devices $core
     return $sizes
 }
 
 # HBT and resistor unit counts
+#   units: the PTAT resistor's count; liftUnits: the searched resistor's
 proc ::gangmargin::passiveSizes {spec units liftUnits} {
-    set sizes [dict create hbt_array [dict create units [lindex [dict get $spec hbt units] 0]]]
-    dict set sizes res_array unit [dict get $spec resistors unit]
+    set sizes {}
+    if {[dict exists $spec hbt]} {
+        dict set sizes hbt units [lindex [dict get $spec hbt units] 0]
+    }
+    if {![dict exists $spec resistors]} {
+        return $sizes
+    }
+    dict set sizes resistors unit [dict get $spec resistors unit]
     dict for {name rule} [dict get $spec resistors] {
         switch -- [expr {$name eq "unit" ? "unit" : [dict get $rule kind]}] {
             unit {}
-            current {dict set sizes res_array $name units $units}
-            ratio {dict set sizes res_array $name units [expr {[dict get $rule ratio] * $units}]}
-            search {dict set sizes res_array $name units $liftUnits}
-            fit {dict set sizes res_array $name units [dict get $rule units]}
+            current {dict set sizes resistors $name units $units}
+            ratio {dict set sizes resistors $name units [expr {[dict get $rule ratio] * $units}]}
+            search {dict set sizes resistors $name units $liftUnits}
+            fit {dict set sizes resistors $name units [dict get $rule units]}
         }
     }
     return $sizes
@@ -109,6 +119,9 @@ proc ::gangmargin::leastSpares {spec topology sizes models} {
     dict for {corner model} $models {
         set context [handContext $spec $topology $sizes $model]
         foreach stack [handStacks $context $topology [dict get $spec margin]] {
+            if {[dict get $stack driven]} {
+                continue
+            }
             set label "[dict get $stack branch] [dict get $stack top]-[dict get $stack bottom]"
             if {![dict exists $least $label] || [dict get $stack spare] < [lindex [dict get $least $label] 0]} {
                 dict set least $label [list [dict get $stack spare] $corner]
@@ -146,13 +159,21 @@ proc ::gangmargin::sizeDesign {spec topology models} {
     set ut [dict get $model ut]
 
     # Count the PTAT resistor's units for the branch current
-    set hbt [dict get $model hbt]
-    set ohms [expr {[dict get $hbt nf] * $ut * log([dict get $spec hbt ratio]) / [dict get $spec current]}]
-    set units [expr {max(1, round($ohms / [dict get $model unit_ohms]))}]
+    set units 0
+    if {[dict exists $spec current_resistor]} {
+        set hbt [dict get $model hbt]
+        set ohms [expr {[dict get $hbt nf] * $ut * log([dict get $spec hbt ratio]) / [dict get $spec current]}]
+        set units [expr {max(1, round($ohms / [dict get $model unit_ohms]))}]
+    }
 
     # Take the device currents at the sizing corner with the specified branch current
-    set lift [dict get $spec lift_resistor]
-    set liftCounts [dict get $spec resistors $lift units]
+    set liftCounts 0
+    set guard 0.0
+    if {[dict exists $spec lift_resistor]} {
+        set lift [dict get $spec lift_resistor]
+        set liftCounts [dict get $spec resistors $lift units]
+        set guard [dict get $spec resistors $lift guard]
+    }
     set searchedNames {}
     dict for {name entry} [dict get $spec devices] {
         if {[llength [dict get $entry ic]] > 1} {
@@ -175,7 +196,6 @@ proc ::gangmargin::sizeDesign {spec topology models} {
     }
 
     # Search the lift count upwards, with the best combination at each
-    set guard [dict get $spec resistors $lift guard]
     set table {}
     set chosen {}
     foreach count $liftCounts {
@@ -208,7 +228,9 @@ proc ::gangmargin::sizeDesign {spec topology models} {
 # Specification of the budget's choice: one HBT unit count, and each scaled group drawn at its length
 # times the scale
 proc ::gangmargin::chosenSpec {spec choice} {
-    dict set spec hbt units [list [dict get $choice units]]
+    if {[dict exists $choice units]} {
+        dict set spec hbt units [list [dict get $choice units]]
+    }
     dict for {group entry} [dict get $spec groups] {
         set scale [expr {[dict exists $choice scales $group] ? [dict get $choice scales $group] : 1}]
         dict set spec groups $group l [expr {[dict get $entry l] * $scale}]
@@ -217,33 +239,41 @@ proc ::gangmargin::chosenSpec {spec choice} {
     return $spec
 }
 
-# Write the sizes and the schematics, and netlist the core; returns the netlist's path
-proc ::gangmargin::writeSized {sizes specPath sizesPath schematics netlistDir} {
-    writeFile $sizesPath [sizesText $sizes $specPath]
-    set written [writeSchematics $sizesPath $schematics]
+# Write the sizes and the schematics, and netlist the cell; returns the netlist's path
+proc ::gangmargin::writeSized {sizes topology spec specPath sizesPath schematics netlistDir} {
+    set cell [dict get $topology cell]
+    writeFile $sizesPath [sizesText $sizes $topology $specPath]
+    set ratio [expr {[dict exists $spec hbt] ? [dict get $spec hbt ratio] : ""}]
+    set written [writeSchematics $sizesPath $schematics $topology $ratio $schematics]
     puts "gangmargin: wrote $sizesPath and [join $written {, }]"
     set script [file join $::gangmargin::xschemFolder netlist.sh]
-    if {[catch {exec sh $script [file join $schematics bgr_core.sch] $netlistDir 2>@1} message]} {
-        error "netlisting the sized core failed: $message"
+    if {[catch {exec sh $script [file join $schematics $cell.sch] $netlistDir 2>@1} message]} {
+        error "netlisting the sized $cell failed: $message"
     }
-    return [file join $netlistDir bgr_core.spice]
+    return [file join $netlistDir $cell.spice]
 }
 
-# Text of design/sizes.tcl
-proc ::gangmargin::sizesText {sizes specPath} {
-    set lines [list "# Device sizes of the bgr block" \
+# Text of the sizes file, one section for each array and one for the cell
+proc ::gangmargin::sizesText {sizes topology specPath} {
+    set cell [dict get $topology cell]
+    set lines [list "# Device sizes of $cell" \
         "# Written by gangmargin size from $specPath; change the specification and run the sizer again" ""]
-    lappend lines "hbt_array \{" "    units [dict get $sizes hbt_array units]" "\}" ""
-    lappend lines "res_array \{" "    unit \{" \
-        "        w [metres [dict get $sizes res_array unit w]]" \
-        "        l [metres [dict get $sizes res_array unit l]]" "    \}"
-    dict for {name entry} [dict get $sizes res_array] {
-        if {$name ne "unit"} {
-            lappend lines "    $name \{units [dict get $entry units]\}"
-        }
+    if {[dict exists $topology arrays hbt]} {
+        lappend lines "[dict get $topology arrays hbt cell] \{" "    units [dict get $sizes hbt units]" "\}" ""
     }
-    lappend lines "\}" "" "# MOS and MIM capacitor sizes of bgr_core, in metres, with ng the finger count" "bgr_core \{"
-    dict for {name size} [dict get $sizes bgr_core] {
+    if {[dict exists $topology arrays resistor]} {
+        lappend lines "[dict get $topology arrays resistor cell] \{" "    unit \{" \
+            "        w [metres [dict get $sizes resistors unit w]]" \
+            "        l [metres [dict get $sizes resistors unit l]]" "    \}"
+        dict for {name entry} [dict get $sizes resistors] {
+            if {$name ne "unit"} {
+                lappend lines "    $name \{units [dict get $entry units]\}"
+            }
+        }
+        lappend lines "\}" ""
+    }
+    lappend lines "# MOS and MIM capacitor sizes of $cell, in metres, with ng the finger count" "$cell \{"
+    dict for {name size} [dict get $sizes devices] {
         set fields "w [metres [dict get $size w]] l [metres [dict get $size l]]"
         if {[dict exists $size ng]} {
             append fields " ng [dict get $size ng]"
@@ -336,7 +366,7 @@ proc ::gangmargin::areaDeck {header result spec topology sizes title} {
         foreach name [dict get $entry members] {
             set device [dict get $topology devices $name]
             set model [dict get $device model]
-            set size [dict get $sizes bgr_core $name]
+            set size [dict get $sizes devices $name]
             set current [expr {abs([dict get $records $name ids])}]
             set vsb [expr {abs([dict get $voltages [dict get $device s]] - [dict get $voltages [dict get $device b]])}]
             foreach scale {1 2} {
@@ -438,28 +468,72 @@ proc ::gangmargin::runCommit {} {
 
 # Write the sizing report and its tables
 #   errors: stackErrors of each corner
-proc ::gangmargin::writeSizeReport {outDir run spec chosen models stackRows errors spreadRows shifts misses} {
+proc ::gangmargin::writeSizeReport {outDir run spec topology chosen models stackRows errors spreadRows shifts misses} {
     set sizing [dict get $spec sizing_corner]
     set text {}
     lappend text "# Sizing of [dict get $spec cell]" ""
     lappend text "Written by gangmargin size from [dict get $spec source]. Run: $run." ""
+    lappend text {*}[modelSection $sizing [dict get $models $sizing]]
+    if {[dict exists $spec lift_resistor]} {
+        lappend text {*}[liftSection $spec $chosen]
+    }
+    lappend text {*}[sizesSection $spec $topology $chosen]
+    set byCorner {}
+    foreach row $stackRows {
+        dict lappend byCorner [dict get $row corner] $row
+    }
+    lappend text {*}[stackSummarySection $byCorner $errors]
+    lappend text {*}[stackTableSection $sizing [dict get $byCorner $sizing]]
+    lappend text {*}[densitySection $spec $spreadRows]
+    lappend text {*}[areaSection $spec $shifts]
+    lappend text "## Misses" ""
+    if {[llength $misses]} {
+        foreach miss $misses {
+            lappend text "- $miss"
+        }
+    } else {
+        lappend text "None."
+    }
+    writeFile [file join $outDir size.md] "[join $text \n]\n"
+    writeSizeTables $outDir $stackRows $spreadRows $shifts
+    return [file join $outDir size.md]
+}
 
-    # Device models at the sizing corner
-    lappend text "## Device models at $sizing" ""
+# Device models at the sizing corner
+proc ::gangmargin::modelSection {sizing model} {
+    set text [list "## Device models at $sizing" ""]
     lappend text "| Model | L (um) | VT0 (V) | gamma (V^0.5) | phi (V) | n | Is per square (nA) | theta (1/V) | Saturation factor |" "|---|---|---|---|---|---|---|---|---|"
-    dict for {class model} [dict get $models $sizing mos] {
+    dict for {class mos} [dict get $model mos] {
         lassign $class device length
         lappend text [format "| %s | %g | %.4f | %.4f | %.3f | %.3f | %.2f | %.3f | %.3f |" $device [expr {$length * 1e6}] \
-            [dict get $model vt0] [dict get $model gamma] [dict get $model phi] [dict get $model n] \
-            [expr {[dict get $model ispec] * 1e9}] [dict get $model theta] [dict get $model kappa]]
+            [dict get $mos vt0] [dict get $mos gamma] [dict get $mos phi] [dict get $mos n] \
+            [expr {[dict get $mos ispec] * 1e9}] [dict get $mos theta] [dict get $mos kappa]]
     }
-    set hbt [dict get $models $sizing hbt]
-    lappend text "" [format "One npn13G2 unit: nf %.4f, IS %.4g A. One rppd unit: %.1f ohm." [dict get $hbt nf] [dict get $hbt is] [dict get $models $sizing unit_ohms]] ""
+    lappend text ""
+    set units {}
+    if {[dict exists $model hbt]} {
+        set hbt [dict get $model hbt]
+        lappend units [format "One npn13G2 unit: nf %.4f, IS %.4g A." [dict get $hbt nf] [dict get $hbt is]]
+    }
+    if {[dict exists $model unit_ohms]} {
+        lappend units [format "One rppd unit: %.1f ohm." [dict get $model unit_ohms]]
+    }
+    if {[llength $units]} {
+        lappend text [join $units " "] ""
+    }
+    return $text
+}
 
-    # Search of the lift and the searched devices
-    lappend text "## Lift and bias search" ""
-    lappend text "[dict get $spec current_resistor] takes [dict get $chosen units] units for the branch current. [dict get $spec lift_resistor] takes the least unit count whose least hand spare over every stack and corner is at least the guard of [format %.0f [expr {1000.0 * [dict get $spec resistors [dict get $spec lift_resistor] guard]}]] mV; the searched devices take the inversion level with the best least spares at that count." ""
-    lappend text "| [dict get $spec lift_resistor] units | Searched | Least hand spare (mV) | Stack | Corner |" "|---|---|---|---|---|"
+# Search of the lift and the searched devices
+proc ::gangmargin::liftSection {spec chosen} {
+    set lift [dict get $spec lift_resistor]
+    set text [list "## Lift and bias search" ""]
+    set sentence ""
+    if {[dict exists $spec current_resistor]} {
+        set sentence "[dict get $spec current_resistor] takes [dict get $chosen units] units for the branch current. "
+    }
+    lappend text "$sentence$lift takes the least unit count whose least hand spare over every stack and corner is at least the guard of [format %.0f [expr {1000.0 * [dict get $spec resistors $lift guard]}]] mV; the searched devices take the inversion level with the best least spares at that count." ""
+    lappend text "| $lift units | Searched | Least hand spare (mV) | Stack | Corner |" "|---|---|---|---|---|"
     foreach row [dict get $chosen table] {
         set worst {}
         dict for {label entry} [dict get $row spares] {
@@ -467,47 +541,62 @@ proc ::gangmargin::writeSizeReport {outDir run spec chosen models stackRows erro
                 set worst [list $label {*}$entry]
             }
         }
-        set searched [join [lmap {name ic} [dict get $row searched] {string cat "$name IC " [format %g $ic]}] ", "]
-        lappend text [format "| %d | %s | %.1f | %s | %s |" [dict get $row lift] $searched [expr {1000.0 * [lindex $worst 1]}] [lindex $worst 0] [lindex $worst 2]]
+        lappend text [format "| %d | %s | %.1f | %s | %s |" [dict get $row lift] [searchedText [dict get $row searched]] \
+            [expr {1000.0 * [lindex $worst 1]}] [lindex $worst 0] [lindex $worst 2]]
     }
-    set searched [join [lmap {name ic} [dict get $chosen searched] {string cat "$name IC " [format %g $ic]}] ", "]
-    lappend text "" "Chosen: [dict get $chosen lift] units, $searched, least hand spare [format %.1f [expr {1000.0 * [dict get $chosen least]}]] mV." ""
+    lappend text "" "Chosen: [dict get $chosen lift] units, [searchedText [dict get $chosen searched]], least hand spare [format %.1f [expr {1000.0 * [dict get $chosen least]}]] mV." ""
+    return $text
+}
 
-    # Sizes
-    lappend text "## Sizes" ""
+# Searched inversion levels as words
+proc ::gangmargin::searchedText {searched} {
+    return [join [lmap {name ic} $searched {string cat "$name IC " [format %g $ic]}] ", "]
+}
+
+# Sizes, the output of a bandgap and the drawn area
+proc ::gangmargin::sizesSection {spec topology chosen} {
+    set sizing [dict get $spec sizing_corner]
+    set text [list "## Sizes" ""]
     lappend text "| Device | W (um) | L (um) | ng | Current at $sizing (uA) |" "|---|---|---|---|---|"
-    dict for {name size} [dict get $chosen sizes bgr_core] {
+    dict for {name size} [dict get $chosen sizes devices] {
         set current [expr {[dict exists $chosen currents $name] ? [format %.3f [expr {1e6 * [dict get $chosen currents $name]}]] : "-"}]
         lappend text [format "| %s | %g | %g | %s | %s |" $name [expr {1e6 * [dict get $size w]}] [expr {1e6 * [dict get $size l]}] \
             [expr {[dict exists $size ng] ? [dict get $size ng] : "-"}] $current]
     }
     lappend text ""
 
-    # Output and drawn area
+    # Sum the gate and capacitor areas
     set gateArea 0.0
     set capacitorArea 0.0
-    dict for {name size} [dict get $chosen sizes bgr_core] {
+    dict for {name size} [dict get $chosen sizes devices] {
         if {[dict exists $size ng]} {
             set gateArea [expr {$gateArea + [dict get $size w] * [dict get $size l]}]
         } else {
             set capacitorArea [expr {$capacitorArea + [dict get $size w] * [dict get $size l]}]
         }
     }
-    lappend text [format "The output at %s is %.4f V in the operating point of the sized core, against a target of %g V; the output resistors are first-cut ratios until the zero-TC fit. The MOS gates take %.0f um2 and CC %.0f um2, against the %g um2 area target of the block, which the layout judges." \
-        $sizing [dict get $chosen vref] [dict get $spec vref] [expr {$gateArea * 1e12}] [expr {$capacitorArea * 1e12}] [dict get $spec area_um2]] ""
+    if {[isBandgap $topology]} {
+        set capacitor [expr {[dict exists $spec compensation] ? [dict get $spec compensation capacitor] : "the capacitors"}]
+        lappend text [format "The output at %s is %.4f V in the operating point of the sized core, against a target of %g V; the output resistors are first-cut ratios until the zero-TC fit. The MOS gates take %.0f um2 and %s %.0f um2, against the %g um2 area target of the block, which the layout judges." \
+            $sizing [dict get $chosen vref] [dict get $spec vref] [expr {$gateArea * 1e12}] $capacitor [expr {$capacitorArea * 1e12}] [dict get $spec area_um2]] ""
+    } else {
+        lappend text [format "The MOS gates take %.0f um2." [expr {$gateArea * 1e12}]] ""
+    }
+    return $text
+}
 
-    # Stack summary at every corner
-    lappend text "## Stacks at every corner" ""
+# Stack summary at every corner
+proc ::gangmargin::stackSummarySection {byCorner errors} {
+    set text [list "## Stacks at every corner" ""]
     lappend text "Spare is room less need; a saturated device needs its VDSAT and the margin. Errors are hand against simulated, for each branch's whole need and each node that a follower fixes." ""
     lappend text "| Corner | Least spare, simulated (mV) | Stack | Least spare, hand (mV) | Largest need error (%) | Branch | Largest node error (%) | Node |" "|---|---|---|---|---|---|---|---|"
-    set byCorner {}
-    foreach row $stackRows {
-        dict lappend byCorner [dict get $row corner] $row
-    }
     dict for {corner rows} $byCorner {
         set simLeast {}
         set handLeast {}
         foreach row $rows {
+            if {[dict get $row hand driven]} {
+                continue
+            }
             if {![llength $simLeast] || [dict get $row sim spare] < [lindex $simLeast 0]} {
                 set simLeast [list [dict get $row sim spare] [dict get $row label]]
             }
@@ -530,19 +619,25 @@ proc ::gangmargin::writeSizeReport {outDir run spec chosen models stackRows erro
             [expr {1000.0 * $handLeast}] [expr {100.0 * $needError}] $needBranch [expr {100.0 * $nodeError}] $node]
     }
     lappend text ""
+    return $text
+}
 
-    # Stack table in full at the sizing corner
-    lappend text "## Stacks at $sizing in full" ""
+# Stack table in full at the sizing corner
+proc ::gangmargin::stackTableSection {sizing rows} {
+    set text [list "## Stacks at $sizing in full" ""]
     lappend text "| Stack | Devices | Room, hand (V) | Room, simulated (V) | Need, hand (V) | Need, simulated (V) | Spare, hand (mV) | Spare, simulated (mV) |" "|---|---|---|---|---|---|---|---|"
-    foreach row [dict get $byCorner $sizing] {
+    foreach row $rows {
         lappend text [format "| %s | %s | %.4f | %.4f | %.4f | %.4f | %.1f | %.1f |" [dict get $row label] [join [dict get $row devices] {, }] \
             [dict get $row hand room] [dict get $row sim room] [dict get $row hand need] [dict get $row sim need] \
             [expr {1000.0 * [dict get $row hand spare]}] [expr {1000.0 * [dict get $row sim spare]}]]
     }
     lappend text ""
+    return $text
+}
 
-    # Density
-    lappend text "## Current density of the matched groups" ""
+# Largest density spread of each group
+proc ::gangmargin::densitySection {spec spreadRows} {
+    set text [list "## Current density of the matched groups" ""]
     lappend text "Density is the simulated id over the drawn W/L. The spread is the largest over the least in the group, less one; the limit is [format %.1f [expr {100.0 * [dict get $spec density_tolerance]}]] %." ""
     lappend text "| Group | Largest spread (%) | Corner | Densest | Least dense |" "|---|---|---|---|---|"
     set largest {}
@@ -557,9 +652,12 @@ proc ::gangmargin::writeSizeReport {outDir run spec chosen models stackRows erro
         lappend text [format "| %s | %.2f | %s | %s | %s |" $group [expr {100.0 * [dict get $entry spread]}] [dict get $entry corner] [dict get $entry high] [dict get $entry low]]
     }
     lappend text ""
+    return $text
+}
 
-    # Area scaling
-    lappend text "## Area scaling" ""
+# Largest area-scaling shift of each device
+proc ::gangmargin::areaSection {spec shifts} {
+    set text [list "## Area scaling" ""]
     lappend text "Each matched device, diode-connected at its simulated current and source bias, against the same device at twice its W and L; the limit is [format %.1f [expr {1000.0 * [dict get $spec area_shift]}]] mV." ""
     lappend text "| Device | Largest VGS shift (mV) | Corner |" "|---|---|---|"
     set largest {}
@@ -574,19 +672,11 @@ proc ::gangmargin::writeSizeReport {outDir run spec chosen models stackRows erro
         lappend text [format "| %s | %.2f | %s |" $name [expr {1000.0 * [lindex $entry 0]}] [lindex $entry 1]]
     }
     lappend text ""
+    return $text
+}
 
-    # Misses
-    lappend text "## Misses" ""
-    if {[llength $misses]} {
-        foreach miss $misses {
-            lappend text "- $miss"
-        }
-    } else {
-        lappend text "None."
-    }
-    writeFile [file join $outDir size.md] "[join $text \n]\n"
-
-    # Full stack table
+# Write the stack, density and area tables
+proc ::gangmargin::writeSizeTables {outDir stackRows spreadRows shifts} {
     set lines [list [csvLine {corner branch top bottom devices room_hand room_sim need_hand need_sim spare_hand spare_sim}]]
     foreach row $stackRows {
         lappend lines [csvLine [list [dict get $row corner] [dict get $row branch] [dict get $row top] [dict get $row bottom] \
@@ -596,7 +686,6 @@ proc ::gangmargin::writeSizeReport {outDir run spec chosen models stackRows erro
     }
     writeFile [file join $outDir stacks.csv] "[join $lines \n]\n"
 
-    # Density and area tables
     set lines [list [csvLine {corner group spread_percent densest least_dense}]]
     foreach row $spreadRows {
         dict for {group entry} [dict get $row spreads] {
@@ -605,6 +694,7 @@ proc ::gangmargin::writeSizeReport {outDir run spec chosen models stackRows erro
         }
     }
     writeFile [file join $outDir density.csv] "[join $lines \n]\n"
+
     set lines [list [csvLine {corner device shift_mv}]]
     dict for {corner devices} $shifts {
         dict for {name shift} $devices {
@@ -612,14 +702,27 @@ proc ::gangmargin::writeSizeReport {outDir run spec chosen models stackRows erro
         }
     }
     writeFile [file join $outDir area.csv] "[join $lines \n]\n"
-    return [file join $outDir size.md]
 }
 
-# Size the core, write its sizes and schematics, and check the sized core at every corner
-#   settings: spec topology corners corner sizes schematics out jobs
+# Size the cell, write its sizes and schematics, and check the sized cell at every corner
+#   settings: spec topology corners corner sizes schematics out jobs samples
 proc ::gangmargin::runSize {settings} {
-    dict with settings {}
     set started [clock milliseconds]
+    set job [sizeInputs $settings]
+    set job [sizeModels $job]
+    set job [sizeBudget $job]
+    set job [sizeDevices $job]
+    set job [fitOutputResistors $job]
+    set job [sizeCompensationCapacitor $job]
+    set job [checkSizedCell $job]
+    set job [studyBandgap $job]
+    dict set job seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+    return [reportSize $job]
+}
+
+# Read the inputs and check the corners against the specification's ranges
+proc ::gangmargin::sizeInputs {settings} {
+    dict with settings {}
     set topologyData [readTopology $topology]
     set specData [readSpec $spec $topologyData]
     set chosenCorners [matchCorners $corners $corner]
@@ -638,167 +741,250 @@ proc ::gangmargin::runSize {settings} {
         error "$schematics: schematic folder not found"
     }
     file mkdir $out
-    set count [llength $chosenCorners]
+    return [dict create settings $settings topology $topologyData spec $specData corners $chosenCorners \
+        count [llength $chosenCorners] misses {} findings {} runs {}]
+}
 
-    # Extract the device models
+# Extract the device models at every corner
+proc ::gangmargin::sizeModels {job} {
+    dict with job {}
+    set jobs [dict get $settings jobs]
     puts "gangmargin: device sweeps at $count corners, $jobs at a time"
-    set classes [specClasses $specData $topologyData]
-    set unit [dict get $specData resistors unit]
-    set measuredModels [measureModels $chosenCorners $classes [dict get $specData current] \
-        [list [dict get $unit w] [dict get $unit l]] [file join $out models] $jobs]
-    set models [dict get $measuredModels models]
-    set sizingCorner [lindex [matchCorners $corners [list [dict get $specData sizing_corner]]] 0]
-    set sizingModel [dict get $models [dict get $specData sizing_corner]]
+    set hbtCurrent [expr {[dict exists $spec hbt] ? [dict get $spec current] : ""}]
+    set unit [expr {[dict exists $spec resistors] ? [dict get $spec resistors unit] : ""}]
+    set measured [measureModels $corners [specClasses $spec $topology] $hbtCurrent \
+        [expr {$unit eq "" ? "" : [list [dict get $unit w] [dict get $unit l]]}] [file join [dict get $settings out] models] $jobs]
+    set sizing [dict get $spec sizing_corner]
+    dict set job models [dict get $measured models]
+    dict set job sizing_corner [lindex [matchCorners [dict get $settings corners] [list $sizing]] 0]
+    dict set job sizing_model [dict get $measured models $sizing]
+    dict set job runs sweeps [dict get $measured runs]
+    return $job
+}
 
-    # Choose the HBT units and the group areas against the sigma and area targets
-    puts "gangmargin: mismatch budget at [dict get $specData sizing_corner]"
+# Choose the HBT units and the group areas of a bandgap against the sigma and area targets
+proc ::gangmargin::sizeBudget {job} {
+    dict with job {}
+    if {![isBandgap $topology]} {
+        dict set job spec [chosenSpec $spec {}]
+        return $job
+    }
+    set sizing [dict get $spec sizing_corner]
+    puts "gangmargin: mismatch budget at $sizing"
     set constants [kitMismatch]
-    set unitSigma [measureUnitSigma $sizingCorner $unit [file join $out mismatch] 200]
-    set draft [sizeDesign [chosenSpec $specData [dict create units [lindex [dict get $specData hbt units] 0]]] $topologyData $models]
-    set budget [chooseBudget $specData $topologyData [dict get $draft sizes] $sizingModel $constants [dict get $unitSigma sigma]]
+    set unitSigma [measureUnitSigma $sizing_corner [dict get $spec resistors unit] [file join [dict get $settings out] mismatch] 200]
+    set draft [sizeDesign [chosenSpec $spec [dict create units [lindex [dict get $spec hbt units] 0]]] $topology $models]
+    set budget [chooseBudget $spec $topology [dict get $draft sizes] $sizing_model $constants [dict get $unitSigma sigma]]
     set choice [dict get $budget chosen]
-    set pairScale [expr {[dict exists $choice scales pair] ? [dict get $choice scales pair] : 1}]
-    set longer [expr {double([tcl::mathfunc::max {*}[dict get $specData groups pair scales]]) / $pairScale}]
-    puts "gangmargin: [dict get $choice units] HBT units, scales [dict get $choice scales], VREF sigma [format %.2f [expr {1e3 * [dict get $choice sigma]}]] mV by the budget"
-    set specData [chosenSpec $specData $choice]
+    set input [dict get $topology bandgap group_input]
+    set inputScale [expr {[dict exists $choice scales $input] ? [dict get $choice scales $input] : 1}]
+    puts "gangmargin: [dict get $choice units] HBT units, scales [dict get $choice scales], [portNet $topology output] sigma [format %.2f [expr {1e3 * [dict get $choice sigma]}]] mV by the budget"
+    dict set job constants $constants
+    dict set job unit_sigma $unitSigma
+    dict set job budget $budget
+    dict set job longer [expr {double([tcl::mathfunc::max {*}[dict get $spec groups $input scales]]) / $inputScale}]
+    dict set job spec [chosenSpec $spec $choice]
+    dict set job runs mismatch 1
+    return $job
+}
 
-    # Size and write
-    puts "gangmargin: sizing at [dict get $specData sizing_corner], searching the lift and bias over $count corners"
-    set chosen [sizeDesign $specData $topologyData $models]
-    set netlist [writeSized [dict get $chosen sizes] $spec $sizes $schematics [file join $out netlist]]
-
-    # Fit the output resistors on the unit-drawn schematic
-    set fit {}
-    set fitRuns 0
-    if {[dict exists $specData tc_fit]} {
-        set settings [dict get $specData tc_fit]
-        set tcCorners [matchCorners $corners [dict get $settings corners]]
-        if {[llength $tcCorners] != [llength [dict get $settings corners]]} {
-            error "tc_fit.corners of $spec names corners that $corners does not hold"
-        }
-        puts "gangmargin: zero-TC fit over [llength $tcCorners] corners"
-        set fitSettings [dict create reference [dict get $specData sizing_corner] target [dict get $specData vref] \
-            window [dict get $settings window] r2_span [dict get $settings r2_span] \
-            r3b_low [lindex [dict get $settings r3b_range] 0] r3b_high [lindex [dict get $settings r3b_range] 1]]
-        set counts [resistorCounts [dict get $chosen sizes]]
-        set fit [fitTc [list ::gangmargin::fitSimulate $topologyData [readFile $netlist] $unit $tcCorners [file join $out tc] $jobs] \
-            $counts $fitSettings]
-        set fitRuns [dict get $fit runs]
-        dict for {name units} [dict get $fit counts] {
-            dict set chosen sizes res_array $name units $units
-        }
-        set netlist [writeSized [dict get $chosen sizes] $spec $sizes $schematics [file join $out netlist]]
-        dict set fit misses [tcMisses $fit [dict merge $settings $fitSettings]]
-
-        # Sweep the nine HBT and resistor pairs at the typical process and supply
-        puts "gangmargin: temperature sweeps of the nine HBT and resistor pairs"
-        set crossings [crossingCorners $sizingCorner]
-        set crossingRun [lindex [simulateTc $topologyData [readFile $netlist] $unit [list [dict get $fit counts]] \
-            $crossings [file join $out crossings] $jobs] 0]
-        dict set fit crossings [dict get $crossingRun curves]
-        incr fitRuns [dict get $crossingRun runs]
-    }
-
-    # Size the compensation capacitor from the phase margin at the signoff corners
-    set compensation {}
-    set stabilityFindings {}
-    set loopCount 0
-    if {[dict exists $specData compensation]} {
-        set settings [dict get $specData compensation]
-        puts "gangmargin: loop gain at [llength $tcCorners] corners for CC sides [dict get $settings sides] um"
-        set compensation [measureLoops $topologyData $netlist [cornerRuns $tcCorners] [dict get $settings sides] \
-            [file join $out loop] $jobs]
-
-        # Keep the side with the best worst margin where none keeps the target, and list the miss
-        set choice [compensationChoice [dict get $compensation rows] [dict get $settings guard] [dict get $settings minimum]]
-        if {![dict get $choice met]} {
-            lappend stabilityFindings [format "phase margin %.2f deg at %s with the best CC of %g um, under %g deg" \
-                [dict get $choice pm] [dict get $choice corner] [dict get $choice side] [dict get $choice target]]
-        }
-        dict set compensation choice $choice
-        set side [expr {[dict get $choice side] * 1e-6}]
-        dict set chosen sizes bgr_core [dict get $settings capacitor] [dict create w $side l $side]
-        set netlist [writeSized [dict get $chosen sizes] $spec $sizes $schematics [file join $out netlist]]
-        set loopCount [dict get $compensation runs]
-    }
-
-    # Simulate the operating point at every corner
-    puts "gangmargin: op runs of the sized core at $count corners"
-    set measured [measure $topologyData $netlist [cornerRuns $chosenCorners] [file join $out op] $jobs [stackNets $topologyData]]
-
-    # Compare the stacks, and check the densities
-    set misses {}
+# Size the devices and write the sizes, the schematics and the netlist
+proc ::gangmargin::sizeDevices {job} {
+    dict with job {}
+    puts "gangmargin: sizing at [dict get $spec sizing_corner], searching the lift and bias over $count corners"
+    set chosen [sizeDesign $spec $topology $models]
     if {![dict get $chosen met]} {
-        lappend misses "no [dict get $specData lift_resistor] unit count leaves every stack the guard; the best leaves [format %.1f [expr {1000.0 * [dict get $chosen least]}]] mV"
+        dict lappend job misses "no [dict get $spec lift_resistor] unit count leaves every stack the guard; the best leaves [format %.1f [expr {1000.0 * [dict get $chosen least]}]] mV"
     }
+    dict set job chosen $chosen
+    return [writeJobSizes $job]
+}
+
+# Write the job's chosen sizes and netlist them
+proc ::gangmargin::writeJobSizes {job} {
+    dict with job {}
+    dict set job netlist [writeSized [dict get $chosen sizes] $topology $spec [dict get $settings spec] \
+        [dict get $settings sizes] [dict get $settings schematics] [file join [dict get $settings out] netlist]]
+    return $job
+}
+
+# Fit the output resistors on the unit-drawn schematic, and sweep the nine HBT and resistor pairs
+proc ::gangmargin::fitOutputResistors {job} {
+    dict with job {}
+    dict set job fit {}
+    dict set job runs tc 0
+    if {![dict exists $spec tc_fit]} {
+        return $job
+    }
+    set fitSpec [dict get $spec tc_fit]
+    set jobs [dict get $settings jobs]
+    set out [dict get $settings out]
+    set unit [dict get $spec resistors unit]
+    set tcCorners [matchCorners [dict get $settings corners] [dict get $fitSpec corners]]
+    if {[llength $tcCorners] != [llength [dict get $fitSpec corners]]} {
+        error "tc_fit.corners of [dict get $settings spec] names corners that [dict get $settings corners] does not hold"
+    }
+    puts "gangmargin: zero-TC fit over [llength $tcCorners] corners"
+    set fitSettings [dict create reference [dict get $spec sizing_corner] target [dict get $spec vref] \
+        window [dict get $fitSpec window] r2_span [dict get $fitSpec r2_span] \
+        r3b_low [lindex [dict get $fitSpec r3b_range] 0] r3b_high [lindex [dict get $fitSpec r3b_range] 1] \
+        names [fitNames $topology]]
+    set fit [fitTc [list ::gangmargin::fitSimulate $topology [readFile $netlist] $unit $tcCorners [file join $out tc] $jobs] \
+        [resistorCounts [dict get $chosen sizes]] $fitSettings]
+    dict for {name units} [dict get $fit counts] {
+        dict set chosen sizes resistors $name units $units
+    }
+    dict set job chosen $chosen
+    set job [writeJobSizes $job]
+    dict set fit misses [tcMisses $fit [dict merge $fitSpec $fitSettings]]
+
+    puts "gangmargin: temperature sweeps of the nine HBT and resistor pairs"
+    set crossingRun [lindex [simulateTc $topology [readFile [dict get $job netlist]] $unit [list [dict get $fit counts]] \
+        [crossingCorners $sizing_corner] [file join $out crossings] $jobs] 0]
+    dict set fit crossings [dict get $crossingRun curves]
+    dict set job fit $fit
+    dict set job tc_corners $tcCorners
+    dict set job runs tc [expr {[dict get $fit runs] + [dict get $crossingRun runs]}]
+    dict lappend job findings {*}[dict get $fit misses]
+    return $job
+}
+
+# Size the compensation capacitor from the phase margin at the signoff corners
+proc ::gangmargin::sizeCompensationCapacitor {job} {
+    dict with job {}
+    dict set job compensation {}
+    dict set job runs loop 0
+    if {![dict exists $spec compensation]} {
+        return $job
+    }
+    set entry [dict get $spec compensation]
+    puts "gangmargin: loop gain at [llength $tc_corners] corners for [dict get $entry capacitor] sides [dict get $entry sides] um"
+    set compensation [measureLoops $topology $netlist [cornerRuns $tc_corners] [dict get $entry sides] \
+        [file join [dict get $settings out] loop] [dict get $settings jobs]]
+
+    # Keep the side with the best worst margin where none keeps the target, and list the miss
+    set choice [compensationChoice [dict get $compensation rows] [dict get $entry guard] [dict get $entry minimum]]
+    if {![dict get $choice met]} {
+        dict lappend job findings [format "phase margin %.2f deg at %s with the best %s of %g um, under %g deg" \
+            [dict get $choice pm] [dict get $choice corner] [dict get $entry capacitor] [dict get $choice side] [dict get $choice target]]
+    }
+    dict set compensation choice $choice
+    set side [expr {[dict get $choice side] * 1e-6}]
+    dict set chosen sizes devices [dict get $entry capacitor] [dict create w $side l $side]
+    dict set job chosen $chosen
+    dict set job compensation $compensation
+    dict set job runs loop [dict get $compensation runs]
+    return [writeJobSizes $job]
+}
+
+# Simulate the sized cell at every corner, compare its stacks, check the densities and scale the areas
+proc ::gangmargin::checkSizedCell {job} {
+    dict with job {}
+    set jobs [dict get $settings jobs]
+    set out [dict get $settings out]
+    puts "gangmargin: op runs of the sized [dict get $topology cell] at $count corners"
+    set measured [measure $topology $netlist [cornerRuns $corners] [file join $out op] $jobs [stackNets $topology]]
     set geometry [netlistGeometry [dict get $measured devices]]
     set stackRows {}
     set errors {}
     set spreadRows {}
-    set margin [dict get $specData margin]
-    foreach entry $chosenCorners result [dict get $measured results] {
+    set margin [dict get $spec margin]
+    foreach entry $corners result [dict get $measured results] {
         set name [dict get $entry name]
-        set context [handContext $specData $topologyData [dict get $chosen sizes] [dict get $models $name]]
-        set hand [handStacks $context $topologyData $margin]
+        set context [handContext $spec $topology [dict get $chosen sizes] [dict get $models $name]]
+        set hand [handStacks $context $topology $margin]
         set branches {}
         foreach stack $hand {
             if {[dict get $stack branch] ni $branches} {
                 lappend branches [dict get $stack branch]
             }
         }
-        set sim [simStacks $result $topologyData $margin [dict get $entry vdd] $branches]
-        lappend misses {*}[stackMisses $hand $sim [dict get $specData stack_tolerance] $name $topologyData]
-        dict set errors $name [stackErrors $hand $sim $topologyData]
+        set sim [simStacks $result $topology $margin [dict get $entry vdd] $branches]
+        dict lappend job misses {*}[stackMisses $hand $sim [dict get $spec stack_tolerance] $name $topology]
+        dict set errors $name [stackErrors $hand $sim $topology]
         foreach handStack $hand simStack $sim {
             lappend stackRows [dict create corner $name branch [dict get $handStack branch] \
                 label "[dict get $handStack branch] [dict get $handStack top]-[dict get $handStack bottom]" \
                 top [dict get $handStack top] bottom [dict get $handStack bottom] devices [dict get $handStack devices] \
                 hand $handStack sim $simStack]
         }
-        set spreads [densitySpreads [groupDensities $result $specData $geometry]]
+        set spreads [densitySpreads [groupDensities $result $spec $geometry]]
         lappend spreadRows [dict create corner $name spreads $spreads]
-        lappend misses {*}[densityMisses $spreads [dict get $specData density_tolerance] $name]
+        dict lappend job misses {*}[densityMisses $spreads [dict get $spec density_tolerance] $name]
     }
 
-    # Scale each matched device's area
     puts "gangmargin: area-scaling runs at $count corners"
-    set area [measureAreaShifts $chosenCorners [dict get $measured results] $specData $topologyData \
-        [dict get $chosen sizes] [file join $out area] $jobs]
-    lappend misses {*}[areaMisses [dict get $area shifts] [dict get $specData area_shift]]
+    set area [measureAreaShifts $corners [dict get $measured results] $spec $topology [dict get $chosen sizes] [file join $out area] $jobs]
+    dict lappend job misses {*}[areaMisses [dict get $area shifts] [dict get $spec area_shift]]
+    dict set job measured $measured
+    dict set job stack_rows $stackRows
+    dict set job errors $errors
+    dict set job spread_rows $spreadRows
+    dict set job shifts [dict get $area shifts]
+    dict set job runs op [dict get $measured runs]
+    dict set job runs area [dict get $area runs]
 
-    # Weigh the repairs of the tail, and budget the chosen core
-    puts "gangmargin: repair options and the mismatch budget of the sized core"
-    set crossing [expr {[dict exists $models ss_bcs_bcs_3v0_125] ? "ss_bcs_bcs_3v0_125" : [dict get $specData sizing_corner]}]
-    set options [optionTable $specData $topologyData [dict get $chosen sizes] $models $constants [dict get $unitSigma sigma] $crossing $longer]
-    set finalPoint [budgetPoint $specData [dict get $chosen sizes] $sizingModel common]
-    set finalSigmas [budgetSigmas $specData $topologyData [dict get $chosen sizes] $sizingModel $constants [dict get $unitSigma sigma]]
-    set finalTerms [budgetTerms $finalPoint $finalSigmas]
-
-    # Report
-    foreach entry $chosenCorners result [dict get $measured results] {
-        if {[dict get $entry name] eq [dict get $specData sizing_corner]} {
-            dict set chosen vref [dict get $result voltages [portNet $topologyData output]]
-            dict set chosen gm_id [measuredGmId $result $specData]
+    # Take the output and gm/ID at the sizing corner
+    foreach entry $corners result [dict get $measured results] {
+        if {[dict get $entry name] eq [dict get $spec sizing_corner]} {
+            if {[isBandgap $topology]} {
+                dict set job chosen vref [dict get $result voltages [portNet $topology output]]
+                dict set job chosen gm_id [measuredGmId $result $topology]
+            }
         }
     }
-    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
-    set total [expr {[dict get $measuredModels runs] + 1 + $fitRuns + $loopCount + [dict get $measured runs] + [dict get $area runs]}]
-    set run "gangmargin size at [runCommit], $count corners matching '$corner', $total ngspice runs ([dict get $measuredModels runs] device sweeps, 1 resistor mismatch run, $fitRuns temperature sweeps, $loopCount loop-gain and closed-loop runs, [dict get $measured runs] op runs of the sized core, [dict get $area runs] area-scaling runs), $jobs at a time on [coreCount] cores, [format %.1f $seconds] s of wall time"
-    set report [writeSizeReport $out $run $specData $chosen $models $stackRows $errors $spreadRows [dict get $area shifts] $misses]
-    set study [dict create run $run budget $budget point $finalPoint sigmas $finalSigmas terms $finalTerms \
-        unit_sigma $unitSigma options $options crossing $crossing fit $fit measured $measured corners $chosenCorners \
-        sizes [dict get $chosen sizes] vref [dict get $chosen vref] gm_id [dict get $chosen gm_id] samples $samples \
-        compensation $compensation]
-    set sizingReport [writeSizingReport $out $specData $study]
-    set findings [concat [expr {[llength $fit] ? [dict get $fit misses] : {}}] $stabilityFindings]
+    return $job
+}
+
+# Weigh the repairs of a bandgap's tail, and budget the chosen core
+proc ::gangmargin::studyBandgap {job} {
+    dict with job {}
+    if {![isBandgap $topology]} {
+        return $job
+    }
+    puts "gangmargin: repair options and the mismatch budget of the sized core"
+    set crossing [expr {[dict exists $models ss_bcs_bcs_3v0_125] ? "ss_bcs_bcs_3v0_125" : [dict get $spec sizing_corner]}]
+    set sizes [dict get $chosen sizes]
+    set sigma [dict get $unit_sigma sigma]
+    dict set job crossing $crossing
+    dict set job options [optionTable $spec $topology $sizes $models $constants $sigma $crossing $longer]
+    dict set job point [budgetPoint $spec $topology $sizes $sizing_model common]
+    dict set job sigmas [budgetSigmas $spec $topology $sizes $sizing_model $constants $sigma]
+    dict set job terms [budgetTerms [dict get $job point] [dict get $job sigmas]]
+    return $job
+}
+
+# Write the reports of a sizing run
+proc ::gangmargin::reportSize {job} {
+    dict with job {}
+    set total [tcl::mathop::+ {*}[dict values $runs]]
+    set parts [list "[dict get $runs sweeps] device sweeps"]
+    if {[dict exists $runs mismatch]} {
+        lappend parts "[dict get $runs mismatch] resistor mismatch run"
+    }
+    lappend parts "[dict get $runs tc] temperature sweeps" "[dict get $runs loop] loop-gain and closed-loop runs" \
+        "[dict get $runs op] op runs of the sized [dict get $topology cell]" "[dict get $runs area] area-scaling runs"
+    set jobs [dict get $settings jobs]
+    set run "gangmargin size at [runCommit], $count corners matching '[dict get $settings corner]', $total ngspice runs ([join $parts {, }]), $jobs at a time on [coreCount] cores, [format %.1f $seconds] s of wall time"
+    set out [dict get $settings out]
+    set report [writeSizeReport $out $run $spec $topology $chosen $models $stack_rows $errors $spread_rows $shifts $misses]
+    set sizingReport ""
+    if {[isBandgap $topology]} {
+        set study [dict create run $run budget $budget point $point sigmas $sigmas terms $terms \
+            unit_sigma $unit_sigma options $options crossing $crossing fit $fit measured $measured corners $corners \
+            sizes [dict get $chosen sizes] vref [dict get $chosen vref] gm_id [dict get $chosen gm_id] samples [dict get $settings samples] \
+            compensation $compensation]
+        set sizingReport [writeSizingReport $out $spec $topology $study]
+    }
     return [dict create misses $misses findings $findings report $report sizing_report $sizingReport run $run]
 }
 
-# Simulated gm/ID of the first member of the mirror, pair and load groups at one corner
-proc ::gangmargin::measuredGmId {result spec} {
+# Simulated gm/ID of the first member of the mirror, input and load groups of a bandgap at one corner
+proc ::gangmargin::measuredGmId {result topology} {
     set values {}
-    foreach group {mirror pair load} {
-        set name [lindex [dict get $spec groups $group members] 0]
+    foreach role {mirror input load} {
+        set group [dict get $topology bandgap group_$role]
+        set name [lindex [groupMembers $topology $group] 0]
         foreach record [dict get $result records] {
             if {[dict get $record device] eq $name} {
                 dict set values $group [expr {abs([dict get $record gm] / [dict get $record ids])}]

@@ -6,6 +6,9 @@ namespace eval ::gangmargin {
         sigma_vref area_um2 sizing_corner width_grid finger hbt branches groups devices fixed resistors
         tc_fit compensation
     }
+
+    # Keys that only a bandgap core takes
+    variable bandgapSpecKeys {vref sigma_vref area_um2 hbt tc_fit compensation}
 }
 
 # Fetch a plain number, optionally above zero or inside a range
@@ -82,6 +85,9 @@ proc ::gangmargin::checkBranchCurrent {path branch value topology} {
         return [list multiple $number]
     }
     if {[llength $value] == 3 && [lindex $value 0] eq "divider"} {
+        if {![isBandgap $topology]} {
+            error "$path: key 'branches.$branch' is a divider, which only a bandgap topology takes"
+        }
         lassign $value -> hbt resistor
         set devices [dict get $topology devices]
         if {![dict exists $devices $hbt] || [dict get $devices $hbt role] ne "hbt"} {
@@ -109,21 +115,51 @@ proc ::gangmargin::checkBranchCurrent {path branch value topology} {
 # Read and check the specification against the topology
 proc ::gangmargin::readSpec {path topology} {
     variable specKeys
+    variable bandgapSpecKeys
     set data [needDict [readDictFile $path] $path]
     refuseUnknown $data $path $specKeys
+    if {![isBandgap $topology]} {
+        foreach key $bandgapSpecKeys {
+            if {[dict exists $data $key]} {
+                error "$path: key '$key' is for a bandgap core, and the topology of [dict get $topology cell] names no bandgap roles"
+            }
+        }
+    }
     set spec [dict create source $path]
+    set spec [dict merge $spec [specLimits $data $path $topology]]
+    if {[isBandgap $topology]} {
+        dict set spec hbt [specHbt $data $path $topology]
+    }
+    dict set spec branches [specBranches $data $path $topology]
+    set spec [dict merge $spec [specMosSizes $data $path $topology]]
+    if {[dict exists $data resistors] || [llength [topologyResistors $topology]]} {
+        set spec [dict merge $spec [specResistors $data $path $topology]]
+    }
+    if {[dict exists $data compensation]} {
+        dict set spec compensation [specCompensation $data $path $topology $spec]
+    }
+    return $spec
+}
 
-    # Check the cell
+# Resistors of a topology
+proc ::gangmargin::topologyResistors {topology} {
+    return [lmap {name device} [dict get $topology devices] {expr {[dict get $device role] eq "resistor" ? $name : [continue]}}]
+}
+
+# Check the cell, the range, the targets and the limits
+proc ::gangmargin::specLimits {data path topology} {
     set cell [need $data $path cell]
     if {$cell ne [dict get $topology cell]} {
         error "$path: key 'cell' holds '$cell', but the topology is of [dict get $topology cell]"
     }
-    dict set spec cell $cell
-
-    # Check the range, targets and limits
+    set spec [dict create cell $cell]
     dict set spec supply [needRange $data $path supply]
     dict set spec temperature [needRange $data $path temperature]
-    foreach key {current vref margin stack_tolerance density_tolerance area_shift sigma_vref area_um2 width_grid finger} {
+    set keys {current margin stack_tolerance density_tolerance area_shift width_grid finger}
+    if {[isBandgap $topology]} {
+        lappend keys vref sigma_vref area_um2
+    }
+    foreach key $keys {
         dict set spec $key [needPositive $data $path $key]
     }
     foreach key {stack_tolerance density_tolerance} {
@@ -136,11 +172,14 @@ proc ::gangmargin::readSpec {path topology} {
         error "$path: key 'sizing_corner' holds '$corner', which is not a corner name"
     }
     dict set spec sizing_corner $corner
+    return $spec
+}
 
-    # Check the bipolar pair
+# Check the bipolar pair of a bandgap
+proc ::gangmargin::specHbt {data path topology} {
     set hbt [needDict $data $path hbt]
     refuseUnknown $hbt $path {ratio units current_branch} hbt
-    dict set spec hbt ratio [needCount $data $path hbt ratio]
+    set entry [dict create ratio [needCount $data $path hbt ratio]]
     set counts [need $data $path hbt units]
     if {![string is list $counts] || ![llength $counts]} {
         error "$path: key 'hbt.units' must be a list of unit counts"
@@ -150,29 +189,39 @@ proc ::gangmargin::readSpec {path topology} {
             error "$path: key 'hbt.units' holds '$count', which is not a whole number of 1 or more"
         }
     }
-    dict set spec hbt units [lsort -integer -unique $counts]
-    if {[dict get $spec hbt ratio] < 2} {
-        error "$path: key 'hbt.ratio' must be 2 or more, not [dict get $spec hbt ratio]"
+    dict set entry units [lsort -integer -unique $counts]
+    if {[dict get $entry ratio] < 2} {
+        error "$path: key 'hbt.ratio' must be 2 or more, not [dict get $entry ratio]"
     }
     set reference [need $data $path hbt current_branch]
     if {![dict exists $topology branches $reference]} {
         error "$path: key 'hbt.current_branch' holds '$reference', which is not a branch of the topology"
     }
-    dict set spec hbt current_branch $reference
+    dict set entry current_branch $reference
+    return $entry
+}
 
-    # Check a current for every branch, and no other
+# Check a current for every branch, and no other
+proc ::gangmargin::specBranches {data path topology} {
     set branches [needDict $data $path branches]
     foreach branch [dict keys [dict get $topology branches]] {
         if {![dict exists $branches $branch]} {
             error "$path: key 'branches' has no current for branch '$branch' of the topology"
         }
     }
+    set checked {}
     foreach branch [dict keys $branches] {
         if {![dict exists $topology branches $branch]} {
             error "$path: key 'branches.$branch' is not a branch of the topology"
         }
-        dict set spec branches $branch [checkBranchCurrent $path $branch [dict get $branches $branch] $topology]
+        dict set checked $branch [checkBranchCurrent $path $branch [dict get $branches $branch] $topology]
     }
+    return $checked
+}
+
+# Check the groups, the devices sized alone and the fixed sizes, so that every MOS device is sized once
+proc ::gangmargin::specMosSizes {data path topology} {
+    set spec [dict create groups {} devices {} fixed {}]
 
     # Check the groups against the topology's MOS groups
     set topologyGroups {}
@@ -181,12 +230,13 @@ proc ::gangmargin::readSpec {path topology} {
             dict lappend topologyGroups [dict get $device group] $name
         }
     }
-    set groups [needDict $data $path groups]
+    set groups [expr {[dict exists $data groups] ? [needDict $data $path groups] : {}}]
     foreach group [dict keys $topologyGroups] {
         if {![dict exists $groups $group]} {
             error "$path: key 'groups' has no entry for MOS group '$group' of the topology"
         }
     }
+    set sized {}
     foreach group [dict keys $groups] {
         if {![dict exists $topologyGroups $group]} {
             error "$path: key 'groups.$group' is not a MOS group of the topology"
@@ -196,16 +246,13 @@ proc ::gangmargin::readSpec {path topology} {
             error "$path: key 'groups.$group.ic' must be one number, because a group is not searched"
         }
         dict set spec groups $group [dict merge $sizing [dict create members [dict get $topologyGroups $group]]]
-    }
-
-    # Check that every MOS device is sized exactly once
-    set sized {}
-    foreach group [dict keys $topologyGroups] {
         foreach name [dict get $topologyGroups $group] {
             dict set sized $name "groups.$group"
         }
     }
-    set devices [needDict $data $path devices]
+
+    # Check the devices sized alone
+    set devices [expr {[dict exists $data devices] ? [needDict $data $path devices] : {}}]
     foreach name [dict keys $devices] {
         if {![dict exists $topology devices $name] || [modelKind [dict get $topology devices $name model]] ne "mos"} {
             error "$path: key 'devices.$name' is not a MOS device of the topology"
@@ -216,7 +263,9 @@ proc ::gangmargin::readSpec {path topology} {
         dict set sized $name "devices.$name"
         dict set spec devices $name [checkSizing $data $path devices $name]
     }
-    set fixed [needDict $data $path fixed]
+
+    # Check the fixed sizes
+    set fixed [expr {[dict exists $data fixed] ? [needDict $data $path fixed] : {}}]
     foreach name [dict keys $fixed] {
         set entry [needDict $data $path fixed $name]
         set isMos [expr {[dict exists $topology devices $name] && [modelKind [dict get $topology devices $name model]] eq "mos"}]
@@ -241,18 +290,22 @@ proc ::gangmargin::readSpec {path topology} {
             error "$path: MOS device $name of the topology is sized nowhere (groups, devices or fixed)"
         }
     }
+    return $spec
+}
 
-    # Check the resistors
+# Check the resistor unit and the rule of each resistor, and the zero-TC fit where the rules ask for it
+proc ::gangmargin::specResistors {data path topology} {
     set resistors [needDict $data $path resistors]
     set unit [needDict $data $path resistors unit]
     refuseUnknown $unit $path {w l} resistors unit
-    dict set spec resistors unit [dict create w [needPositive $data $path resistors unit w] l [needPositive $data $path resistors unit l]]
-    set rules {}
-    dict for {name device} [dict get $topology devices] {
-        if {[dict get $device role] eq "resistor" && ![dict exists $resistors $name]} {
+    set spec [dict create resistors [dict create unit [dict create w [needPositive $data $path resistors unit w] \
+        l [needPositive $data $path resistors unit l]]]]
+    foreach name [topologyResistors $topology] {
+        if {![dict exists $resistors $name]} {
             error "$path: key 'resistors' has no entry for resistor '$name' of the topology"
         }
     }
+    set rules {}
     foreach name [dict keys $resistors] {
         if {$name eq "unit"} {
             continue
@@ -260,84 +313,101 @@ proc ::gangmargin::readSpec {path topology} {
         if {![dict exists $topology devices $name] || [dict get $topology devices $name role] ne "resistor"} {
             error "$path: key 'resistors.$name' is not a resistor of the topology"
         }
-        set entry [needDict $data $path resistors $name]
-        if {[dict exists $entry from]} {
-            refuseUnknown $entry $path {from} resistors $name
-            if {[dict get $entry from] ne "current"} {
-                error "$path: key 'resistors.$name.from' must be 'current', not '[dict get $entry from]'"
-            }
-            set rule [dict create kind current]
-        } elseif {[dict exists $entry fit]} {
-            refuseUnknown $entry $path {fit} resistors $name
-            if {$name ni {R2 R3A R3B}} {
-                error "$path: key 'resistors.$name.fit' is for R2, R3A and R3B, which the zero-TC fit sets"
-            }
-            set rule [dict create kind fit units [needCount $data $path resistors $name fit]]
-        } elseif {[dict exists $entry ratio]} {
-            refuseUnknown $entry $path {ratio} resistors $name
-            set rule [dict create kind ratio ratio [needCount $data $path resistors $name ratio]]
-        } elseif {[dict exists $entry units]} {
-            refuseUnknown $entry $path {units guard} resistors $name
-            set counts [need $data $path resistors $name units]
-            if {![string is list $counts] || ![llength $counts]} {
-                error "$path: key 'resistors.$name.units' must be a list of unit counts"
-            }
-            foreach count $counts {
-                if {![string is entier -strict $count] || $count < 1} {
-                    error "$path: key 'resistors.$name.units' holds '$count', which is not a whole number of 1 or more"
-                }
-            }
-            set rule [dict create kind search units [lsort -integer -unique $counts] guard [needNumber $data $path resistors $name guard]]
-        } else {
-            error "$path: key 'resistors.$name' needs one of 'from current', 'ratio N', 'fit N' or 'units {N ...} guard V'"
-        }
+        set rule [resistorRule $data $path $topology $name]
         dict lappend rules [dict get $rule kind] $name
         dict set spec resistors $name $rule
     }
-    foreach kind {current search} {
-        if {![dict exists $rules $kind] || [llength [dict get $rules $kind]] != 1} {
-            error "$path: key 'resistors' needs exactly one resistor of kind '$kind', not [expr {[dict exists $rules $kind] ? [llength [dict get $rules $kind]] : 0}]"
+
+    # Take the PTAT resistor and the searched resistor, one of each at most
+    foreach {kind key} {current current_resistor search lift_resistor} {
+        set named [expr {[dict exists $rules $kind] ? [dict get $rules $kind] : {}}]
+        if {[llength $named] > 1 || ($kind eq "current" && [isBandgap $topology] && [llength $named] != 1)} {
+            error "$path: key 'resistors' needs [expr {$kind eq "current" && [isBandgap $topology] ? "exactly" : "at most"}] one resistor of kind '$kind', not [llength $named]"
+        }
+        if {[llength $named]} {
+            dict set spec $key [lindex $named 0]
         }
     }
-    dict set spec current_resistor [lindex [dict get $rules current] 0]
-    dict set spec lift_resistor [lindex [dict get $rules search] 0]
 
     # Check the zero-TC fit, when the output resistors are fitted
     set fitted [expr {[dict exists $rules fit] ? [lsort [dict get $rules fit]] : {}}]
-    if {[llength $fitted] && $fitted ne {R2 R3A R3B}} {
-        error "$path: key 'resistors' fits [join $fitted {, }], but the zero-TC fit sets R2, R3A and R3B together"
+    if {[llength $fitted]} {
+        set names [dict values [fitNames $topology]]
+        if {$fitted ne [lsort $names]} {
+            error "$path: key 'resistors' fits [join $fitted {, }], but the zero-TC fit sets [join $names {, }] together"
+        }
     }
     if {([llength $fitted] > 0) != [dict exists $data tc_fit]} {
-        error "$path: key 'tc_fit' must be given exactly when R2, R3A and R3B are fitted"
+        error "$path: key 'tc_fit' must be given exactly when the output and multiplier resistors are fitted"
     }
     if {[llength $fitted]} {
         dict set spec tc_fit [checkTcFit $data $path]
     }
+    return $spec
+}
 
-    # Check the compensation capacitor's candidates
-    if {[dict exists $data compensation]} {
-        if {![dict exists $data tc_fit]} {
-            error "$path: key 'compensation' needs 'tc_fit', whose corners the loop-gain runs take"
+# Check the rule of one resistor: from the current, a ratio, a fit start or a searched list
+proc ::gangmargin::resistorRule {data path topology name} {
+    set entry [needDict $data $path resistors $name]
+    if {[dict exists $entry from]} {
+        refuseUnknown $entry $path {from} resistors $name
+        if {[dict get $entry from] ne "current"} {
+            error "$path: key 'resistors.$name.from' must be 'current', not '[dict get $entry from]'"
         }
-        set entry [needDict $data $path compensation]
-        refuseUnknown $entry $path {capacitor sides guard minimum} compensation
-        set capacitor [need $data $path compensation capacitor]
-        if {[dict exists $topology devices $capacitor] || [dict exists $spec fixed $capacitor]} {
-            error "$path: key 'compensation.capacitor' names '$capacitor', which is sized elsewhere"
+        if {![isBandgap $topology] || $name ne [bandgapRole $topology ptat]} {
+            error "$path: key 'resistors.$name.from' is for the PTAT resistor of a bandgap topology, and $name is not one"
         }
-        set sides [need $data $path compensation sides]
-        if {![string is list $sides] || ![llength $sides]} {
-            error "$path: key 'compensation.sides' must be a list of square sides in um"
+        return [dict create kind current]
+    }
+    if {[dict exists $entry fit]} {
+        refuseUnknown $entry $path {fit} resistors $name
+        if {![isBandgap $topology] || $name ni [dict values [fitNames $topology]]} {
+            error "$path: key 'resistors.$name.fit' is for the output and multiplier resistors of a bandgap topology, which the zero-TC fit sets"
         }
-        foreach side $sides {
-            if {[decimal $side] eq "" || $side <= 0} {
-                error "$path: key 'compensation.sides' holds '$side', which is not a side above 0 um"
+        return [dict create kind fit units [needCount $data $path resistors $name fit]]
+    }
+    if {[dict exists $entry ratio]} {
+        refuseUnknown $entry $path {ratio} resistors $name
+        return [dict create kind ratio ratio [needCount $data $path resistors $name ratio]]
+    }
+    if {[dict exists $entry units]} {
+        refuseUnknown $entry $path {units guard} resistors $name
+        set counts [need $data $path resistors $name units]
+        if {![string is list $counts] || ![llength $counts]} {
+            error "$path: key 'resistors.$name.units' must be a list of unit counts"
+        }
+        foreach count $counts {
+            if {![string is entier -strict $count] || $count < 1} {
+                error "$path: key 'resistors.$name.units' holds '$count', which is not a whole number of 1 or more"
             }
         }
-        dict set spec compensation [dict create capacitor $capacitor sides [lsort -real $sides] \
-            guard [needNumber $data $path compensation guard] minimum [needPositive $data $path compensation minimum]]
+        return [dict create kind search units [lsort -integer -unique $counts] guard [needNumber $data $path resistors $name guard]]
     }
-    return $spec
+    error "$path: key 'resistors.$name' needs one of 'from current', 'ratio N', 'fit N' or 'units {N ...} guard V'"
+}
+
+# Check the compensation capacitor's candidates
+proc ::gangmargin::specCompensation {data path topology spec} {
+    if {![dict exists $data tc_fit]} {
+        error "$path: key 'compensation' needs 'tc_fit', whose corners the loop-gain runs take"
+    }
+    set entry [needDict $data $path compensation]
+    refuseUnknown $entry $path {capacitor sides guard minimum} compensation
+    set capacitor [need $data $path compensation capacitor]
+    if {[dict exists $topology devices $capacitor] || [dict exists $spec fixed $capacitor]} {
+        error "$path: key 'compensation.capacitor' names '$capacitor', which is sized elsewhere"
+    }
+    set sides [need $data $path compensation sides]
+    if {![string is list $sides] || ![llength $sides]} {
+        error "$path: key 'compensation.sides' must be a list of square sides in um"
+    }
+    foreach side $sides {
+        if {[decimal $side] eq "" || $side <= 0} {
+            error "$path: key 'compensation.sides' holds '$side', which is not a side above 0 um"
+        }
+    }
+    return [dict create capacitor $capacitor sides [lsort -real $sides] \
+        guard [needNumber $data $path compensation guard] minimum [needPositive $data $path compensation minimum]]
 }
 
 # Check the settings of the zero-TC fit

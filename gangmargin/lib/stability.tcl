@@ -1,8 +1,7 @@
 # Loop stability of the core
 
 namespace eval ::gangmargin {
-    # Net where the loop breaks, and the far net that takes the gates on it
-    variable loopNet PB
+    # Suffix of the far net that takes the gates on the net where the loop breaks
     variable farSuffix _far
 
     # AC sweep of the loop-gain runs: points per decade, first and last frequency in Hz
@@ -15,9 +14,6 @@ namespace eval ::gangmargin {
     # zero-volt source alone, and the closed deck prints VREF to 1 uV, so the limit leaves room for two ops
     # converged apart at reltol 1e-5 and nothing more.
     variable loopVrefLimit 20e-6
-
-    # Devices and resistor of the hand estimate of the unity-gain frequency
-    variable handDevices {input M5 mirror M1 branch M2 resistor R1}
 
     # Current step into PB: size in A, delay, edge, stop time and maximum time step in s
     variable stepBench {current 100e-9 delay 2e-6 edge 10e-9 stop 40e-6 step 10e-9}
@@ -263,7 +259,7 @@ proc ::gangmargin::compensationSize {netlist topology net} {
 # Draw the compensation capacitor square, side um on a side
 proc ::gangmargin::resizeCompensation {text topology net side} {
     if {![string is double -strict $side] || !($side > 0)} {
-        error "CC side '$side' is not a length above 0 um"
+        error "capacitor side '$side' is not a length above 0 um"
     }
     set cell [dict get $topology cell]
     set card [compensationCard [parseSpice $text "$cell netlist"] $topology $net]
@@ -417,6 +413,16 @@ proc ::gangmargin::injectStep {text topology net} {
     return [join $lines \n]
 }
 
+# Devices and resistor of the hand estimate of the unity-gain frequency: the first input of the amplifier,
+# the mirror device of the branch that holds the pair's first HBT, and the one that feeds the PTAT resistor
+proc ::gangmargin::handDevices {topology} {
+    set group [dict get $topology bandgap group_input]
+    set ptat [bandgapRole $topology ptat]
+    return [dict create input [lindex [groupMembers $topology $group] 0] \
+        mirror [branchHead $topology [lindex [bandgapRole $topology pair] 0]] \
+        branch [branchHead $topology $ptat] resistor $ptat]
+}
+
 # Hand estimate of the unity-gain frequency in Hz
 #
 # A rise of v at PB takes gm_mirror v from branches A and B alike. The joined emitters move both inputs
@@ -429,7 +435,7 @@ proc ::gangmargin::handUnityGain {gmInput gmMirror resistance capacitance} {
 
 # Op vectors of the hand estimate, by the role each plays in it
 proc ::gangmargin::handVectors {topology netlist net} {
-    variable handDevices
+    set handDevices [handDevices $topology]
     set cell [dict get $topology cell]
     set ports [dict get $topology ports]
     set card [compensationCard $netlist $topology $net]
@@ -550,13 +556,14 @@ proc ::gangmargin::readNetlistText {netlistPath} {
 #   sides: square CC sides in um, or none for the capacitor as drawn
 #   runs: corner name and header text pairs
 proc ::gangmargin::measureLoops {topology netlistPath runs sides outDir jobs} {
-    variable loopNet
     variable loopVrefLimit
+    set loopNet [bandgapRole $topology loop]
+    set output [portNet $topology output]
     lassign [readNetlistText $netlistPath] netlistPath text netlist
     set cell [dict get $topology cell]
     set broken [breakLoop $text $topology $loopNet]
     set vectors [handVectors $topology $netlist $loopNet]
-    set prints [concat [list v([benchNode VREF [dict get $topology ports]])] {*}[dict values $vectors]]
+    set prints [concat [list v([benchNode $output [dict get $topology ports]])] {*}[dict values $vectors]]
     file mkdir $outDir
 
     # Write the broken netlist at each side, resizing CC before the break, since the reader takes no probe sources
@@ -583,7 +590,7 @@ proc ::gangmargin::measureLoops {topology netlistPath runs sides outDir jobs} {
     set node [benchNode $loopNet [dict get $topology ports]]
     foreach variant $variants {
         foreach {corner header} $runs {
-            set lines [deckPreamble "gangmargin stability: loop gain of $cell at $corner, CC [dict get $variant label]" \
+            set lines [deckPreamble "gangmargin stability: loop gain of $cell at $corner, capacitor [dict get $variant label]" \
                 $header [dict get $variant path]]
             lappend lines {*}[benchLines $topology $netlist] ""
             lappend lines {*}[loopControl xdut. $node $prints]
@@ -598,7 +605,7 @@ proc ::gangmargin::measureLoops {topology netlistPath runs sides outDir jobs} {
         set run [dict get $ran runs closed-$corner]
         if {[catch {
             set result [cornerResult {} $topology [cornerValues $run] $corner]
-            dict set closed $corner [dict get $result nets VREF]
+            dict set closed $corner [dict get $result nets $output]
         } message]} {
             error "$corner: closed loop: $message (log in [dict get $run folder])"
         }
@@ -623,11 +630,11 @@ proc ::gangmargin::measureLoops {topology netlistPath runs sides outDir jobs} {
                 set hand [handFromValues $vectors $values]
                 lassign [readTian $folder] frequencies gains
                 lassign [loopCurve $gains] magnitudes phases
-                writeLoopGain [file join $folder loopgain.txt] "loop gain of $cell at $corner, CC [dict get $variant label]" \
+                writeLoopGain [file join $folder loopgain.txt] "loop gain of $cell at $corner, capacitor [dict get $variant label]" \
                     $frequencies $magnitudes $phases
                 set margin [phaseMargin $frequencies $magnitudes $phases]
             } message]} {
-                error "$corner, CC [dict get $variant label]: $message (log in $folder)"
+                error "$corner, capacitor [dict get $variant label]: $message (log in $folder)"
             }
             lappend rows [dict create side [dict get $variant width] length [dict get $variant length] corner $corner \
                 ugf [dict get $margin ugf] pm [dict get $margin pm] low_db [dict get $margin low_db] \
@@ -643,7 +650,7 @@ proc ::gangmargin::measureLoops {topology netlistPath runs sides outDir jobs} {
 #   rows: dicts with side, corner and pm at least
 proc ::gangmargin::compensationSummary {rows target} {
     if {![llength $rows]} {
-        error "no loop-gain rows to choose a CC from"
+        error "no loop-gain rows to choose a capacitor from"
     }
 
     # Find each side's worst corner
@@ -670,7 +677,7 @@ proc ::gangmargin::compensationSummary {rows target} {
             }
         }
         if {[llength $lacking]} {
-            error "CC [format %g $side] um has no loop gain at [join $lacking {, }]"
+            error "capacitor side [format %g $side] um has no loop gain at [join $lacking {, }]"
         }
     }
 
@@ -710,7 +717,7 @@ proc ::gangmargin::compensationChoice {rows {guard 5} {minimum ""}} {
 proc ::gangmargin::leastCompensation {rows {guard 5} {minimum ""}} {
     set choice [compensationChoice $rows $guard $minimum]
     if {![dict get $choice met]} {
-        error "no CC candidate keeps [format %g [dict get $choice target]] deg of phase margin at every corner; the best is [format %g [dict get $choice side]] um with [format %.2f [dict get $choice pm]] deg at [dict get $choice corner]"
+        error "no capacitor candidate keeps [format %g [dict get $choice target]] deg of phase margin at every corner; the best is [format %g [dict get $choice side]] um with [format %.2f [dict get $choice pm]] deg at [dict get $choice corner]"
     }
     return $choice
 }
@@ -719,7 +726,7 @@ proc ::gangmargin::leastCompensation {rows {guard 5} {minimum ""}} {
 #   sides: square CC sides in um; runs: corner name and header text pairs
 proc ::gangmargin::sizeCompensation {topology netlistPath runs sides outDir jobs {guard 5} {minimum ""}} {
     if {![llength $sides]} {
-        error "no CC candidates to size from"
+        error "no capacitor candidates to size from"
     }
     set measured [measureLoops $topology $netlistPath $runs $sides $outDir $jobs]
     return [dict merge $measured [dict create choice [leastCompensation [dict get $measured rows] $guard $minimum]]]
@@ -789,15 +796,15 @@ proc ::gangmargin::stepFigures {times values delay {band 0.01}} {
 
 # Run the PB current step at each run; the capacitor stays as drawn
 proc ::gangmargin::measureSteps {topology netlistPath runs outDir jobs} {
-    variable loopNet
     variable stepBench
+    set loopNet [bandgapRole $topology loop]
     variable settleBand
     lassign [readNetlistText $netlistPath] netlistPath text netlist
     set cell [dict get $topology cell]
     file mkdir $outDir
     set path [file join [file normalize $outDir] $cell.step.spice]
     writeFile $path [injectStep $text $topology $loopNet]
-    set vref "v([benchNode VREF [dict get $topology ports]])"
+    set vref "v([benchNode [portNet $topology output] [dict get $topology ports]])"
 
     # Write one transient deck per run
     dict with stepBench {}
@@ -830,7 +837,7 @@ proc ::gangmargin::measureSteps {topology netlistPath runs outDir jobs} {
                 error "VREF before the step is [format %.6f [dict get $figures start]] V against [format %.6f [dict get $values $vref]] V at the op, so the transient did not start from it"
             }
         } message]} {
-            error "$corner: PB step: $message (log in $folder)"
+            error "$corner: $loopNet step: $message (log in $folder)"
         }
         lappend rows [dict merge $figures [dict create corner $corner current $current folder $folder]]
     }
@@ -898,8 +905,9 @@ proc ::gangmargin::signoffCorners {limitsPath cornersPath} {
 }
 
 # Write the stability tables and the summary
-proc ::gangmargin::writeStability {outDir cell netlistPath loops steps choice} {
-    variable loopNet
+proc ::gangmargin::writeStability {outDir topology netlistPath loops steps choice} {
+    set cell [dict get $topology cell]
+    set loopNet [bandgapRole $topology loop]
     set text [list "# Stability of $cell" ""]
     lappend text "Netlist `$netlistPath`."
 
@@ -909,7 +917,7 @@ proc ::gangmargin::writeStability {outDir cell netlistPath loops steps choice} {
         lappend text "The loop breaks at $loopNet. The gates of [join [dict get $loops moved] {, }] move to [dict get $loops far], and a Tian probe joins the two."
         lappend text "[dict get $loops runs] ngspice runs for the loop gain, [dict get $loops jobs] at a time, [format %.1f [dict get $loops seconds]] s of wall time." ""
         lappend text "## Phase margin" ""
-        lappend text "| CC (um) | Corner | UGF (kHz) | Hand UGF (kHz) | Phase margin (deg) | Low-frequency gain (dB) | VREF broken - closed (uV) |"
+        lappend text "| Capacitor (um) | Corner | UGF (kHz) | Hand UGF (kHz) | Phase margin (deg) | Low-frequency gain (dB) | VREF broken - closed (uV) |"
         lappend text "|---|---|---|---|---|---|---|"
         set csv [list [csvLine {cc_w_um cc_l_um corner ugf_hz hand_ugf_hz pm_deg low_db crossings vref vref_closed}]]
         foreach row $rows {
@@ -927,14 +935,14 @@ proc ::gangmargin::writeStability {outDir cell netlistPath loops steps choice} {
 
     # Write the CC choice
     if {[dict exists $choice summary]} {
-        lappend text "" "## Choice of CC" ""
-        lappend text "| CC (um) | Worst phase margin (deg) | Corner | At least [format %g [dict get $choice target]] deg |" "|---|---|---|---|"
+        lappend text "" "## Choice of the capacitor" ""
+        lappend text "| Capacitor (um) | Worst phase margin (deg) | Corner | At least [format %g [dict get $choice target]] deg |" "|---|---|---|---|"
         foreach entry [dict get $choice summary] {
             lappend text [format "| %g | %.2f | %s | %s |" [dict get $entry side] [dict get $entry pm] [dict get $entry corner] \
                 [expr {[dict get $entry meets] ? "yes" : "no"}]]
         }
         if {[dict exists $choice side]} {
-            lappend text "" "The least CC that keeps the margin is [format %g [dict get $choice side]] um on a side."
+            lappend text "" "The least capacitor that keeps the margin is [format %g [dict get $choice side]] um on a side."
         } else {
             lappend text "" "No candidate keeps the margin."
         }

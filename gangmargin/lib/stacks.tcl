@@ -2,13 +2,17 @@
 
 namespace eval ::gangmargin {}
 
-# Nets of a branch from the supply down to ground
+# Nets of a branch from its top, the supply or a current-driven input, down to ground
 proc ::gangmargin::branchNets {topology branch} {
-    set supply [portNet $topology supply]
     set ground [portNet $topology ground]
-    set nets [list $supply]
-    set previous $supply
-    foreach name [dict get $topology branches $branch] {
+    set names [dict get $topology branches $branch]
+    set tops [branchTops $topology]
+    set previous [lindex [lmap net [currentPath [dict get $topology devices [lindex $names 0]]] {expr {$net in $tops ? $net : [continue]}}] 0]
+    if {$previous eq ""} {
+        error "branch $branch: device [lindex $names 0] touches neither the supply nor a current-driven input"
+    }
+    set nets [list $previous]
+    foreach name $names {
         set ends [currentPath [dict get $topology devices $name]]
         set index [lsearch -exact $ends $previous]
         if {$index < 0} {
@@ -21,6 +25,11 @@ proc ::gangmargin::branchNets {topology branch} {
         error "branch $branch ends on net $previous, not on ground $ground"
     }
     return $nets
+}
+
+# Whether a net is an input port that the bench drives with a current
+proc ::gangmargin::currentDriven {topology net} {
+    return [expr {[dict exists $topology drives $net] && [lindex [dict get $topology drives $net] 0] eq "current"}]
 }
 
 # Resistor of the topology between two nets, either way round
@@ -82,37 +91,39 @@ proc ::gangmargin::branchSegments {topology branch} {
     set segments {}
     foreach top [lrange $fixed 0 end-1] bottom [lrange $fixed 1 end] {
         lappend segments [dict create top [lindex $nets $top] bottom [lindex $nets $bottom] \
-            devices [lrange $names $top [expr {$bottom - 1}]]]
+            devices [lrange $names $top [expr {$bottom - 1}]] driven [currentDriven $topology [lindex $nets $top]]]
     }
     return $segments
 }
 
 # Hand context of one corner: currents, resistances and device models
-#   sizes: the sizes dict; model: one corner of measureModels; current: the branch current, or "" to take it from R1
+#   sizes: the sizes dict; model: one corner of measureModels; current: the branch current, or "" to take it
+#   from the PTAT resistor of a bandgap and from the specification otherwise
 proc ::gangmargin::handContext {spec topology sizes model {current ""}} {
     set ut [dict get $model ut]
     set context [dict create ut $ut vdd [dict get $model vdd] model $model sizes $sizes]
 
     # Resistances from unit counts
-    set unitOhms [dict get $model unit_ohms]
     set ohms {}
     dict for {name device} [dict get $topology devices] {
         if {[dict get $device role] eq "resistor"} {
-            dict set ohms $name [expr {[dict get $sizes res_array $name units] * $unitOhms}]
+            dict set ohms $name [expr {[dict get $sizes resistors $name units] * [dict get $model unit_ohms]}]
         }
     }
     dict set context ohms $ohms
 
     # Branch current from the PTAT resistor
-    set hbt [dict get $model hbt]
-    set ratio [dict get $spec hbt ratio]
-    if {$current eq ""} {
-        set current [expr {[dict get $hbt nf] * $ut * log($ratio) / [dict get $ohms [dict get $spec current_resistor]]}]
+    set units {}
+    if {[isBandgap $topology]} {
+        set hbt [dict get $model hbt]
+        if {$current eq ""} {
+            set current [expr {[dict get $hbt nf] * $ut * log([dict get $spec hbt ratio]) / [dict get $ohms [bandgapRole $topology ptat]]}]
+        }
+        set units [hbtUnits $topology [dict get $spec hbt ratio] [dict get $sizes hbt units]]
+    } elseif {$current eq ""} {
+        set current [dict get $spec current]
     }
     dict set context current $current
-
-    # Units of each HBT
-    set units [hbtUnits [dict get $sizes hbt_array units]]
     dict set context units $units
 
     # Resolve the branch currents, the dividers from the HBT currents they feed
@@ -141,7 +152,7 @@ proc ::gangmargin::handContext {spec topology sizes model {current ""}} {
         dict for {branch rule} [dict get $spec branches] {
             if {[lindex $rule 0] eq "divider"} {
                 lassign $rule -> device resistor
-                set vbe [handVbe $hbt [expr {[dict get $deviceCurrents $device] / [dict get $units $device]}] $ut]
+                set vbe [handVbe [dict get $model hbt] [expr {[dict get $deviceCurrents $device] / [dict get $units $device]}] $ut]
                 dict set divider $branch [expr {$vbe / [dict get $ohms $resistor]}]
             }
         }
@@ -153,7 +164,7 @@ proc ::gangmargin::handContext {spec topology sizes model {current ""}} {
 
 # Model and W/L of a MOS device from the sizes
 proc ::gangmargin::mosGeometry {context topology name} {
-    set size [dict get $context sizes bgr_core $name]
+    set size [dict get $context sizes devices $name]
     set key [classKey [dict get $topology devices $name model] [dict get $size l]]
     if {![dict exists $context model mos $key]} {
         error "no device model for [join $key {, l = }] (device $name)"
@@ -225,14 +236,21 @@ proc ::gangmargin::handVoltages {context topology} {
         dict for {branch nets} $branches {
             set names [dict get $topology branches $branch]
             set last [llength $names]
-            for {set index 1} {$index < $last} {incr index} {
+
+            # Take the top too where a current drives it, from the drops below it alone
+            set first [expr {[currentDriven $topology [lindex $nets 0]] ? 0 : 1}]
+            for {set index $first} {$index < $last} {incr index} {
                 set net [lindex $nets $index]
                 if {[dict exists $voltages $net]} {
                     continue
                 }
 
-                # Sum the drops down to ground, or up to the supply
-                foreach {from to sign base} [list $index $last 1 0.0 0 $index -1 [dict get $context vdd]] {
+                # Sum the drops down to ground, or up to the top once its voltage is known
+                set directions [list $index $last 1 0.0]
+                if {$index > 0 && [dict exists $voltages [lindex $nets 0]]} {
+                    lappend directions 0 $index -1 [dict get $voltages [lindex $nets 0]]
+                }
+                foreach {from to sign base} $directions {
                     set sum 0.0
                     foreach name [lrange $names $from [expr {$to - 1}]] {
                         if {[termKind $topology $name] ne "drop"} {
@@ -326,7 +344,7 @@ proc ::gangmargin::stackRecord {branch segment voltages terms} {
     set bottom [dict get $segment bottom]
     set room [expr {[dict get $voltages $top] - [dict get $voltages $bottom]}]
     set need [tcl::mathop::+ 0.0 {*}[dict values $terms]]
-    return [dict create branch $branch top $top bottom $bottom devices [dict get $segment devices] \
+    return [dict create branch $branch top $top bottom $bottom devices [dict get $segment devices] driven [dict get $segment driven] \
         top_voltage [dict get $voltages $top] bottom_voltage [dict get $voltages $bottom] \
         room $room need $need spare [expr {$room - $need}] terms $terms]
 }
@@ -410,6 +428,9 @@ proc ::gangmargin::stackErrors {hand sim topology} {
         if {$bottom ni $rails} {
             dict set nodes $bottom [dict create hand [dict get $handStack bottom_voltage] sim [dict get $simStack bottom_voltage]]
         }
+        if {[dict get $handStack driven]} {
+            dict set nodes [dict get $handStack top] [dict create hand [dict get $handStack top_voltage] sim [dict get $simStack top_voltage]]
+        }
     }
     foreach table {needs nodes} {
         dict for {name pair} [set $table] {
@@ -426,8 +447,9 @@ proc ::gangmargin::stackMisses {hand sim tolerance corner topology} {
     set misses {}
     foreach handStack $hand simStack $sim {
         set label "[dict get $handStack branch] [dict get $handStack top] to [dict get $handStack bottom]"
+        # Skip the room of a stack under a current-driven input, because its top sits wherever the drops put it
         foreach side {hand sim} stack [list $handStack $simStack] {
-            if {[dict get $stack spare] < 0} {
+            if {![dict get $stack driven] && [dict get $stack spare] < 0} {
                 lappend misses "$corner: stack $label misses its room by [format %.1f [expr {-1000.0 * [dict get $stack spare]}]] mV ($side)"
             }
         }

@@ -67,12 +67,14 @@ proc ::gangmargin::joinTcSweeps {folder} {
         values [concat [lreverse [dict get $cold values]] [dict get $hot values]]]
 }
 
-# Text of the res_array subcircuit for a set of unit counts, in xschem's netlist form
-proc ::gangmargin::resArraySpice {unit counts ports} {
-    variable resistorEnds
+# Text of the resistor array's subcircuit for a set of unit counts, in xschem's netlist form
+proc ::gangmargin::resArraySpice {topology unit counts ports} {
+    set array [dict get $topology arrays resistor]
+    set resistorEnds [resistorEnds $topology]
+    set body [arrayPort $array [portNet $topology ground]]
     set width [microns [dict get $unit w]]
     set length [microns [dict get $unit l]]
-    set lines [list ".subckt res_array [join $ports]"]
+    set lines [list ".subckt [dict get $array cell] [join $ports]"]
     dict for {resistor count} $counts {
         if {![dict exists $resistorEnds $resistor]} {
             error "unknown resistor '$resistor', expected one of [dict keys $resistorEnds]"
@@ -84,7 +86,7 @@ proc ::gangmargin::resArraySpice {unit counts ports} {
         set previous $first
         for {set index 1} {$index <= $count} {incr index} {
             set next [expr {$index == $count ? $last : "${resistor}_$index"}]
-            lappend lines "X${resistor}_$index $previous $next VSS rppd w=$width l=$length m=1 b=0"
+            lappend lines "X${resistor}_$index $previous $next $body rppd w=$width l=$length m=1 b=0"
             set previous $next
         }
     }
@@ -92,13 +94,14 @@ proc ::gangmargin::resArraySpice {unit counts ports} {
     return [join $lines \n]
 }
 
-# Core netlist with its res_array subcircuit drawn again for other unit counts
-proc ::gangmargin::withResistors {netlistText unit counts} {
-    set pattern {(?n)^\.subckt res_array ([^\n]*)\n(?:[^\n]*\n)*?\.ends[^\n]*}
+# Cell netlist with its resistor array drawn again for other unit counts
+proc ::gangmargin::withResistors {topology netlistText unit counts} {
+    set cell [dict get $topology arrays resistor cell]
+    set pattern "(?n)^\\.subckt $cell (\[^\\n\]*)\\n(?:\[^\\n\]*\\n)*?\\.ends\[^\\n\]*"
     if {![regexp $pattern $netlistText whole ports]} {
-        error "the core netlist holds no res_array subcircuit"
+        error "the netlist holds no $cell subcircuit"
     }
-    set replacement [resArraySpice $unit $counts [string trim $ports]]
+    set replacement [resArraySpice $topology $unit $counts [string trim $ports]]
     set start [string first $whole $netlistText]
     return [string replace $netlistText $start [expr {$start + [string length $whole] - 1}] $replacement]
 }
@@ -152,7 +155,7 @@ proc ::gangmargin::simulateTc {topology netlistText unit countSets corners outDi
         set tag [join [lmap {name count} $counts {string cat $name $count}] _]
         lappend tags $tag
         set netlistPath [file normalize [file join $outDir $tag.spice]]
-        set text [withResistors $netlistText $unit $counts]
+        set text [withResistors $topology $netlistText $unit $counts]
         writeFile $netlistPath $text
         set netlist [parseSpice $text $netlistPath]
         foreach sweep $sweeps {
@@ -205,19 +208,20 @@ proc ::gangmargin::crossingCorners {corner} {
     return $corners
 }
 
-# Knobs of the linear model: R2's units, the multiplier ratio R3A/R3B and the divider conductance 1/R3B
-proc ::gangmargin::fitKnobs {counts} {
-    set divider [dict get $counts R3B]
-    return [list [dict get $counts R2] [expr {double([dict get $counts R3A]) / $divider}] [expr {1.0 / $divider}]]
+# Knobs of the linear model: the output resistor's units, the multiplier ratio upper/lower and the
+# divider conductance 1/lower
+proc ::gangmargin::fitKnobs {counts names} {
+    set divider [dict get $counts [dict get $names lower]]
+    return [list [dict get $counts [dict get $names output]] [expr {double([dict get $counts [dict get $names upper]]) / $divider}] [expr {1.0 / $divider}]]
 }
 
 # Sensitivity of every VREF point to the three knobs, from the base and three single-count steps
-proc ::gangmargin::fitModel {base steps reference} {
-    set knobs [fitKnobs [dict get $base counts]]
+proc ::gangmargin::fitModel {base steps reference names} {
+    set knobs [fitKnobs [dict get $base counts] $names]
     set rows {}
     set differences {}
     foreach step $steps {
-        set delta [lmap a [fitKnobs [dict get $step counts]] b $knobs {expr {$a - $b}}]
+        set delta [lmap a [fitKnobs [dict get $step counts] $names] b $knobs {expr {$a - $b}}]
         lappend rows $delta
         set change {}
         dict for {corner figures} [dict get $step curves] {
@@ -244,7 +248,7 @@ proc ::gangmargin::fitModel {base steps reference} {
         }
         dict set slopes $corner $columns
     }
-    return [dict create knobs $knobs base $unique slopes $slopes]
+    return [dict create knobs $knobs base $unique slopes $slopes names $names]
 }
 
 proc ::gangmargin::invert3 {rows} {
@@ -264,7 +268,7 @@ proc ::gangmargin::invert3 {rows} {
 
 # Predicted box TC at every corner and VREF at the reference corner for a set of counts
 proc ::gangmargin::predictTc {model counts reference} {
-    set delta [lmap a [fitKnobs $counts] b [dict get $model knobs] {expr {$a - $b}}]
+    set delta [lmap a [fitKnobs $counts [dict get $model names]] b [dict get $model knobs] {expr {$a - $b}}]
     lassign $delta d0 d1 d2
     set worst -1.0
     set worstCorner ""
@@ -289,17 +293,21 @@ proc ::gangmargin::predictTc {model counts reference} {
 }
 
 # Best counts on the model: least worst TC with VREF at the reference corner inside the window
-#   search: R2 span in units, and the least and most R3B units
+#   search: the output resistor's span in units, and the least and most units of the multiplier's lower resistor
 proc ::gangmargin::bestCounts {model counts reference target window search} {
     set best {}
-    set base2 [dict get $counts R2]
-    set ratio [expr {double([dict get $counts R3A]) / [dict get $counts R3B]}]
+    set names [dict get $model names]
+    set output [dict get $names output]
+    set upper [dict get $names upper]
+    set lower [dict get $names lower]
+    set base2 [dict get $counts $output]
+    set ratio [expr {double([dict get $counts $upper]) / [dict get $counts $lower]}]
     for {set r2 [expr {max(1, $base2 - [dict get $search r2_span])}]} {$r2 <= $base2 + [dict get $search r2_span]} {incr r2} {
         for {set r3b [dict get $search r3b_low]} {$r3b <= [dict get $search r3b_high]} {incr r3b} {
             set low [expr {max(1, int(floor(0.7 * $ratio * $r3b)))}]
             set high [expr {int(ceil(1.4 * $ratio * $r3b))}]
             for {set r3a $low} {$r3a <= $high} {incr r3a} {
-                set candidate [dict replace $counts R2 $r2 R3A $r3a R3B $r3b]
+                set candidate [dict replace $counts $output $r2 $upper $r3a $lower $r3b]
                 set predicted [predictTc $model $candidate $reference]
                 if {abs([dict get $predicted vref] - $target) > $window} {
                     continue
@@ -343,10 +351,11 @@ proc ::gangmargin::worstTc {curves} {
     return [list $worst $corner]
 }
 
-# Fit R2, R3A and R3B: linearise around the counts, choose on the model, simulate the choice, and
+# Fit the output and multiplier resistors: linearise around the counts, choose on the model, simulate the choice, and
 # linearise again around it, until the model finds nothing better than the simulated counts
 #   simulate: command prefix called with a list of counts dicts, returning a list of {curves ... runs N}
-#   settings: reference corner, VREF target and window, R2 span, least and most R3B units
+#   settings: reference corner, VREF target and window, output resistor span, least and most units of the
+#   multiplier's lower resistor, and the names of fitNames
 proc ::gangmargin::fitTc {simulate counts settings} {
     variable tcPasses
     set reference [dict get $settings reference]
@@ -361,8 +370,10 @@ proc ::gangmargin::fitTc {simulate counts settings} {
 
         # Step each knob once
         set stepSets {}
-        set divider [dict get $counts R3B]
-        foreach change [list [dict create R2 1] [dict create R3A 1] [dict create R3B [expr {max(1, $divider / 10)}]]] {
+        set names [dict get $settings names]
+        set divider [dict get $counts [dict get $names lower]]
+        foreach change [list [dict create [dict get $names output] 1] [dict create [dict get $names upper] 1] \
+                [dict create [dict get $names lower] [expr {max(1, $divider / 10)}]]] {
             set stepCounts $counts
             dict for {name amount} $change {
                 dict incr stepCounts $name $amount
@@ -376,7 +387,7 @@ proc ::gangmargin::fitTc {simulate counts settings} {
         }
 
         # Choose on the model, and stop when it promises under half a ppm/C more
-        set model [fitModel [dict create counts $counts curves [dict get $base curves]] $steps $reference]
+        set model [fitModel [dict create counts $counts curves [dict get $base curves]] $steps $reference $names]
         set best [bestCounts $model $counts $reference [dict get $settings target] [dict get $settings window] $search]
         set entry [dict create counts $counts worst $worst chosen [dict get $best counts] predicted [dict get $best predicted]]
         set inWindow [expr {abs([dict get $base curves $reference vref27] - [dict get $settings target]) <= [dict get $settings window]}]

@@ -21,6 +21,15 @@ namespace eval ::gangmargin {
         hbt {required {c b e} optional {group}}
         resistor {required {ends} optional {group}}
     }
+
+    # Roles of a bandgap core that the budget, the fit and the loop read, with the count of devices each names
+    variable bandgapRoles {
+        pair {hbt 2}
+        ptat {resistor 1}
+        lift {resistor 1}
+        output {resistor 1}
+        multiplier {resistor 2}
+    }
 }
 
 # Give the kind of a kit model, or an empty string for a model the tool does not know
@@ -62,23 +71,39 @@ proc ::gangmargin::checkNet {path key net} {
 
 # Read and check the branch topology of a cell
 proc ::gangmargin::readTopology {path} {
-    variable deviceRoles
-    variable portRoles
-    variable deviceKeys
-
     set data [needDict [readDictFile $path] $path]
-    refuseUnknown $data $path {cell ports started devices branches}
+    refuseUnknown $data $path {cell ports drives started devices branches arrays bandgap}
 
-    # Check the cell name
+    set topology [dict create cell [topologyCell $data $path]]
+    dict set topology ports [topologyPorts $data $path]
+    dict set topology drives [topologyDrives $data $path [dict get $topology ports]]
+    dict set topology devices [topologyDevices $data $path]
+    checkGroupModels [dict get $topology devices] $path
+    checkSignatures [dict get $topology devices] $path
+    dict set topology started [topologyStarted $data $path [dict get $topology devices]]
+    dict set topology branches [topologyBranches $data $path $topology]
+    dict set topology arrays [topologyArrays $data $path $topology]
+    dict set topology bandgap [topologyBandgap $data $path $topology]
+    dict set topology source $path
+    return $topology
+}
+
+# Check the cell name
+proc ::gangmargin::topologyCell {data path} {
     set cell [need $data $path cell]
     if {![regexp {^\w+$} $cell]} {
         error "$path: key 'cell' holds '$cell', which is not one word"
     }
+    return $cell
+}
 
-    # Check the ports, one supply and one ground
+# Check the ports, one supply and one ground
+proc ::gangmargin::topologyPorts {data path} {
+    variable portRoles
     set ports [needDict $data $path ports]
     set counts {supply 0 ground 0}
     dict for {net role} $ports {
+        checkNet $path ports $net
         if {$role ni $portRoles} {
             error "$path: key 'ports.$net' holds '$role', which is not one of $portRoles"
         }
@@ -89,8 +114,40 @@ proc ::gangmargin::readTopology {path} {
             error "$path: key 'ports' has [dict get $counts $role] $role ports, where exactly one is needed"
         }
     }
+    return $ports
+}
 
-    # Check each device
+# Check the bench source of every input port: a voltage to ground, or a current from the supply
+proc ::gangmargin::topologyDrives {data path ports} {
+    set drives {}
+    if {[dict exists $data drives]} {
+        set drives [needDict $data $path drives]
+    }
+    dict for {net drive} $drives {
+        if {![dict exists $ports $net] || [dict get $ports $net] ne "input"} {
+            error "$path: key 'drives.$net' drives a net that is not an input port"
+        }
+        if {![string is list $drive] || [llength $drive] != 2 || [lindex $drive 0] ni {voltage current}
+                || [decimal [lindex $drive 1]] eq ""} {
+            error "$path: key 'drives.$net' holds '$drive', which is not {voltage V} or {current A}"
+        }
+        if {[lindex $drive 0] eq "current" && [decimal [lindex $drive 1]] <= 0} {
+            error "$path: key 'drives.$net' must give a current above 0 A, not [lindex $drive 1]"
+        }
+        dict set drives $net [list [lindex $drive 0] [decimal [lindex $drive 1]]]
+    }
+    dict for {net role} $ports {
+        if {$role eq "input" && ![dict exists $drives $net]} {
+            error "$path: key 'drives' has no source for input port '$net'"
+        }
+    }
+    return $drives
+}
+
+# Check each device, its role against its model and its terminals
+proc ::gangmargin::topologyDevices {data path} {
+    variable deviceRoles
+    variable deviceKeys
     set listed [needDict $data $path devices]
     if {[dict size $listed] == 0} {
         error "$path: key 'devices' is empty"
@@ -134,8 +191,11 @@ proc ::gangmargin::readTopology {path} {
             checkNet $path devices.$name.b [dict get $device b]
         }
     }
+    return $devices
+}
 
-    # Check that the members of a group share one model
+# Check that the members of a group share one model
+proc ::gangmargin::checkGroupModels {devices path} {
     set groupModels {}
     dict for {name device} $devices {
         if {![dict exists $device group]} {
@@ -152,8 +212,10 @@ proc ::gangmargin::readTopology {path} {
             error "$path: key 'devices.$name.group' puts [dict get $device model] into group '$group', which holds [dict get $devices $first model] ($first)"
         }
     }
+}
 
-    # Check that the reader can tell every two MOS devices apart
+# Check that the reader can tell every two MOS devices apart
+proc ::gangmargin::checkSignatures {devices path} {
     set signatures {}
     dict for {name device} $devices {
         if {[modelKind [dict get $device model]] ne "mos"} {
@@ -166,12 +228,10 @@ proc ::gangmargin::readTopology {path} {
         }
         dict set signatures $signature $name
     }
+}
 
-    # Check the started windows
-    set started {}
-    if {[dict exists $data started]} {
-        set started [needDict $data $path started]
-    }
+# Nets that some device touches
+proc ::gangmargin::touchedNets {devices} {
     set touched {}
     dict for {name device} $devices {
         foreach terminal {d g s b c e} {
@@ -185,6 +245,16 @@ proc ::gangmargin::readTopology {path} {
             }
         }
     }
+    return $touched
+}
+
+# Check the started windows
+proc ::gangmargin::topologyStarted {data path devices} {
+    set started {}
+    if {[dict exists $data started]} {
+        set started [needDict $data $path started]
+    }
+    set touched [touchedNets $devices]
     dict for {net window} $started {
         if {![string is list $window] || [llength $window] != 2
                 || [decimal [lindex $window 0]] eq "" || [decimal [lindex $window 1]] eq ""} {
@@ -198,10 +268,24 @@ proc ::gangmargin::readTopology {path} {
             error "$path: key 'started.$net' names a net that no device touches"
         }
     }
+    return $started
+}
 
-    # Check the branches, a chain of current paths from supply to ground
-    set topology [dict create cell $cell ports $ports started $started devices $devices branches {}]
-    set supply [portNet $topology supply]
+# Nets where a branch may begin: the supply, or an input port that a current drives
+proc ::gangmargin::branchTops {topology} {
+    set tops [list [portNet $topology supply]]
+    dict for {net drive} [dict get $topology drives] {
+        if {[lindex $drive 0] eq "current"} {
+            lappend tops $net
+        }
+    }
+    return $tops
+}
+
+# Check the branches, each a chain of current paths from the supply or a driven input down to ground
+proc ::gangmargin::topologyBranches {data path topology} {
+    set devices [dict get $topology devices]
+    set tops [branchTops $topology]
     set ground [portNet $topology ground]
     set branches [needDict $data $path branches]
     if {[dict size $branches] == 0} {
@@ -219,8 +303,9 @@ proc ::gangmargin::readTopology {path} {
             dict set placed $member 1
         }
         set first [lindex $members 0]
-        if {$supply ni [currentPath [dict get $devices $first]]} {
-            error "$path: branch '$branch': first device $first does not touch the supply $supply"
+        set touching [lmap net [currentPath [dict get $devices $first]] {expr {$net in $tops ? $net : [continue]}}]
+        if {![llength $touching]} {
+            error "$path: branch '$branch': first device $first does not touch the supply [lindex $tops 0] or a current-driven input"
         }
         set last [lindex $members end]
         if {$ground ni [currentPath [dict get $devices $last]]} {
@@ -243,7 +328,142 @@ proc ::gangmargin::readTopology {path} {
             error "$path: key 'devices.$name' is in no branch"
         }
     }
+    return $branches
+}
 
-    dict set topology branches $branches
-    return $topology
+# Check the cells drawn from the sizes: the HBT array and the resistor array, each with the core net
+# on every port
+proc ::gangmargin::topologyArrays {data path topology} {
+    set arrays {}
+    if {[dict exists $data arrays]} {
+        set arrays [needDict $data $path arrays]
+    }
+    refuseUnknown $arrays $path {hbt resistor} arrays
+    set touched [touchedNets [dict get $topology devices]]
+    set checked {}
+    dict for {kind entry} $arrays {
+        set entry [needDict $data $path arrays $kind]
+        refuseUnknown $entry $path [expr {$kind eq "hbt" ? {cell ports dummy} : {cell ports}}] arrays $kind
+        set cell [need $data $path arrays $kind cell]
+        if {![regexp {^\w+$} $cell] || $cell eq [dict get $topology cell]} {
+            error "$path: key 'arrays.$kind.cell' holds '$cell', which is not one word naming a cell other than [dict get $topology cell]"
+        }
+        set ports [needDict $data $path arrays $kind ports]
+        dict for {port net} $ports {
+            checkNet $path arrays.$kind.ports $port
+            if {![dict exists $touched $net]} {
+                error "$path: key 'arrays.$kind.ports.$port' names net '$net', which no device touches"
+            }
+        }
+        set members [lmap {name device} [dict get $topology devices] {expr {[dict get $device role] eq $kind ? $name : [continue]}}]
+        if {![llength $members]} {
+            error "$path: key 'arrays.$kind' draws a cell of no $kind of the topology"
+        }
+        foreach name $members {
+            set device [dict get $topology devices $name]
+            set nets [expr {$kind eq "hbt" ? [list [dict get $device c] [dict get $device b] [dict get $device e]] : [dict get $device ends]}]
+            foreach net $nets {
+                if {$net ni [dict values $ports]} {
+                    error "$path: key 'arrays.$kind.ports' has no port for net $net of $name"
+                }
+            }
+        }
+        if {[portNet $topology ground] ni [dict values $ports]} {
+            error "$path: key 'arrays.$kind.ports' has no port for the ground [portNet $topology ground]"
+        }
+        set checked [dict create cell $cell ports $ports members $members]
+        if {$kind eq "hbt"} {
+            set dummy [need $data $path arrays hbt dummy]
+            if {![regexp {^\w+$} $dummy] || $dummy in $members} {
+                error "$path: key 'arrays.hbt.dummy' holds '$dummy', which is not one word apart from the HBT names"
+            }
+            dict set checked dummy $dummy
+        }
+        dict set arrays $kind $checked
+    }
+    return $arrays
+}
+
+# Check the roles that only a bandgap core has, each naming devices of the right role
+proc ::gangmargin::topologyBandgap {data path topology} {
+    variable bandgapRoles
+    if {![dict exists $data bandgap]} {
+        return {}
+    }
+    set entry [needDict $data $path bandgap]
+    refuseUnknown $entry $path [list {*}[dict keys $bandgapRoles] loop] bandgap
+    set bandgap {}
+    dict for {key rule} $bandgapRoles {
+        lassign $rule role count
+        set names [need $data $path bandgap $key]
+        if {![string is list $names] || [llength $names] != $count || [llength [lsort -unique $names]] != $count} {
+            error "$path: key 'bandgap.$key' must name [expr {$count == 1 ? "one $role" : "$count ${role}s"}], not '$names'"
+        }
+        foreach name $names {
+            if {![dict exists $topology devices $name] || [dict get $topology devices $name role] ne $role} {
+                error "$path: key 'bandgap.$key' names '$name', which is not a $role of the topology"
+            }
+        }
+        dict set bandgap $key $names
+    }
+    set loop [need $data $path bandgap loop]
+    checkNet $path bandgap.loop $loop
+    if {![dict exists [touchedNets [dict get $topology devices]] $loop]} {
+        error "$path: key 'bandgap.loop' names net '$loop', which no device touches"
+    }
+    dict set bandgap loop $loop
+    foreach role {mirror input load tail} {
+        dict set bandgap group_$role [roleGroup $topology $role $path]
+    }
+    return $bandgap
+}
+
+# The one MOS group whose members play a role
+proc ::gangmargin::roleGroup {topology role path} {
+    set groups {}
+    dict for {name device} [dict get $topology devices] {
+        if {[dict get $device role] eq $role && [dict exists $device group] && [dict get $device group] ni $groups} {
+            lappend groups [dict get $device group]
+        }
+    }
+    if {[llength $groups] != 1} {
+        error "$path: key 'bandgap' needs the ${role}s of the topology in one group, not [llength $groups]"
+    }
+    return [lindex $groups 0]
+}
+
+# Whether the topology is of a bandgap core
+proc ::gangmargin::isBandgap {topology} {
+    return [expr {[dict exists $topology bandgap] && [dict size [dict get $topology bandgap]] > 0}]
+}
+
+# Device names of a bandgap role
+proc ::gangmargin::bandgapRole {topology key} {
+    if {![isBandgap $topology]} {
+        error "the topology of [dict get $topology cell] names no bandgap roles, so it has no $key"
+    }
+    return [dict get $topology bandgap $key]
+}
+
+# Resistors of the zero-TC fit: the output resistor and the multiplier's upper and lower resistors
+proc ::gangmargin::fitNames {topology} {
+    lassign [bandgapRole $topology multiplier] upper lower
+    return [dict create output [bandgapRole $topology output] upper $upper lower $lower]
+}
+
+# Members of a topology group, in the topology's order
+proc ::gangmargin::groupMembers {topology group} {
+    return [lmap {name device} [dict get $topology devices] {
+        expr {[dict exists $device group] && [dict get $device group] eq $group ? $name : [continue]}
+    }]
+}
+
+# First device of the branch that holds a device
+proc ::gangmargin::branchHead {topology member} {
+    dict for {branch names} [dict get $topology branches] {
+        if {$member in $names} {
+            return [lindex $names 0]
+        }
+    }
+    error "device $member is in no branch"
 }

@@ -155,6 +155,25 @@ Each branch of the topology is cut into stacks at the nodes that rails or follow
 
 The sizing run of `make size-check` in the CI runs above took 417.1 s on 8 cores and 1014.1 s on 2 cores, with 919 ngspice runs: 271 device sweeps, one resistor mismatch run, 45 temperature sweeps, 60 loop-gain and closed-loop runs, 271 op runs of the sized core and 271 area-scaling runs. The last line is `size_misses = N`. The report `sizing.md` holds the repair options, the mismatch budget with its candidates and its comparison with a 40-sample run, the plan of hbt_array at the chosen count, the fit with the nine corner pairs, the phase margin of every CC side and the margins of the sized core, and `doc/reports/sizing.md` is the committed copy from `make reports`. The report `size.md` holds the device models at the sizing corner, the lift and bias search, the sizes, the least spares and largest errors at every corner, the stacks in full at the sizing corner, the density spread of each group and the largest area-scaling shift of each device. `stacks.csv` holds every stack at every corner. The report of the committed sizes is `doc/reports/size.md`.
 
+### Describing a circuit
+
+The tool knows no circuit by name. Each circuit is described by its topology and its specification, and `gangmargin size`, `gangmargin margins` and `gangmargin stability` take both as options, so a second circuit needs new input files and no new code. `tests/cases/cascode_mirror` holds a small example, a cascoded NMOS mirror with a diode-connected PMOS load, which `tests/mirror.test` sizes and reads at two corners.
+
+| Topology key | Meaning |
+|---|---|
+| cell | the subcircuit of the netlist |
+| ports | each port's role, one supply, one ground, and any outputs and inputs |
+| drives | the bench source of each input port, `{voltage V}` to ground or `{current A}` from the supply into the port |
+| started | a window of each net that proves the operating point is the intended state |
+| devices | each device with its role, model, terminal nets and matched group |
+| branches | each current path, from the supply or a current-driven input down to ground |
+| arrays | the HBT array and the resistor array drawn from the sizes, each with its cell, the core net on each port, and for the HBT array the name of its dummies |
+| bandgap | the parts that only a bandgap has: the HBT pair with the larger second, the PTAT resistor, the lift, the output resistor that carries I R2, the two resistors of the VBE multiplier, and the net where the loop breaks |
+
+A branch that starts at a current-driven input has no fixed room, because its top sits wherever the drops below it put it. Its stack is therefore left out of the room check and the least spare, and its top is compared hand against simulated within the stack tolerance, as a node that a follower fixes is. The mismatch budget, the repair options, the zero-TC fit, the loop-gain runs and the sizing study run only for a topology with a `bandgap` section, and the specification keys `vref`, `sigma_vref`, `area_um2`, `hbt`, `tc_fit` and `compensation` are refused without one. A resistor `from current` must be the PTAT resistor, and the fitted resistors must be the output and multiplier resistors. The budget takes its mirror, input and load groups from the roles of the devices, so each of these roles must sit in one group.
+
+The sizes file has one section for the cell and one for each array, named by their cells. `gangmargin write-schematic` writes the arrays' schematics and puts the sizes into the cell's schematic, and takes `-spec` and `-topology` as well, by default the design's own files.
+
 ## Margins
 
 `gangmargin margins` reads the operating point of every MOS device and every bipolar unit of a cell at each corner, and reports how much of the supply each device keeps. The margin of a MOS device is |vds| - vdss, taken from PSP's operating-point outputs. The devices listed as switches in `design/bgr.topology.tcl` are exempt. On an extracted netlist, each device is matched to its topology device by model, gate net and the unordered pair of drain and source nets, after any net piece suffix (`__...`) is stripped, so a device that matches nothing is named and is not exempt.
@@ -216,6 +235,7 @@ The tests are tcltest files in `tests/`, run by `tests/all.tcl`. Test inputs of 
 | tests/sizer.test | the specification and each bad edit of it, the hand formulas against hand calculations, extraction from synthetic sweeps, each check just inside and just past its limit, the sizer on the core at two corners, and the copy without body effect |
 | tests/figures.test | the tc and startup readers and the sine amplitude on synthetic inputs worked by hand, just inside and just past 40 ppm/C, both orders of approach, missing, garbled and short inputs, and the `figure` command |
 | tests/benches.test | the op, tc, psrr and startup decks run as signoff assembles them, each against a hand calculation or a second simulation, and the core without its start-up circuit |
+| tests/mirror.test | the cascoded NMOS mirror sized and read at two corners, the simulated top of its current-driven branch against a deck of two diodes, and each topology or specification that names a device, group, drive or bandgap role wrongly |
 | tests/study.test | the box TC against a hand calculation and on bad sweeps, the zero-TC fit on a synthetic core (just inside and just past 40 ppm/C, the worst corner in both orders), the unit chains of every core resistor with a planted long unit, the lift slopes against the lift study, the budget terms and the kit's mismatch constants |
 
 ## Repository
