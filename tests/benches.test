@@ -2,7 +2,7 @@
 package require tcltest 2.5
 namespace import ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] common.tcl]
-foreach library {dictfile corners topology netlist oppoint ekv tcfit stability figures sizer} {
+foreach library {dictfile corners topology netlist oppoint ekv tcfit stability figures schematic sizer} {
     source [file join $::root gangmargin lib $library.tcl]
 }
 
@@ -117,7 +117,8 @@ proc printedFigure {output key} {
 
 puts "benches: op at tt against the hand calculation"
 
-set counts [::gangmargin::resistorCounts [::gangmargin::readDictFile [file join $root design sizes.tcl]]]
+set counts [::gangmargin::resistorCounts [::gangmargin::readSizes [file join $root design sizes.tcl] \
+    [::gangmargin::readTopology [file join $root design bgr.topology.tcl]]]]
 
 # VREF by the bandgap equation, every resistor a chain of equal rppd units
 proc bandgap {vbe drop counts} {
