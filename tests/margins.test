@@ -146,6 +146,49 @@ test values-none {output without any block fails} -body {
     ::gangmargin::parseValues "Circuit: x\nno simulations run!\n"
 } -returnCodes error -match glob -result {no complete block*}
 
+test values-infinite {a value of -inf fails} -body {
+    ::gangmargin::parseValues [string map {1.196900e+00 -inf} $goodOutput]
+} -returnCodes error -result {unparsed line in the values: v(vref) = -inf, not a finite number}
+
+puts "margins: the values of a run folder"
+
+# Run folder as runCornerDecks leaves it, with its ngspice output and errors; none leaves no ngspice.out
+proc runFolder {name output {errors ""}} {
+    set folder [scratch values-$name]
+    if {$output ne "none"} {
+        writeText [file join $folder ngspice.out] $output
+    }
+    writeText [file join $folder ngspice.err] $errors
+    return [dict create folder $folder status 0]
+}
+
+test run-values-good {the values of a run are read once, by lower-case name} -body {
+    set values [::gangmargin::cornerValues [runFolder good [string map {v(vref) V(VREF)} $goodOutput]]]
+    list [dict size $values] [dict get $values v(vref)]
+} -result {2 1.196900e+00}
+
+test run-garbled {a garbled value of a run fails and is named} -body {
+    ::gangmargin::cornerValues [runFolder garbled [string map {4.093000e-01 4.09e-01e} $goodOutput]]
+} -returnCodes error -result {unparsed line in the values: @n.xdut.xm1.nsg13_hv_nmos[vds] = 4.09e-01e}
+
+test run-nan {a NaN of a run fails and is named} -body {
+    ::gangmargin::cornerValues [runFolder nan [string map {4.093000e-01 nan} $goodOutput]]
+} -returnCodes error -result {unparsed line in the values: @n.xdut.xm1.nsg13_hv_nmos[vds] = nan, not a finite number}
+
+# ngspice prints nothing of a print line that names a missing vector, and says so on its error stream
+test run-missing-vector {a vector that ngspice lacks fails, and is named} -body {
+    ::gangmargin::cornerValues [runFolder missing "Circuit: x\ngangmargin-values\ngangmargin-end\n" \
+        "Warning from checkvalid: vector xdut.nonet is not available or has zero length.\n"]
+} -returnCodes error -result {no value for xdut.nonet: ngspice has no such vector}
+
+test run-cut {a run that stopped in the middle of its values fails} -body {
+    ::gangmargin::cornerValues [runFolder cut [string range $goodOutput 0 [string first v(vref) $goodOutput]+3]]
+} -returnCodes error -match glob -result {no complete block*stopped early*}
+
+test run-no-output {a run that stopped before it wrote its output fails} -body {
+    ::gangmargin::cornerValues [runFolder no-output none]
+} -returnCodes error -match glob -result {no complete block*stopped early*}
+
 test log-error {an error line of ngspice fails the run} -body {
     ::gangmargin::checkLog "" "Error: unknown subckt: cap_cmim\n" 0
 } -returnCodes error -match glob -result {ngspice: Error: unknown subckt*}
@@ -161,6 +204,18 @@ test log-status {a non-zero exit status fails the run} -body {
 test log-clean {warnings of gmin stepping alone are no failure} -body {
     ::gangmargin::checkLog "" "Warning: singular matrix:  check node x\nWarning: Dynamic gmin stepping failed\n" 0
 } -result {}
+
+puts "margins: the op deck"
+
+test deck-one-print {the op deck prints every vector in one line and saves only the nodes it prints} -body {
+    set netlist [::gangmargin::readSpice [file join $::root tests cases switch_pair_magic.spice]]
+    set matched [::gangmargin::matchDevices [::gangmargin::flatten $netlist switch_pair] $switchTopology]
+    set deck [::gangmargin::opDeck $switchTopology $netlist $matched "* corner" switch_pair.spice title {G D2 G}]
+    set prints [lsearch -all -inline -regexp [split $deck \n] {^\s*(print|wrdata|echo \$)}]
+    set words [lrange [lindex $prints 0] 2 end]
+    list [llength $prints] [lrange [lindex $prints 0] 0 1] [llength $words] [lrange $words end-2 end] \
+        [lsearch -inline [split $deck \n] save*] [llength [lsearch -all $words {@n.xdut.x3.nsg13_hv_nmos*}]]
+} -result {1 {print line} 31 {v(g) v(d2) i(vsupply)} {save v(g) v(d2) i(vsupply)} 7}
 
 puts "margins: values of one corner"
 

@@ -70,6 +70,14 @@ test name-pins-magnitudes {PSP gives a PMOS its vds and vgs as magnitudes, and V
         [expr {abs([dict get $hbt vbc]) < 0.02 && [dict get $hbt vce] > 0.5}]
 } -result {1 1 1}
 
+test name-pins-missing-net {a printed net that the run lacks fails, and the vector and the run folder are named} -body {
+    set folder [scratch name_pins_missing]
+    set topology {cell name_pins ports {VDD supply VSS ground} devices {MHN {role mirror model sg13_hv_nmos d HN g HN s VSS}}}
+    catch {::gangmargin::measure $topology [file join $cases name_pins.spice] \
+        [list tt [::gangmargin::cornerHeader [ttCorner 1.2]]] $folder 1 {HN NONET}} message
+    string map [list $folder FOLDER] $message
+} -result {tt: no value for xdut.nonet: ngspice has no such vector (log in FOLDER/tt)}
+
 puts "oppoint: a run without a DC solution"
 
 test no-dc-solution {ngspice's transient fallback on a deck with no DC solution fails the run} -body {

@@ -362,10 +362,32 @@ proc sizeRun {tool folder} {
         -sizes [file join $folder sizes.tcl] -schematics [file join $folder xschem] -out [file join $folder run] -jobs 2]
 }
 
+# Size the core once per test process into build/tests/size-good, for every test that reads that run; gives
+# the folder, the exit status and the output
+proc sizedRun {} {
+    if {![info exists ::sizedRun]} {
+        set folder [scratch size-good]
+        puts "sizer: sizing the core at two corners in $folder"
+        set ::sizedRun [list $folder {*}[sizeRun $::gangmargin $folder]]
+    }
+    return $::sizedRun
+}
+
 test size-two-corners {the sizer passes its checks at the sizing corner and ss_bcs_bcs_3v0_125} -body {
-    lassign [sizeRun $gangmargin [scratch size-good]] status output
+    lassign [sizedRun] folder status output
     list $status [lindex [split [string trim $output] \n] end]
 } -result {0 {size_misses = 0}}
+
+test size-one-print {the op, area and unit mismatch decks of the run each print their values in one line} -body {
+    set run [file join [lindex [sizedRun] 0] run]
+    set counts {}
+    foreach deck [list [file join op tt_typ_typ_3v3_27] [file join area tt_typ_typ_3v3_27] [file join mismatch unit_sigma]] {
+        set lines [split [readText [file join $run $deck deck.sp]] \n]
+        lappend counts [llength [lsearch -all -regexp $lines {^\s*(print|wrdata|echo \$)}]] \
+            [llength [lsearch -all $lines {print line *}]]
+    }
+    set counts
+} -result {1 1 1 1 1 1}
 
 # Row of a CSV table of the sizer's run whose first fields match
 proc csvRow {path args} {
@@ -388,7 +410,7 @@ proc logValue {path vector} {
 
 test size-density-hand {the tail's density spread at tt agrees with one worked out from the op currents} -body {
     # Both devices are drawn 28.8/5 um, so the spread is the ratio of their currents less one
-    set run [file join $root build tests size-good run]
+    set run [file join [lindex [sizedRun] 0] run]
     set log [file join $run op tt_typ_typ_3v3_27 ngspice.out]
     set m4 [expr {abs([logValue $log {@n.xdut.xm4.nsg13_hv_nmos[ids]}])}]
     set m13 [expr {abs([logValue $log {@n.xdut.xm13.nsg13_hv_nmos[ids]}])}]
@@ -399,11 +421,11 @@ test size-density-hand {the tail's density spread at tt agrees with one worked o
 
 test size-area-second-run {the area shift of M4 at tt agrees with a deck written here} -body {
     # Drive M4 and a copy at twice its W and L from its own op current, with its source at the tail node
-    set run [file join $root build tests size-good run]
+    set run [file join [lindex [sizedRun] 0] run]
     set log [file join $run op tt_typ_typ_3v3_27 ngspice.out]
     set current [expr {abs([logValue $log {@n.xdut.xm4.nsg13_hv_nmos[ids]}])}]
     set folder [scratch size-area]
-    set size [dict get [::gangmargin::readDictFile [file join $root build tests size-good sizes.tcl]] bgr_core M4]
+    set size [dict get [::gangmargin::readDictFile [file join [lindex [sizedRun] 0] sizes.tcl]] bgr_core M4]
     set deck [list "* M4 at two sizes" [::gangmargin::cornerHeader [ttCorner]] \
         "ia 0 a $current" "xa a a 0 0 sg13_hv_nmos w=[dict get $size w] l=[dict get $size l] ng=[dict get $size ng]" \
         "ib 0 b $current" "xb b b 0 0 sg13_hv_nmos w=[expr {2 * [dict get $size w]}] l=[expr {2 * [dict get $size l]}] ng=[dict get $size ng]" \

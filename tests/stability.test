@@ -343,6 +343,19 @@ test core-loop-tt {the loop gain at tt holds VREF to the closed loop and meets t
         [file exists [file join [dict get $row folder] loopgain.txt]]
 } -result {1 1 1 1}
 
+test core-loop-one-print {the loop-gain deck prints its op values in one line, which names every value of the hand estimate} -body {
+    set lines [split [readText [file join [dict get $row folder] deck.sp]] \n]
+    set prints [lsearch -all -inline -regexp $lines {^\s*(print|echo \$)}]
+    set words [lrange [lindex $prints 0] 2 end]
+    list [llength $prints] [lrange [lindex $prints 0] 0 1] [lindex $words 0] [llength [lsearch -all $words {@n.xdut.xm*\[cgg\]}]]
+} -result {1 {print line} v(vref) 4}
+
+test core-loop-no-response {a loop-gain run that stopped before it wrote its second response fails} -body {
+    set folder [scratch stability-cut]
+    file copy -force [file join [dict get $row folder] voltage.txt] $folder
+    ::gangmargin::readTian $folder
+} -returnCodes error -match glob -result {*current.txt: sweep output missing}
+
 # The hand estimate at tt from the op values of that run: gm of M5 42.16 uS, gm of M1 21.95 uS, R1 10.65 kohm
 # and 1.018 pF of CC with 0.592 pF of mirror gates, so f = 42.16e-6 21.95e-6 10652 / (2 pi 1.610e-12) = 974 kHz
 test hand-formula {the hand estimate from the tt values is 974 kHz} -body {

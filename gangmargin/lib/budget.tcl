@@ -334,17 +334,31 @@ proc ::gangmargin::measureUnitSigma {corner unit outDir count} {
     for {set index 1} {$index <= $count} {incr index} {
         lappend lines "V$index n$index 0 1" "XR$index n$index 0 0 rppd w=$width l=$length b=0"
     }
-    lappend lines "" ".control" "set num_threads=1" "op" "echo gangmargin-values"
+    set currents {}
     for {set index 1} {$index <= $count} {incr index} {
-        lappend lines "print i(v$index)"
+        lappend currents i(v$index)
     }
-    lappend lines "echo gangmargin-end" ".endc" ".end" ""
+
+    # Save the printed currents alone, because ngspice rebuilds its table of the saved vectors for each value
+    # printed, and the rppd units add internal nodes to it
+    lappend lines "" ".control" "set num_threads=1" "save [join $currents]" "op" "echo gangmargin-values" \
+        "print line [join $currents]" "echo gangmargin-end" ".endc" ".end" ""
     set ran [runCornerDecks [list unit_sigma [join $lines \n]] $outDir 1]
-    set values [cornerValues [dict get $ran runs unit_sigma]]
-    if {[dict size $values] != $count} {
-        error "the unit mismatch run printed [dict size $values] currents, not $count"
+    set run [dict get $ran runs unit_sigma]
+    if {[catch {
+        set values [cornerValues $run]
+        foreach current $currents {
+            if {![dict exists $values $current]} {
+                error "no value for $current"
+            }
+        }
+        if {[dict size $values] != $count} {
+            error "the unit mismatch run printed [dict size $values] currents, not $count"
+        }
+    } message]} {
+        error "rppd unit mismatch: $message (log in [dict get $run folder])"
     }
-    set resistances [lmap current [dict values $values] {expr {-1.0 / $current}}]
+    set resistances [lmap current $currents {expr {-1.0 / [dict get $values $current]}}]
     set mean [expr {[tcl::mathop::+ {*}$resistances] / $count}]
     set sum 0.0
     foreach value $resistances {

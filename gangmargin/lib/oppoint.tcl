@@ -131,25 +131,34 @@ proc ::gangmargin::opDeck {topology netlist devices header netlistPath title {ne
     set ports [dict get $topology ports]
     set lines [deckPreamble $title $header $netlistPath]
     lappend lines {*}[benchLines $topology $netlist]
-    lappend lines "" ".control" "set num_threads=1" "op" "echo gangmargin-values"
+
+    # List the device quantities, then the nets and the supply current
+    set vectors {}
     foreach device $devices {
         if {[dict get $device dummy]} {
             continue
         }
         set quantities [expr {[dict get $device kind] eq "mos" ? $mosQuantities : $hbtQuantities}]
         foreach quantity $quantities {
-            lappend lines "print [opVector $device $quantity]"
+            lappend vectors [opVector $device $quantity]
         }
     }
+    set saved {}
     if {[dict exists $topology started]} {
-        foreach net [dict keys [dict get $topology started]] {
-            lappend lines "print v([benchNode $net $ports])"
-        }
+        set nets [concat [dict keys [dict get $topology started]] $nets]
     }
     foreach net $nets {
-        lappend lines "print v([benchNode $net $ports])"
+        set vector "v([benchNode $net $ports])"
+        if {$vector ni $saved} {
+            lappend saved $vector
+        }
     }
-    lappend lines "print i(vsupply)" "echo gangmargin-end" ".endc" ".end" ""
+    lappend saved i(vsupply)
+
+    # Save the printed nodes alone. Each device query adds a vector to the op plot, and ngspice then rebuilds
+    # its lookup table of the whole plot, which without a save holds every node of the resistor arrays.
+    lappend lines "" ".control" "set num_threads=1" "save [join $saved]" "op" "echo gangmargin-values"
+    lappend lines "print line [join [concat $vectors $saved]]" "echo gangmargin-end" ".endc" ".end" ""
     return [join $lines \n]
 }
 
@@ -171,36 +180,33 @@ proc ::gangmargin::checkLog {output errors status} {
     }
 }
 
-# Read the printed values between the markers; every line there must parse
+# Read the printed values between the markers; every line there must parse to a finite number
 proc ::gangmargin::parseValues {output} {
-    set values {}
-    set state before
-    foreach line [split $output \n] {
-        set line [string trim $line]
-        switch -- $state {
-            before {
-                if {$line eq "gangmargin-values"} {
-                    set state inside
-                }
-            }
-            inside {
-                if {$line eq "gangmargin-end"} {
-                    set state after
-                    continue
-                }
-                if {$line eq ""} {
-                    continue
-                }
-                if {![regexp {^(\S+)\s+=\s+(\S+)$} $line -> name value]
-                        || ![string is double -strict $value] || $value != $value} {
-                    error "unparsed line in the values: $line"
-                }
-                dict set values [string tolower $name] $value
+    if {![regexp -line -indices {^[ \t]*gangmargin-values[ \t]*\r?$} $output begin]
+            || ![regexp -line -indices -start [lindex $begin 1] {^[ \t]*gangmargin-end[ \t]*\r?$} $output end]} {
+        error "no complete block of values in the ngspice output (the run stopped early)"
+    }
+    set block [string tolower [string range $output [lindex $begin 1]+1 [lindex $end 0]-1]]
+
+    # Match the whole block at once, and look for the bad line only when a line did not match
+    set pattern {^[ \t]*(\S+)[ \t]+=[ \t]+(\S+)[ \t]*\r?$}
+    set pairs [regexp -all -inline -line $pattern $block]
+    if {[llength $pairs] / 3 != [regexp -all -line {^.*\S.*$} $block]} {
+        foreach line [split $block \n] {
+            if {[string trim $line] ne "" && ![regexp $pattern $line]} {
+                error "unparsed line in the values: [string trim $line]"
             }
         }
     }
-    if {$state ne "after"} {
-        error "no complete block of values in the ngspice output (the run stopped early)"
+    set values {}
+    foreach {- name value} $pairs {
+        if {![string is double -strict $value]} {
+            error "unparsed line in the values: $name = $value"
+        }
+        if {$value != $value || abs($value) > 1e308} {
+            error "unparsed line in the values: $name = $value, not a finite number"
+        }
+        dict set values $name $value
     }
     return $values
 }
@@ -434,7 +440,13 @@ proc ::gangmargin::runCornerDecks {decks outDir jobs} {
 proc ::gangmargin::cornerValues {run} {
     set folder [dict get $run folder]
     set output [readFile [file join $folder ngspice.out]]
-    checkLog $output [readFile [file join $folder ngspice.err]] [dict get $run status]
+    set errors [readFile [file join $folder ngspice.err]]
+
+    # Name a missing vector first, because a print line that holds one prints no value at all
+    if {[regexp {vector (\S+) is not available} $errors -> vector]} {
+        error "no value for [string tolower $vector]: ngspice has no such vector"
+    }
+    checkLog $output $errors [dict get $run status]
     return [parseValues $output]
 }
 

@@ -353,11 +353,12 @@ proc ::gangmargin::areaDeck {header result spec topology sizes title} {
             lappend names $name
         }
     }
-    lappend lines "" ".control" "set num_threads=1" "op" "echo gangmargin-values"
+    set shifts {}
     for {set k 1} {$k <= $index} {incr k} {
-        lappend lines "print v(d$k)-v(s$k)"
+        lappend shifts v(d$k)-v(s$k)
     }
-    lappend lines "echo gangmargin-end" ".endc" ".end" ""
+    lappend lines "" ".control" "set num_threads=1" "op" "echo gangmargin-values" "print line [join $shifts]" \
+        "echo gangmargin-end" ".endc" ".end" ""
     return [list [join $lines \n] $names]
 }
 

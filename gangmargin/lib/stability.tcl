@@ -501,8 +501,8 @@ proc ::gangmargin::loopControl {prefix node prints} {
         set current i.${prefix}iloop
     }
     set lines [list ".control" "set num_threads=1" "set wr_singlescale" "set numdgt=12" "op" "echo gangmargin-values"]
-    foreach vector $prints {
-        lappend lines "print $vector"
+    if {[llength $prints]} {
+        lappend lines "print line [join $prints]"
     }
     lappend lines "echo gangmargin-end"
 
