@@ -188,25 +188,24 @@ proc ::gangmargin::parseValues {output} {
     }
     set block [string tolower [string range $output [lindex $begin 1]+1 [lindex $end 0]-1]]
 
-    # Match the whole block at once, and look for the bad line only when a line did not match
-    set pattern {^[ \t]*(\S+)[ \t]+=[ \t]+(\S+)[ \t]*\r?$}
-    set pairs [regexp -all -inline -line $pattern $block]
-    if {[llength $pairs] / 3 != [regexp -all -line {^.*\S.*$} $block]} {
-        foreach line [split $block \n] {
-            if {[string trim $line] ne "" && ![regexp $pattern $line]} {
+    # Scan each line as name = value, because a regexp over the block takes about eight times as long in Tcl
+    set values {}
+    foreach line [split $block \n] {
+        switch -- [scan $line " %s = %s %s" name value extra] {
+            -1 {}
+            2 {
+                if {![string is double -strict $value]} {
+                    error "unparsed line in the values: $name = $value"
+                }
+                if {$value != $value || abs($value) > 1e308} {
+                    error "unparsed line in the values: $name = $value, not a finite number"
+                }
+                dict set values $name $value
+            }
+            default {
                 error "unparsed line in the values: [string trim $line]"
             }
         }
-    }
-    set values {}
-    foreach {- name value} $pairs {
-        if {![string is double -strict $value]} {
-            error "unparsed line in the values: $name = $value"
-        }
-        if {$value != $value || abs($value) > 1e308} {
-            error "unparsed line in the values: $name = $value, not a finite number"
-        }
-        dict set values $name $value
     }
     return $values
 }
