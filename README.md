@@ -170,6 +170,16 @@ The sizing run of `make size-check` in the CI runs above took 417.1 s on 8 cores
 | -jobs | number of cores | ngspice runs at a time, each on one thread |
 | -limit | 50 | margin in mV below which a device is listed |
 
+Each corner's deck saves only the nodes that it prints, and prints every value in one `print line` command between two echo markers, which the reader parses in one pass. Most of the print time of the earlier deck, with one `print` per vector, went to device queries rather than to the count of print commands. Each query adds a vector to the op plot, and ngspice then rebuilds its vector table, which without a save holds every node of the resistor arrays. The table gives the CPU time of one corner (tt_typ_typ_3v3_27) on the sized core netlist from `make netlists`, user and system with ngspice included, as the median of five runs interleaved on one core in one sitting at 1b7c505. The decks were timed with `/usr/bin/time -f "%U %S" taskset -c 5 ngspice -b deck.sp` in the run folder, and the command with `/usr/bin/time -f "%U %S" taskset -c 5 tclsh gangmargin/bin/gangmargin margins -corner tt_typ_typ_3v3_27 -jobs 1`, on 945d802 for the old form. The instruction counts are from one run of each deck under `valgrind --tool=callgrind`. Note that the same rows moved by up to 0.14 s between sittings on this machine, so compare rows of one sitting only.
+
+| Run | CPU (s) | Instructions (1e9) |
+|---|---|---|
+| op deck without prints or save | 0.70 | 4.10 |
+| op deck of 945d802, one `print` per vector | 0.90 | 5.47 |
+| op deck of 1b7c505, save and one `print line` | 0.74 | 4.36 |
+| `gangmargin margins` at 945d802 | 0.89 | not counted |
+| `gangmargin margins` at 1b7c505 | 0.77 | not counted |
+
 The last line is `min_margin_mv = N`, the least margin rounded down to 0.01 mV, and the line before it names the device and corner. The run folder holds `margins.md` (least margin of each device and of each corner), `margin_table.csv` (device by corner), `margins.csv` (every value of every MOS device) and `hbt.csv` (ic, vbe, vbc and VCE = vbe - vbc of each bipolar unit). A run fails if ngspice reports an error, falls back on a transient op, or lands outside the started window of VREF, or if a value is missing or a printed line does not parse.
 
 The signoff bench `margin` runs the same command on `$SIGNOFF_NETLIST` at each signoff corner. Until bgr_core is laid out, `signoff sim signoff/bgr.toml margin --schematic` runs it on the schematic. The sized core keeps at least 105.69 mV over the tool's set, in M4 at ss_bcs_bcs_3v0_125, which is the signoff corner ss_hot_bcs (`make margins` at 6fc4cc5). `doc/reports/margins.md` holds the table and the hand check.
