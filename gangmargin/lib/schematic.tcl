@@ -84,12 +84,11 @@ proc ::gangmargin::hbtNets {topology name} {
 
 # Port of an array cell on a core net
 proc ::gangmargin::arrayPort {array net} {
-    dict for {port portNet} [dict get $array ports] {
-        if {$portNet eq $net} {
-            return $port
-        }
+    set port [keyOf [dict get $array ports] $net]
+    if {$port eq ""} {
+        error "[dict get $array cell] has no port on net $net"
     }
-    error "[dict get $array cell] has no port on net $net"
+    return $port
 }
 
 # Text of the HBT array's schematic for the given unit count

@@ -132,18 +132,13 @@ proc ::gangmargin::readSpec {path topology} {
     }
     dict set spec branches [specBranches $data $path $topology]
     set spec [dict merge $spec [specMosSizes $data $path $topology]]
-    if {[dict exists $data resistors] || [llength [topologyResistors $topology]]} {
+    if {[dict exists $data resistors] || [llength [roleMembers $topology resistor]]} {
         set spec [dict merge $spec [specResistors $data $path $topology]]
     }
     if {[dict exists $data compensation]} {
         dict set spec compensation [specCompensation $data $path $topology $spec]
     }
     return $spec
-}
-
-# Resistors of a topology
-proc ::gangmargin::topologyResistors {topology} {
-    return [lmap {name device} [dict get $topology devices] {expr {[dict get $device role] eq "resistor" ? $name : [continue]}}]
 }
 
 # Check the cell, the range, the targets and the limits
@@ -300,7 +295,7 @@ proc ::gangmargin::specResistors {data path topology} {
     refuseUnknown $unit $path {w l} resistors unit
     set spec [dict create resistors [dict create unit [dict create w [needPositive $data $path resistors unit w] \
         l [needPositive $data $path resistors unit l]]]]
-    foreach name [topologyResistors $topology] {
+    foreach name [roleMembers $topology resistor] {
         if {![dict exists $resistors $name]} {
             error "$path: key 'resistors' has no entry for resistor '$name' of the topology"
         }

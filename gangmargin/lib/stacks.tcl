@@ -6,8 +6,7 @@ namespace eval ::gangmargin {}
 proc ::gangmargin::branchNets {topology branch} {
     set ground [portNet $topology ground]
     set names [dict get $topology branches $branch]
-    set tops [branchTops $topology]
-    set previous [lindex [lmap net [currentPath [dict get $topology devices [lindex $names 0]]] {expr {$net in $tops ? $net : [continue]}}] 0]
+    set previous [branchTop $topology [lindex $names 0]]
     if {$previous eq ""} {
         error "branch $branch: device [lindex $names 0] touches neither the supply nor a current-driven input"
     }

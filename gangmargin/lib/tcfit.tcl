@@ -361,6 +361,7 @@ proc ::gangmargin::fitTc {simulate counts settings} {
     set reference [dict get $settings reference]
     set search [dict create r2_span [dict get $settings r2_span] \
         r3b_low [dict get $settings r3b_low] r3b_high [dict get $settings r3b_high]]
+    set names [dict get $settings names]
     set passes {}
     set runs 0
     set base [lindex [{*}$simulate [list $counts]] 0]
@@ -370,7 +371,6 @@ proc ::gangmargin::fitTc {simulate counts settings} {
 
         # Step each knob once
         set stepSets {}
-        set names [dict get $settings names]
         set divider [dict get $counts [dict get $names lower]]
         foreach change [list [dict create [dict get $names output] 1] [dict create [dict get $names upper] 1] \
                 [dict create [dict get $names lower] [expr {max(1, $divider / 10)}]]] {

@@ -52,14 +52,28 @@ proc ::gangmargin::currentPath {device} {
     error "model '[dict get $device model]' has no current path"
 }
 
-# Find the net of the supply or ground port
-proc ::gangmargin::portNet {topology role} {
-    dict for {net portRole} [dict get $topology ports] {
-        if {$portRole eq $role} {
-            return $net
+# First key of a dict that holds a value, or an empty string
+proc ::gangmargin::keyOf {dictionary value} {
+    dict for {key entry} $dictionary {
+        if {$entry eq $value} {
+            return $key
         }
     }
-    error "topology of [dict get $topology cell] has no $role port"
+    return {}
+}
+
+# Find the net of the supply or ground port
+proc ::gangmargin::portNet {topology role} {
+    set net [keyOf [dict get $topology ports] $role]
+    if {$net eq ""} {
+        error "topology of [dict get $topology cell] has no $role port"
+    }
+    return $net
+}
+
+# Devices of a role, in the topology's order
+proc ::gangmargin::roleMembers {topology role} {
+    return [lmap {name device} [dict get $topology devices] {expr {[dict get $device role] eq $role ? $name : [continue]}}]
 }
 
 # Check that a value is one net name
@@ -282,10 +296,21 @@ proc ::gangmargin::branchTops {topology} {
     return $tops
 }
 
+# Net where a branch begins: the supply or a current-driven input on the first device's current path,
+# or an empty string
+proc ::gangmargin::branchTop {topology first} {
+    set tops [branchTops $topology]
+    foreach net [currentPath [dict get $topology devices $first]] {
+        if {$net in $tops} {
+            return $net
+        }
+    }
+    return {}
+}
+
 # Check the branches, each a chain of current paths from the supply or a driven input down to ground
 proc ::gangmargin::topologyBranches {data path topology} {
     set devices [dict get $topology devices]
-    set tops [branchTops $topology]
     set ground [portNet $topology ground]
     set branches [needDict $data $path branches]
     if {[dict size $branches] == 0} {
@@ -303,9 +328,8 @@ proc ::gangmargin::topologyBranches {data path topology} {
             dict set placed $member 1
         }
         set first [lindex $members 0]
-        set touching [lmap net [currentPath [dict get $devices $first]] {expr {$net in $tops ? $net : [continue]}}]
-        if {![llength $touching]} {
-            error "$path: branch '$branch': first device $first does not touch the supply [lindex $tops 0] or a current-driven input"
+        if {[branchTop $topology $first] eq ""} {
+            error "$path: branch '$branch': first device $first does not touch the supply [portNet $topology supply] or a current-driven input"
         }
         set last [lindex $members end]
         if {$ground ni [currentPath [dict get $devices $last]]} {
@@ -355,7 +379,7 @@ proc ::gangmargin::topologyArrays {data path topology} {
                 error "$path: key 'arrays.$kind.ports.$port' names net '$net', which no device touches"
             }
         }
-        set members [lmap {name device} [dict get $topology devices] {expr {[dict get $device role] eq $kind ? $name : [continue]}}]
+        set members [roleMembers $topology $kind]
         if {![llength $members]} {
             error "$path: key 'arrays.$kind' draws a cell of no $kind of the topology"
         }
