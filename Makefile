@@ -10,12 +10,13 @@ LAYOUT_CELLS := hbt_array
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(LAYOUT_CELLS:%=build/gds/%.gds)
 
-APT_PACKAGES := tcl8.6 patch make rsync diffutils
+APT_PACKAGES := tcl8.6 patch make rsync diffutils python3-venv
 TOOLS := klayout xschem magic netgen ngspice signoff
 
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all netlists layouts rules characterise margins stability benches size size-check reports schematics install test signoff clean
+.PHONY: all netlists layouts rules characterise margins stability benches size size-check reports schematics install test signoff clean \
+	cace-files cace-install cace cace-check
 
 all: netlists layouts
 
@@ -98,7 +99,56 @@ CC_SIDES := 14 18 22 26 30 36 40 44 50
 stability: build/netlist/bgr_core.spice
 	tclsh gangmargin/bin/gangmargin stability -cc "$(CC_SIDES)"
 
-test: install
+# Install CACE from PyPI into a venv of the project's, at the versions of cace/requirements.txt
+CACE_VENV := build/cace-venv
+CACE := $(CACE_VENV)/bin/cace
+cace-install: $(CACE)
+$(CACE): cace/requirements.txt
+	rm -rf $(CACE_VENV)
+	python3 -m venv $(CACE_VENV)
+	$(CACE_VENV)/bin/pip install --quiet --disable-pip-version-check -r cace/requirements.txt
+	touch $@
+
+# Write the plain decks under benches/ and the CACE datasheet under cace/ from design/bgr.benches.tcl
+cace-files:
+	tclsh gangmargin/bin/gangmargin cace
+
+# Run CACE on a datasheet into an empty runs folder, on the schematic. Exit 2 means only that a row
+# missed its limit, which signoff judges, so it passes here; an error or a cancelled run fails.
+CACE_HOME := $(CURDIR)/build/home
+define run_cace
+	rm -rf $(2)
+	mkdir -p $(2) $(CACE_HOME)/.xschem
+	HOME=$(CACE_HOME) $(CACE) $(1) --source schematic --run-path $(CURDIR)/$(2) --no-progress-bar $(3); \
+	status=$$?; if [ $$status -ne 0 ] && [ $$status -ne 2 ]; then echo "cace: exit status $$status" >&2; exit 1; fi
+endef
+
+SIGNOFF_CACE_VALUES := build/signoff/bgr.sim.op+tc+psrr+startup/spec/values.csv
+
+# Short form for CI: the datasheet at tt, and its figures against signoff's on the same schematic
+CACE_TT := build/cace/tt
+cace-check: $(CACE) build/netlist/bgr_core.spice
+	tclsh gangmargin/bin/gangmargin cace -corner tt -datasheet $(CACE_TT)/bgr_core.yaml -build $(CACE_TT)
+	$(call run_cace,$(CACE_TT)/bgr_core.yaml,$(CACE_TT)/runs,--no-plot)
+	signoff sim signoff/bgr.toml op tc psrr startup --schematic --corner tt
+	tclsh gangmargin/bin/gangmargin cace-compare -runs $(CACE_TT)/runs -values $(SIGNOFF_CACE_VALUES) -out $(CACE_TT)/compare.md
+
+# Whole datasheet at the six signoff corners, timed beside signoff sim on the same corners, with its summary in
+# doc/reports/cace.md. Plots and runs stay under build/cace/all.
+CACE_ALL := build/cace/all
+cace: $(CACE) build/netlist/bgr_core.spice
+	@mkdir -p $(CACE_ALL)
+	@date +%s > $(CACE_ALL)/cace.start
+	$(call run_cace,cace/bgr_core.yaml,$(CACE_ALL)/runs,)
+	@date +%s > $(CACE_ALL)/cace.end
+	signoff sim signoff/bgr.toml op tc psrr startup --schematic
+	@date +%s > $(CACE_ALL)/signoff.end
+	tclsh gangmargin/bin/gangmargin cace-compare -runs $(CACE_ALL)/runs -values $(SIGNOFF_CACE_VALUES) -out $(CACE_ALL)/compare.md
+	tclsh gangmargin/bin/gangmargin cace-report -runs $(CACE_ALL)/runs -compare $(CACE_ALL)/compare.md \
+		-seconds "$$(( $$(cat $(CACE_ALL)/cace.end) - $$(cat $(CACE_ALL)/cace.start) )) $$(( $$(cat $(CACE_ALL)/signoff.end) - $$(cat $(CACE_ALL)/cace.end) ))" \
+		-out doc/reports/cace.md
+
+test: install cace-install
 	tclsh tests/all.tcl
 
 signoff: install all rules

@@ -1,4 +1,5 @@
 * bgr_core operating point: VREF and the current from VDD
+* Written by gangmargin cace from design/bgr.benches.tcl, with the CACE testbench cace/templates/op.sch
 Xdut vdd 0 vref bgr_core
 Vdd vdd 0 dc {vdd}
 

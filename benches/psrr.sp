@@ -1,4 +1,5 @@
 * bgr_core supply rejection: VREF's response to 1 V of AC in series with VDD
+* Written by gangmargin cace from design/bgr.benches.tcl, with the CACE testbench cace/templates/psrr.sch
 Xdut vdd 0 vref bgr_core
 Vdd vdd 0 dc {vdd} ac 1
 

@@ -1,4 +1,5 @@
 * bgr_core start-up: VDD ramps from 0 V in tramp, and VREF must settle within 1 % of its .op value
+* Written by gangmargin cace from design/bgr.benches.tcl, with the CACE testbench cace/templates/startup.sch
 Xdut vdd 0 vref bgr_core
 
 * DC value for the .op, ramp for the transient, which starts from the PWL value at t = 0

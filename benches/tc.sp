@@ -1,4 +1,5 @@
 * bgr_core temperature coefficient: VREF from -40 to 125 C by the box method
+* Written by gangmargin cace from design/bgr.benches.tcl, with the CACE testbench cace/templates/tc.sch
 Xdut vdd 0 vref bgr_core
 Vdd vdd 0 dc {vdd}
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table carries every finding raised against the plan of the bgr block, in the project's words. The first ten come from the first review of the plan, which was made before any design work. Row 12 is a case from a second reading of the plan, which was run as a study here, and rows 13 to 17 come from a reading of the plan after the lift changed. Rows 18 to 23 were found while the first-cut core and the op-point reader were built, rows 24 to 27 while the equation sizer was built, rows 28 to 31 in the sizing study, and row 32 while the core benches were built, each by the simulation or run that its row names. The column "Covered by" names the test, run or signoff item that holds each fix. Where that does not exist yet, it says so, and the matching row of ``signoff/pending`` keeps it open.
+This table carries every finding raised against the plan of the bgr block, in the project's words. The first ten come from the first review of the plan, which was made before any design work. Row 12 is a case from a second reading of the plan, which was run as a study here, and rows 13 to 17 come from a reading of the plan after the lift changed. Rows 18 to 23 were found while the first-cut core and the op-point reader were built, rows 24 to 27 while the equation sizer was built, rows 28 to 31 in the sizing study, and row 32 while the core benches were built, each by the simulation or run that its row names. Rows 33 to 37 are findings 18 to 22 of the plan's review, from a reading of the plan after the sizing study. The column "Covered by" names the test, run or signoff item that holds each fix. Where that does not exist yet, it says so, and the matching row of ``signoff/pending`` keeps it open.
 
 .. list-table::
    :header-rows: 1
@@ -205,3 +205,33 @@ This table carries every finding raised against the plan of the bgr block, in th
      - medium
      - The startup bench tells a dead core by the end of its transient, where VREF under 1.0 V leaves the run without a figure. signoff counts such a run as an error, which a ``[[fault]]`` entry does not take as a catch, so the dead core is a project test and not a signoff fault.
      - Test ``startup-no-switches`` in ``tests/benches.test`` on a copy patched by ``tests/faults/dead_core.patch``, and ``startup-dead`` and ``startup-command-dead`` in ``tests/figures.test``.
+   * - 33
+     - Row-end MOS dummies fail the margin row on every extracted netlist.
+     - signoff's extracted netlist keeps every MOS finger that Magic finds, dummies included. A dummy with drain, gate and source on its rail has VDS = 0 and a vdss of 79 to 134 mV, so its margin is -79 to -134 mV at every corner.
+     - high
+     - The reader recognises a MOS dummy by its nets (every terminal on one rail, or drain and source on one rail with the gate on the off rail), lists it apart, and still fails every other unmatched device.
+     - Not yet. The reader sets HBT dummies apart by their nets, but not MOS dummies, and no extracted core carries any until bgr_core is laid out (``cell:bgr_core``).
+   * - 34
+     - tail_triode at a third of the width leaves M4 saturated, and its psrr_10k entry cannot flip.
+     - M4, M13 and M15 at a third keep M4 at 15 to 20 mV at ss_hot_bcs and 55.6 mV at ss_hot. At a sixth M4 falls to -75.6 and -27.0 mV. PSRR at 10 kHz moves from -66.67 to -66.58 dB at a third and to -66.17 dB at an eighth, and the worst PSRR corner, ff_hot, keeps M4 at 99.6 mV.
+     - medium
+     - The fault narrows M4, M13 and M15 to a sixth. The psrr_10k entry is written and listed as a miss with these figures, and the design is not weakened.
+     - Not yet (``fault:tail_triode``).
+   * - 35
+     - CC cannot be wired under the layer plan.
+     - The cmim PCell at 40 x 40 um draws a 41.2 um Metal5 bottom plate and a 39.06 um TopMetal1 top plate, while the plan kept every TopMetal out. PB is CC's first terminal, which signoff reads as the top plate, so PB's plate floats and LVS fails.
+     - medium
+     - CC's footprint uses Metal5, TopVia1 and TopMetal1, with PB on the top plate through TopVia1, and the LEF obstructs Metal5 and TopMetal1 over CC.
+     - Not yet. It comes with the layout of bgr_core (``cell:bgr_core``) and the LEF writer (``view:lef``).
+   * - 36
+     - The floorplan is over the area row, and the input pair cannot be split evenly.
+     - The region estimates add up to 34,115 um2, about 41,000 um2 with 20 % for routing. With PCell boxes M5 and M6 are 198 x 5.8 um each. At 19 fingers the two halves of a common-centroid pair differ by a finger, so their centroids sit 10.4 um apart.
+     - medium
+     - The sizer rounds a common-centroid pair to a multiple of 4 fingers. Nets between groups run over the arrays on Metal3 and Metal4, and the layout report sets each region's real area against its estimate.
+     - Not yet. M5 and M6 are still at 19 fingers in ``design/sizes.tcl``, and the rounding and the layout report come with the layout of bgr_core (``cell:bgr_core``, ``stretch:area``).
+   * - 37
+     - One source for CACE and signoff cannot be an xschem testbench as it stands, and the comparison mixed netlists.
+     - A CACE testbench holds CACE placeholders that do not run before CACE fills them in, and carries its own corner models, while signoff drops a deck's models and supplies its own. margin is a command and area a layout figure. Comparing CACE on the schematic with signoff's extracted figures mixes two netlists.
+     - medium
+     - Each bench is described once, in ``design/bgr.benches.tcl``, and ``gangmargin cace`` writes from it both the plain deck and the CACE testbench. margin and area are not CACE testbenches, and the datasheet lists them apart. CACE is compared with ``signoff sim --schematic`` on the same schematic, within tolerances stated in the description.
+     - ``make cace-check`` in every CI run, which runs CACE at tt and ``gangmargin cace-compare`` against ``signoff sim signoff/bgr.toml op tc psrr startup --schematic --corner tt``. In ``tests/cace.test``, tests ``compare-*`` hold each tolerance just inside and just outside in both orders, tests ``cace-forms-*`` hold the two forms of each bench to the same circuit, analyses and measures, and ``cace-written`` holds the committed files to the writer. The fault ``compare_loose`` doubles the absolute tolerances and must be caught by ``compare-vref-outside``.

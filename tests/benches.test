@@ -2,7 +2,7 @@
 package require tcltest 2.5
 namespace import ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] common.tcl]
-foreach library {dictfile corners topology netlist oppoint ekv tcfit stability figures schematic sizer} {
+foreach library {dictfile corners topology netlist oppoint ekv tcfit stability limits figures schematic sizer} {
     source [file join $::root gangmargin lib $library.tcl]
 }
 

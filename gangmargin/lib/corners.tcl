@@ -181,6 +181,17 @@ proc ::gangmargin::kitPath {} {
     return [file join [file normalize $root] ihp-sg13g2]
 }
 
+# Model libraries of one corner and their sections, with the kit's mismatch sections where asked
+proc ::gangmargin::cornerLibraries {corner {mismatch 0}} {
+    set suffix [expr {$mismatch ? "_mismatch" : ""}]
+    return [list \
+        cornerMOShv.lib mos_[dict get $corner mos]$suffix \
+        cornerMOSlv.lib mos_[dict get $corner lvmos]$suffix \
+        cornerHBT.lib hbt_[dict get $corner hbt]$suffix \
+        cornerRES.lib res_[dict get $corner res]$suffix \
+        cornerCAP.lib cap_[dict get $corner cap]$suffix]
+}
+
 # Write the ngspice header of one corner
 proc ::gangmargin::cornerHeader {corner {seed 1}} {
     if {![string is entier -strict $seed] || $seed < 1} {
@@ -188,16 +199,8 @@ proc ::gangmargin::cornerHeader {corner {seed 1}} {
     }
     set models [file join [kitPath] libs.tech ngspice models]
 
-    # List the model libraries and their sections
-    set libraries [list \
-        cornerMOShv.lib mos_[dict get $corner mos] \
-        cornerMOSlv.lib mos_[dict get $corner lvmos] \
-        cornerHBT.lib hbt_[dict get $corner hbt] \
-        cornerRES.lib res_[dict get $corner res] \
-        cornerCAP.lib cap_[dict get $corner cap]]
-
     set text "* corner [dict get $corner name]\n"
-    foreach {library section} $libraries {
+    foreach {library section} [cornerLibraries $corner] {
         set file [file join $models $library]
         if {![file readable $file]} {
             error "corner [dict get $corner name]: model library $file not found, check PDK_ROOT"

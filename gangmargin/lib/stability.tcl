@@ -844,66 +844,6 @@ proc ::gangmargin::measureSteps {topology netlistPath runs outDir jobs} {
     return [dict create rows $rows seconds [dict get $ran seconds] runs [llength $rows] jobs $jobs]
 }
 
-# Signoff corners of a limits file, as name and tool corner pairs
-#   Reads the [[corner]] tables only; hbt, res and cap default to typ, and the tool corner must match all six
-proc ::gangmargin::signoffCorners {limitsPath cornersPath} {
-    if {![file readable $limitsPath]} {
-        error "$limitsPath: limits file not found or not readable"
-    }
-    set tables {}
-    set inside 0
-    set number 0
-    foreach line [split [readFile $limitsPath] \n] {
-        incr number
-        set line [string trim [regsub {#.*$} $line {}]]
-        if {[string index $line 0] eq "\["} {
-            set inside [expr {$line eq "\[\[corner\]\]"}]
-            if {$inside} {
-                lappend tables {hbt typ res typ cap typ}
-            }
-            continue
-        }
-        if {!$inside || $line eq ""} {
-            continue
-        }
-        if {![regexp {^(\w+)\s*=\s*(.+)$} $line -> key value]} {
-            error "$limitsPath:$number: unparsed line in a corner: $line"
-        }
-        set value [string trim $value \"]
-        set table [lindex $tables end]
-        dict set table $key $value
-        lset tables end $table
-    }
-    if {![llength $tables]} {
-        error "$limitsPath: no \[\[corner\]\] tables"
-    }
-
-    set toolCorners [readCorners $cornersPath]
-    set pairs {}
-    foreach table $tables {
-        foreach key {name process vdd temp} {
-            if {![dict exists $table $key]} {
-                error "$limitsPath: a corner has no $key"
-            }
-        }
-        set match ""
-        foreach corner $toolCorners {
-            if {[dict get $corner mos] eq [dict get $table process] && [dict get $corner hbt] eq [dict get $table hbt]
-                    && [dict get $corner res] eq [dict get $table res] && [dict get $corner cap] eq [dict get $table cap]
-                    && [decimal [dict get $corner vdd]] == [decimal [dict get $table vdd]]
-                    && [decimal [dict get $corner temp]] == [decimal [dict get $table temp]]} {
-                set match $corner
-                break
-            }
-        }
-        if {$match eq ""} {
-            error "$limitsPath: signoff corner [dict get $table name] is not in the tool set $cornersPath"
-        }
-        lappend pairs [dict get $table name] $match
-    }
-    return $pairs
-}
-
 # Write the stability tables and the summary
 proc ::gangmargin::writeStability {outDir topology netlistPath loops steps choice} {
     set cell [dict get $topology cell]

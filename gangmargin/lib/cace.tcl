@@ -1,0 +1,901 @@
+# Bench writer for signoff and CACE
+
+namespace eval ::gangmargin {
+    # Figures that gangmargin figure computes from the files a run leaves
+    variable postKinds {tc startup}
+
+    # Keys of a specification row that the datasheet carries
+    variable rowKeys {name figure min max unit about corners reason at samples statistic stretch cell out_of_reach}
+
+    # Statistics over samples that a CACE script can compute
+    variable statistics {sigma mean}
+
+    # Unit prefixes by which CACE scales a limit to SI
+    variable unitPrefixes {p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 M 1e6 G 1e9}
+
+    # Base units that the limits file may give after a prefix
+    variable baseUnits {V A s Hz dB ohm F um2 %}
+}
+
+# Lines of a block as written in a description, trimmed, with runs of blank lines kept as one
+proc ::gangmargin::blockLines {text} {
+    set lines {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq "" && ([llength $lines] == 0 || [lindex $lines end] eq "")} {
+            continue
+        }
+        lappend lines $line
+    }
+    if {[llength $lines] && [lindex $lines end] eq ""} {
+        set lines [lrange $lines 0 end-1]
+    }
+    return $lines
+}
+
+# Pin names of an xschem symbol in the order xschem netlists them
+proc ::gangmargin::symbolPins {path} {
+    if {![file readable $path]} {
+        error "$path: symbol not found or not readable"
+    }
+    set pins {}
+    foreach line [split [readFile $path] \n] {
+        if {[regexp {^B 5 \S+ \S+ \S+ \S+ \{.*\mname=(\S+)} $line -> name]} {
+            lappend pins $name
+        }
+    }
+    if {![llength $pins]} {
+        error "$path: no pins"
+    }
+    return $pins
+}
+
+# Read and check a bench description
+proc ::gangmargin::readBenches {path} {
+    variable postKinds
+    set data [needDict [readDictFile $path] $path]
+    refuseUnknown $data $path {cell description pins benches elsewhere tolerances}
+    foreach key {cell description} {
+        if {[need $data $path $key] eq ""} {
+            error "$path: key '$key' is empty"
+        }
+    }
+
+    # Check the pins: a net and a kind each
+    set pins [needDict $data $path pins]
+    if {![dict size $pins]} {
+        error "$path: key 'pins' is empty"
+    }
+    dict for {pin entry} $pins {
+        if {[llength $entry] != 2 || [lindex $entry 1] ni {power ground signal}} {
+            error "$path: key 'pins.$pin' must be a net and one of power, ground or signal, not '$entry'"
+        }
+    }
+
+    # Check each bench
+    set benches [needDict $data $path benches]
+    if {![dict size $benches]} {
+        error "$path: key 'benches' is empty"
+    }
+    dict for {name bench} $benches {
+        set bench [needDict $benches $path $name]
+        refuseUnknown $bench $path {title parameters sources netlist control figures} benches $name
+        foreach key {title sources control figures} {
+            if {[string trim [need $bench $path $key]] eq ""} {
+                error "$path: key 'benches.$name.$key' is empty"
+            }
+        }
+        if {![dict exists $bench parameters]} {
+            dict set bench parameters {}
+        }
+        if {![dict exists $bench netlist]} {
+            dict set bench netlist {}
+        }
+        foreach parameter [dict get $bench parameters] {
+            if {![regexp {^[A-Za-z_]\w*$} $parameter] || $parameter in {vdd seed}} {
+                error "$path: key 'benches.$name.parameters' holds '$parameter', which is not a free parameter name"
+            }
+        }
+
+        # Check the sources: two nets, a value and an optional comment
+        dict for {source entry} [needDict $bench $path sources] {
+            if {![regexp {^[Vv]\w+$} $source] || [llength $entry] ni {3 4}} {
+                error "$path: key 'benches.$name.sources.$source' must name a voltage source and hold two nets, a value and an optional comment"
+            }
+        }
+
+        # Check the figures against the control lines
+        set control [blockLines [dict get $bench control]]
+        dict for {figure how} [needDict $bench $path figures] {
+            if {![regexp {^[a-z][a-z0-9_]*$} $figure]} {
+                error "$path: key 'benches.$name.figures.$figure' is not a figure name of lower-case letters, digits and _"
+            }
+            switch -- [lindex $how 0] {
+                print {
+                    if {[llength $how] != 2} {
+                        error "$path: key 'benches.$name.figures.$figure' must be 'print VECTOR'"
+                    }
+                }
+                meas {
+                    if {[llength $how] != 1} {
+                        error "$path: key 'benches.$name.figures.$figure' must be 'meas' alone"
+                    }
+                    if {![llength [lsearch -all -regexp $control "^meas\\s+\\S+\\s+$figure\\s"]]} {
+                        error "$path: key 'benches.$name.figures.$figure' is a meas figure, but no meas line in benches.$name.control makes it"
+                    }
+                }
+                post {
+                    if {[llength $how] != 2 || [lindex $how 1] ni $postKinds} {
+                        error "$path: key 'benches.$name.figures.$figure' must be 'post KIND', KIND one of $postKinds"
+                    }
+                }
+                default {
+                    error "$path: key 'benches.$name.figures.$figure' holds '$how', which is not print, meas or post"
+                }
+            }
+        }
+        dict set benches $name $bench
+    }
+    dict set data benches $benches
+
+    # Check the benches that are not CACE testbenches, and the tolerances
+    if {![dict exists $data elsewhere]} {
+        dict set data elsewhere {}
+    }
+    dict for {name reason} [needDict $data $path elsewhere] {
+        if {[dict exists $benches $name]} {
+            error "$path: bench '$name' is both described and listed under elsewhere"
+        }
+        if {$reason eq ""} {
+            error "$path: key 'elsewhere.$name' gives no reason"
+        }
+    }
+    if {![dict exists $data tolerances]} {
+        dict set data tolerances {}
+    }
+    dict for {row tolerance} [needDict $data $path tolerances] {
+        checkTolerance $tolerance "$path: key 'tolerances.$row'"
+    }
+    return $data
+}
+
+# Check one tolerance: {absolute X} or {relative X floor Y}
+proc ::gangmargin::checkTolerance {tolerance where} {
+    set kind [lindex $tolerance 0]
+    if {$kind eq "absolute" && [llength $tolerance] == 2} {
+        set numbers [list [lindex $tolerance 1]]
+    } elseif {$kind eq "relative" && [llength $tolerance] == 4 && [lindex $tolerance 2] eq "floor"} {
+        set numbers [list [lindex $tolerance 1] [lindex $tolerance 3]]
+    } else {
+        error "$where must be 'absolute X' or 'relative X floor Y', not '$tolerance'"
+    }
+    foreach number $numbers {
+        set value [decimal $number]
+        if {$value eq "" || !($value > 0)} {
+            error "$where holds '$number', which is not a number above 0"
+        }
+    }
+}
+
+# Scale from a limits unit to SI, as CACE applies it to a limit
+proc ::gangmargin::unitScale {unit} {
+    variable unitPrefixes
+    variable baseUnits
+    if {$unit eq ""} {
+        return 1
+    }
+    if {[regexp {^ppm(/.+)?$} $unit]} {
+        return 1e-6
+    }
+    set base [lindex [split $unit /] 0]
+    if {$base in $baseUnits} {
+        return 1
+    }
+    set prefix [string index $base 0]
+    if {[dict exists $unitPrefixes $prefix] && [string range $base 1 end] in $baseUnits} {
+        return [dict get $unitPrefixes $prefix]
+    }
+    error "unit '$unit' has no known SI scale"
+}
+
+# SI unit that a unit scales to
+proc ::gangmargin::siUnit {unit} {
+    if {[regexp {^ppm(/.+)?$} $unit -> per]} {
+        return [expr {$per eq "" ? "1" : "1$per"}]
+    }
+    if {[unitScale $unit] == 1} {
+        return $unit
+    }
+    return [string range $unit 1 end]
+}
+
+# Rows of a limits file, checked against the signoff corners and the bench description
+#   Returns one dict a row: its keys, with bench, result and kind (cace or elsewhere) added
+proc ::gangmargin::caceRows {limitsPath limits benches benchesPath cornerNames} {
+    variable rowKeys
+    variable statistics
+    set rows {}
+    foreach table [limitsTables $limits spec] {
+        set where "$limitsPath:[dict get $table :line]"
+        set table [dict remove $table :line]
+        if {![dict exists $table name]} {
+            error "$where: a \[\[spec\]\] has no name"
+        }
+        set name [dict get $table name]
+        foreach key [dict keys $table] {
+            if {$key ni $rowKeys} {
+                error "$where: spec '$name': key '$key' is unknown, allowed are $rowKeys"
+            }
+        }
+        foreach key {figure unit} {
+            if {![dict exists $table $key]} {
+                error "$where: spec '$name' has no $key"
+            }
+        }
+        if {![dict exists $table min] && ![dict exists $table max]} {
+            error "$where: spec '$name' has neither min nor max"
+        }
+        foreach key {min max} {
+            if {[dict exists $table $key] && [decimal [dict get $table $key]] eq ""} {
+                error "$where: spec '$name': key '$key' holds '[dict get $table $key]', which is not a number"
+            }
+        }
+        if {[catch {unitScale [dict get $table unit]} message]} {
+            error "$where: spec '$name': $message"
+        }
+        if {[dict exists $table corners]} {
+            foreach corner [dict get $table corners] {
+                if {$corner ni $cornerNames} {
+                    error "$where: spec '$name': key 'corners' names '$corner', which is not a signoff corner"
+                }
+            }
+        }
+
+        # Find the bench and figure
+        set figure [dict get $table figure]
+        if {![regexp {^([A-Za-z_]\w*)\.([a-z][a-z0-9_]*)$} $figure -> bench result]} {
+            error "$where: spec '$name': key 'figure' holds '$figure', which is not BENCH.NAME"
+        }
+        dict set table bench $bench
+        dict set table result $result
+        if {[dict exists $benches benches $bench]} {
+            if {![dict exists $benches benches $bench figures $result]} {
+                error "$where: spec '$name': bench '$bench' of $benchesPath has no figure '$result'"
+            }
+            dict set table kind cace
+        } elseif {[dict exists $benches elsewhere $bench]} {
+            dict set table kind elsewhere
+            dict set table why [dict get $benches elsewhere $bench]
+        } elseif {$result eq "area_um2"} {
+            dict set table kind elsewhere
+            dict set table why "Not a CACE testbench, but a layout figure of $bench, which signoff measures from its layout"
+        } else {
+            error "$where: spec '$name': key 'figure' names bench '$bench', which $benchesPath neither describes nor lists under elsewhere"
+        }
+
+        # Check the sweeps and samples that CACE must carry
+        if {[dict get $table kind] eq "cace"} {
+            set parameters [dict get $benches benches $bench parameters]
+            if {[dict exists $table at]} {
+                dict for {key values} [dict get $table at] {
+                    if {$key ni $parameters} {
+                        error "$where: spec '$name': key 'at.$key' is not a parameter of bench '$bench' in $benchesPath"
+                    }
+                }
+            }
+            if {[dict exists $table statistic]} {
+                if {![dict exists $table samples]} {
+                    error "$where: spec '$name' has a statistic but no samples"
+                }
+                if {[dict get $table statistic] ni $statistics} {
+                    error "$where: spec '$name': statistic '[dict get $table statistic]' has no CACE form, only $statistics"
+                }
+            }
+            if {[dict exists $table samples]} {
+                set samples [dict get $table samples]
+                if {![string is entier -strict $samples] || $samples < 2} {
+                    error "$where: spec '$name': key 'samples' must be a whole number of 2 or more, not '$samples'"
+                }
+            }
+        }
+        lappend rows $table
+    }
+    if {![llength $rows]} {
+        error "$limitsPath: no \[\[spec\]\] rows"
+    }
+    return $rows
+}
+
+# Unit of each figure, from the rows that read it
+proc ::gangmargin::figureUnits {rows} {
+    set units {}
+    foreach row $rows {
+        set figure [dict get $row figure]
+        set unit [dict get $row unit]
+        if {[dict exists $units $figure] && [dict get $units $figure] ne $unit} {
+            error "figure $figure is read in [dict get $units $figure] by one row and in $unit by spec '[dict get $row name]'"
+        }
+        dict set units $figure $unit
+    }
+    return $units
+}
+
+# Scale of one bench figure to SI, 1 where no row reads it
+proc ::gangmargin::figureScale {units bench figure} {
+    if {[dict exists $units $bench.$figure]} {
+        return [unitScale [dict get $units $bench.$figure]]
+    }
+    return 1
+}
+
+# Figures of a bench that the deck itself prints, in order
+proc ::gangmargin::printedFigures {bench} {
+    set names {}
+    dict for {figure how} [dict get $bench figures] {
+        if {[lindex $how 0] ne "post"} {
+            lappend names $figure
+        }
+    }
+    return $names
+}
+
+# Xdut and source lines of a bench, shared by both forms
+proc ::gangmargin::benchInstances {benches bench} {
+    set nets [lmap {pin entry} [dict get $benches pins] {lindex $entry 0}]
+    set lines [list "Xdut [join $nets] [dict get $benches cell]"]
+    dict for {source entry} [dict get $bench sources] {
+        lassign $entry plus minus value comment
+        if {$comment ne ""} {
+            lappend lines "" "* $comment"
+        }
+        lappend lines "$source $plus $minus $value"
+    }
+    return $lines
+}
+
+# Control lines of a bench, set off from the thread setting when they open with a comment
+proc ::gangmargin::controlLines {bench} {
+    set lines [blockLines [dict get $bench control]]
+    if {[string index [lindex $lines 0] 0] eq "*"} {
+        set lines [linsert $lines 0 ""]
+    }
+    return $lines
+}
+
+# Plain ngspice deck of one bench, as signoff runs it
+proc ::gangmargin::deckText {benches name benchesPath} {
+    set bench [dict get $benches benches $name]
+    set lines [list "* [dict get $bench title]" \
+        "* Written by gangmargin cace from $benchesPath, with the CACE testbench cace/templates/$name.sch"]
+    lappend lines {*}[benchInstances $benches $bench]
+    set netlist [blockLines [dict get $bench netlist]]
+    if {[llength $netlist]} {
+        lappend lines "" {*}$netlist
+    }
+    lappend lines "" ".control" "set num_threads=1" {*}[controlLines $bench]
+    foreach figure [printedFigures $bench] {
+        set how [dict get $bench figures $figure]
+        if {[lindex $how 0] eq "print"} {
+            lappend lines "echo \"$figure = \$&[lindex $how 1]\""
+        }
+    }
+    lappend lines ".endc" ".end"
+    return "[join $lines \n]\n"
+}
+
+# Control lines that hand CACE the printed figures, in SI units, on one line of the run's data file
+proc ::gangmargin::caceOutputLines {bench name units} {
+    set words {}
+    set lines {}
+    foreach figure [printedFigures $bench] {
+        set how [dict get $bench figures $figure]
+        set vector [expr {[lindex $how 0] eq "print" ? [lindex $how 1] : $figure}]
+        set scale [figureScale $units $name $figure]
+        if {$scale != 1} {
+            lappend lines "let cace_$figure = $vector * $scale"
+            set vector cace_$figure
+        }
+        lappend words "\$&$vector"
+    }
+    set target "CACE{simpath}/CACE{filename}_CACE{N}.data"
+    if {[llength $words]} {
+        return [list "* Hand the figures to CACE, in SI units" {*}$lines "echo \"[join $words]\" > $target"]
+    }
+    return [list "* Leave CACE an empty data file, because its script reads the figures from the run folder" "echo > $target"]
+}
+
+# Netlist text of the CACE testbench's code block, before xschem escaping
+proc ::gangmargin::caceCode {bench name units} {
+    set lines [list "* Cell, corner and seed, which CACE fills in" ".include CACE{DUT_path}" \
+        ".include CACE{templates}/../corners/CACE{corner}_CACE{models}.spice" ".option seed=CACE{seed}"]
+    foreach parameter [dict get $bench parameters] {
+        lappend lines ".param $parameter=CACE{$parameter}"
+    }
+    set netlist [blockLines [dict get $bench netlist]]
+    if {[llength $netlist]} {
+        lappend lines "" {*}$netlist
+    }
+    lappend lines "" ".control" "set num_threads=1" {*}[controlLines $bench] ""
+    lappend lines {*}[caceOutputLines $bench $name $units] ".endc"
+    return [join $lines \n]
+}
+
+# Text escaped for a quoted xschem attribute value
+proc ::gangmargin::xschemQuoted {text} {
+    return [string map [list \\ \\\\\\\\ \" \\\\\" \{ \\\{ \} \\\}] $text]
+}
+
+# Pin positions of an xschem symbol, by name
+proc ::gangmargin::symbolPinPlaces {path} {
+    set places {}
+    foreach line [split [readFile $path] \n] {
+        if {[regexp {^B 5 (\S+) (\S+) (\S+) (\S+) \{.*\mname=(\S+)} $line -> x1 y1 x2 y2 name]} {
+            dict set places $name [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+        }
+    }
+    return $places
+}
+
+# xschem testbench of one bench for CACE: the cell by its symbol, the sources, and the code block
+proc ::gangmargin::testbenchText {benches name units symbolPath benchesPath} {
+    set bench [dict get $benches benches $name]
+    set cell [dict get $benches cell]
+    set lines [list "v {xschem version=3.4.4 file_version=1.2" "}" "G {}" "K {}" "V {}" "S {}" "E {}"]
+    lappend lines "T {[xschemText [dict get $bench title]]} -400 -300 0 0 0.4 0.4 {}"
+    lappend lines "T {[xschemText "Written by gangmargin cace from $benchesPath, with the plain deck benches/$name.sp. CACE fills in each CACE placeholder before xschem netlists the testbench."]} -400 -260 0 0 0.25 0.25 {}"
+
+    # Place the cell and a label on each of its pins
+    lappend lines "C {$cell.sym} 0 0 0 0 {name=Xdut}"
+    set places [symbolPinPlaces $symbolPath]
+    set label 0
+    dict for {pin entry} [dict get $benches pins] {
+        if {![dict exists $places $pin]} {
+            error "$symbolPath: no pin $pin"
+        }
+        lassign [dict get $places $pin] x y
+        set rotation [expr {$x < 0 ? 0 : 2}]
+        lappend lines "C {devices/lab_pin.sym} [format %g $x] [format %g $y] $rotation 0 {name=l[incr label] lab=[lindex $entry 0]}"
+    }
+
+    # Place each source left of the cell, with its nets
+    set x -400
+    dict for {source entry} [dict get $bench sources] {
+        lassign $entry plus minus value comment
+        if {$comment ne ""} {
+            lappend lines "T {[xschemText $comment]} [expr {$x - 80}] -90 0 0 0.2 0.2 {}"
+        }
+        lappend lines "C {devices/vsource.sym} $x 0 0 0 {name=$source value=\"[xschemQuoted $value]\"}"
+        lappend lines "C {devices/lab_pin.sym} $x -30 0 0 {name=l[incr label] lab=$plus}"
+        lappend lines "C {devices/lab_pin.sym} $x 30 0 0 {name=l[incr label] lab=$minus}"
+        incr x -200
+    }
+
+    # Place the code block under the cell
+    lappend lines "C {devices/code_shown.sym} -400 150 0 0 {name=bench only_toplevel=false value=\"[xschemQuoted [caceCode $bench $name $units]]\"}"
+    return "[join $lines \n]\n"
+}
+
+# Text for an xschem T line, whose braces must be escaped
+proc ::gangmargin::xschemText {text} {
+    return [string map [list \{ \\\{ \} \\\}] $text]
+}
+
+# YAML double-quoted string
+proc ::gangmargin::yamlString {text} {
+    return "\"[string map [list \\ \\\\ \" \\\" \n \\n] $text]\""
+}
+
+# YAML flow list of plain words or numbers
+proc ::gangmargin::yamlList {items {quote 0}} {
+    if {$quote} {
+        set items [lmap item $items {yamlString $item}]
+    }
+    return "\[[join $items {, }]\]"
+}
+
+# Relative path from one folder to another
+proc ::gangmargin::relativePath {from to} {
+    set from [file split [file normalize $from]]
+    set to [file split [file normalize $to]]
+    set common 0
+    while {$common < [llength $from] && $common < [llength $to] && [lindex $from $common] eq [lindex $to $common]} {
+        incr common
+    }
+    set parts [lrepeat [expr {[llength $from] - $common}] ..]
+    lappend parts {*}[lrange $to $common end]
+    if {![llength $parts]} {
+        return .
+    }
+    return [file join {*}$parts]
+}
+
+# Include file of one signoff corner for the CACE testbenches, with nominal or mismatch models
+#   The library names are bare, because the kit's .spiceinit, which CACE copies into each run, puts the
+#   model folder on the source path.
+proc ::gangmargin::cornerFileText {name corner mismatch sources} {
+    set models [expr {$mismatch ? "mismatch" : "nominal"}]
+    set lines [list "* Signoff corner $name, $models models: mos [dict get $corner mos], hbt [dict get $corner hbt],\
+res [dict get $corner res], cap [dict get $corner cap], [dict get $corner vdd] V, [dict get $corner temp] C" \
+        "* Written by gangmargin cace from $sources"]
+    foreach {library section} [cornerLibraries $corner $mismatch] {
+        lappend lines ".lib $library $section"
+    }
+    lappend lines ".temp [dict get $corner temp]" ".param vdd=[dict get $corner vdd]"
+    return "[join $lines \n]\n"
+}
+
+# CACE script that runs the tool's own figure reader on the run's folder
+proc ::gangmargin::postScriptText {kind scales benchesPath} {
+    set entries [lmap {figure scale} $scales {format {"%s": %s} $figure $scale}]
+    return [string map [list @KIND@ $kind @FIGURES@ [join $entries {, }] @SOURCE@ $benchesPath] {# CACE post-processing of the @KIND@ bench
+# Written by gangmargin cace from @SOURCE@. It runs gangmargin figure @KIND@ on the run folder, as signoff's
+# post script does, and hands CACE each figure in SI units.
+import os
+import re
+import subprocess
+
+FIGURES = {@FIGURES@}
+
+
+def postprocess(results, conditions):
+    folder = conditions["simpath"]
+    tool = os.path.join(os.environ["CACE_ROOT"], "gangmargin", "bin", "gangmargin")
+    run = subprocess.run(["tclsh", tool, "figure", "@KIND@", "-dir", folder], capture_output=True, text=True)
+
+    # Keep what the reader printed beside the run
+    with open(os.path.join(folder, "figure.txt"), "w") as output:
+        output.write(run.stdout + run.stderr)
+    if run.returncode != 0:
+        raise RuntimeError(f"gangmargin figure @KIND@ failed in {folder}: {run.stderr.strip()}")
+
+    values = {}
+    for name, scale in FIGURES.items():
+        match = re.search(rf"^{name} = (\S+)$", run.stdout, re.MULTILINE)
+        if not match:
+            raise RuntimeError(f"gangmargin figure @KIND@ printed no {name} in {folder}")
+        values[name] = [float(match.group(1)) * scale]
+    return values
+}]
+}
+
+# CACE script for a statistic over the collated samples of one figure
+proc ::gangmargin::statisticScriptText {row figure statistic benchesPath} {
+    set formula [dict get {sigma "statistics.stdev(values)" mean "statistics.fmean(values)"} $statistic]
+    return [string map [list @ROW@ $row @FIGURE@ $figure @STATISTIC@ $statistic @FORMULA@ $formula @SOURCE@ $benchesPath] {# CACE post-processing of the @ROW@ row: the @STATISTIC@ of @FIGURE@ over its samples
+# Written by gangmargin cace from @SOURCE@. The sigma is the sample standard deviation, with n - 1.
+import statistics
+
+
+def postprocess(results, conditions):
+    values = results.get("@FIGURE@", [])
+    if len(values) < 2:
+        raise RuntimeError(f"@ROW@ needs two samples of @FIGURE@ or more, not {len(values)}")
+    return {"@ROW@": [@FORMULA@]}
+}]
+}
+
+# Signoff corners of a row on the CACE datasheet
+proc ::gangmargin::rowCorners {row typical all} {
+    if {[dict exists $row corners]} {
+        return [dict get $row corners]
+    }
+    if {[dict exists $row samples]} {
+        return $typical
+    }
+    return $all
+}
+
+# Spec entry of one result: its limits, unit and stretch flag
+#   A stretch limit still fails in CACE, so that its summary shows a miss as one. signoff alone decides
+#   what gates.
+proc ::gangmargin::specLines {row result indent} {
+    set pad [string repeat " " $indent]
+    set lines [list "$pad$result:"]
+    lappend lines "$pad  display: [yamlString [dict get $row name]]"
+    lappend lines "$pad  unit: [yamlString [dict get $row unit]]"
+    lappend lines "$pad  stretch: [expr {[isStretch $row] ? "true" : "false"}]"
+    foreach {key entry} {min minimum max maximum} {
+        if {[dict exists $row $key]} {
+            lappend lines "$pad  $entry: {value: [dict get $row $key], fail: true}"
+        }
+    }
+    return $lines
+}
+
+# Whether a row is a stretch row
+proc ::gangmargin::isStretch {row} {
+    return [expr {[dict exists $row stretch] && [dict get $row stretch]}]
+}
+
+# Words on a row for its description
+proc ::gangmargin::rowDescription {row} {
+    set text [expr {[dict exists $row about] ? [dict get $row about] : [dict get $row name]}]
+    if {[dict exists $row reason]} {
+        append text ". At [join [dict get $row corners] {, }] only, because [dict get $row reason]"
+    }
+    if {[dict exists $row samples]} {
+        append text ". [dict get $row samples] mismatch samples, seeds 1 to [dict get $row samples]"
+    }
+    if {[isStretch $row]} {
+        append text ". Stretch row, which gates nothing in signoff"
+    }
+    return $text
+}
+
+# CACE datasheet text
+proc ::gangmargin::datasheetText {benches rows corners typical sources rootPath casePath buildPath} {
+    set cell [dict get $benches cell]
+    set lines [list "# CACE datasheet of $cell" "# Written by gangmargin cace from $sources." \
+        "# Rows that no CACE testbench makes stand under rows_outside_cace, which CACE does not read." ""]
+    lappend lines "name: $cell" "description: [yamlString [dict get $benches description]]" "PDK: ihp-sg13g2" \
+        "cace_format: 5.2" "authorship: {}" ""
+    lappend lines "paths:" "  root: [yamlString $rootPath]" "  schematic: xschem" \
+        "  netlist: [yamlString $buildPath/netlist]" "  runs: [yamlString $buildPath/runs]" \
+        "  templates: [yamlString $casePath/templates]" "  scripts: [yamlString $casePath/scripts]" ""
+
+    # Write the pins
+    lappend lines "pins:"
+    dict for {pin entry} [dict get $benches pins] {
+        lassign $entry net kind
+        lappend lines "  $pin:" "    display: $pin" "    direction: inout" "    type: $kind" "    description: [yamlString "net $net in every testbench"]"
+    }
+
+    # Write the conditions every testbench shares
+    set names [dict keys $corners]
+    set described [lmap {name corner} $corners {
+        format "%s (mos %s, hbt %s, res %s, cap %s, %s V, %s C)" $name [dict get $corner mos] [dict get $corner hbt] \
+            [dict get $corner res] [dict get $corner cap] [dict get $corner vdd] [dict get $corner temp]
+    }]
+    lappend lines "" "default_conditions:"
+    lappend lines "  corner:" "    display: Corner" "    description: [yamlString "Signoff corners: [join $described {, }]"]" \
+        "    enumerate: [yamlList $names]"
+    lappend lines "  models:" "    display: Models" "    description: \"nominal, or with the kit's mismatch sections\"" \
+        "    enumerate: \[nominal\]"
+    lappend lines "  seed:" "    display: Seed" "    description: \"ngspice seed of the mismatch draw\"" "    typical: 1"
+
+    # Write one parameter a row
+    lappend lines "" "parameters:"
+    set outside {}
+    foreach row $rows {
+        set name [dict get $row name]
+        if {[dict get $row kind] ne "cace"} {
+            lappend outside $row
+            continue
+        }
+        set rowNames [rowCorners $row $typical $names]
+        set kept [lmap corner $rowNames {expr {$corner in $names ? $corner : [continue]}}]
+        if {![llength $kept]} {
+            lappend lines "  # $name is left out, because none of its corners ([join $rowNames {, }]) is in this form" ""
+            continue
+        }
+        set benchName [dict get $row bench]
+        set bench [dict get $benches benches $benchName]
+        set result [dict get $row result]
+        set how [dict get $bench figures $result]
+        lappend lines "  $name:" "    display: [yamlString $name]" "    description: [yamlString [rowDescription $row]]"
+
+        # Write the limits on the figure, or on the statistic that a script computes
+        lappend lines "    spec:"
+        set statistic [expr {[dict exists $row statistic] ? [dict get $row statistic] : ""}]
+        lappend lines {*}[specLines $row [expr {$statistic ne "" ? $name : $result}] 6]
+
+        # Write the testbench, what its data file holds, and the scripts
+        lappend lines "    tool:" "      ngspice:" "        template: $benchName.sch" "        format: ascii" \
+            "        suffix: .data" "        variables: [yamlList [printedFigures $bench]]"
+        if {[dict exists $row samples]} {
+            lappend lines "        collate: seed"
+        }
+        set posts [lmap {figure entry} [dict get $bench figures] {expr {[lindex $entry 0] eq "post" ? $figure : [continue]}}]
+        if {$statistic ne ""} {
+            lappend lines "        script: $name.py" "        script_variables: \[$name\]"
+        } elseif {[llength $posts]} {
+            lappend lines "        script: [lindex [dict get $bench figures [lindex $posts 0]] 1].py" \
+                "        script_variables: [yamlList $posts]"
+        }
+
+        # Write the conditions that differ from the defaults
+        lappend lines "    conditions:"
+        if {$kept ne $names} {
+            lappend lines "      corner:" "        enumerate: [yamlList $kept]"
+        }
+        if {[dict exists $row samples]} {
+            set seeds {}
+            for {set seed 1} {$seed <= [dict get $row samples]} {incr seed} {
+                lappend seeds $seed
+            }
+            lappend lines "      models:" "        enumerate: \[mismatch\]" "      seed:" "        enumerate: [yamlList $seeds]"
+        }
+        if {[dict exists $row at]} {
+            dict for {key values} [dict get $row at] {
+                lappend lines "      $key:" "        display: $key" "        enumerate: [yamlList $values 1]"
+            }
+        }
+        if {[lindex $lines end] eq "    conditions:"} {
+            set lines [lreplace $lines end end "    conditions: {}"]
+        }
+
+        # Plot the samples as a histogram, or the figure against the corner
+        #   CACE plots the SI values that it holds, so the axis takes the SI unit.
+        set plotted [list "    variables:" "      $result:" "        display: $result" "        unit: [yamlString [siUnit [dict get $row unit]]]"]
+        if {[dict exists $row samples]} {
+            lappend lines {*}$plotted "    plot:" "      ${name}_samples:" "        type: histogram" "        xaxis: $result"
+        } elseif {[llength $kept] > 1} {
+            lappend lines {*}$plotted "    plot:" "      ${name}_corners:" "        type: xyplot" "        xaxis: corner" "        yaxis: $result"
+        }
+        lappend lines ""
+    }
+
+    # List the rows that CACE does not run
+    lappend lines "rows_outside_cace:"
+    foreach row $outside {
+        lappend lines "  [dict get $row name]:" "    figure: [dict get $row figure]" "    description: [yamlString [rowDescription $row]]"
+        foreach {key entry} {min minimum max maximum} {
+            if {[dict exists $row $key]} {
+                lappend lines "    $entry: [dict get $row $key]"
+            }
+        }
+        lappend lines "    unit: [yamlString [dict get $row unit]]" \
+            "    stretch: [expr {[isStretch $row] ? "true" : "false"}]" \
+            "    reason: [yamlString [dict get $row why]]"
+    }
+    if {![llength $outside]} {
+        set lines [lreplace $lines end end "rows_outside_cace: {}"]
+    }
+    return "[join $lines \n]\n"
+}
+
+# Write the plain decks, and the CACE datasheet with its testbenches, corner files and scripts
+#   root is the project's folder, and every path is absolute. buildPath, relative to root, holds CACE's
+#   netlists and runs. cornerFilter keeps some signoff corners, and a datasheet path writes that datasheet
+#   alone, on the testbenches already in caceDir: both make the short form.
+proc ::gangmargin::writeCace {root benchesPath limitsPath cornersPath symbolDir decksDir caceDir buildPath cornerFilter datasheetPath} {
+    set benches [readBenches $benchesPath]
+    set limits [readLimits $limitsPath]
+    set benchesName [relativePath $root $benchesPath]
+    set sources "[relativePath $root $limitsPath], [relativePath $root $cornersPath] and $benchesName"
+    set pairs [signoffCorners $limitsPath $cornersPath]
+    set names [dict keys $pairs]
+
+    # Keep the asked corners
+    if {[llength $cornerFilter]} {
+        foreach name $cornerFilter {
+            if {$name ni $names} {
+                error "$limitsPath: no signoff corner '$name', the corners are $names"
+            }
+        }
+        set corners [dict filter $pairs script {name -} {expr {$name in $cornerFilter}}]
+    } else {
+        set corners $pairs
+    }
+
+    # Typical corners, where rows with samples run
+    set typical {}
+    foreach table [limitsTables $limits corner] {
+        if {[dict get $table process] eq "tt"} {
+            lappend typical [dict get $table name]
+        }
+    }
+
+    # Check the rows, and the pins against the cell's symbol
+    set rows [caceRows $limitsPath $limits $benches $benchesPath $names]
+    set units [figureUnits $rows]
+    set cell [dict get $benches cell]
+    set symbolPath [file join $symbolDir $cell.sym]
+    set pins [dict keys [dict get $benches pins]]
+    if {[symbolPins $symbolPath] ne $pins} {
+        error "$benchesPath: key 'pins' lists $pins, but $symbolPath has [symbolPins $symbolPath] in that order"
+    }
+
+    # Write the short form's datasheet alone
+    set casePath [relativePath $root $caceDir]
+    if {$datasheetPath ne ""} {
+        file mkdir [file dirname $datasheetPath]
+        writeFile $datasheetPath [datasheetText $benches $rows $corners $typical $sources \
+            [relativePath [file dirname $datasheetPath] $root] $casePath $buildPath]
+        return [list $datasheetPath]
+    }
+
+    set written {}
+    foreach folder [list $decksDir [file join $caceDir templates] [file join $caceDir corners] [file join $caceDir scripts]] {
+        file mkdir $folder
+    }
+
+    # Write both forms of each bench
+    dict for {name bench} [dict get $benches benches] {
+        set path [file join $decksDir $name.sp]
+        writeFile $path [deckText $benches $name $benchesName]
+        lappend written $path
+        set path [file join $caceDir templates $name.sch]
+        writeFile $path [testbenchText $benches $name $units $symbolPath $benchesName]
+        lappend written $path
+
+        # Write the post scripts
+        set kinds {}
+        dict for {figure how} [dict get $bench figures] {
+            if {[lindex $how 0] eq "post"} {
+                dict lappend kinds [lindex $how 1] $figure [figureScale $units $name $figure]
+            }
+        }
+        dict for {kind scales} $kinds {
+            set path [file join $caceDir scripts $kind.py]
+            writeFile $path [postScriptText $kind $scales $benchesName]
+            lappend written $path
+        }
+    }
+
+    # Write the statistic scripts
+    foreach row $rows {
+        if {[dict get $row kind] eq "cace" && [dict exists $row statistic]} {
+            set path [file join $caceDir scripts [dict get $row name].py]
+            writeFile $path [statisticScriptText [dict get $row name] [dict get $row result] [dict get $row statistic] $benchesName]
+            lappend written $path
+        }
+    }
+
+    # Write each corner with nominal and with mismatch models
+    dict for {name corner} $corners {
+        foreach mismatch {0 1} {
+            set path [file join $caceDir corners ${name}_[expr {$mismatch ? "mismatch" : "nominal"}].spice]
+            writeFile $path [cornerFileText $name $corner $mismatch "[relativePath $root $limitsPath] and [relativePath $root $cornersPath]"]
+            lappend written $path
+        }
+    }
+
+    # Write the datasheet
+    set path [file join $caceDir $cell.yaml]
+    writeFile $path [datasheetText $benches $rows $corners $typical $sources \
+        [relativePath $caceDir $root] $casePath $buildPath]
+    lappend written $path
+    return $written
+}
+
+# Lines of one form of a bench that carry its circuit, analyses and measures, in order
+#   Comments, the title, the thread setting and .end are left out, and so are the lines by which each
+#   form takes its corner and parameters and hands over its figures: echo NAME = ... in the deck, and
+#   .include, .option seed, .param of a bench parameter, let cace_... and echo ... > FILE.data in CACE's.
+proc ::gangmargin::benchSubstance {text form parameters} {
+    set lines {}
+    foreach line [lrange [split $text \n] 1 end] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*" || $line in {.end "set num_threads=1"}} {
+            continue
+        }
+        switch -- $form {
+            deck {
+                if {[regexp {^echo "[a-z][a-z0-9_]* = \$&\S+"$} $line]} {
+                    continue
+                }
+            }
+            cace {
+                if {[regexp {^\.include\s} $line] || [regexp {^\.option seed=\S+$} $line]
+                        || [regexp {^let cace_\w+ = } $line] || [regexp {^echo( .*)? > \S+\.data$} $line]} {
+                    continue
+                }
+                if {[regexp {^\.param (\w+)=\S+$} $line -> name] && $name in $parameters} {
+                    continue
+                }
+            }
+            default {
+                error "form '$form' is not deck or cace"
+            }
+        }
+        lappend lines $line
+    }
+    return $lines
+}
+
+# Where the plain deck and the netlisted CACE testbench of a bench differ, as lines of text; none if alike
+proc ::gangmargin::formDifferences {deckText caceText parameters} {
+    set deck [benchSubstance $deckText deck $parameters]
+    set cace [benchSubstance $caceText cace $parameters]
+    set differences {}
+    set count [expr {max([llength $deck], [llength $cace])}]
+    for {set k 0} {$k < $count} {incr k} {
+        set left [lindex $deck $k]
+        set right [lindex $cace $k]
+        if {$left ne $right} {
+            lappend differences "line [expr {$k + 1}]: deck '$left', CACE '$right'"
+        }
+    }
+    return $differences
+}

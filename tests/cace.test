@@ -1,0 +1,461 @@
+# CACE datasheet and plain decks
+package require tcltest 2.5
+namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+foreach library {dictfile corners oppoint ekv tcfit figures limits cace caceruns} {
+    source [file join $::root gangmargin lib $library.tcl]
+}
+
+set gangmargin [file join $root gangmargin bin gangmargin]
+set cacePython [file join $root build cace-venv bin python]
+set limits [file join $root signoff bgr.limits.toml]
+set corners [file join $root design corners.tcl]
+set benchesPath [file join $root design bgr.benches.tcl]
+
+# Write the whole set of files into a scratch folder, with any option given
+proc writeSet {name args} {
+    set folder [scratch cace-$name]
+    set status [run tclsh $::gangmargin cace -decks [file join $folder benches] -out [file join $folder cace] {*}$args]
+    return [list $folder {*}$status]
+}
+
+# Files under a folder, relative to it
+proc filesUnder {folder} {
+    set files {}
+    foreach path [glob -nocomplain -directory $folder *] {
+        if {[file isdirectory $path]} {
+            foreach inner [filesUnder $path] {
+                lappend files [file join [file tail $path] $inner]
+            }
+        } else {
+            lappend files [file tail $path]
+        }
+    }
+    return [lsort $files]
+}
+
+puts "cace: the committed decks and datasheet against the writer"
+
+test cace-written {the committed decks, testbenches, corners, scripts and datasheet are what gangmargin cace writes} -body {
+    lassign [writeSet written] folder status output
+    if {$status} {
+        error $output
+    }
+    set stale {}
+    foreach name [filesUnder [file join $folder cace]] {
+        set written [readText [file join $folder cace $name]]
+        set committed [readText [file join $root cace $name]]
+
+        # Leave out the datasheet's paths to the project, which follow where it was written
+        if {$name eq "bgr_core.yaml"} {
+            regsub -all -line {^  (root|templates|scripts): .*$} $written {} written
+            regsub -all -line {^  (root|templates|scripts): .*$} $committed {} committed
+        }
+        if {$written ne $committed} {
+            lappend stale cace/$name
+        }
+    }
+    foreach name [filesUnder [file join $folder benches]] {
+        if {[readText [file join $folder benches $name]] ne [readText [file join $root benches $name]]} {
+            lappend stale benches/$name
+        }
+    }
+    set committed [lmap name [filesUnder [file join $root cace]] {expr {$name eq "requirements.txt" ? [continue] : $name}}]
+    list $stale [expr {$committed eq [filesUnder [file join $folder cace]]}]
+} -result {{} 1}
+
+puts "cace: refusals of the writer"
+
+test cace-limits-missing {a missing limits file fails and is named} -body {
+    lassign [writeSet missing -limits [file join $root tests cases no_such_limits.toml]] folder status output
+    list $status [string match "*no_such_limits.toml: limits file not found*" $output]
+} -result {1 1}
+
+test cace-limits-garbled {a garbled line of the limits file fails with its file, line and key} -body {
+    set path [editedCase signoff/bgr.limits.toml garbled.toml {figure = "tc.tc_ppm"} {figure = "tc.tc_ppm}]
+    lassign [writeSet garbled -limits $path] folder status output
+    list $status [regexp {garbled.toml:\d+: key 'figure': string not closed} $output]
+} -result {1 1}
+
+test cace-limits-number {a limit that is not a number fails with its row and key} -body {
+    set path [editedCase signoff/bgr.limits.toml number.toml {max = 40\n} "max = \"forty\"\n"]
+    lassign [writeSet number -limits $path] folder status output
+    list $status [regexp {number.toml:\d+: spec 'tc': key 'max' holds 'forty', which is not a number} $output]
+} -result {1 1}
+
+test cace-unknown-bench {a row whose figure names an unknown bench fails with its file, row and key} -body {
+    set path [editedCase signoff/bgr.limits.toml unknown_bench.toml {figure = "psrr.psrr_1m_db"} {figure = "noise.vn_uv"}]
+    lassign [writeSet unknown-bench -limits $path] folder status output
+    list $status [regexp {unknown_bench.toml:\d+: spec 'psrr_1m': key 'figure' names bench 'noise'} $output]
+} -result {1 1}
+
+test cace-unknown-figure {a row whose figure its bench does not print fails} -body {
+    set path [editedCase signoff/bgr.limits.toml unknown_figure.toml {figure = "op.idd_ua"} {figure = "op.idd_ma"}]
+    lassign [writeSet unknown-figure -limits $path] folder status output
+    list $status [regexp {unknown_figure.toml:\d+: spec 'idd': bench 'op' of \S+ has no figure 'idd_ma'} $output]
+} -result {1 1}
+
+test cace-corner-lacking {a signoff corner that the corner set lacks fails and is named} -body {
+    set path [editedCase design/corners.tcl no_hot.tcl {temp \{-40 27 125\}} {temp {-40 27}}]
+    lassign [writeSet corner-lacking -corners $path] folder status output
+    list $status [string match "*signoff corner ss_hot is not in the tool set*no_hot.tcl*" $output]
+} -result {1 1}
+
+test cace-row-corner {a row at a corner that is not a signoff corner fails} -body {
+    set path [editedCase signoff/bgr.limits.toml row_corner.toml {corners = \["tt"\]} {corners = ["typical"]}]
+    lassign [writeSet row-corner -limits $path] folder status output
+    list $status [regexp {row_corner.toml:\d+: spec 'vref': key 'corners' names 'typical'} $output]
+} -result {1 1}
+
+test cace-sweep-unknown {a row swept over a parameter its bench lacks fails} -body {
+    set path [editedCase signoff/bgr.limits.toml sweep.toml {at = .tramp = } "at = \x7btslow = "]
+    lassign [writeSet sweep -limits $path] folder status output
+    list $status [regexp {sweep.toml:\d+: spec 'startup': key 'at.tslow' is not a parameter of bench 'startup'} $output]
+} -result {1 1}
+
+test cace-short-corner {a short form at a corner that is not a signoff corner fails} -body {
+    lassign [writeSet short-corner -corner nokit_tt] folder status output
+    list $status [string match "*no signoff corner 'nokit_tt'*" $output]
+} -result {1 1}
+
+test cace-meas-unmade {a meas figure that no meas line makes fails} -body {
+    set path [editedCase design/bgr.benches.tcl meas.tcl {meas ac psrr_1m_db find} {meas ac psrr_1meg_db find}]
+    lassign [writeSet meas -benches $path] folder status output
+    list $status [string match "*benches.psrr.figures.psrr_1m_db' is a meas figure, but no meas line*" $output]
+} -result {1 1}
+
+test cace-pins-order {pins out of the symbol's order fail} -body {
+    set path [editedCase design/bgr.benches.tcl pins.tcl {VSS \{0 ground\}\n    VREF \{vref signal\}} "VREF {vref signal}\n    VSS {0 ground}"]
+    lassign [writeSet pins -benches $path] folder status output
+    list $status [string match "*key 'pins' lists VDD VREF VSS, but *bgr_core.sym has VDD VSS VREF*" $output]
+} -result {1 1}
+
+test cace-post-unknown {a post figure of a kind that gangmargin figure lacks fails} -body {
+    set path [editedCase design/bgr.benches.tcl post.tcl {post tc\}} "post noise\x7d"]
+    lassign [writeSet post -benches $path] folder status output
+    list $status [string match "*benches.tc.figures.tc_ppm' must be 'post KIND'*" $output]
+} -result {1 1}
+
+puts "cace: limits reader and units"
+
+test limits-values {the reader takes strings, numbers, booleans, arrays and inline tables} -body {
+    set path [file join [scratch limits-values] values.toml]
+    writeText $path "kind = \"analog\" # a comment\n\[\[spec\]\]\nname = \"a#b\"\nmax = -3.5e-2\nsamples = 40\nstretch = true\nat = {tramp = \[\"1u\", \"1m\"\], vdd = 1.08}\n"
+    set table [lindex [::gangmargin::limitsTables [::gangmargin::readLimits $path] spec] 0]
+    list [dict get [::gangmargin::readLimits $path] top kind] [dict get $table name] [dict get $table max] \
+        [dict get $table samples] [dict get $table stretch] [dict get $table at]
+} -result {analog a#b -0.035 40 1 {tramp {1u 1m} vdd 1.08}}
+
+test limits-twice {a key given twice in one table fails} -body {
+    set path [file join [scratch limits-twice] twice.toml]
+    writeText $path "\[\[spec\]\]\nname = \"a\"\nname = \"b\"\n"
+    ::gangmargin::readLimits $path
+} -returnCodes error -match glob -result {*twice.toml:3: key 'name' is given twice*}
+
+test limits-array-open {an array left open on its line fails} -body {
+    set path [file join [scratch limits-open] open.toml]
+    writeText $path "\[\[spec\]\]\ncorners = \[\"tt\",\n"
+    ::gangmargin::readLimits $path
+} -returnCodes error -match glob -result {*open.toml:2: key 'corners': array not closed on its line}
+
+test limits-table {a plain table, which the limits file does not use, fails} -body {
+    set path [file join [scratch limits-table] table.toml]
+    writeText $path "\[limits\]\nmax = 1\n"
+    ::gangmargin::readLimits $path
+} -returnCodes error -match glob -result {*table.toml:1: only arrays of tables are read*}
+
+test unit-scales {each unit of the limits file scales to SI as CACE scales it} -body {
+    lmap unit {V uA us ppm/C dB mV um2} {::gangmargin::unitScale $unit}
+} -result {1 1e-6 1e-6 1e-6 1 1e-3 1}
+
+test unit-unknown {a unit with no known scale fails} -body {
+    ::gangmargin::unitScale furlong
+} -returnCodes error -result {unit 'furlong' has no known SI scale}
+
+puts "cace: the two forms of each bench"
+
+# Netlist a CACE testbench as CACE does: fill in each placeholder, mark the cell's symbol primitive, run xschem
+proc caceNetlist {name values} {
+    set folder [scratch cace-netlist-$name]
+    set text [readText [file join $::root cace templates $name.sch]]
+    dict for {key value} $values {
+        set text [string map [list "CACE\\{$key\\}" $value] $text]
+    }
+    if {[regexp {CACE\\\{[^\\]+\\\}} $text placeholder]} {
+        error "$name.sch: $placeholder left unfilled"
+    }
+    writeText [file join $folder $name.sch] $text
+    writeText [file join $folder bgr_core.sym] [string map {type=subcircuit type=primitive} [readText [file join $::root xschem bgr_core.sym]]]
+    file mkdir [file join $::root build home .xschem]
+    set here [pwd]
+    cd $folder
+    lassign [run env HOME=[file join $::root build home] xschem -n -s -q -x --rcfile [file join $::kit libs.tech xschem xschemrc] \
+        -o $folder --tcl {set undo_type memory} [file join $folder $name.sch]] status output
+    cd $here
+    set netlist [file join $folder $name.spice]
+    if {![file exists $netlist]} {
+        error "xschem wrote no netlist of $name.sch: $output"
+    }
+    return [readText $netlist]
+}
+
+set fills [dict create DUT_path [file join $root build netlist bgr_core.spice] templates [file join $root cace templates] \
+    corner tt models nominal seed 1 simpath [file join $root build tests] filename bench N 0 tramp 1u]
+set benchData [::gangmargin::readBenches $benchesPath]
+set caceNetlists {}
+foreach name [dict keys [dict get $benchData benches]] {
+    dict set caceNetlists $name [caceNetlist $name $fills]
+}
+
+foreach name [dict keys [dict get $benchData benches]] {
+    test cace-forms-$name "the plain deck and the CACE testbench of $name carry the same circuit, analyses and measures" -body {
+        ::gangmargin::formDifferences [readText [file join $root benches $name.sp]] [dict get $caceNetlists $name] \
+            [dict get $benchData benches $name parameters]
+    } -result {}
+}
+
+test cace-forms-measure-changed {a measure changed in the CACE testbench alone is found} -body {
+    set netlist [string map {at=10k at=100k} [dict get $caceNetlists psrr]]
+    ::gangmargin::formDifferences [readText [file join $root benches psrr.sp]] $netlist {}
+} -result {{line 7: deck 'meas ac psrr_10k_db find psrr_db at=10k', CACE 'meas ac psrr_10k_db find psrr_db at=100k'}}
+
+test cace-forms-analysis-changed {an analysis changed in the plain deck alone is found} -body {
+    set deck [string map {{dc temp 30 125 5} {dc temp 30 125 10}} [readText [file join $root benches tc.sp]]]
+    ::gangmargin::formDifferences $deck [dict get $caceNetlists tc] {}
+} -result {{line 7: deck 'dc temp 30 125 10', CACE 'dc temp 30 125 5'}}
+
+test cace-forms-line-dropped {an analysis dropped from the CACE testbench is found} -body {
+    set netlist [string map [list "wrdata ref.txt v(vref)\n" ""] [dict get $caceNetlists tc]]
+    ::gangmargin::formDifferences [readText [file join $root benches tc.sp]] $netlist {}
+} -result {{line 10: deck 'wrdata ref.txt v(vref)', CACE '.endc'} {line 11: deck '.endc', CACE ''}}
+
+test cace-forms-source-changed {a source changed in the CACE testbench alone is found} -body {
+    set netlist [string map {{dc {vdd} ac 1} {dc {vdd} ac 2}} [dict get $caceNetlists psrr]]
+    ::gangmargin::formDifferences [readText [file join $root benches psrr.sp]] $netlist {}
+} -result {{line 2: deck 'Vdd vdd 0 dc {vdd} ac 1', CACE 'Vdd vdd 0 dc {vdd} ac 2'}}
+
+puts "cace: the datasheet through CACE's own loader"
+
+# Load a datasheet with CACE's own loader, in a process of its own because the loader changes folder
+proc caceLoad {path} {
+    set script {
+import sys
+from cace.parameter.parameter_manager import ParameterManager
+manager = ParameterManager()
+if manager.load_datasheet(sys.argv[1], init_run_dir=False):
+    sys.exit(1)
+datasheet = manager.get_datasheet()
+print("parameters", " ".join(datasheet["parameters"]))
+print("outside", " ".join(datasheet["rows_outside_cace"]))
+print("corners", " ".join(datasheet["default_conditions"]["corner"]["enumerate"]))
+}
+    return [run env HOME=[file join $::root build home] $::cacePython -c $script $path]
+}
+
+test cace-loader {CACE's own loader reads the committed datasheet, with every row of the specification} -body {
+    lassign [caceLoad [file join $root cace bgr_core.yaml]] status output
+    list $status [lrange [split [string trim $output] \n] end-2 end]
+} -result {0 {{parameters vref tc psrr_10k idd startup sigma_vref psrr_1m} {outside margin iout iout_mc area} {corners tt ss_cold ss_hot ff_cold ff_hot ss_hot_bcs}}}
+
+test cace-loader-short {CACE's own loader reads the short form at tt} -body {
+    set folder [scratch cace-short]
+    lassign [run tclsh $gangmargin cace -corner tt -datasheet [file join $folder bgr_core.yaml] -build build/tests/cace-short] status output
+    if {$status} {
+        error $output
+    }
+    lassign [caceLoad [file join $folder bgr_core.yaml]] status output
+    list $status [lindex [split [string trim $output] \n] end]
+} -result {0 {corners tt}}
+
+test cace-loader-refuses {CACE's own loader refuses a datasheet with no PDK, so the loader test can fail} -body {
+    set path [editedCase cace/bgr_core.yaml no_pdk.yaml {PDK: ihp-sg13g2\n} ""]
+    lindex [caceLoad $path] 0
+} -result 1
+
+puts "cace: reading a CACE run"
+
+# Run folder of one row as CACE leaves it, with conditions and a data line or a figure file
+proc caceRun {runs row index conditions {data ""} {figure ""}} {
+    set folder [file join $runs RUN_test parameters $row run_$index]
+    file mkdir $folder
+    set lines {}
+    dict for {key value} $conditions {
+        lappend lines "$key: '$value'"
+    }
+    writeText [file join $folder conditions.yaml] [join [lsort $lines] \n]\n
+    if {$data ne ""} {
+        writeText [file join $folder [lindex $data 0]_[dict get $conditions N].data] "[lindex $data 1]\n"
+    }
+    if {$figure ne ""} {
+        writeText [file join $folder figure.txt] "$figure\n"
+    }
+    return $folder
+}
+
+lassign [::gangmargin::caceSources $benchesPath $limits $corners] benchData rows
+
+test cace-run-figures {figures come back from a run in each row's unit, with the sweep in signoff's words} -body {
+    set runs [scratch cace-run]
+    caceRun $runs idd 0 {N 0 corner tt} {op "1.18488 2.85875E-05"}
+    caceRun $runs startup 1 {N 1 corner ss_cold tramp 1m} "" "t_start_us = 0.25"
+    lmap figure [::gangmargin::caceFigures [::gangmargin::caceRunFolder $runs] $benchData $rows {idd startup}] {
+        lreplace $figure 2 2 [format %.6g [lindex $figure 2]]
+    }
+} -result {{idd tt 28.5875} {startup {ss_cold tramp=1m} 0.25}}
+
+test cace-run-columns {a data line with a column missing fails} -body {
+    set runs [scratch cace-run-columns]
+    caceRun $runs vref 0 {N 0 corner tt} {op 1.18488}
+    ::gangmargin::caceFigures [::gangmargin::caceRunFolder $runs] $benchData $rows vref
+} -returnCodes error -match glob -result {row vref: *op_0.data: not one line of 2 values (vref, idd_ua)}
+
+test cace-run-garbled {a data value that is not a number fails} -body {
+    set runs [scratch cace-run-garbled]
+    caceRun $runs vref 0 {N 0 corner tt} {op "nan 2.8e-05"}
+    ::gangmargin::caceFigures [::gangmargin::caceRunFolder $runs] $benchData $rows vref
+} -returnCodes error -match glob -result {row vref: *the vref column holds 'nan', not a number}
+
+test cace-run-no-figure {a post row whose script left no figure file fails} -body {
+    set runs [scratch cace-run-no-figure]
+    caceRun $runs tc 0 {N 0 corner tt}
+    ::gangmargin::caceFigures [::gangmargin::caceRunFolder $runs] $benchData $rows tc
+} -returnCodes error -match glob -result {row tc: *figure.txt: no figure file, so the CACE script did not run}
+
+test cace-run-none {a row with no runs fails} -body {
+    set runs [scratch cace-run-none]
+    caceRun $runs vref 0 {N 0 corner tt} {op "1.18 2.8e-05"}
+    ::gangmargin::caceFigures [::gangmargin::caceRunFolder $runs] $benchData $rows psrr_10k
+} -returnCodes error -match glob -result {*psrr_10k: no CACE runs of row psrr_10k}
+
+test cace-run-two {a runs folder with two CACE runs fails} -body {
+    set runs [scratch cace-run-two]
+    file mkdir [file join $runs RUN_a] [file join $runs RUN_b]
+    ::gangmargin::caceRunFolder $runs
+} -returnCodes error -match glob -result {*2 CACE runs, not one*}
+
+puts "cace: signoff's values"
+
+test signoff-values {signoff's values.csv is read with quoted places} -body {
+    set path [file join [scratch signoff-values] values.csv]
+    writeText $path "row,where,value,unit,netlist\nvref,tt,1.18488,V,schematic\nsigma_vref,\"tt, sigma of 40 samples\",0.0086,V,schematic\n"
+    ::gangmargin::signoffFigures $path
+} -result {{vref tt 1.18488} {sigma_vref {tt, sigma of 40 samples} 0.0086}}
+
+test signoff-values-extracted {a row judged on an extracted netlist is refused} -body {
+    set path [file join [scratch signoff-extracted] values.csv]
+    writeText $path "row,where,value,unit,netlist\nvref,tt,1.18488,V,magic\n"
+    ::gangmargin::signoffFigures $path
+} -returnCodes error -match glob -result {*values.csv:2: row vref was judged on the magic netlist, not the schematic}
+
+test signoff-values-garbled {a garbled line of values.csv fails} -body {
+    set path [file join [scratch signoff-garbled] values.csv]
+    writeText $path "row,where,value,unit,netlist\nvref,tt,,V,schematic\n"
+    ::gangmargin::signoffFigures $path
+} -returnCodes error -match glob -result {*values.csv:2: unparsed line 'vref,tt,,V,schematic'}
+
+test signoff-values-missing {a missing values.csv fails} -body {
+    ::gangmargin::signoffFigures [file join $root build tests no_such_values.csv]
+} -returnCodes error -match glob -result {*no_such_values.csv: signoff values missing}
+
+puts "cace: the comparison, each way past each tolerance"
+
+set tolerances [dict get $benchData tolerances]
+
+# Verdict of one CACE figure against one signoff figure of a row
+proc verdict {row cace signoff {where tt}} {
+    set results [::gangmargin::compareFigures [list [list $row $where $cace]] [list [list $row $where $signoff]] \
+        [dict filter $::tolerances key $row]]
+    return [dict get [lindex $results 0] verdict]
+}
+
+foreach {row reference step} {vref 1.18488 0.0005 tc 21.67 0.5 psrr_10k -65.2 0.5 psrr_1m -31.24 0.5} {
+    test compare-$row-inside "a CACE $row just inside its tolerance agrees, above and below signoff" -body {
+        list [verdict $row [expr {$reference + 0.99 * $step}] $reference] [verdict $row [expr {$reference - 0.99 * $step}] $reference]
+    } -result {agrees agrees}
+    test compare-$row-outside "a CACE $row just outside its tolerance differs, above and below signoff" -body {
+        list [verdict $row [expr {$reference + 1.01 * $step}] $reference] [verdict $row [expr {$reference - 1.01 * $step}] $reference]
+    } -result {differs differs}
+}
+
+test compare-startup-relative {start-up agrees within 5 % of signoff's time and differs past it, both ways} -body {
+    list [verdict startup 1.374 1.309 {tt tramp=1u}] [verdict startup 1.244 1.309 {tt tramp=1u}] \
+        [verdict startup 1.376 1.309 {tt tramp=1u}] [verdict startup 1.242 1.309 {tt tramp=1u}]
+} -result {agrees agrees differs differs}
+
+test compare-startup-floor {a start-up time of 0 allows the 0.01 us floor, both ways} -body {
+    list [verdict startup 0.0099 0 {tt tramp=1m}] [verdict startup 0 0.0099 {tt tramp=1m}] \
+        [verdict startup 0.0101 0 {tt tramp=1m}] [verdict startup 0 0.0101 {tt tramp=1m}]
+} -result {agrees agrees differs differs}
+
+test compare-swapped-edge {start-up measured from the start of a 1 ms ramp differs} -body {
+    verdict startup 1000.0 0 {tt tramp=1m}
+} -result differs
+
+test compare-factor-two {a VREF figure off by a factor of 2 differs} -body {
+    verdict vref [expr {2 * 1.18488}] 1.18488
+} -result differs
+
+test compare-sign {a PSRR figure of the other sign differs} -body {
+    verdict psrr_10k 65.2 -65.2
+} -result differs
+
+test compare-missing {a figure that either side lacks fails the comparison} -body {
+    set results [::gangmargin::compareFigures {{vref tt 1.18} {tc ss_hot 21.0}} {{vref tt 1.18} {psrr_10k tt -65.2}} $tolerances]
+    lsort [lmap result $results {list [dict get $result row] [dict get $result verdict]}]
+} -result {{psrr_10k {missing from CACE}} {psrr_1m {missing from both}} {startup {missing from both}} {tc {missing from signoff}} {vref agrees}}
+
+test compare-twice {a figure that CACE gives twice for one place fails} -body {
+    ::gangmargin::compareFigures {{vref tt 1.18} {vref tt 1.19}} {{vref tt 1.18}} $tolerances
+} -returnCodes error -result {CACE gives row vref at tt twice}
+
+test compare-tolerance-garbled {a tolerance that is neither absolute nor relative with a floor fails} -body {
+    ::gangmargin::checkTolerance {relative 0.05} "tolerances.startup"
+} -returnCodes error -match glob -result {tolerances.startup must be 'absolute X' or 'relative X floor Y'*}
+
+puts "cace: the CACE scripts"
+
+# Call a script's postprocess as CACE does, and print what it returns
+proc callScript {path results conditions} {
+    set script {
+import json, sys
+from importlib.machinery import SourceFileLoader
+module = SourceFileLoader("user_script", sys.argv[1]).load_module()
+print(json.dumps(module.postprocess(json.loads(sys.argv[2]), json.loads(sys.argv[3]))))
+}
+    return [run env CACE_ROOT=$::root $::cacePython -c $script $path $results $conditions]
+}
+
+test script-sigma {the sigma script gives the sample standard deviation} -body {
+    lassign [callScript [file join $root cace scripts sigma_vref.py] {{"vref": [1.0, 2.0, 3.0, 4.0]}} {{}}] status output
+    list $status [format %.7f [lindex [regexp -inline {[0-9.]+} [lindex [split $output \n] end]] 0]]
+} -result {0 1.2909944}
+
+test script-sigma-one {the sigma script refuses a single sample} -body {
+    lindex [callScript [file join $root cace scripts sigma_vref.py] {{"vref": [1.0]}} {{}}] 0
+} -result 1
+
+# Folder of the tc bench's files for a straight line of the given box TC, as figures.test writes them
+proc lineFolder {name slope} {
+    set folder [scratch cace-$name]
+    foreach {file start stop step} {cold 25 -40 -5 hot 30 125 5 ref 27 27 1} {
+        set lines {}
+        for {set temp $start} {$step > 0 ? $temp <= $stop : $temp >= $stop} {incr temp $step} {
+            lappend lines [format "% .10e % .10e " $temp [expr {1.2 * (1.0 + $slope * 1e-6 * ($temp - 27.0))}]]
+        }
+        writeText [file join $folder $file.txt] [join $lines \n]\n
+    }
+    return $folder
+}
+
+test script-tc {the tc script hands CACE the tool's box TC in SI units, which the reader rounds up, and keeps the reader's output} -body {
+    set folder [lineFolder script-tc 20.0]
+    lassign [callScript [file join $root cace scripts tc.py] {{}} "{\"simpath\": \"$folder\"}"] status output
+    list $status [lindex [split $output \n] end] [lindex [split [string trim [readText [file join $folder figure.txt]]] \n] end]
+} -result {0 {{"tc_ppm": [2.001e-05]}} {tc_ppm = 20.01}}
+
+test script-tc-failed {the tc script fails where the reader fails} -body {
+    set folder [scratch cace-script-tc-failed]
+    lindex [callScript [file join $root cace scripts tc.py] {{}} "{\"simpath\": \"$folder\"}"] 0
+} -result 1
+
+cleanupTests

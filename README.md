@@ -28,10 +28,13 @@ On a fresh machine, two commands are all you need. Each one installs the Debian 
 | `make size` | sizes the core from `design/bgr.spec.tcl` and writes `design/sizes.tcl` and the schematics (`gangmargin size`) |
 | `make size-check` | sizes the core into `build/size` and fails unless the committed sizes and schematics are what the sizer writes |
 | `make reports` | runs the 40-sample op bench on the committed schematic, then `make size-check` with its values, and copies `size.md` and `sizing.md` into `doc/reports` |
+| `make cace-files` | writes the plain decks under `benches/` and the CACE datasheet and testbenches under `cace/` from `design/bgr.benches.tcl` (`gangmargin cace`) |
+| `make cace-check` | runs the CACE datasheet at tt on the schematic and holds its figures to signoff's |
+| `make cace` | runs the whole CACE datasheet at the six signoff corners, then signoff's four benches on the same corners, and writes `doc/reports/cace.md` |
 
 Both commands set `PDK=ihp-sg13g2` for their own runs, whatever your shell has.
 
-The continuous integration script `.ci/run` runs `make test`, builds everything, runs `make size-check` and `make margins`, runs `signoff run signoff/bgr.toml` whole and prints `signoff/pending`. It passes with an empty HOME, because xschem is given a home of its own under `build/`.
+The continuous integration script `.ci/run` runs `make test`, builds everything, runs `make size-check`, `make margins` and `make cace-check`, runs `signoff run signoff/bgr.toml` whole and prints `signoff/pending`. It passes with an empty HOME, because xschem and CACE are given a home of their own under `build/`. `make test` also installs CACE into `build/cace-venv` when it is missing (see CACE datasheet below).
 
 | Run of `.ci/run` on a clean clone at 66afbf3 | Wall time | of which `make size-check` (919 ngspice runs) | of which `make margins` (271 ngspice runs) | of which the spec check of signoff |
 |---|---|---|---|---|
@@ -86,7 +89,7 @@ Its W, L and finger counts, and the unit counts of its arrays, are written by `g
 
 ## Core benches
 
-signoff judges the core by five benches, each run at the six signoff corners. Until bgr_core is laid out, the item ROW/schematic holds its schematic to each row, and the row itself stays on `signoff/pending` for the missing layout. `make benches` runs them all on the schematic, and `signoff sim signoff/bgr.toml BENCH --schematic` runs one.
+signoff judges the core by five benches, each run at the six signoff corners. The four decks are written by `gangmargin cace` from the bench description `design/bgr.benches.tcl`, together with their CACE testbenches (see CACE datasheet below), so edit the description and run `make cace-files` rather than editing a deck. Until bgr_core is laid out, the item ROW/schematic holds its schematic to each row, and the row itself stays on `signoff/pending` for the missing layout. `make benches` runs them all on the schematic, and `signoff sim signoff/bgr.toml BENCH --schematic` runs one.
 
 | Bench | Deck | Stimulus and analysis | Figures |
 |---|---|---|---|
@@ -112,6 +115,66 @@ Note that the `.op` of a core without its start-up circuit still lands on the st
 | psrr_1m (stretch) | at most -30 dB | -31.24 dB | ss_hot |
 
 The figures are from `signoff run signoff/bgr.toml` in the CI run at 1e6a655 on 8 cores. `doc/reports/core_benches.md` gives every corner, the start-up overshoot and supply, and the second check of each kind of figure: the op bench's VREF against the bandgap equation worked by hand, its supply current against the sum of the PMOS currents, the TC against separate op runs, and the PSRR at 10 kHz against a transient.
+
+## CACE datasheet
+
+`cace/bgr_core.yaml` is a CACE datasheet of the core, for a designer who characterises the block with CACE on the IHP open PDK. It holds every row of the specification with its limit, unit and stretch flag, and the six signoff corners as the condition `corner`. Like the plain decks, it is written by `gangmargin cace` (`make cace-files`) and never edited by hand, and test `cace-written` fails if a committed file differs from what the writer gives. The writer reads `signoff/bgr.limits.toml`, `design/corners.tcl` and `design/bgr.benches.tcl`, and refuses a missing or garbled limits file, a row whose figure names a bench that the description neither holds nor lists apart, and a signoff corner that the corner set lacks, naming the file and key.
+
+| File | Contents |
+|---|---|
+| `design/bgr.benches.tcl` | each bench once: its title, sources, netlist lines, control lines and figures, and the tolerances of the comparison |
+| `benches/*.sp` | the plain decks that signoff runs |
+| `cace/templates/*.sch` | the xschem testbenches for CACE, each with bgr_core placed by its symbol, the sources and a code block |
+| `cace/corners/*.spice` | one include file for each signoff corner, with nominal or mismatch models, the temperature and `vdd` |
+| `cace/scripts/*.py` | the scripts by which CACE takes the tc and startup figures from `gangmargin figure`, and the sigma of VREF |
+| `cace/requirements.txt` | CACE and its dependencies at fixed versions |
+
+The two forms of a bench carry the same sources, netlist lines and control lines. The CACE form adds its CACE placeholders, the include lines of the cell and the corner, the seed, and one line that writes the figures to the run's data file. The plain deck prints each figure as `name = number` for signoff, which supplies the models and the cell itself. Tests `cace-forms-op`, `-tc`, `-psrr` and `-startup` netlist each CACE testbench with xschem as CACE does and fail if it differs from the deck in any other line.
+
+CACE is version 2.13.0 from PyPI. `make cace-install` (and `make test`) puts it into `build/cace-venv`, and you can then run the datasheet by hand from the project's root:
+
+```
+make cace-install
+mkdir -p build/home/.xschem
+HOME=$PWD/build/home PDK_ROOT=/opt/pdk build/cace-venv/bin/cace cace/bgr_core.yaml --source schematic
+```
+
+CACE exits with 2 when a row misses its limit, which is the case while sigma_vref stays at 8.60 mV, and the make targets pass on that code. Any other non-zero code, such as an error in a run or a script, fails them.
+
+A few of CACE's features do not fit this block as they stand, so the datasheet uses the nearest one that does.
+
+- CACE 2.13.0 fills in placeholders only in xschem templates (a `.spice` template stops with "TODO: Implement substitution for spice templates"), so every CACE testbench is a schematic.
+- CACE runs every combination of its conditions, and the six signoff corners are not a grid. The corner is therefore one condition, and each of its values names an include file with that corner's libraries, temperature and supply.
+- CACE's limits know a minimum, maximum, median and mean, but no sigma. The sigma_vref row runs the op testbench at seeds 1 to 40 with the kit's mismatch sections and takes the sample standard deviation in a script. Its 8.603 mV is signoff's 8.60 mV, because the seeds and samples are the same.
+- CACE scales a limit by its unit's prefix (80 uA is 8e-5), so each testbench hands CACE its figures in SI units.
+- CACE marks a stretch limit that may not fail as a pass even when it is missed, so every limit fails in CACE, and a stretch row is flagged with `stretch: true` and in its description.
+
+Four rows have no CACE testbench. CACE does not read the datasheet's key `rows_outside_cace`, which holds them with their limits and reasons.
+
+| Row | Figure | Why |
+|---|---|---|
+| margin | margin.min_margin_mv | a command, `gangmargin margins`, that reads every device at each corner |
+| iout | dist.iout_ua | the dist bench is not built, because bias_dist has no schematic |
+| iout_mc | dist.iout_ua | the dist bench is not built, because bias_dist has no schematic |
+| area | bgr_top.area_um2 | a layout figure, and bgr_top has no layout |
+
+`make cace-check`, in every CI run, writes a short form of the datasheet at tt into `build/cace/tt`, runs it on the schematic, runs `signoff sim signoff/bgr.toml op tc psrr startup --schematic --corner tt`, and compares the two with `gangmargin cace-compare`. A figure fails if it lies further from signoff's than its tolerance, or if either side lacks it. CACE's summaries round to three decimals, so the comparison reads the values that CACE collected from its run folders.
+
+| Row | Tolerance |
+|---|---|
+| vref | 0.5 mV |
+| tc | 0.5 ppm/C |
+| psrr_10k, psrr_1m | 0.5 dB |
+| startup | 5 % of signoff's time, and at least 0.01 us |
+
+`make cace` runs the whole datasheet at the six corners, with its plots, into `build/cace/all`, then runs signoff's four benches on the same corners, compares all of them and writes `doc/reports/cace.md`. All 31 figures agree with signoff's, within 4e-5 dB and otherwise exactly. The table gives the wall time of both runs on 8 cores from one sitting (`make cace` at CACE_COMMIT).
+
+| Run, 8 cores | Wall time |
+|---|---|
+| CACE, `cace cace/bgr_core.yaml --source schematic` (7 rows, 77 ngspice runs) | CACE_SECONDS s |
+| `signoff sim signoff/bgr.toml op tc psrr startup --schematic` (4 benches, 70 ngspice runs) | SIGNOFF_SECONDS s |
+
+CACE runs more: the op testbench serves the vref, idd and sigma_vref rows, and the psrr testbench both psrr rows, each as a parameter of its own.
 
 ## Sizing
 
@@ -229,7 +292,7 @@ The signoff bench `stability` runs the same command on `$SIGNOFF_NETLIST` at eac
 
 ## Tests
 
-The tests are tcltest files in `tests/`, run by `tests/all.tcl`. Test inputs of the project's own are in `tests/cases`, and planted faults are patches in `tests/faults`, applied to a copy of the project by the tests or by signoff. The fault `reader_best` makes the reader keep the largest margin, and signoff checks that `tests/margins.test` catches it. The fault `cc_best` makes CC sizing keep the best corner of each candidate, and `tests/stability.test` catches it. The patch `no_body_effect` takes body effect out of the hand formulas, and `tests/sizer.test` checks that the stack check then fails on the tail node. The patch `dead_core` takes the start-up circuit out of the core's schematic, and `tests/benches.test` checks that the startup bench then has no figure at ss_cold with either ramp. Each test builds its own files under `build/tests`.
+The tests are tcltest files in `tests/`, run by `tests/all.tcl`. Test inputs of the project's own are in `tests/cases`, and planted faults are patches in `tests/faults`, applied to a copy of the project by the tests or by signoff. The fault `reader_best` makes the reader keep the largest margin, and signoff checks that `tests/margins.test` catches it. The fault `cc_best` makes CC sizing keep the best corner of each candidate, and `tests/stability.test` catches it. The fault `compare_loose` doubles the absolute tolerances of the CACE comparison, and `tests/cace.test` catches it. The patch `no_body_effect` takes body effect out of the hand formulas, and `tests/sizer.test` checks that the stack check then fails on the tail node. The patch `dead_core` takes the start-up circuit out of the core's schematic, and `tests/benches.test` checks that the startup bench then has no figure at ss_cold with either ramp. Each test builds its own files under `build/tests`.
 
 | File | What it holds |
 |---|---|
@@ -246,6 +309,7 @@ The tests are tcltest files in `tests/`, run by `tests/all.tcl`. Test inputs of 
 | tests/figures.test | the tc and startup readers and the sine amplitude on synthetic inputs worked by hand, just inside and just past 40 ppm/C, both orders of approach, missing, garbled and short inputs, and the `figure` command |
 | tests/benches.test | the op, tc, psrr and startup decks run as signoff assembles them, each against a hand calculation or a second simulation, and the core without its start-up circuit |
 | tests/mirror.test | the cascoded NMOS mirror sized and read at two corners, the simulated top of its current-driven branch against a deck of two diodes, and each topology or specification that names a device, group, drive or bandgap role wrongly |
+| tests/cace.test | the writer against the committed files and on each bad limits, corner or bench file, the limits reader, the two forms of each bench, the datasheet through CACE's own loader, the run reader, the comparison just inside and just outside each tolerance in both orders, and the CACE scripts |
 | tests/study.test | the box TC against a hand calculation and on bad sweeps, the zero-TC fit on a synthetic core (just inside and just past 40 ppm/C, the worst corner in both orders), the unit chains of every core resistor with a planted long unit, the lift slopes against the lift study, the budget terms and the kit's mismatch constants |
 
 ## Repository
@@ -253,11 +317,12 @@ The tests are tcltest files in `tests/`, run by `tests/all.tcl`. Test inputs of 
 | Folder | Contents |
 |---|---|
 | gangmargin/ | the tool, `bin/gangmargin` and `lib/*.tcl` |
-| design/ | specification, generated sizes, corner set, topology, and studies of the plan (`design/studies`) |
-| xschem/ | schematics and symbols |
+| design/ | specification, generated sizes, corner set, topology, bench description, and studies of the plan (`design/studies`) |
+| xschem/ | schematics, symbols and the project's `xschemrc` |
 | layout/ | KLayout generators |
 | rules/ | the project's own layout rules |
-| benches/ | ngspice decks that signoff runs |
+| benches/ | ngspice decks that signoff runs, written by `gangmargin cace`, and the hand-written hbt deck |
+| cace/ | the CACE datasheet, its xschem testbenches, corner files and scripts, written by `gangmargin cace` |
 | signoff/ | `bgr.toml`, the locked `bgr.limits.toml`, `pending` |
 | doc/ | design review and reports |
 | tests/ | tcltest files, cases, fixtures and fault patches |
