@@ -167,12 +167,12 @@ Four rows have no CACE testbench. CACE does not read the datasheet's key `rows_o
 | psrr_10k, psrr_1m | 0.5 dB |
 | startup | 5 % of signoff's time, and at least 0.01 us |
 
-`make cace` runs the whole datasheet at the six corners, with its plots, into `build/cace/all`, then runs signoff's four benches on the same corners, compares all of them and writes `doc/reports/cace.md`. All 31 figures agree with signoff's, within 4e-5 dB and otherwise exactly. The table gives the wall time of both runs on 8 cores from one sitting (`make cace` at CACE_COMMIT).
+`make cace` runs the whole datasheet at the six corners, with its plots, into `build/cace/all`, then runs signoff's four benches on the same corners, compares all of them and writes `doc/reports/cace.md`. All 31 figures agree with signoff's, within 4e-5 dB and otherwise exactly. The table gives the wall time of both runs on 8 cores from one sitting (`make cace` at b027f09, in `doc/reports/cace.md`).
 
 | Run, 8 cores | Wall time |
 |---|---|
-| CACE, `cace cace/bgr_core.yaml --source schematic` (7 rows, 77 ngspice runs) | CACE_SECONDS s |
-| `signoff sim signoff/bgr.toml op tc psrr startup --schematic` (4 benches, 70 ngspice runs) | SIGNOFF_SECONDS s |
+| CACE, `cace cace/bgr_core.yaml --source schematic` (7 rows, 77 ngspice runs) | 37 s |
+| `signoff sim signoff/bgr.toml op tc psrr startup --schematic` (4 benches, 70 ngspice runs) | 35 s |
 
 CACE runs more: the op testbench serves the vref, idd and sigma_vref rows, and the psrr testbench both psrr rows, each as a parameter of its own.
 

@@ -1,7 +1,7 @@
 # CACE datasheet of bgr_core
 
-CACE ran the datasheet `cace/bgr_core.yaml` on the schematic of bgr_core at the signoff corners (tt, ss_cold, ss_hot, ff_cold, ff_hot, ss_hot_bcs). The run was `make cace` at commit 8cd3107-dirty, with CACE 2.13.0 from PyPI.
-CACE took 45 s of wall time, and `signoff sim signoff/bgr.toml op tc psrr startup --schematic` took 39 s on the same corners, on 8 cores.
+CACE ran the datasheet `cace/bgr_core.yaml` on the schematic of bgr_core at the signoff corners (tt, ss_cold, ss_hot, ff_cold, ff_hot, ss_hot_bcs). The run was `make cace` at commit b027f09, with CACE 2.13.0 from PyPI.
+CACE took 37 s of wall time, and `signoff sim signoff/bgr.toml op tc psrr startup --schematic` took 35 s on the same corners, on 8 cores.
 
 Each figure below is the one that CACE judged, in the unit of its row. A row with samples gives the statistic over its samples at its corner, rounded as CACE's own summary rounds it.
 
