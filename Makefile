@@ -128,10 +128,13 @@ SIGNOFF_CACE_VALUES := build/signoff/bgr.sim.op+tc+psrr+startup/spec/values.csv
 # Short form for CI: the datasheet at tt, and its figures against signoff's on the same schematic
 CACE_TT := build/cace/tt
 cace-check: $(CACE) build/netlist/bgr_core.spice
+	@mkdir -p $(CACE_TT)
+	@date +%s > $(CACE_TT)/start
 	tclsh gangmargin/bin/gangmargin cace -corner tt -datasheet $(CACE_TT)/bgr_core.yaml -build $(CACE_TT)
 	$(call run_cace,$(CACE_TT)/bgr_core.yaml,$(CACE_TT)/runs,--no-plot)
 	signoff sim signoff/bgr.toml op tc psrr startup --schematic --corner tt
 	tclsh gangmargin/bin/gangmargin cace-compare -runs $(CACE_TT)/runs -values $(SIGNOFF_CACE_VALUES) -out $(CACE_TT)/compare.md
+	@echo "cace-check: took $$(( $$(date +%s) - $$(cat $(CACE_TT)/start) )) s"
 
 # Whole datasheet at the six signoff corners, timed beside signoff sim on the same corners, with its summary in
 # doc/reports/cace.md. Plots and runs stay under build/cace/all.

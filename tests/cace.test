@@ -158,6 +158,12 @@ test limits-array-open {an array left open on its line fails} -body {
     ::gangmargin::readLimits $path
 } -returnCodes error -match glob -result {*open.toml:2: key 'corners': array not closed on its line}
 
+test limits-inline-commas {inline table items without commas fail} -body {
+    set path [file join [scratch limits-commas] commas.toml]
+    writeText $path "\[\[spec\]\]\nat = {tramp = \"1u\" vdd = 1.08}\n"
+    ::gangmargin::readLimits $path
+} -returnCodes error -match glob -result {*commas.toml:2: key 'at': inline table items must be parted by commas}
+
 test limits-table {a plain table, which the limits file does not use, fails} -body {
     set path [file join [scratch limits-table] table.toml]
     writeText $path "\[limits\]\nmax = 1\n"
@@ -204,7 +210,11 @@ set fills [dict create DUT_path [file join $root build netlist bgr_core.spice] t
 set benchData [::gangmargin::readBenches $benchesPath]
 set caceNetlists {}
 foreach name [dict keys [dict get $benchData benches]] {
-    dict set caceNetlists $name [caceNetlist $name $fills]
+    # Keep a netlisting error as the netlist, so that the tests of that bench fail and the rest still run
+    if {[catch {caceNetlist $name $fills} netlist]} {
+        puts "cace: $netlist"
+    }
+    dict set caceNetlists $name $netlist
 }
 
 foreach name [dict keys [dict get $benchData benches]] {

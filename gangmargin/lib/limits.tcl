@@ -103,47 +103,39 @@ proc ::gangmargin::tomlValue {text} {
         error "string not closed"
     }
 
-    # Read an array
-    if {$first eq "\["} {
-        set values {}
+    # Read an array or an inline table, whose items are parted by commas
+    if {$first in [list "\[" "\{"]} {
+        set table [expr {$first eq "\{"}]
+        set close [expr {$table ? "\}" : "\]"}]
+        set noun [expr {$table ? "inline table" : "array"}]
+        set items {}
         set rest [string trimleft [string range $text 1 end]]
-        while {[string index $rest 0] ne "\]"} {
+        while {[string index $rest 0] ne $close} {
             if {$rest eq ""} {
-                error "array not closed on its line"
+                error "$noun not closed on its line"
+            }
+            if {$table} {
+                if {![regexp {^([A-Za-z_][\w-]*)\s*=\s*(.*)$} $rest -> key rest]} {
+                    error "inline table entry '$rest' is not key = value"
+                }
+                if {[dict exists $items $key]} {
+                    error "inline table key '$key' is given twice"
+                }
             }
             lassign [tomlValue $rest] value rest
-            lappend values $value
+            if {$table} {
+                dict set items $key $value
+            } else {
+                lappend items $value
+            }
             set rest [string trimleft $rest]
             if {[string index $rest 0] eq ","} {
                 set rest [string trimleft [string range $rest 1 end]]
-            } elseif {[string index $rest 0] ne "\]"} {
-                error "array items must be parted by commas"
+            } elseif {[string index $rest 0] ne $close} {
+                error "$noun items must be parted by commas"
             }
         }
-        return [list $values [string range $rest 1 end]]
-    }
-
-    # Read an inline table
-    if {$first eq "\{"} {
-        set table {}
-        set rest [string trimleft [string range $text 1 end]]
-        while {[string index $rest 0] ne "\}"} {
-            if {![regexp {^([A-Za-z_][\w-]*)\s*=\s*(.*)$} $rest -> key rest]} {
-                error "inline table entry '$rest' is not key = value"
-            }
-            if {[dict exists $table $key]} {
-                error "inline table key '$key' is given twice"
-            }
-            lassign [tomlValue $rest] value rest
-            dict set table $key $value
-            set rest [string trimleft $rest]
-            if {[string index $rest 0] eq ","} {
-                set rest [string trimleft [string range $rest 1 end]]
-            } elseif {[string index $rest 0] ne "\}"} {
-                error "inline table entries must be parted by commas"
-            }
-        }
-        return [list $table [string range $rest 1 end]]
+        return [list $items [string range $rest 1 end]]
     }
 
     # Read a boolean or a number
