@@ -622,6 +622,65 @@ proc ::gangmargin::rowDescription {row} {
     return $text
 }
 
+# Datasheet lines of one CACE row at the kept corners
+proc ::gangmargin::parameterLines {row benches kept names} {
+    set name [dict get $row name]
+    set benchName [dict get $row bench]
+    set bench [dict get $benches benches $benchName]
+    set result [dict get $row result]
+    set lines [list "  $name:" "    display: [yamlString $name]" "    description: [yamlString [rowDescription $row]]"]
+
+    # Write the limits on the figure, or on the statistic that a script computes
+    lappend lines "    spec:"
+    set statistic [expr {[dict exists $row statistic] ? [dict get $row statistic] : ""}]
+    lappend lines {*}[specLines $row [expr {$statistic ne "" ? $name : $result}] 6]
+
+    # Write the testbench, what its data file holds, and the scripts
+    lappend lines "    tool:" "      ngspice:" "        template: $benchName.sch" "        format: ascii" \
+        "        suffix: .data" "        variables: [yamlList [printedFigures $bench]]"
+    if {[dict exists $row samples]} {
+        lappend lines "        collate: seed"
+    }
+    set posts [lmap {figure entry} [dict get $bench figures] {expr {[lindex $entry 0] eq "post" ? $figure : [continue]}}]
+    if {$statistic ne ""} {
+        lappend lines "        script: $name.py" "        script_variables: \[$name\]"
+    } elseif {[llength $posts]} {
+        lappend lines "        script: [lindex [dict get $bench figures [lindex $posts 0]] 1].py" \
+            "        script_variables: [yamlList $posts]"
+    }
+
+    # Write the conditions that differ from the defaults
+    lappend lines "    conditions:"
+    if {$kept ne $names} {
+        lappend lines "      corner:" "        enumerate: [yamlList $kept]"
+    }
+    if {[dict exists $row samples]} {
+        set seeds {}
+        for {set seed 1} {$seed <= [dict get $row samples]} {incr seed} {
+            lappend seeds $seed
+        }
+        lappend lines "      models:" "        enumerate: \[mismatch\]" "      seed:" "        enumerate: [yamlList $seeds]"
+    }
+    if {[dict exists $row at]} {
+        dict for {key values} [dict get $row at] {
+            lappend lines "      $key:" "        display: $key" "        enumerate: [yamlList $values 1]"
+        }
+    }
+    if {[lindex $lines end] eq "    conditions:"} {
+        set lines [lreplace $lines end end "    conditions: {}"]
+    }
+
+    # Plot the samples as a histogram, or the figure against the corner
+    #   CACE plots the SI values that it holds, so the axis takes the SI unit.
+    set plotted [list "    variables:" "      $result:" "        display: $result" "        unit: [yamlString [siUnit [dict get $row unit]]]"]
+    if {[dict exists $row samples]} {
+        lappend lines {*}$plotted "    plot:" "      ${name}_samples:" "        type: histogram" "        xaxis: $result"
+    } elseif {[llength $kept] > 1} {
+        lappend lines {*}$plotted "    plot:" "      ${name}_corners:" "        type: xyplot" "        xaxis: corner" "        yaxis: $result"
+    }
+    return $lines
+}
+
 # CACE datasheet text
 proc ::gangmargin::datasheetText {benches rows corners typical sources rootPath casePath buildPath} {
     set cell [dict get $benches cell]
@@ -668,61 +727,7 @@ proc ::gangmargin::datasheetText {benches rows corners typical sources rootPath 
             lappend lines "  # $name is left out, because none of its corners ([join $rowNames {, }]) is in this form" ""
             continue
         }
-        set benchName [dict get $row bench]
-        set bench [dict get $benches benches $benchName]
-        set result [dict get $row result]
-        set how [dict get $bench figures $result]
-        lappend lines "  $name:" "    display: [yamlString $name]" "    description: [yamlString [rowDescription $row]]"
-
-        # Write the limits on the figure, or on the statistic that a script computes
-        lappend lines "    spec:"
-        set statistic [expr {[dict exists $row statistic] ? [dict get $row statistic] : ""}]
-        lappend lines {*}[specLines $row [expr {$statistic ne "" ? $name : $result}] 6]
-
-        # Write the testbench, what its data file holds, and the scripts
-        lappend lines "    tool:" "      ngspice:" "        template: $benchName.sch" "        format: ascii" \
-            "        suffix: .data" "        variables: [yamlList [printedFigures $bench]]"
-        if {[dict exists $row samples]} {
-            lappend lines "        collate: seed"
-        }
-        set posts [lmap {figure entry} [dict get $bench figures] {expr {[lindex $entry 0] eq "post" ? $figure : [continue]}}]
-        if {$statistic ne ""} {
-            lappend lines "        script: $name.py" "        script_variables: \[$name\]"
-        } elseif {[llength $posts]} {
-            lappend lines "        script: [lindex [dict get $bench figures [lindex $posts 0]] 1].py" \
-                "        script_variables: [yamlList $posts]"
-        }
-
-        # Write the conditions that differ from the defaults
-        lappend lines "    conditions:"
-        if {$kept ne $names} {
-            lappend lines "      corner:" "        enumerate: [yamlList $kept]"
-        }
-        if {[dict exists $row samples]} {
-            set seeds {}
-            for {set seed 1} {$seed <= [dict get $row samples]} {incr seed} {
-                lappend seeds $seed
-            }
-            lappend lines "      models:" "        enumerate: \[mismatch\]" "      seed:" "        enumerate: [yamlList $seeds]"
-        }
-        if {[dict exists $row at]} {
-            dict for {key values} [dict get $row at] {
-                lappend lines "      $key:" "        display: $key" "        enumerate: [yamlList $values 1]"
-            }
-        }
-        if {[lindex $lines end] eq "    conditions:"} {
-            set lines [lreplace $lines end end "    conditions: {}"]
-        }
-
-        # Plot the samples as a histogram, or the figure against the corner
-        #   CACE plots the SI values that it holds, so the axis takes the SI unit.
-        set plotted [list "    variables:" "      $result:" "        display: $result" "        unit: [yamlString [siUnit [dict get $row unit]]]"]
-        if {[dict exists $row samples]} {
-            lappend lines {*}$plotted "    plot:" "      ${name}_samples:" "        type: histogram" "        xaxis: $result"
-        } elseif {[llength $kept] > 1} {
-            lappend lines {*}$plotted "    plot:" "      ${name}_corners:" "        type: xyplot" "        xaxis: corner" "        yaxis: $result"
-        }
-        lappend lines ""
+        lappend lines {*}[parameterLines $row $benches $kept $names] ""
     }
 
     # List the rows that CACE does not run
