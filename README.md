@@ -36,12 +36,12 @@ Both commands set `PDK=ihp-sg13g2` for their own runs, whatever your shell has.
 
 The continuous integration script `.ci/run` runs `make test`, builds everything, runs `make size-check`, `make margins` and `make cace-check`, runs `signoff run signoff/bgr.toml` whole and prints `signoff/pending`. It passes with an empty HOME, because xschem and CACE are given a home of their own under `build/`. `make test` also installs CACE into `build/cace-venv` when it is missing (see CACE datasheet below).
 
-| Run of `.ci/run` on a clean clone at 66afbf3 | Wall time | of which `make size-check` (919 ngspice runs) | of which `make margins` (271 ngspice runs) | of which the spec check of signoff |
-|---|---|---|---|---|
-| 8 cores | 886 s | 420.0 s, 8 runs at a time | 140.0 s, 8 runs at a time | 47 s |
-| `taskset -c 0,1` | 1337 s | 694.6 s, 2 runs at a time | 205.0 s, 2 runs at a time | 151 s |
+| Run of `.ci/run` on a clean clone at 8af8455 | Wall time | of which `make size-check` (919 ngspice runs) | of which `make margins` (271 ngspice runs) | of which `make cace-check` | of which the spec check of signoff |
+|---|---|---|---|---|---|
+| 8 cores | 689 s | 289.1 s, 8 runs at a time | 108.2 s, 8 runs at a time | 44 s | 34 s |
+| `taskset -c 0,1` | 1258 s | 592.3 s, 2 runs at a time | 204.1 s, 2 runs at a time | 84 s | 140 s |
 
-Both were measured on this machine with an empty HOME, the two-core run after the eight-core one, with nothing else of this checkout running. At 1e6a655, before the op decks saved only the nodes they print, the same runs took 895 s and 1850 s, with 163.6 s and 333.7 s for `make margins`. The two-core run gained more than the eight-core one, and this was not looked into further. No layout fault is in the flow yet, so both must be measured again when the first one lands.
+Both were measured on this machine with an empty HOME, the two-core run after the eight-core one, with nothing else of this checkout running. At 66afbf3, before `make cace-check` and the third fault, the same runs took 886 s and 1337 s, with 420.0 s and 694.6 s for `make size-check`. The sizer ran the same 919 runs at both commits, and the gap was not looked into further. No layout fault is in the flow yet, so both must be measured again when the first one lands.
 
 ## hbt_array
 
@@ -216,7 +216,7 @@ Each branch of the topology is cut into stacks at the nodes that rails or follow
 | -jobs | number of cores | ngspice runs at a time, each on one thread |
 | -samples | none | values.csv of a 40-sample `signoff sim ... op` run of the same core, for the budget's comparison |
 
-The sizing run of `make size-check` in the CI runs above took 420.0 s on 8 cores and 694.6 s on 2 cores, with 919 ngspice runs: 271 device sweeps, one resistor mismatch run, 45 temperature sweeps, 60 loop-gain and closed-loop runs, 271 op runs of the sized core and 271 area-scaling runs. The last line is `size_misses = N`. The report `sizing.md` holds the repair options, the mismatch budget with its candidates and its comparison with a 40-sample run, the plan of hbt_array at the chosen count, the fit with the nine corner pairs, the phase margin of every CC side and the margins of the sized core, and `doc/reports/sizing.md` is the committed copy from `make reports`. The report `size.md` holds the device models at the sizing corner, the lift and bias search, the sizes, the least spares and largest errors at every corner, the stacks in full at the sizing corner, the density spread of each group and the largest area-scaling shift of each device. `stacks.csv` holds every stack at every corner. The report of the committed sizes is `doc/reports/size.md`.
+The sizing run of `make size-check` in the CI runs above took 289.1 s on 8 cores and 592.3 s on 2 cores, with 919 ngspice runs: 271 device sweeps, one resistor mismatch run, 45 temperature sweeps, 60 loop-gain and closed-loop runs, 271 op runs of the sized core and 271 area-scaling runs. The last line is `size_misses = N`. The report `sizing.md` holds the repair options, the mismatch budget with its candidates and its comparison with a 40-sample run, the plan of hbt_array at the chosen count, the fit with the nine corner pairs, the phase margin of every CC side and the margins of the sized core, and `doc/reports/sizing.md` is the committed copy from `make reports`. The report `size.md` holds the device models at the sizing corner, the lift and bias search, the sizes, the least spares and largest errors at every corner, the stacks in full at the sizing corner, the density spread of each group and the largest area-scaling shift of each device. `stacks.csv` holds every stack at every corner. The report of the committed sizes is `doc/reports/size.md`.
 
 ### Describing a circuit
 
