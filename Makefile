@@ -147,7 +147,7 @@ cace: $(CACE) build/netlist/bgr_core.spice
 	signoff sim signoff/bgr.toml op tc psrr startup --schematic
 	@date +%s > $(CACE_ALL)/signoff.end
 	tclsh gangmargin/bin/gangmargin cace-compare -runs $(CACE_ALL)/runs -values $(SIGNOFF_CACE_VALUES) -out $(CACE_ALL)/compare.md
-	tclsh gangmargin/bin/gangmargin cace-report -runs $(CACE_ALL)/runs -compare $(CACE_ALL)/compare.md \
+	tclsh gangmargin/bin/gangmargin cace-report -runs $(CACE_ALL)/runs -values $(SIGNOFF_CACE_VALUES) \
 		-seconds "$$(( $$(cat $(CACE_ALL)/cace.end) - $$(cat $(CACE_ALL)/cace.start) )) $$(( $$(cat $(CACE_ALL)/signoff.end) - $$(cat $(CACE_ALL)/cace.end) ))" \
 		-out doc/reports/cace.md
 

@@ -83,7 +83,7 @@ parameters:
         format: ascii
         suffix: .data
         variables: []
-        script: tc.py
+        script: figure.py
         script_variables: [tc_ppm]
     conditions: {}
     variables:
@@ -163,7 +163,7 @@ parameters:
         format: ascii
         suffix: .data
         variables: []
-        script: startup.py
+        script: figure.py
         script_variables: [t_start_us]
     conditions:
       tramp:

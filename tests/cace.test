@@ -457,15 +457,21 @@ proc lineFolder {name slope} {
     return $folder
 }
 
-test script-tc {the tc script hands CACE the tool's box TC in SI units, which the reader rounds up, and keeps the reader's output} -body {
+test script-tc {the post script hands CACE the tool's box TC in SI units, which the reader rounds up, and keeps the reader's output} -body {
     set folder [lineFolder script-tc 20.0]
-    lassign [callScript [file join $root cace scripts tc.py] {{}} "{\"simpath\": \"$folder\"}"] status output
+    lassign [callScript [file join $root cace scripts figure.py] {{}} "{\"filename\": \"tc\", \"simpath\": \"$folder\"}"] status output
     list $status [lindex [split $output \n] end] [lindex [split [string trim [readText [file join $folder figure.txt]]] \n] end]
 } -result {0 {{"tc_ppm": [2.001e-05]}} {tc_ppm = 20.01}}
 
-test script-tc-failed {the tc script fails where the reader fails} -body {
+test script-tc-failed {the post script fails where the reader fails} -body {
     set folder [scratch cace-script-tc-failed]
-    lindex [callScript [file join $root cace scripts tc.py] {{}} "{\"simpath\": \"$folder\"}"] 0
+    lindex [callScript [file join $root cace scripts figure.py] {{}} "{\"filename\": \"tc\", \"simpath\": \"$folder\"}"] 0
 } -result 1
+
+test script-bench-unknown {the post script refuses a bench that it has no figures for} -body {
+    set folder [lineFolder script-bench-unknown 20.0]
+    lassign [callScript [file join $root cace scripts figure.py] {{}} "{\"filename\": \"op\", \"simpath\": \"$folder\"}"] status output
+    list $status [string match "*no post figures for the bench op*" $output]
+} -result {1 1}
 
 cleanupTests

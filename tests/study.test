@@ -2,7 +2,7 @@
 package require tcltest 2.5
 namespace import ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] common.tcl]
-foreach library {dictfile corners topology netlist oppoint ekv stacks spec schematic sizer tcfit budget study} {
+foreach library {dictfile corners topology netlist oppoint ekv stacks spec schematic sizer tcfit budget limits study} {
     source [file join $::root gangmargin lib $library.tcl]
 }
 

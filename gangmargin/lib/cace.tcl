@@ -524,36 +524,52 @@ res [dict get $corner res], cap [dict get $corner cap], [dict get $corner vdd] V
     return "[join $lines \n]\n"
 }
 
-# CACE script that runs the tool's own figure reader on the run's folder
-proc ::gangmargin::postScriptText {kind scales benchesPath} {
-    set entries [lmap {figure scale} $scales {format {"%s": %s} $figure $scale}]
-    return [string map [list @KIND@ $kind @FIGURES@ [join $entries {, }] @SOURCE@ $benchesPath] {# CACE post-processing of the @KIND@ bench
-# Written by gangmargin cace from @SOURCE@. It runs gangmargin figure @KIND@ on the run folder, as signoff's
-# post script does, and hands CACE each figure in SI units.
+# CACE script that runs the tool's own figure reader on a run's folder
+#   posts maps each bench to its post kinds, and each kind to its figures and their scales to SI. CACE
+#   passes the testbench's name, which is the bench's, as the condition filename.
+proc ::gangmargin::postScriptText {posts benchesPath} {
+    set entries {}
+    dict for {bench kinds} $posts {
+        set kindEntries {}
+        dict for {kind scales} $kinds {
+            set figures [lmap {figure scale} $scales {format {"%s": %s} $figure $scale}]
+            lappend kindEntries [format {"%s": {%s}} $kind [join $figures {, }]]
+        }
+        lappend entries [format {    "%s": {%s},} $bench [join $kindEntries {, }]]
+    }
+    return [string map [list @POSTS@ [join $entries \n] @SOURCE@ $benchesPath] {# CACE post-processing of the benches whose figures gangmargin figure reads
+# Written by gangmargin cace from @SOURCE@. It runs gangmargin figure on the run folder, as signoff's post
+# script does, and hands CACE each figure in SI units.
 import os
 import re
 import subprocess
 
-FIGURES = {@FIGURES@}
+POSTS = {
+@POSTS@
+}
 
 
 def postprocess(results, conditions):
+    bench = conditions["filename"]
+    if bench not in POSTS:
+        raise RuntimeError(f"no post figures for the bench {bench}")
     folder = conditions["simpath"]
     tool = os.path.join(os.environ["CACE_ROOT"], "gangmargin", "bin", "gangmargin")
-    run = subprocess.run(["tclsh", tool, "figure", "@KIND@", "-dir", folder], capture_output=True, text=True)
-
-    # Keep what the reader printed beside the run
-    with open(os.path.join(folder, "figure.txt"), "w") as output:
-        output.write(run.stdout + run.stderr)
-    if run.returncode != 0:
-        raise RuntimeError(f"gangmargin figure @KIND@ failed in {folder}: {run.stderr.strip()}")
-
     values = {}
-    for name, scale in FIGURES.items():
-        match = re.search(rf"^{name} = (\S+)$", run.stdout, re.MULTILINE)
-        if not match:
-            raise RuntimeError(f"gangmargin figure @KIND@ printed no {name} in {folder}")
-        values[name] = [float(match.group(1)) * scale]
+    for kind, figures in POSTS[bench].items():
+        run = subprocess.run(["tclsh", tool, "figure", kind, "-dir", folder], capture_output=True, text=True)
+
+        # Keep what the reader printed beside the run
+        with open(os.path.join(folder, "figure.txt"), "a") as output:
+            output.write(run.stdout + run.stderr)
+        if run.returncode != 0:
+            raise RuntimeError(f"gangmargin figure {kind} failed in {folder}: {run.stderr.strip()}")
+
+        for name, scale in figures.items():
+            match = re.search(rf"^{name} = (\S+)$", run.stdout, re.MULTILINE)
+            if not match:
+                raise RuntimeError(f"gangmargin figure {kind} printed no {name} in {folder}")
+            values[name] = [float(match.group(1)) * scale]
     return values
 }]
 }
@@ -645,7 +661,7 @@ proc ::gangmargin::parameterLines {row benches kept names} {
     if {$statistic ne ""} {
         lappend lines "        script: $name.py" "        script_variables: \[$name\]"
     } elseif {[llength $posts]} {
-        lappend lines "        script: [lindex [dict get $bench figures [lindex $posts 0]] 1].py" \
+        lappend lines "        script: figure.py" \
             "        script_variables: [yamlList $posts]"
     }
 
@@ -806,6 +822,7 @@ proc ::gangmargin::writeCace {root benchesPath limitsPath cornersPath symbolDir 
     }
 
     # Write both forms of each bench
+    set posts {}
     dict for {name bench} [dict get $benches benches] {
         set path [file join $decksDir $name.sp]
         writeFile $path [deckText $benches $name $benchesName]
@@ -814,18 +831,19 @@ proc ::gangmargin::writeCace {root benchesPath limitsPath cornersPath symbolDir 
         writeFile $path [testbenchText $benches $name $units $symbolPath $benchesName]
         lappend written $path
 
-        # Write the post scripts
-        set kinds {}
+        # Gather the figures that the post script reads
         dict for {figure how} [dict get $bench figures] {
             if {[lindex $how 0] eq "post"} {
-                dict lappend kinds [lindex $how 1] $figure [figureScale $units $name $figure]
+                dict update posts $name kinds {
+                    dict lappend kinds [lindex $how 1] $figure [figureScale $units $name $figure]
+                }
             }
         }
-        dict for {kind scales} $kinds {
-            set path [file join $caceDir scripts $kind.py]
-            writeFile $path [postScriptText $kind $scales $benchesName]
-            lappend written $path
-        }
+    }
+    if {[dict size $posts]} {
+        set path [file join $caceDir scripts figure.py]
+        writeFile $path [postScriptText $posts $benchesName]
+        lappend written $path
     }
 
     # Write the statistic scripts

@@ -104,60 +104,15 @@ proc ::gangmargin::caceFigures {runDir benches rows names} {
 
 # Figures from a values.csv that signoff sim leaves: row, where and value, on the schematic only
 proc ::gangmargin::signoffFigures {path} {
-    if {![file readable $path]} {
-        error "$path: signoff values missing"
-    }
-    set lines [split [string trimright [readFile $path] \n] \n]
-    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
-        error "$path: header '[lindex $lines 0]' is not row,where,value,unit,netlist"
-    }
     set figures {}
-    set number 1
-    foreach line [lrange $lines 1 end] {
-        incr number
-        set fields [csvFields $line]
-        if {[llength $fields] != 5 || [decimal [lindex $fields 2]] eq ""} {
-            error "$path:$number: unparsed line '$line'"
-        }
-        lassign $fields row where value unit netlist
+    foreach entry [readSignoffValues $path] {
+        dict with entry {}
         if {$netlist ne "schematic"} {
-            error "$path:$number: row $row was judged on the $netlist netlist, not the schematic"
+            error "$path:$line: row $row was judged on the $netlist netlist, not the schematic"
         }
-        lappend figures [list $row $where [decimal $value]]
+        lappend figures [list $row $where $value]
     }
     return $figures
-}
-
-# Fields of one CSV line, with double-quoted fields
-proc ::gangmargin::csvFields {line} {
-    set fields {}
-    set field ""
-    set quoted 0
-    for {set k 0} {$k < [string length $line]} {incr k} {
-        set char [string index $line $k]
-        if {$quoted} {
-            if {$char eq "\"" && [string index $line $k+1] eq "\""} {
-                append field \"
-                incr k
-            } elseif {$char eq "\""} {
-                set quoted 0
-            } else {
-                append field $char
-            }
-        } elseif {$char eq "\""} {
-            set quoted 1
-        } elseif {$char eq ","} {
-            lappend fields $field
-            set field ""
-        } else {
-            append field $char
-        }
-    }
-    if {$quoted} {
-        error "unclosed quote in '$line'"
-    }
-    lappend fields $field
-    return $fields
 }
 
 # Allowed difference of one figure from signoff's

@@ -1,4 +1,4 @@
-# Limits file reader
+# Readers of signoff's limits and values files
 
 namespace eval ::gangmargin {}
 
@@ -192,4 +192,58 @@ proc ::gangmargin::signoffCorners {limitsPath cornersPath} {
         lappend pairs [dict get $table name] $match
     }
     return $pairs
+}
+
+# Rows of a values.csv that signoff leaves, one dict each: row, where, value, unit, netlist and line
+proc ::gangmargin::readSignoffValues {path} {
+    if {![file readable $path]} {
+        error "$path: signoff values missing"
+    }
+    set lines [split [string trimright [readFile $path] \n] \n]
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+        error "$path: header '[lindex $lines 0]' is not row,where,value,unit,netlist"
+    }
+    set entries {}
+    set number 1
+    foreach text [lrange $lines 1 end] {
+        incr number
+        if {[catch {csvFields $text} fields] || [llength $fields] != 5 || [decimal [lindex $fields 2]] eq ""} {
+            error "$path:$number: unparsed line '$text'"
+        }
+        lassign $fields row where value unit netlist
+        lappend entries [dict create row $row where $where value [decimal $value] unit $unit netlist $netlist line $number]
+    }
+    return $entries
+}
+
+# Fields of one CSV line, with double-quoted fields
+proc ::gangmargin::csvFields {line} {
+    set fields {}
+    set field ""
+    set quoted 0
+    for {set k 0} {$k < [string length $line]} {incr k} {
+        set char [string index $line $k]
+        if {$quoted} {
+            if {$char eq "\"" && [string index $line $k+1] eq "\""} {
+                append field \"
+                incr k
+            } elseif {$char eq "\""} {
+                set quoted 0
+            } else {
+                append field $char
+            }
+        } elseif {$char eq "\""} {
+            set quoted 1
+        } elseif {$char eq ","} {
+            lappend fields $field
+            set field ""
+        } else {
+            append field $char
+        }
+    }
+    if {$quoted} {
+        error "unclosed quote in '$line'"
+    }
+    lappend fields $field
+    return $fields
 }

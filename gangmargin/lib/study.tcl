@@ -25,17 +25,14 @@ proc ::gangmargin::um2 {squareMetres} {
 
 # Sigma of VREF and the sample count from the values.csv of a signoff mismatch run of the op bench
 proc ::gangmargin::readMismatchSigma {path} {
-    if {![file readable $path]} {
-        error "$path: mismatch run values not found"
-    }
     set found {}
-    foreach line [split [readFile $path] \n] {
-        if {[regexp {^sigma_vref,"([^"]*sigma of (\d+) samples[^"]*)",([^,]+),V,(\w+)} $line -> where count value netlist]} {
-            set number [decimal $value]
-            if {$number eq "" || $number <= 0} {
-                error "$path: sigma_vref value '$value' is not a number above 0"
+    foreach entry [readSignoffValues $path] {
+        if {[dict get $entry row] eq "sigma_vref" && [regexp {sigma of (\d+) samples} [dict get $entry where] -> count]} {
+            if {!([dict get $entry value] > 0)} {
+                error "$path: sigma_vref value '[dict get $entry value]' is not a number above 0"
             }
-            set found [dict create sigma $number count $count where $where netlist $netlist]
+            set found [dict create sigma [dict get $entry value] count $count where [dict get $entry where] \
+                netlist [dict get $entry netlist]]
         }
     }
     if {![llength $found]} {
