@@ -5,7 +5,7 @@ export PDK := ihp-sg13g2
 KIT := $(PDK_ROOT)/$(PDK)
 KLAYOUT := KLAYOUT_PATH=$(KIT)/libs.tech/klayout klayout -zz
 
-CELLS := hbt_array res_array bgr_core
+CELLS := hbt_array res_array bgr_core rset_array bias_dist bgr_top
 LAYOUT_CELLS := hbt_array
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(LAYOUT_CELLS:%=build/gds/%.gds)
@@ -14,6 +14,11 @@ APT_PACKAGES := tcl8.6 patch make rsync diffutils python3-venv
 TOOLS := klayout xschem magic netgen ngspice signoff
 
 PYTHON_EXE ?= /opt/eda/bin/python3
+
+# Input files of the distributor, which the tool sizes and reads as it does the core
+DIST_SIZES := design/bias_dist.sizes.tcl
+DIST := -spec design/bias_dist.spec.tcl -topology design/bias_dist.topology.tcl
+TOP_TOPOLOGY := design/bgr_top.topology.tcl
 
 .PHONY: all netlists layouts rules characterise margins stability benches size size-check reports schematics install test signoff clean \
 	cace-files cace-install cace cace-check
@@ -26,12 +31,16 @@ layouts: $(LAYOUTS)
 # Regenerate the generated schematics from the sizes
 schematics:
 	tclsh gangmargin/bin/gangmargin write-schematic
+	tclsh gangmargin/bin/gangmargin write-schematic -sizes $(DIST_SIZES) $(DIST)
 
 build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/netlist.sh
 	@mkdir -p $(@D)
 	sh xschem/netlist.sh $< $(@D)
 
 build/netlist/bgr_core.spice: xschem/hbt_array.sch xschem/hbt_array.sym xschem/res_array.sch xschem/res_array.sym
+build/netlist/bias_dist.spice: xschem/rset_array.sch xschem/rset_array.sym
+build/netlist/bgr_top.spice: xschem/bgr_core.sch xschem/bgr_core.sym xschem/bias_dist.sch xschem/bias_dist.sym \
+	xschem/hbt_array.sch xschem/hbt_array.sym xschem/res_array.sch xschem/res_array.sym xschem/rset_array.sch xschem/rset_array.sym
 
 build/gds/hbt_array.gds: layout/hbt_array.py layout/drawing.py build/netlist/hbt_array.spice
 	@mkdir -p $(@D)
@@ -57,47 +66,59 @@ characterise: all
 	signoff sim signoff/bgr.toml hbt
 	signoff sim signoff/bgr.toml hbt --corner tt --samples 300
 
-# Size the core from design/bgr.spec.tcl, writing design/sizes.tcl and the schematics
+# Size the core from design/bgr.spec.tcl and the distributor from design/bias_dist.spec.tcl, writing the sizes
+# files and the schematics
 size:
 	tclsh gangmargin/bin/gangmargin size
+	tclsh gangmargin/bin/gangmargin size -sizes $(DIST_SIZES) $(DIST) -out build/runs/size-dist
 
-# Size into a scratch copy and fail unless the committed sizes and schematics are what the sizer writes
+# Size both cells into a scratch copy and fail unless the committed sizes and schematics are what the sizer writes
 SIZE_DIR := build/size
+SIZE_DIST_DIR := build/size-dist
 size-check:
-	rm -rf $(SIZE_DIR)
-	mkdir -p $(SIZE_DIR)/xschem
+	rm -rf $(SIZE_DIR) $(SIZE_DIST_DIR)
+	mkdir -p $(SIZE_DIR)/xschem $(SIZE_DIST_DIR)/xschem
 	cp xschem/*.sch xschem/*.sym xschem/netlist.sh $(SIZE_DIR)/xschem/
+	cp xschem/*.sch xschem/*.sym xschem/netlist.sh $(SIZE_DIST_DIR)/xschem/
 	tclsh gangmargin/bin/gangmargin size -sizes $(SIZE_DIR)/sizes.tcl -schematics $(SIZE_DIR)/xschem -out $(SIZE_DIR)/run \
 		$(if $(SAMPLES),-samples $(SAMPLES))
-	@for file in design/sizes.tcl:sizes.tcl xschem/hbt_array.sch:xschem/hbt_array.sch \
-		xschem/res_array.sch:xschem/res_array.sch xschem/bgr_core.sch:xschem/bgr_core.sch; do \
-		committed=$${file%%:*}; written=$(SIZE_DIR)/$${file#*:}; \
+	tclsh gangmargin/bin/gangmargin size $(DIST) -sizes $(SIZE_DIST_DIR)/bias_dist.sizes.tcl -schematics $(SIZE_DIST_DIR)/xschem \
+		-out $(SIZE_DIST_DIR)/run
+	@for file in design/sizes.tcl:$(SIZE_DIR)/sizes.tcl xschem/hbt_array.sch:$(SIZE_DIR)/xschem/hbt_array.sch \
+		xschem/res_array.sch:$(SIZE_DIR)/xschem/res_array.sch xschem/bgr_core.sch:$(SIZE_DIR)/xschem/bgr_core.sch \
+		$(DIST_SIZES):$(SIZE_DIST_DIR)/bias_dist.sizes.tcl xschem/rset_array.sch:$(SIZE_DIST_DIR)/xschem/rset_array.sch \
+		xschem/bias_dist.sch:$(SIZE_DIST_DIR)/xschem/bias_dist.sch; do \
+		committed=$${file%%:*}; written=$${file#*:}; \
 		cmp -s $$committed $$written || { echo "size-check: $$committed is not what gangmargin size writes ($$written); run make size" >&2; exit 1; }; \
 	done
 	@echo "size-check: the committed sizes and schematics are what the sizer writes"
 
-# Write doc/reports/size.md and sizing.md from a size-check run that also reads a 40-sample mismatch run of the
+# Write doc/reports/size.md, sizing.md and dist_size.md from a size-check run that also reads a 40-sample mismatch run of the
 # committed schematic
 MISMATCH_VALUES := build/signoff/bgr.sim.op/spec/values.csv
-reports: build/netlist/bgr_core.spice
+reports: build/netlist/bgr_top.spice
 	signoff sim signoff/bgr.toml op --schematic --corner tt
 	$(MAKE) size-check SAMPLES=$(MISMATCH_VALUES)
 	cp $(SIZE_DIR)/run/size.md doc/reports/size.md
 	cp $(SIZE_DIR)/run/sizing.md doc/reports/sizing.md
+	cp $(SIZE_DIST_DIR)/run/size.md doc/reports/dist_size.md
 
-# Read the margin of every core device at every corner of the tool's set
-margins: build/netlist/bgr_core.spice
-	tclsh gangmargin/bin/gangmargin margins
+# Read the margin of every device of the block at every corner of the tool's set
+margins: build/netlist/bgr_top.spice
+	tclsh gangmargin/bin/gangmargin margins -topology $(TOP_TOPOLOGY)
 
-# Run the core benches on the schematic at the six signoff corners, the op bench with its 40 samples at tt
-BENCHES := op tc psrr startup margin
-benches: build/netlist/bgr_core.spice
+# Run the benches on the schematic of bgr_top at the six signoff corners, the op and dist benches with their 40
+# samples at tt
+BENCHES := op tc psrr startup dist margin
+benches: build/netlist/bgr_top.spice
 	@for bench in $(BENCHES); do signoff sim signoff/bgr.toml $$bench --schematic || exit 1; done
 
 # Read the loop's phase margin at the signoff corners for each CC candidate, and step the current into PB
 CC_SIDES := 14 18 22 26 30 36 40 44 50
-stability: build/netlist/bgr_core.spice
+CD_SIDES := 8 10 12 14 16 18 22 26 30
+stability: build/netlist/bgr_core.spice build/netlist/bias_dist.spice
 	tclsh gangmargin/bin/gangmargin stability -cc "$(CC_SIDES)"
+	tclsh gangmargin/bin/gangmargin stability -topology design/bias_dist.topology.tcl -cc "$(CD_SIDES)" -out build/runs/stability-dist
 
 # Install CACE from PyPI into a venv of the project's, at the versions of cace/requirements.txt
 CACE_VENV := build/cace-venv
@@ -123,28 +144,28 @@ define run_cace
 	status=$$?; if [ $$status -ne 0 ] && [ $$status -ne 2 ]; then echo "cace: exit status $$status" >&2; exit 1; fi
 endef
 
-SIGNOFF_CACE_VALUES := build/signoff/bgr.sim.op+tc+psrr+startup/spec/values.csv
+SIGNOFF_CACE_VALUES := build/signoff/bgr.sim.op+tc+psrr+startup+dist/spec/values.csv
 
 # Short form for CI: the datasheet at tt, and its figures against signoff's on the same schematic
 CACE_TT := build/cace/tt
-cace-check: $(CACE) build/netlist/bgr_core.spice
+cace-check: $(CACE) build/netlist/bgr_top.spice
 	@mkdir -p $(CACE_TT)
 	@date +%s > $(CACE_TT)/start
-	tclsh gangmargin/bin/gangmargin cace -corner tt -datasheet $(CACE_TT)/bgr_core.yaml -build $(CACE_TT)
-	$(call run_cace,$(CACE_TT)/bgr_core.yaml,$(CACE_TT)/runs,--no-plot)
-	signoff sim signoff/bgr.toml op tc psrr startup --schematic --corner tt
+	tclsh gangmargin/bin/gangmargin cace -corner tt -datasheet $(CACE_TT)/bgr_top.yaml -build $(CACE_TT)
+	$(call run_cace,$(CACE_TT)/bgr_top.yaml,$(CACE_TT)/runs,--no-plot)
+	signoff sim signoff/bgr.toml op tc psrr startup dist --schematic --corner tt
 	tclsh gangmargin/bin/gangmargin cace-compare -runs $(CACE_TT)/runs -values $(SIGNOFF_CACE_VALUES) -out $(CACE_TT)/compare.md
 	@echo "cace-check: took $$(( $$(date +%s) - $$(cat $(CACE_TT)/start) )) s"
 
 # Whole datasheet at the six signoff corners, timed beside signoff sim on the same corners, with its summary in
 # doc/reports/cace.md. Plots and runs stay under build/cace/all.
 CACE_ALL := build/cace/all
-cace: $(CACE) build/netlist/bgr_core.spice
+cace: $(CACE) build/netlist/bgr_top.spice
 	@mkdir -p $(CACE_ALL)
 	@date +%s > $(CACE_ALL)/cace.start
-	$(call run_cace,cace/bgr_core.yaml,$(CACE_ALL)/runs,)
+	$(call run_cace,cace/bgr_top.yaml,$(CACE_ALL)/runs,)
 	@date +%s > $(CACE_ALL)/cace.end
-	signoff sim signoff/bgr.toml op tc psrr startup --schematic
+	signoff sim signoff/bgr.toml op tc psrr startup dist --schematic
 	@date +%s > $(CACE_ALL)/signoff.end
 	tclsh gangmargin/bin/gangmargin cace-compare -runs $(CACE_ALL)/runs -values $(SIGNOFF_CACE_VALUES) -out $(CACE_ALL)/compare.md
 	tclsh gangmargin/bin/gangmargin cace-report -runs $(CACE_ALL)/runs -values $(SIGNOFF_CACE_VALUES) \

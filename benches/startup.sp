@@ -1,11 +1,36 @@
-* bgr_core start-up: VDD ramps from 0 V in tramp, and VREF must settle within 1 % of its .op value
+* bgr_top start-up: VDD ramps from 0 V in tramp, and VREF must settle within 1 % of its .op value
 * Written by gangmargin cace from design/bgr.benches.tcl, with the CACE testbench cace/templates/startup.sch
-Xdut vdd 0 vref bgr_core
+Xdut vdd 0 vref iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7 bgr_top
 
 * DC value for the .op, ramp for the transient, which starts from the PWL value at t = 0
 Vdd vdd 0 DC {vdd} PWL(0 0 {tramp} {vdd})
 
-.option rshunt=1e13 reltol=1e-5
+* Consumer on each sink pin: sg13_lv_pmos from the rail vdd12, in series with a zero-volt source whose current is what the pin sinks
+Vvdd12 vdd12 0 dc {vdd12}
+Viout0 iout0_consumer iout0 dc 0
+XMiout0 iout0_consumer iout0_consumer vdd12 vdd12 sg13_lv_pmos w=10u l=1u ng=1 m=1
+Viout1 iout1_consumer iout1 dc 0
+XMiout1 iout1_consumer iout1_consumer vdd12 vdd12 sg13_lv_pmos w=10u l=1u ng=1 m=1
+Viout2 iout2_consumer iout2 dc 0
+XMiout2 iout2_consumer iout2_consumer vdd12 vdd12 sg13_lv_pmos w=10u l=1u ng=1 m=1
+Viout3 iout3_consumer iout3 dc 0
+XMiout3 iout3_consumer iout3_consumer vdd12 vdd12 sg13_lv_pmos w=10u l=1u ng=1 m=1
+Viout4 iout4_consumer iout4 dc 0
+XMiout4 iout4_consumer iout4_consumer vdd12 vdd12 sg13_lv_pmos w=10u l=1u ng=1 m=1
+Viout5 iout5_consumer iout5 dc 0
+XMiout5 iout5_consumer iout5_consumer vdd12 vdd12 sg13_lv_pmos w=10u l=1u ng=1 m=1
+Viout6 iout6_consumer iout6 dc 0
+XMiout6 iout6_consumer iout6_consumer vdd12 vdd12 sg13_lv_pmos w=10u l=1u ng=1 m=1
+Viout7 iout7_consumer iout7 dc 0
+XMiout7 iout7_consumer iout7_consumer vdd12 vdd12 sg13_lv_pmos w=10u l=1u ng=1 m=1
+
+* Hold vdd12 at 1.2 V where no row sets it. signoff writes its own .param lines again after
+* the deck, so that a row's at = {vdd12 = ...} overrides this one.
+.param vdd12=1.2
+
+* Go straight to gmin stepping, because at ss_cold the plain Newton iteration of the transient's own
+* operating point runs the HBT model into NaN, and the transient then stops before it starts
+.option rshunt=1e13 reltol=1e-5 noopiter
 
 * Run 100 us past the ramp, twice the specification's time. The step is held to 10 ns on a fast ramp,
 * because a 50 ns step stopped with "Timestep too small" in the power-up study, and grows to 1 us on a slow one.

@@ -1,7 +1,30 @@
-* bgr_core temperature coefficient: VREF from -40 to 125 C by the box method
+* bgr_top temperature coefficient: VREF from -40 to 125 C by the box method
 * Written by gangmargin cace from design/bgr.benches.tcl, with the CACE testbench cace/templates/tc.sch
-Xdut vdd 0 vref bgr_core
+Xdut vdd 0 vref iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7 bgr_top
 Vdd vdd 0 dc {vdd}
+
+* Consumer on each sink pin: sg13_lv_pmos from the rail vdd12, in series with a zero-volt source whose current is what the pin sinks
+Vvdd12 vdd12 0 dc {vdd12}
+Viout0 iout0_consumer iout0 dc 0
+XMiout0 iout0_consumer iout0_consumer vdd12 vdd12 sg13_lv_pmos w=10u l=1u ng=1 m=1
+Viout1 iout1_consumer iout1 dc 0
+XMiout1 iout1_consumer iout1_consumer vdd12 vdd12 sg13_lv_pmos w=10u l=1u ng=1 m=1
+Viout2 iout2_consumer iout2 dc 0
+XMiout2 iout2_consumer iout2_consumer vdd12 vdd12 sg13_lv_pmos w=10u l=1u ng=1 m=1
+Viout3 iout3_consumer iout3 dc 0
+XMiout3 iout3_consumer iout3_consumer vdd12 vdd12 sg13_lv_pmos w=10u l=1u ng=1 m=1
+Viout4 iout4_consumer iout4 dc 0
+XMiout4 iout4_consumer iout4_consumer vdd12 vdd12 sg13_lv_pmos w=10u l=1u ng=1 m=1
+Viout5 iout5_consumer iout5 dc 0
+XMiout5 iout5_consumer iout5_consumer vdd12 vdd12 sg13_lv_pmos w=10u l=1u ng=1 m=1
+Viout6 iout6_consumer iout6 dc 0
+XMiout6 iout6_consumer iout6_consumer vdd12 vdd12 sg13_lv_pmos w=10u l=1u ng=1 m=1
+Viout7 iout7_consumer iout7 dc 0
+XMiout7 iout7_consumer iout7_consumer vdd12 vdd12 sg13_lv_pmos w=10u l=1u ng=1 m=1
+
+* Hold vdd12 at 1.2 V where no row sets it. signoff writes its own .param lines again after
+* the deck, so that a row's at = {vdd12 = ...} overrides this one.
+.param vdd12=1.2
 
 * Shunt the nodes and tighten reltol, as the op bench does
 .option rshunt=1e13 reltol=1e-5

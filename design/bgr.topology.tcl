@@ -64,13 +64,14 @@ arrays {
 }
 
 # Parts of the bandgap: the HBT pair with the larger second, the PTAT resistor, the common lift, the
-# resistor that carries I R2 into the output, the divider of the VBE multiplier, and the net where the
-# loop breaks
+# resistor that carries I R2 into the output, and the divider of the VBE multiplier
 bandgap {
     pair {Q1 Q2}
     ptat R1
     lift RC
     output R2
     multiplier {R3A R3B}
-    loop PB
 }
+
+# Net where the loop breaks for the loop-gain runs
+loop PB

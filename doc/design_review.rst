@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table carries every finding raised against the plan of the bgr block, in the project's words. The first ten come from the first review of the plan, which was made before any design work. Row 12 is a case from a second reading of the plan, which was run as a study here, and rows 13 to 17 come from a reading of the plan after the lift changed. Rows 18 to 23 were found while the first-cut core and the op-point reader were built, rows 24 to 27 while the equation sizer was built, rows 28 to 31 in the sizing study, and row 32 while the core benches were built, each by the simulation or run that its row names. Rows 33 to 37 are findings 18 to 22 of the plan's review, from a reading of the plan after the sizing study. The column "Covered by" names the test, run or signoff item that holds each fix. Where that does not exist yet, it says so, and the matching row of ``signoff/pending`` keeps it open.
+This table carries every finding raised against the plan of the bgr block, in the project's words. The first ten come from the first review of the plan, which was made before any design work. Row 12 is a case from a second reading of the plan, which was run as a study here, and rows 13 to 17 come from a reading of the plan after the lift changed. Rows 18 to 23 were found while the first-cut core and the op-point reader were built, rows 24 to 27 while the equation sizer was built, rows 28 to 31 in the sizing study, and row 32 while the core benches were built, each by the simulation or run that its row names. Rows 33 to 37 are findings 18 to 22 of the plan's review, from a reading of the plan after the sizing study. Rows 38 to 43 were found while bias_dist was sized and bgr_top was built. The column "Covered by" names the test, run or signoff item that holds each fix. Where that does not exist yet, it says so, and the matching row of ``signoff/pending`` keeps it open.
 
 .. list-table::
    :header-rows: 1
@@ -235,3 +235,39 @@ This table carries every finding raised against the plan of the bgr block, in th
      - medium
      - Each bench is described once, in ``design/bgr.benches.tcl``, and ``gangmargin cace`` writes from it both the plain deck and the CACE testbench. margin and area are not CACE testbenches, and the datasheet lists them apart. CACE is compared with ``signoff sim --schematic`` on the same schematic, within tolerances stated in the description.
      - ``make cace-check`` in every CI run, which runs CACE at tt and ``gangmargin cace-compare`` against ``signoff sim signoff/bgr.toml op tc psrr startup --schematic --corner tt``. In ``tests/cace.test``, tests ``compare-*`` hold each tolerance just inside and just outside in both orders, tests ``cace-forms-*`` hold the two forms of each bench to the same circuit, analyses and measures, and ``cace-written`` holds the committed files to the writer. The fault ``compare_loose`` doubles the absolute tolerances and must be caught by ``compare-vref-outside``.
+   * - 38
+     - The sizer's stacks hid the cascode of the wide-swing reference.
+     - A branch was cut only at follower sources, so MRC sat in one stack with MPR from VDD to NR, while its own room is the gap between NG, the gate of MR, and NR. The sizer passed at every corner, and the reader found MRC at 43.7 mV of margin at ff_bcs_bcs_3v6_125.
+     - high
+     - A branch is also cut at every net that is the gate of a device that carries current, placed by that device's VGS from its source. A stack of drops alone is not checked for room, and a node placed by a gate is compared hand against simulated as a follower's source is. The cascodes then run at about half the sinks' inversion level, because at the same level MRC lacked 6.7 mV at ff and 125 C.
+     - ``make size-check`` on the distributor in every CI run, and ``make margins`` over bgr_top at all 271 corners. Tests ``dist-hand-stacks``, ``dist-segments``, ``stack-gate-node-edges``, ``stack-drop-node`` and ``stack-drops-room``.
+   * - 39
+     - A start-up kick on the follower's gate stops the op of bgr_top from converging.
+     - With MSK from VDD to OUT, gmin and source stepping both failed at tt_wcs_wcs_3v0_125 and ngspice fell back on a transient op, while the core and the distributor each converged alone. A nodeset on VS, or MSK taken out, let it converge.
+     - high
+     - MSK feeds NG, the gate of the sinks and the amplifier's tail, so that it biases the amplifier instead of fighting it.
+     - ``make margins`` over bgr_top, where every one of the 271 corners converges. Tests ``dist-startup-tt_typ_typ_3v3_27`` and ``dist-startup-ss_wcs_wcs_3v0_m40`` (every output within 1 % of its op value after power-up), and ``dist-startup-dead`` with the planted ``dead_dist`` patch.
+   * - 40
+     - The output mirror's ratio fails when its devices are drawn as single fingers.
+     - In a first-cut deck the reference at 35/2 um and the outputs at 70/2 um, each one finger, gave 9.62 uA for 2 x 4.97 uA at tt, 3.1 % low, with the drains at equal voltage.
+     - medium
+     - Every MOS device is drawn in fingers of at most 5 um, so the sinks share a finger width, and the sink group's density is checked within 5 % at every corner.
+     - The density check of ``gangmargin size`` (sink group within 1.7 % over the tool's set, ``doc/reports/dist_size.md``), the dist bench and test ``dist-hand`` (each output within 1 % of 2 VREF / RSET).
+   * - 41
+     - Short sinks and cascodes fail the area-scaling rule.
+     - At 2 um the sinks moved VGS by 19 mV at four times their area, and the cascodes at 1 um by 27 mV, against a limit of 10 mV.
+     - medium
+     - The sinks are drawn at 5 um (9.6 mV at worst). The cascodes hold no matched group, because a cascode's VGS only moves the drain of its sink.
+     - The area-scaling check of ``make size-check`` on the distributor.
+   * - 42
+     - The power-up transient of bgr_top stops at ss_cold.
+     - The transient's own operating point at 0 V of supply, with the consumers' rail at 1.2 V, ran the HBT model into NaN, so 2 of 12 startup runs had no figure.
+     - medium
+     - The startup deck sets ``noopiter``.
+     - The startup bench at every signoff corner and both ramps (item startup/schematic).
+   * - 43
+     - The unity-gain hand estimate of the distributor's loop is 30 % high.
+     - gm of MI2 over 2 pi times the capacitance on OUT gives 16.6 MHz at tt, against 13.7 MHz for the part of the simulated curve that falls at one pole.
+     - low
+     - The estimate takes the follower's gain gm / (gm + gmb + gds + 1/R), 0.77 at tt, which gives 12.85 MHz.
+     - Test ``dist-loop-tt``.

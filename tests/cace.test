@@ -11,6 +11,7 @@ set cacePython [file join $root build cace-venv bin python]
 set limits [file join $root signoff bgr.limits.toml]
 set corners [file join $root design corners.tcl]
 set benchesPath [file join $root design bgr.benches.tcl]
+set cell [dict get [::gangmargin::readBenches $benchesPath] cell]
 
 # Write the whole set of files into a scratch folder, with any option given
 proc writeSet {name args} {
@@ -47,7 +48,7 @@ test cace-written {the committed decks, testbenches, corners, scripts and datash
         set committed [readText [file join $root cace $name]]
 
         # Leave out the datasheet's paths to the project, which follow where it was written
-        if {$name eq "bgr_core.yaml"} {
+        if {$name eq "$::cell.yaml"} {
             regsub -all -line {^  (root|templates|scripts): .*$} $written {} written
             regsub -all -line {^  (root|templates|scripts): .*$} $committed {} committed
         }
@@ -127,13 +128,55 @@ test cace-meas-unmade {a meas figure that no meas line makes fails} -body {
 test cace-pins-order {pins out of the symbol's order fail} -body {
     set path [editedCase design/bgr.benches.tcl pins.tcl {VSS \{0 ground\}\n    VREF \{vref signal\}} "VREF {vref signal}\n    VSS {0 ground}"]
     lassign [writeSet pins -benches $path] folder status output
-    list $status [string match "*key 'pins' lists VDD VREF VSS, but *bgr_core.sym has VDD VSS VREF*" $output]
+    list $status [string match "*key 'pins' lists VDD VREF VSS IOUT0 * IOUT7, but *bgr_top.sym has VDD VSS VREF IOUT0 * IOUT7 in that order" $output]
 } -result {1 1}
 
 test cace-post-unknown {a post figure of a kind that gangmargin figure lacks fails} -body {
     set path [editedCase design/bgr.benches.tcl post.tcl {post tc\}} "post noise\x7d"]
     lassign [writeSet post -benches $path] folder status output
     list $status [string match "*benches.tc.figures.tc_ppm' must be 'post KIND'*" $output]
+} -result {1 1}
+
+test cace-consumer-missing {sink pins without a consumer fail} -body {
+    set path [editedCase design/bgr.benches.tcl no_consumer.tcl {\nconsumer \{.*?\n\}\n} "\n"]
+    lassign [writeSet consumer-missing -benches $path] folder status output
+    list $status [string match "*no_consumer.tcl: pins IOUT0, *, IOUT7 are sinks, but there is no key 'consumer'*" $output]
+} -result {1 1}
+
+test cace-consumer-side {a consumer pin on a side other than node or rail fails} -body {
+    set path [editedCase design/bgr.benches.tcl side.tcl {G node} {G gate}]
+    lassign [writeSet consumer-side -benches $path] folder status output
+    list $status [string match "*side.tcl: key 'consumer.pins.G' must be node or rail, not 'gate'*" $output]
+} -result {1 1}
+
+test cace-consumer-pins {consumer pins that are not the symbol's fail} -body {
+    set path [editedCase design/bgr.benches.tcl pins_lacking.tcl { B rail\}} "\x7d"]
+    lassign [writeSet consumer-pins -benches $path] folder status output
+    list $status [string match "*pins_lacking.tcl: key 'consumer.pins' names D, G, S, but *sg13_lv_pmos.sym has D, G, S, B*" $output]
+} -result {1 1}
+
+test cace-consumer-attribute {an attribute that the symbol's format needs and the consumer lacks fails} -body {
+    set path [editedCase design/bgr.benches.tcl no_fingers.tcl { ng 1 m 1} { m 1}]
+    lassign [writeSet consumer-attribute -benches $path] folder status output
+    list $status [string match "*sg13_lv_pmos.sym: the format needs @ng, which key 'consumer.attributes' lacks*" $output]
+} -result {1 1}
+
+test cace-consumer-rail {a rail without a default in volts fails} -body {
+    set path [editedCase design/bgr.benches.tcl rail.tcl {rail \{vdd12 1.2\}} {rail {vdd12 high}}]
+    lassign [writeSet consumer-rail -benches $path] folder status output
+    list $status [string match "*rail.tcl: key 'consumer.rail' must be a parameter name other than vdd and seed and its default in volts, not 'vdd12 high'*" $output]
+} -result {1 1}
+
+test cace-consumer-symbol {a consumer symbol that the kit lacks fails} -body {
+    set path [editedCase design/bgr.benches.tcl symbol.tcl {sg13_lv_pmos.sym} {sg13_lv_pfet.sym}]
+    lassign [writeSet consumer-symbol -benches $path] folder status output
+    list $status [string match "*symbol.tcl: *sg13_lv_pfet.sym: symbol not found or not readable*" $output]
+} -result {1 1}
+
+test cace-spread-alone {a figure of several vectors beside another printed figure fails} -body {
+    set path [editedCase design/bgr.benches.tcl spread.tcl {idd_ua \{print idd_ua\}} {idd_ua {print idd_ua idd_ua}}]
+    lassign [writeSet spread -benches $path] folder status output
+    list $status [string match "*key 'benches.op.figures.idd_ua' prints several vectors, so it must be the only printed figure of benches.op*" $output]
 } -result {1 1}
 
 puts "cace: limits reader and units"
@@ -191,7 +234,7 @@ proc caceNetlist {name values} {
         error "$name.sch: $placeholder left unfilled"
     }
     writeText [file join $folder $name.sch] $text
-    writeText [file join $folder bgr_core.sym] [string map {type=subcircuit type=primitive} [readText [file join $::root xschem bgr_core.sym]]]
+    writeText [file join $folder $::cell.sym] [string map {type=subcircuit type=primitive} [readText [file join $::root xschem $::cell.sym]]]
     file mkdir [file join $::root build home .xschem]
     set here [pwd]
     cd $folder
@@ -205,8 +248,8 @@ proc caceNetlist {name values} {
     return [readText $netlist]
 }
 
-set fills [dict create DUT_path [file join $root build netlist bgr_core.spice] templates [file join $root cace templates] \
-    corner tt models nominal seed 1 simpath [file join $root build tests] filename bench N 0 tramp 1u]
+set fills [dict create DUT_path [file join $root build netlist $cell.spice] templates [file join $root cace templates] \
+    corner tt models nominal seed 1 simpath [file join $root build tests] filename bench N 0 tramp 1u vdd12 1.2]
 set benchData [::gangmargin::readBenches $benchesPath]
 set caceNetlists {}
 foreach name [dict keys [dict get $benchData benches]] {
@@ -226,23 +269,47 @@ foreach name [dict keys [dict get $benchData benches]] {
 
 test cace-forms-measure-changed {a measure changed in the CACE testbench alone is found} -body {
     set netlist [string map {at=10k at=100k} [dict get $caceNetlists psrr]]
-    ::gangmargin::formDifferences [readText [file join $root benches psrr.sp]] $netlist {}
-} -result {{line 7: deck 'meas ac psrr_10k_db find psrr_db at=10k', CACE 'meas ac psrr_10k_db find psrr_db at=100k'}}
+    ::gangmargin::formDifferences [readText [file join $root benches psrr.sp]] $netlist [dict get $benchData benches psrr parameters]
+} -result {{line 24: deck 'meas ac psrr_10k_db find psrr_db at=10k', CACE 'meas ac psrr_10k_db find psrr_db at=100k'}}
 
 test cace-forms-analysis-changed {an analysis changed in the plain deck alone is found} -body {
     set deck [string map {{dc temp 30 125 5} {dc temp 30 125 10}} [readText [file join $root benches tc.sp]]]
-    ::gangmargin::formDifferences $deck [dict get $caceNetlists tc] {}
-} -result {{line 7: deck 'dc temp 30 125 10', CACE 'dc temp 30 125 5'}}
+    ::gangmargin::formDifferences $deck [dict get $caceNetlists tc] [dict get $benchData benches tc parameters]
+} -result {{line 24: deck 'dc temp 30 125 10', CACE 'dc temp 30 125 5'}}
 
 test cace-forms-line-dropped {an analysis dropped from the CACE testbench is found} -body {
     set netlist [string map [list "wrdata ref.txt v(vref)\n" ""] [dict get $caceNetlists tc]]
-    ::gangmargin::formDifferences [readText [file join $root benches tc.sp]] $netlist {}
-} -result {{line 10: deck 'wrdata ref.txt v(vref)', CACE '.endc'} {line 11: deck '.endc', CACE ''}}
+    ::gangmargin::formDifferences [readText [file join $root benches tc.sp]] $netlist [dict get $benchData benches tc parameters]
+} -result {{line 27: deck 'wrdata ref.txt v(vref)', CACE '.endc'} {line 28: deck '.endc', CACE ''}}
 
 test cace-forms-source-changed {a source changed in the CACE testbench alone is found} -body {
     set netlist [string map {{dc {vdd} ac 1} {dc {vdd} ac 2}} [dict get $caceNetlists psrr]]
-    ::gangmargin::formDifferences [readText [file join $root benches psrr.sp]] $netlist {}
+    ::gangmargin::formDifferences [readText [file join $root benches psrr.sp]] $netlist [dict get $benchData benches psrr parameters]
 } -result {{line 2: deck 'Vdd vdd 0 dc {vdd} ac 1', CACE 'Vdd vdd 0 dc {vdd} ac 2'}}
+
+test cace-forms-consumer-changed {a consumer changed in the CACE testbench alone is found} -body {
+    set netlist [string map {{XMiout3 iout3_consumer iout3_consumer vdd12 vdd12 sg13_lv_pmos w=10u l=1u}
+        {XMiout3 iout3_consumer iout3_consumer vdd12 vdd12 sg13_lv_pmos w=20u l=1u}} [dict get $caceNetlists dist]]
+    ::gangmargin::formDifferences [readText [file join $root benches dist.sp]] $netlist [dict get $benchData benches dist parameters]
+} -result {{line 11: deck 'XMiout3 iout3_consumer iout3_consumer vdd12 vdd12 sg13_lv_pmos w=10u l=1u ng=1 m=1', CACE 'XMiout3 iout3_consumer iout3_consumer vdd12 vdd12 sg13_lv_pmos w=20u l=1u ng=1 m=1'}}
+
+test cace-forms-rail-parameter {the rail's .param is a bench parameter in both forms, and no other .param is} -body {
+    list [dict get $benchData benches dist parameters] [dict get $benchData benches startup parameters] \
+        [::gangmargin::formDifferences ".title\n.param vdd12=1.2\n" ".title\n.param vdd12=1.08\n" {vdd12}] \
+        [::gangmargin::formDifferences ".title\n.param other=1.2\n" ".title\n.param other=1.08\n" {vdd12}]
+} -result {vdd12 {tramp vdd12} {} {{line 1: deck '.param other=1.2', CACE '.param other=1.08'}}}
+
+test cace-deck-prints {each plain deck prints a print figure once for each of its vectors, and leaves meas figures to meas} -body {
+    lmap name {op psrr dist} {
+        set echoes [regexp -all -inline -line {^echo "([a-z0-9_]+) = } [readText [file join $root benches $name.sp]]]
+        list $name [lmap {- figure} $echoes {set figure}]
+    }
+} -result {{op {vref idd_ua}} {psrr {}} {dist {iout_ua iout_ua iout_ua iout_ua iout_ua iout_ua iout_ua iout_ua}}}
+
+test cace-forms-sense {each output's zero-volt source runs from its consumer's node into the pin, so i(v...) is what the pin sinks} -body {
+    set lines [split [dict get $caceNetlists dist] \n]
+    lmap pin {0 7} {lsearch -inline $lines "Viout$pin *"}
+} -result {{Viout0 iout0_consumer iout0 dc 0} {Viout7 iout7_consumer iout7 dc 0}}
 
 puts "cace: the datasheet through CACE's own loader"
 
@@ -263,22 +330,22 @@ print("corners", " ".join(datasheet["default_conditions"]["corner"]["enumerate"]
 }
 
 test cace-loader {CACE's own loader reads the committed datasheet, with every row of the specification} -body {
-    lassign [caceLoad [file join $root cace bgr_core.yaml]] status output
+    lassign [caceLoad [file join $root cace $cell.yaml]] status output
     list $status [lrange [split [string trim $output] \n] end-2 end]
-} -result {0 {{parameters vref tc psrr_10k idd startup sigma_vref psrr_1m} {outside margin iout iout_mc area} {corners tt ss_cold ss_hot ff_cold ff_hot ss_hot_bcs}}}
+} -result {0 {{parameters vref tc psrr_10k idd startup iout iout_mc sigma_vref psrr_1m} {outside margin area} {corners tt ss_cold ss_hot ff_cold ff_hot ss_hot_bcs}}}
 
 test cace-loader-short {CACE's own loader reads the short form at tt} -body {
     set folder [scratch cace-short]
-    lassign [run tclsh $gangmargin cace -corner tt -datasheet [file join $folder bgr_core.yaml] -build build/tests/cace-short] status output
+    lassign [run tclsh $gangmargin cace -corner tt -datasheet [file join $folder $cell.yaml] -build build/tests/cace-short] status output
     if {$status} {
         error $output
     }
-    lassign [caceLoad [file join $folder bgr_core.yaml]] status output
+    lassign [caceLoad [file join $folder $cell.yaml]] status output
     list $status [lindex [split [string trim $output] \n] end]
 } -result {0 {corners tt}}
 
 test cace-loader-refuses {CACE's own loader refuses a datasheet with no PDK, so the loader test can fail} -body {
-    set path [editedCase cace/bgr_core.yaml no_pdk.yaml {PDK: ihp-sg13g2\n} ""]
+    set path [editedCase cace/$cell.yaml no_pdk.yaml {PDK: ihp-sg13g2\n} ""]
     lindex [caceLoad $path] 0
 } -result 1
 
@@ -337,6 +404,39 @@ test cace-run-none {a row with no runs fails} -body {
     ::gangmargin::caceFigures [::gangmargin::caceRunFolder $runs] $benchData $rows psrr_10k
 } -returnCodes error -match glob -result {*psrr_10k: no CACE runs of row psrr_10k}
 
+# Data lines of the dist bench for eight outputs, in A
+proc distLines {currents} {
+    return [join [lmap current $currents {format %g [expr {$current * 1e-6}]}] \n]
+}
+
+test cace-run-spread {a figure of eight values comes back with all eight, at each vdd12, in uA} -body {
+    set runs [scratch cace-run-spread]
+    caceRun $runs iout 0 {N 0 corner tt vdd12 1.08} [list dist [distLines {9.97 9.96 9.98 9.97 9.97 9.95 9.99 9.97}]]
+    caceRun $runs iout 1 {N 1 corner tt vdd12 1.32} [list dist [distLines {9.98 9.97 9.97 9.97 9.97 9.97 9.97 9.96}]]
+    set figures [::gangmargin::caceFigures [::gangmargin::caceRunFolder $runs] $benchData $rows iout]
+    list [llength $figures] [lsort -unique [lmap figure $figures {lindex $figure 1}]] \
+        [format %.6g [tcl::mathfunc::min {*}[lmap figure $figures {lindex $figure 2}]]] \
+        [format %.6g [tcl::mathfunc::max {*}[lmap figure $figures {lindex $figure 2}]]]
+} -result {16 {{tt vdd12=1.08} {tt vdd12=1.32}} 9.95 9.99}
+
+test cace-run-spread-short {a data file with seven of the eight values fails} -body {
+    set runs [scratch cace-run-spread-short]
+    caceRun $runs iout 0 {N 0 corner tt vdd12 1.08} [list dist [distLines {9.97 9.96 9.98 9.97 9.97 9.95 9.99}]]
+    ::gangmargin::caceFigures [::gangmargin::caceRunFolder $runs] $benchData $rows iout
+} -returnCodes error -match glob -result {row iout: *dist_0.data: not 8 lines of one value (iout_ua)}
+
+test cace-run-spread-garbled {a value of the eight that is not a number fails} -body {
+    set runs [scratch cace-run-spread-garbled]
+    caceRun $runs iout 0 {N 0 corner tt vdd12 1.08} [list dist "[distLines {9.97 9.96 9.98 9.97 9.97 9.95 9.99}]\nnan"]
+    ::gangmargin::caceFigures [::gangmargin::caceRunFolder $runs] $benchData $rows iout
+} -returnCodes error -match glob -result {row iout: *the iout_ua column holds 'nan', not a number}
+
+test cace-run-sweep-missing {a run of a swept row whose conditions lack the swept parameter fails} -body {
+    set runs [scratch cace-run-sweep-missing]
+    caceRun $runs iout 0 {N 0 corner tt} [list dist [distLines {9.97 9.96 9.98 9.97 9.97 9.95 9.99 9.97}]]
+    ::gangmargin::caceFigures [::gangmargin::caceRunFolder $runs] $benchData $rows iout
+} -returnCodes error -result {row iout: no vdd12 among the conditions}
+
 test cace-run-two {a runs folder with two CACE runs fails} -body {
     set runs [scratch cace-run-two]
     file mkdir [file join $runs RUN_a] [file join $runs RUN_b]
@@ -378,7 +478,7 @@ proc verdict {row cace signoff {where tt}} {
     return [dict get [lindex $results 0] verdict]
 }
 
-foreach {row reference step} {vref 1.18488 0.0005 tc 21.67 0.5 psrr_10k -65.2 0.5 psrr_1m -31.24 0.5} {
+foreach {row reference step} {vref 1.18488 0.0005 tc 21.67 0.5 psrr_10k -65.2 0.5 psrr_1m -31.24 0.5 iout 9.97258 0.01} {
     test compare-$row-inside "a CACE $row just inside its tolerance agrees, above and below signoff" -body {
         list [verdict $row [expr {$reference + 0.99 * $step}] $reference] [verdict $row [expr {$reference - 0.99 * $step}] $reference]
     } -result {agrees agrees}
@@ -412,7 +512,45 @@ test compare-sign {a PSRR figure of the other sign differs} -body {
 test compare-missing {a figure that either side lacks fails the comparison} -body {
     set results [::gangmargin::compareFigures {{vref tt 1.18} {tc ss_hot 21.0}} {{vref tt 1.18} {psrr_10k tt -65.2}} $tolerances]
     lsort [lmap result $results {list [dict get $result row] [dict get $result verdict]}]
-} -result {{psrr_10k {missing from CACE}} {psrr_1m {missing from both}} {startup {missing from both}} {tc {missing from signoff}} {vref agrees}}
+} -result {{iout {missing from both}} {psrr_10k {missing from CACE}} {psrr_1m {missing from both}} {startup {missing from both}} {tc {missing from signoff}} {vref agrees}}
+
+set spread [::gangmargin::spreadRows $benchData $rows]
+
+test compare-spread-rows {iout and iout_mc are the rows whose figure has several values in a run} -body {
+    set spread
+} -result {iout iout_mc}
+
+test compare-spread-order {the least and greatest of a place do not follow the order of its values} -body {
+    list [::gangmargin::figureSpans {{iout tt 9.9} {iout tt 10.1} {iout tt 10.0} {vref tt 1.18}} iout] \
+        [::gangmargin::figureSpans {{iout tt 10.1} {iout tt 9.9} {iout tt 10.0} {vref tt 1.18}} iout]
+} -result {{{vref tt 1.18} {iout {tt, least} 9.9} {iout {tt, greatest} 10.1}} {{vref tt 1.18} {iout {tt, least} 9.9} {iout {tt, greatest} 10.1}}}
+
+# CACE's eight values at both vdd12 values against signoff's distinct ones, with every CACE value at 1.32 V
+# moved by shift and its greatest by lone besides
+proc spreadVerdicts {shift {lone 0}} {
+    set cace {}
+    foreach {where values} {{tt vdd12=1.08} {9.96 9.97 9.97 9.98 9.97 9.97 9.97 9.97} {tt vdd12=1.32} {9.97 9.97 9.98 9.97 9.97 9.97 9.97 9.96}} {
+        foreach value $values {
+            set moved [expr {[string match *1.32 $where] ? $value + $shift + ($value == 9.98 ? $lone : 0) : $value}]
+            lappend cace [list iout $where $moved]
+        }
+    }
+    set signoff {{iout {tt vdd12=1.08} 9.97} {iout {tt vdd12=1.08} 9.96} {iout {tt vdd12=1.08} 9.98} {iout {tt vdd12=1.32} 9.98} {iout {tt vdd12=1.32} 9.97} {iout {tt vdd12=1.32} 9.96}}
+    set results [::gangmargin::compareFigures $cace $signoff [dict filter $::tolerances key iout] $::spread]
+    lmap result $results {list [dict get $result where] [dict get $result verdict]}
+}
+
+test compare-spread-inside {iout at both vdd12 values agrees by its least and greatest just inside the tolerance, both ways} -body {
+    list [spreadVerdicts 0.0099] [lmap entry [spreadVerdicts -0.0099] {lindex $entry 1}]
+} -result {{{{tt vdd12=1.08, least} agrees} {{tt vdd12=1.08, greatest} agrees} {{tt vdd12=1.32, least} agrees} {{tt vdd12=1.32, greatest} agrees}} {agrees agrees agrees agrees}}
+
+test compare-spread-outside {iout at 1.32 V just outside the tolerance differs, both ways, and 1.08 V still agrees} -body {
+    list [lmap entry [spreadVerdicts 0.0101] {lindex $entry 1}] [lmap entry [spreadVerdicts -0.0101] {lindex $entry 1}]
+} -result {{agrees agrees differs differs} {agrees agrees differs differs}}
+
+test compare-spread-greatest {one output of eight past the tolerance moves the greatest alone} -body {
+    lmap entry [spreadVerdicts 0 0.0101] {lindex $entry 1}
+} -result {agrees agrees agrees differs}
 
 test compare-twice {a figure that CACE gives twice for one place fails} -body {
     ::gangmargin::compareFigures {{vref tt 1.18} {vref tt 1.19}} {{vref tt 1.18}} $tolerances

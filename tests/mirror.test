@@ -63,13 +63,13 @@ test mirror-schematic {the sized schematic carries the written widths} -body {
     regexp "name=MC2 l=5u w=$width ng=\\d+ " [readText [file join $folder cascode_mirror.sch]]
 } -result 1
 
-test mirror-stacks {every stack at both corners keeps a spare, hand and simulated, but the one under the driven input} -body {
+test mirror-stacks {every checked stack at both corners keeps a spare, hand and simulated; the stacks under the driven input are not checked} -body {
     lassign [mirrorRun] folder
     set found {}
     foreach row [csvRows [file join $folder run stacks.csv]] {
         set label "[dict get $row corner] [dict get $row top]-[dict get $row bottom]"
-        lappend found $label
-        if {[dict get $row top] eq "IREF"} {
+        lappend found "$label [dict get $row checked]"
+        if {![dict get $row checked]} {
             continue
         }
         if {[dict get $row spare_hand] <= 0 || [dict get $row spare_sim] <= 0} {
@@ -77,7 +77,7 @@ test mirror-stacks {every stack at both corners keeps a spare, hand and simulate
         }
     }
     lsort $found
-} -result {{ss_bcs_bcs_3v0_125 IREF-VSS} {ss_bcs_bcs_3v0_125 NO-VSS} {ss_bcs_bcs_3v0_125 VDD-NO} {tt_typ_typ_3v3_27 IREF-VSS} {tt_typ_typ_3v3_27 NO-VSS} {tt_typ_typ_3v3_27 VDD-NO}}
+} -result {{ss_bcs_bcs_3v0_125 IREF-NR 0} {ss_bcs_bcs_3v0_125 NO-VSS 1} {ss_bcs_bcs_3v0_125 NR-VSS 0} {ss_bcs_bcs_3v0_125 OUT-NO 1} {ss_bcs_bcs_3v0_125 VDD-OUT 0} {tt_typ_typ_3v3_27 IREF-NR 0} {tt_typ_typ_3v3_27 NO-VSS 1} {tt_typ_typ_3v3_27 NR-VSS 0} {tt_typ_typ_3v3_27 OUT-NO 1} {tt_typ_typ_3v3_27 VDD-OUT 0}}
 
 test mirror-driven-node {the hand voltage of the driven input is within 15 % of the simulated one at both corners} -body {
     lassign [mirrorRun] folder
@@ -85,7 +85,7 @@ test mirror-driven-node {the hand voltage of the driven input is within 15 % of 
         if {[dict get $row top] ne "IREF"} {
             continue
         }
-        expr {abs([dict get $row room_hand] - [dict get $row room_sim]) < 0.15 * [dict get $row room_sim]}
+        expr {abs([dict get $row top_hand] - [dict get $row top_sim]) < 0.15 * [dict get $row top_sim]}
     }
 } -result {1 1}
 
@@ -96,7 +96,7 @@ test mirror-driven-second-run {the simulated IREF at tt agrees with a deck of th
     set reported {}
     foreach row [csvRows [file join $folder run stacks.csv]] {
         if {[dict get $row corner] eq "tt_typ_typ_3v3_27" && [dict get $row top] eq "IREF"} {
-            set reported [dict get $row room_sim]
+            set reported [dict get $row top_sim]
         }
     }
     set deckFolder [scratch mirror-iref]
@@ -157,15 +157,17 @@ test mirror-device-missing {a netlist without a device of the topology fails, na
 foreach {name about edits expected} {
     no_drive {an input port without a drive} {{\n    IREF \{current 10e-6\}} {}}
         {*topology.tcl: key 'drives' has no source for input port 'IREF'}
-    drive_output {a drive on an output} {{(\n    IREF \{current 10e-6\})} {\1\n    OUT {voltage 1.5}}}
-        {*topology.tcl: key 'drives.OUT' drives a net that is not an input port}
+    drive_output {a current drive on an output} {{(\n    IREF \{current 10e-6\})} {\1\n    OUT {current 1e-5}}}
+        {*topology.tcl: key 'drives.OUT' drives output port OUT with a current, where an output takes a voltage alone}
+    drive_internal {a drive on a net that is no port} {{(\n    IREF \{current 10e-6\})} {\1\n    NR {voltage 0.5}}}
+        {*topology.tcl: key 'drives.NR' drives a net that is not an input or output port}
     drive_garbled {a drive that is no source} {{IREF \{current 10e-6\}} {IREF {current ten}}}
         {*topology.tcl: key 'drives.IREF' holds 'current ten', which is not {voltage V} or {current A}}
     drive_negative {a current drive of no current} {{IREF \{current 10e-6\}} {IREF {current -1e-6}}}
         {*topology.tcl: key 'drives.IREF' must give a current above 0 A, not -1e-6}
-    undriven_top {a branch from an input that no current drives} {{IREF \{current 10e-6\}} {IREF {voltage 1.8}}}
-        {*topology.tcl: branch 'reference': first device MC1 does not touch the supply VDD or a current-driven input}
-    bandgap_missing {a bandgap role that names no device of the topology} {{(\nbranches \{)} "\nbandgap {pair {Q1 Q2} ptat R1 lift RC output R2 multiplier {R3A R3B} loop IREF}\n\\1"}
+    undriven_top {a branch from a port that nothing drives} {{\n    IREF \{current 10e-6\}} {} {IREF input} {IREF output}}
+        {*topology.tcl: branch 'reference': first device MC1 does not touch the supply VDD or a driven port}
+    bandgap_missing {a bandgap role that names no device of the topology} {{(\nbranches \{)} "\nbandgap {pair {Q1 Q2} ptat R1 lift RC output R2 multiplier {R3A R3B}}\n\\1"}
         {*topology.tcl: key 'bandgap.pair' names 'Q1', which is not a hbt of the topology}
 } {
     test mirror-topology-$name "$about is refused with the file and key" -body {

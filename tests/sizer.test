@@ -97,7 +97,7 @@ test spec-compensation-side {a CC side of -10 um fails} -body {
     specError "sides {14 18 22 26 30 36 40 44 50}" "sides {-10 14 18}"
 } -match glob -result {*compensation.sides' holds '-10'*}
 
-test spec-compensation-alone {a compensation capacitor without the zero-TC fit fails, as its corners come from there} -body {
+test spec-compensation-alone {a compensation capacitor without the zero-TC fit and without corners of its own fails} -body {
     set text [readText $specPath]
     regsub {\n# Zero-TC fit.*?\ntc_fit \{.*?\n\}\n} $text "\n" text
     set text [string map {"R2 {fit 34}" "R2 {ratio 9}" "R3A {fit 29}" "R3A {ratio 7}" "R3B {fit 161}" "R3B {ratio 40}"} $text]
@@ -105,7 +105,7 @@ test spec-compensation-alone {a compensation capacitor without the zero-TC fit f
     writeText $path $text
     catch {::gangmargin::readSpec $path $topology} message
     set message
-} -match glob -result {*key 'compensation' needs 'tc_fit'*}
+} -match glob -result {*key 'compensation' needs its own 'corners' where there is no 'tc_fit'*}
 
 test spec-compensation-fixed {a compensation capacitor also fixed by hand fails} -body {
     specError "    M11 {w 0.3e-6 l 10e-6 ng 1}\n" "    M11 {w 0.3e-6 l 10e-6 ng 1}\n    CC {w 26e-6 l 26e-6}\n"
@@ -264,16 +264,19 @@ test columns-missing {a missing sweep file fails} -body {
 
 puts "sizer: checks just inside and just past their limits"
 
-# One stack pair for the check
-proc stackPair {handNeed simNeed {handSpare 0.1} {simSpare 0.1} {bottom VSS} {handNode 0} {simNode 0}} {
-    set common [dict create branch a top VDD bottom $bottom devices {M1} room 1.0 driven 0]
+# One stack pair for the check, its bottom placed as a rail, or by a follower, a gate or drops
+proc stackPair {handNeed simNeed {handSpare 0.1} {simSpare 0.1} {bottom VSS} {handNode 0} {simNode 0} {placed ""} {checked 1}} {
+    if {$placed eq ""} {
+        set placed [expr {$bottom eq "VSS" ? "rail" : "follower"}]
+    }
+    set common [dict create branch a top VDD bottom $bottom devices {M1} room 1.0 driven 0 checked $checked bottom_placed $placed]
     return [list [dict merge $common [dict create need $handNeed spare $handSpare bottom_voltage $handNode]] \
         [dict merge $common [dict create need $simNeed spare $simSpare bottom_voltage $simNode]]]
 }
 
 # One stack pair under an input that a current drives, with the top's hand and simulated voltages
 proc drivenPair {handTop simTop {spare 0.0}} {
-    set common [dict create branch reference top IREF bottom VSS devices {M1} driven 1 bottom_voltage 0.0]
+    set common [dict create branch reference top IREF bottom VSS devices {M1} driven 1 checked 0 bottom_voltage 0.0 bottom_placed rail]
     return [list [dict merge $common [dict create room $handTop need $handTop spare $spare top_voltage $handTop]] \
         [dict merge $common [dict create room $simTop need $simTop spare $spare top_voltage $simTop]]]
 }
@@ -292,6 +295,19 @@ test stack-node-edges {a follower-fixed node 15.1 % off fails, and one 14.9 % of
     list [llength [missesOf [stackPair 1.0 1.0 0.1 0.1 TAIL 0.3453 0.3]]] \
         [llength [missesOf [stackPair 1.0 1.0 0.1 0.1 TAIL 0.3447 0.3]]]
 } -result {1 0}
+
+test stack-gate-node-edges {a gate-placed node 15.1 % off fails and one 14.9 % off passes, above or below} -body {
+    list [llength [missesOf [stackPair 1.0 1.0 0.1 0.1 PB 2.302 2.0 gate]]] [llength [missesOf [stackPair 1.0 1.0 0.1 0.1 PB 2.298 2.0 gate]]] \
+        [llength [missesOf [stackPair 1.0 1.0 0.1 0.1 PB 1.698 2.0 gate]]] [llength [missesOf [stackPair 1.0 1.0 0.1 0.1 PB 1.702 2.0 gate]]]
+} -result {1 0 1 0}
+
+test stack-drop-node {a node that drops place is left to its branch's need, even 50 % off} -body {
+    llength [missesOf [stackPair 1.0 1.0 0.1 0.1 PC 0.9 0.6 drop]]
+} -result 0
+
+test stack-drops-room {the room of a stack of drops alone is not checked, on either side} -body {
+    list [llength [missesOf [stackPair 1.0 1.0 -0.01 0.1 VSS 0 0 rail 0]]] [llength [missesOf [stackPair 1.0 1.0 0.1 -0.01 VSS 0 0 rail 0]]]
+} -result {0 0}
 
 test stack-room {a stack whose need passes its room fails, on either side} -body {
     list [lindex [missesOf [stackPair 1.0 1.0 -0.001 0.1]] 0] [lindex [missesOf [stackPair 1.0 1.0 0.1 -0.001]] 0]

@@ -263,7 +263,7 @@ test resize-bad-side {a CC side that is no length fails} -body {
 
 test resize-no-cc {a core without CC fails} -body {
     ::gangmargin::resizeCompensation [regsub {\nXCC [^\n]*} $coreText {}] $topology PB 14
-} -returnCodes error -result {bgr_core: 0 MIM capacitors from PB to VDD, where the compensation needs one}
+} -returnCodes error -result {bgr_core: 0 MIM capacitors from PB to VDD or VSS, where the compensation needs one}
 
 test step-card {the step adds one current source into PB before the core's .ends} -body {
     set new [split [::gangmargin::injectStep $coreText $topology PB] \n]
@@ -283,7 +283,7 @@ puts "stability: step figures on synthetic responses"
 # and the envelope is inside the band from 2.47 us.
 test step-ringing {the second-order response gives its overshoot, four rings and a settling time after the fourth} -body {
     lassign [::gangmargin::readColumns [casePath step_ringing.txt]] times values
-    set figures [::gangmargin::stepFigures $times $values 2e-6]
+    set figures [::gangmargin::stepFigures $times $values 2e-6 VREF]
     set settle [expr {[dict get $figures settle] * 1e6}]
     list [format %.2f [dict get $figures overshoot]] [dict get $figures rings] [expr {$settle > 2.10 && $settle < 2.47}] \
         [format %.2f [expr {[dict get $figures peak] * 1e3}]] [format %.2f [expr {[dict get $figures shift] * 1e3}]]
@@ -291,7 +291,7 @@ test step-ringing {the second-order response gives its overshoot, four rings and
 
 test step-unsettled {a response still ringing at the end of the run fails} -body {
     lassign [::gangmargin::readColumns [casePath step_unsettled.txt]] times values
-    ::gangmargin::stepFigures $times $values 2e-6
+    ::gangmargin::stepFigures $times $values 2e-6 VREF
 } -returnCodes error -match glob -result {step response: VREF is still more than 1 % of its shift*to call it settled}
 
 test step-no-shift {a response that does not move fails} -body {
@@ -299,15 +299,15 @@ test step-no-shift {a response that does not move fails} -body {
     for {set k 0} {$k < 20} {incr k} {
         lappend times [expr {$k * 1e-6}]
     }
-    ::gangmargin::stepFigures $times [lrepeat 20 1.2] 2e-6
+    ::gangmargin::stepFigures $times [lrepeat 20 1.2] 2e-6 VREF
 } -returnCodes error -match glob -result {step response: VREF moves 0 mV from start to end, too little*}
 
 test step-before-delay {a response that ends before the step fails} -body {
-    ::gangmargin::stepFigures {0 1e-7 2e-7 3e-7 4e-7 5e-7 6e-7 7e-7 8e-7 9e-7} [lrepeat 10 1.2] 2e-6
+    ::gangmargin::stepFigures {0 1e-7 2e-7 3e-7 4e-7 5e-7 6e-7 7e-7 8e-7 9e-7} [lrepeat 10 1.2] 2e-6 VREF
 } -returnCodes error -match glob -result {step response: runs from 0 to 9e-7 s, which does not hold the step*}
 
 test step-too-few {a response of 9 points fails} -body {
-    ::gangmargin::stepFigures {0 1e-6 2e-6 3e-6 4e-6 5e-6 6e-6 7e-6 8e-6} {1.2 1.2 1.2 1.19 1.18 1.18 1.18 1.18 1.18} 2e-6
+    ::gangmargin::stepFigures {0 1e-6 2e-6 3e-6 4e-6 5e-6 6e-6 7e-6 8e-6} {1.2 1.2 1.2 1.19 1.18 1.18 1.18 1.18 1.18} 2e-6 VREF
 } -returnCodes error -result {the step response holds 9 points}
 
 test step-time-falls {a response whose time runs back fails} -body {
@@ -316,7 +316,7 @@ test step-time-falls {a response whose time runs back fails} -body {
         lappend times [expr {$k * 1e-6}]
     }
     lset times 10 5e-6
-    ::gangmargin::stepFigures $times [lrepeat 20 1.2] 2e-6
+    ::gangmargin::stepFigures $times [lrepeat 20 1.2] 2e-6 VREF
 } -returnCodes error -result {the step response's scale falls from 9e-6 to 5e-6}
 
 puts "stability: signoff corners"
@@ -338,7 +338,7 @@ test core-loop-tt {the loop gain at tt holds VREF to the closed loop and meets t
     set measured [::gangmargin::measureLoops $topology $coreNetlist $runs {} $folder 1]
     set row [lindex [dict get $measured rows] 0]
     puts "stability: tt UGF [format %.1f [expr {[dict get $row ugf] / 1e3}]] kHz, hand [format %.1f [expr {[dict get $row hand] / 1e3}]] kHz, PM [format %.2f [dict get $row pm]] deg"
-    list [expr {abs([dict get $row vref] - [dict get $row vref_closed]) < 20e-6}] [dict get $row crossings] \
+    list [expr {abs([dict get $row watched] - [dict get $row watched_closed]) < 20e-6}] [dict get $row crossings] \
         [expr {[dict get $row hand] / [dict get $row ugf] > 0.8 && [dict get $row hand] / [dict get $row ugf] < 1.25}] \
         [file exists [file join [dict get $row folder] loopgain.txt]]
 } -result {1 1 1 1}

@@ -131,7 +131,7 @@ test res-spice-xschem {the fit's res_array text is what xschem netlists from the
     set sizes "hbt_array {units 1}\nres_array {unit {w 1e-6 l 10.4e-6} [join [lmap {name count} $counts {string cat "$name {units $count}"}] { }]}\n"
     writeText [file join $folder sizes.tcl] $sizes
     file copy [file join $root xschem res_array.sym] $folder
-    writeText [file join $folder res_array.sch] [::gangmargin::resArraySchematic $topology 1u 10.4u $counts]
+    writeText [file join $folder res_array.sch] [::gangmargin::resArraySchematic $topology 1u 10.4u $counts sizes.tcl]
     lassign [netlist [file join $folder res_array.sch] $folder] status output
     set netlisted [readText [file join $folder res_array.spice]]
     regexp {(?n)^\.subckt res_array[^\n]*\n(?:\*[^\n]*\n)?((?:[^\n]*\n)*?)\.ends} $netlisted -> body

@@ -50,7 +50,7 @@ test topology-real {the bgr_core topology reads with 26 devices and 10 branches}
     set topology [::gangmargin::readTopology $topologyFile]
     list [dict keys $topology] [dict get $topology cell] \
         [dict size [dict get $topology devices]] [dict size [dict get $topology branches]]
-} -result {{cell ports drives devices started branches arrays bandgap source} bgr_core 26 10}
+} -result {{cell ports drives devices started branches arrays bandgap loop source} bgr_core 26 10}
 
 test topology-real-accessors {the real file has three switches, three HBTs, five resistors and its ports} -body {
     puts "topology: devices and ports of the real file"
@@ -104,7 +104,7 @@ foreach {name about expected} {
     port_role {a port role outside the list} {*topology_port_role.tcl: key 'ports.OUT' holds 'monitor'*}
     resistor_end {a resistor with one end} {*topology_resistor_end.tcl: key 'devices.R1.ends' holds 'VDD', which is not a list of two nets}
     broken_chain {a branch whose devices share no net} {*topology_broken_chain.tcl: branch 'bias': R1 and M2 share no net}
-    no_supply {a branch that does not reach the supply} {*topology_no_supply.tcl: branch 'out': first device M2 does not touch the supply VDD or a current-driven input}
+    no_supply {a branch that does not reach the supply} {*topology_no_supply.tcl: branch 'out': first device M2 does not touch the supply VDD or a driven port}
     no_ground {a branch that does not reach ground} {*topology_no_ground.tcl: branch 'bias': last device R1 does not touch the ground VSS}
     unknown_member {a branch that names no device} {*topology_unknown_member.tcl: key 'branches.out' names 'M3', which is not a device}
     no_branch {a device in no branch} {*topology_no_branch.tcl: key 'devices.M3' is in no branch}
@@ -141,7 +141,7 @@ foreach {name about pattern replacement expected} {
     lift_hbt {a lift that is an HBT} {lift RC} {lift Q3}
         {*: key 'bandgap.lift' names 'Q3', which is not a resistor of the topology}
     loop_net {a loop net that no device touches} {loop PB} {loop PX}
-        {*: key 'bandgap.loop' names net 'PX', which no device touches}
+        {*: key 'loop' names net 'PX', which no device touches}
     role_missing {a bandgap without its multiplier} {\n    multiplier \{R3A R3B\}} {}
         {*: missing key 'bandgap.multiplier'}
     two_input_groups {amplifier inputs in two groups} {(M6 \{role input[^\}]*group )pair} {\1pair2}

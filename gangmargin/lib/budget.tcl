@@ -390,7 +390,7 @@ proc ::gangmargin::tailMargins {spec topology sizes models} {
         set least ""
         set binding 1e9
         foreach stack [handStacks $context $topology $margin] {
-            if {[dict get $stack driven]} {
+            if {![dict get $stack checked]} {
                 continue
             }
             set spare [dict get $stack spare]

@@ -54,7 +54,7 @@ proc ::gangmargin::symbolPins {path} {
 proc ::gangmargin::readBenches {path} {
     variable postKinds
     set data [needDict [readDictFile $path] $path]
-    refuseUnknown $data $path {cell description pins benches elsewhere tolerances}
+    refuseUnknown $data $path {cell description pins consumer benches elsewhere tolerances}
     foreach key {cell description} {
         if {[need $data $path $key] eq ""} {
             error "$path: key '$key' is empty"
@@ -67,9 +67,22 @@ proc ::gangmargin::readBenches {path} {
         error "$path: key 'pins' is empty"
     }
     dict for {pin entry} $pins {
-        if {[llength $entry] != 2 || [lindex $entry 1] ni {power ground signal}} {
-            error "$path: key 'pins.$pin' must be a net and one of power, ground or signal, not '$entry'"
+        if {[llength $entry] != 2 || [lindex $entry 1] ni {power ground signal sink}} {
+            error "$path: key 'pins.$pin' must be a net and one of power, ground, signal or sink, not '$entry'"
         }
+    }
+
+    # Check the consumer, which sink pins need and nothing else takes
+    set sinks [sinkPins $data]
+    if {[llength $sinks] && ![dict exists $data consumer]} {
+        error "$path: pins [join $sinks {, }] are sinks, but there is no key 'consumer'"
+    }
+    if {![llength $sinks] && [dict exists $data consumer]} {
+        error "$path: key 'consumer' is given, but no pin is a sink"
+    }
+    set railParameters {}
+    if {[dict exists $data consumer]} {
+        set railParameters [list [checkConsumer $data $path]]
     }
 
     # Check each bench
@@ -92,10 +105,11 @@ proc ::gangmargin::readBenches {path} {
             dict set bench netlist {}
         }
         foreach parameter [dict get $bench parameters] {
-            if {![regexp {^[A-Za-z_]\w*$} $parameter] || $parameter in {vdd seed}} {
+            if {![regexp {^[A-Za-z_]\w*$} $parameter] || $parameter in [list vdd seed {*}$railParameters]} {
                 error "$path: key 'benches.$name.parameters' holds '$parameter', which is not a free parameter name"
             }
         }
+        dict set bench parameters [list {*}[dict get $bench parameters] {*}$railParameters]
 
         # Check the sources: two nets, a value and an optional comment
         dict for {source entry} [needDict $bench $path sources] {
@@ -112,8 +126,8 @@ proc ::gangmargin::readBenches {path} {
             }
             switch -- [lindex $how 0] {
                 print {
-                    if {[llength $how] != 2} {
-                        error "$path: key 'benches.$name.figures.$figure' must be 'print VECTOR'"
+                    if {[llength $how] < 2} {
+                        error "$path: key 'benches.$name.figures.$figure' must be 'print VECTOR ?VECTOR ...?'"
                     }
                 }
                 meas {
@@ -132,6 +146,14 @@ proc ::gangmargin::readBenches {path} {
                 default {
                     error "$path: key 'benches.$name.figures.$figure' holds '$how', which is not print, meas or post"
                 }
+            }
+        }
+
+        # Refuse a figure of several values beside another printed figure, because CACE reads its data file by columns
+        set printed [printedFigures $bench]
+        foreach figure $printed {
+            if {[llength [figureVectors $bench $figure]] > 1 && [llength $printed] > 1} {
+                error "$path: key 'benches.$name.figures.$figure' prints several vectors, so it must be the only printed figure of benches.$name, not one of [join $printed {, }]"
             }
         }
         dict set benches $name $bench
@@ -157,6 +179,55 @@ proc ::gangmargin::readBenches {path} {
         checkTolerance $tolerance "$path: key 'tolerances.$row'"
     }
     return $data
+}
+
+# Pins that take a consumer in every bench
+proc ::gangmargin::sinkPins {benches} {
+    set sinks {}
+    dict for {pin entry} [dict get $benches pins] {
+        if {[lindex $entry 1] eq "sink"} {
+            lappend sinks $pin
+        }
+    }
+    return $sinks
+}
+
+# Check the consumer of the sink pins, returning the name of its rail, which every bench takes as a parameter
+proc ::gangmargin::checkConsumer {data path} {
+    set consumer [needDict $data $path consumer]
+    refuseUnknown $consumer $path {symbol attributes pins rail} consumer
+    if {![regexp {^[\w.-]+(/[\w.-]+)*\.sym$} [need $consumer $path symbol]]} {
+        error "$path: key 'consumer.symbol' must be the path of a kit symbol, not '[dict get $consumer symbol]'"
+    }
+    dict for {key value} [needDict $consumer $path attributes] {
+        if {![regexp {^[a-z]\w*$} $key] || $key eq "name" || [llength $value] != 1 || [string first \" $value] >= 0} {
+            error "$path: key 'consumer.attributes.$key' must be an attribute other than name with one plain word, not '$value'"
+        }
+    }
+    set pins [needDict $consumer $path pins]
+    if {![dict size $pins]} {
+        error "$path: key 'consumer.pins' is empty"
+    }
+    dict for {pin side} $pins {
+        if {$side ni {node rail}} {
+            error "$path: key 'consumer.pins.$pin' must be node or rail, not '$side'"
+        }
+    }
+    set rail [need $consumer $path rail]
+    lassign $rail name default
+    if {[llength $rail] != 2 || ![regexp {^[a-z]\w*$} $name] || $name in {vdd seed} || [decimal $default] eq ""} {
+        error "$path: key 'consumer.rail' must be a parameter name other than vdd and seed and its default in volts, not '$rail'"
+    }
+    return $name
+}
+
+# Vectors of a printed figure, in order
+proc ::gangmargin::figureVectors {bench figure} {
+    set how [dict get $bench figures $figure]
+    if {[lindex $how 0] eq "print"} {
+        return [lrange $how 1 end]
+    }
+    return [list $figure]
 }
 
 # Check one tolerance: {absolute X} or {relative X floor Y}
@@ -339,8 +410,8 @@ proc ::gangmargin::printedFigures {bench} {
     return $names
 }
 
-# Xdut and source lines of a bench, shared by both forms
-proc ::gangmargin::benchInstances {benches bench} {
+# Xdut, source and consumer lines of a bench, shared by both forms
+proc ::gangmargin::benchInstances {benches bench parts} {
     set nets [lmap {pin entry} [dict get $benches pins] {lindex $entry 0}]
     set lines [list "Xdut [join $nets] [dict get $benches cell]"]
     dict for {source entry} [dict get $bench sources] {
@@ -350,7 +421,98 @@ proc ::gangmargin::benchInstances {benches bench} {
         }
         lappend lines "$source $plus $minus $value"
     }
+    lappend lines {*}[consumerLines $benches $parts]
     return $lines
+}
+
+# Rail source and the consumer of each sink pin, with the source that reads the current it sinks
+proc ::gangmargin::consumerLines {benches parts} {
+    if {![llength $parts]} {
+        return {}
+    }
+    set rail [lindex [dict get $benches consumer rail] 0]
+    set lines [list "" "* [consumerWords $benches]" "V$rail $rail 0 dc \{$rail\}"]
+    foreach part $parts {
+        dict with part {}
+        lappend lines "$source $node $net dc 0" $line
+    }
+    return $lines
+}
+
+# Default of the consumers' rail in a plain deck
+proc ::gangmargin::railLines {benches} {
+    if {![dict exists $benches consumer]} {
+        return {}
+    }
+    lassign [dict get $benches consumer rail] rail default
+    return [list "" "* Hold $rail at $default V where no row sets it. signoff writes its own .param lines again after" \
+        "* the deck, so that a row's at = \{$rail = ...\} overrides this one." ".param $rail=$default"]
+}
+
+# Path of the consumer's symbol in the kit
+proc ::gangmargin::consumerSymbolPath {benches} {
+    return [file join [kitPath] libs.tech xschem [dict get $benches consumer symbol]]
+}
+
+# Words on the consumers, for the comment of the deck and the text of the testbench
+proc ::gangmargin::consumerWords {benches} {
+    set device [file rootname [file tail [dict get $benches consumer symbol]]]
+    set rail [lindex [dict get $benches consumer rail] 0]
+    return "Consumer on each sink pin: $device from the rail $rail, in series with a zero-volt source whose current is what the pin sinks"
+}
+
+# Consumer of each sink pin: its node, the source that reads its current, and its device by the kit symbol
+#   Returns one dict a sink pin: pin, net, node, source, device (the instance name), nets (the device's nets
+#   in the symbol's pin order) and line, the device's netlist line as xschem writes it from the symbol.
+proc ::gangmargin::consumerParts {benches symbolPath} {
+    if {![llength [sinkPins $benches]]} {
+        return {}
+    }
+    set consumer [dict get $benches consumer]
+    set rail [lindex [dict get $consumer rail] 0]
+    set symbolPins [symbolPins $symbolPath]
+    set described [dict keys [dict get $consumer pins]]
+    if {[lsort $symbolPins] ne [lsort $described]} {
+        error "key 'consumer.pins' names [join $described {, }], but $symbolPath has [join $symbolPins {, }]"
+    }
+    set format [symbolFormat $symbolPath]
+    set parts {}
+    foreach pin [sinkPins $benches] {
+        set net [lindex [dict get $benches pins $pin] 0]
+        set node ${net}_consumer
+        set nets [lmap symbolPin $symbolPins {expr {[dict get $consumer pins $symbolPin] eq "node" ? $node : $rail}}]
+        set attributes [dict merge [dict get $consumer attributes] [dict create name M$net]]
+        set line [formatInstance $format $attributes $nets $symbolPath]
+        lappend parts [dict create pin $pin net $net node $node source V$net device M$net nets $nets line $line]
+    }
+    return $parts
+}
+
+# Netlist format of an xschem symbol
+proc ::gangmargin::symbolFormat {path} {
+    if {![regexp -line {^format="([^"]*)"$} [readFile $path] -> format]} {
+        error "$path: no format line"
+    }
+    return $format
+}
+
+# Netlist line of an instance by its symbol's format, as xschem writes it
+proc ::gangmargin::formatInstance {format attributes nets symbolPath} {
+    set line ""
+    set rest $format
+    while {[regexp -indices {@(\w+)} $rest match token]} {
+        append line [string range $rest 0 [expr {[lindex $match 0] - 1}]]
+        set key [string range $rest {*}$token]
+        if {$key eq "pinlist"} {
+            append line [join $nets]
+        } elseif {[dict exists $attributes $key]} {
+            append line [dict get $attributes $key]
+        } else {
+            error "$symbolPath: the format needs @$key, which key 'consumer.attributes' lacks"
+        }
+        set rest [string range $rest [expr {[lindex $match 1] + 1}] end]
+    }
+    return $line$rest
 }
 
 # Control lines of a bench, set off from the thread setting when they open with a comment
@@ -363,45 +525,61 @@ proc ::gangmargin::controlLines {bench} {
 }
 
 # Plain ngspice deck of one bench, as signoff runs it
-proc ::gangmargin::deckText {benches name benchesPath} {
+proc ::gangmargin::deckText {benches name benchesPath parts} {
     set bench [dict get $benches benches $name]
     set lines [list "* [dict get $bench title]" \
         "* Written by gangmargin cace from $benchesPath, with the CACE testbench cace/templates/$name.sch"]
-    lappend lines {*}[benchInstances $benches $bench]
+    lappend lines {*}[benchInstances $benches $bench $parts] {*}[railLines $benches]
     set netlist [blockLines [dict get $bench netlist]]
     if {[llength $netlist]} {
         lappend lines "" {*}$netlist
     }
     lappend lines "" ".control" "set num_threads=1" {*}[controlLines $bench]
-    foreach figure [printedFigures $bench] {
-        set how [dict get $bench figures $figure]
+    dict for {figure how} [dict get $bench figures] {
         if {[lindex $how 0] eq "print"} {
-            lappend lines "echo \"$figure = \$&[lindex $how 1]\""
+            foreach vector [figureVectors $bench $figure] {
+                lappend lines "echo \"$figure = \$&$vector\""
+            }
         }
     }
     lappend lines ".endc" ".end"
     return "[join $lines \n]\n"
 }
 
-# Control lines that hand CACE the printed figures, in SI units, on one line of the run's data file
+# Control lines that hand CACE the printed figures, in SI units, in the run's data file
+#   Figures of one value share one line, a column each. A figure of several values is the only column, with
+#   a line for each value.
 proc ::gangmargin::caceOutputLines {bench name units} {
-    set words {}
+    set rows {}
     set lines {}
     foreach figure [printedFigures $bench] {
-        set how [dict get $bench figures $figure]
-        set vector [expr {[lindex $how 0] eq "print" ? [lindex $how 1] : $figure}]
+        set vectors [figureVectors $bench $figure]
         set scale [figureScale $units $name $figure]
-        if {$scale != 1} {
-            lappend lines "let cace_$figure = $vector * $scale"
-            set vector cace_$figure
+        set index 0
+        foreach vector $vectors {
+            if {$scale != 1} {
+                set scaled [expr {[llength $vectors] > 1 ? "cace_${figure}_$index" : "cace_$figure"}]
+                lappend lines "let $scaled = $vector * $scale"
+                set vector $scaled
+            }
+            lappend rows $index "\$&$vector"
+            incr index
         }
-        lappend words "\$&$vector"
     }
     set target "CACE{simpath}/CACE{filename}_CACE{N}.data"
-    if {[llength $words]} {
-        return [list "* Hand the figures to CACE, in SI units" {*}$lines "echo \"[join $words]\" > $target"]
+    if {![llength $rows]} {
+        return [list "* Leave CACE an empty data file, because its script reads the figures from the run folder" "echo > $target"]
     }
-    return [list "* Leave CACE an empty data file, because its script reads the figures from the run folder" "echo > $target"]
+    set words {}
+    foreach {index word} $rows {
+        dict lappend words $index $word
+    }
+    set redirect >
+    foreach {index line} $words {
+        lappend lines "echo \"[join $line]\" $redirect $target"
+        set redirect >>
+    }
+    return [list "* Hand the figures to CACE, in SI units" {*}$lines]
 }
 
 # Netlist text of the CACE testbench's code block, before xschem escaping
@@ -436,8 +614,8 @@ proc ::gangmargin::symbolPinPlaces {path} {
     return $places
 }
 
-# xschem testbench of one bench for CACE: the cell by its symbol, the sources, and the code block
-proc ::gangmargin::testbenchText {benches name units symbolPath benchesPath} {
+# xschem testbench of one bench for CACE: the cell by its symbol, the sources, the consumers and the code block
+proc ::gangmargin::testbenchText {benches name units symbolPath benchesPath parts consumerSymbolPath} {
     set bench [dict get $benches benches $name]
     set cell [dict get $benches cell]
     set lines [list "v {xschem version=3.4.4 file_version=1.2" "}" "G {}" "K {}" "V {}" "S {}" "E {}"]
@@ -468,6 +646,31 @@ proc ::gangmargin::testbenchText {benches name units symbolPath benchesPath} {
         lappend lines "C {devices/lab_pin.sym} $x -30 0 0 {name=l[incr label] lab=$plus}"
         lappend lines "C {devices/lab_pin.sym} $x 30 0 0 {name=l[incr label] lab=$minus}"
         incr x -200
+    }
+
+    # Place the rail's source beside the others, and each consumer right of the cell with its source under it
+    if {[llength $parts]} {
+        set consumer [dict get $benches consumer]
+        set rail [lindex [dict get $consumer rail] 0]
+        lappend lines "C {devices/vsource.sym} $x 0 0 0 {name=V$rail value=\"[xschemQuoted "dc \{$rail\}"]\"}"
+        lappend lines "C {devices/lab_pin.sym} $x -30 0 0 {name=l[incr label] lab=$rail}"
+        lappend lines "C {devices/lab_pin.sym} $x 30 0 0 {name=l[incr label] lab=0}"
+        set pinPlaces [symbolPinPlaces $consumerSymbolPath]
+        set x 300
+        lappend lines "T {[xschemText [consumerWords $benches]]} $x -300 0 0 0.2 0.2 {}"
+        foreach part $parts {
+            dict with part {}
+            lappend lines "C {devices/vsource.sym} [expr {$x + 20}] -80 0 0 {name=$source value=\"dc 0\"}"
+            lappend lines "C {devices/lab_pin.sym} [expr {$x + 20}] -110 2 0 {name=l[incr label] lab=$node}"
+            lappend lines "C {devices/lab_pin.sym} [expr {$x + 20}] -50 2 0 {name=l[incr label] lab=$net}"
+            set attributes [lmap {key value} [dict get $consumer attributes] {format %s=%s $key $value}]
+            lappend lines "C {[dict get $consumer symbol]} $x -200 0 0 {name=$device [join $attributes]}"
+            foreach symbolPin [symbolPins $consumerSymbolPath] deviceNet $nets {
+                lassign [dict get $pinPlaces $symbolPin] dx dy
+                lappend lines "C {devices/lab_pin.sym} [format %g [expr {$x + $dx}]] [format %g [expr {-200 + $dy}]] [expr {$dx < 0 ? 0 : 2}] 0 {name=l[incr label] lab=$deviceNet}"
+            }
+            incr x 120
+        }
     }
 
     # Place the code block under the cell
@@ -686,11 +889,15 @@ proc ::gangmargin::parameterLines {row benches kept names} {
         set lines [lreplace $lines end end "    conditions: {}"]
     }
 
-    # Plot the samples as a histogram, or the figure against the corner
-    #   CACE plots the SI values that it holds, so the axis takes the SI unit.
+    # Plot the samples as a histogram, and the values of a figure with several in a run, or else the figure
+    # against the corner
+    #   CACE plots the SI values that it holds, so the axis takes the SI unit. Its xyplot takes one value a
+    #   run, and stops with an error on more.
     set plotted [list "    variables:" "      $result:" "        display: $result" "        unit: [yamlString [siUnit [dict get $row unit]]]"]
     if {[dict exists $row samples]} {
         lappend lines {*}$plotted "    plot:" "      ${name}_samples:" "        type: histogram" "        xaxis: $result"
+    } elseif {[llength [figureVectors $bench $result]] > 1} {
+        lappend lines {*}$plotted "    plot:" "      ${name}_values:" "        type: histogram" "        xaxis: $result"
     } elseif {[llength $kept] > 1} {
         lappend lines {*}$plotted "    plot:" "      ${name}_corners:" "        type: xyplot" "        xaxis: corner" "        yaxis: $result"
     }
@@ -712,7 +919,12 @@ proc ::gangmargin::datasheetText {benches rows corners typical sources rootPath 
     lappend lines "pins:"
     dict for {pin entry} [dict get $benches pins] {
         lassign $entry net kind
-        lappend lines "  $pin:" "    display: $pin" "    direction: inout" "    type: $kind" "    description: [yamlString "net $net in every testbench"]"
+        set words "net $net in every testbench"
+        if {$kind eq "sink"} {
+            set kind signal
+            append words ", which sinks the current of its consumer on [lindex [dict get $benches consumer rail] 0]"
+        }
+        lappend lines "  $pin:" "    display: $pin" "    direction: inout" "    type: $kind" "    description: [yamlString $words]"
     }
 
     # Write the conditions every testbench shares
@@ -727,6 +939,11 @@ proc ::gangmargin::datasheetText {benches rows corners typical sources rootPath 
     lappend lines "  models:" "    display: Models" "    description: \"nominal, or with the kit's mismatch sections\"" \
         "    enumerate: \[nominal\]"
     lappend lines "  seed:" "    display: Seed" "    description: \"ngspice seed of the mismatch draw\"" "    typical: 1"
+    if {[dict exists $benches consumer]} {
+        lassign [dict get $benches consumer rail] rail default
+        lappend lines "  $rail:" "    display: $rail" "    description: [yamlString "Rail of the consumers on the sink pins, in V"]" \
+            "    typical: [yamlString $default]"
+    }
 
     # Write one parameter a row
     lappend lines "" "parameters:"
@@ -807,6 +1024,16 @@ proc ::gangmargin::writeCace {root benchesPath limitsPath cornersPath symbolDir 
         error "$benchesPath: key 'pins' lists $pins, but $symbolPath has [symbolPins $symbolPath] in that order"
     }
 
+    # Find the consumer's symbol in the kit
+    set consumerSymbolPath ""
+    set parts {}
+    if {[dict exists $benches consumer]} {
+        set consumerSymbolPath [consumerSymbolPath $benches]
+        if {[catch {consumerParts $benches $consumerSymbolPath} parts]} {
+            error "$benchesPath: $parts"
+        }
+    }
+
     # Write the short form's datasheet alone
     set casePath [relativePath $root $caceDir]
     if {$datasheetPath ne ""} {
@@ -825,10 +1052,10 @@ proc ::gangmargin::writeCace {root benchesPath limitsPath cornersPath symbolDir 
     set posts {}
     dict for {name bench} [dict get $benches benches] {
         set path [file join $decksDir $name.sp]
-        writeFile $path [deckText $benches $name $benchesName]
+        writeFile $path [deckText $benches $name $benchesName $parts]
         lappend written $path
         set path [file join $caceDir templates $name.sch]
-        writeFile $path [testbenchText $benches $name $units $symbolPath $benchesName]
+        writeFile $path [testbenchText $benches $name $units $symbolPath $benchesName $parts $consumerSymbolPath]
         lappend written $path
 
         # Gather the figures that the post script reads
@@ -874,13 +1101,16 @@ proc ::gangmargin::writeCace {root benchesPath limitsPath cornersPath symbolDir 
 
 # Lines of one form of a bench that carry its circuit, analyses and measures, in order
 #   Comments, the title, the thread setting and .end are left out, and so are the lines by which each
-#   form takes its corner and parameters and hands over its figures: echo NAME = ... in the deck, and
-#   .include, .option seed, .param of a bench parameter, let cace_... and echo ... > FILE.data in CACE's.
+#   form takes its corner and parameters and hands over its figures: .param of a bench parameter in both,
+#   echo NAME = ... in the deck, and .include, .option seed, let cace_... and echo ... > FILE.data in CACE's.
 proc ::gangmargin::benchSubstance {text form parameters} {
     set lines {}
     foreach line [lrange [split $text \n] 1 end] {
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "*" || $line in {.end "set num_threads=1"}} {
+            continue
+        }
+        if {[regexp {^\.param (\w+)=\S+$} $line -> name] && $name in $parameters} {
             continue
         }
         switch -- $form {
@@ -891,10 +1121,7 @@ proc ::gangmargin::benchSubstance {text form parameters} {
             }
             cace {
                 if {[regexp {^\.include\s} $line] || [regexp {^\.option seed=\S+$} $line]
-                        || [regexp {^let cace_\w+ = } $line] || [regexp {^echo( .*)? > \S+\.data$} $line]} {
-                    continue
-                }
-                if {[regexp {^\.param (\w+)=\S+$} $line -> name] && $name in $parameters} {
+                        || [regexp {^let cace_\w+ = } $line] || [regexp {^echo( .*)? >>? \S+\.data$} $line]} {
                     continue
                 }
             }

@@ -38,7 +38,7 @@ proc ::gangmargin::caceWhere {row conditions} {
     return $where
 }
 
-# One figure of a CACE run folder, in the row's unit
+# Values of one figure in a CACE run folder, in the row's unit: where the run stands, then each value
 proc ::gangmargin::caceRunFigure {folder benches row units} {
     set bench [dict get $row bench]
     set figure [dict get $row result]
@@ -57,7 +57,7 @@ proc ::gangmargin::caceRunFigure {folder benches row units} {
         return [list [caceWhere $row $conditions] [decimal $value]]
     }
 
-    # Read a figure from its column of the data file, and take it back from SI
+    # Read a figure from its column of the data file, a line for each of its values, and take it back from SI
     if {![dict exists $conditions N]} {
         error "[file join $folder conditions.yaml]: no run number N"
     }
@@ -66,18 +66,27 @@ proc ::gangmargin::caceRunFigure {folder benches row units} {
         error "$path: data file missing"
     }
     set lines [lsearch -all -inline -not [split [readFile $path] \n] {}]
-    set columns [printedFigures [dict get $benches benches $bench]]
-    if {[llength $lines] != 1 || [llength [lindex $lines 0]] != [llength $columns]} {
-        error "$path: not one line of [llength $columns] values ([join $columns {, }])"
+    set benchData [dict get $benches benches $bench]
+    set columns [printedFigures $benchData]
+    set count [llength [figureVectors $benchData $figure]]
+    if {[llength $lines] != $count || [llength [lsearch -all -exact -not [lmap line $lines {llength $line}] [llength $columns]]]} {
+        set shape [expr {$count == 1 ? "one line" : "$count lines"}]
+        set width [expr {[llength $columns] == 1 ? "one value" : "[llength $columns] values"}]
+        error "$path: not $shape of $width ([join $columns {, }])"
     }
-    set value [decimal [string tolower [lindex $lines 0 [lsearch -exact $columns $figure]]]]
-    if {$value eq ""} {
-        error "$path: the $figure column holds '[lindex $lines 0 [lsearch -exact $columns $figure]]', not a number"
+    set column [lsearch -exact $columns $figure]
+    set values {}
+    foreach line $lines {
+        set value [decimal [string tolower [lindex $line $column]]]
+        if {$value eq ""} {
+            error "$path: the $figure column holds '[lindex $line $column]', not a number"
+        }
+        lappend values [expr {$value / [figureScale $units $bench $figure]}]
     }
-    return [list [caceWhere $row $conditions] [expr {$value / [figureScale $units $bench $figure]}]]
+    return [list [caceWhere $row $conditions] {*}$values]
 }
 
-# Figures of the given rows from a CACE run: row, where and value, in the row's unit
+# Figures of the given rows from a CACE run: row, where and value, in the row's unit, one entry a value
 proc ::gangmargin::caceFigures {runDir benches rows names} {
     set units [figureUnits $rows]
     set figures {}
@@ -93,13 +102,51 @@ proc ::gangmargin::caceFigures {runDir benches rows names} {
             error "$folder: no CACE runs of row $name"
         }
         foreach run $runs {
-            if {[catch {caceRunFigure $run $benches $row $units} pair]} {
-                error "row $name: $pair"
+            if {[catch {caceRunFigure $run $benches $row $units} found]} {
+                error "row $name: $found"
             }
-            lappend figures [list $name {*}$pair]
+            foreach value [lrange $found 1 end] {
+                lappend figures [list $name [lindex $found 0] $value]
+            }
         }
     }
     return $figures
+}
+
+# Rows whose figure has several values in a run
+proc ::gangmargin::spreadRows {benches rows} {
+    set names {}
+    foreach row $rows {
+        if {[dict get $row kind] eq "cace"} {
+            set bench [dict get $benches benches [dict get $row bench]]
+            if {[llength [figureVectors $bench [dict get $row result]]] > 1} {
+                lappend names [dict get $row name]
+            }
+        }
+    }
+    return $names
+}
+
+# Figures with the values of each spread row at one place taken as their least and greatest
+#   signoff keeps each distinct value of a run once and CACE keeps them all, so the two sides are compared
+#   by their extremes. The place becomes WHERE, least and WHERE, greatest.
+proc ::gangmargin::figureSpans {figures spread} {
+    set kept {}
+    set groups {}
+    foreach entry $figures {
+        lassign $entry row where value
+        if {$row in $spread} {
+            dict lappend groups [list $row $where] $value
+        } else {
+            lappend kept $entry
+        }
+    }
+    dict for {key values} $groups {
+        lassign $key row where
+        lappend kept [list $row "$where, least" [tcl::mathfunc::min {*}$values]] \
+            [list $row "$where, greatest" [tcl::mathfunc::max {*}$values]]
+    }
+    return $kept
 }
 
 # Figures from a values.csv that signoff sim leaves: row, where and value, on the schematic only
@@ -126,7 +173,10 @@ proc ::gangmargin::allowedDifference {tolerance reference} {
 # CACE's figures against signoff's, row by row, for the rows that have a tolerance
 #   Returns one dict a comparison: row, where, cace, signoff, allowed and verdict (agrees, differs, or
 #   missing from one side, which fails as a difference does)
-proc ::gangmargin::compareFigures {caceList signoffList tolerances} {
+#   Rows in spread are compared by the least and greatest of their values at each place.
+proc ::gangmargin::compareFigures {caceList signoffList tolerances {spread {}}} {
+    set caceList [figureSpans $caceList $spread]
+    set signoffList [figureSpans $signoffList $spread]
     set results {}
     set seen {}
     foreach entry $signoffList {
@@ -249,6 +299,38 @@ proc ::gangmargin::caceStatistic {runDir row} {
     return [list [lindex $corners 0] [expr {$value / [unitScale [dict get $row unit]]}]]
 }
 
+# Values of a row with samples but no statistic, from every sample run, in the row's unit, with the corner
+# of its samples
+proc ::gangmargin::caceSamples {runDir benches rows row} {
+    set name [dict get $row name]
+    set samples [lsort [glob -nocomplain -types d [file join $runDir parameters $name run_* run_*]]]
+    if {![llength $samples]} {
+        error "[file join $runDir parameters $name]: no sample runs"
+    }
+    set units [figureUnits $rows]
+    set corners {}
+    set values {}
+    foreach folder $samples {
+        if {[catch {caceRunFigure $folder $benches $row $units} found]} {
+            error "row $name: $found"
+        }
+        lappend corners [lindex $found 0]
+        lappend values {*}[lrange $found 1 end]
+    }
+    set corners [lsort -unique $corners]
+    if {[llength $corners] != 1} {
+        error "[file join $runDir parameters $name]: samples at [llength $corners] corners, not one"
+    }
+    return [list [lindex $corners 0] $values]
+}
+
+# One value, or the least and greatest of several, for a table
+proc ::gangmargin::valueSpan {values} {
+    set least [format %.6g [tcl::mathfunc::min {*}$values]]
+    set greatest [format %.6g [tcl::mathfunc::max {*}$values]]
+    return [expr {$least eq $greatest ? $least : "$least to $greatest"}]
+}
+
 # Limit of a row in words
 proc ::gangmargin::limitWords {row} {
     if {[dict exists $row min] && [dict exists $row max]} {
@@ -268,8 +350,8 @@ proc ::gangmargin::caceReport {runDir benches rows cornerNames comparison run se
     lassign $seconds caceSeconds signoffSeconds
     set lines [list "# CACE datasheet of $cell" ""]
     lappend lines "CACE ran the datasheet `cace/$cell.yaml` on the schematic of $cell at the signoff corners ([join $cornerNames {, }]). $run" \
-        "CACE took $caceSeconds s of wall time, and `signoff sim signoff/bgr.toml op tc psrr startup --schematic` took $signoffSeconds s on the same corners, on [coreCount] cores." ""
-    lappend lines "Each figure below is the one that CACE judged, in the unit of its row. A row with samples gives the statistic over its samples at its corner, rounded as CACE's own summary rounds it." ""
+        "CACE took $caceSeconds s of wall time, and `signoff sim signoff/bgr.toml [join [dict keys [dict get $benches benches]]] --schematic` took $signoffSeconds s on the same corners, on [coreCount] cores." ""
+    lappend lines "Each figure below is the one that CACE judged, in the unit of its row, with the least and greatest where a run gives several. A row with a statistic gives it over its samples at its corner, rounded as CACE's own summary rounds it, and a row with samples but no statistic gives the least and greatest of every sample." ""
 
     # Tabulate the figures by corner
     lappend lines "## Figures" ""
@@ -288,16 +370,25 @@ proc ::gangmargin::caceReport {runDir benches rows cornerNames comparison run se
             lappend lines "| $name$stretch | [limitWords $row] | [dict get $row unit] | [dict get $row statistic] of [dict get $row samples] | [join $cells { | }] | $verdict |"
             continue
         }
+        if {[dict exists $row samples]} {
+            lassign [caceSamples $runDir $benches $rows $row] at values
+            set span [valueSpan $values]
+            set cells [lmap corner $cornerNames {expr {$corner eq $at ? $span : ""}}]
+            lappend lines "| $name$stretch | [limitWords $row] | [dict get $row unit] | [llength $values] values of [dict get $row samples] samples | [join $cells { | }] | $verdict |"
+            continue
+        }
         set figures [caceFigures $runDir $benches $rows [list $name]]
         set sweeps {}
         foreach figure $figures {
             lassign $figure - where value
             set corner [lindex $where 0]
             set sweep [join [lrange $where 1 end]]
-            dict set sweeps $sweep $corner [format %.6g $value]
+            dict update sweeps $sweep values {
+                dict lappend values $corner $value
+            }
         }
         dict for {sweep values} $sweeps {
-            set cells [lmap corner $cornerNames {expr {[dict exists $values $corner] ? [dict get $values $corner] : ""}}]
+            set cells [lmap corner $cornerNames {expr {[dict exists $values $corner] ? [valueSpan [dict get $values $corner]] : ""}}]
             lappend lines "| $name$stretch | [limitWords $row] | [dict get $row unit] | $sweep | [join $cells { | }] | $verdict |"
         }
     }

@@ -92,13 +92,13 @@ proc ::gangmargin::arrayPort {array net} {
 }
 
 # Text of the HBT array's schematic for the given unit count
-proc ::gangmargin::hbtArraySchematic {topology ratio units} {
+proc ::gangmargin::hbtArraySchematic {topology ratio units sizesName} {
     variable npnPins
     set cell [dict get $topology arrays hbt cell]
     set lines {}
     lappend lines "v {xschem version=3.4.4 file_version=1.2" "}"
     lappend lines "G {}" "K {}" "V {}" "S {}" "E {}"
-    lappend lines "T {$cell: written by gangmargin write-schematic from design/sizes.tcl (units = $units). Edit the sizes, not this file.} -200 -260 0 0 0.4 0.4 {}"
+    lappend lines "T {$cell: written by gangmargin write-schematic from design/$sizesName (units = $units). Edit the sizes, not this file.} -200 -260 0 0 0.4 0.4 {}"
 
     # Place the ports
     set x -200
@@ -146,7 +146,7 @@ proc ::gangmargin::resistorEnds {topology} {
 }
 
 # Text of the resistor array's schematic for the given unit size and counts
-proc ::gangmargin::resArraySchematic {topology width length counts} {
+proc ::gangmargin::resArraySchematic {topology width length counts sizesName} {
     variable rppdPins
     set cell [dict get $topology arrays resistor cell]
     set resistorEnds [resistorEnds $topology]
@@ -157,7 +157,7 @@ proc ::gangmargin::resArraySchematic {topology width length counts} {
     set lines {}
     lappend lines "v {xschem version=3.4.4 file_version=1.2" "}"
     lappend lines "G {}" "K {}" "V {}" "S {}" "E {}"
-    lappend lines "T {$cell: written by gangmargin write-schematic from design/sizes.tcl ([join $summary {, }] units of w = $width, l = $length). Edit the sizes, not this file.} -200 -260 0 0 0.4 0.4 {}"
+    lappend lines "T {$cell: written by gangmargin write-schematic from design/$sizesName ([join $summary {, }] units of w = $width, l = $length). Edit the sizes, not this file.} -200 -260 0 0 0.4 0.4 {}"
 
     # Place the ports
     set x -200
@@ -476,13 +476,13 @@ proc ::gangmargin::writeSchematics {sizesPath outDir topology ratio {sourceDir "
     set cell [dict get $topology cell]
     set texts {}
     if {[dict exists $topology arrays hbt]} {
-        dict set texts [dict get $topology arrays hbt cell].sch [hbtArraySchematic $topology $ratio [dict get $sizes hbt units]]
+        dict set texts [dict get $topology arrays hbt cell].sch [hbtArraySchematic $topology $ratio [dict get $sizes hbt units] [file tail $sizesPath]]
     }
     if {[dict exists $topology arrays resistor]} {
         set unit [dict get $sizes resistors unit]
         set counts [dict map {name entry} [dict remove [dict get $sizes resistors] unit] {dict get $entry units}]
         dict set texts [dict get $topology arrays resistor cell].sch \
-            [resArraySchematic $topology [dict get $unit w] [dict get $unit l] $counts]
+            [resArraySchematic $topology [dict get $unit w] [dict get $unit l] $counts [file tail $sizesPath]]
     }
     dict set texts $cell.sch [coreSchematic $data $sizesPath [file join $sourceDir $cell.sch] $cell]
     if {![file isdirectory $outDir]} {

@@ -104,7 +104,7 @@ proc ::gangmargin::passiveSizes {spec units liftUnits} {
     dict for {name rule} [dict get $spec resistors] {
         switch -- [expr {$name eq "unit" ? "unit" : [dict get $rule kind]}] {
             unit {}
-            current {dict set sizes resistors $name units $units}
+            current - across {dict set sizes resistors $name units $units}
             ratio {dict set sizes resistors $name units [expr {[dict get $rule ratio] * $units}]}
             search {dict set sizes resistors $name units $liftUnits}
             fit {dict set sizes resistors $name units [dict get $rule units]}
@@ -119,7 +119,7 @@ proc ::gangmargin::leastSpares {spec topology sizes models} {
     dict for {corner model} $models {
         set context [handContext $spec $topology $sizes $model]
         foreach stack [handStacks $context $topology [dict get $spec margin]] {
-            if {[dict get $stack driven]} {
+            if {![dict get $stack checked]} {
                 continue
             }
             set label "[dict get $stack branch] [dict get $stack top]-[dict get $stack bottom]"
@@ -148,6 +148,21 @@ proc ::gangmargin::leximinAbove {a b} {
     return 0
 }
 
+# Units of the resistor that sets the branch current at one corner: dVBE of the pair or the driven voltage across
+# it, over the specified current, in whole units; 0 where no resistor sets the current
+proc ::gangmargin::currentUnits {spec topology model} {
+    if {![dict exists $spec current_resistor]} {
+        return 0
+    }
+    set rule [dict get $spec resistors [dict get $spec current_resistor]]
+    if {[dict get $rule kind] eq "across"} {
+        set volts [lindex [dict get $topology drives [dict get $rule net]] 1]
+    } else {
+        set volts [expr {[dict get $model hbt nf] * [dict get $model ut] * log([dict get $spec hbt ratio])}]
+    }
+    return [expr {max(1, round($volts / [dict get $spec current] / [dict get $model unit_ohms]))}]
+}
+
 # Size the core: inversion levels at the sizing corner, then the least lift count that leaves every
 # stack its guard at every corner, with the searched devices chosen for the best least spares
 proc ::gangmargin::sizeDesign {spec topology models} {
@@ -158,13 +173,7 @@ proc ::gangmargin::sizeDesign {spec topology models} {
     set model [dict get $models $sizing]
     set ut [dict get $model ut]
 
-    # Count the PTAT resistor's units for the branch current
-    set units 0
-    if {[dict exists $spec current_resistor]} {
-        set hbt [dict get $model hbt]
-        set ohms [expr {[dict get $hbt nf] * $ut * log([dict get $spec hbt ratio]) / [dict get $spec current]}]
-        set units [expr {max(1, round($ohms / [dict get $model unit_ohms]))}]
-    }
+    set units [currentUnits $spec $topology $model]
 
     # Take the device currents at the sizing corner with the specified branch current
     set liftCounts 0
@@ -469,7 +478,7 @@ proc ::gangmargin::runCommit {} {
 
 # Write the sizing report and its tables
 #   errors: stackErrors of each corner
-proc ::gangmargin::writeSizeReport {outDir run spec topology chosen models stackRows errors spreadRows shifts misses} {
+proc ::gangmargin::writeSizeReport {outDir run spec topology chosen models stackRows errors spreadRows shifts misses {compensation {}}} {
     set sizing [dict get $spec sizing_corner]
     set text {}
     lappend text "# Sizing of [dict get $spec cell]" ""
@@ -487,6 +496,13 @@ proc ::gangmargin::writeSizeReport {outDir run spec topology chosen models stack
     lappend text {*}[stackTableSection $sizing [dict get $byCorner $sizing]]
     lappend text {*}[densitySection $spec $spreadRows]
     lappend text {*}[areaSection $spec $shifts]
+
+    # Give the loop of a cell that is not a bandgap here, as a bandgap's study gives its own
+    if {[llength $compensation] && ![isBandgap $topology]} {
+        set lines [loopSection $spec [dict create compensation $compensation] \
+            "The hand UGF is gm of the input whose drain is on <loop>, times the gain of the follower whose gate is on <loop>, over 2 pi times the capacitance on <loop>."]
+        lappend text {*}[string map [list <loop> [loopNet $topology] <capacitor> [dict get $spec compensation capacitor]] $lines]
+    }
     lappend text "## Misses" ""
     if {[llength $misses]} {
         foreach miss $misses {
@@ -595,7 +611,7 @@ proc ::gangmargin::stackSummarySection {byCorner errors} {
         set simLeast {}
         set handLeast {}
         foreach row $rows {
-            if {[dict get $row hand driven]} {
+            if {![dict get $row hand checked]} {
                 continue
             }
             if {![llength $simLeast] || [dict get $row sim spare] < [lindex $simLeast 0]} {
@@ -678,12 +694,15 @@ proc ::gangmargin::areaSection {spec shifts} {
 
 # Write the stack, density and area tables
 proc ::gangmargin::writeSizeTables {outDir stackRows spreadRows shifts} {
-    set lines [list [csvLine {corner branch top bottom devices room_hand room_sim need_hand need_sim spare_hand spare_sim}]]
+    set lines [list [csvLine {corner branch top bottom devices checked top_hand top_sim bottom_hand bottom_sim room_hand room_sim
+        need_hand need_sim spare_hand spare_sim}]]
     foreach row $stackRows {
-        lappend lines [csvLine [list [dict get $row corner] [dict get $row branch] [dict get $row top] [dict get $row bottom] \
-            [join [dict get $row devices] " "] [format %.5f [dict get $row hand room]] [format %.5f [dict get $row sim room]] \
-            [format %.5f [dict get $row hand need]] [format %.5f [dict get $row sim need]] \
-            [format %.5f [dict get $row hand spare]] [format %.5f [dict get $row sim spare]]]]
+        set fields [list [dict get $row corner] [dict get $row branch] [dict get $row top] [dict get $row bottom] \
+            [join [dict get $row devices] " "] [dict get $row hand checked]]
+        foreach key {top_voltage bottom_voltage room need spare} {
+            lappend fields [format %.5f [dict get $row hand $key]] [format %.5f [dict get $row sim $key]]
+        }
+        lappend lines [csvLine $fields]
     }
     writeFile [file join $outDir stacks.csv] "[join $lines \n]\n"
 
@@ -859,8 +878,12 @@ proc ::gangmargin::sizeCompensationCapacitor {job} {
         return $job
     }
     set entry [dict get $spec compensation]
-    puts "gangmargin: loop gain at [llength $tc_corners] corners for [dict get $entry capacitor] sides [dict get $entry sides] um"
-    set compensation [measureLoops $topology $netlist [cornerRuns $tc_corners] [dict get $entry sides] \
+    set loopCorners [matchCorners [dict get $settings corners] [dict get $entry corners]]
+    if {[llength $loopCorners] != [llength [dict get $entry corners]]} {
+        error "the compensation corners of [dict get $settings spec] name corners that [dict get $settings corners] does not hold"
+    }
+    puts "gangmargin: loop gain at [llength $loopCorners] corners for [dict get $entry capacitor] sides [dict get $entry sides] um"
+    set compensation [measureLoops $topology $netlist [cornerRuns $loopCorners] [dict get $entry sides] \
         [file join [dict get $settings out] loop] [dict get $settings jobs]]
 
     # Keep the side with the best worst margin where none keeps the target, and list the miss
@@ -968,7 +991,7 @@ proc ::gangmargin::reportSize {job} {
     set jobs [dict get $settings jobs]
     set run "gangmargin size at [runCommit], $count corners matching '[dict get $settings corner]', $total ngspice runs ([join $parts {, }]), $jobs at a time on [coreCount] cores, [format %.1f $seconds] s of wall time"
     set out [dict get $settings out]
-    set report [writeSizeReport $out $run $spec $topology $chosen $models $stack_rows $errors $spread_rows $shifts $misses]
+    set report [writeSizeReport $out $run $spec $topology $chosen $models $stack_rows $errors $spread_rows $shifts $misses $compensation]
     set sizingReport ""
     if {[isBandgap $topology]} {
         set study [dict create run $run budget $budget point $point sigmas $sigmas terms $terms \

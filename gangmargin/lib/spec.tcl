@@ -8,7 +8,7 @@ namespace eval ::gangmargin {
     }
 
     # Keys that only a bandgap core takes
-    variable bandgapSpecKeys {vref sigma_vref area_um2 hbt tc_fit compensation}
+    variable bandgapSpecKeys {vref sigma_vref area_um2 hbt tc_fit}
 }
 
 # Fetch a plain number, optionally above zero or inside a range
@@ -313,11 +313,15 @@ proc ::gangmargin::specResistors {data path topology} {
         dict set spec resistors $name $rule
     }
 
-    # Take the PTAT resistor and the searched resistor, one of each at most
+    # Take the resistor that sets the current, PTAT or across a driven voltage, and the searched resistor,
+    # one of each at most
+    if {[dict exists $rules across]} {
+        dict lappend rules current {*}[dict get $rules across]
+    }
     foreach {kind key} {current current_resistor search lift_resistor} {
         set named [expr {[dict exists $rules $kind] ? [dict get $rules $kind] : {}}]
         if {[llength $named] > 1 || ($kind eq "current" && [isBandgap $topology] && [llength $named] != 1)} {
-            error "$path: key 'resistors' needs [expr {$kind eq "current" && [isBandgap $topology] ? "exactly" : "at most"}] one resistor of kind '$kind', not [llength $named]"
+            error "$path: key 'resistors' needs [expr {$kind eq "current" && [isBandgap $topology] ? "exactly" : "at most"}] one resistor that [expr {$kind eq "current" ? "sets the current" : "is searched"}], not [llength $named]"
         }
         if {[llength $named]} {
             dict set spec $key [lindex $named 0]
@@ -341,9 +345,13 @@ proc ::gangmargin::specResistors {data path topology} {
     return $spec
 }
 
-# Check the rule of one resistor: from the current, a ratio, a fit start or a searched list
+# Check the rule of one resistor: from the current, across a driven voltage, a ratio, a fit start or a searched list
 proc ::gangmargin::resistorRule {data path topology name} {
     set entry [needDict $data $path resistors $name]
+    if {[dict exists $entry across]} {
+        refuseUnknown $entry $path {across} resistors $name
+        return [dict create kind across net [acrossNet $data $path $topology $name]]
+    }
     if {[dict exists $entry from]} {
         refuseUnknown $entry $path {from} resistors $name
         if {[dict get $entry from] ne "current"} {
@@ -378,16 +386,45 @@ proc ::gangmargin::resistorRule {data path topology name} {
         }
         return [dict create kind search units [lsort -integer -unique $counts] guard [needNumber $data $path resistors $name guard]]
     }
-    error "$path: key 'resistors.$name' needs one of 'from current', 'ratio N', 'fit N' or 'units {N ...} guard V'"
+    error "$path: key 'resistors.$name' needs one of 'from current', 'across NET', 'ratio N', 'fit N' or 'units {N ...} guard V'"
 }
 
-# Check the compensation capacitor's candidates
-proc ::gangmargin::specCompensation {data path topology spec} {
-    if {![dict exists $data tc_fit]} {
-        error "$path: key 'compensation' needs 'tc_fit', whose corners the loop-gain runs take"
+# Check the net whose voltage a loop holds across a current-setting resistor: an input port that the bench
+# drives with a voltage, across a resistor with one end on ground
+proc ::gangmargin::acrossNet {data path topology name} {
+    set net [need $data $path resistors $name across]
+    if {[isBandgap $topology]} {
+        error "$path: key 'resistors.$name.across' is for a topology whose current a resistor sets from a driven voltage, and a bandgap takes its current from the PTAT resistor"
     }
+    if {![dict exists $topology drives $net] || [lindex [dict get $topology drives $net] 0] ne "voltage"
+            || [dict get $topology ports $net] ne "input"} {
+        error "$path: key 'resistors.$name.across' names '$net', which is not an input port that the bench drives with a voltage"
+    }
+    if {[portNet $topology ground] ni [dict get $topology devices $name ends]} {
+        error "$path: key 'resistors.$name.across' needs $name to have one end on the ground [portNet $topology ground]"
+    }
+    return $net
+}
+
+# Check the compensation capacitor's candidates, and the corners of its loop-gain runs: its own, or the
+# zero-TC fit's
+proc ::gangmargin::specCompensation {data path topology spec} {
     set entry [needDict $data $path compensation]
-    refuseUnknown $entry $path {capacitor sides guard minimum} compensation
+    refuseUnknown $entry $path {capacitor sides guard minimum corners} compensation
+    if {[dict exists $entry corners] == [dict exists $data tc_fit]} {
+        error "$path: key 'compensation' needs its own 'corners' where there is no 'tc_fit', and takes the corners of 'tc_fit' where there is one"
+    }
+    if {[dict get $topology loop] eq ""} {
+        error "$path: key 'compensation' needs a loop net in the topology of [dict get $topology cell], where the loop-gain runs break the loop"
+    }
+    if {[dict exists $entry corners]} {
+        set corners [need $data $path compensation corners]
+        if {![string is list $corners] || ![llength $corners]} {
+            error "$path: key 'compensation.corners' must be a list of corner names"
+        }
+    } else {
+        set corners [need $data $path tc_fit corners]
+    }
     set capacitor [need $data $path compensation capacitor]
     if {[dict exists $topology devices $capacitor] || [dict exists $spec fixed $capacitor]} {
         error "$path: key 'compensation.capacitor' names '$capacitor', which is sized elsewhere"
@@ -401,7 +438,7 @@ proc ::gangmargin::specCompensation {data path topology spec} {
             error "$path: key 'compensation.sides' holds '$side', which is not a side above 0 um"
         }
     }
-    return [dict create capacitor $capacitor sides [lsort -real $sides] \
+    return [dict create capacitor $capacitor sides [lsort -real $sides] corners $corners \
         guard [needNumber $data $path compensation guard] minimum [needPositive $data $path compensation minimum]]
 }
 

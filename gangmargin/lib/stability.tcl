@@ -1,4 +1,4 @@
-# Loop stability of the core
+# Loop stability
 
 namespace eval ::gangmargin {
     # Suffix of the far net that takes the gates on the net where the loop breaks
@@ -10,18 +10,18 @@ namespace eval ::gangmargin {
     # Phase margin that CC must keep at every corner, before the guard, in degrees
     variable leastMargin 45
 
-    # Largest difference of VREF between the broken and the closed loop, in V. The two decks differ by a
-    # zero-volt source alone, and the closed deck prints VREF to 1 uV, so the limit leaves room for two ops
-    # converged apart at reltol 1e-5 and nothing more.
-    variable loopVrefLimit 20e-6
+    # Largest difference of the watched net between the broken and the closed loop, in V. The two decks differ
+    # by a zero-volt source alone, and the closed deck prints the net to 1 uV, so the limit leaves room for two
+    # ops converged apart at reltol 1e-5 and nothing more.
+    variable loopNetLimit 20e-6
 
-    # Current step into PB: size in A, delay, edge, stop time and maximum time step in s
+    # Current step into the loop net: size in A, delay, edge, stop time and maximum time step in s
     variable stepBench {current 100e-9 delay 2e-6 edge 10e-9 stop 40e-6 step 10e-9}
 
-    # Settling band, as a fraction of the VREF shift that the step leaves
+    # Settling band, as a fraction of the shift of the watched net that the step leaves
     variable settleBand 0.01
 
-    # Least VREF shift that the step must leave for its figures to mean anything, in V
+    # Least shift of the watched net that the step must leave for its figures to mean anything, in V
     variable leastShift 1e-4
 }
 
@@ -224,22 +224,25 @@ proc ::gangmargin::cellSpan {lines cell} {
     error "netlist has no subcircuit $cell with its .ends"
 }
 
-# The MIM capacitor card from a net to the supply at the top of the cell
+# The MIM capacitor card from a net to the supply or the ground at the top of the cell
 proc ::gangmargin::compensationCard {netlist topology net} {
     set cell [dict get $topology cell]
     set supply [portNet $topology supply]
+    set ground [portNet $topology ground]
     set cards {}
     foreach element [dict get $netlist subckts [string tolower $cell] instances] {
         if {[dict get $element kind] ne "call" || [modelKind [dict get $element model]] ne "capacitor"} {
             continue
         }
         set nodes [lsort [lmap node [dict get $element nodes] {string tolower [baseNet $node]}]]
-        if {$nodes eq [lsort [list [string tolower $net] [string tolower $supply]]]} {
-            lappend cards $element
+        foreach rail [list $supply $ground] {
+            if {$nodes eq [lsort [list [string tolower $net] [string tolower $rail]]]} {
+                lappend cards $element
+            }
         }
     }
     if {[llength $cards] != 1} {
-        error "$cell: [llength $cards] MIM capacitors from $net to $supply, where the compensation needs one"
+        error "$cell: [llength $cards] MIM capacitors from $net to $supply or $ground, where the compensation needs one"
     }
     set card [lindex $cards 0]
     foreach key {w l} {
@@ -413,9 +416,27 @@ proc ::gangmargin::injectStep {text topology net} {
     return [join $lines \n]
 }
 
-# Devices and resistor of the hand estimate of the unity-gain frequency: the first input of the amplifier,
-# the mirror device of the branch that holds the pair's first HBT, and the one that feeds the PTAT resistor
+# Devices and resistor of the hand estimate of the unity-gain frequency. In a bandgap they are the first input of
+# the amplifier, the mirror device of the branch that holds the pair's first HBT, and the one that feeds the PTAT
+# resistor. Any other loop is taken as an amplifier closed through a follower, so the estimate needs the input
+# whose drain is on the loop net and the follower whose gate is.
 proc ::gangmargin::handDevices {topology} {
+    if {![isBandgap $topology]} {
+        set net [loopNet $topology]
+        set inputs [lmap name [roleMembers $topology input] {
+            expr {[dict get $topology devices $name d] eq $net ? $name : [continue]}
+        }]
+        if {[llength $inputs] != 1} {
+            error "[dict get $topology cell]: [llength $inputs] inputs with the drain on $net, where the hand estimate needs one"
+        }
+        set followers [lmap {name device} [dict get $topology devices] {
+            expr {[modelKind [dict get $device model]] eq "mos" && [dict get $device g] eq $net ? $name : [continue]}
+        }]
+        if {[llength $followers] != 1 || ![isFollower $topology [lindex $followers 0]]} {
+            error "[dict get $topology cell]: the gates on $net are [join $followers {, }], where the hand estimate needs one follower"
+        }
+        return [dict create input [lindex $inputs 0] follower [lindex $followers 0]]
+    }
     set group [dict get $topology bandgap group_input]
     set ptat [bandgapRole $topology ptat]
     return [dict create input [lindex [groupMembers $topology $group] 0] \
@@ -425,10 +446,12 @@ proc ::gangmargin::handDevices {topology} {
 
 # Hand estimate of the unity-gain frequency in Hz
 #
-# A rise of v at PB takes gm_mirror v from branches A and B alike. The joined emitters move both inputs
-# together, and only R1 in branch B sets them apart, so the pair sees gm_mirror R1 v of difference.
-# The mirror-loaded pair turns that into gm_input gm_mirror R1 v of current into PB, whose capacitance
-# is CC and the mirror gates. |T| = 1 where that current equals 2 pi f C v.
+# In a bandgap, a rise of v at the loop net takes gm_mirror v from the two branches alike. The joined emitters
+# move both inputs together, and only the PTAT resistor R1 sets them apart, so the pair sees gm_mirror R1 v of
+# difference. The mirror-loaded pair turns that into gm_input gm_mirror R1 v of current into the loop net, whose
+# capacitance is the compensation capacitor and the gates on the net. |T| = 1 where that current equals
+# 2 pi f C v. Through a follower, gm_mirror R1 becomes the follower's gain gm / (gm + gmb + gds + 1/R), with R
+# the load from its source to ground; the body term alone takes a fifth off it.
 proc ::gangmargin::handUnityGain {gmInput gmMirror resistance capacitance} {
     return [expr {$gmInput * $gmMirror * $resistance / (2.0 * acos(-1) * $capacitance)}]
 }
@@ -441,7 +464,11 @@ proc ::gangmargin::handVectors {topology netlist net} {
     set card [compensationCard $netlist $topology $net]
 
     # Take each quantity from every instance of its device
-    set vectors [dict create input {} mirror {} current {} gates {}]
+    if {[isBandgap $topology]} {
+        set vectors [dict create input {} mirror {} current {} gates {}]
+    } else {
+        set vectors [dict create input {} gates {} follower_gm {} follower_gmb {} follower_gds {} follower_current {}]
+    }
     foreach device [matchDevices [flatten $netlist $cell] $topology] {
         set match [dict get $device match]
         if {$match eq ""} {
@@ -450,11 +477,17 @@ proc ::gangmargin::handVectors {topology netlist net} {
         if {$match eq [dict get $handDevices input]} {
             dict lappend vectors input [opVector $device gm]
         }
-        if {$match eq [dict get $handDevices mirror]} {
+        if {[dict exists $handDevices mirror] && $match eq [dict get $handDevices mirror]} {
             dict lappend vectors mirror [opVector $device gm]
         }
-        if {$match eq [dict get $handDevices branch]} {
+        if {[dict exists $handDevices branch] && $match eq [dict get $handDevices branch]} {
             dict lappend vectors current [opVector $device ids]
+        }
+        if {[dict exists $handDevices follower] && $match eq [dict get $handDevices follower]} {
+            foreach quantity {gm gmb gds} {
+                dict lappend vectors follower_$quantity [opVector $device $quantity]
+            }
+            dict lappend vectors follower_current [opVector $device ids]
         }
         if {[dict get $device kind] eq "mos" && [string equal -nocase [dict get $topology devices $match g] $net]} {
             dict lappend vectors gates [opVector $device cgg]
@@ -465,9 +498,14 @@ proc ::gangmargin::handVectors {topology netlist net} {
             error "$cell: no device for the $role of the hand estimate"
         }
     }
-    lassign [dict get $topology devices [dict get $handDevices resistor] ends] top bottom
-    dict set vectors top [list "v([benchNode $top $ports])"]
-    dict set vectors bottom [list "v([benchNode $bottom $ports])"]
+    if {[dict exists $handDevices resistor]} {
+        lassign [dict get $topology devices [dict get $handDevices resistor] ends] top bottom
+        dict set vectors top [list "v([benchNode $top $ports])"]
+        dict set vectors bottom [list "v([benchNode $bottom $ports])"]
+    }
+    if {[dict exists $handDevices follower]} {
+        dict set vectors follower_source [list "v([benchNode [dict get $topology devices [dict get $handDevices follower] s] $ports])"]
+    }
     dict set vectors cc [list "@c.xdut.[string tolower [dict get $card name]].c1\[capacitance\]"]
     return $vectors
 }
@@ -487,8 +525,14 @@ proc ::gangmargin::handFromValues {vectors values} {
         dict set sums $role $sum
     }
     dict with sums {}
-    set resistance [expr {abs($top - $bottom) / abs($current)}]
     set gmInput [expr {abs($input)}]
+    if {![dict exists $sums mirror]} {
+        set load [expr {abs($follower_current) / abs($follower_source)}]
+        set gain [expr {abs($follower_gm) / (abs($follower_gm) + abs($follower_gmb) + abs($follower_gds) + $load)}]
+        return [dict create gm_input $gmInput follower_gain $gain cc $cc cgg $gates \
+            ugf [handUnityGain $gmInput $gain 1.0 [expr {$cc + $gates}]]]
+    }
+    set resistance [expr {abs($top - $bottom) / abs($current)}]
     set gmMirror [expr {abs($mirror)}]
     return [dict create gm_input $gmInput gm_mirror $gmMirror r1 $resistance cc $cc cgg $gates \
         ugf [handUnityGain $gmInput $gmMirror $resistance [expr {$cc + $gates}]]]
@@ -552,18 +596,26 @@ proc ::gangmargin::readNetlistText {netlistPath} {
     return [list $netlistPath $text [parseSpice $text $netlistPath]]
 }
 
+# Net that the stability runs watch: the first net of the started windows, which the loop holds
+proc ::gangmargin::watchedNet {topology} {
+    if {![dict size [dict get $topology started]]} {
+        error "the topology of [dict get $topology cell] has no started window, whose first net the stability runs watch"
+    }
+    return [lindex [dict keys [dict get $topology started]] 0]
+}
+
 # Measure the loop gain at each CC side and run, against the closed loop's operating point
 #   sides: square CC sides in um, or none for the capacitor as drawn
 #   runs: corner name and header text pairs
 proc ::gangmargin::measureLoops {topology netlistPath runs sides outDir jobs} {
-    variable loopVrefLimit
-    set loopNet [bandgapRole $topology loop]
-    set output [portNet $topology output]
+    variable loopNetLimit
+    set loopNet [loopNet $topology]
+    set watched [watchedNet $topology]
     lassign [readNetlistText $netlistPath] netlistPath text netlist
     set cell [dict get $topology cell]
     set broken [breakLoop $text $topology $loopNet]
     set vectors [handVectors $topology $netlist $loopNet]
-    set prints [concat [list v([benchNode $output [dict get $topology ports]])] {*}[dict values $vectors]]
+    set prints [concat [list v([benchNode $watched [dict get $topology ports]])] {*}[dict values $vectors]]
     file mkdir $outDir
 
     # Write the broken netlist at each side, resizing CC before the break, since the reader takes no probe sources
@@ -605,7 +657,7 @@ proc ::gangmargin::measureLoops {topology netlistPath runs sides outDir jobs} {
         set run [dict get $ran runs closed-$corner]
         if {[catch {
             set result [cornerResult {} $topology [cornerValues $run] $corner]
-            dict set closed $corner [dict get $result nets $output]
+            dict set closed $corner [dict get $result nets $watched]
         } message]} {
             error "$corner: closed loop: $message (log in [dict get $run folder])"
         }
@@ -613,19 +665,19 @@ proc ::gangmargin::measureLoops {topology netlistPath runs sides outDir jobs} {
 
     # Read each loop gain and hold its op to the closed loop's
     set rows {}
-    set vref [string tolower [lindex $prints 0]]
+    set vector [string tolower [lindex $prints 0]]
     foreach variant $variants {
         foreach {corner header} $runs {
             set run [dict get $ran runs loop-[dict get $variant label]-$corner]
             set folder [dict get $run folder]
             if {[catch {
                 set values [cornerValues $run]
-                if {![dict exists $values $vref]} {
-                    error "no value for $vref"
+                if {![dict exists $values $vector]} {
+                    error "no value for $vector"
                 }
-                set difference [expr {[dict get $values $vref] - [dict get $closed $corner]}]
-                if {abs($difference) > $loopVrefLimit} {
-                    error "VREF of the broken loop is [format %.6f [dict get $values $vref]] V against [format %.6f [dict get $closed $corner]] V closed, so the break moved the operating point"
+                set difference [expr {[dict get $values $vector] - [dict get $closed $corner]}]
+                if {abs($difference) > $loopNetLimit} {
+                    error "$watched of the broken loop is [format %.6f [dict get $values $vector]] V against [format %.6f [dict get $closed $corner]] V closed, so the break moved the operating point"
                 }
                 set hand [handFromValues $vectors $values]
                 lassign [readTian $folder] frequencies gains
@@ -639,7 +691,7 @@ proc ::gangmargin::measureLoops {topology netlistPath runs sides outDir jobs} {
             lappend rows [dict create side [dict get $variant width] length [dict get $variant length] corner $corner \
                 ugf [dict get $margin ugf] pm [dict get $margin pm] low_db [dict get $margin low_db] \
                 crossings [dict get $margin crossings] hand [dict get $hand ugf] hand_values $hand \
-                vref [dict get $values $vref] vref_closed [dict get $closed $corner] folder $folder]
+                watched [dict get $values $vector] watched_closed [dict get $closed $corner] folder $folder]
         }
     }
     return [dict create rows $rows moved [dict get $broken moved] far [dict get $broken far] \
@@ -732,13 +784,13 @@ proc ::gangmargin::sizeCompensation {topology netlistPath runs sides outDir jobs
     return [dict merge $measured [dict create choice [leastCompensation [dict get $measured rows] $guard $minimum]]]
 }
 
-# Figures of a VREF response to the step at delay: start, final, peak deviation, settling, overshoot and rings
+# Figures of a net's response to the step at delay: start, final, peak deviation, settling, overshoot and rings
 #
-# VREF has settled once it stays within the band of its final value; the band is a fraction of the shift
-# from start to final, which a current into PB always leaves through the finite loop gain. Overshoot is the
+# The net has settled once it stays within the band of its final value; the band is a fraction of the shift
+# from start to final, which a current into the loop net always leaves through the finite loop gain. Overshoot is the
 # largest excursion past the final value, away from the start, as a percentage of the shift. A ring is a
 # change of side of the final value between two excursions outside the band.
-proc ::gangmargin::stepFigures {times values delay {band 0.01}} {
+proc ::gangmargin::stepFigures {times values delay net {band 0.01}} {
     variable leastShift
     checkSeries "step response" $times $values 10
     if {[lindex $times 0] >= $delay || [lindex $times end] <= $delay} {
@@ -756,7 +808,7 @@ proc ::gangmargin::stepFigures {times values delay {band 0.01}} {
     set final [lindex $values end]
     set shift [expr {$final - $start}]
     if {abs($shift) < $leastShift} {
-        error "step response: VREF moves [format %.3g [expr {abs($shift) * 1e3}]] mV from start to end, too little to read settling from"
+        error "step response: $net moves [format %.3g [expr {abs($shift) * 1e3}]] mV from start to end, too little to read settling from"
     }
     set tolerance [expr {$band * abs($shift)}]
     set direction [expr {$shift > 0 ? 1.0 : -1.0}]
@@ -788,23 +840,24 @@ proc ::gangmargin::stepFigures {times values delay {band 0.01}} {
     # Refuse a response still outside the band in the last quarter of the run
     set end [lindex $times end]
     if {$lastOut ne "" && $lastOut > $end - 0.25 * ($end - $delay)} {
-        error "step response: VREF is still more than [format %.3g [expr {$band * 100}]] % of its shift from its last value at [format %.3g [expr {$lastOut * 1e6}]] us, too near the end of the run at [format %.3g [expr {$end * 1e6}]] us to call it settled"
+        error "step response: $net is still more than [format %.3g [expr {$band * 100}]] % of its shift from its last value at [format %.3g [expr {$lastOut * 1e6}]] us, too near the end of the run at [format %.3g [expr {$end * 1e6}]] us to call it settled"
     }
     return [dict create start $start final $final shift $shift peak $peak settle $settle \
         overshoot [expr {100.0 * $overshoot / abs($shift)}] rings $rings band $tolerance]
 }
 
-# Run the PB current step at each run; the capacitor stays as drawn
+# Run the current step into the loop net at each run; the capacitor stays as drawn
 proc ::gangmargin::measureSteps {topology netlistPath runs outDir jobs} {
     variable stepBench
-    set loopNet [bandgapRole $topology loop]
     variable settleBand
+    set loopNet [loopNet $topology]
+    set watched [watchedNet $topology]
     lassign [readNetlistText $netlistPath] netlistPath text netlist
     set cell [dict get $topology cell]
     file mkdir $outDir
     set path [file join [file normalize $outDir] $cell.step.spice]
     writeFile $path [injectStep $text $topology $loopNet]
-    set vref "v([benchNode [portNet $topology output] [dict get $topology ports]])"
+    set vector "v([benchNode $watched [dict get $topology ports]])"
 
     # Write one transient deck per run
     dict with stepBench {}
@@ -813,7 +866,7 @@ proc ::gangmargin::measureSteps {topology netlistPath runs outDir jobs} {
         set lines [deckPreamble "gangmargin stability: [format %g [expr {$current * 1e9}]] nA step into $loopNet of $cell at $corner" $header $path]
         lappend lines {*}[benchLines $topology $netlist] ""
         lappend lines ".control" "set num_threads=1" "set wr_singlescale" "set numdgt=12" "op" "echo gangmargin-values" \
-            "print $vref" "echo gangmargin-end" "tran $step $stop 0 $step" "wrdata step.txt $vref" ".endc" ".end" ""
+            "print $vector" "echo gangmargin-end" "tran $step $stop 0 $step" "wrdata step.txt $vector" ".endc" ".end" ""
         lappend decks step-$corner [join $lines \n]
     }
     set ran [runCornerDecks $decks $outDir $jobs]
@@ -825,16 +878,16 @@ proc ::gangmargin::measureSteps {topology netlistPath runs outDir jobs} {
         set folder [dict get $run folder]
         if {[catch {
             set values [cornerValues $run]
-            if {![dict exists $values $vref]} {
-                error "no value for $vref"
+            if {![dict exists $values $vector]} {
+                error "no value for $vector"
             }
-            lassign [readColumns [file join $folder step.txt]] times vrefs
+            lassign [readColumns [file join $folder step.txt]] times voltages
             if {[lindex $times end] < $stop * (1 - 1e-6)} {
                 error "the transient stopped at [format %.3f [expr {[lindex $times end] * 1e6}]] us of [format %g [expr {$stop * 1e6}]] us"
             }
-            set figures [stepFigures $times $vrefs $delay $settleBand]
-            if {abs([dict get $figures start] - [dict get $values $vref]) > [dict get $figures band]} {
-                error "VREF before the step is [format %.6f [dict get $figures start]] V against [format %.6f [dict get $values $vref]] V at the op, so the transient did not start from it"
+            set figures [stepFigures $times $voltages $delay $watched $settleBand]
+            if {abs([dict get $figures start] - [dict get $values $vector]) > [dict get $figures band]} {
+                error "$watched before the step is [format %.6f [dict get $figures start]] V against [format %.6f [dict get $values $vector]] V at the op, so the transient did not start from it"
             }
         } message]} {
             error "$corner: $loopNet step: $message (log in $folder)"
@@ -847,7 +900,8 @@ proc ::gangmargin::measureSteps {topology netlistPath runs outDir jobs} {
 # Write the stability tables and the summary
 proc ::gangmargin::writeStability {outDir topology netlistPath loops steps choice} {
     set cell [dict get $topology cell]
-    set loopNet [bandgapRole $topology loop]
+    set loopNet [loopNet $topology]
+    set watched [watchedNet $topology]
     set text [list "# Stability of $cell" ""]
     lappend text "Netlist `$netlistPath`."
 
@@ -857,16 +911,16 @@ proc ::gangmargin::writeStability {outDir topology netlistPath loops steps choic
         lappend text "The loop breaks at $loopNet. The gates of [join [dict get $loops moved] {, }] move to [dict get $loops far], and a Tian probe joins the two."
         lappend text "[dict get $loops runs] ngspice runs for the loop gain, [dict get $loops jobs] at a time, [format %.1f [dict get $loops seconds]] s of wall time." ""
         lappend text "## Phase margin" ""
-        lappend text "| Capacitor (um) | Corner | UGF (kHz) | Hand UGF (kHz) | Phase margin (deg) | Low-frequency gain (dB) | VREF broken - closed (uV) |"
+        lappend text "| Capacitor (um) | Corner | UGF (kHz) | Hand UGF (kHz) | Phase margin (deg) | Low-frequency gain (dB) | $watched broken - closed (uV) |"
         lappend text "|---|---|---|---|---|---|---|"
-        set csv [list [csvLine {cc_w_um cc_l_um corner ugf_hz hand_ugf_hz pm_deg low_db crossings vref vref_closed}]]
+        set csv [list [csvLine [list cc_w_um cc_l_um corner ugf_hz hand_ugf_hz pm_deg low_db crossings $watched ${watched}_closed]]]
         foreach row $rows {
             lappend text [format "| %s | %s | %.1f | %.1f | %.2f | %.1f | %.2f |" [sideText $row] [dict get $row corner] \
                 [expr {[dict get $row ugf] / 1e3}] [expr {[dict get $row hand] / 1e3}] [dict get $row pm] \
-                [dict get $row low_db] [expr {([dict get $row vref] - [dict get $row vref_closed]) * 1e6}]]
+                [dict get $row low_db] [expr {([dict get $row watched] - [dict get $row watched_closed]) * 1e6}]]
             lappend csv [csvLine [list [dict get $row side] [dict get $row length] [dict get $row corner] [dict get $row ugf] \
                 [dict get $row hand] [dict get $row pm] [dict get $row low_db] [dict get $row crossings] \
-                [dict get $row vref] [dict get $row vref_closed]]]
+                [dict get $row watched] [dict get $row watched_closed]]]
         }
         writeFile [file join $outDir stability.csv] "[join $csv \n]\n"
     } else {
@@ -891,8 +945,8 @@ proc ::gangmargin::writeStability {outDir topology netlistPath loops steps choic
     # Write the step table
     lappend text "" "## $loopNet current step" ""
     lappend text "[dict get $steps runs] transient runs, [dict get $steps jobs] at a time, [format %.1f [dict get $steps seconds]] s of wall time."
-    lappend text "VREF has settled once it stays within 1 % of its shift of the final value." ""
-    lappend text "| Corner | Step (nA) | VREF before (V) | Shift (mV) | Peak deviation (mV) | Settling (us) | Overshoot (%) | Rings |"
+    lappend text "$watched has settled once it stays within 1 % of its shift of the final value." ""
+    lappend text "| Corner | Step (nA) | $watched before (V) | Shift (mV) | Peak deviation (mV) | Settling (us) | Overshoot (%) | Rings |"
     lappend text "|---|---|---|---|---|---|---|---|"
     foreach row [dict get $steps rows] {
         lappend text [format "| %s | %g | %.5f | %.3f | %.3f | %.3f | %.1f | %d |" [dict get $row corner] \

@@ -74,30 +74,50 @@ proc ::gangmargin::isFollower {topology name} {
     return [expr {[dict get $device g] ne [dict get $device d] && [dict get $device s] ni $rails}]
 }
 
-# Segments of a branch between nodes that rails or followers fix
+# Whether a net is the gate of a MOS device that carries current, which fixes the net from the device's source
+proc ::gangmargin::isGateNet {topology net} {
+    dict for {name device} [dict get $topology devices] {
+        if {[modelKind [dict get $device model]] eq "mos" && [dict get $device role] ne "switch" && [dict get $device g] eq $net} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# Segments of a branch between nodes that rails, followers or gates fix
+#   A segment holds its devices, whether a current drives its top, and whether it is checked for room: a segment
+#   of drops alone has its own drop for room, and a driven top sits wherever the drops below put it.
 proc ::gangmargin::branchSegments {topology branch} {
     set nets [branchNets $topology $branch]
     set names [dict get $topology branches $branch]
     set fixed [list 0 [llength $names]]
 
-    # Fix the source node of each follower; the follower itself sits on its drain side
+    # Fix the source node of each follower, where the follower sits on its drain side, and each gate net
     foreach name $names {
         if {[isFollower $topology $name]} {
             lappend fixed [lsearch -exact $nets [dict get $topology devices $name s]]
         }
     }
+    foreach net [lrange $nets 1 end-1] index [lrange [lsearch -all $nets *] 1 end-1] {
+        if {[isGateNet $topology $net]} {
+            lappend fixed $index
+        }
+    }
     set fixed [lsort -integer -unique $fixed]
     set segments {}
     foreach top [lrange $fixed 0 end-1] bottom [lrange $fixed 1 end] {
-        lappend segments [dict create top [lindex $nets $top] bottom [lindex $nets $bottom] \
-            devices [lrange $names $top [expr {$bottom - 1}]] driven [currentDriven $topology [lindex $nets $top]]]
+        set devices [lrange $names $top [expr {$bottom - 1}]]
+        set driven [currentDriven $topology [lindex $nets $top]]
+        set saturated [lmap name $devices {expr {[termKind $topology $name] eq "saturation" ? $name : [continue]}}]
+        lappend segments [dict create top [lindex $nets $top] bottom [lindex $nets $bottom] devices $devices driven $driven \
+            checked [expr {[llength $saturated] && !$driven}]]
     }
     return $segments
 }
 
 # Hand context of one corner: currents, resistances and device models
 #   sizes: the sizes dict; model: one corner of measureModels; current: the branch current, or "" to take it
-#   from the PTAT resistor of a bandgap and from the specification otherwise
+#   from the resistor that sets it, PTAT or across a driven voltage, and from the specification otherwise
 proc ::gangmargin::handContext {spec topology sizes model {current ""}} {
     set ut [dict get $model ut]
     set context [dict create ut $ut vdd [dict get $model vdd] model $model sizes $sizes]
@@ -119,6 +139,10 @@ proc ::gangmargin::handContext {spec topology sizes model {current ""}} {
             set current [expr {[dict get $hbt nf] * $ut * log([dict get $spec hbt ratio]) / [dict get $ohms [bandgapRole $topology ptat]]}]
         }
         set units [hbtUnits $topology [dict get $spec hbt ratio] [dict get $sizes hbt units]]
+    } elseif {$current eq "" && [dict exists $spec current_resistor]} {
+        set resistor [dict get $spec current_resistor]
+        set volts [lindex [dict get $topology drives [dict get $spec resistors $resistor net]] 1]
+        set current [expr {$volts / [dict get $ohms $resistor]}]
     } elseif {$current eq ""} {
         set current [dict get $spec current]
     }
@@ -219,9 +243,21 @@ proc ::gangmargin::summedBranch {context topology branch} {
 
 # Hand voltage of every net that drops from a rail or a follower fix
 proc ::gangmargin::handVoltages {context topology} {
+    return [dict get [handNodes $context $topology] voltages]
+}
+
+# Hand voltage of every net, and how each was placed: rail, drive, drop, follower or gate
+proc ::gangmargin::handNodes {context topology} {
     set supply [portNet $topology supply]
     set ground [portNet $topology ground]
     set voltages [dict create $supply [dict get $context vdd] $ground 0.0]
+    set placed [dict create $supply rail $ground rail]
+    dict for {net drive} [dict get $topology drives] {
+        if {[lindex $drive 0] eq "voltage"} {
+            dict set voltages $net [lindex $drive 1]
+            dict set placed $net drive
+        }
+    }
     set branches {}
     dict for {branch names} [dict get $topology branches] {
         if {[summedBranch $context $topology $branch]} {
@@ -265,6 +301,7 @@ proc ::gangmargin::handVoltages {context topology} {
                     }
                     if {$sum ne ""} {
                         dict set voltages $net [expr {$base + $sign * $sum}]
+                        dict set placed $net drop
                         set progress 1
                         break
                     }
@@ -281,10 +318,32 @@ proc ::gangmargin::handVoltages {context topology} {
                 continue
             }
             dict set voltages [dict get $device s] [followerSource $context $topology $name $voltages]
+            dict set placed [dict get $device s] follower
             set progress 1
         }
+        if {$progress} {
+            continue
+        }
+
+        # Fix a gate net that nothing else places from the first device on it whose source is known, once the
+        # drops and followers have placed all they can
+        dict for {name device} [dict get $topology devices] {
+            if {[modelKind [dict get $device model]] ne "mos" || [dict get $device role] eq "switch"
+                    || [dict exists $voltages [dict get $device g]] || [dict get $context device_currents $name] <= 0} {
+                continue
+            }
+            set drop [handDrop $context $topology $name $voltages]
+            if {$drop eq ""} {
+                continue
+            }
+            set sign [expr {[dict get $device model] eq "sg13_hv_pmos" ? -1.0 : 1.0}]
+            dict set voltages [dict get $device g] [expr {[dict get $voltages [dict get $device s]] + $sign * $drop}]
+            dict set placed [dict get $device g] gate
+            set progress 1
+            break
+        }
     }
-    return $voltages
+    return [dict create voltages $voltages placed $placed]
 }
 
 # Source voltage of a follower in saturation; the body effect is solved by iteration, which
@@ -309,7 +368,8 @@ proc ::gangmargin::followerSource {context topology name voltages} {
 
 # Hand stacks of one corner: for each segment of each summed branch, its room, need and spare
 proc ::gangmargin::handStacks {context topology margin} {
-    set voltages [handVoltages $context $topology]
+    set nodes [handNodes $context $topology]
+    set voltages [dict get $nodes voltages]
     set stacks {}
     dict for {branch names} [dict get $topology branches] {
         if {![summedBranch $context $topology $branch]} {
@@ -331,7 +391,9 @@ proc ::gangmargin::handStacks {context topology margin} {
                     dict set terms $name [expr {[handSaturation $context $topology $name] + $margin}]
                 }
             }
-            lappend stacks [stackRecord $branch $segment $voltages $terms]
+            set record [stackRecord $branch $segment $voltages $terms]
+            dict set record bottom_placed [dict get $nodes placed $bottom]
+            lappend stacks $record
         }
     }
     return $stacks
@@ -344,6 +406,7 @@ proc ::gangmargin::stackRecord {branch segment voltages terms} {
     set room [expr {[dict get $voltages $top] - [dict get $voltages $bottom]}]
     set need [tcl::mathop::+ 0.0 {*}[dict values $terms]]
     return [dict create branch $branch top $top bottom $bottom devices [dict get $segment devices] driven [dict get $segment driven] \
+        checked [dict get $segment checked] \
         top_voltage [dict get $voltages $top] bottom_voltage [dict get $voltages $bottom] \
         room $room need $need spare [expr {$room - $need}] terms $terms]
 }
@@ -411,10 +474,9 @@ proc ::gangmargin::stackNets {topology} {
     return $nets
 }
 
-# Hand against simulated figures of one corner: each branch's whole need, and each node that a
-# follower fixes, with the relative error of each
+# Hand against simulated figures of one corner: each branch's whole need, and each node that a follower or a
+# gate places, with the relative error of each. A node that drops place is left to its branch's need.
 proc ::gangmargin::stackErrors {hand sim topology} {
-    set rails [list [portNet $topology supply] [portNet $topology ground]]
     set needs {}
     set nodes {}
     foreach handStack $hand simStack $sim {
@@ -424,7 +486,7 @@ proc ::gangmargin::stackErrors {hand sim topology} {
             dict set needs $branch $side [expr {$sum + [dict get $stack need]}]
         }
         set bottom [dict get $handStack bottom]
-        if {$bottom ni $rails} {
+        if {[dict get $handStack bottom_placed] in {follower gate}} {
             dict set nodes $bottom [dict create hand [dict get $handStack bottom_voltage] sim [dict get $simStack bottom_voltage]]
         }
         if {[dict get $handStack driven]} {
@@ -446,9 +508,10 @@ proc ::gangmargin::stackMisses {hand sim tolerance corner topology} {
     set misses {}
     foreach handStack $hand simStack $sim {
         set label "[dict get $handStack branch] [dict get $handStack top] to [dict get $handStack bottom]"
-        # Skip the room of a stack under a current-driven input, because its top sits wherever the drops put it
+        # Skip the room of a stack of drops alone, and of one under a current-driven input, whose top sits
+        # wherever the drops put it
         foreach side {hand sim} stack [list $handStack $simStack] {
-            if {![dict get $stack driven] && [dict get $stack spare] < 0} {
+            if {[dict get $stack checked] && [dict get $stack spare] < 0} {
                 lappend misses "$corner: stack $label misses its room by [format %.1f [expr {-1000.0 * [dict get $stack spare]}]] mV ($side)"
             }
         }

@@ -76,7 +76,7 @@ proc ::gangmargin::studyNames {topology spec} {
     return [list <cell> [dict get $topology cell] <hbt_cell> [dict get $topology arrays hbt cell] \
         <q1> [lindex $pair 0] <q2> [lindex $pair 1] <q3> [lindex $others 0] \
         <ptat> [bandgapRole $topology ptat] <output> [bandgapRole $topology output] <upper> $upper <lower> $lower \
-        <lift> [bandgapRole $topology lift] <capacitor> $capacitor <loop> [bandgapRole $topology loop] \
+        <lift> [bandgapRole $topology lift] <capacitor> $capacitor <loop> [loopNet $topology] \
         <inputs> [join $inputs { and }] <tail> $tail <tails> [join $tails { and }] \
         <ground> [portNet $topology ground] <ratio> [dict get $spec hbt ratio]]
 }
@@ -262,13 +262,17 @@ proc ::gangmargin::fitSection {spec topology study} {
 }
 
 # Phase margin of every capacitor side at every corner, and the choice
-proc ::gangmargin::loopSection {spec study} {
+#   hand: the sentence that gives the hand UGF, the bandgap's unless given
+proc ::gangmargin::loopSection {spec study {hand ""}} {
     set lines {}
     set compensation [dict get $study compensation]
+    if {$hand eq ""} {
+        set hand "The hand UGF is gm of the input times gm of the mirror times <ptat> over 2 pi times the capacitance on <loop>."
+    }
     if {[llength $compensation]} {
         set choice [dict get $compensation choice]
         lappend lines "## Loop stability" ""
-        lappend lines "The loop is broken at <loop> by a Tian probe at each signoff corner, for each square <capacitor> side of the specification. <capacitor> takes the least side whose worst phase margin is at least [format %g [dict get $choice target]] degrees, the 45 degrees of the rule plus the guard. The hand UGF is gm of the input times gm of the mirror times <ptat> over 2 pi times the capacitance on <loop>." ""
+        lappend lines "The loop is broken at <loop> by a Tian probe at each signoff corner, for each square <capacitor> side of the specification. <capacitor> takes the least side whose worst phase margin is at least [format %g [dict get $choice target]] degrees, the 45 degrees of the rule plus the guard. $hand" ""
         set corners {}
         foreach row [dict get $compensation rows] {
             if {[dict get $row corner] ni $corners} {

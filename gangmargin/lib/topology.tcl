@@ -84,9 +84,12 @@ proc ::gangmargin::checkNet {path key net} {
 }
 
 # Read and check the branch topology of a cell
-proc ::gangmargin::readTopology {path} {
+proc ::gangmargin::readTopology {path {depth 0}} {
     set data [needDict [readDictFile $path] $path]
-    refuseUnknown $data $path {cell ports drives started devices branches arrays bandgap}
+    if {[dict exists $data parts]} {
+        return [readComposite $data $path $depth]
+    }
+    refuseUnknown $data $path {cell ports drives started devices branches arrays bandgap loop}
 
     set topology [dict create cell [topologyCell $data $path]]
     dict set topology ports [topologyPorts $data $path]
@@ -98,8 +101,30 @@ proc ::gangmargin::readTopology {path} {
     dict set topology branches [topologyBranches $data $path $topology]
     dict set topology arrays [topologyArrays $data $path $topology]
     dict set topology bandgap [topologyBandgap $data $path $topology]
+    dict set topology loop [topologyLoop $data $path $topology]
     dict set topology source $path
     return $topology
+}
+
+# Check the net where the loop breaks for the loop-gain runs, if the cell has a loop
+proc ::gangmargin::topologyLoop {data path topology} {
+    if {![dict exists $data loop]} {
+        return {}
+    }
+    set loop [need $data $path loop]
+    checkNet $path loop $loop
+    if {![dict exists [touchedNets [dict get $topology devices]] $loop]} {
+        error "$path: key 'loop' names net '$loop', which no device touches"
+    }
+    return $loop
+}
+
+# Net where the loop breaks
+proc ::gangmargin::loopNet {topology} {
+    if {![dict exists $topology loop] || [dict get $topology loop] eq ""} {
+        error "the topology of [dict get $topology cell] names no loop net"
+    }
+    return [dict get $topology loop]
 }
 
 # Check the cell name
@@ -131,19 +156,23 @@ proc ::gangmargin::topologyPorts {data path} {
     return $ports
 }
 
-# Check the bench source of every input port: a voltage to ground, or a current from the supply
+# Check the bench source of every input port, a voltage to ground or a current from the supply, and of any
+# output port that the bench holds at a voltage
 proc ::gangmargin::topologyDrives {data path ports} {
     set drives {}
     if {[dict exists $data drives]} {
         set drives [needDict $data $path drives]
     }
     dict for {net drive} $drives {
-        if {![dict exists $ports $net] || [dict get $ports $net] ne "input"} {
-            error "$path: key 'drives.$net' drives a net that is not an input port"
+        if {![dict exists $ports $net] || [dict get $ports $net] ni {input output}} {
+            error "$path: key 'drives.$net' drives a net that is not an input or output port"
         }
         if {![string is list $drive] || [llength $drive] != 2 || [lindex $drive 0] ni {voltage current}
                 || [decimal [lindex $drive 1]] eq ""} {
             error "$path: key 'drives.$net' holds '$drive', which is not {voltage V} or {current A}"
+        }
+        if {[lindex $drive 0] eq "current" && [dict get $ports $net] eq "output"} {
+            error "$path: key 'drives.$net' drives output port $net with a current, where an output takes a voltage alone"
         }
         if {[lindex $drive 0] eq "current" && [decimal [lindex $drive 1]] <= 0} {
             error "$path: key 'drives.$net' must give a current above 0 A, not [lindex $drive 1]"
@@ -285,19 +314,12 @@ proc ::gangmargin::topologyStarted {data path devices} {
     return $started
 }
 
-# Nets where a branch may begin: the supply, or an input port that a current drives
+# Nets where a branch may begin: the supply, or a port that the bench drives
 proc ::gangmargin::branchTops {topology} {
-    set tops [list [portNet $topology supply]]
-    dict for {net drive} [dict get $topology drives] {
-        if {[lindex $drive 0] eq "current"} {
-            lappend tops $net
-        }
-    }
-    return $tops
+    return [list [portNet $topology supply] {*}[dict keys [dict get $topology drives]]]
 }
 
-# Net where a branch begins: the supply or a current-driven input on the first device's current path,
-# or an empty string
+# Net where a branch begins: the supply or a driven port on the first device's current path, or an empty string
 proc ::gangmargin::branchTop {topology first} {
     set tops [branchTops $topology]
     foreach net [currentPath [dict get $topology devices $first]] {
@@ -308,7 +330,7 @@ proc ::gangmargin::branchTop {topology first} {
     return {}
 }
 
-# Check the branches, each a chain of current paths from the supply or a driven input down to ground
+# Check the branches, each a chain of current paths from the supply or a driven port down to ground
 proc ::gangmargin::topologyBranches {data path topology} {
     set devices [dict get $topology devices]
     set ground [portNet $topology ground]
@@ -329,7 +351,7 @@ proc ::gangmargin::topologyBranches {data path topology} {
         }
         set first [lindex $members 0]
         if {[branchTop $topology $first] eq ""} {
-            error "$path: branch '$branch': first device $first does not touch the supply [portNet $topology supply] or a current-driven input"
+            error "$path: branch '$branch': first device $first does not touch the supply [portNet $topology supply] or a driven port"
         }
         set last [lindex $members end]
         if {$ground ni [currentPath [dict get $devices $last]]} {
@@ -415,7 +437,7 @@ proc ::gangmargin::topologyBandgap {data path topology} {
         return {}
     }
     set entry [needDict $data $path bandgap]
-    refuseUnknown $entry $path [list {*}[dict keys $bandgapRoles] loop] bandgap
+    refuseUnknown $entry $path [dict keys $bandgapRoles] bandgap
     set bandgap {}
     dict for {key rule} $bandgapRoles {
         lassign $rule role count
@@ -430,12 +452,6 @@ proc ::gangmargin::topologyBandgap {data path topology} {
         }
         dict set bandgap $key $names
     }
-    set loop [need $data $path bandgap loop]
-    checkNet $path bandgap.loop $loop
-    if {![dict exists [touchedNets [dict get $topology devices]] $loop]} {
-        error "$path: key 'bandgap.loop' names net '$loop', which no device touches"
-    }
-    dict set bandgap loop $loop
     foreach role {mirror input load tail} {
         dict set bandgap group_$role [roleGroup $topology $role $path]
     }
@@ -490,4 +506,118 @@ proc ::gangmargin::branchHead {topology member} {
         }
     }
     error "device $member is in no branch"
+}
+
+# Read a topology made of parts: each part's own topology, placed by its instance, with every device, net
+# and branch renamed to the top cell's level
+#   A part's port net takes the top net it is joined to, and its inner nets and its devices take the
+#   instance path, as xdist.OUT and xdist.MF, which is how the reader flattens the top cell.
+proc ::gangmargin::readComposite {data path depth} {
+    if {$depth > 4} {
+        error "$path: parts nested deeper than 4"
+    }
+    refuseUnknown $data $path {cell ports drives started parts}
+    set topology [dict create cell [topologyCell $data $path]]
+    dict set topology ports [topologyPorts $data $path]
+    dict set topology drives [topologyDrives $data $path [dict get $topology ports]]
+    set parts [needDict $data $path parts]
+    if {![dict size $parts]} {
+        error "$path: key 'parts' is empty"
+    }
+
+    # Place each part
+    set devices {}
+    set branches {}
+    set started {}
+    set placed {}
+    foreach instance [dict keys $parts] {
+        if {![regexp {^[A-Za-z]\w*$} $instance]} {
+            error "$path: key 'parts.$instance' is not an instance name"
+        }
+        set entry [needDict $data $path parts $instance]
+        refuseUnknown $entry $path {topology nets} parts $instance
+        set source [file join [file dirname $path] [need $data $path parts $instance topology]]
+        set part [readTopology $source [expr {$depth + 1}]]
+        set joins [partJoins $data $path $instance $part $topology]
+        dict set placed $instance [dict create cell [dict get $part cell] source $source]
+
+        dict for {name device} [dict get $part devices] {
+            dict set devices $instance.$name [placedDevice $device $instance $joins]
+        }
+        dict for {branch members} [dict get $part branches] {
+            dict set branches $instance.$branch [lmap member $members {string cat $instance. $member}]
+        }
+        dict for {net window} [dict get $part started] {
+            set top [placedNet $net $instance $joins]
+            if {[dict exists $started $top]} {
+                lassign [dict get $started $top] low high
+                set window [list [expr {max($low, [lindex $window 0])}] [expr {min($high, [lindex $window 1])}]]
+            }
+            dict set started $top $window
+        }
+    }
+
+    # Take the top cell's own started windows over the parts'
+    if {[dict exists $data started]} {
+        set own [topologyStarted $data $path $devices]
+        set started [dict merge $started $own]
+    }
+    checkGroupModels $devices $path
+    checkSignatures $devices $path
+    dict set topology devices $devices
+    dict set topology started $started
+    dict set topology branches [topologyBranches [dict create branches $branches] $path $topology]
+    dict set topology arrays {}
+    dict set topology bandgap {}
+    dict set topology loop {}
+    dict set topology parts $placed
+    dict set topology source $path
+    return $topology
+}
+
+# Top net of each port net of a part, checked against the part's ports and the top cell's rails
+proc ::gangmargin::partJoins {data path instance part topology} {
+    set joins [needDict $data $path parts $instance nets]
+    foreach net [dict keys [dict get $part ports]] {
+        if {![dict exists $joins $net]} {
+            error "$path: key 'parts.$instance.nets' joins no net to port $net of [dict get $part cell]"
+        }
+    }
+    dict for {net top} $joins {
+        if {![dict exists $part ports $net]} {
+            error "$path: key 'parts.$instance.nets.$net' is not a port of [dict get $part cell]"
+        }
+        checkNet $path parts.$instance.nets.$net $top
+    }
+    foreach role {supply ground} {
+        set net [portNet $part $role]
+        if {[dict get $joins $net] ne [portNet $topology $role]} {
+            error "$path: key 'parts.$instance.nets.$net' joins the $role of [dict get $part cell] to [dict get $joins $net], not to the $role [portNet $topology $role]"
+        }
+    }
+    return $joins
+}
+
+# Net of a part at the top cell's level
+proc ::gangmargin::placedNet {net instance joins} {
+    if {[dict exists $joins $net]} {
+        return [dict get $joins $net]
+    }
+    return $instance.$net
+}
+
+# Device of a part at the top cell's level
+proc ::gangmargin::placedDevice {device instance joins} {
+    foreach terminal {d g s b c e} {
+        if {[dict exists $device $terminal]} {
+            dict set device $terminal [placedNet [dict get $device $terminal] $instance $joins]
+        }
+    }
+    if {[dict exists $device ends]} {
+        dict set device ends [lmap net [dict get $device ends] {placedNet $net $instance $joins}]
+    }
+    if {[dict exists $device group]} {
+        dict set device group $instance.[dict get $device group]
+    }
+    return $device
 }

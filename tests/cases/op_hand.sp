@@ -1,5 +1,6 @@
-* bgr_core operating point for the hand checks of VREF and the supply current
-Xdut vdd 0 vref bgr_core
+* bgr_top operating point for the hand checks of VREF and the supply current
+* benches.test adds the consumers of design/bgr.benches.tcl after Xdut
+Xdut vdd 0 vref iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7 bgr_top
 Vdd vdd 0 dc {vdd}
 
 .option rshunt=1e13 reltol=1e-5
@@ -10,19 +11,9 @@ op
 
 * Nodes of the bandgap equation
 print v(vref)
-print v(xdut.b)
-print v(xdut.d2)
-print v(xdut.b3)
-print v(xdut.c3)
-
-* Currents of the PMOS devices with their source on VDD
-print @n.xdut.xm1.nsg13_hv_pmos[ids]
-print @n.xdut.xm2.nsg13_hv_pmos[ids]
-print @n.xdut.xm3.nsg13_hv_pmos[ids]
-print @n.xdut.xm12.nsg13_hv_pmos[ids]
-print @n.xdut.xm14.nsg13_hv_pmos[ids]
-print @n.xdut.xm7.nsg13_hv_pmos[ids]
-print @n.xdut.xm8.nsg13_hv_pmos[ids]
-print @n.xdut.xm11.nsg13_hv_pmos[ids]
+print v(xdut.xcore.b)
+print v(xdut.xcore.d2)
+print v(xdut.xcore.b3)
+print v(xdut.xcore.c3)
 .endc
 .end

@@ -1,5 +1,6 @@
-* bgr_core VREF from the operating point at the temperature of the header
-Xdut vdd 0 vref bgr_core
+* bgr_top VREF from the operating point at the temperature of the header
+* benches.test adds the consumers of design/bgr.benches.tcl after Xdut
+Xdut vdd 0 vref iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7 bgr_top
 Vdd vdd 0 dc {vdd}
 
 * Go straight to gmin stepping. The plain Newton iteration fails at every temperature of ss_cold anyway,

@@ -1,9 +1,9 @@
-# CACE datasheet of bgr_core
+# CACE datasheet of bgr_top
 # Written by gangmargin cace from signoff/bgr.limits.toml, design/corners.tcl and design/bgr.benches.tcl.
 # Rows that no CACE testbench makes stand under rows_outside_cace, which CACE does not read.
 
-name: bgr_core
-description: "Bandgap core of the bgr block, judged on its own until bgr_top has a schematic"
+name: bgr_top
+description: "Bandgap reference with its eight-output bias distributor, the top cell of the bgr block"
 PDK: ihp-sg13g2
 cace_format: 5.2
 authorship: {}
@@ -32,6 +32,46 @@ pins:
     direction: inout
     type: signal
     description: "net vref in every testbench"
+  IOUT0:
+    display: IOUT0
+    direction: inout
+    type: signal
+    description: "net iout0 in every testbench, which sinks the current of its consumer on vdd12"
+  IOUT1:
+    display: IOUT1
+    direction: inout
+    type: signal
+    description: "net iout1 in every testbench, which sinks the current of its consumer on vdd12"
+  IOUT2:
+    display: IOUT2
+    direction: inout
+    type: signal
+    description: "net iout2 in every testbench, which sinks the current of its consumer on vdd12"
+  IOUT3:
+    display: IOUT3
+    direction: inout
+    type: signal
+    description: "net iout3 in every testbench, which sinks the current of its consumer on vdd12"
+  IOUT4:
+    display: IOUT4
+    direction: inout
+    type: signal
+    description: "net iout4 in every testbench, which sinks the current of its consumer on vdd12"
+  IOUT5:
+    display: IOUT5
+    direction: inout
+    type: signal
+    description: "net iout5 in every testbench, which sinks the current of its consumer on vdd12"
+  IOUT6:
+    display: IOUT6
+    direction: inout
+    type: signal
+    description: "net iout6 in every testbench, which sinks the current of its consumer on vdd12"
+  IOUT7:
+    display: IOUT7
+    direction: inout
+    type: signal
+    description: "net iout7 in every testbench, which sinks the current of its consumer on vdd12"
 
 default_conditions:
   corner:
@@ -46,6 +86,10 @@ default_conditions:
     display: Seed
     description: "ngspice seed of the mismatch draw"
     typical: 1
+  vdd12:
+    display: vdd12
+    description: "Rail of the consumers on the sink pins, in V"
+    typical: "1.2"
 
 parameters:
   vref:
@@ -179,6 +223,68 @@ parameters:
         xaxis: corner
         yaxis: t_start_us
 
+  iout:
+    display: "iout"
+    description: "Each of the eight distributed currents, consumer rail vdd12"
+    spec:
+      iout_ua:
+        display: "iout"
+        unit: "uA"
+        stretch: false
+        minimum: {value: 8, fail: true}
+        maximum: {value: 12, fail: true}
+    tool:
+      ngspice:
+        template: dist.sch
+        format: ascii
+        suffix: .data
+        variables: [iout_ua]
+    conditions:
+      vdd12:
+        display: vdd12
+        enumerate: ["1.08", "1.32"]
+    variables:
+      iout_ua:
+        display: iout_ua
+        unit: "A"
+    plot:
+      iout_values:
+        type: histogram
+        xaxis: iout_ua
+
+  iout_mc:
+    display: "iout_mc"
+    description: "Each of the eight distributed currents in every one of 40 mismatch samples. 40 mismatch samples, seeds 1 to 40"
+    spec:
+      iout_ua:
+        display: "iout_mc"
+        unit: "uA"
+        stretch: false
+        minimum: {value: 8, fail: true}
+        maximum: {value: 12, fail: true}
+    tool:
+      ngspice:
+        template: dist.sch
+        format: ascii
+        suffix: .data
+        variables: [iout_ua]
+        collate: seed
+    conditions:
+      corner:
+        enumerate: [tt]
+      models:
+        enumerate: [mismatch]
+      seed:
+        enumerate: [1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15, 16, 17, 18, 19, 20, 21, 22, 23, 24, 25, 26, 27, 28, 29, 30, 31, 32, 33, 34, 35, 36, 37, 38, 39, 40]
+    variables:
+      iout_ua:
+        display: iout_ua
+        unit: "A"
+    plot:
+      iout_mc_samples:
+        type: histogram
+        xaxis: iout_ua
+
   sigma_vref:
     display: "sigma_vref"
     description: "Untrimmed sigma of VREF over 40 fixed-seed mismatch samples. 40 mismatch samples, seeds 1 to 40. Stretch row, which gates nothing in signoff"
@@ -246,23 +352,7 @@ rows_outside_cace:
     minimum: 50
     unit: "mV"
     stretch: false
-    reason: "Not a CACE testbench, but the op-point reader's own command, gangmargin margins, which reads every device of the core at each corner"
-  iout:
-    figure: dist.iout_ua
-    description: "Each of the eight distributed currents, consumer rail vdd12"
-    minimum: 8
-    maximum: 12
-    unit: "uA"
-    stretch: false
-    reason: "No CACE testbench yet, because bias_dist has no schematic, so the dist bench is not built"
-  iout_mc:
-    figure: dist.iout_ua
-    description: "Each of the eight distributed currents in every one of 40 mismatch samples. 40 mismatch samples, seeds 1 to 40"
-    minimum: 8
-    maximum: 12
-    unit: "uA"
-    stretch: false
-    reason: "No CACE testbench yet, because bias_dist has no schematic, so the dist bench is not built"
+    reason: "Not a CACE testbench, but the op-point reader's own command, gangmargin margins, which reads every device of its cell at each corner"
   area:
     figure: bgr_top.area_um2
     description: "Area of the whole block. Stretch row, which gates nothing in signoff"

@@ -2,15 +2,16 @@
 
 gangmargin is a Tcl sizing tool for bandgap and bias circuits on IHP SG13G2. It reads |VDS| and VDSAT of every device at every corner, finds the stack that runs out of supply, and fixes it. The tool is proved on one block, `bgr`, a bandgap reference with an eight-output bias distributor that sits beside noisy 1.2 V logic. The specification of the block is `signoff/bgr.limits.toml`, a locked copy that is never edited here.
 
-The block is built one cell at a time. The bipolar array `hbt_array` is the first cell, and it is carried from schematic to layout, DRC, LVS and extraction. The core `bgr_core` has a schematic whose sizes come from the tool's equation sizer, the tool's op-point reader reads the margin of each of its devices at every corner, and signoff holds the schematic to every row of the core with the op, tc, psrr, startup and margin benches. Every other cell, bench, tool part and view of the plan stands as a row in `signoff/pending` until it is built.
+The block is built one cell at a time. The bipolar array `hbt_array` is the first cell, and it is carried from schematic to layout, DRC, LVS and extraction. The core `bgr_core` and the distributor `bias_dist` have schematics whose sizes come from the tool's equation sizer, each from its own specification and topology, and the top cell `bgr_top` joins the two. The tool's op-point reader reads the margin of every device of `bgr_top` at every corner, and signoff holds the schematic of `bgr_top` to every row with the op, tc, psrr, startup, dist and margin benches. Every other cell, bench, tool part and view of the plan stands as a row in `signoff/pending` until it is built.
 
 | Cell | Contents | State |
 |---|---|---|
 | hbt_array | Q1, Q2 and Q3 of the core in a common-centroid grid with dummies and a guard ring | schematic, layout, DRC, LVS, extraction, bench |
 | res_array | R1, R2, the lift resistor RC and the multiplier resistors R3A and R3B, as chains of one rppd unit | schematic |
-| bgr_core | bandgap core: mirror with cascodes, amplifier, start-up, both arrays | schematic sized by `gangmargin size`, op, tc, psrr, startup, margin and stability benches |
-| bias_dist | bias distributor | not built |
-| bgr_top | bgr_core and bias_dist | not built |
+| bgr_core | bandgap core: mirror with cascodes, amplifier, start-up, both arrays | schematic sized by `gangmargin size`, stability bench |
+| bias_dist | bias distributor: VREF across RSET by an amplifier and a follower, a PMOS mirror, a wide-swing cascoded NMOS mirror with eight outputs, start-up | schematic sized by `gangmargin size` |
+| rset_array | RSET of bias_dist as a chain of the rppd unit | schematic |
+| bgr_top | bgr_core and bias_dist, with the block's pins | schematic and symbol, op, tc, psrr, startup, dist and margin benches |
 
 ## Getting started
 
@@ -22,11 +23,11 @@ On a fresh machine, two commands are all you need. Each one installs the Debian 
 |---|---|
 | `make signoff` | builds every netlist and layout from source, runs the own layout rules, then runs `signoff run signoff/bgr.toml` |
 | `make test` | runs every unit test, ending with a line `N passed, N failed, N skipped` |
-| `make margins` | reads the margin of every core device at every corner of the tool's set (`gangmargin margins`) |
-| `make benches` | runs the op, tc, psrr, startup and margin benches of signoff on the core's schematic at the six signoff corners, and the op bench's 40 samples at tt |
-| `make stability` | reads the loop's phase margin at the six signoff corners for each CC candidate, and steps a current into PB (`gangmargin stability`) |
-| `make size` | sizes the core from `design/bgr.spec.tcl` and writes `design/sizes.tcl` and the schematics (`gangmargin size`) |
-| `make size-check` | sizes the core into `build/size` and fails unless the committed sizes and schematics are what the sizer writes |
+| `make margins` | reads the margin of every device of `bgr_top` at every corner of the tool's set (`gangmargin margins`) |
+| `make benches` | runs the op, tc, psrr, startup, dist and margin benches of signoff on the schematic of `bgr_top` at the six signoff corners, and the 40 samples of the op and dist benches at tt |
+| `make stability` | reads the phase margin of the core's loop for each CC candidate and of the distributor's loop for each CD candidate at the six signoff corners, and steps a current into each loop (`gangmargin stability`) |
+| `make size` | sizes the core from `design/bgr.spec.tcl` and the distributor from `design/bias_dist.spec.tcl`, and writes their sizes files and schematics (`gangmargin size`) |
+| `make size-check` | sizes both cells into `build/size` and `build/size-dist` and fails unless the committed sizes and schematics are what the sizer writes |
 | `make reports` | runs the 40-sample op bench on the committed schematic, then `make size-check` with its values, and copies `size.md` and `sizing.md` into `doc/reports` |
 | `make cace-files` | writes the plain decks under `benches/` and the CACE datasheet and testbenches under `cace/` from `design/bgr.benches.tcl` (`gangmargin cace`) |
 | `make cace-check` | runs the CACE datasheet at tt on the schematic and holds its figures to signoff's |
@@ -34,7 +35,7 @@ On a fresh machine, two commands are all you need. Each one installs the Debian 
 
 Both commands set `PDK=ihp-sg13g2` for their own runs, whatever your shell has.
 
-The continuous integration script `.ci/run` runs `make test`, builds everything, runs `make size-check`, `make margins` and `make cace-check`, runs `signoff run signoff/bgr.toml` whole and prints `signoff/pending`. It passes with an empty HOME, because xschem and CACE are given a home of their own under `build/`. `make test` also installs CACE into `build/cace-venv` when it is missing (see CACE datasheet below).
+The continuous integration script `.ci/run` runs `make test`, builds everything, runs `make size-check` (both cells), `make margins` (the whole block) and `make cace-check`, runs `signoff run signoff/bgr.toml` whole and prints `signoff/pending`. It passes with an empty HOME, because xschem and CACE are given a home of their own under `build/`. `make test` also installs CACE into `build/cace-venv` when it is missing (see CACE datasheet below).
 
 | Run of `.ci/run` on a clean clone at 8af8455 | Wall time | of which `make size-check` (919 ngspice runs) | of which `make margins` (271 ngspice runs) | of which `make cace-check` | of which the spec check of signoff |
 |---|---|---|---|---|---|
@@ -83,13 +84,56 @@ The core follows the plan. Branch A feeds Q1, branch B feeds R1 and Q2, and one 
 | VSS | ground |
 | VREF | bandgap output, for gate loads only |
 
-Its W, L and finger counts, and the unit counts of its arrays, are written by `gangmargin size` (see Sizing below) into `design/sizes.tcl`, and from there into the schematics by the schematic writer, which changes only the w, l and ng values of the drawn instances. Two devices differ from the plan. M12 feeds M13 without a cascode, and M7 and M8 run at half the current density of M1. Rows 18 and 19 of `doc/design_review.rst` give the failing cases behind both changes. At tt, 27 C and 3.3 V the sized core gives VREF = 1.1849 V and draws 28.59 uA (`signoff sim signoff/bgr.toml op --schematic`). The sizing study behind the unit count, the fitted resistors and CC is in `doc/reports/sizing.md`.
+Its W, L and finger counts, and the unit counts of its arrays, are written by `gangmargin size` (see Sizing below) into `design/sizes.tcl`, and from there into the schematics by the schematic writer, which changes only the w, l and ng values of the drawn instances. Two devices differ from the plan. M12 feeds M13 without a cascode, and M7 and M8 run at half the current density of M1. Rows 18 and 19 of `doc/design_review.rst` give the failing cases behind both changes. At tt, 27 C and 3.3 V the sized core gives VREF = 1.1849 V, and its PMOS branches draw 28.59 uA of the block's 45.79 uA (test `op-supply-current` in `tests/benches.test`). The sizing study behind the unit count, the fitted resistors and CC is in `doc/reports/sizing.md`.
 
 `res_array` is written from `design/sizes.tcl` by `make schematics`, as hbt_array is, so that every resistor is drawn as the series units that the layout will use. Its ports are B, D2, VREF, C3, B3, E12 and VSS.
 
-## Core benches
+## bias_dist
 
-signoff judges the core by five benches, each run at the six signoff corners. The four decks are written by `gangmargin cace` from the bench description `design/bgr.benches.tcl`, together with their CACE testbenches (see CACE datasheet below), so edit the description and run `make cace-files` rather than editing a deck. Until bgr_core is laid out, the item ROW/schematic holds its schematic to each row, and the row itself stays on `signoff/pending` for the missing layout. `make benches` runs them all on the schematic, and `signoff sim signoff/bgr.toml BENCH --schematic` runs one.
+The distributor turns VREF into eight equal currents that sink 10 uA each from consumers on the 1.2 V rail. An NMOS-input amplifier (MI1, MI2 on the tail MT, with the PMOS loads ML1, ML2) holds the source VS of the follower MF at VREF, so that RSET carries ISET = VREF / RSET. The diode MPD takes that current from VDD, and the PMOS mirror copies it into the reference MPR and, at 0.4 times, into the cascode bias MPB. The reference feeds a wide-swing cascoded NMOS mirror: MR sinks it under its cascode MRC, with its gate NG on the drain of MRC, and the diode MCB sets the cascode gates VCN. Each output is a cascode MOCk over a sink MOk at twice the density ratio of MR, so each sinks 2 ISET. CD, from the amplifier's output OUT to VSS, compensates the loop.
+
+| Port | Connection |
+|---|---|
+| VDD | 3.0 to 3.6 V supply |
+| VSS | ground |
+| VREF | from bgr_core, a gate load only (MI1 and MSN) |
+| IOUT0 to IOUT7 | current sinks, 10 uA each, from a node of 0.5 V up to the 1.32 V rail |
+
+The loop has a second zero-current state, where ISET, the mirror and the amplifier's tail are all off. MSP, a small leg of the PMOS mirror, holds the node SU high while the mirror carries current, against the weak pull-down MSN. With the mirror off, SU falls and MSK feeds current into NG, which biases the tail, and the amplifier then lifts the follower. A kick on the follower's gate instead fought the amplifier, and the op of bgr_top failed to converge at tt, wcs, 3.0 V and 125 C. Tests `dist-startup-*` power bgr_top up from 0 V at tt and at ss, -40 C, where every output ends within 1 % of its op value, and test `dist-startup-dead` shows that without MSK every output stays under 1 uA.
+
+The schematic `xschem/bias_dist.sch` is typed out by `xschem/draw_bias_dist.tcl`, which takes its sizes from `design/bias_dist.sizes.tcl`, so that running it again gives the same file. `gangmargin size` writes the sizes file, `xschem/rset_array.sch` (RSET as 87 units of the core's rppd unit) and the sizes in `xschem/bias_dist.sch`. The sizing, its stacks and its loop are in `doc/reports/dist.md`.
+
+| Device | W / L (um) | Current at tt (uA) | Sized by |
+|---|---|---|---|
+| MPD, MPR | 18.4 / 10 | 4.95 | IC 30 |
+| MPB | 7.4 / 10 | 1.98 | IC 30 |
+| MF | 9.2 / 2 | 4.95 | IC 5 |
+| MI1, MI2 | 10.1 / 4 | 2.48 | IC 5 |
+| ML1, ML2 | 4.5 / 5 | 2.48 | IC 30 |
+| MT, MR | 85.6 / 5 | 4.95 | IC 1.5 |
+| MO0 to MO7 | 171.3 / 5 | 9.9 | IC 1.5 |
+| MRC | 66 / 2 | 4.95 | IC 0.7 |
+| MOC0 to MOC7 | 132 / 2 | 9.9 | IC 0.7 |
+| MCB | 5.4 / 10 | 1.98 | IC searched for the best least spare |
+| RSET | 87 units of 1 / 10.4 | | VREF over the current |
+| CD | 12 x 12 cmim | | least side with 50 degrees at every signoff corner |
+
+The sinks sit at 5 um, because at 2 um four times their area moved VGS by 19 mV, over the 10 mV limit. The cascodes hold no matched group, because a cascode's VGS only moves the drain of its sink. They run at about half the sinks' inversion level, because at the same level MRC lacked 6.7 mV between NG and NR at ff and 125 C.
+
+## bgr_top
+
+The top cell holds one `bgr_core` (xcore) and one `bias_dist` (xdist). VREF runs from the core to the distributor and to the VREF pin, and the VSS of the core and of the distributor join only at the VSS pin. The consumers belong to the benches. `xschem/bgr_top.sym` is the block's symbol, which every testbench places.
+
+| Port | Connection |
+|---|---|
+| VDD | 3.0 to 3.6 V supply |
+| VSS | ground |
+| VREF | bandgap output, for gate loads only |
+| IOUT0 to IOUT7 | the distributor's outputs |
+
+## Benches
+
+signoff judges the block by six benches, each run at the six signoff corners. Five of them are decks, written by `gangmargin cace` from the bench description `design/bgr.benches.tcl` together with their CACE testbenches (see CACE datasheet below), so edit the description and run `make cace-files` rather than editing a deck. Every deck drives `bgr_top` with all eight outputs loaded by their consumers: each IOUTk feeds a diode-connected `sg13_lv_pmos` of 10/1 um whose source sits on the rail `vdd12`, through a zero-volt source that reads the output's current. The consumers draw from vdd12, so the op bench's `idd_ua` is the whole block's current from VDD. Each deck sets `.param vdd12=1.2`, which signoff's own parameter line overrides where a row gives vdd12 (the iout row at 1.08 and 1.32 V). Until bgr_top is laid out, the item ROW/schematic holds its schematic to each row, and the row itself stays on `signoff/pending` for the missing layout. `make benches` runs them all on the schematic, and `signoff sim signoff/bgr.toml BENCH --schematic` runs one.
 
 | Bench | Deck | Stimulus and analysis | Figures |
 |---|---|---|---|
@@ -97,46 +141,49 @@ signoff judges the core by five benches, each run at the six signoff corners. Th
 | tc | `benches/tc.sp` | `dc temp` from 25 down to -40 C and from 30 up to 125 C in 5 C steps, and one point at 27 C | `tc_ppm` |
 | psrr | `benches/psrr.sp` | 1 V of AC in series with VDD, 10 Hz to 100 MHz | `psrr_10k_db`, `psrr_1m_db` |
 | startup | `benches/startup.sp` | VDD as `DC {vdd} PWL(0 0 {tramp} {vdd})`, `.op`, then a transient from 0 V to tramp + 100 us | `t_start_us` |
-| margin | `gangmargin margins` | the reader's op run | `min_margin_mv` |
+| dist | `benches/dist.sp` | `.op` at the corner's supply and the row's vdd12 | `iout_ua`, once for each output |
+| margin | `gangmargin margins -topology design/bgr_top.topology.tcl` | the reader's op run, with every output held at 0.5 V | `min_margin_mv` |
 
-Every deck shunts each node with 10 Tohm and sets reltol to 1e-5, as the reader does. The tc and startup decks write their waveforms into the run folder, and signoff's post script `gangmargin figure tc|startup` turns them into the figure (give `-dir FOLDER` to run it by hand). The box TC is (max - min) / (VREF at 27 C x 165 C), with VREF at 27 C from its own point, and a sweep that does not run from -40 to 125 C in steps of at most 5 C fails. The start-up time runs from the end of the ramp until VREF enters a band of 1 % about the `.op` value of the same deck and stays there, floored at 0. The run has no figure, and fails, if the `.op` gives VREF under 1.0 V, if VREF ends under 1.0 V or more than 1 % from the `.op` value, or if the transient stops early. The maximum step is 10 ns on the 1 us ramp and 1 us on the 1 ms ramp. Both figures are rounded up, so that rounding never brings a miss under its limit.
+Every deck shunts each node with 10 Tohm and sets reltol to 1e-5, as the reader does. The tc and startup decks write their waveforms into the run folder, and signoff's post script `gangmargin figure tc|startup` turns them into the figure (give `-dir FOLDER` to run it by hand). The box TC is (max - min) / (VREF at 27 C x 165 C), with VREF at 27 C from its own point, and a sweep that does not run from -40 to 125 C in steps of at most 5 C fails. The start-up time runs from the end of the ramp until VREF enters a band of 1 % about the `.op` value of the same deck and stays there, floored at 0. The run has no figure, and fails, if the `.op` gives VREF under 1.0 V, if VREF ends under 1.0 V or more than 1 % from the `.op` value, or if the transient stops early. The maximum step is 10 ns on the 1 us ramp and 1 us on the 1 ms ramp. Both figures are rounded up, so that rounding never brings a miss under its limit. The startup deck sets `noopiter`, because at ss_cold the transient's own operating point at 0 V of supply ran the HBT model into NaN without it.
 
-Note that the `.op` of a core without its start-up circuit still lands on the started state, so only the end of the transient shows a dead core. signoff counts a run without a figure as an error, which a `[[fault]]` entry does not take as a catch, so the dead core is held by `tests/benches.test` rather than by signoff.
+Note that the `.op` of a core without its start-up circuit still lands on the started state, so only the end of the transient shows a dead core. signoff counts a run without a figure as an error, which a `[[fault]]` entry does not take as a catch, so the dead core is held by `tests/benches.test` rather than by signoff, and the dead distributor by `tests/dist.test`.
 
 | Row | Limit | Schematic | Corner |
 |---|---|---|---|
 | vref | 1.15 to 1.25 V at tt | 1.1849 V | tt |
 | tc | at most 40 ppm/C | 21.67 ppm/C | ss_cold, ss_hot |
 | psrr_10k | at most -60 dB | -65.20 dB | ff_hot |
-| idd | at most 80 uA | 41.74 uA, core alone | ff_hot |
-| startup | at most 50 us | 1.329 us | ss_cold, 1 us ramp |
-| margin | at least 50 mV | 105.69 mV | ss_hot_bcs |
+| idd | at most 80 uA | 60.41 uA, all eight outputs loaded | ff_hot |
+| startup | at most 50 us | 1.353 us | ss_cold, 1 us ramp |
+| margin | at least 50 mV | 76.58 mV, MO0 of bias_dist | ss_hot |
+| iout | 8 to 12 uA | 8.976 to 11.104 uA | ss_hot at 1.08 V, ff_cold at 1.32 V |
+| iout_mc | 8 to 12 uA in every sample | 9.715 to 10.231 uA | tt, 40 samples |
 | sigma_vref (stretch) | at most 6 mV | 8.60 mV, missed | tt, 40 samples |
-| psrr_1m (stretch) | at most -30 dB | -31.24 dB | ss_hot |
+| psrr_1m (stretch) | at most -30 dB | -30.65 dB | ss_hot |
 
-The figures are from `signoff run signoff/bgr.toml` in the CI run at 1e6a655 on 8 cores. `doc/reports/core_benches.md` gives every corner, the start-up overshoot and supply, and the second check of each kind of figure: the op bench's VREF against the bandgap equation worked by hand, its supply current against the sum of the PMOS currents, the TC against separate op runs, and the PSRR at 10 kHz against a transient.
+The figures are from `signoff run signoff/bgr.toml` in the CI run at @COMMIT@ on 8 cores. Loading the outputs moved psrr_1m from -31.24 dB (the core alone) to -30.65 dB, and the start-up time from 1.329 to 1.353 us. `doc/reports/core_benches.md` gives every corner of the core alone, the start-up overshoot and supply, and the second check of each kind of figure: the op bench's VREF against the bandgap equation worked by hand, the TC against separate op runs, and the PSRR at 10 kHz against a transient. On bgr_top, test `op-supply-current` holds idd at tt to the sum of the PMOS currents from VDD, 28.59 uA in the core and 17.21 uA in the distributor, and test `dist-hand` holds each output at tt (9.973 uA) within 1 % of 2 VREF / RSET (9.934 uA), with RSET from a run of one rppd unit.
 
 ## CACE datasheet
 
-`cace/bgr_core.yaml` is a CACE datasheet of the core, for a designer who characterises the block with CACE on the IHP open PDK. It holds every row of the specification with its limit, unit and stretch flag, and the six signoff corners as the condition `corner`. Like the plain decks, it is written by `gangmargin cace` (`make cace-files`) and never edited by hand, and test `cace-written` fails if a committed file differs from what the writer gives. The writer reads `signoff/bgr.limits.toml`, `design/corners.tcl` and `design/bgr.benches.tcl`, and refuses a missing or garbled limits file, a row whose figure names a bench that the description neither holds nor lists apart, and a signoff corner that the corner set lacks, naming the file and key.
+`cace/bgr_top.yaml` is a CACE datasheet of the block, for a designer who characterises the block with CACE on the IHP open PDK. It holds every row of the specification with its limit, unit and stretch flag, and the six signoff corners as the condition `corner`. Like the plain decks, it is written by `gangmargin cace` (`make cace-files`) and never edited by hand, and test `cace-written` fails if a committed file differs from what the writer gives. The writer reads `signoff/bgr.limits.toml`, `design/corners.tcl` and `design/bgr.benches.tcl`, and refuses a missing or garbled limits file, a row whose figure names a bench that the description neither holds nor lists apart, and a signoff corner that the corner set lacks, naming the file and key.
 
 | File | Contents |
 |---|---|
 | `design/bgr.benches.tcl` | each bench once: its title, sources, netlist lines, control lines and figures, and the tolerances of the comparison |
 | `benches/*.sp` | the plain decks that signoff runs |
-| `cace/templates/*.sch` | the xschem testbenches for CACE, each with bgr_core placed by its symbol, the sources and a code block |
+| `cace/templates/*.sch` | the xschem testbenches for CACE, each with bgr_top placed by its symbol, the sources, the eight consumers and a code block |
 | `cace/corners/*.spice` | one include file for each signoff corner, with nominal or mismatch models, the temperature and `vdd` |
 | `cace/scripts/*.py` | the scripts by which CACE takes the tc and startup figures from `gangmargin figure`, and the sigma of VREF |
 | `cace/requirements.txt` | CACE and its dependencies at fixed versions |
 
-The two forms of a bench carry the same sources, netlist lines and control lines. The CACE form adds its CACE placeholders, the include lines of the cell and the corner, the seed, and one line that writes the figures to the run's data file. The plain deck prints each figure as `name = number` for signoff, which supplies the models and the cell itself. Tests `cace-forms-op`, `-tc`, `-psrr` and `-startup` netlist each CACE testbench with xschem as CACE does and fail if it differs from the deck in any other line.
+The two forms of a bench carry the same sources, netlist lines and control lines. The CACE form adds its CACE placeholders, the include lines of the cell and the corner, the seed, and one line that writes the figures to the run's data file. The plain deck prints each figure as `name = number` for signoff, which supplies the models and the cell itself. The consumers are described once in the description's `consumer` key, as the kit's `sg13_lv_pmos` symbol, and the writer draws them on every pin of kind `sink` in the testbench and types the same lines into the deck, so `gangmargin cace` needs the PDK to read the symbol. Tests `cace-forms-op`, `-tc`, `-psrr`, `-startup` and `-dist` netlist each CACE testbench with xschem as CACE does and fail if it differs from the deck in any other line.
 
 CACE is version 2.13.0 from PyPI. `make cace-install` (and `make test`) puts it into `build/cace-venv`, and you can then run the datasheet by hand from the project's root:
 
 ```
 make cace-install
 mkdir -p build/home/.xschem
-HOME=$PWD/build/home PDK_ROOT=/opt/pdk build/cace-venv/bin/cace cace/bgr_core.yaml --source schematic
+HOME=$PWD/build/home PDK_ROOT=/opt/pdk build/cace-venv/bin/cace cace/bgr_top.yaml --source schematic
 ```
 
 CACE exits with 2 when a row misses its limit, which is the case while sigma_vref stays at 8.60 mV, and the make targets pass on that code. Any other non-zero code, such as an error in a run or a script, fails them.
@@ -148,17 +195,16 @@ A few of CACE's features do not fit this block as they stand, so the datasheet u
 - CACE's limits know a minimum, maximum, median and mean, but no sigma. The sigma_vref row runs the op testbench at seeds 1 to 40 with the kit's mismatch sections and takes the sample standard deviation in a script. Its 8.603 mV is signoff's 8.60 mV, because the seeds and samples are the same.
 - CACE scales a limit by its unit's prefix (80 uA is 8e-5), so each testbench hands CACE its figures in SI units.
 - CACE marks a stretch limit that may not fail as a pass even when it is missed, so every limit fails in CACE, and a stretch row is flagged with `stretch: true` and in its description.
+- CACE reads its data file by columns, so the dist testbench writes the eight output currents as eight lines of one column. vdd12 is a condition with 1.2 V as its typical value, which the iout parameter sets to 1.08 and 1.32 V, and iout_mc runs seeds 1 to 40 at tt with the mismatch sections. iout is plotted as a histogram, because CACE's corner plot stops on eight values a run.
 
-Four rows have no CACE testbench. CACE does not read the datasheet's key `rows_outside_cace`, which holds them with their limits and reasons.
+Two rows have no CACE testbench. CACE does not read the datasheet's key `rows_outside_cace`, which holds them with their limits and reasons.
 
 | Row | Figure | Why |
 |---|---|---|
 | margin | margin.min_margin_mv | a command, `gangmargin margins`, that reads every device at each corner |
-| iout | dist.iout_ua | the dist bench is not built, because bias_dist has no schematic |
-| iout_mc | dist.iout_ua | the dist bench is not built, because bias_dist has no schematic |
 | area | bgr_top.area_um2 | a layout figure, and bgr_top has no layout |
 
-`make cace-check`, in every CI run, writes a short form of the datasheet at tt into `build/cace/tt`, runs it on the schematic, runs `signoff sim signoff/bgr.toml op tc psrr startup --schematic --corner tt`, and compares the two with `gangmargin cace-compare`. A figure fails if it lies further from signoff's than its tolerance, or if either side lacks it. CACE's summaries round to three decimals, so the comparison reads the values that CACE collected from its run folders.
+`make cace-check`, in every CI run, writes a short form of the datasheet at tt into `build/cace/tt`, runs it on the schematic, runs `signoff sim signoff/bgr.toml op tc psrr startup dist --schematic --corner tt`, and compares the two with `gangmargin cace-compare`. A figure fails if it lies further from signoff's than its tolerance, or if either side lacks it. CACE's summaries round to three decimals, so the comparison reads the values that CACE collected from its run folders.
 
 | Row | Tolerance |
 |---|---|
@@ -166,6 +212,7 @@ Four rows have no CACE testbench. CACE does not read the datasheet's key `rows_o
 | tc | 0.5 ppm/C |
 | psrr_10k, psrr_1m | 0.5 dB |
 | startup | 5 % of signoff's time, and at least 0.01 us |
+| iout | 0.01 uA, for the least and the greatest of the eight outputs at each corner and vdd12, because signoff's `values.csv` keeps each distinct value of a run once |
 
 `make cace` runs the whole datasheet at the six corners, with its plots, into `build/cace/all`, then runs signoff's four benches on the same corners, compares all of them and writes `doc/reports/cace.md`. All 31 figures agree with signoff's, within 4e-5 dB and otherwise exactly. The table gives the wall time of both runs on 8 cores from one sitting (`make cace` at b027f09, in `doc/reports/cace.md`).
 
@@ -197,10 +244,10 @@ After the widths, R2, R3A and R3B are fitted on the core netlist, whose resistor
 
 The sizer also weighs the repairs of the amplifier tail (no repair, a longer input pair, a wider tail, separate lift resistors, the common lift, the cascoded output mirror) by their hand tail margin at every corner, their area and their VREF sigma, and sets the separate lift's offset terms beside the common lift's. A miss of the TC limit, of the VREF range or of the phase margin is printed as `UNMET`, counted in `tc_unmet = N`, and does not fail the command, because those rows stand on `signoff/pending` until they are met. The corner set already loads cornerCAP with the resistor corner and cornerMOSlv with the hv MOS corner, and holds tt at 3.3 V, so the fit and the loop-gain runs use the signoff corners as full tuples.
 
-Each branch of the topology is cut into stacks at the nodes that rails or followers fix (the tail node under M5 and M6, and the cascode sources under PC). A saturated device needs its VDSAT and the margin, a diode, an HBT or a resistor needs its drop, and the room is the voltage between the stack's ends. The command fails, and names the stack or device and the corner, when:
+Each branch of the topology is cut into stacks at the nodes that rails, followers and gates fix: the source of a follower (the tail node under M5 and M6, and the cascode sources under PC), and a net that is the gate of a device that carries current (PB, which the mirror's VSG places below VDD, or NG of the distributor, which the VGS of its sinks places). A saturated device needs its VDSAT and the margin, a diode, an HBT or a resistor needs its drop, and the room is the voltage between the stack's ends. A stack of drops alone, such as RSET under the follower, has its own drop for room, so its room is not checked. The gate cut found the stack that the branch sums had hidden in the distributor: MRC between the gate of MR and MR's drain, which kept 43.7 mV of margin at ff_bcs_bcs_3v6_125 while every summed stack passed. The command fails, and names the stack or device and the corner, when:
 
 - a stack's need exceeds its room, by hand or in the simulated operating point,
-- a branch's whole hand need, or a node that a follower fixes, is more than 15 % from the simulated one,
+- a branch's whole hand need, or a node that a follower or a gate places, is more than 15 % from the simulated one (a node that drops place is left to its branch's need),
 - two members of a matched group differ in id / (W/L) by more than 5 %,
 - a matched device, diode-connected at its simulated current and source bias, moves VGS by 10 mV or more when W and L are doubled.
 
@@ -216,6 +263,8 @@ Each branch of the topology is cut into stacks at the nodes that rails or follow
 | -jobs | number of cores | ngspice runs at a time, each on one thread |
 | -samples | none | values.csv of a 40-sample `signoff sim ... op` run of the same core, for the budget's comparison |
 
+To size the distributor, give its files: `gangmargin size -spec design/bias_dist.spec.tcl -topology design/bias_dist.topology.tcl -sizes design/bias_dist.sizes.tcl -out build/runs/size-dist`, which `make size` does. Its current is set by RSET, whose rule `across VREF` gives it the units of VREF over the specified current, and in the hand figures the current at each corner is VREF over RSET. Its outputs are held at 0.5 V, below the node of the consumer on the 1.08 V rail at every corner (0.505 V at ss and -40 C), so every output stack is sized at the bottom of its compliance. MCB takes from its list of inversion levels the one with the best least spares, and CD the least side of its list whose phase margin is at least 50 degrees at the six signoff corners, from the loop-gain runs of `gangmargin stability`. The report is `doc/reports/dist_size.md`, from `make reports`.
+
 The sizing run of `make size-check` in the CI runs above took 289.1 s on 8 cores and 592.3 s on 2 cores, with 919 ngspice runs: 271 device sweeps, one resistor mismatch run, 45 temperature sweeps, 60 loop-gain and closed-loop runs, 271 op runs of the sized core and 271 area-scaling runs. The last line is `size_misses = N`. The report `sizing.md` holds the repair options, the mismatch budget with its candidates and its comparison with a 40-sample run, the plan of hbt_array at the chosen count, the fit with the nine corner pairs, the phase margin of every CC side and the margins of the sized core, and `doc/reports/sizing.md` is the committed copy from `make reports`. The report `size.md` holds the device models at the sizing corner, the lift and bias search, the sizes, the least spares and largest errors at every corner, the stacks in full at the sizing corner, the density spread of each group and the largest area-scaling shift of each device. `stacks.csv` holds every stack at every corner. The report of the committed sizes is `doc/reports/size.md`.
 
 ### Describing a circuit
@@ -226,20 +275,26 @@ The tool knows no circuit by name. Each circuit is described by its topology and
 |---|---|
 | cell | the subcircuit of the netlist |
 | ports | each port's role, one supply, one ground, and any outputs and inputs |
-| drives | the bench source of each input port, `{voltage V}` to ground or `{current A}` from the supply into the port |
+| drives | the bench source of each input port, `{voltage V}` to ground or `{current A}` from the supply into the port, and of any output that the bench holds at `{voltage V}` |
 | started | a window of each net that proves the operating point is the intended state |
 | devices | each device with its role, model, terminal nets and matched group |
-| branches | each current path, from the supply or a current-driven input down to ground |
+| branches | each current path, from the supply or a driven port down to ground |
 | arrays | the HBT array and the resistor array drawn from the sizes, each with its cell, the core net on each port, and for the HBT array the name of its dummies |
-| bandgap | the parts that only a bandgap has: the HBT pair with the larger second, the PTAT resistor, the lift, the output resistor that carries I R2, the two resistors of the VBE multiplier, and the net where the loop breaks |
+| bandgap | the parts that only a bandgap has: the HBT pair with the larger second, the PTAT resistor, the lift, the output resistor that carries I R2, and the two resistors of the VBE multiplier |
+| loop | the net where the loop breaks for the loop-gain runs |
+| parts | in a top cell, each instance of a cell with its own topology and the top net on each of its ports; such a topology holds no devices or branches of its own |
 
 A branch that starts at a current-driven input has no fixed room, because its top sits wherever the drops below it put it. Its stack is therefore left out of the room check and the least spare, and its top is compared hand against simulated within the stack tolerance, as a node that a follower fixes is. The mismatch budget, the repair options, the zero-TC fit, the loop-gain runs and the sizing study run only for a topology with a `bandgap` section, and the specification keys `vref`, `sigma_vref`, `area_um2`, `hbt`, `tc_fit` and `compensation` are refused without one. A resistor `from current` must be the PTAT resistor, and the fitted resistors must be the output and multiplier resistors. The budget takes its mirror, input and load groups from the roles of the devices, so each of these roles must sit in one group.
+
+A top cell that names parts, as `design/bgr_top.topology.tcl` names xcore and xdist, reads as the devices and branches of all its parts, each device, branch and inner net under its instance (xdist.MR, xdist.NG), as the reader flattens the top cell. A port of a part takes the top net it is joined to, the supply and ground of every part must join the top cell's own, and the started windows of two parts on one net give their overlap. The reader and the margins command take such a topology; the sizer and the loop-gain runs take the parts one by one.
+
+A specification with a `compensation` entry and no zero-TC fit gives the corners of its loop-gain runs in the entry's own `corners` key. A resistor with the rule `across NET` sets the current: NET must be an input driven by a voltage, and the resistor must have one end on ground.
 
 The sizes file has one section for the cell and one for each array, named by their cells. `gangmargin write-schematic` writes the arrays' schematics and puts the sizes into the cell's schematic, and takes `-spec` and `-topology` as well, by default the design's own files.
 
 ## Margins
 
-`gangmargin margins` reads the operating point of every MOS device and every bipolar unit of a cell at each corner, and reports how much of the supply each device keeps. The margin of a MOS device is |vds| - vdss, taken from PSP's operating-point outputs. The devices listed as switches in `design/bgr.topology.tcl` are exempt. On an extracted netlist, each device is matched to its topology device by model, gate net and the unordered pair of drain and source nets, after any net piece suffix (`__...`) is stripped, so a device that matches nothing is named and is not exempt.
+`gangmargin margins` reads the operating point of every MOS device and every bipolar unit of a cell at each corner, and reports how much of the supply each device keeps. The margin of a MOS device is |vds| - vdss, taken from PSP's operating-point outputs. The devices listed as switches in the topology are exempt. On an extracted netlist, each device is matched to its topology device by model, gate net and the unordered pair of drain and source nets, after any net piece suffix (`__...`) is stripped, so a device that matches nothing is named and is not exempt.
 
 | Option | Default | Meaning |
 |---|---|---|
@@ -262,15 +317,15 @@ Each corner's deck saves only the nodes that it prints, and prints every value i
 | `gangmargin margins` at 945d802 | 0.89 | not counted |
 | `gangmargin margins` at 1b7c505 | 0.77 | not counted |
 
-The last line is `min_margin_mv = N`, the least margin rounded down to 0.01 mV, and the line before it names the device and corner. The run folder holds `margins.md` (least margin of each device and of each corner), `margin_table.csv` (device by corner), `margins.csv` (every value of every MOS device) and `hbt.csv` (ic, vbe, vbc and VCE = vbe - vbc of each bipolar unit). A run fails if ngspice reports an error, falls back on a transient op, or lands outside the started window of VREF, or if a value is missing or a printed line does not parse.
+The last line is `min_margin_mv = N`, the least margin rounded down to 0.01 mV, and the line before it names the device and corner. The run folder holds `margins.md` (least margin of each device and of each corner), `margin_table.csv` (device by corner), `margins.csv` (every value of every MOS device) and `hbt.csv` (ic, vbe, vbc and VCE = vbe - vbc of each bipolar unit). A run fails if ngspice reports an error, falls back on a transient op, or lands outside a started window, or if a value is missing or a printed line does not parse.
 
-The signoff bench `margin` runs the same command on `$SIGNOFF_NETLIST` at each signoff corner. Until bgr_core is laid out, `signoff sim signoff/bgr.toml margin --schematic` runs it on the schematic. The sized core keeps at least 105.69 mV over the tool's set, in M4 at ss_bcs_bcs_3v0_125, which is the signoff corner ss_hot_bcs (`make margins` at 6fc4cc5). `doc/reports/margins.md` holds the table and the hand check.
+The signoff bench `margin` runs the same command with `-topology design/bgr_top.topology.tcl` on `$SIGNOFF_NETLIST` at each signoff corner, so it reads every device of the core and of the distributor, with the distributor's outputs held at 0.5 V. Until bgr_top is laid out, `signoff sim signoff/bgr.toml margin --schematic` runs it on the schematic. `make margins` runs it over the tool's set: every one of the 271 corners converges, and the block keeps at least 67.87 mV, in MR of the distributor at ff_bcs_wcs_3v0_125 (`make margins` in the CI run at @COMMIT@). The core alone kept at least 105.69 mV, in M4 at ss_bcs_bcs_3v0_125 (`make margins` at 6fc4cc5). `doc/reports/margins.md` holds the core's table and the hand check.
 
 ## Stability
 
-`gangmargin stability` reads the phase margin of the core's loop and the response of VREF to a small current step into PB. The amplifier drives PB, the gate of the mirror M1, M2, M3 and M12, and the loop closes through branches A and B back to the amplifier inputs. The command breaks the loop at PB by moving the four mirror gates to a new net PB_far, and joins the two nets with a Tian probe, a zero-volt AC source and an AC current source. Two AC runs, one for each source, give the loop gain T, which is positive for negative feedback, so the phase margin is 180 degrees plus the phase of T where |T| = 1. The drains of M5, M8 and M9 and the plate of CC stay on PB. Each loop-gain run must hold VREF within 20 uV of a closed-loop op run at the same corner, or the command fails.
+`gangmargin stability` reads the phase margin of the core's loop and the response of VREF to a small current step into PB. The amplifier drives PB, the gate of the mirror M1, M2, M3 and M12, and the loop closes through branches A and B back to the amplifier inputs. The command breaks the loop at PB by moving the four mirror gates to a new net PB_far, and joins the two nets with a Tian probe, a zero-volt AC source and an AC current source. Two AC runs, one for each source, give the loop gain T, which is positive for negative feedback, so the phase margin is 180 degrees plus the phase of T where |T| = 1. The drains of M5, M8 and M9 and the plate of CC stay on PB. Each loop-gain run must hold the watched net, the first net of the topology's started windows (VREF in the core), within 20 uV of a closed-loop op run at the same corner, or the command fails.
 
-The step bench adds a 100 nA current source into PB inside the core, with its edge at 2 us, and runs 40 us of transient. Since it needs no break, it also runs on an extracted netlist. Where PB comes in extraction pieces (`PB__*`), no single wire carries the loop, so the command says so and runs the step alone. VREF has settled once it stays within 1 % of its shift from the final value.
+The step bench adds a 100 nA current source into the loop net inside the cell, with its edge at 2 us, runs 40 us of transient and watches the same net. Since it needs no break, it also runs on an extracted netlist. Where PB comes in extraction pieces (`PB__*`), no single wire carries the loop, so the command says so and runs the step alone. VREF has settled once it stays within 1 % of its shift from the final value.
 
 | Option | Default | Meaning |
 |---|---|---|
@@ -290,9 +345,11 @@ The command ends with `name = number` figures. With -cc the first is `cc_um`, th
 
 The signoff bench `stability` runs the same command on `$SIGNOFF_NETLIST` at each signoff corner, and `signoff sim signoff/bgr.toml stability --schematic` runs it on the schematic. The specification has no row on the phase margin or the step, so `signoff run` leaves the bench out, and it gates nothing. `doc/reports/stability.md` holds the tables for each CC candidate and the hand check of the unity-gain frequency. To size CC from another tool, call `::gangmargin::sizeCompensation topology netlistPath runs sides outDir jobs ?guard? ?minimum?`, which returns the loop-gain rows and the choice.
 
+The distributor's loop runs through the amplifier, the follower MF and RSET, and `gangmargin stability -topology design/bias_dist.topology.tcl` breaks it at OUT, the gate of MF, and watches VS. CD may sit from the loop net to either rail; CD runs to VSS. The hand estimate of a loop that is not a bandgap is gm of the input on the loop net times the follower's gain gm / (gm + gmb + gds + 1/R), over 2 pi times the capacitance on the net. The follower's gain is 0.77 at tt, most of the loss from body effect (gmb is 0.21 of gm). The poles of VS and of the load mirror bend the curve before it crosses, so test `dist-loop-tt` holds the estimate, 12.85 MHz at tt, to the part of the simulated curve that falls at one pole (13.74 MHz, |T| f a decade below the crossing), while the crossing itself is 10.90 MHz with 57.07 degrees. With CD of 12 um the worst phase margin over the signoff corners is 54.05 degrees at ff_cold, and a 100 nA step into OUT moves VS by 3.61 mV at tt, the step over gm of MI2 (27.6 uS), and settles within 0.13 us (`make stability` at @COMMIT@, the distributor's run in `build/runs/stability-dist`).
+
 ## Tests
 
-The tests are tcltest files in `tests/`, run by `tests/all.tcl`. Test inputs of the project's own are in `tests/cases`, and planted faults are patches in `tests/faults`, applied to a copy of the project by the tests or by signoff. The fault `reader_best` makes the reader keep the largest margin, and signoff checks that `tests/margins.test` catches it. The fault `cc_best` makes CC sizing keep the best corner of each candidate, and `tests/stability.test` catches it. The fault `compare_loose` doubles the absolute tolerances of the CACE comparison, and `tests/cace.test` catches it. The patch `no_body_effect` takes body effect out of the hand formulas, and `tests/sizer.test` checks that the stack check then fails on the tail node. The patch `dead_core` takes the start-up circuit out of the core's schematic, and `tests/benches.test` checks that the startup bench then has no figure at ss_cold with either ramp. Each test builds its own files under `build/tests`.
+The tests are tcltest files in `tests/`, run by `tests/all.tcl`. Test inputs of the project's own are in `tests/cases`, and planted faults are patches in `tests/faults`, applied to a copy of the project by the tests or by signoff. The fault `reader_best` makes the reader keep the largest margin, and signoff checks that `tests/margins.test` catches it. The fault `cc_best` makes CC sizing keep the best corner of each candidate, and `tests/stability.test` catches it. The fault `compare_loose` doubles the absolute tolerances of the CACE comparison, and `tests/cace.test` catches it. The patch `no_body_effect` takes body effect out of the hand formulas, and `tests/sizer.test` checks that the stack check then fails on the tail node. The patch `dead_core` takes the start-up circuit out of the core's schematic, and `tests/benches.test` checks that the startup bench then has no figure at ss_cold with either ramp. The patch `dead_dist` takes the kick MSK out of the distributor, and `tests/dist.test` checks that its outputs then stay dead after power-up. Each test builds its own files under `build/tests`.
 
 | File | What it holds |
 |---|---|
@@ -301,13 +358,14 @@ The tests are tcltest files in `tests/`, run by `tests/all.tcl`. Test inputs of 
 | tests/res_array.test | res_array schematic writer, bad sizes files, the unit chains, and the bgr_core netlist |
 | tests/corners.test | the tool's corner set, each bad corner file, the ngspice header, and every signoff corner in the set |
 | tests/topology.test | the branch topology and each bad topology file |
+| tests/dist.test | the distributor's topology and specification and each bad edit of them (a set resistor across a wrong net or with no end on ground, two of them, compensation without corners or with two sets), the current and the output and reference stacks worked by hand, the cuts of a branch, bgr_top read from its parts and each bad join, the overlap of two windows in either order, the margins of bgr_top at tt, the distributor's loop at tt against the hand estimate, power-up at tt and at ss, -40 C, and the distributor without its kick |
 | tests/margins.test | picking the least margin, the 50 mV limit, matching an extracted netlist, bad netlists and bad ngspice output |
 | tests/stability.test | the phase-margin reader on synthetic curves and bad ones, the CC choice, Tian's probe on an ideal loop, the break at PB, the step figures, the signoff corners, and the core's loop at tt with the hand check |
 | tests/oppoint.test | the reader's runs: model output names, a deck with no DC solution, the core at tt with a hand check, bad command inputs, and a layout extracted at test time |
 | tests/core_writer.test | the bgr_core part of the schematic writer, each bad sizes file or schematic, and the written sizes in the netlist |
-| tests/sizer.test | the specification and each bad edit of it, the hand formulas against hand calculations, extraction from synthetic sweeps, each check just inside and just past its limit, the sizer on the core at two corners, and the copy without body effect |
+| tests/sizer.test | the specification and each bad edit of it, the hand formulas against hand calculations, extraction from synthetic sweeps, each check just inside and just past its limit (a gate-placed node 15.1 % off, a node that drops place, a stack of drops alone), the sizer on the core at two corners, and the copy without body effect |
 | tests/figures.test | the tc and startup readers and the sine amplitude on synthetic inputs worked by hand, just inside and just past 40 ppm/C, both orders of approach, missing, garbled and short inputs, and the `figure` command |
-| tests/benches.test | the op, tc, psrr and startup decks run as signoff assembles them, each against a hand calculation or a second simulation, and the core without its start-up circuit |
+| tests/benches.test | the op, tc, psrr, startup and dist decks on bgr_top run as signoff assembles them, each against a hand calculation or a second simulation, and the core without its start-up circuit |
 | tests/mirror.test | the cascoded NMOS mirror sized and read at two corners, the simulated top of its current-driven branch against a deck of two diodes, and each topology or specification that names a device, group, drive or bandgap role wrongly |
 | tests/cace.test | the writer against the committed files and on each bad limits, corner or bench file, the limits reader, the two forms of each bench, the datasheet through CACE's own loader, the run reader, the comparison just inside and just outside each tolerance in both orders, and the CACE scripts |
 | tests/study.test | the box TC against a hand calculation and on bad sweeps, the zero-TC fit on a synthetic core (just inside and just past 40 ppm/C, the worst corner in both orders), the unit chains of every core resistor with a planted long unit, the lift slopes against the lift study, the budget terms and the kit's mismatch constants |
@@ -318,7 +376,7 @@ The tests are tcltest files in `tests/`, run by `tests/all.tcl`. Test inputs of 
 |---|---|
 | gangmargin/ | the tool, `bin/gangmargin` and `lib/*.tcl` |
 | design/ | specification, generated sizes, corner set, topology, bench description, and studies of the plan (`design/studies`) |
-| xschem/ | schematics, symbols and the project's `xschemrc` |
+| xschem/ | schematics, symbols, the script that draws `bias_dist.sch`, and the project's `xschemrc` |
 | layout/ | KLayout generators |
 | rules/ | the project's own layout rules |
 | benches/ | ngspice decks that signoff runs, written by `gangmargin cace`, and the hand-written hbt deck |
