@@ -94,7 +94,7 @@ size-check:
 	@echo "size-check: the committed sizes and schematics are what the sizer writes"
 
 # Write doc/reports/size.md, sizing.md and dist_size.md from a size-check run that also reads a 40-sample mismatch run of the
-# committed schematic
+# committed schematic, and the margins of bgr_top at both ends of the consumers' rail
 MISMATCH_VALUES := build/signoff/bgr.sim.op/spec/values.csv
 reports: build/netlist/bgr_top.spice
 	signoff sim signoff/bgr.toml op --schematic --corner tt
@@ -102,10 +102,15 @@ reports: build/netlist/bgr_top.spice
 	cp $(SIZE_DIR)/run/size.md doc/reports/size.md
 	cp $(SIZE_DIR)/run/sizing.md doc/reports/sizing.md
 	cp $(SIZE_DIST_DIR)/run/size.md doc/reports/dist_size.md
+	$(MAKE) margins
+	cp build/runs/margins-1v08/margins.md doc/reports/top_margins_1v08.md
+	cp build/runs/margins-1v32/margins.md doc/reports/top_margins_1v32.md
 
-# Read the margin of every device of the block at every corner of the tool's set
+# Read the margin of every device of the block at every corner of the tool's set, with the consumers on each end
+# of their rail
 margins: build/netlist/bgr_top.spice
-	tclsh gangmargin/bin/gangmargin margins -topology $(TOP_TOPOLOGY)
+	tclsh gangmargin/bin/gangmargin margins -topology $(TOP_TOPOLOGY) -rail 1.08 -out build/runs/margins-1v08
+	tclsh gangmargin/bin/gangmargin margins -topology $(TOP_TOPOLOGY) -rail 1.32 -out build/runs/margins-1v32
 
 # Run the benches on the schematic of bgr_top at the six signoff corners, the op and dist benches with their 40
 # samples at tt

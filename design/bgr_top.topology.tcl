@@ -17,16 +17,12 @@ ports {
     IOUT7 output
 }
 
-# Every output held at 0.5 V, below the node of the consumer on the 1.08 V rail at any corner
-drives {
-    IOUT0 {voltage 0.5}
-    IOUT1 {voltage 0.5}
-    IOUT2 {voltage 0.5}
-    IOUT3 {voltage 0.5}
-    IOUT4 {voltage 0.5}
-    IOUT5 {voltage 0.5}
-    IOUT6 {voltage 0.5}
-    IOUT7 {voltage 0.5}
+# Each output loaded by its consumer, a diode-connected 10/1 um sg13_lv_pmos on the 1.2 V domain's rail, at the
+# rail's low end unless the command gives another
+loads {
+    rail 1.08
+    device {model sg13_lv_pmos w 10e-6 l 1e-6}
+    ports {IOUT0 IOUT1 IOUT2 IOUT3 IOUT4 IOUT5 IOUT6 IOUT7}
 }
 
 # The core and the distributor by their instances in bgr_top, each with the top net on each of its ports

@@ -60,7 +60,7 @@ This table carries every finding raised against the plan of the bgr block, in th
      - RSET alone spans 8.95 to 11.17 uA, and a VREF sigma of 2 % moves all eight outputs together. An output at 10/1 um has a vdss of 0.20 V at ss and 125 C, so compliance is 0.5 V, above the 0.46 V node of a 2/1 um consumer.
      - medium
      - The window is 8 to 12 uA at consumer rails of 1.08 and 1.32 V, with a 40-sample row. Each output keeps vdss at 0.2 V or less, and the consumer is fixed at 10/1 um so that its node stays at 0.6 V or more.
-     - Not yet. The iout and iout_mc rows are in the locked specification, but bias_dist and the dist bench are not built (``bgr:spec:iout``, ``bgr:spec:iout_mc``).
+     - The dist bench on the schematic of bgr_top, with the consumers at 10/1 um on rails of 1.08 and 1.32 V (items iout/schematic and iout_mc/schematic of ``signoff run signoff/bgr.toml``, 8.976 to 11.104 uA over the corners and 9.715 to 10.231 uA over the 40 samples). The sizer holds every output at 0.5 V, below the consumer's node at every corner (0.505 V at ss and -40 C), and ``make margins`` reads every device with the consumers on both rails at all 271 corners. Test ``dist-rset-corners`` holds ISET to VREF / RSET and each output to twice ISET within 2 % at every signoff corner, with 2 VREF / RSET from 8.95 to 11.05 uA over the rppd corners. The rows wait for the layout (``bgr:spec:iout``, ``bgr:spec:iout_mc``).
    * - 9
      - VCE is not an output of the VBIC model.
      - ngspice's VBIC gives vbe, vbc, ic and ib but no vce, so a reader that asks for vce fails every run.
@@ -78,7 +78,7 @@ This table carries every finding raised against the plan of the bgr block, in th
      - The finding expected the locked file to be overwritten or to fail the lock check.
      - none
      - Not taken, because the project copies the whole locked file, rows included, and the lock check compares it. The second point, that the tool's corner set holds every signoff corner, stands.
-     - signoff lock in every CI run, and the tests of ``tests/corners.test`` that hold every signoff corner, as the full tuple, in the tool's set.
+     - signoff lock in every CI run, and the tests of ``tests/corners.test`` that hold every signoff corner, as the full tuple, in the tool's set. The margin, iout and iout_mc rows reach signoff, which judges them on the schematic of bgr_top (items margin/schematic, iout/schematic and iout_mc/schematic).
    * - 12
      - Separate lift resistors multiply the mirror mismatch and use up the 6 mV sigma.
      - With RCA and RCB, a mirror mismatch d between branches A and B moves VREF by 3.15 V x d and an RCA/RCB mismatch by -2.73 V x dR/R (simulated, against 2.8 V and 2.45 V by hand), so 0.2 % of mirror mismatch costs 6.3 mV.
@@ -246,7 +246,7 @@ This table carries every finding raised against the plan of the bgr block, in th
      - With MSK from VDD to OUT, gmin and source stepping both failed at tt_wcs_wcs_3v0_125 and ngspice fell back on a transient op, while the core and the distributor each converged alone. A nodeset on VS, or MSK taken out, let it converge.
      - high
      - MSK feeds NG, the gate of the sinks and the amplifier's tail, so that it biases the amplifier instead of fighting it.
-     - ``make margins`` over bgr_top, where every one of the 271 corners converges. Tests ``dist-startup-tt_typ_typ_3v3_27`` and ``dist-startup-ss_wcs_wcs_3v0_m40`` (every output within 1 % of its op value after power-up), and ``dist-startup-dead`` with the planted ``dead_dist`` patch.
+     - ``make margins`` over bgr_top at both rails, where every one of the 271 corners converges. Tests ``dist-startup-tt_typ_typ_3v3_27`` and ``dist-startup-ss_wcs_wcs_3v0_m40`` (every output within 1 % of its op value after power-up), and ``dist-startup-dead`` with the planted ``dead_dist`` patch.
    * - 40
      - The output mirror's ratio fails when its devices are drawn as single fingers.
      - In a first-cut deck the reference at 35/2 um and the outputs at 70/2 um, each one finger, gave 9.62 uA for 2 x 4.97 uA at tt, 3.1 % low, with the drains at equal voltage.

@@ -2,7 +2,7 @@
 package require tcltest 2.5
 namespace import ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] common.tcl]
-foreach library {dictfile corners topology netlist oppoint ekv stacks spec schematic sizer stability} {
+foreach library {dictfile corners limits topology netlist oppoint ekv stacks spec schematic sizer stability} {
     source [file join $::root gangmargin lib $library.tcl]
 }
 
@@ -13,6 +13,12 @@ set topPath [file join $root design bgr_top.topology.tcl]
 set converter [file join $root tests cases vi_converter]
 set distTopology [::gangmargin::readTopology $distTopologyPath]
 set corners [file join $root design corners.tcl]
+
+puts "dist: building the bias_dist and bgr_top netlists with make"
+lassign [run make -C $root build/netlist/bias_dist.spice build/netlist/bgr_top.spice] buildStatus buildOutput
+if {$buildStatus} {
+    puts $buildOutput
+}
 
 # Header of one tool corner
 proc header {name} {
@@ -151,6 +157,25 @@ test dist-hand-stacks {the output and reference stacks, worked out by hand} -bod
     set found
 } -result {{reference NG-NR} 0.28769 0.70473 226.0 follower {out0 IOUT0-NO0} 0.28769 0.50000 21.2 follower}
 
+test dist-compliance-edges {the compliance stack of an output 0.1 mV inside and 0.1 mV past its 50 mV margin} -body {
+    # With the output held at 0.5 V the stack keeps 21.23 mV over its need (test dist-hand-stacks), so a hold
+    # 21.13 mV lower leaves 0.1 mV and one 21.33 mV lower misses by 0.1 mV
+    set spec [::gangmargin::readSpec $distSpecPath $distTopology]
+    set results {}
+    foreach shift {0.02113 0.02133} {
+        set topology $distTopology
+        dict set topology drives IOUT0 [list voltage [expr {0.5 - $shift}]]
+        set context [::gangmargin::handContext $spec $topology [roundSizes] [roundModel]]
+        foreach stack [::gangmargin::handStacks $context $topology 0.05] {
+            if {[dict get $stack branch] eq "out0" && [dict get $stack top] eq "IOUT0"} {
+                lappend results [format %.1f [expr {1000.0 * [dict get $stack spare]}]] \
+                    [llength [::gangmargin::stackMisses [list $stack] [list $stack] 0.15 tt $topology]]
+            }
+        }
+    }
+    set results
+} -result {0.1 0 -0.1 2}
+
 test dist-segments {the set branch is cut at PD and VS, and only the follower between them is checked for room} -body {
     lmap segment [::gangmargin::branchSegments $distTopology set] {
         list [dict get $segment top] [dict get $segment bottom] [dict get $segment devices] [dict get $segment checked]
@@ -159,11 +184,19 @@ test dist-segments {the set branch is cut at PD and VS, and only the follower be
 
 puts "dist: the top cell as two parts"
 
-test top-topology {bgr_top reads as the core and the distributor, each device and inner net under its instance} -body {
+test top-topology {bgr_top reads as the core and the distributor, each device and inner net under its instance, with a consumer on each output} -body {
     set top [::gangmargin::readTopology $topPath]
     list [dict size [dict get $top devices]] [dict get $top started] [dict get $top devices xdist.MOC3] \
-        [dict get $top branches xcore.amplifier_a] [dict keys [dict get $top parts]] [dict get $top loop]
-} -result {58 {VREF {1.0 1.4} xdist.VS {1.1 1.3}} {role cascode model sg13_hv_nmos d IOUT3 g xdist.VCN s xdist.NO3 b VSS} {xcore.M8 xcore.M5 xcore.M4} {xcore xdist} {}}
+        [dict get $top branches xcore.amplifier_a] [dict keys [dict get $top parts]] [dict get $top loop] \
+        [dict get $top loads rail] [llength [dict get $top loads ports]] [dict size [dict get $top drives]]
+} -result {58 {VREF {1.0 1.4} xdist.VS {1.1 1.3}} {role cascode model sg13_hv_nmos d IOUT3 g xdist.VCN s xdist.NO3 b VSS} {xcore.M8 xcore.M5 xcore.M4} {xcore xdist} {} 1.08 8 0}
+
+test top-load-lines {the bench loads each output with its consumer from the rail} -body {
+    set top [::gangmargin::readTopology $topPath]
+    set netlist [::gangmargin::readSpice [file join $root build netlist bgr_top.spice]]
+    set lines [::gangmargin::benchLines $top $netlist]
+    list [lsearch -inline $lines Vload*] [lsearch -inline $lines Xload_iout7*] [llength [lsearch -all $lines Xload_*]]
+} -result {{Vload vload 0 1.08} {Xload_iout7 iout7 iout7 vload vload sg13_lv_pmos w=1e-5 l=1e-6 ng=1 m=1} 8}
 
 foreach {name about edits expected} {
     unjoined {a port of a part joined to nothing} {{ IOUT7 IOUT7\n} "\n"}
@@ -172,10 +205,18 @@ foreach {name about edits expected} {
         {*: key 'parts.xcore.nets.PB' is not a port of bgr_core}
     supply_elsewhere {a part's supply joined to another net} {{nets \{VDD VDD VSS VSS VREF VREF\}} {nets {VDD VDDA VSS VSS VREF VREF}}}
         {*: key 'parts.xcore.nets.VDD' joins the supply of bgr_core to VDDA, not to the supply VDD}
-    undriven_output {an output of a part that the top cell does not hold} {{\n    IOUT3 \{voltage 0.5\}} {}}
+    unloaded_output {an output of a part that the top cell neither loads nor holds} {{IOUT2 IOUT3 IOUT4} {IOUT2 IOUT4}}
         {*: branch 'xdist.out3': first device xdist.MOC3 does not touch the supply VDD or a driven port}
+    load_input {a load on a port that is no output} {{ports \{IOUT0 IOUT1 IOUT2 IOUT3 IOUT4 IOUT5 IOUT6 IOUT7\}} {ports {VDD IOUT1 IOUT2 IOUT3 IOUT4 IOUT5 IOUT6 IOUT7}}}
+        {*: key 'loads.ports' holds 'VDD', which is not an output port}
+    load_driven {a load on an output that the bench already holds} {{(\nloads \{)} "\ndrives {IOUT0 {voltage 0.5}}\n\\1"}
+        {*: key 'loads.ports' holds 'IOUT0', which the bench already drives}
+    load_model {a load of a model that is no MOS} {{model sg13_lv_pmos} {model rppd}}
+        {*: key 'loads.device.model' holds 'rppd', which is not a MOS model the tool knows}
+    load_rail {a load rail that is no voltage} {{rail 1.08} {rail low}}
+        {*: key 'loads.rail' must be a number, not 'low'}
     own_devices {devices beside the parts} {{(\ncell bgr_top\n)} "\\1\ndevices {}\n"}
-        {*: key 'devices' is unknown, allowed are cell ports drives started parts}
+        {*: key 'devices' is unknown, allowed are cell ports drives loads started parts}
     bad_instance {an instance name that is no word} {{\n    xcore \{} "\n    x.core \{"}
         {*: key 'parts.x.core' is not an instance name}
     missing_part {a part whose topology file is missing} {{topology bgr.topology.tcl} {topology nofile.topology.tcl}}
@@ -249,6 +290,65 @@ test dist-loop-tt {the loop at tt holds VS to the closed loop, keeps 45 degrees,
     list [dict get $measured moved] [expr {abs([dict get $row watched] - [dict get $row watched_closed]) < 20e-6}] \
         [expr {[dict get $row pm] >= 45}] [expr {[dict get $row hand] / $onePole > 0.8 && [dict get $row hand] / $onePole < 1.25}]
 } -result {MF 1 1 1}
+
+# Figures of one op run of bgr_top with the consumers on a 1.2 V rail, beside one rppd unit of RSET that carries the
+# voltage of one unit of the chain: VREF, VS, the follower's current, each output's current and the unit's resistance
+proc distOp {name corner} {
+    set units [dict get [::gangmargin::readDictFile [file join $::root design bias_dist.sizes.tcl]] rset_array RSET units]
+    set lines [list "* bgr_top op beside one rppd unit" [::gangmargin::cornerHeader $corner] \
+        ".include [file join $::root build netlist bgr_top.spice]" ".option rshunt=1e13 reltol=1e-5" \
+        "Vdd vdd 0 {vdd}" "Vrail vdd12 0 1.2" "xdut vdd 0 vref iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7 bgr_top" \
+        "XRunit unit 0 0 rppd w=1e-6 l=10.4e-6 m=1 b=0" "Vunit unit 0 dc [expr {1.185 / $units}]"]
+    for {set k 0} {$k < 8} {incr k} {
+        lappend lines "Vsense$k rail$k iout$k 0" "XC$k rail$k rail$k vdd12 vdd12 sg13_lv_pmos w=10u l=1u ng=1 m=1"
+    }
+    lappend lines ".control" "set num_threads=1" "set numdgt=12" "op" "let unit_ohm = v(unit) / -i(vunit)" \
+        "print v(vref) v(xdut.xdist.vs) @n.xdut.xdist.xmf.nsg13_hv_nmos\[ids\] unit_ohm" \
+        "print [join [lmap k {0 1 2 3 4 5 6 7} {string cat i(vsense $k )}] { }]" ".endc" ".end"
+    set folder [scratch dist-op-$name]
+    writeText [file join $folder deck.sp] [string map {"i(vsense " i(vsense " )" )} [join $lines \n]]
+    file copy -force [file join $::kit libs.tech ngspice .spiceinit] $folder
+    lassign [run sh -c "cd $folder && ngspice -b deck.sp"] status output
+    set figures [dict create units $units]
+    foreach {- key value} [regexp -all -line -inline {^(\S+)\s+=\s+(\S+)$} $output] {
+        dict set figures [string tolower $key] $value
+    }
+    foreach key {v(vref) v(xdut.xdist.vs) @n.xdut.xdist.xmf.nsg13_hv_nmos[ids] unit_ohm i(vsense0) i(vsense7)} {
+        if {$status || ![dict exists $figures $key] || ![string is double -strict [dict get $figures $key]]} {
+            error "the op run at $name gave no $key: [string range $output end-1500 end]"
+        }
+    }
+    return $figures
+}
+
+# ISET by hand is VREF over RSET, and each output twice ISET. At every signoff corner the hand ISET is held to the
+# follower's current, the first and the last output to twice the follower's current, each within 2 %, and the
+# hand output, which follows RSET over the rppd corners, to the window of 8 to 12 uA.
+test dist-rset-corners {ISET is VREF over RSET within 2 %, each output twice ISET within 2 %, and 2 VREF / RSET lies in 8 to 12 uA, at every signoff corner} -body {
+    set checks {}
+    foreach {name corner} [::gangmargin::signoffCorners [file join $root signoff bgr.limits.toml] $corners] {
+        set figures [distOp $name $corner]
+        set vref [dict get $figures v(vref)]
+        set rset [expr {[dict get $figures units] * [dict get $figures unit_ohm]}]
+        set iset [dict get $figures {@n.xdut.xdist.xmf.nsg13_hv_nmos[ids]}]
+        set hand [expr {$vref / $rset}]
+        set first [dict get $figures i(vsense0)]
+        set last [dict get $figures i(vsense7)]
+        puts [format "dist: %-10s VREF %.5f V, RSET %.2f kohm, ISET %.4f uA by hand and %.4f uA simulated, outputs %.4f and %.4f uA, 2 VREF / RSET %.4f uA" \
+            $name $vref [expr {$rset / 1e3}] [expr {$hand * 1e6}] [expr {$iset * 1e6}] [expr {$first * 1e6}] [expr {$last * 1e6}] [expr {2e6 * $hand}]]
+        lappend checks [expr {abs($iset - $hand) < 0.02 * $hand}] [expr {abs($first - 2 * $iset) < 0.04 * $iset}] \
+            [expr {abs($last - 2 * $iset) < 0.04 * $iset}] [expr {2e6 * $hand >= 8 && 2e6 * $hand <= 12}]
+    }
+    set checks
+} -result [lrepeat 24 1]
+
+test dist-rset-wrong {the checks refuse a hand ISET taken with half or twice RSET, and an output against ISET itself} -body {
+    set figures [distOp wrong [dict get [::gangmargin::signoffCorners [file join $root signoff bgr.limits.toml] $corners] tt]]
+    set hand [expr {[dict get $figures v(vref)] / ([dict get $figures units] * [dict get $figures unit_ohm])}]
+    set iset [dict get $figures {@n.xdut.xdist.xmf.nsg13_hv_nmos[ids]}]
+    list [expr {abs($iset - 2 * $hand) < 0.04 * $hand}] [expr {abs($iset - $hand / 2) < 0.01 * $hand}] \
+        [expr {abs([dict get $figures i(vsense0)] - $iset) < 0.02 * $iset}]
+} -result {0 0 0}
 
 # Deck that powers bgr_top up from 0 V in 1 us with the eight consumers on a 1.2 V rail, and prints the op and
 # final current of every output

@@ -25,72 +25,104 @@ C {devices/lab_pin.sym} -400 30 0 0 {name=l13 lab=0}
 C {devices/vsource.sym} -600 0 0 0 {name=Vvdd12 value="dc \{vdd12\}"}
 C {devices/lab_pin.sym} -600 -30 0 0 {name=l14 lab=vdd12}
 C {devices/lab_pin.sym} -600 30 0 0 {name=l15 lab=0}
-T {Consumer on each sink pin: sg13_lv_pmos from the rail vdd12, in series with a zero-volt source whose current is what the pin sinks} 300 -300 0 0 0.2 0.2 {}
-C {devices/vsource.sym} 320 -80 0 0 {name=Viout0 value="dc 0"}
-C {devices/lab_pin.sym} 320 -110 2 0 {name=l16 lab=iout0_consumer}
-C {devices/lab_pin.sym} 320 -50 2 0 {name=l17 lab=iout0}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -200 0 0 {name=Miout0 model=sg13_lv_pmos w=10u l=1u ng=1 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 320 -170 2 0 {name=l18 lab=iout0_consumer}
-C {devices/lab_pin.sym} 280 -200 0 0 {name=l19 lab=iout0_consumer}
-C {devices/lab_pin.sym} 320 -230 2 0 {name=l20 lab=vdd12}
-C {devices/lab_pin.sym} 320 -200 2 0 {name=l21 lab=vdd12}
-C {devices/vsource.sym} 440 -80 0 0 {name=Viout1 value="dc 0"}
-C {devices/lab_pin.sym} 440 -110 2 0 {name=l22 lab=iout1_consumer}
-C {devices/lab_pin.sym} 440 -50 2 0 {name=l23 lab=iout1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 -200 0 0 {name=Miout1 model=sg13_lv_pmos w=10u l=1u ng=1 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 440 -170 2 0 {name=l24 lab=iout1_consumer}
-C {devices/lab_pin.sym} 400 -200 0 0 {name=l25 lab=iout1_consumer}
-C {devices/lab_pin.sym} 440 -230 2 0 {name=l26 lab=vdd12}
-C {devices/lab_pin.sym} 440 -200 2 0 {name=l27 lab=vdd12}
-C {devices/vsource.sym} 560 -80 0 0 {name=Viout2 value="dc 0"}
-C {devices/lab_pin.sym} 560 -110 2 0 {name=l28 lab=iout2_consumer}
-C {devices/lab_pin.sym} 560 -50 2 0 {name=l29 lab=iout2}
-C {sg13g2_pr/sg13_lv_pmos.sym} 540 -200 0 0 {name=Miout2 model=sg13_lv_pmos w=10u l=1u ng=1 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 560 -170 2 0 {name=l30 lab=iout2_consumer}
-C {devices/lab_pin.sym} 520 -200 0 0 {name=l31 lab=iout2_consumer}
-C {devices/lab_pin.sym} 560 -230 2 0 {name=l32 lab=vdd12}
-C {devices/lab_pin.sym} 560 -200 2 0 {name=l33 lab=vdd12}
-C {devices/vsource.sym} 680 -80 0 0 {name=Viout3 value="dc 0"}
-C {devices/lab_pin.sym} 680 -110 2 0 {name=l34 lab=iout3_consumer}
-C {devices/lab_pin.sym} 680 -50 2 0 {name=l35 lab=iout3}
-C {sg13g2_pr/sg13_lv_pmos.sym} 660 -200 0 0 {name=Miout3 model=sg13_lv_pmos w=10u l=1u ng=1 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 680 -170 2 0 {name=l36 lab=iout3_consumer}
-C {devices/lab_pin.sym} 640 -200 0 0 {name=l37 lab=iout3_consumer}
-C {devices/lab_pin.sym} 680 -230 2 0 {name=l38 lab=vdd12}
-C {devices/lab_pin.sym} 680 -200 2 0 {name=l39 lab=vdd12}
-C {devices/vsource.sym} 800 -80 0 0 {name=Viout4 value="dc 0"}
-C {devices/lab_pin.sym} 800 -110 2 0 {name=l40 lab=iout4_consumer}
-C {devices/lab_pin.sym} 800 -50 2 0 {name=l41 lab=iout4}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 -200 0 0 {name=Miout4 model=sg13_lv_pmos w=10u l=1u ng=1 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 800 -170 2 0 {name=l42 lab=iout4_consumer}
-C {devices/lab_pin.sym} 760 -200 0 0 {name=l43 lab=iout4_consumer}
-C {devices/lab_pin.sym} 800 -230 2 0 {name=l44 lab=vdd12}
-C {devices/lab_pin.sym} 800 -200 2 0 {name=l45 lab=vdd12}
-C {devices/vsource.sym} 920 -80 0 0 {name=Viout5 value="dc 0"}
-C {devices/lab_pin.sym} 920 -110 2 0 {name=l46 lab=iout5_consumer}
-C {devices/lab_pin.sym} 920 -50 2 0 {name=l47 lab=iout5}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -200 0 0 {name=Miout5 model=sg13_lv_pmos w=10u l=1u ng=1 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 920 -170 2 0 {name=l48 lab=iout5_consumer}
-C {devices/lab_pin.sym} 880 -200 0 0 {name=l49 lab=iout5_consumer}
-C {devices/lab_pin.sym} 920 -230 2 0 {name=l50 lab=vdd12}
-C {devices/lab_pin.sym} 920 -200 2 0 {name=l51 lab=vdd12}
-C {devices/vsource.sym} 1040 -80 0 0 {name=Viout6 value="dc 0"}
-C {devices/lab_pin.sym} 1040 -110 2 0 {name=l52 lab=iout6_consumer}
-C {devices/lab_pin.sym} 1040 -50 2 0 {name=l53 lab=iout6}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1020 -200 0 0 {name=Miout6 model=sg13_lv_pmos w=10u l=1u ng=1 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1040 -170 2 0 {name=l54 lab=iout6_consumer}
-C {devices/lab_pin.sym} 1000 -200 0 0 {name=l55 lab=iout6_consumer}
-C {devices/lab_pin.sym} 1040 -230 2 0 {name=l56 lab=vdd12}
-C {devices/lab_pin.sym} 1040 -200 2 0 {name=l57 lab=vdd12}
-C {devices/vsource.sym} 1160 -80 0 0 {name=Viout7 value="dc 0"}
-C {devices/lab_pin.sym} 1160 -110 2 0 {name=l58 lab=iout7_consumer}
-C {devices/lab_pin.sym} 1160 -50 2 0 {name=l59 lab=iout7}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1140 -200 0 0 {name=Miout7 model=sg13_lv_pmos w=10u l=1u ng=1 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1160 -170 2 0 {name=l60 lab=iout7_consumer}
-C {devices/lab_pin.sym} 1120 -200 0 0 {name=l61 lab=iout7_consumer}
-C {devices/lab_pin.sym} 1160 -230 2 0 {name=l62 lab=vdd12}
-C {devices/lab_pin.sym} 1160 -200 2 0 {name=l63 lab=vdd12}
-C {devices/code_shown.sym} -400 150 0 0 {name=bench only_toplevel=false value="* Cell, corner and seed, which CACE fills in
+T {Consumer on each sink pin: sg13_lv_pmos from the rail vdd12, in series with a zero-volt source whose current is what the pin sinks} 300 -380 0 0 0.2 0.2 {}
+C {devices/vsource.sym} 580 10 0 0 {name=Viout0 value="dc 0"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 -200 0 0 {name=Miout0 model=sg13_lv_pmos w=10u l=1u ng=1 m=1 spiceprefix=X}
+N 580 -200 580 -230 {lab=vdd12}
+N 580 -230 580 -270 {lab=vdd12}
+C {devices/lab_pin.sym} 580 -270 2 0 {name=l16 lab=vdd12}
+N 580 -170 580 -140 {lab=iout0_consumer}
+N 540 -200 520 -200 {lab=iout0_consumer}
+N 520 -200 520 -140 {lab=iout0_consumer}
+N 520 -140 580 -140 {lab=iout0_consumer}
+N 580 -140 580 -20 {lab=iout0_consumer}
+C {devices/lab_wire.sym} 580 -80 0 0 {name=l17 lab=iout0_consumer}
+C {devices/lab_pin.sym} 580 40 2 0 {name=l18 lab=iout0}
+C {devices/vsource.sym} 820 10 0 0 {name=Viout1 value="dc 0"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -200 0 0 {name=Miout1 model=sg13_lv_pmos w=10u l=1u ng=1 m=1 spiceprefix=X}
+N 820 -200 820 -230 {lab=vdd12}
+N 820 -230 820 -270 {lab=vdd12}
+C {devices/lab_pin.sym} 820 -270 2 0 {name=l19 lab=vdd12}
+N 820 -170 820 -140 {lab=iout1_consumer}
+N 780 -200 760 -200 {lab=iout1_consumer}
+N 760 -200 760 -140 {lab=iout1_consumer}
+N 760 -140 820 -140 {lab=iout1_consumer}
+N 820 -140 820 -20 {lab=iout1_consumer}
+C {devices/lab_wire.sym} 820 -80 0 0 {name=l20 lab=iout1_consumer}
+C {devices/lab_pin.sym} 820 40 2 0 {name=l21 lab=iout1}
+C {devices/vsource.sym} 1060 10 0 0 {name=Viout2 value="dc 0"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 -200 0 0 {name=Miout2 model=sg13_lv_pmos w=10u l=1u ng=1 m=1 spiceprefix=X}
+N 1060 -200 1060 -230 {lab=vdd12}
+N 1060 -230 1060 -270 {lab=vdd12}
+C {devices/lab_pin.sym} 1060 -270 2 0 {name=l22 lab=vdd12}
+N 1060 -170 1060 -140 {lab=iout2_consumer}
+N 1020 -200 1000 -200 {lab=iout2_consumer}
+N 1000 -200 1000 -140 {lab=iout2_consumer}
+N 1000 -140 1060 -140 {lab=iout2_consumer}
+N 1060 -140 1060 -20 {lab=iout2_consumer}
+C {devices/lab_wire.sym} 1060 -80 0 0 {name=l23 lab=iout2_consumer}
+C {devices/lab_pin.sym} 1060 40 2 0 {name=l24 lab=iout2}
+C {devices/vsource.sym} 1300 10 0 0 {name=Viout3 value="dc 0"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 -200 0 0 {name=Miout3 model=sg13_lv_pmos w=10u l=1u ng=1 m=1 spiceprefix=X}
+N 1300 -200 1300 -230 {lab=vdd12}
+N 1300 -230 1300 -270 {lab=vdd12}
+C {devices/lab_pin.sym} 1300 -270 2 0 {name=l25 lab=vdd12}
+N 1300 -170 1300 -140 {lab=iout3_consumer}
+N 1260 -200 1240 -200 {lab=iout3_consumer}
+N 1240 -200 1240 -140 {lab=iout3_consumer}
+N 1240 -140 1300 -140 {lab=iout3_consumer}
+N 1300 -140 1300 -20 {lab=iout3_consumer}
+C {devices/lab_wire.sym} 1300 -80 0 0 {name=l26 lab=iout3_consumer}
+C {devices/lab_pin.sym} 1300 40 2 0 {name=l27 lab=iout3}
+C {devices/vsource.sym} 1540 10 0 0 {name=Viout4 value="dc 0"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1520 -200 0 0 {name=Miout4 model=sg13_lv_pmos w=10u l=1u ng=1 m=1 spiceprefix=X}
+N 1540 -200 1540 -230 {lab=vdd12}
+N 1540 -230 1540 -270 {lab=vdd12}
+C {devices/lab_pin.sym} 1540 -270 2 0 {name=l28 lab=vdd12}
+N 1540 -170 1540 -140 {lab=iout4_consumer}
+N 1500 -200 1480 -200 {lab=iout4_consumer}
+N 1480 -200 1480 -140 {lab=iout4_consumer}
+N 1480 -140 1540 -140 {lab=iout4_consumer}
+N 1540 -140 1540 -20 {lab=iout4_consumer}
+C {devices/lab_wire.sym} 1540 -80 0 0 {name=l29 lab=iout4_consumer}
+C {devices/lab_pin.sym} 1540 40 2 0 {name=l30 lab=iout4}
+C {devices/vsource.sym} 1780 10 0 0 {name=Viout5 value="dc 0"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1760 -200 0 0 {name=Miout5 model=sg13_lv_pmos w=10u l=1u ng=1 m=1 spiceprefix=X}
+N 1780 -200 1780 -230 {lab=vdd12}
+N 1780 -230 1780 -270 {lab=vdd12}
+C {devices/lab_pin.sym} 1780 -270 2 0 {name=l31 lab=vdd12}
+N 1780 -170 1780 -140 {lab=iout5_consumer}
+N 1740 -200 1720 -200 {lab=iout5_consumer}
+N 1720 -200 1720 -140 {lab=iout5_consumer}
+N 1720 -140 1780 -140 {lab=iout5_consumer}
+N 1780 -140 1780 -20 {lab=iout5_consumer}
+C {devices/lab_wire.sym} 1780 -80 0 0 {name=l32 lab=iout5_consumer}
+C {devices/lab_pin.sym} 1780 40 2 0 {name=l33 lab=iout5}
+C {devices/vsource.sym} 2020 10 0 0 {name=Viout6 value="dc 0"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -200 0 0 {name=Miout6 model=sg13_lv_pmos w=10u l=1u ng=1 m=1 spiceprefix=X}
+N 2020 -200 2020 -230 {lab=vdd12}
+N 2020 -230 2020 -270 {lab=vdd12}
+C {devices/lab_pin.sym} 2020 -270 2 0 {name=l34 lab=vdd12}
+N 2020 -170 2020 -140 {lab=iout6_consumer}
+N 1980 -200 1960 -200 {lab=iout6_consumer}
+N 1960 -200 1960 -140 {lab=iout6_consumer}
+N 1960 -140 2020 -140 {lab=iout6_consumer}
+N 2020 -140 2020 -20 {lab=iout6_consumer}
+C {devices/lab_wire.sym} 2020 -80 0 0 {name=l35 lab=iout6_consumer}
+C {devices/lab_pin.sym} 2020 40 2 0 {name=l36 lab=iout6}
+C {devices/vsource.sym} 2260 10 0 0 {name=Viout7 value="dc 0"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2240 -200 0 0 {name=Miout7 model=sg13_lv_pmos w=10u l=1u ng=1 m=1 spiceprefix=X}
+N 2260 -200 2260 -230 {lab=vdd12}
+N 2260 -230 2260 -270 {lab=vdd12}
+C {devices/lab_pin.sym} 2260 -270 2 0 {name=l37 lab=vdd12}
+N 2260 -170 2260 -140 {lab=iout7_consumer}
+N 2220 -200 2200 -200 {lab=iout7_consumer}
+N 2200 -200 2200 -140 {lab=iout7_consumer}
+N 2200 -140 2260 -140 {lab=iout7_consumer}
+N 2260 -140 2260 -20 {lab=iout7_consumer}
+C {devices/lab_wire.sym} 2260 -80 0 0 {name=l38 lab=iout7_consumer}
+C {devices/lab_pin.sym} 2260 40 2 0 {name=l39 lab=iout7}
+C {devices/code_shown.sym} -400 280 0 0 {name=bench only_toplevel=false value="* Cell, corner and seed, which CACE fills in
 .include CACE\{DUT_path\}
 .include CACE\{templates\}/../corners/CACE\{corner\}_CACE\{models\}.spice
 .option seed=CACE\{seed\}

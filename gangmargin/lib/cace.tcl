@@ -614,6 +614,55 @@ proc ::gangmargin::symbolPinPlaces {path} {
     return $places
 }
 
+# xschem lines of one consumer at x, y with wires: its rail pins joined and labelled above it, its node pins joined
+# below it, and the node run down by a wire into the zero-volt source that reads its current, whose other end is
+# labelled with the pin's net. labelVar counts the labels.
+proc ::gangmargin::consumerDrawing {consumer pinPlaces x y device source node net rail labelVar} {
+    upvar 1 $labelVar label
+    set attributes [lmap {key value} [dict get $consumer attributes] {format %s=%s $key $value}]
+    set lines [list "C {[dict get $consumer symbol]} $x $y 0 0 {name=$device [join $attributes]}"]
+
+    # Sort the pins by side, the rail's highest first and the node's lowest first
+    set sides {node {} rail {}}
+    dict for {pin side} [dict get $consumer pins] {
+        lassign [dict get $pinPlaces $pin] dx dy
+        dict lappend sides $side [list [expr {round($x + $dx)}] [expr {round($y + $dy)}]]
+    }
+    set railPins [lsort -integer -index 1 [dict get $sides rail]]
+    set nodePins [lsort -integer -decreasing -index 1 [dict get $sides node]]
+
+    # Join the rail pins and run the rail up to its label
+    lassign [lindex $railPins 0] railX railY
+    foreach place [lrange $railPins 1 end] {
+        lassign $place px py
+        if {$px != $railX} {
+            lappend lines "N $px $py $railX $py {lab=$rail}"
+        }
+        lappend lines "N $railX $py $railX $railY {lab=$rail}"
+    }
+    lappend lines "N $railX $railY $railX [expr {$railY - 40}] {lab=$rail}"
+    lappend lines "C {devices/lab_pin.sym} $railX [expr {$railY - 40}] 2 0 {name=l[incr label] lab=$rail}"
+
+    # Join the node pins under the device, left of it for a pin on its left
+    lassign [lindex $nodePins 0] nodeX nodeY
+    set joinY [expr {$nodeY + 30}]
+    lappend lines "N $nodeX $nodeY $nodeX $joinY {lab=$node}"
+    foreach place [lrange $nodePins 1 end] {
+        lassign $place px py
+        set sideX [expr {$px < $nodeX ? $px - 20 : $px + 20}]
+        lappend lines "N $px $py $sideX $py {lab=$node}" "N $sideX $py $sideX $joinY {lab=$node}" "N $sideX $joinY $nodeX $joinY {lab=$node}"
+    }
+
+    # Run the node down into the source, and label the pin's net under it
+    set sourceY [expr {$joinY + 150}]
+    lappend lines "N $nodeX $joinY $nodeX [expr {$sourceY - 30}] {lab=$node}"
+    lappend lines "C {devices/lab_wire.sym} $nodeX [expr {$joinY + 60}] 0 0 {name=l[incr label] lab=$node}"
+    lappend lines "C {devices/lab_pin.sym} $nodeX [expr {$sourceY + 30}] 2 0 {name=l[incr label] lab=$net}"
+
+    # Put the source first, because xschem netlists instances in the order of the file, and the deck reads so
+    return [linsert $lines 0 "C {devices/vsource.sym} $nodeX $sourceY 0 0 {name=$source value=\"dc 0\"}"]
+}
+
 # xschem testbench of one bench for CACE: the cell by its symbol, the sources, the consumers and the code block
 proc ::gangmargin::testbenchText {benches name units symbolPath benchesPath parts consumerSymbolPath} {
     set bench [dict get $benches benches $name]
@@ -656,25 +705,19 @@ proc ::gangmargin::testbenchText {benches name units symbolPath benchesPath part
         lappend lines "C {devices/lab_pin.sym} $x -30 0 0 {name=l[incr label] lab=$rail}"
         lappend lines "C {devices/lab_pin.sym} $x 30 0 0 {name=l[incr label] lab=0}"
         set pinPlaces [symbolPinPlaces $consumerSymbolPath]
-        set x 300
-        lappend lines "T {[xschemText [consumerWords $benches]]} $x -300 0 0 0.2 0.2 {}"
+        set x 560
+        lappend lines "T {[xschemText [consumerWords $benches]]} 300 -380 0 0 0.2 0.2 {}"
         foreach part $parts {
             dict with part {}
-            lappend lines "C {devices/vsource.sym} [expr {$x + 20}] -80 0 0 {name=$source value=\"dc 0\"}"
-            lappend lines "C {devices/lab_pin.sym} [expr {$x + 20}] -110 2 0 {name=l[incr label] lab=$node}"
-            lappend lines "C {devices/lab_pin.sym} [expr {$x + 20}] -50 2 0 {name=l[incr label] lab=$net}"
-            set attributes [lmap {key value} [dict get $consumer attributes] {format %s=%s $key $value}]
-            lappend lines "C {[dict get $consumer symbol]} $x -200 0 0 {name=$device [join $attributes]}"
-            foreach symbolPin [symbolPins $consumerSymbolPath] deviceNet $nets {
-                lassign [dict get $pinPlaces $symbolPin] dx dy
-                lappend lines "C {devices/lab_pin.sym} [format %g [expr {$x + $dx}]] [format %g [expr {-200 + $dy}]] [expr {$dx < 0 ? 0 : 2}] 0 {name=l[incr label] lab=$deviceNet}"
-            }
-            incr x 120
+            lappend lines {*}[consumerDrawing $consumer $pinPlaces $x -200 $device $source $node $net $rail label]
+            incr x 240
         }
     }
 
-    # Place the code block under the cell
-    lappend lines "C {devices/code_shown.sym} -400 150 0 0 {name=bench only_toplevel=false value=\"[xschemQuoted [caceCode $bench $name $units]]\"}"
+    # Place the code block under the cell, clear of its lowest pin
+    set lowest [tcl::mathfunc::max 0 {*}[lmap {pin place} $places {lindex $place 1}]]
+    set codeY [expr {max(150, int($lowest) + 100)}]
+    lappend lines "C {devices/code_shown.sym} -400 $codeY 0 0 {name=bench only_toplevel=false value=\"[xschemQuoted [caceCode $bench $name $units]]\"}"
     return "[join $lines \n]\n"
 }
 

@@ -131,6 +131,15 @@ proc ::gangmargin::benchLines {topology netlist} {
             lappend lines "Idrive_$node $supply $node $value"
         }
     }
+    # Load each listed output with its diode-connected device from the load rail
+    if {[dict exists $topology loads] && [dict size [dict get $topology loads]]} {
+        set loads [dict get $topology loads]
+        lappend lines "Vload vload 0 [dict get $loads rail]"
+        foreach port [dict get $loads ports] {
+            set node [benchNode $port $ports]
+            lappend lines "Xload_$node $node $node vload vload [dict get $loads device model] w=[dict get $loads device w] l=[dict get $loads device l] ng=1 m=1"
+        }
+    }
     lappend lines "xdut [join $nodes] $cell"
     return $lines
 }

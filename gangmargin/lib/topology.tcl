@@ -89,11 +89,12 @@ proc ::gangmargin::readTopology {path {depth 0}} {
     if {[dict exists $data parts]} {
         return [readComposite $data $path $depth]
     }
-    refuseUnknown $data $path {cell ports drives started devices branches arrays bandgap loop}
+    refuseUnknown $data $path {cell ports drives loads started devices branches arrays bandgap loop}
 
     set topology [dict create cell [topologyCell $data $path]]
     dict set topology ports [topologyPorts $data $path]
     dict set topology drives [topologyDrives $data $path [dict get $topology ports]]
+    dict set topology loads [topologyLoads $data $path $topology]
     dict set topology devices [topologyDevices $data $path]
     checkGroupModels [dict get $topology devices] $path
     checkSignatures [dict get $topology devices] $path
@@ -154,6 +155,37 @@ proc ::gangmargin::topologyPorts {data path} {
         }
     }
     return $ports
+}
+
+# Check the bench's loads: one diode-connected MOS device from each listed output port to a rail at a voltage,
+# as the consumer of a current output is
+proc ::gangmargin::topologyLoads {data path topology} {
+    if {![dict exists $data loads]} {
+        return {}
+    }
+    set entry [needDict $data $path loads]
+    refuseUnknown $entry $path {rail device ports} loads
+    set rail [needNumber $data $path loads rail]
+    set device [needDict $data $path loads device]
+    refuseUnknown $device $path {model w l} loads device
+    set model [need $data $path loads device model]
+    if {[modelKind $model] ne "mos"} {
+        error "$path: key 'loads.device.model' holds '$model', which is not a MOS model the tool knows"
+    }
+    set size [dict create model $model w [needPositive $data $path loads device w] l [needPositive $data $path loads device l]]
+    set ports [need $data $path loads ports]
+    if {![string is list $ports] || ![llength $ports]} {
+        error "$path: key 'loads.ports' must be a list of output ports"
+    }
+    foreach port $ports {
+        if {![dict exists $topology ports $port] || [dict get $topology ports $port] ne "output"} {
+            error "$path: key 'loads.ports' holds '$port', which is not an output port"
+        }
+        if {[dict exists $topology drives $port]} {
+            error "$path: key 'loads.ports' holds '$port', which the bench already drives"
+        }
+    }
+    return [dict create rail $rail device $size ports $ports]
 }
 
 # Check the bench source of every input port, a voltage to ground or a current from the supply, and of any
@@ -314,9 +346,10 @@ proc ::gangmargin::topologyStarted {data path devices} {
     return $started
 }
 
-# Nets where a branch may begin: the supply, or a port that the bench drives
+# Nets where a branch may begin: the supply, or a port that the bench drives or loads
 proc ::gangmargin::branchTops {topology} {
-    return [list [portNet $topology supply] {*}[dict keys [dict get $topology drives]]]
+    set loaded [expr {[dict exists $topology loads ports] ? [dict get $topology loads ports] : {}}]
+    return [list [portNet $topology supply] {*}[dict keys [dict get $topology drives]] {*}$loaded]
 }
 
 # Net where a branch begins: the supply or a driven port on the first device's current path, or an empty string
@@ -516,10 +549,11 @@ proc ::gangmargin::readComposite {data path depth} {
     if {$depth > 4} {
         error "$path: parts nested deeper than 4"
     }
-    refuseUnknown $data $path {cell ports drives started parts}
+    refuseUnknown $data $path {cell ports drives loads started parts}
     set topology [dict create cell [topologyCell $data $path]]
     dict set topology ports [topologyPorts $data $path]
     dict set topology drives [topologyDrives $data $path [dict get $topology ports]]
+    dict set topology loads [topologyLoads $data $path $topology]
     set parts [needDict $data $path parts]
     if {![dict size $parts]} {
         error "$path: key 'parts' is empty"

@@ -23,7 +23,7 @@ On a fresh machine, two commands are all you need. Each one installs the Debian 
 |---|---|
 | `make signoff` | builds every netlist and layout from source, runs the own layout rules, then runs `signoff run signoff/bgr.toml` |
 | `make test` | runs every unit test, ending with a line `N passed, N failed, N skipped` |
-| `make margins` | reads the margin of every device of `bgr_top` at every corner of the tool's set (`gangmargin margins`) |
+| `make margins` | reads the margin of every device of `bgr_top` at every corner of the tool's set, with the consumers on a rail of 1.08 V and of 1.32 V (`gangmargin margins`) |
 | `make benches` | runs the op, tc, psrr, startup, dist and margin benches of signoff on the schematic of `bgr_top` at the six signoff corners, and the 40 samples of the op and dist benches at tt |
 | `make stability` | reads the phase margin of the core's loop for each CC candidate and of the distributor's loop for each CD candidate at the six signoff corners, and steps a current into each loop (`gangmargin stability`) |
 | `make size` | sizes the core from `design/bgr.spec.tcl` and the distributor from `design/bias_dist.spec.tcl`, and writes their sizes files and schematics (`gangmargin size`) |
@@ -142,7 +142,7 @@ signoff judges the block by six benches, each run at the six signoff corners. Fi
 | psrr | `benches/psrr.sp` | 1 V of AC in series with VDD, 10 Hz to 100 MHz | `psrr_10k_db`, `psrr_1m_db` |
 | startup | `benches/startup.sp` | VDD as `DC {vdd} PWL(0 0 {tramp} {vdd})`, `.op`, then a transient from 0 V to tramp + 100 us | `t_start_us` |
 | dist | `benches/dist.sp` | `.op` at the corner's supply and the row's vdd12 | `iout_ua`, once for each output |
-| margin | `gangmargin margins -topology design/bgr_top.topology.tcl` | the reader's op run, with every output held at 0.5 V | `min_margin_mv` |
+| margin | `gangmargin margins -topology design/bgr_top.topology.tcl` | the reader's op run, with each output's consumer on a 1.08 V rail | `min_margin_mv` |
 
 Every deck shunts each node with 10 Tohm and sets reltol to 1e-5, as the reader does. The tc and startup decks write their waveforms into the run folder, and signoff's post script `gangmargin figure tc|startup` turns them into the figure (give `-dir FOLDER` to run it by hand). The box TC is (max - min) / (VREF at 27 C x 165 C), with VREF at 27 C from its own point, and a sweep that does not run from -40 to 125 C in steps of at most 5 C fails. The start-up time runs from the end of the ramp until VREF enters a band of 1 % about the `.op` value of the same deck and stays there, floored at 0. The run has no figure, and fails, if the `.op` gives VREF under 1.0 V, if VREF ends under 1.0 V or more than 1 % from the `.op` value, or if the transient stops early. The maximum step is 10 ns on the 1 us ramp and 1 us on the 1 ms ramp. Both figures are rounded up, so that rounding never brings a miss under its limit. The startup deck sets `noopiter`, because at ss_cold the transient's own operating point at 0 V of supply ran the HBT model into NaN without it.
 
@@ -281,6 +281,7 @@ The tool knows no circuit by name. Each circuit is described by its topology and
 | branches | each current path, from the supply or a driven port down to ground |
 | arrays | the HBT array and the resistor array drawn from the sizes, each with its cell, the core net on each port, and for the HBT array the name of its dummies |
 | bandgap | the parts that only a bandgap has: the HBT pair with the larger second, the PTAT resistor, the lift, the output resistor that carries I R2, and the two resistors of the VBE multiplier |
+| loads | the bench's load on output ports: a diode-connected MOS device from each listed port to a rail at a voltage, which `-rail` of `gangmargin margins` overrides |
 | loop | the net where the loop breaks for the loop-gain runs |
 | parts | in a top cell, each instance of a cell with its own topology and the top net on each of its ports; such a topology holds no devices or branches of its own |
 
@@ -306,6 +307,7 @@ The sizes file has one section for the cell and one for each array, named by the
 | -out | build/runs/margins | one run folder per corner, and the reports |
 | -jobs | number of cores | ngspice runs at a time, each on one thread |
 | -limit | 50 | margin in mV below which a device is listed |
+| -rail | the topology's | voltage of the rail of the topology's loads |
 
 Each corner's deck saves only the nodes that it prints, and prints every value in one `print line` command between two echo markers, which the reader parses in one pass. Most of the print time of the earlier deck, with one `print` per vector, went to device queries rather than to the count of print commands. Each query adds a vector to the op plot, and ngspice then rebuilds its vector table, which without a save holds every node of the resistor arrays. The table gives the CPU time of one corner (tt_typ_typ_3v3_27) on the sized core netlist from `make netlists`, user and system with ngspice included, as the median of five runs interleaved on one core in one sitting at 1b7c505. The decks were timed with `/usr/bin/time -f "%U %S" taskset -c 5 ngspice -b deck.sp` in the run folder, and the command with `/usr/bin/time -f "%U %S" taskset -c 5 tclsh gangmargin/bin/gangmargin margins -corner tt_typ_typ_3v3_27 -jobs 1`, on 945d802 for the old form. The instruction counts are from one run of each deck under `valgrind --tool=callgrind`. Note that the same rows moved by up to 0.14 s between sittings on this machine, so compare rows of one sitting only.
 
@@ -319,7 +321,7 @@ Each corner's deck saves only the nodes that it prints, and prints every value i
 
 The last line is `min_margin_mv = N`, the least margin rounded down to 0.01 mV, and the line before it names the device and corner. The run folder holds `margins.md` (least margin of each device and of each corner), `margin_table.csv` (device by corner), `margins.csv` (every value of every MOS device) and `hbt.csv` (ic, vbe, vbc and VCE = vbe - vbc of each bipolar unit). A run fails if ngspice reports an error, falls back on a transient op, or lands outside a started window, or if a value is missing or a printed line does not parse.
 
-The signoff bench `margin` runs the same command with `-topology design/bgr_top.topology.tcl` on `$SIGNOFF_NETLIST` at each signoff corner, so it reads every device of the core and of the distributor, with the distributor's outputs held at 0.5 V. Until bgr_top is laid out, `signoff sim signoff/bgr.toml margin --schematic` runs it on the schematic. `make margins` runs it over the tool's set: every one of the 271 corners converges, and the block keeps at least 67.87 mV, in MR of the distributor at ff_bcs_wcs_3v0_125 (`make margins` in the CI run at @COMMIT@). The core alone kept at least 105.69 mV, in M4 at ss_bcs_bcs_3v0_125 (`make margins` at 6fc4cc5). `doc/reports/margins.md` holds the core's table and the hand check.
+The signoff bench `margin` runs the same command with `-topology design/bgr_top.topology.tcl` on `$SIGNOFF_NETLIST` at each signoff corner, so it reads every device of the core and of the distributor, with each output loaded by its consumer on a 1.08 V rail, the low end, where an output's cascode has the least room. Until bgr_top is laid out, `signoff sim signoff/bgr.toml margin --schematic` runs it on the schematic. `make margins` runs it over the tool's set at both ends of the rail: every one of the 271 corners converges at each, and the block keeps at least @M108@ on the 1.08 V rail and @M132@ on the 1.32 V rail (`make margins` in the CI run at @COMMIT@). The core alone kept at least 105.69 mV, in M4 at ss_bcs_bcs_3v0_125 (`make margins` at 6fc4cc5). `doc/reports/margins.md` holds the core's table and the hand check, and `doc/reports/top_margins_1v08.md` and `top_margins_1v32.md` the tables of bgr_top from `make reports`.
 
 ## Stability
 
@@ -358,7 +360,7 @@ The tests are tcltest files in `tests/`, run by `tests/all.tcl`. Test inputs of 
 | tests/res_array.test | res_array schematic writer, bad sizes files, the unit chains, and the bgr_core netlist |
 | tests/corners.test | the tool's corner set, each bad corner file, the ngspice header, and every signoff corner in the set |
 | tests/topology.test | the branch topology and each bad topology file |
-| tests/dist.test | the distributor's topology and specification and each bad edit of them (a set resistor across a wrong net or with no end on ground, two of them, compensation without corners or with two sets), the current and the output and reference stacks worked by hand, the cuts of a branch, bgr_top read from its parts and each bad join, the overlap of two windows in either order, the margins of bgr_top at tt, the distributor's loop at tt against the hand estimate, power-up at tt and at ss, -40 C, and the distributor without its kick |
+| tests/dist.test | the distributor's topology and specification and each bad edit of them (a set resistor across a wrong net or with no end on ground, two of them, compensation without corners or with two sets), the current and the output and reference stacks worked by hand, an output's compliance stack 0.1 mV inside and past its margin, the cuts of a branch, bgr_top read from its parts and each bad join or load, the consumers' lines, the overlap of two windows in either order, the margins of bgr_top at tt, ISET against VREF / RSET and the outputs against ISET at every signoff corner, the distributor's loop at tt against the hand estimate, power-up at tt and at ss, -40 C, and the distributor without its kick |
 | tests/margins.test | picking the least margin, the 50 mV limit, matching an extracted netlist, bad netlists and bad ngspice output |
 | tests/stability.test | the phase-margin reader on synthetic curves and bad ones, the CC choice, Tian's probe on an ideal loop, the break at PB, the step figures, the signoff corners, and the core's loop at tt with the hand check |
 | tests/oppoint.test | the reader's runs: model output names, a deck with no DC solution, the core at tt with a hand check, bad command inputs, and a layout extracted at test time |
