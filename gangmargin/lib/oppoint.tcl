@@ -151,6 +151,10 @@ proc ::gangmargin::opDeck {topology netlist devices header netlistPath title {ne
     variable hbtQuantities
     set ports [dict get $topology ports]
     set lines [deckPreamble $title $header $netlistPath]
+
+    # Go straight to gmin stepping, because a first Newton run from zero ran bgr_top into NaN at sf_wcs_wcs_3v6_125
+    # with the consumers on a 1.08 V rail, and ngspice then aborts instead of stepping
+    lappend lines ".option noopiter"
     lappend lines {*}[benchLines $topology $netlist]
 
     # List the device quantities, then the nets and the supply current
