@@ -605,7 +605,7 @@ proc ::gangmargin::sizesSection {spec topology chosen} {
 # Stack summary at every corner
 proc ::gangmargin::stackSummarySection {byCorner errors} {
     set text [list "## Stacks at every corner" ""]
-    lappend text "Spare is room less need; a saturated device needs its VDSAT and the margin. Errors are hand against simulated, for each branch's whole need and each node that a follower fixes." ""
+    lappend text "Spare is room less need; a saturated device needs its VDSAT and the margin. Errors are hand against simulated, for each branch's whole need and each node that a follower or a gate places. Stacks of drops alone, and stacks under a current-driven input, are left out of the least spares." ""
     lappend text "| Corner | Least spare, simulated (mV) | Stack | Least spare, hand (mV) | Largest need error (%) | Branch | Largest node error (%) | Node |" "|---|---|---|---|---|---|---|---|"
     dict for {corner rows} $byCorner {
         set simLeast {}

@@ -503,7 +503,7 @@ proc ::gangmargin::stackErrors {hand sim topology} {
 
 # Compare hand and simulated stacks of one corner; list each miss
 #   A segment misses when either side's need exceeds its room. Each branch's whole need, and each
-#   node that a follower fixes, is compared hand against simulated within the tolerance.
+#   node that a follower or a gate places, is compared hand against simulated within the tolerance.
 proc ::gangmargin::stackMisses {hand sim tolerance corner topology} {
     set misses {}
     foreach handStack $hand simStack $sim {
