@@ -562,7 +562,7 @@ proc ::gangmargin::writeReport {measured topology netlistPath outDir worst limit
     set cell [dict get $topology cell]
     set text {}
     lappend text "# Margins of $cell" ""
-    lappend text "Netlist `$netlistPath`, [dict get $measured runs] ngspice runs, [dict get $measured jobs] at a time, [format %.1f [dict get $measured seconds]] s of wall time."
+    lappend text "Written by gangmargin margins at [runCommit] from the netlist `$netlistPath` and the topology `[dict get $topology source]`, [dict get $measured runs] ngspice runs, [dict get $measured jobs] at a time, [format %.1f [dict get $measured seconds]] s of wall time."
     lappend text "The margin of a MOS device is |vds| - vdss, from PSP's operating-point outputs."
     lappend text "" "Worst margin: [marginFigure [dict get $worst margin]] mV, [recordName $worst] ([dict get $worst path]) at [dict get $worst corner], with |vds| [format %.4f [expr {abs([dict get $worst vds])}]] V and vdss [format %.4f [dict get $worst vdss]] V." ""
     lappend text "## Least margin of each device" ""

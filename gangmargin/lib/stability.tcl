@@ -903,7 +903,7 @@ proc ::gangmargin::writeStability {outDir topology netlistPath loops steps choic
     set loopNet [loopNet $topology]
     set watched [watchedNet $topology]
     set text [list "# Stability of $cell" ""]
-    lappend text "Netlist `$netlistPath`."
+    lappend text "Written by gangmargin stability at [runCommit] from the netlist `$netlistPath` and the topology `[dict get $topology source]`."
 
     # Write the loop-gain table
     if {[dict size $loops]} {
