@@ -252,7 +252,7 @@ This table carries every finding raised against the plan of the bgr block, in th
      - In a first-cut deck the reference at 35/2 um and the outputs at 70/2 um, each one finger, gave 9.62 uA for 2 x 4.97 uA at tt, 3.1 % low, with the drains at equal voltage.
      - medium
      - Every MOS device is drawn in fingers of at most 5 um, so the sinks share a finger width, and the sink group's density is checked within 5 % at every corner.
-     - The density check of ``gangmargin size`` (sink group within 1.7 % over the tool's set, ``doc/reports/dist_size.md``), the dist bench and test ``dist-hand`` (each output within 1 % of 2 VREF / RSET).
+     - The density check of ``gangmargin size`` (sink group within 1.85 % over the tool's set, ``doc/reports/dist_size.md``), the dist bench and test ``dist-hand`` (each output within 1 % of 2 VREF / RSET).
    * - 41
      - Short sinks and cascodes fail the area-scaling rule.
      - At 2 um the sinks moved VGS by 19 mV at four times their area, and the cascodes at 1 um by 27 mV, against a limit of 10 mV.
@@ -260,11 +260,11 @@ This table carries every finding raised against the plan of the bgr block, in th
      - The sinks are drawn at 5 um (9.6 mV at worst). The cascodes hold no matched group, because a cascode's VGS only moves the drain of its sink.
      - The area-scaling check of ``make size-check`` on the distributor.
    * - 42
-     - The power-up transient of bgr_top stops at ss_cold.
-     - The transient's own operating point at 0 V of supply, with the consumers' rail at 1.2 V, ran the HBT model into NaN, so 2 of 12 startup runs had no figure.
+     - A first Newton run from zero runs bgr_top into NaN, and ngspice then aborts instead of stepping.
+     - The transient's own operating point at 0 V of supply, with the consumers' rail at 1.2 V, ran the HBT model into NaN at ss_cold, so 2 of 12 startup runs had no figure. The reader's op of bgr_top with the consumers on a 1.08 V rail did the same at sf_wcs_wcs_3v6_125.
      - medium
-     - The startup deck sets ``noopiter``.
-     - The startup bench at every signoff corner and both ramps (item startup/schematic).
+     - The startup deck and the reader's op decks set ``noopiter``, which goes straight to gmin stepping.
+     - The startup bench at every signoff corner and both ramps (item startup/schematic), and ``make margins`` over bgr_top at both rails, where every one of the 271 corners converges.
    * - 43
      - The unity-gain hand estimate of the distributor's loop is 30 % high.
      - gm of MI2 over 2 pi times the capacitance on OUT gives 16.6 MHz at tt, against 13.7 MHz for the part of the simulated curve that falls at one pole.

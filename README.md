@@ -37,12 +37,12 @@ Both commands set `PDK=ihp-sg13g2` for their own runs, whatever your shell has.
 
 The continuous integration script `.ci/run` runs `make test`, builds everything, runs `make size-check` (both cells), `make margins` (the whole block) and `make cace-check`, runs `signoff run signoff/bgr.toml` whole and prints `signoff/pending`. It passes with an empty HOME, because xschem and CACE are given a home of their own under `build/`. `make test` also installs CACE into `build/cace-venv` when it is missing (see CACE datasheet below).
 
-| Run of `.ci/run` on a clean clone at 8af8455 | Wall time | of which `make size-check` (919 ngspice runs) | of which `make margins` (271 ngspice runs) | of which `make cace-check` | of which the spec check of signoff |
+| Run of `.ci/run` on a clean clone at 9571229 | Wall time | of which `make size-check` (919 and 873 ngspice runs) | of which `make margins` (2 x 271 ngspice runs) | of which `make cace-check` | of which the spec check of signoff |
 |---|---|---|---|---|---|
-| 8 cores | 689 s | 289.1 s, 8 runs at a time | 108.2 s, 8 runs at a time | 44 s | 34 s |
-| `taskset -c 0,1` | 1258 s | 592.3 s, 2 runs at a time | 204.1 s, 2 runs at a time | 84 s | 140 s |
+| 8 cores | 1217 s | 281.1 s and 105.9 s, 8 runs at a time | 149.3 s and 124.4 s, 8 runs at a time | 60 s | 124 s |
+| `taskset -c 0,1` | 2268 s | 581.4 s and 266.0 s, 2 runs at a time | 294.6 s and 273.0 s, 2 runs at a time | 178 s | 254 s |
 
-Both were measured on this machine with an empty HOME, the two-core run after the eight-core one, with nothing else of this checkout running. At 66afbf3, before `make cace-check` and the third fault, the same runs took 886 s and 1337 s, with 420.0 s and 694.6 s for `make size-check`. The sizer ran the same 919 runs at both commits, and the gap was not looked into further. No layout fault is in the flow yet, so both must be measured again when the first one lands.
+Both were measured on this machine with an empty HOME, the two-core run after the eight-core one. Nothing else ran beside the eight-core run, and `make reports` and `make cace` of another clone ran on the other six cores during the two-core run. The sizer's times are the core's and then the distributor's, and the margins' the 1.08 V and then the 1.32 V rail. At 8af8455, with the core alone, the same runs took 689 s and 1258 s. No layout fault is in the flow yet, so both must be measured again when the first one lands.
 
 ## hbt_array
 
@@ -155,13 +155,13 @@ Note that the `.op` of a core without its start-up circuit still lands on the st
 | psrr_10k | at most -60 dB | -65.20 dB | ff_hot |
 | idd | at most 80 uA | 60.41 uA, all eight outputs loaded | ff_hot |
 | startup | at most 50 us | 1.353 us | ss_cold, 1 us ramp |
-| margin | at least 50 mV | 76.58 mV, MO0 of bias_dist | ss_hot |
+| margin | at least 50 mV | 76.92 mV, MR of bias_dist | ss_hot |
 | iout | 8 to 12 uA | 8.976 to 11.104 uA | ss_hot at 1.08 V, ff_cold at 1.32 V |
 | iout_mc | 8 to 12 uA in every sample | 9.715 to 10.231 uA | tt, 40 samples |
 | sigma_vref (stretch) | at most 6 mV | 8.60 mV, missed | tt, 40 samples |
 | psrr_1m (stretch) | at most -30 dB | -30.65 dB | ss_hot |
 
-The figures are from `signoff run signoff/bgr.toml` in the CI run at @COMMIT@ on 8 cores. Loading the outputs moved psrr_1m from -31.24 dB (the core alone) to -30.65 dB, and the start-up time from 1.329 to 1.353 us. `doc/reports/core_benches.md` gives every corner of the core alone, the start-up overshoot and supply, and the second check of each kind of figure: the op bench's VREF against the bandgap equation worked by hand, the TC against separate op runs, and the PSRR at 10 kHz against a transient. On bgr_top, test `op-supply-current` holds idd at tt to the sum of the PMOS currents from VDD, 28.59 uA in the core and 17.21 uA in the distributor, and test `dist-hand` holds each output at tt (9.973 uA) within 1 % of 2 VREF / RSET (9.934 uA), with RSET from a run of one rppd unit.
+The figures are from `signoff run signoff/bgr.toml` in the CI run at 9571229 on 8 cores. Loading the outputs moved psrr_1m from -31.24 dB (the core alone) to -30.65 dB, and the start-up time from 1.329 to 1.353 us. `doc/reports/core_benches.md` gives every corner of the core alone, the start-up overshoot and supply, and the second check of each kind of figure: the op bench's VREF against the bandgap equation worked by hand, the TC against separate op runs, and the PSRR at 10 kHz against a transient. On bgr_top, test `op-supply-current` holds idd at tt to the sum of the PMOS currents from VDD, 28.59 uA in the core and 17.21 uA in the distributor, and test `dist-hand` holds each output at tt (9.973 uA) within 1 % of 2 VREF / RSET (9.934 uA), with RSET from a run of one rppd unit.
 
 ## CACE datasheet
 
@@ -214,14 +214,14 @@ Two rows have no CACE testbench. CACE does not read the datasheet's key `rows_ou
 | startup | 5 % of signoff's time, and at least 0.01 us |
 | iout | 0.01 uA, for the least and the greatest of the eight outputs at each corner and vdd12, because signoff's `values.csv` keeps each distinct value of a run once |
 
-`make cace` runs the whole datasheet at the six corners, with its plots, into `build/cace/all`, then runs signoff's four benches on the same corners, compares all of them and writes `doc/reports/cace.md`. All 31 figures agree with signoff's, within 4e-5 dB and otherwise exactly. The table gives the wall time of both runs on 8 cores from one sitting (`make cace` at b027f09, in `doc/reports/cace.md`).
+`make cace` runs the whole datasheet at the six corners, with its plots, into `build/cace/all`, then runs signoff's five benches on the same corners, compares all of them and writes `doc/reports/cace.md`. All 55 figures agree with signoff's, within 1e-4 dB and otherwise exactly. The table gives the wall time of both runs on 6 cores from one sitting (`make cace` at f17cb31, in `doc/reports/cace.md`).
 
-| Run, 8 cores | Wall time |
+| Run, 6 cores | Wall time |
 |---|---|
-| CACE, `cace cace/bgr_core.yaml --source schematic` (7 rows, 77 ngspice runs) | 37 s |
-| `signoff sim signoff/bgr.toml op tc psrr startup --schematic` (4 benches, 70 ngspice runs) | 35 s |
+| CACE, `cace cace/bgr_top.yaml --source schematic` (9 rows) | 145 s |
+| `signoff sim signoff/bgr.toml op tc psrr startup dist --schematic` (5 benches) | 122 s |
 
-CACE runs more: the op testbench serves the vref, idd and sigma_vref rows, and the psrr testbench both psrr rows, each as a parameter of its own.
+CACE runs more: the op testbench serves the vref, idd and sigma_vref rows, the psrr testbench both psrr rows, and the dist testbench the iout and iout_mc rows, each as a parameter of its own.
 
 ## Sizing
 
@@ -265,7 +265,7 @@ Each branch of the topology is cut into stacks at the nodes that rails, follower
 
 To size the distributor, give its files: `gangmargin size -spec design/bias_dist.spec.tcl -topology design/bias_dist.topology.tcl -sizes design/bias_dist.sizes.tcl -out build/runs/size-dist`, which `make size` does. Its current is set by RSET, whose rule `across VREF` gives it the units of VREF over the specified current, and in the hand figures the current at each corner is VREF over RSET. Its outputs are held at 0.5 V, below the node of the consumer on the 1.08 V rail at every corner (0.505 V at ss and -40 C), so every output stack is sized at the bottom of its compliance. MCB takes from its list of inversion levels the one with the best least spares, and CD the least side of its list whose phase margin is at least 50 degrees at the six signoff corners, from the loop-gain runs of `gangmargin stability`. The report is `doc/reports/dist_size.md`, from `make reports`.
 
-The sizing run of `make size-check` in the CI runs above took 289.1 s on 8 cores and 592.3 s on 2 cores, with 919 ngspice runs: 271 device sweeps, one resistor mismatch run, 45 temperature sweeps, 60 loop-gain and closed-loop runs, 271 op runs of the sized core and 271 area-scaling runs. The last line is `size_misses = N`. The report `sizing.md` holds the repair options, the mismatch budget with its candidates and its comparison with a 40-sample run, the plan of hbt_array at the chosen count, the fit with the nine corner pairs, the phase margin of every CC side and the margins of the sized core, and `doc/reports/sizing.md` is the committed copy from `make reports`. The report `size.md` holds the device models at the sizing corner, the lift and bias search, the sizes, the least spares and largest errors at every corner, the stacks in full at the sizing corner, the density spread of each group and the largest area-scaling shift of each device. `stacks.csv` holds every stack at every corner. The report of the committed sizes is `doc/reports/size.md`.
+The core's sizing run of `make size-check` in the CI runs above took 281.1 s on 8 cores and 581.4 s on 2 cores, with 919 ngspice runs: 271 device sweeps, one resistor mismatch run, 45 temperature sweeps, 60 loop-gain and closed-loop runs, 271 op runs of the sized core and 271 area-scaling runs. The last line is `size_misses = N`. The report `sizing.md` holds the repair options, the mismatch budget with its candidates and its comparison with a 40-sample run, the plan of hbt_array at the chosen count, the fit with the nine corner pairs, the phase margin of every CC side and the margins of the sized core, and `doc/reports/sizing.md` is the committed copy from `make reports`. The report `size.md` holds the device models at the sizing corner, the lift and bias search, the sizes, the least spares and largest errors at every corner, the stacks in full at the sizing corner, the density spread of each group and the largest area-scaling shift of each device. `stacks.csv` holds every stack at every corner. The report of the committed sizes is `doc/reports/size.md`.
 
 ### Describing a circuit
 
@@ -285,7 +285,7 @@ The tool knows no circuit by name. Each circuit is described by its topology and
 | loop | the net where the loop breaks for the loop-gain runs |
 | parts | in a top cell, each instance of a cell with its own topology and the top net on each of its ports; such a topology holds no devices or branches of its own |
 
-A branch that starts at a current-driven input has no fixed room, because its top sits wherever the drops below it put it. Its stack is therefore left out of the room check and the least spare, and its top is compared hand against simulated within the stack tolerance, as a node that a follower fixes is. The mismatch budget, the repair options, the zero-TC fit, the loop-gain runs and the sizing study run only for a topology with a `bandgap` section, and the specification keys `vref`, `sigma_vref`, `area_um2`, `hbt`, `tc_fit` and `compensation` are refused without one. A resistor `from current` must be the PTAT resistor, and the fitted resistors must be the output and multiplier resistors. The budget takes its mirror, input and load groups from the roles of the devices, so each of these roles must sit in one group.
+A branch that starts at a current-driven input has no fixed room, because its top sits wherever the drops below it put it. Its stack is therefore left out of the room check and the least spare, and its top is compared hand against simulated within the stack tolerance, as a node that a follower fixes is. The mismatch budget, the repair options, the zero-TC fit and the sizing study run only for a topology with a `bandgap` section, and the specification keys `vref`, `sigma_vref`, `area_um2`, `hbt` and `tc_fit` are refused without one. A resistor `from current` must be the PTAT resistor, and the fitted resistors must be the output and multiplier resistors. The budget takes its mirror, input and load groups from the roles of the devices, so each of these roles must sit in one group.
 
 A top cell that names parts, as `design/bgr_top.topology.tcl` names xcore and xdist, reads as the devices and branches of all its parts, each device, branch and inner net under its instance (xdist.MR, xdist.NG), as the reader flattens the top cell. A port of a part takes the top net it is joined to, the supply and ground of every part must join the top cell's own, and the started windows of two parts on one net give their overlap. The reader and the margins command take such a topology; the sizer and the loop-gain runs take the parts one by one.
 
@@ -321,7 +321,7 @@ Each corner's deck saves only the nodes that it prints, and prints every value i
 
 The last line is `min_margin_mv = N`, the least margin rounded down to 0.01 mV, and the line before it names the device and corner. The run folder holds `margins.md` (least margin of each device and of each corner), `margin_table.csv` (device by corner), `margins.csv` (every value of every MOS device) and `hbt.csv` (ic, vbe, vbc and VCE = vbe - vbc of each bipolar unit). A run fails if ngspice reports an error, falls back on a transient op, or lands outside a started window, or if a value is missing or a printed line does not parse.
 
-The signoff bench `margin` runs the same command with `-topology design/bgr_top.topology.tcl` on `$SIGNOFF_NETLIST` at each signoff corner, so it reads every device of the core and of the distributor, with each output loaded by its consumer on a 1.08 V rail, the low end, where an output's cascode has the least room. Until bgr_top is laid out, `signoff sim signoff/bgr.toml margin --schematic` runs it on the schematic. `make margins` runs it over the tool's set at both ends of the rail: every one of the 271 corners converges at each, and the block keeps at least @M108@ on the 1.08 V rail and @M132@ on the 1.32 V rail (`make margins` in the CI run at @COMMIT@). The core alone kept at least 105.69 mV, in M4 at ss_bcs_bcs_3v0_125 (`make margins` at 6fc4cc5). `doc/reports/margins.md` holds the core's table and the hand check, and `doc/reports/top_margins_1v08.md` and `top_margins_1v32.md` the tables of bgr_top from `make reports`.
+The signoff bench `margin` runs the same command with `-topology design/bgr_top.topology.tcl` on `$SIGNOFF_NETLIST` at each signoff corner, so it reads every device of the core and of the distributor, with each output loaded by its consumer on a 1.08 V rail, the low end, where an output's cascode has the least room. Until bgr_top is laid out, `signoff sim signoff/bgr.toml margin --schematic` runs it on the schematic. `make margins` runs it over the tool's set at both ends of the rail: every one of the 271 corners converges at each, and the block keeps at least 67.87 mV on either rail, in MR of the distributor at ff_bcs_wcs_3v0_125, whose drain the cascode bias sets whatever the consumers' node (`make margins` in the CI run at 9571229). The core alone kept at least 105.69 mV, in M4 at ss_bcs_bcs_3v0_125 (`make margins` at 6fc4cc5). `doc/reports/margins.md` holds the core's table and the hand check, and `doc/reports/top_margins_1v08.md` and `top_margins_1v32.md` the tables of bgr_top from `make margins` at 78ec4ae.
 
 ## Stability
 
@@ -347,7 +347,7 @@ The command ends with `name = number` figures. With -cc the first is `cc_um`, th
 
 The signoff bench `stability` runs the same command on `$SIGNOFF_NETLIST` at each signoff corner, and `signoff sim signoff/bgr.toml stability --schematic` runs it on the schematic. The specification has no row on the phase margin or the step, so `signoff run` leaves the bench out, and it gates nothing. `doc/reports/stability.md` holds the tables for each CC candidate and the hand check of the unity-gain frequency. To size CC from another tool, call `::gangmargin::sizeCompensation topology netlistPath runs sides outDir jobs ?guard? ?minimum?`, which returns the loop-gain rows and the choice.
 
-The distributor's loop runs through the amplifier, the follower MF and RSET, and `gangmargin stability -topology design/bias_dist.topology.tcl` breaks it at OUT, the gate of MF, and watches VS. CD may sit from the loop net to either rail; CD runs to VSS. The hand estimate of a loop that is not a bandgap is gm of the input on the loop net times the follower's gain gm / (gm + gmb + gds + 1/R), over 2 pi times the capacitance on the net. The follower's gain is 0.77 at tt, most of the loss from body effect (gmb is 0.21 of gm). The poles of VS and of the load mirror bend the curve before it crosses, so test `dist-loop-tt` holds the estimate, 12.85 MHz at tt, to the part of the simulated curve that falls at one pole (13.74 MHz, |T| f a decade below the crossing), while the crossing itself is 10.90 MHz with 57.07 degrees. With CD of 12 um the worst phase margin over the signoff corners is 54.05 degrees at ff_cold, and a 100 nA step into OUT moves VS by 3.61 mV at tt, the step over gm of MI2 (27.6 uS), and settles within 0.13 us (`make stability` at @COMMIT@, the distributor's run in `build/runs/stability-dist`).
+The distributor's loop runs through the amplifier, the follower MF and RSET, and `gangmargin stability -topology design/bias_dist.topology.tcl` breaks it at OUT, the gate of MF, and watches VS. CD may sit from the loop net to either rail; CD runs to VSS. The hand estimate of a loop that is not a bandgap is gm of the input on the loop net times the follower's gain gm / (gm + gmb + gds + 1/R), over 2 pi times the capacitance on the net. The follower's gain is 0.77 at tt, most of the loss from body effect (gmb is 0.21 of gm). The poles of VS and of the load mirror bend the curve before it crosses, so test `dist-loop-tt` holds the estimate, 12.85 MHz at tt, to the part of the simulated curve that falls at one pole (13.74 MHz, |T| f a decade below the crossing), while the crossing itself is 10.90 MHz with 57.07 degrees. With CD of 12 um the worst phase margin over the signoff corners is 54.05 degrees at ff_cold, and a 100 nA step into OUT moves VS by 3.61 mV at tt, the step over gm of MI2 (27.6 uS), and settles within 0.13 us (`gangmargin stability -topology design/bias_dist.topology.tcl -cc "8 10 12 14 16 18 22 26 30"`, the distributor's half of `make stability`, at 78ec4ae, in `doc/reports/dist_stability.md`).
 
 ## Tests
 

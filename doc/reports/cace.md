@@ -1,9 +1,9 @@
-# CACE datasheet of bgr_core
+# CACE datasheet of bgr_top
 
-CACE ran the datasheet `cace/bgr_core.yaml` on the schematic of bgr_core at the signoff corners (tt, ss_cold, ss_hot, ff_cold, ff_hot, ss_hot_bcs). The run was `make cace` at commit b027f09, with CACE 2.13.0 from PyPI.
-CACE took 37 s of wall time, and `signoff sim signoff/bgr.toml op tc psrr startup --schematic` took 35 s on the same corners, on 8 cores.
+CACE ran the datasheet `cace/bgr_top.yaml` on the schematic of bgr_top at the signoff corners (tt, ss_cold, ss_hot, ff_cold, ff_hot, ss_hot_bcs). The run was `make cace` at commit f17cb31, with CACE 2.13.0 from PyPI.
+CACE took 145 s of wall time, and `signoff sim signoff/bgr.toml op tc psrr startup dist --schematic` took 122 s on the same corners, on 6 cores.
 
-Each figure below is the one that CACE judged, in the unit of its row. A row with samples gives the statistic over its samples at its corner, rounded as CACE's own summary rounds it.
+Each figure below is the one that CACE judged, in the unit of its row, with the least and greatest where a run gives several. A row with a statistic gives it over its samples at its corner, rounded as CACE's own summary rounds it, and a row with samples but no statistic gives the least and greatest of every sample.
 
 ## Figures
 
@@ -11,12 +11,15 @@ Each figure below is the one that CACE judged, in the unit of its row. A row wit
 |---|---|---|---|---|---|---|---|---|---|---|
 | vref | 1.15 to 1.25 | V |  | 1.18488 |  |  |  |  |  | Pass |
 | tc | at most 40 | ppm/C |  | 9.05 | 21.67 | 21.67 | 18.6 | 18.6 | 18.94 | Pass |
-| psrr_10k | at most -60 | dB |  | -92.113 | -74.8863 | -68.7501 | -68.4119 | -65.1968 | -66.6746 | Pass |
-| idd | at most 80 | uA |  | 28.5875 | 20.1191 | 33.7192 | 25.678 | 41.7408 | 40.8756 | Pass |
-| startup | at most 50 | us | tramp=1u | 1.309 | 1.329 | 1.046 | 1.313 | 1.079 | 1.107 | Pass |
+| psrr_10k | at most -60 | dB |  | -100.258 | -75.0198 | -68.7775 | -68.4153 | -65.1968 | -66.6841 | Pass |
+| idd | at most 80 | uA |  | 45.7933 | 35.9081 | 49.1959 | 44.8635 | 60.4104 | 59.3953 | Pass |
+| startup | at most 50 | us | tramp=1u | 1.314 | 1.353 | 1.069 | 1.329 | 1.087 | 1.058 | Pass |
 | startup | at most 50 | us | tramp=1m | 0 | 0 | 0 | 0 | 0 | 0 | Pass |
+| iout | 8 to 12 | uA | vdd12=1.08 | 9.97265 | 9.17461 | 8.97633 | 11.1029 | 10.8066 | 10.7758 | Pass |
+| iout | 8 to 12 | uA | vdd12=1.32 | 9.97361 | 9.17589 | 8.97697 | 11.1044 | 10.8073 | 10.7766 | Pass |
+| iout_mc | 8 to 12 | uA | 320 values of 40 samples | 9.71536 to 10.2307 |  |  |  |  |  | Pass |
 | sigma_vref (stretch) | at most 0.006 | V | sigma of 40 | 0.008603 |  |  |  |  |  | Fail |
-| psrr_1m (stretch) | at most -30 | dB |  | -31.5486 | -31.4296 | -31.2443 | -32.0193 | -31.7515 | -32.2218 | Pass |
+| psrr_1m (stretch) | at most -30 | dB |  | -31.0158 | -30.8175 | -30.6486 | -31.5342 | -31.2833 | -31.7003 | Pass |
 
 ## Against signoff
 
@@ -31,36 +34,58 @@ The same schematic at the same corners, with the tolerances of the bench descrip
 | tc | ff_cold | 18.6 | 18.6 | 0 | 0.5 | agrees |
 | tc | ff_hot | 18.6 | 18.6 | 0 | 0.5 | agrees |
 | tc | ss_hot_bcs | 18.94 | 18.94 | 0 | 0.5 | agrees |
-| psrr_10k | tt | -92.113 | -92.113 | -4e-5 | 0.5 | agrees |
-| psrr_10k | ss_cold | -74.8863 | -74.8863 | 1e-5 | 0.5 | agrees |
-| psrr_10k | ss_hot | -68.7501 | -68.7501 | -4e-5 | 0.5 | agrees |
-| psrr_10k | ff_cold | -68.4119 | -68.4119 | -4e-5 | 0.5 | agrees |
-| psrr_10k | ff_hot | -65.1968 | -65.1968 | 3e-5 | 0.5 | agrees |
-| psrr_10k | ss_hot_bcs | -66.6746 | -66.6746 | 4e-5 | 0.5 | agrees |
-| startup | tt tramp=1u | 1.309 | 1.309 | 0 | 0.06545 | agrees |
+| psrr_10k | tt | -100.258 | -100.258 | -0.0001 | 0.5 | agrees |
+| psrr_10k | ss_cold | -75.0198 | -75.0198 | -4e-5 | 0.5 | agrees |
+| psrr_10k | ss_hot | -68.7775 | -68.7775 | -4e-5 | 0.5 | agrees |
+| psrr_10k | ff_cold | -68.4153 | -68.4153 | 1e-5 | 0.5 | agrees |
+| psrr_10k | ff_hot | -65.1968 | -65.1968 | 2e-5 | 0.5 | agrees |
+| psrr_10k | ss_hot_bcs | -66.6841 | -66.6841 | -1e-5 | 0.5 | agrees |
+| startup | tt tramp=1u | 1.314 | 1.314 | 0 | 0.0657 | agrees |
 | startup | tt tramp=1m | 0 | 0 | 0 | 0.01 | agrees |
-| startup | ss_cold tramp=1u | 1.329 | 1.329 | 0 | 0.06645 | agrees |
+| startup | ss_cold tramp=1u | 1.353 | 1.353 | 0 | 0.06765 | agrees |
 | startup | ss_cold tramp=1m | 0 | 0 | 0 | 0.01 | agrees |
-| startup | ss_hot tramp=1u | 1.046 | 1.046 | 0 | 0.0523 | agrees |
+| startup | ss_hot tramp=1u | 1.069 | 1.069 | 0 | 0.05345 | agrees |
 | startup | ss_hot tramp=1m | 0 | 0 | 0 | 0.01 | agrees |
-| startup | ff_cold tramp=1u | 1.313 | 1.313 | 0 | 0.06565 | agrees |
+| startup | ff_cold tramp=1u | 1.329 | 1.329 | 0 | 0.06645 | agrees |
 | startup | ff_cold tramp=1m | 0 | 0 | 0 | 0.01 | agrees |
-| startup | ff_hot tramp=1u | 1.079 | 1.079 | 0 | 0.05395 | agrees |
+| startup | ff_hot tramp=1u | 1.087 | 1.087 | 0 | 0.05435 | agrees |
 | startup | ff_hot tramp=1m | 0 | 0 | 0 | 0.01 | agrees |
-| startup | ss_hot_bcs tramp=1u | 1.107 | 1.107 | 0 | 0.05535 | agrees |
+| startup | ss_hot_bcs tramp=1u | 1.058 | 1.058 | 0 | 0.0529 | agrees |
 | startup | ss_hot_bcs tramp=1m | 0 | 0 | 0 | 0.01 | agrees |
-| psrr_1m | tt | -31.5486 | -31.5486 | -4e-5 | 0.5 | agrees |
-| psrr_1m | ss_cold | -31.4296 | -31.4296 | 1e-5 | 0.5 | agrees |
-| psrr_1m | ss_hot | -31.2443 | -31.2443 | -2e-5 | 0.5 | agrees |
-| psrr_1m | ff_cold | -32.0193 | -32.0193 | -4e-5 | 0.5 | agrees |
-| psrr_1m | ff_hot | -31.7515 | -31.7515 | 1e-5 | 0.5 | agrees |
-| psrr_1m | ss_hot_bcs | -32.2218 | -32.2218 | 0 | 0.5 | agrees |
+| psrr_1m | tt | -31.0158 | -31.0158 | 3e-5 | 0.5 | agrees |
+| psrr_1m | ss_cold | -30.8175 | -30.8175 | -3e-5 | 0.5 | agrees |
+| psrr_1m | ss_hot | -30.6486 | -30.6486 | 1e-5 | 0.5 | agrees |
+| psrr_1m | ff_cold | -31.5342 | -31.5342 | -3e-5 | 0.5 | agrees |
+| psrr_1m | ff_hot | -31.2833 | -31.2833 | -4e-5 | 0.5 | agrees |
+| psrr_1m | ss_hot_bcs | -31.7003 | -31.7003 | -1e-5 | 0.5 | agrees |
+| iout | tt vdd12=1.08, least | 9.97265 | 9.97265 | 0 | 0.01 | agrees |
+| iout | tt vdd12=1.08, greatest | 9.97265 | 9.97265 | 0 | 0.01 | agrees |
+| iout | tt vdd12=1.32, least | 9.97361 | 9.97361 | 0 | 0.01 | agrees |
+| iout | tt vdd12=1.32, greatest | 9.97361 | 9.97361 | 0 | 0.01 | agrees |
+| iout | ss_cold vdd12=1.08, least | 9.17461 | 9.17461 | 0 | 0.01 | agrees |
+| iout | ss_cold vdd12=1.08, greatest | 9.17461 | 9.17461 | 0 | 0.01 | agrees |
+| iout | ss_cold vdd12=1.32, least | 9.17589 | 9.17589 | 0 | 0.01 | agrees |
+| iout | ss_cold vdd12=1.32, greatest | 9.17589 | 9.17589 | 0 | 0.01 | agrees |
+| iout | ss_hot vdd12=1.08, least | 8.97633 | 8.97633 | -1.77636e-15 | 0.01 | agrees |
+| iout | ss_hot vdd12=1.08, greatest | 8.97633 | 8.97633 | -1.77636e-15 | 0.01 | agrees |
+| iout | ss_hot vdd12=1.32, least | 8.97697 | 8.97697 | 1.77636e-15 | 0.01 | agrees |
+| iout | ss_hot vdd12=1.32, greatest | 8.97697 | 8.97697 | 1.77636e-15 | 0.01 | agrees |
+| iout | ff_cold vdd12=1.08, least | 11.1029 | 11.1029 | 0 | 0.01 | agrees |
+| iout | ff_cold vdd12=1.08, greatest | 11.1029 | 11.1029 | 0 | 0.01 | agrees |
+| iout | ff_cold vdd12=1.32, least | 11.1044 | 11.1044 | 0 | 0.01 | agrees |
+| iout | ff_cold vdd12=1.32, greatest | 11.1044 | 11.1044 | 0 | 0.01 | agrees |
+| iout | ff_hot vdd12=1.08, least | 10.8066 | 10.8066 | 0 | 0.01 | agrees |
+| iout | ff_hot vdd12=1.08, greatest | 10.8066 | 10.8066 | 0 | 0.01 | agrees |
+| iout | ff_hot vdd12=1.32, least | 10.8073 | 10.8073 | 1.77636e-15 | 0.01 | agrees |
+| iout | ff_hot vdd12=1.32, greatest | 10.8073 | 10.8073 | 1.77636e-15 | 0.01 | agrees |
+| iout | ss_hot_bcs vdd12=1.08, least | 10.7758 | 10.7758 | 0 | 0.01 | agrees |
+| iout | ss_hot_bcs vdd12=1.08, greatest | 10.7758 | 10.7758 | 0 | 0.01 | agrees |
+| iout | ss_hot_bcs vdd12=1.32, least | 10.7766 | 10.7766 | 0 | 0.01 | agrees |
+| iout | ss_hot_bcs vdd12=1.32, greatest | 10.7766 | 10.7766 | 0 | 0.01 | agrees |
 
 ## Rows outside CACE
 
 | Row | Figure | Limit | Unit | Reason |
 |---|---|---|---|---|
-| margin | margin.min_margin_mv | at least 50 | mV | Not a CACE testbench, but the op-point reader's own command, gangmargin margins, which reads every device of the core at each corner |
-| iout | dist.iout_ua | 8 to 12 | uA | No CACE testbench yet, because bias_dist has no schematic, so the dist bench is not built |
-| iout_mc | dist.iout_ua | 8 to 12 | uA | No CACE testbench yet, because bias_dist has no schematic, so the dist bench is not built |
+| margin | margin.min_margin_mv | at least 50 | mV | Not a CACE testbench, but the op-point reader's own command, gangmargin margins, which reads every device of its cell at each corner |
 | area | bgr_top.area_um2 | at most 40000 | um2 | Not a CACE testbench, but a layout figure of bgr_top, which signoff measures from its layout |

@@ -1,6 +1,6 @@
 # Sizing of bgr_core
 
-Written by gangmargin size from design/bgr.spec.tcl. Run: gangmargin size at 5f1a231, 271 corners matching '*', 919 ngspice runs (271 device sweeps, 1 resistor mismatch run, 45 temperature sweeps, 60 loop-gain and closed-loop runs, 271 op runs of the sized core, 271 area-scaling runs), 8 at a time on 8 cores, 362.0 s of wall time.
+Written by gangmargin size from design/bgr.spec.tcl. Run: gangmargin size at f17cb31, 271 corners matching '*', 919 ngspice runs (271 device sweeps, 1 resistor mismatch run, 45 temperature sweeps, 60 loop-gain and closed-loop runs, 271 op runs of the sized bgr_core, 271 area-scaling runs), 6 at a time on 6 cores, 304.1 s of wall time.
 
 ## Device models at tt_typ_typ_3v3_27
 
@@ -24,27 +24,27 @@ R1 takes 4 units for the branch current. RC takes the least unit count whose lea
 | 8 | M14 IC 100 | -114.9 | amplifier_a TAIL-VSS | ss_bcs_bcs_3v0_125 |
 | 8 | M14 IC 150 | -114.9 | amplifier_a TAIL-VSS | ss_bcs_bcs_3v0_125 |
 | 8 | M14 IC 200 | -114.9 | amplifier_a TAIL-VSS | ss_bcs_bcs_3v0_125 |
-| 8 | M14 IC 300 | -261.0 | cascode_bias VDD-VSS | ss_wcs_bcs_3v0_125 |
-| 8 | M14 IC 400 | -678.9 | cascode_bias VDD-VSS | ss_wcs_bcs_3v0_125 |
-| 8 | M14 IC 600 | -1380.1 | cascode_bias VDD-VSS | ss_wcs_bcs_3v0_125 |
+| 8 | M14 IC 300 | -261.0 | cascode_bias PC-VSS | ss_wcs_bcs_3v0_125 |
+| 8 | M14 IC 400 | -678.9 | cascode_bias PC-VSS | ss_wcs_bcs_3v0_125 |
+| 8 | M14 IC 600 | -1380.1 | cascode_bias PC-VSS | ss_wcs_bcs_3v0_125 |
 | 10 | M14 IC 100 | -59.6 | amplifier_a TAIL-VSS | ss_bcs_bcs_3v0_125 |
 | 10 | M14 IC 150 | -59.6 | amplifier_a TAIL-VSS | ss_bcs_bcs_3v0_125 |
 | 10 | M14 IC 200 | -59.6 | amplifier_a TAIL-VSS | ss_bcs_bcs_3v0_125 |
-| 10 | M14 IC 300 | -261.0 | cascode_bias VDD-VSS | ss_wcs_bcs_3v0_125 |
-| 10 | M14 IC 400 | -678.9 | cascode_bias VDD-VSS | ss_wcs_bcs_3v0_125 |
-| 10 | M14 IC 600 | -1380.1 | cascode_bias VDD-VSS | ss_wcs_bcs_3v0_125 |
+| 10 | M14 IC 300 | -261.0 | cascode_bias PC-VSS | ss_wcs_bcs_3v0_125 |
+| 10 | M14 IC 400 | -678.9 | cascode_bias PC-VSS | ss_wcs_bcs_3v0_125 |
+| 10 | M14 IC 600 | -1380.1 | cascode_bias PC-VSS | ss_wcs_bcs_3v0_125 |
 | 12 | M14 IC 100 | -3.8 | amplifier_a TAIL-VSS | ss_bcs_bcs_3v0_125 |
 | 12 | M14 IC 150 | -3.8 | amplifier_a TAIL-VSS | ss_bcs_bcs_3v0_125 |
 | 12 | M14 IC 200 | -3.8 | amplifier_a TAIL-VSS | ss_bcs_bcs_3v0_125 |
-| 12 | M14 IC 300 | -261.0 | cascode_bias VDD-VSS | ss_wcs_bcs_3v0_125 |
-| 12 | M14 IC 400 | -678.9 | cascode_bias VDD-VSS | ss_wcs_bcs_3v0_125 |
-| 12 | M14 IC 600 | -1380.1 | cascode_bias VDD-VSS | ss_wcs_bcs_3v0_125 |
+| 12 | M14 IC 300 | -261.0 | cascode_bias PC-VSS | ss_wcs_bcs_3v0_125 |
+| 12 | M14 IC 400 | -678.9 | cascode_bias PC-VSS | ss_wcs_bcs_3v0_125 |
+| 12 | M14 IC 600 | -1380.1 | cascode_bias PC-VSS | ss_wcs_bcs_3v0_125 |
 | 14 | M14 IC 100 | 26.7 | a VDD-N1 | ff_bcs_wcs_3v0_m40 |
 | 14 | M14 IC 150 | 51.2 | amplifier_a TAIL-VSS | ss_bcs_bcs_3v0_27 |
 | 14 | M14 IC 200 | 51.2 | amplifier_a TAIL-VSS | ss_bcs_bcs_3v0_27 |
-| 14 | M14 IC 300 | -261.0 | cascode_bias VDD-VSS | ss_wcs_bcs_3v0_125 |
-| 14 | M14 IC 400 | -678.9 | cascode_bias VDD-VSS | ss_wcs_bcs_3v0_125 |
-| 14 | M14 IC 600 | -1380.1 | cascode_bias VDD-VSS | ss_wcs_bcs_3v0_125 |
+| 14 | M14 IC 300 | -261.0 | cascode_bias PC-VSS | ss_wcs_bcs_3v0_125 |
+| 14 | M14 IC 400 | -678.9 | cascode_bias PC-VSS | ss_wcs_bcs_3v0_125 |
+| 14 | M14 IC 600 | -1380.1 | cascode_bias PC-VSS | ss_wcs_bcs_3v0_125 |
 
 Chosen: 14 units, M14 IC 200, least hand spare 51.2 mV.
 
@@ -76,7 +76,7 @@ The output at tt_typ_typ_3v3_27 is 1.1849 V in the operating point of the sized 
 
 ## Stacks at every corner
 
-Spare is room less need; a saturated device needs its VDSAT and the margin. Errors are hand against simulated, for each branch's whole need and each node that a follower fixes.
+Spare is room less need; a saturated device needs its VDSAT and the margin. Errors are hand against simulated, for each branch's whole need and each node that a follower or a gate places. Stacks of drops alone, and stacks under a current-driven input, are left out of the least spares.
 
 | Corner | Least spare, simulated (mV) | Stack | Least spare, hand (mV) | Largest need error (%) | Branch | Largest node error (%) | Node |
 |---|---|---|---|---|---|---|---|
@@ -208,7 +208,7 @@ Spare is room less need; a saturated device needs its VDSAT and the margin. Erro
 | ff_typ_wcs_3v6_125 | 159.4 | amplifier_a TAIL-VSS | 163.9 | 3.9 | tail_bias | 1.3 | N3 |
 | ff_bcs_typ_3v0_m40 | 148.8 | amplifier_a TAIL-VSS | 141.1 | 4.7 | amplifier_a | 0.7 | N3 |
 | ff_bcs_typ_3v0_27 | 146.7 | amplifier_a TAIL-VSS | 142.5 | 3.0 | amplifier_a | 1.0 | N3 |
-| ff_bcs_typ_3v0_125 | 145.3 | amplifier_a TAIL-VSS | 149.5 | 4.2 | tail_bias | 2.5 | N3 |
+| ff_bcs_typ_3v0_125 | 145.3 | amplifier_a TAIL-VSS | 149.5 | 4.2 | tail_bias | 2.6 | N3 |
 | ff_bcs_typ_3v6_m40 | 149.0 | amplifier_a TAIL-VSS | 141.1 | 4.7 | amplifier_a | 0.4 | N3 |
 | ff_bcs_typ_3v6_27 | 146.9 | amplifier_a TAIL-VSS | 142.5 | 3.0 | amplifier_a | 0.6 | N3 |
 | ff_bcs_typ_3v6_125 | 145.4 | amplifier_a TAIL-VSS | 149.5 | 4.2 | tail_bias | 1.8 | N3 |
@@ -357,19 +357,25 @@ Spare is room less need; a saturated device needs its VDSAT and the margin. Erro
 | Stack | Devices | Room, hand (V) | Room, simulated (V) | Need, hand (V) | Need, simulated (V) | Spare, hand (mV) | Spare, simulated (mV) |
 |---|---|---|---|---|---|---|---|
 | a VDD-N1 | M1 | 0.7057 | 0.6821 | 0.3708 | 0.3577 | 334.8 | 324.3 |
-| a N1-VSS | M1C, Q1, RC | 2.5943 | 2.6179 | 1.2618 | 1.2604 | 1332.5 | 1357.6 |
+| a N1-A | M1C | 1.5659 | 1.5912 | 0.2334 | 0.2336 | 1332.5 | 1357.5 |
+| a A-VSS | Q1, RC | 1.0285 | 1.0268 | 1.0285 | 1.0268 | 0.0 | 0.0 |
 | b VDD-N2 | M2 | 0.7057 | 0.6821 | 0.3708 | 0.3577 | 334.8 | 324.3 |
-| b N2-VSS | M2C, R1, Q2, RC | 2.5943 | 2.6179 | 1.2618 | 1.2603 | 1332.5 | 1357.7 |
+| b N2-B | M2C | 1.5659 | 1.5913 | 0.2334 | 0.2336 | 1332.5 | 1357.7 |
+| b B-VSS | R1, Q2, RC | 1.0285 | 1.0267 | 1.0285 | 1.0267 | 0.0 | 0.0 |
 | output VDD-N3 | M3 | 0.7057 | 0.6820 | 0.3708 | 0.3577 | 334.8 | 324.3 |
 | output N3-VSS | M3C, R2, Q3 | 2.5943 | 2.6180 | 1.4197 | 1.4185 | 1174.6 | 1199.5 |
 | multiplier VDD-N3 | M3 | 0.7057 | 0.6820 | 0.3708 | 0.3577 | 334.8 | 324.3 |
 | multiplier N3-VSS | M3C, R2, R3A, R3B | 2.5943 | 2.6180 | 1.4197 | 1.4185 | 1174.6 | 1199.5 |
-| tail_bias VDD-VSS | M12, M13 | 3.3000 | 3.3000 | 1.0612 | 1.0542 | 2238.8 | 2245.8 |
-| amplifier_a VDD-TAIL | M8, M5 | 2.9758 | 2.9770 | 0.4781 | 0.4627 | 2497.7 | 2514.3 |
+| tail_bias VDD-NB | M12 | 2.6096 | 2.6035 | 0.3708 | 0.3577 | 2238.8 | 2245.8 |
+| tail_bias NB-VSS | M13 | 0.6904 | 0.6965 | 0.6904 | 0.6965 | 0.0 | 0.0 |
+| amplifier_a VDD-PB | M8 | 1.0939 | 1.1056 | 0.2977 | 0.2836 | 796.2 | 822.0 |
+| amplifier_a PB-TAIL | M5 | 1.8819 | 1.8714 | 0.1805 | 0.1791 | 1701.5 | 1692.3 |
 | amplifier_a TAIL-VSS | M4 | 0.3242 | 0.3230 | 0.2206 | 0.2128 | 103.5 | 110.2 |
-| amplifier_b VDD-TAIL | M7, M6 | 2.9758 | 2.9770 | 1.1397 | 1.1455 | 1836.1 | 1831.5 |
+| amplifier_b VDD-PL | M7 | 0.9593 | 0.9664 | 0.9593 | 0.9664 | 0.0 | -0.0 |
+| amplifier_b PL-TAIL | M6 | 2.0166 | 2.0106 | 0.1805 | 0.1791 | 1836.1 | 1831.5 |
 | amplifier_b TAIL-VSS | M4 | 0.3242 | 0.3230 | 0.2206 | 0.2128 | 103.5 | 110.2 |
-| cascode_bias VDD-VSS | M14, M15 | 3.3000 | 3.3000 | 2.0681 | 2.0303 | 1231.9 | 1269.7 |
+| cascode_bias VDD-PC | M14 | 1.8475 | 1.8172 | 1.8475 | 1.8172 | 0.0 | 0.0 |
+| cascode_bias PC-VSS | M15 | 1.4525 | 1.4828 | 0.2206 | 0.2131 | 1231.9 | 1269.7 |
 
 ## Current density of the matched groups
 
@@ -379,7 +385,7 @@ Density is the simulated id over the drawn W/L. The spread is the largest over t
 |---|---|---|---|---|
 | mirror | 0.61 | ff_bcs_wcs_3v6_m40 | M12 | M3 |
 | load | 0.07 | ff_bcs_bcs_3v0_125 | M8 | M7 |
-| cascode | 0.00 | ff_bcs_bcs_3v0_125 | M1C | M3C |
+| cascode | 0.00 | ss_wcs_bcs_3v0_125 | M1C | M3C |
 | pair | 0.10 | sf_bcs_wcs_3v6_125 | M5 | M6 |
 | tail | 2.76 | ss_bcs_bcs_3v0_m40 | M13 | M4 |
 
@@ -400,7 +406,7 @@ Each matched device, diode-connected at its simulated current and source bias, a
 | M3C | 6.27 | ff_typ_bcs_3v0_m40 |
 | M5 | 4.80 | ff_bcs_bcs_3v0_125 |
 | M6 | 4.80 | ff_bcs_bcs_3v0_125 |
-| M13 | 9.16 | ff_typ_wcs_3v0_125 |
+| M13 | 9.16 | ff_bcs_wcs_3v0_125 |
 | M4 | 9.16 | ff_bcs_wcs_3v0_125 |
 
 ## Misses

@@ -1,6 +1,6 @@
 # Sizing study of bgr_core
 
-Written by gangmargin size from design/bgr.spec.tcl. Run: gangmargin size at 5f1a231, 271 corners matching '*', 919 ngspice runs (271 device sweeps, 1 resistor mismatch run, 45 temperature sweeps, 60 loop-gain and closed-loop runs, 271 op runs of the sized core, 271 area-scaling runs), 8 at a time on 8 cores, 362.0 s of wall time.
+Written by gangmargin size from design/bgr.spec.tcl. Run: gangmargin size at f17cb31, 271 corners matching '*', 919 ngspice runs (271 device sweeps, 1 resistor mismatch run, 45 temperature sweeps, 60 loop-gain and closed-loop runs, 271 op runs of the sized bgr_core, 271 area-scaling runs), 6 at a time on 6 cores, 304.1 s of wall time.
 
 The sized core carries 12 : 96 : 12 HBT units and the common lift RC of 14 units, with R2, R3A and R3B fitted for the least worst box TC. At tt_typ_typ_3v3_27 VREF is 1.1849 V.
 
