@@ -52,7 +52,6 @@ proc ::gangmargin::symbolPins {path} {
 
 # Read and check a bench description
 proc ::gangmargin::readBenches {path} {
-    variable postKinds
     set data [needDict [readDictFile $path] $path]
     refuseUnknown $data $path {cell description pins consumer benches elsewhere tolerances}
     foreach key {cell description} {
@@ -91,72 +90,7 @@ proc ::gangmargin::readBenches {path} {
         error "$path: key 'benches' is empty"
     }
     dict for {name bench} $benches {
-        set bench [needDict $benches $path $name]
-        refuseUnknown $bench $path {title parameters sources netlist control figures} benches $name
-        foreach key {title sources control figures} {
-            if {[string trim [need $bench $path $key]] eq ""} {
-                error "$path: key 'benches.$name.$key' is empty"
-            }
-        }
-        if {![dict exists $bench parameters]} {
-            dict set bench parameters {}
-        }
-        if {![dict exists $bench netlist]} {
-            dict set bench netlist {}
-        }
-        foreach parameter [dict get $bench parameters] {
-            if {![regexp {^[A-Za-z_]\w*$} $parameter] || $parameter in [list vdd seed {*}$railParameters]} {
-                error "$path: key 'benches.$name.parameters' holds '$parameter', which is not a free parameter name"
-            }
-        }
-        dict set bench parameters [list {*}[dict get $bench parameters] {*}$railParameters]
-
-        # Check the sources: two nets, a value and an optional comment
-        dict for {source entry} [needDict $bench $path sources] {
-            if {![regexp {^[Vv]\w+$} $source] || [llength $entry] ni {3 4}} {
-                error "$path: key 'benches.$name.sources.$source' must name a voltage source and hold two nets, a value and an optional comment"
-            }
-        }
-
-        # Check the figures against the control lines
-        set control [blockLines [dict get $bench control]]
-        dict for {figure how} [needDict $bench $path figures] {
-            if {![regexp {^[a-z][a-z0-9_]*$} $figure]} {
-                error "$path: key 'benches.$name.figures.$figure' is not a figure name of lower-case letters, digits and _"
-            }
-            switch -- [lindex $how 0] {
-                print {
-                    if {[llength $how] < 2} {
-                        error "$path: key 'benches.$name.figures.$figure' must be 'print VECTOR ?VECTOR ...?'"
-                    }
-                }
-                meas {
-                    if {[llength $how] != 1} {
-                        error "$path: key 'benches.$name.figures.$figure' must be 'meas' alone"
-                    }
-                    if {![llength [lsearch -all -regexp $control "^meas\\s+\\S+\\s+$figure\\s"]]} {
-                        error "$path: key 'benches.$name.figures.$figure' is a meas figure, but no meas line in benches.$name.control makes it"
-                    }
-                }
-                post {
-                    if {[llength $how] != 2 || [lindex $how 1] ni $postKinds} {
-                        error "$path: key 'benches.$name.figures.$figure' must be 'post KIND', KIND one of $postKinds"
-                    }
-                }
-                default {
-                    error "$path: key 'benches.$name.figures.$figure' holds '$how', which is not print, meas or post"
-                }
-            }
-        }
-
-        # Refuse a figure of several values beside another printed figure, because CACE reads its data file by columns
-        set printed [printedFigures $bench]
-        foreach figure $printed {
-            if {[llength [figureVectors $bench $figure]] > 1 && [llength $printed] > 1} {
-                error "$path: key 'benches.$name.figures.$figure' prints several vectors, so it must be the only printed figure of benches.$name, not one of [join $printed {, }]"
-            }
-        }
-        dict set benches $name $bench
+        dict set benches $name [checkBench $benches $path $name $railParameters]
     }
     dict set data benches $benches
 
@@ -228,6 +162,78 @@ proc ::gangmargin::figureVectors {bench figure} {
         return [lrange $how 1 end]
     }
     return [list $figure]
+}
+
+# Check one bench of a description: its keys, parameters, sources and figures; returns the bench with its
+# parameters, the rail's among them, and its netlist lines filled in
+proc ::gangmargin::checkBench {benches path name railParameters} {
+    variable postKinds
+    set bench [needDict $benches $path $name]
+    refuseUnknown $bench $path {title parameters sources netlist control figures} benches $name
+    foreach key {title sources control figures} {
+        if {[string trim [need $bench $path $key]] eq ""} {
+            error "$path: key 'benches.$name.$key' is empty"
+        }
+    }
+    if {![dict exists $bench parameters]} {
+        dict set bench parameters {}
+    }
+    if {![dict exists $bench netlist]} {
+        dict set bench netlist {}
+    }
+    foreach parameter [dict get $bench parameters] {
+        if {![regexp {^[A-Za-z_]\w*$} $parameter] || $parameter in [list vdd seed {*}$railParameters]} {
+            error "$path: key 'benches.$name.parameters' holds '$parameter', which is not a free parameter name"
+        }
+    }
+    dict set bench parameters [list {*}[dict get $bench parameters] {*}$railParameters]
+
+    # Check the sources: two nets, a value and an optional comment
+    dict for {source entry} [needDict $bench $path sources] {
+        if {![regexp {^[Vv]\w+$} $source] || [llength $entry] ni {3 4}} {
+            error "$path: key 'benches.$name.sources.$source' must name a voltage source and hold two nets, a value and an optional comment"
+        }
+    }
+
+    # Check the figures against the control lines
+    set control [blockLines [dict get $bench control]]
+    dict for {figure how} [needDict $bench $path figures] {
+        if {![regexp {^[a-z][a-z0-9_]*$} $figure]} {
+            error "$path: key 'benches.$name.figures.$figure' is not a figure name of lower-case letters, digits and _"
+        }
+        switch -- [lindex $how 0] {
+            print {
+                if {[llength $how] < 2} {
+                    error "$path: key 'benches.$name.figures.$figure' must be 'print VECTOR ?VECTOR ...?'"
+                }
+            }
+            meas {
+                if {[llength $how] != 1} {
+                    error "$path: key 'benches.$name.figures.$figure' must be 'meas' alone"
+                }
+                if {![llength [lsearch -all -regexp $control "^meas\\s+\\S+\\s+$figure\\s"]]} {
+                    error "$path: key 'benches.$name.figures.$figure' is a meas figure, but no meas line in benches.$name.control makes it"
+                }
+            }
+            post {
+                if {[llength $how] != 2 || [lindex $how 1] ni $postKinds} {
+                    error "$path: key 'benches.$name.figures.$figure' must be 'post KIND', KIND one of $postKinds"
+                }
+            }
+            default {
+                error "$path: key 'benches.$name.figures.$figure' holds '$how', which is not print, meas or post"
+            }
+        }
+    }
+
+    # Refuse a figure of several values beside another printed figure, because CACE reads its data file by columns
+    set printed [printedFigures $bench]
+    foreach figure $printed {
+        if {[llength [figureVectors $bench $figure]] > 1 && [llength $printed] > 1} {
+            error "$path: key 'benches.$name.figures.$figure' prints several vectors, so it must be the only printed figure of benches.$name, not one of [join $printed {, }]"
+        }
+    }
+    return $bench
 }
 
 # Check one tolerance: {absolute X} or {relative X floor Y}
