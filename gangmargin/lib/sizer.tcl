@@ -828,6 +828,15 @@ proc ::gangmargin::writeJobSizes {job} {
     return $job
 }
 
+# Corners of the tool's set that a key of the specification names, each of which the set must hold
+proc ::gangmargin::namedCorners {settings names key} {
+    set corners [matchCorners [dict get $settings corners] $names]
+    if {[llength $corners] != [llength $names]} {
+        error "$key of [dict get $settings spec] names corners that [dict get $settings corners] does not hold"
+    }
+    return $corners
+}
+
 # Fit the output resistors on the unit-drawn schematic, and sweep the nine HBT and resistor pairs
 proc ::gangmargin::fitOutputResistors {job} {
     dict with job {}
@@ -840,10 +849,7 @@ proc ::gangmargin::fitOutputResistors {job} {
     set jobs [dict get $settings jobs]
     set out [dict get $settings out]
     set unit [dict get $spec resistors unit]
-    set tcCorners [matchCorners [dict get $settings corners] [dict get $fitSpec corners]]
-    if {[llength $tcCorners] != [llength [dict get $fitSpec corners]]} {
-        error "tc_fit.corners of [dict get $settings spec] names corners that [dict get $settings corners] does not hold"
-    }
+    set tcCorners [namedCorners $settings [dict get $fitSpec corners] tc_fit.corners]
     puts "gangmargin: zero-TC fit over [llength $tcCorners] corners"
     set fitSettings [dict create reference [dict get $spec sizing_corner] target [dict get $spec vref] \
         window [dict get $fitSpec window] r2_span [dict get $fitSpec r2_span] \
@@ -863,7 +869,6 @@ proc ::gangmargin::fitOutputResistors {job} {
         [crossingCorners $sizing_corner] [file join $out crossings] $jobs] 0]
     dict set fit crossings [dict get $crossingRun curves]
     dict set job fit $fit
-    dict set job tc_corners $tcCorners
     dict set job runs tc [expr {[dict get $fit runs] + [dict get $crossingRun runs]}]
     dict lappend job findings {*}[dict get $fit misses]
     return $job
@@ -878,10 +883,7 @@ proc ::gangmargin::sizeCompensationCapacitor {job} {
         return $job
     }
     set entry [dict get $spec compensation]
-    set loopCorners [matchCorners [dict get $settings corners] [dict get $entry corners]]
-    if {[llength $loopCorners] != [llength [dict get $entry corners]]} {
-        error "the compensation corners of [dict get $settings spec] name corners that [dict get $settings corners] does not hold"
-    }
+    set loopCorners [namedCorners $settings [dict get $entry corners] compensation.corners]
     puts "gangmargin: loop gain at [llength $loopCorners] corners for [dict get $entry capacitor] sides [dict get $entry sides] um"
     set compensation [measureLoops $topology $netlist [cornerRuns $loopCorners] [dict get $entry sides] \
         [file join [dict get $settings out] loop] [dict get $settings jobs]]

@@ -451,7 +451,7 @@ proc ::gangmargin::handDevices {topology} {
 # difference. The mirror-loaded pair turns that into gm_input gm_mirror R1 v of current into the loop net, whose
 # capacitance is the compensation capacitor and the gates on the net. |T| = 1 where that current equals
 # 2 pi f C v. Through a follower, gm_mirror R1 becomes the follower's gain gm / (gm + gmb + gds + 1/R), with R
-# the load from its source to ground; the body term alone takes a fifth off it.
+# the load from its source to ground, which body effect keeps well under 1.
 proc ::gangmargin::handUnityGain {gmInput gmMirror resistance capacitance} {
     return [expr {$gmInput * $gmMirror * $resistance / (2.0 * acos(-1) * $capacitance)}]
 }

@@ -74,7 +74,7 @@ proc ::gangmargin::isFollower {topology name} {
     return [expr {[dict get $device g] ne [dict get $device d] && [dict get $device s] ni $rails}]
 }
 
-# Whether a net is the gate of a MOS device that carries current, which fixes the net from the device's source
+# Whether a net is the gate of a MOS device other than a switch, whose VGS places the net from its source
 proc ::gangmargin::isGateNet {topology net} {
     dict for {name device} [dict get $topology devices] {
         if {[modelKind [dict get $device model]] eq "mos" && [dict get $device role] ne "switch" && [dict get $device g] eq $net} {
@@ -98,8 +98,8 @@ proc ::gangmargin::branchSegments {topology branch} {
             lappend fixed [lsearch -exact $nets [dict get $topology devices $name s]]
         }
     }
-    foreach net [lrange $nets 1 end-1] index [lrange [lsearch -all $nets *] 1 end-1] {
-        if {[isGateNet $topology $net]} {
+    for {set index 1} {$index < [llength $nets] - 1} {incr index} {
+        if {[isGateNet $topology [lindex $nets $index]]} {
             lappend fixed $index
         }
     }
@@ -241,11 +241,6 @@ proc ::gangmargin::summedBranch {context topology branch} {
     return 1
 }
 
-# Hand voltage of every net that drops from a rail or a follower fix
-proc ::gangmargin::handVoltages {context topology} {
-    return [dict get [handNodes $context $topology] voltages]
-}
-
 # Hand voltage of every net, and how each was placed: rail, drive, drop, follower or gate
 proc ::gangmargin::handNodes {context topology} {
     set supply [portNet $topology supply]
@@ -336,7 +331,7 @@ proc ::gangmargin::handNodes {context topology} {
             if {$drop eq ""} {
                 continue
             }
-            set sign [expr {[dict get $device model] eq "sg13_hv_pmos" ? -1.0 : 1.0}]
+            set sign [mosSign [dict get $device model]]
             dict set voltages [dict get $device g] [expr {[dict get $voltages [dict get $device s]] + $sign * $drop}]
             dict set placed [dict get $device g] gate
             set progress 1
@@ -344,6 +339,11 @@ proc ::gangmargin::handNodes {context topology} {
         }
     }
     return [dict create voltages $voltages placed $placed]
+}
+
+# Sign of a MOS model's gate and source voltages against its bulk: -1 for a PMOS, 1 for an NMOS
+proc ::gangmargin::mosSign {model} {
+    return [expr {[string match -nocase *pmos $model] ? -1.0 : 1.0}]
 }
 
 # Source voltage of a follower in saturation; the body effect is solved by iteration, which
@@ -354,7 +354,7 @@ proc ::gangmargin::followerSource {context topology name voltages} {
     set drive [expr {[dict get $model vt0] + [gateDrive $model [dict get $context device_currents $name] $ratio [dict get $context ut]]}]
     set gate [dict get $voltages [dict get $device g]]
     set bulk [dict get $voltages [dict get $device b]]
-    set sign [expr {[dict get $device model] eq "sg13_hv_pmos" ? -1.0 : 1.0}]
+    set sign [mosSign [dict get $device model]]
     set vsb 0.0
     for {set step 0} {$step < 100} {incr step} {
         set next [expr {max(0.0, $sign * ($gate - $bulk) - $drive - [bodyShift $model $vsb])}]
