@@ -6,7 +6,7 @@ KIT := $(PDK_ROOT)/$(PDK)
 KLAYOUT := KLAYOUT_PATH=$(KIT)/libs.tech/klayout klayout -zz
 
 CELLS := hbt_array res_array bgr_core rset_array bias_dist bgr_top
-LAYOUT_CELLS := hbt_array
+LAYOUT_CELLS := hbt_array res_array
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(LAYOUT_CELLS:%=build/gds/%.gds)
 
@@ -46,6 +46,10 @@ build/gds/hbt_array.gds: layout/hbt_array.py layout/drawing.py build/netlist/hbt
 	@mkdir -p $(@D)
 	$(KLAYOUT) -r $< -rd netlist=build/netlist/hbt_array.spice -rd gds=$@
 
+build/gds/res_array.gds: layout/res_array.py layout/drawing.py build/netlist/res_array.spice
+	@mkdir -p $(@D)
+	$(KLAYOUT) -r $< -rd netlist=build/netlist/res_array.spice -rd gds=$@
+
 # Install missing Debian packages, and stop where an EDA tool of the image is missing
 install:
 	@missing=$$(for package in $(APT_PACKAGES); do dpkg -s $$package >/dev/null 2>&1 || echo $$package; done); \
@@ -60,6 +64,7 @@ install:
 # Run the project's own layout rules
 rules: layouts
 	$(PYTHON_EXE) rules/guard_ring.py build/gds/hbt_array.gds hbt_array
+	$(PYTHON_EXE) rules/res_units.py build/gds/res_array.gds res_array design/sizes.tcl design/bgr.topology.tcl
 
 # Characterise the extracted cells at every signoff corner, and the array's mismatch
 characterise: all

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table carries every finding raised against the plan of the bgr block, in the project's words. The first ten come from the first review of the plan, which was made before any design work. Row 12 is a case from a second reading of the plan, which was run as a study here, and rows 13 to 17 come from a reading of the plan after the lift changed. Rows 18 to 23 were found while the first-cut core and the op-point reader were built, rows 24 to 27 while the equation sizer was built, rows 28 to 31 in the sizing study, and row 32 while the core benches were built, each by the simulation or run that its row names. Rows 33 to 37 are findings 18 to 22 of the plan's review, from a reading of the plan after the sizing study. Rows 38 to 43 were found while bias_dist was sized and bgr_top was built. The column "Covered by" names the test, run or signoff item that holds each fix. Where that does not exist yet, it says so, and the matching row of ``signoff/pending`` keeps it open.
+This table carries every finding raised against the plan of the bgr block, in the project's words. The first ten come from the first review of the plan, which was made before any design work. Row 12 is a case from a second reading of the plan, which was run as a study here, and rows 13 to 17 come from a reading of the plan after the lift changed. Rows 18 to 23 were found while the first-cut core and the op-point reader were built, rows 24 to 27 while the equation sizer was built, rows 28 to 31 in the sizing study, and row 32 while the core benches were built, each by the simulation or run that its row names. Rows 33 to 37 are findings 18 to 22 of the plan's review, from a reading of the plan after the sizing study. Rows 38 to 43 were found while bias_dist was sized and bgr_top was built, and row 44 while res_array was laid out. The column "Covered by" names the test, run or signoff item that holds each fix. Where that does not exist yet, it says so, and the matching row of ``signoff/pending`` keeps it open.
 
 .. list-table::
    :header-rows: 1
@@ -90,7 +90,7 @@ This table carries every finding raised against the plan of the bgr block, in th
      - Each rppd unit adds two heads with a temperature coefficient of their own. R2 as 7 units of 20.7 um is 74.61 kohm against 73.77 kohm as one 145 um segment, and 1 % moves the box TC by about 7.5 ppm/C.
      - high
      - The schematic draws every resistor as the layout's series units, the sizer fits on that schematic, and the tc row is judged on the extracted netlist.
-     - ``res_array`` is written from ``design/sizes.tcl`` as chains of one rppd unit (now w 1 um, l 10.4 um), and the zero-TC fit runs on that netlist (``make size-check``). Tests ``core-resistor-units`` (every resistor of the netlisted core is a chain of the unit), ``core-resistor-units-planted`` (a longer unit is caught), ``res-spice-xschem`` and ``netlist-chains``. The tc bench on the extracted core is not built (``bgr:spec:tc``).
+     - ``res_array`` is written from ``design/sizes.tcl`` as chains of one rppd unit (now w 1 um, l 10.4 um), and the zero-TC fit runs on that netlist (``make size-check``). Tests ``core-resistor-units`` (every resistor of the netlisted core is a chain of the unit), ``core-resistor-units-planted`` (a longer unit is caught), ``res-spice-xschem`` and ``netlist-chains``. The layout draws the same units from the netlist (``layout/res_array.py``), and the rule ``rules/res_units.py`` counts each resistor's units and measures each unit in the GDS against ``design/sizes.tcl`` (``make rules`` in every CI run). Its tests ``res_units-2.2`` to ``res_units-2.5`` fail a unit short, a unit extra, a unit 10.42 um long and a unit 1.02 um wide, ``res_units-2.6`` two chains bridged, ``res_units-3.*`` missing and garbled files, and ``res_units-array`` passes the real cell. The tc bench on the extracted core waits for bgr_core's layout (``bgr:spec:tc``).
    * - 14
      - The worst TC is an HBT x RES crossing outside the signoff set.
      - The IS and sheet corners tilt VREF in proportion to T, multiplied by 1 + R3A/R3B. With an ideal loop and R2 fitted at tt, the signoff pairs give 21.4 to 32.8 ppm/C but hbt_wcs with res_bcs gives 49.3 ppm/C.
@@ -271,3 +271,9 @@ This table carries every finding raised against the plan of the bgr block, in th
      - low
      - The estimate takes the follower's gain gm / (gm + gmb + gds + 1/R), 0.77 at tt, which gives 12.85 MHz.
      - Test ``dist-loop-tt``.
+   * - 44
+     - Wiring adds unequal shares to the resistors of the laid-out array.
+     - Extracted by Magic with wire resistance, R1 is 1.08 % above its schematic value at tt, RC 0.97 %, R2 0.65 %, R3A 0.69 % and R3B 0.21 %, so R2/R1 falls 0.43 % and R3A/R3B rises 0.48 %. Vias of 9 ohm each and the Metal3 trunks to the port labels add 154.8 ohm to R1's four units, 38.7 ohm a unit against 14.7 ohm for R3B.
+     - medium
+     - The trunks are drawn 0.6 um wide, and each resistor's share is measured and reported. By the plan's 7.5 ppm/C for each percent of R2, the shift is about 3 ppm/C of box TC and -1.7 mV of VREF, which the tc and vref rows judge on the extracted core.
+     - Tests ``res_layout-r1-extracted`` (R1 against its units by hand) and ``res_layout-wiring`` (every resistor above its schematic value by less than 3 %), and ``doc/reports/res_array.md``. The rows on the extracted core wait for bgr_core's layout (``bgr:spec:tc``, ``bgr:spec:vref``).

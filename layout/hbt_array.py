@@ -9,7 +9,7 @@ import pya
 
 # Find the shared drawing helpers beside this generator
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from drawing import Drawing
+from drawing import Drawing, draw_ring
 
 # Grid and wiring dimensions in um
 PITCH_X = 7.1
@@ -357,7 +357,7 @@ def build(netlist, gds_path):
         draw.square("Via2", x, y, VIA)
 
     # Substrate ring, tied to VSS where its tracks cross it
-    draw_ring(draw, ring_left, ring_bottom, ring_right, ring_top)
+    draw_ring(draw, ring_left, ring_bottom, ring_right, ring_top, RING, PSD_OVERHANG)
     for (row, name), y in tracks.items():
         if name == "VSS":
             draw.square("Via1", ring_left + RING / 2, y, VIA)
@@ -379,26 +379,6 @@ def ring_box(rows, columns):
 
 def spine_positions(ring_left):
     return {name: ring_left - SPINE_GAP - SPINE / 2 - position * SPINE_PITCH for position, name in enumerate(PORTS)}
-
-
-def draw_ring(draw, left, bottom, right, top):
-    inner = (left + RING, bottom + RING, right - RING, top - RING)
-    for layer, grow in (("Activ", 0.0), ("pSD", PSD_OVERHANG), ("Metal1", 0.0)):
-        region = pya.Region(pya.Box(pya.DBox(left - grow, bottom - grow, right + grow, top + grow).to_itype(0.001)))
-        region -= pya.Region(pya.Box(pya.DBox(inner[0] + grow, inner[1] + grow, inner[2] - grow, inner[3] - grow).to_itype(0.001)))
-        draw.cell.shapes(draw.index[layer]).insert(region)
-
-    # Contacts along the centre line of each side
-    centre = RING / 2
-    pitch = 0.4
-    for x0, x1, y in ((left + centre, right - centre, bottom + centre), (left + centre, right - centre, top - centre)):
-        steps = int((x1 - x0 - 0.16) / pitch)
-        for step in range(steps + 1):
-            draw.square("Cont", x0 + 0.08 + step * pitch, y, 0.16)
-    for x, y0, y1 in ((left + centre, bottom + RING + 0.3, top - RING - 0.3), (right - centre, bottom + RING + 0.3, top - RING - 0.3)):
-        steps = int((y1 - y0 - 0.16) / pitch)
-        for step in range(steps + 1):
-            draw.square("Cont", x, y0 + 0.08 + step * pitch, 0.16)
 
 
 # Placement summary

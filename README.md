@@ -2,12 +2,12 @@
 
 gangmargin is a Tcl sizing tool for bandgap and bias circuits on IHP SG13G2. It reads |VDS| and VDSAT of every device at every corner, finds the stack that runs out of supply, and fixes it. The tool is proved on one block, `bgr`, a bandgap reference with an eight-output bias distributor that sits beside noisy 1.2 V logic. The specification of the block is `signoff/bgr.limits.toml`, a locked copy that is never edited here.
 
-The block is built one cell at a time. The bipolar array `hbt_array` is the first cell, and it is carried from schematic to layout, DRC, LVS and extraction. The core `bgr_core` and the distributor `bias_dist` have schematics whose sizes come from the tool's equation sizer, each from its own specification and topology, and the top cell `bgr_top` joins the two. The tool's op-point reader reads the margin of every device of `bgr_top` at every corner, and signoff holds the schematic of `bgr_top` to every row with the op, tc, psrr, startup, dist and margin benches. Every other cell, bench, tool part and view of the plan stands as a row in `signoff/pending` until it is built.
+The block is built one cell at a time. The bipolar array `hbt_array` and the resistor array `res_array` are carried from schematic to layout, DRC, LVS and extraction. The core `bgr_core` and the distributor `bias_dist` have schematics whose sizes come from the tool's equation sizer, each from its own specification and topology, and the top cell `bgr_top` joins the two. The tool's op-point reader reads the margin of every device of `bgr_top` at every corner, and signoff holds the schematic of `bgr_top` to every row with the op, tc, psrr, startup, dist and margin benches. Every other cell, bench, tool part and view of the plan stands as a row in `signoff/pending` until it is built.
 
 | Cell | Contents | State |
 |---|---|---|
 | hbt_array | Q1, Q2 and Q3 of the core in a common-centroid grid with dummies and a guard ring | schematic, layout, DRC, LVS, extraction, bench |
-| res_array | R1, R2, the lift resistor RC and the multiplier resistors R3A and R3B, as chains of one rppd unit | schematic |
+| res_array | R1, R2, the lift resistor RC and the multiplier resistors R3A and R3B, as chains of one rppd unit | schematic, layout, DRC, LVS, extraction with wire resistance, unit rule |
 | bgr_core | bandgap core: mirror with cascodes, amplifier, start-up, both arrays | schematic sized by `gangmargin size`, stability bench |
 | bias_dist | bias distributor: VREF across RSET by an amplifier and a follower, a PMOS mirror, a wide-swing cascoded NMOS mirror with eight outputs, start-up | schematic sized by `gangmargin size` |
 | rset_array | RSET of bias_dist as a chain of the rppd unit | schematic |
@@ -21,7 +21,7 @@ On a fresh machine, two commands are all you need. Each one installs the Debian 
 
 | Command | What it does |
 |---|---|
-| `make signoff` | builds every netlist and layout from source, runs the own layout rules, then runs `signoff run signoff/bgr.toml` |
+| `make signoff` | builds every netlist and layout from source, runs the own layout rules (the guard ring of hbt_array and the units of res_array), then runs `signoff run signoff/bgr.toml` |
 | `make test` | runs every unit test, ending with a line `N passed, N failed, N skipped` |
 | `make margins` | reads the margin of every device of `bgr_top` at every corner of the tool's set, with the consumers on a rail of 1.08 V and of 1.32 V (`gangmargin margins`) |
 | `make benches` | runs the op, tc, psrr, startup, dist and margin benches of signoff on the schematic of `bgr_top` at the six signoff corners, and the 40 samples of the op and dist benches at tt |
@@ -87,6 +87,22 @@ The core follows the plan. Branch A feeds Q1, branch B feeds R1 and Q2, and one 
 Its W, L and finger counts, and the unit counts of its arrays, are written by `gangmargin size` (see Sizing below) into `design/sizes.tcl`, and from there into the schematics by the schematic writer, which changes only the w, l and ng values of the drawn instances. Two devices differ from the plan. M12 feeds M13 without a cascode, and M7 and M8 run at half the current density of M1. Rows 18 and 19 of `doc/design_review.rst` give the failing cases behind both changes. At tt, 27 C and 3.3 V the sized core gives VREF = 1.1849 V, and its PMOS branches draw 28.59 uA of the block's 45.79 uA (test `op-supply-current` in `tests/benches.test`). The sizing study behind the unit count, the fitted resistors and CC is in `doc/reports/sizing.md`.
 
 `res_array` is written from `design/sizes.tcl` by `make schematics`, as hbt_array is, so that every resistor is drawn as the series units that the layout will use. Its ports are B, D2, VREF, C3, B3, E12 and VSS.
+
+## res_array layout
+
+The layout generator `layout/res_array.py` reads the units of R1, RC, R2, R3A and R3B and their end nets from the netlist `build/netlist/res_array.spice`, so a changed unit count in `design/sizes.tcl` moves the layout with it. Every unit is the kit's rppd PCell (1 x 10.4 um), standing upright in rows of equal units at a pitch of 1.82 um. The pattern runs along the rows back and forth and reads the same from both ends, so each unit has a partner of the same resistor mirrored through the array's centre and every centroid lies on the centre. R2, the one resistor with an odd unit count, takes the centre unit. The four smaller resistors are cut into two-unit segments that are spread evenly along the pattern, and R3B fills the places between them. Every row ends in a dummy unit on both sides, tied to VSS, and the two places that the grid has beyond the 313 units hold dummies too.
+
+Within a row, the units of a segment are joined in series by Metal1 straps at alternating ends. Each end of a segment rises on a Metal1 stub to a Metal2 track in the channel between two rows, and a net that spans channels, and every port, has a Metal3 trunk 0.6 um wide. Each port's trunk runs up to its label at the top edge. The start side of each segment is chosen so that as many joints as possible stay in one channel, in the channel that the other resistors use least. A contacted p+ ring closes around the array and joins VSS where the ground trunk crosses it. The generator tries every grid of odd row and column counts and keeps the one whose outline has the shortest long side, which gives 7 rows of 45 units. It refuses a netlist with two odd unit counts, because only one unit stands on the centre, and a resistor that res_array does not have.
+
+Beside the GDS the generator writes `build/gds/res_array.place.txt` with the grid, the outline, each resistor's centroid offset and rms spread from the centre, and the pattern row by row. The pattern, the offsets and the resistors after extraction are in `doc/reports/res_array.md`.
+
+signoff's LVS merges series resistors and does not compare resistor bodies, so the project's own rule `rules/res_units.py` (run by `make rules`) holds the layout to the sizes. It finds every rppd unit in the GDS as the kit's LVS deck does, reads its width and length, follows each resistor's chain of units from port to port over the metal, and compares the count and the unit's size with `design/sizes.tcl`, with each resistor's ports taken from `design/bgr.topology.tcl`. It prints every resistor as it goes and fails on a unit short or extra, a unit of another size, two chains that meet where they must not, a floating unit or a missing port label.
+
+| Figure | Value | Run |
+|---|---|---|
+| Area | 10409 um2 (87.72 x 118.66 um) | `signoff run signoff/bgr.toml --only drc,lvs,pex` at the commit that adds the layout, item res_array.area_um2 |
+| Wiring capacitance | 984.4 fF, with 617 wire resistors | the same run, res_array.wiring_fF |
+| R1 at tt, 27 C | 10967.8 ohm on the schematic, 11086.5 ohm extracted | test `res_layout-r1-extracted` |
 
 ## bias_dist
 
@@ -358,6 +374,8 @@ The tests are tcltest files in `tests/`, run by `tests/all.tcl`. Test inputs of 
 | tests/hbt_array.test | schematic writer, netlist, the grid rule and placement for every n from 1 to 30, layout generator for n = 1, 2, 4, 15, 16 and 25, bad inputs and counts, guard ring on the real cell and on a copy of the generator with the ring removed |
 | tests/guard_ring.test | guard-ring rule on small layouts with a closed, cut, untied, partial and NWell ring, and on missing or garbled files |
 | tests/res_array.test | res_array schematic writer, bad sizes files, the unit chains, and the bgr_core netlist |
+| tests/res_layout.test | res_array layout generator: the real layout's counts, centroids and mirrored pattern, a three-row case worked by hand, a netlist with two odd counts, an unknown or missing resistor, units of two sizes, a broken chain and a garbled or missing netlist, R1 of the schematic and of the extracted array against the rppd model by hand, and every extracted resistor against its schematic value |
+| tests/res_units.test | resistor-unit rule on small layouts of the rppd PCell (healthy, a unit short, a unit extra, a unit 10.42 um long, a unit 1.02 um wide, two chains bridged, a missing label, an uncontacted head, no unit), on missing or garbled GDS, sizes and topology files, without tclsh, and on the real res_array |
 | tests/corners.test | the tool's corner set, each bad corner file, the ngspice header, and every signoff corner in the set |
 | tests/topology.test | the branch topology and each bad topology file |
 | tests/dist.test | the distributor's topology and specification and each bad edit of them (a set resistor across a wrong net or with no end on ground, two of them, compensation without corners or with two sets), the current and the output and reference stacks worked by hand, an output's compliance stack 0.1 mV inside and past its margin, the cuts of a branch, bgr_top read from its parts and each bad join or load, the consumers' lines, the overlap of two windows in either order, the margins of bgr_top at tt, ISET against VREF / RSET and the outputs against ISET at every signoff corner, the distributor's loop at tt against the hand estimate, power-up at tt and at ss, -40 C, and the distributor without its kick |
