@@ -42,11 +42,11 @@ build/netlist/bias_dist.spice: xschem/rset_array.sch xschem/rset_array.sym
 build/netlist/bgr_top.spice: xschem/bgr_core.sch xschem/bgr_core.sym xschem/bias_dist.sch xschem/bias_dist.sym \
 	xschem/hbt_array.sch xschem/hbt_array.sym xschem/res_array.sch xschem/res_array.sym xschem/rset_array.sch xschem/rset_array.sym
 
-build/gds/hbt_array.gds: layout/hbt_array.py layout/drawing.py build/netlist/hbt_array.spice
+build/gds/hbt_array.gds: layout/hbt_array.py layout/drawing.py layout/netlist.py build/netlist/hbt_array.spice
 	@mkdir -p $(@D)
 	$(KLAYOUT) -r $< -rd netlist=build/netlist/hbt_array.spice -rd gds=$@
 
-build/gds/res_array.gds: layout/res_array.py layout/drawing.py build/netlist/res_array.spice
+build/gds/res_array.gds: layout/res_array.py layout/drawing.py layout/netlist.py build/netlist/res_array.spice
 	@mkdir -p $(@D)
 	$(KLAYOUT) -r $< -rd netlist=build/netlist/res_array.spice -rd gds=$@
 

@@ -10,6 +10,7 @@ import pya
 # Find the shared drawing helpers beside this generator
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from drawing import Drawing, draw_ring
+from netlist import GeneratorError, subcircuit_lines
 
 # Grid and wiring dimensions in um
 PITCH_X = 7.1
@@ -51,10 +52,6 @@ PORTS = ["D1", "D2", "E12", "C3", "B3", "VSS"]
 GROUPS = ["Q1", "Q2", "Q3", "QD"]
 
 
-class GeneratorError(Exception):
-    pass
-
-
 def fail(message):
     sys.stderr.write("hbt_array.py: %s\n" % message)
     sys.exit(1)
@@ -63,34 +60,9 @@ def fail(message):
 # Netlist reading
 
 def read_netlist(path):
-    try:
-        with open(path) as handle:
-            text = handle.read()
-    except OSError as error:
-        raise GeneratorError("%s: cannot read netlist (%s)" % (path, error.strerror))
-
-    ports = None
+    ports, lines = subcircuit_lines(path, "hbt_array")
     units = {group: [] for group in GROUPS}
-    inside = False
-    for number, raw in enumerate(text.splitlines(), 1):
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        words = line.split()
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            if len(words) < 2 or words[1] != "hbt_array":
-                raise GeneratorError("%s:%d: expected '.subckt hbt_array', found '%s'" % (path, number, line))
-            ports = words[2:]
-            inside = True
-            continue
-        if keyword == ".ends":
-            inside = False
-            continue
-        if keyword == ".end":
-            continue
-        if not inside:
-            raise GeneratorError("%s:%d: line outside .subckt hbt_array: '%s'" % (path, number, line))
+    for number, line in lines:
         match = re.fullmatch(r"XQ(1|2|3|D)_(\d+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+npn13G2\s+Nx=(\d+)", line, re.IGNORECASE)
         if not match:
             raise GeneratorError("%s:%d: not an npn13G2 unit of hbt_array: '%s'" % (path, number, line))
@@ -102,10 +74,6 @@ def read_netlist(path):
             "C": match.group(3), "B": match.group(4), "E": match.group(5), "S": match.group(6),
         })
 
-    if ports is None:
-        raise GeneratorError("%s: no '.subckt hbt_array' line" % path)
-    if inside:
-        raise GeneratorError("%s: '.subckt hbt_array' has no '.ends'" % path)
     if sorted(ports) != sorted(PORTS):
         raise GeneratorError("%s: ports are %s, expected %s" % (path, " ".join(ports), " ".join(PORTS)))
 

@@ -10,6 +10,7 @@ import pya
 # Find the shared drawing helpers beside this generator
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from drawing import Drawing, draw_ring
+from netlist import GeneratorError, subcircuit_lines
 
 # Spacing and wiring in um
 SALBLOCK_SPACE = 0.42
@@ -56,10 +57,6 @@ BOTTOM = 0
 TOP = 1
 
 
-class GeneratorError(Exception):
-    pass
-
-
 def fail(message):
     sys.stderr.write("res_array.py: %s\n" % message)
     sys.exit(1)
@@ -76,35 +73,10 @@ def metres(text, path, number):
 
 def read_netlist(path):
     """Return the ports, each resistor's ends and unit count, and the unit's width and length in nm."""
-    try:
-        with open(path) as handle:
-            text = handle.read()
-    except OSError as error:
-        raise GeneratorError("%s: cannot read netlist (%s)" % (path, error.strerror))
-
-    ports = None
-    inside = False
+    ports, lines = subcircuit_lines(path, "res_array")
     units = {}
     sizes = set()
-    for number, raw in enumerate(text.splitlines(), 1):
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        words = line.split()
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            if len(words) < 2 or words[1] != "res_array":
-                raise GeneratorError("%s:%d: expected '.subckt res_array', found '%s'" % (path, number, line))
-            ports = words[2:]
-            inside = True
-            continue
-        if keyword == ".ends":
-            inside = False
-            continue
-        if keyword == ".end":
-            continue
-        if not inside:
-            raise GeneratorError("%s:%d: line outside .subckt res_array: '%s'" % (path, number, line))
+    for number, line in lines:
         match = re.fullmatch(r"X([A-Za-z0-9]+)_(\d+)\s+(\S+)\s+(\S+)\s+(\S+)\s+rppd\s+w=(\S+)\s+l=(\S+)\s+m=1\s+b=0", line)
         if not match:
             raise GeneratorError("%s:%d: not an rppd unit of res_array: '%s'" % (path, number, line))
@@ -118,10 +90,6 @@ def read_netlist(path):
         units[name][int(index)] = (first, second)
         sizes.add((metres(match.group(6), path, number), metres(match.group(7), path, number)))
 
-    if ports is None:
-        raise GeneratorError("%s: no '.subckt res_array' line" % path)
-    if inside:
-        raise GeneratorError("%s: '.subckt res_array' has no '.ends'" % path)
     if sorted(ports) != sorted(PORTS):
         raise GeneratorError("%s: ports are %s, expected %s" % (path, " ".join(ports), " ".join(PORTS)))
     if len(sizes) > 1:

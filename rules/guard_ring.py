@@ -3,6 +3,10 @@
 import os
 import sys
 
+# Find the shared GDS reading beside this rule
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from cellfile import CheckError, first_line, load_cell
+
 ACTIV = (1, 0)
 PSD = (14, 0)
 NWELL = (31, 0)
@@ -17,35 +21,8 @@ ERROR_STATUS = 2
 LISTED_EMITTERS = 10
 
 
-class CheckError(Exception):
-    pass
-
-
 def report(message):
     print(f"guard_ring: {message}", flush=True)
-
-
-def first_line(error):
-    text = str(error).strip()
-    return text.splitlines()[0] if text else type(error).__name__
-
-
-def load_cell(db, path, cell_name):
-    if not os.path.exists(path):
-        raise CheckError(f"GDS file {path} does not exist")
-    if not os.path.isfile(path):
-        raise CheckError(f"GDS file {path} is not a regular file")
-
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except Exception as error:
-        raise CheckError(f"cannot read GDS file {path} ({first_line(error)})")
-
-    cell = layout.cell(cell_name)
-    if cell is None:
-        raise CheckError(f"cell {cell_name} is not in GDS file {path}")
-    return layout, cell
 
 
 def flat_region(db, layout, cell, layer):

@@ -5,6 +5,10 @@ import os
 import subprocess
 import sys
 
+# Find the shared GDS reading beside this rule
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from cellfile import CheckError, first_line, load_cell
+
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
 CONT = (6, 0)
@@ -151,10 +155,6 @@ exit 0
 """
 
 
-class CheckError(Exception):
-    pass
-
-
 class Unit:
     def __init__(self, width, length, probes, centers, where):
         self.width = width
@@ -174,11 +174,6 @@ class Chain:
 
 def report(message):
     print(f"res_units: {message}", flush=True)
-
-
-def first_line(error):
-    text = str(error).strip()
-    return text.splitlines()[0] if text else type(error).__name__
 
 
 def microns(nanometres):
@@ -249,24 +244,6 @@ def read_expected(sizes_path, topology_path):
                              f"{second}, so their chains cannot be told apart")
         pairs[pair] = name
     return unit["w"], unit["l"], ground, resistors
-
-
-def load_cell(db, path, cell_name):
-    if not os.path.exists(path):
-        raise CheckError(f"GDS file {path} does not exist")
-    if not os.path.isfile(path):
-        raise CheckError(f"GDS file {path} is not a regular file")
-
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except Exception as error:
-        raise CheckError(f"cannot read GDS file {path} ({first_line(error)})")
-
-    cell = layout.cell(cell_name)
-    if cell is None:
-        raise CheckError(f"cell {cell_name} is not in GDS file {path}")
-    return layout, cell
 
 
 def flat_region(db, layout, cell, layer):

@@ -266,6 +266,7 @@ test guard-ring-removed {a generator copy without the ring makes the guard-ring 
     file mkdir [file join $folder layout]
     file copy [file join $root layout hbt_array.py] [file join $folder layout hbt_array.py]
     file copy [file join $root layout drawing.py] [file join $folder layout drawing.py]
+    file copy [file join $root layout netlist.py] [file join $folder layout netlist.py]
     lassign [run patch -d $folder -p1 -i [file join $root tests faults no_guard_ring.patch]] patched
     lassign [klayout [file join $folder layout hbt_array.py] netlist $realNetlist gds [file join $folder hbt_array.gds]] built
     lassign [run $python $rule [file join $folder hbt_array.gds] hbt_array] status output
