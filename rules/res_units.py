@@ -446,6 +446,102 @@ def size_text(units, indices):
     return f"{plural(len(indices), 'unit')}, {' and '.join(parts)}"
 
 
+def name_heads(units, l2n, layers, labels):
+    """Give each head its net, named by the port label where it has one."""
+    places = {}
+    port_nets = collections.defaultdict(set)
+    for unit in units:
+        for probe, center in zip(unit.probes, unit.centers):
+            net = l2n.probe_net(layers["heads"], probe)
+            if net is None:
+                raise CheckError(f"no net under the GatPoly head at "
+                                 f"{point_text(probe)} um")
+            names = labels.get(net.cluster_id)
+            node = min(names) if names else net.cluster_id
+            if names:
+                port_nets[node].add(net.cluster_id)
+            unit.nodes.append(node)
+            places.setdefault(node, point_text(center))
+    for port, nets in sorted(port_nets.items()):
+        if len(nets) > 1:
+            report(f"label {port} names {len(nets)} nets that do not join "
+                   "inside the cell; the rule takes them as one")
+    return places
+
+
+def sort_chains(units, chains, adjacency, labelled, places, ground,
+                problems):
+    """Count the dummies, and file every chain between two ports by its ends."""
+    dummies = 0
+    between = collections.defaultdict(list)
+    for chain in chains:
+        loose = [node for node in (chain.start, chain.stop)
+                 if node not in labelled and len(adjacency[node]) == 1]
+        if len(loose) == 2:
+            problems.append(f"{plural(len(chain.units), 'unit')} from "
+                            f"{units[chain.units[0]].where} um float, "
+                            "joined to no other unit and no port")
+        elif loose:
+            other = chain.stop if loose[0] == chain.start else chain.start
+            origin = (other if other in labelled
+                      else f"the net at {places[other]} um")
+            problems.append(f"{plural(len(chain.units), 'unit')} from "
+                            f"{origin} end floating at {places[loose[0]]} "
+                            "um, on a head that joins nothing else")
+        elif chain.start in labelled and chain.stop in labelled:
+            if chain.start == ground and chain.stop == ground:
+                dummies += len(chain.units)
+            else:
+                between[frozenset((chain.start, chain.stop))].append(chain)
+    return dummies, between
+
+
+def compare_resistor(name, count, first, second, width, length, units, found,
+                     problems):
+    """Compare one resistor's chain with its sizes, returning its unit count."""
+    title = f"{name} {first} to {second}"
+    if not found:
+        report(f"{title}: no chain, expected {count} of "
+               f"{microns(width)} x {microns(length)} um")
+        problems.append(f"{title}: no chain of units between the ports")
+        return 0
+    if len(found) > 1:
+        counts = ", ".join(str(len(chain.units)) for chain in found)
+        problems.append(f"{title}: {len(found)} chains in parallel "
+                        f"between the ports ({counts} units)")
+        return 0
+    chain = found[0]
+    members = chain.units if chain.start == first else chain.units[::-1]
+    report(f"{title}: {size_text(units, members)}, expected {count} of "
+           f"{microns(width)} x {microns(length)} um")
+
+    # Name the count and every unit that differs
+    if len(members) != count:
+        difference = len(members) - count
+        problems.append(f"{title}: {plural(len(members), 'unit')}, "
+                        f"expected {count} "
+                        f"({plural(abs(difference), 'unit')} "
+                        f"{'extra' if difference > 0 else 'short'})")
+    odd = []
+    for position, index in enumerate(members, 1):
+        unit = units[index]
+        wrong = []
+        if unit.width != width:
+            wrong.append(f"width {microns(unit.width)} um, expected "
+                         f"{microns(width)} um")
+        if unit.length != length:
+            wrong.append(f"length {microns(unit.length)} um, expected "
+                         f"{microns(length)} um")
+        if wrong:
+            odd.append(f"{title}: unit {position} of {len(members)} "
+                       f"at {unit.where} um has {' and '.join(wrong)}")
+    problems += odd[:LISTED_UNITS]
+    if len(odd) > LISTED_UNITS:
+        problems.append(f"{title}: {len(odd) - LISTED_UNITS} more units "
+                        "of another size")
+    return len(members)
+
+
 def check(db, path, cell_name, sizes_path, topology_path):
     report(f"reading {sizes_path} and {topology_path}")
     width, length, ground, resistors = read_expected(sizes_path, topology_path)
@@ -473,27 +569,8 @@ def check(db, path, cell_name, sizes_path, topology_path):
         if len(names) > 1:
             problems.append(f"labels {' and '.join(sorted(names))} lie on "
                             "one net, shorting those ports")
-
-    # Name each head's net by its label
-    places = {}
-    port_nets = collections.defaultdict(set)
-    for unit in units:
-        for probe, center in zip(unit.probes, unit.centers):
-            net = l2n.probe_net(layers["heads"], probe)
-            if net is None:
-                raise CheckError(f"no net under the GatPoly head at "
-                                 f"{point_text(probe)} um")
-            names = labels.get(net.cluster_id)
-            node = min(names) if names else net.cluster_id
-            if names:
-                port_nets[node].add(net.cluster_id)
-            unit.nodes.append(node)
-            places.setdefault(node, point_text(center))
+    places = name_heads(units, l2n, layers, labels)
     labelled = {min(names) for names in labels.values()}
-    for port, nets in sorted(port_nets.items()):
-        if len(nets) > 1:
-            report(f"label {port} names {len(nets)} nets that do not join "
-                   "inside the cell; the rule takes them as one")
 
     # Check the port labels
     ports = {ground}
@@ -522,81 +599,20 @@ def check(db, path, cell_name, sizes_path, topology_path):
                         "labelled net")
     problems += junction_problems(adjacency, chains, labelled, resistors,
                                   places)
-
-    # Sort the chains by their ends
-    dummies = 0
-    between = collections.defaultdict(list)
-    for chain in chains:
-        loose = [node for node in (chain.start, chain.stop)
-                 if node not in labelled and len(adjacency[node]) == 1]
-        if len(loose) == 2:
-            problems.append(f"{plural(len(chain.units), 'unit')} from "
-                            f"{units[chain.units[0]].where} um float, "
-                            "joined to no other unit and no port")
-        elif loose:
-            other = chain.stop if loose[0] == chain.start else chain.start
-            origin = (other if other in labelled
-                      else f"the net at {places[other]} um")
-            problems.append(f"{plural(len(chain.units), 'unit')} from "
-                            f"{origin} end floating at {places[loose[0]]} "
-                            "um, on a head that joins nothing else")
-        elif chain.start in labelled and chain.stop in labelled:
-            if chain.start == ground and chain.stop == ground:
-                dummies += len(chain.units)
-            else:
-                between[frozenset((chain.start, chain.stop))].append(chain)
+    dummies, between = sort_chains(units, chains, adjacency, labelled, places,
+                                   ground, problems)
     report(f"{plural(dummies, 'dummy unit')} with both heads on {ground}")
 
     # Compare each resistor with the sizes
-    named = set()
     checked = 0
     for name, (count, first, second) in resistors.items():
-        pair = frozenset((first, second))
-        named.add(pair)
-        title = f"{name} {first} to {second}"
-        found = between.get(pair, [])
-        if not found:
-            report(f"{title}: no chain, expected {count} of "
-                   f"{microns(width)} x {microns(length)} um")
-            problems.append(f"{title}: no chain of units between the ports")
-            continue
-        if len(found) > 1:
-            counts = ", ".join(str(len(chain.units)) for chain in found)
-            problems.append(f"{title}: {len(found)} chains in parallel "
-                            f"between the ports ({counts} units)")
-            continue
-        chain = found[0]
-        members = chain.units if chain.start == first else chain.units[::-1]
-        report(f"{title}: {size_text(units, members)}, expected {count} of "
-               f"{microns(width)} x {microns(length)} um")
-        checked += len(members)
-
-        # Name the count and every unit that differs
-        if len(members) != count:
-            difference = len(members) - count
-            problems.append(f"{title}: {plural(len(members), 'unit')}, "
-                            f"expected {count} "
-                            f"({plural(abs(difference), 'unit')} "
-                            f"{'extra' if difference > 0 else 'short'})")
-        odd = []
-        for position, index in enumerate(members, 1):
-            unit = units[index]
-            wrong = []
-            if unit.width != width:
-                wrong.append(f"width {microns(unit.width)} um, expected "
-                             f"{microns(width)} um")
-            if unit.length != length:
-                wrong.append(f"length {microns(unit.length)} um, expected "
-                             f"{microns(length)} um")
-            if wrong:
-                odd.append(f"{title}: unit {position} of {len(members)} "
-                           f"at {unit.where} um has {' and '.join(wrong)}")
-        problems += odd[:LISTED_UNITS]
-        if len(odd) > LISTED_UNITS:
-            problems.append(f"{title}: {len(odd) - LISTED_UNITS} more units "
-                            "of another size")
+        found = between.get(frozenset((first, second)), [])
+        checked += compare_resistor(name, count, first, second, width, length,
+                                    units, found, problems)
 
     # Refuse chains that no resistor names
+    named = {frozenset((first, second))
+             for _, first, second in resistors.values()}
     for pair, found in sorted(between.items(), key=lambda item: sorted(item[0])):
         if pair not in named:
             ends = " and ".join(sorted(pair))
