@@ -209,9 +209,9 @@ test res_layout-r1-schematic {R1 of the schematic is four units by hand} -body {
 } -result 1
 
 # Extract the array once for the tests below
-lassign [run sh -c "cd $root && signoff extract signoff/bgr.toml res_array"] extractStatus extractOutput
-if {$extractStatus} {
-    puts "signoff extract: $extractOutput"
+lassign [run sh -c "cd $root && signoff extract -j 1 signoff/bgr.toml res_array"] arrayExtractStatus arrayExtractOutput
+if {$arrayExtractStatus} {
+    puts "signoff extract: $arrayExtractOutput"
 }
 set extracted [file join $root build extracted res_array.spice]
 
