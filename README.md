@@ -37,12 +37,12 @@ Both commands set `PDK=ihp-sg13g2` for their own runs, whatever your shell has.
 
 The continuous integration script `.ci/run` runs `make test`, builds everything, runs `make size-check` (both cells), `make margins` (the whole block) and `make cace-check`, runs `signoff run signoff/bgr.toml` whole and prints `signoff/pending`. It passes with an empty HOME, because xschem and CACE are given a home of their own under `build/`. `make test` also installs CACE into `build/cace-venv` when it is missing (see CACE datasheet below).
 
-| Run of `.ci/run` on a clean clone at 9571229 | Wall time | of which `make size-check` (919 and 873 ngspice runs) | of which `make margins` (2 x 271 ngspice runs) | of which `make cace-check` | of which the spec check of signoff |
+| Run of `.ci/run` on a clean clone at ffa031c | Wall time | of which `make size-check` (919 and 873 ngspice runs) | of which `make margins` (2 x 271 ngspice runs) | of which `make cace-check` | of which the spec check of signoff |
 |---|---|---|---|---|---|
-| 8 cores | 1217 s | 281.1 s and 105.9 s, 8 runs at a time | 149.3 s and 124.4 s, 8 runs at a time | 60 s | 124 s |
-| `taskset -c 0,1` | 2268 s | 581.4 s and 266.0 s, 2 runs at a time | 294.6 s and 273.0 s, 2 runs at a time | 178 s | 254 s |
+| 8 cores | 1259 s | 269.3 s and 104.6 s, 8 runs at a time | 139.9 s and 134.2 s, 8 runs at a time | 63 s | 134 s |
+| `taskset -c 0,1` | 2320 s | 615.0 s and 255.7 s, 2 runs at a time | 270.1 s and 261.5 s, 2 runs at a time | 180 s | 259 s |
 
-Both were measured on this machine with an empty HOME, the two-core run after the eight-core one. Nothing else ran beside the eight-core run, and `make reports` and `make cace` of another clone ran on the other six cores during the two-core run. The sizer's times are the core's and then the distributor's, and the margins' the 1.08 V and then the 1.32 V rail. At 8af8455, with the core alone, the same runs took 689 s and 1258 s. No layout fault is in the flow yet, so both must be measured again when the first one lands.
+Both were measured on this machine with an empty HOME, the two-core run after the eight-core one, with nothing else running beside either. The sizer's times are the core's and then the distributor's, and the margins' the 1.08 V and then the 1.32 V rail. At 9571229, before res_array was laid out, the same runs took 1217 s and 2268 s, and at 8af8455, with the core alone, 689 s and 1258 s. No layout fault is in the flow yet, so both must be measured again when the first one lands.
 
 ## hbt_array
 
@@ -100,7 +100,7 @@ signoff's LVS merges series resistors and does not compare resistor bodies, so t
 
 | Figure | Value | Run |
 |---|---|---|
-| Area | 10409 um2 (87.72 x 118.66 um) | `signoff run signoff/bgr.toml --only drc,lvs,pex` at the commit that adds the layout, item res_array.area_um2 |
+| Area | 10409 um2 (87.72 x 118.66 um) | `signoff run signoff/bgr.toml` in the CI run at ffa031c, item res_array.area_um2 |
 | Wiring capacitance | 984.4 fF, with 617 wire resistors | the same run, res_array.wiring_fF |
 | R1 at tt, 27 C | 10967.8 ohm on the schematic, 11086.5 ohm extracted | test `res_layout-r1-extracted` |
 

@@ -1,6 +1,6 @@
 # res_array layout
 
-The resistor array holds the five resistors of the core as chains of one rppd unit, 1 um wide and 10.4 um long: R1 with 4 units, RC 14, R2 33, R3A 34 and R3B 228, 313 in all. `layout/res_array.py` draws them from the netlist of the committed schematic. The figures below come from `make build/gds/res_array.gds` (the place file `build/gds/res_array.place.txt`), from `signoff run signoff/bgr.toml --only drc,lvs,pex` and from the tests `res_layout-*` in `tests/res_layout.test`, each at the commit that adds the layout.
+The resistor array holds the five resistors of the core as chains of one rppd unit, 1 um wide and 10.4 um long: R1 with 4 units, RC 14, R2 33, R3A 34 and R3B 228, 313 in all. `layout/res_array.py` draws them from the netlist of the committed schematic. The figures below come from `make build/gds/res_array.gds` (the place file `build/gds/res_array.place.txt`), from `signoff run signoff/bgr.toml` and from the tests `res_layout-*` in `tests/res_layout.test`, each in the CI run at ffa031c.
 
 ## Pattern
 
