@@ -2,6 +2,20 @@
 
 import pya
 
+# Layers that the generators draw on
+LAYERS = {
+    "Activ": (1, 0),
+    "pSD": (14, 0),
+    "Cont": (6, 0),
+    "Metal1": (8, 0),
+    "Via1": (19, 0),
+    "Metal2": (10, 0),
+    "Via2": (29, 0),
+    "Metal3": (30, 0),
+    "Metal3.pin": (30, 2),
+    "Metal3.text": (30, 25),
+}
+
 
 class Drawing:
     def __init__(self, layout, cell, layers, metal, pin):

@@ -9,7 +9,7 @@ import pya
 
 # Find the shared drawing helpers beside this generator
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from drawing import Drawing, draw_ring
+from drawing import LAYERS, Drawing, draw_ring
 from netlist import GeneratorError, subcircuit_lines
 
 # Grid and wiring dimensions in um
@@ -34,19 +34,6 @@ DEVICE_TOP = 3.78
 DEVICE_BOTTOM = -3.33
 DEVICE_HALF_WIDTH = 3.35
 CHANNEL_MARGIN = 0.35
-
-LAYERS = {
-    "Activ": (1, 0),
-    "pSD": (14, 0),
-    "Cont": (6, 0),
-    "Metal1": (8, 0),
-    "Via1": (19, 0),
-    "Metal2": (10, 0),
-    "Via2": (29, 0),
-    "Metal3": (30, 0),
-    "Metal3.pin": (30, 2),
-    "Metal3.text": (30, 25),
-}
 
 PORTS = ["D1", "D2", "E12", "C3", "B3", "VSS"]
 GROUPS = ["Q1", "Q2", "Q3", "QD"]

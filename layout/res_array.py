@@ -9,7 +9,7 @@ import pya
 
 # Find the shared drawing helpers beside this generator
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from drawing import Drawing, draw_ring
+from drawing import LAYERS, Drawing, draw_ring
 from netlist import GeneratorError, subcircuit_lines
 
 # Spacing and wiring in um
@@ -30,18 +30,7 @@ RING_GAP = 0.6
 PSD_OVERHANG = 0.1
 TOP_MARGIN = 1.5
 
-LAYERS = {
-    "Activ": (1, 0),
-    "pSD": (14, 0),
-    "Cont": (6, 0),
-    "Metal1": (8, 0),
-    "Via1": (19, 0),
-    "Metal2": (10, 0),
-    "Via2": (29, 0),
-    "Metal3": (30, 0),
-    "Metal3.pin": (30, 2),
-    "Metal3.text": (30, 25),
-}
+# Layers of the rppd PCell that the generator reads
 POLYRES = (128, 0)
 SALBLOCK = (28, 0)
 

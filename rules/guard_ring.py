@@ -5,7 +5,7 @@ import sys
 
 # Find the shared GDS reading beside this rule
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from cellfile import CheckError, first_line, load_cell
+from cellfile import ERROR_STATUS, FAIL_STATUS, PASS_STATUS, load_cell, run_check
 
 ACTIV = (1, 0)
 PSD = (14, 0)
@@ -13,10 +13,6 @@ NWELL = (31, 0)
 CONT = (6, 0)
 METAL1 = (8, 0)
 EMWIND = (33, 0)
-
-PASS_STATUS = 0
-FAIL_STATUS = 1
-ERROR_STATUS = 2
 
 LISTED_EMITTERS = 10
 
@@ -107,27 +103,7 @@ def main(arguments):
         report("FAIL usage: guard_ring.py GDS CELL")
         return ERROR_STATUS
     path, cell_name = arguments
-
-    try:
-        import klayout.db as db
-    except ImportError as error:
-        report(f"FAIL cannot check {path}: klayout module missing "
-               f"from {sys.executable} ({first_line(error)})")
-        return ERROR_STATUS
-
-    # Turn every stop into one FAIL line
-    try:
-        status, message = check(db, path, cell_name)
-    except CheckError as error:
-        report(f"FAIL {error}")
-        return ERROR_STATUS
-    except Exception as error:
-        report(f"FAIL error while checking cell {cell_name} in {path} "
-               f"({type(error).__name__}: {first_line(error)})")
-        return ERROR_STATUS
-
-    report(f"{'PASS' if status == PASS_STATUS else 'FAIL'} {message}")
-    return status
+    return run_check(report, path, cell_name, check)
 
 
 if __name__ == "__main__":

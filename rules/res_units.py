@@ -7,7 +7,7 @@ import sys
 
 # Find the shared GDS reading beside this rule
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from cellfile import CheckError, first_line, load_cell
+from cellfile import ERROR_STATUS, FAIL_STATUS, PASS_STATUS, CheckError, first_line, load_cell, run_check
 
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
@@ -52,10 +52,6 @@ TEXT_LAYERS = {
     "Metal3": (30, 25),
     "Metal4": (50, 25),
 }
-
-PASS_STATUS = 0
-FAIL_STATUS = 1
-ERROR_STATUS = 2
 
 LIBRARY = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))),
                        "gangmargin", "lib")
@@ -637,28 +633,7 @@ def main(arguments):
         report("FAIL usage: res_units.py GDS CELL SIZES TOPOLOGY")
         return ERROR_STATUS
     path, cell_name, sizes_path, topology_path = arguments
-
-    try:
-        import klayout.db as db
-    except ImportError as error:
-        report(f"FAIL cannot check {path}: klayout module missing "
-               f"from {sys.executable} ({first_line(error)})")
-        return ERROR_STATUS
-
-    # Turn every stop into one FAIL line
-    try:
-        status, message = check(db, path, cell_name, sizes_path,
-                                topology_path)
-    except CheckError as error:
-        report(f"FAIL {error}")
-        return ERROR_STATUS
-    except Exception as error:
-        report(f"FAIL error while checking cell {cell_name} in {path} "
-               f"({type(error).__name__}: {first_line(error)})")
-        return ERROR_STATUS
-
-    report(f"{'PASS' if status == PASS_STATUS else 'FAIL'} {message}")
-    return status
+    return run_check(report, path, cell_name, check, sizes_path, topology_path)
 
 
 if __name__ == "__main__":
