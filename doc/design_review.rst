@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table carries every finding raised against the plan of the bgr block, in the project's words. The first ten come from the first review of the plan, which was made before any design work. Row 12 is a case from a second reading of the plan, which was run as a study here, and rows 13 to 17 come from a reading of the plan after the lift changed. Rows 18 to 23 were found while the first-cut core and the op-point reader were built, rows 24 to 27 while the equation sizer was built, rows 28 to 31 in the sizing study, and row 32 while the core benches were built, each by the simulation or run that its row names. Rows 33 to 37 are findings 18 to 22 of the plan's review, from a reading of the plan after the sizing study. Rows 38 to 43 were found while bias_dist was sized and bgr_top was built, and row 44 while res_array was laid out. The column "Covered by" names the test, run or signoff item that holds each fix. Where that does not exist yet, it says so, and the matching row of ``signoff/pending`` keeps it open.
+This table carries every finding raised against the plan of the bgr block, in the project's words. The first ten come from the first review of the plan, which was made before any design work. Row 12 is a case from a second reading of the plan, which was run as a study here, and rows 13 to 17 come from a reading of the plan after the lift changed. Rows 18 to 23 were found while the first-cut core and the op-point reader were built, rows 24 to 27 while the equation sizer was built, rows 28 to 31 in the sizing study, and row 32 while the core benches were built, each by the simulation or run that its row names. Rows 33 to 37 are findings 18 to 22 of the plan's review, from a reading of the plan after the sizing study. Rows 38 to 43 were found while bias_dist was sized and bgr_top was built, row 44 while res_array was laid out, and row 45 while the core's schematic was redrawn. The column "Covered by" names the test, run or signoff item that holds each fix. Where that does not exist yet, it says so, and the matching row of ``signoff/pending`` keeps it open.
 
 .. list-table::
    :header-rows: 1
@@ -277,3 +277,9 @@ This table carries every finding raised against the plan of the bgr block, in th
      - medium
      - The trunks are drawn 0.6 um wide, and each resistor's share is measured and reported. By the plan's 7.5 ppm/C for each percent of R2, the shift is about 3 ppm/C of box TC and -1.7 mV of VREF, which the tc and vref rows judge on the extracted core.
      - Tests ``res_layout-r1-extracted`` (R1 against its units by hand) and ``res_layout-wiring`` (every resistor above its schematic value by less than 3 %), and ``doc/reports/res_array.md``. The rows on the extracted core wait for bgr_core's layout (``bgr:spec:tc``, ``bgr:spec:vref``).
+   * - 45
+     - The op of bgr_top at one corner converges only with the core's devices in one netlist order.
+     - With the devices of bgr_core in the order of the redrawn schematic, where each branch's mirror device and cascode come together and the arrays follow the mirror row, ``gangmargin margins`` on bgr_top with the 1.08 V rail converges at 270 of the 271 corners. At tt_bcs_wcs_3v6_125 gmin and source stepping fail and the transient op stops with "Timestep too small" at Q1. The same deck with the earlier order converges. Netlist and deck order change nothing in the circuit, so the op at that corner sits close to the edge of what ngspice solves from its default start.
+     - medium
+     - The drawing writer places the device records in the earlier drawing's order, so the netlist of bgr_core is the same, line for line, as the one every run so far has used. The op itself is not yet made robust, for example by a start-up guess on PB and VREF in the margins deck.
+     - Open. Test ``drawing-same-devices`` holds the devices and ``make margins`` runs the committed order at all 271 corners, but no test holds the op against another device order.

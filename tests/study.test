@@ -125,6 +125,36 @@ test res-spice-bad-count {a unit count of 0 fails} -body {
     set message
 } -match glob -result {*R2: unit count must be a whole number of 1 or more*}
 
+# Core netlist text with res_array before or after the HBT array
+proc swapNetlist {resFirst} {
+    set core ".subckt bgr_core VDD VSS VREF\nx2 B D2 VREF C3 B3 E12 VSS res_array\nx1 A D2 E12 C3 B3 VSS hbt_array\n.ends"
+    set hbt ".subckt hbt_array D1 D2 E12 C3 B3 VSS\nXQ1_1 D1 D1 E12 VSS npn13G2 Nx=1\n.ends"
+    set res ".subckt res_array B D2 VREF C3 B3 E12 VSS\nXR1_1 B D2 VSS rppd w=1u l=10.4u m=1 b=0\n.ends"
+    return [join [expr {$resFirst ? [list $core $res $hbt] : [list $core $hbt $res]}] \n\n]
+}
+
+test res-swap-before-hbt {the fit redraws res_array where the HBT array's subcircuit follows it, and keeps that one} -body {
+    set counts {R1 2 R2 1 RC 1 R3A 1 R3B 1}
+    set text [::gangmargin::withResistors $topology [swapNetlist 1] {w 1e-6 l 10.4e-6} $counts]
+    set chain [::gangmargin::resArraySpice $topology {w 1e-6 l 10.4e-6} $counts {B D2 VREF C3 B3 E12 VSS}]
+    list [regexp -all {(?n)^\.subckt } $text] [expr {[string first "XQ1_1 D1 D1 E12 VSS npn13G2 Nx=1\n.ends" $text] >= 0}] \
+        [expr {[string first $chain $text] >= 0}] [regexp {XR1_1 B D2 VSS} $text]
+} -result {3 1 1 0}
+
+test res-swap-after-hbt {the fit redraws res_array where it is the last subcircuit} -body {
+    set counts {R1 2 R2 1 RC 1 R3A 1 R3B 1}
+    set text [::gangmargin::withResistors $topology [swapNetlist 0] {w 1e-6 l 10.4e-6} $counts]
+    set chain [::gangmargin::resArraySpice $topology {w 1e-6 l 10.4e-6} $counts {B D2 VREF C3 B3 E12 VSS}]
+    list [regexp -all {(?n)^\.subckt } $text] [expr {[string first "XQ1_1 D1 D1 E12 VSS npn13G2 Nx=1\n.ends" $text] >= 0}] \
+        [string equal [string range $text end-[expr {[string length $chain] - 1}] end] $chain]
+} -result {3 1 1}
+
+test res-swap-missing {a netlist without res_array fails, naming it} -body {
+    set text [string map {res_array other_array} [swapNetlist 1]]
+    catch {::gangmargin::withResistors $topology $text {w 1e-6 l 10.4e-6} {R1 1 R2 1 RC 1 R3A 1 R3B 1}} message
+    set message
+} -result {the netlist holds no res_array subcircuit}
+
 test res-spice-xschem {the fit's res_array text is what xschem netlists from the written schematic} -body {
     set folder [scratch res-spice-xschem]
     set counts {R1 4 R2 5 RC 3 R3A 2 R3B 7}

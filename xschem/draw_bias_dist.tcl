@@ -4,95 +4,15 @@
 # exists and the first cut given below where it does not
 set folder [file dirname [file normalize [info script]]]
 set path [file join $folder bias_dist.sch]
-set lines {}
-set labels 0
-foreach library {dictfile schematic} {
-    source [file join [file dirname $folder] gangmargin lib $library.tcl]
-}
+source [file join $folder drawing.tcl]
 set sizesPath [file join [file dirname $folder] design bias_dist.sizes.tcl]
 set sizes {}
 if {[file exists $sizesPath]} {
     set sizes [dict get [::gangmargin::readDictFile $sizesPath] bias_dist]
 }
 
-# Size of a device as w, l and ng text: the sizes file's, or the first cut
-proc sized {name firstCut} {
-    if {![dict exists $::sizes $name]} {
-        return $firstCut
-    }
-    set entry [dict get $::sizes $name]
-    set size [list [::gangmargin::microns [dict get $entry w]] [::gangmargin::microns [dict get $entry l]]]
-    if {[dict exists $entry ng]} {
-        lappend size [dict get $entry ng]
-    }
-    return $size
-}
-
-# Add a line to the file
-proc emit {text} {
-    lappend ::lines $text
-}
-
-# Draw a wire through the points given, one segment per pair
-proc wire {net args} {
-    lassign $args x y
-    foreach {nextX nextY} [lrange $args 2 end] {
-        emit "N $x $y $nextX $nextY {lab=$net}"
-        set x $nextX
-        set y $nextY
-    }
-}
-
-# Draw a rail at height y through the x given, cut where each branch meets it
-proc rail {net y xs} {
-    set xs [lsort -integer -unique $xs]
-    foreach x [lrange $xs 0 end-1] nextX [lrange $xs 1 end] {
-        emit "N $x $y $nextX $y {lab=$net}"
-    }
-}
-
-# Place a MOS by its drain-source line x and gate height y; a flipped one has its gate on the right
-proc mos {type name x y flipped size} {
-    set originX [expr {$flipped ? $x + 20 : $x - 20}]
-    lassign [sized $name $size] w l ng
-    emit "C {sg13g2_pr/sg13_hv_$type.sym} $originX $y 0 $flipped {name=$name l=$l w=$w ng=$ng m=1 model=sg13_hv_$type spiceprefix=X}"
-}
-
-# Tie a MOS bulk to its source
-proc tie {type x y} {
-    if {$type eq "nmos"} {
-        wire VSS $x $y $x [expr {$y + 30}]
-    } else {
-        wire VDD $x $y $x [expr {$y - 30}]
-    }
-}
-
-# Label a net where it leaves its section
-proc label {net x y rotation} {
-    emit "C {devices/lab_pin.sym} $x $y $rotation 0 {name=l[incr ::labels] sig_type=std_logic lab=$net}"
-}
-
-# Name a net where a wire ends. xschem names nets from labels only and ignores lab= on wires.
-proc name {net x y} {
-    emit "C {devices/lab_wire.sym} $x $y 0 0 {name=l[incr ::labels] sig_type=std_logic lab=$net}"
-}
-
-# Place a port
-proc port {net x y rotation} {
-    emit "C {devices/iopin.sym} $x $y $rotation 0 {name=p_$net lab=$net}"
-}
-
-# Title a section
-proc title {text x y} {
-    emit "T {$text} $x $y 0 0 0.4 0.4 {}"
-}
-
 # Write the header and ports
-emit "v {xschem version=3.4.4 file_version=1.2"
-emit "}"
-foreach record {G K V S E} {
-    emit "$record {}"
-}
+header
 title "bias_dist, bias distributor: written by xschem/draw_bias_dist.tcl\nW, L and ng come from design/bias_dist.sizes.tcl, which gangmargin size writes" -320 -1020
 port VDD -320 -800 2
 port VSS -320 -300 2
@@ -268,6 +188,4 @@ rail VSS $vss {-320 0 140 460 640 760 950 1060 1320 1620}
 drawOutputs
 
 # Write the file
-set channel [open $path w]
-puts $channel [join $lines \n]
-close $channel
+writeSchematic $path

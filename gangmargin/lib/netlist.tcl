@@ -251,3 +251,20 @@ proc ::gangmargin::flattenInto {netlist key path map devicesVar depth} {
             params [dict get $element params]]
     }
 }
+
+# Line span of a subcircuit in netlist text: the index of its .subckt line and of its .ends line
+proc ::gangmargin::cellSpan {lines cell} {
+    set first -1
+    set index 0
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        set word [string tolower [lindex $words 0]]
+        if {$first < 0 && $word eq ".subckt" && [string equal -nocase [lindex $words 1] $cell]} {
+            set first $index
+        } elseif {$first >= 0 && $word eq ".ends"} {
+            return [list $first $index]
+        }
+        incr index
+    }
+    error "netlist has no subcircuit $cell with its .ends"
+}

@@ -207,23 +207,6 @@ proc ::gangmargin::readLoopGain {path} {
     return $columns
 }
 
-# Line span of a subcircuit in netlist text: the index of its .subckt line and of its .ends line
-proc ::gangmargin::cellSpan {lines cell} {
-    set first -1
-    set index 0
-    foreach line $lines {
-        set words [regexp -all -inline {\S+} $line]
-        set word [string tolower [lindex $words 0]]
-        if {$first < 0 && $word eq ".subckt" && [string equal -nocase [lindex $words 1] $cell]} {
-            set first $index
-        } elseif {$first >= 0 && $word eq ".ends"} {
-            return [list $first $index]
-        }
-        incr index
-    }
-    error "netlist has no subcircuit $cell with its .ends"
-}
-
 # The MIM capacitor card from a net to the supply or the ground at the top of the cell
 proc ::gangmargin::compensationCard {netlist topology net} {
     set cell [dict get $topology cell]

@@ -97,13 +97,14 @@ proc ::gangmargin::resArraySpice {topology unit counts ports} {
 # Cell netlist with its resistor array drawn again for other unit counts
 proc ::gangmargin::withResistors {topology netlistText unit counts} {
     set cell [dict get $topology arrays resistor cell]
-    set pattern "(?n)^\\.subckt $cell (\[^\\n\]*)\\n(?:\[^\\n\]*\\n)*?\\.ends\[^\\n\]*"
-    if {![regexp $pattern $netlistText whole ports]} {
+    set lines [split $netlistText \n]
+    if {[catch {cellSpan $lines $cell} span]} {
         error "the netlist holds no $cell subcircuit"
     }
-    set replacement [resArraySpice $topology $unit $counts [string trim $ports]]
-    set start [string first $whole $netlistText]
-    return [string replace $netlistText $start [expr {$start + [string length $whole] - 1}] $replacement]
+    lassign $span first last
+    set ports [lrange [regexp -all -inline {\S+} [lindex $lines $first]] 2 end]
+    set replacement [resArraySpice $topology $unit $counts $ports]
+    return [join [lreplace $lines $first $last $replacement] \n]
 }
 
 # Deck that sweeps the core from -40 to 125 C at one corner's process and supply

@@ -78,6 +78,8 @@ The project's own rule `rules/guard_ring.py` fails unless every npn13G2 emitter 
 
 The core follows the plan. Branch A feeds Q1, branch B feeds R1 and Q2, and one lift resistor RC carries both from the joined emitters E12 to VSS. The output branch feeds R2 and Q3 with its VBE multiplier (R3A, R3B). A PMOS mirror (M1, M2, M3, M12) with cascodes (M1C, M2C, M3C) sets the branch currents from its gate PB, which the amplifier drives. The amplifier is the NMOS pair M5, M6 on the tail M4, with the PMOS loads M7, M8, and M9 to M11 start it. The schematic `xschem/bgr_core.sch` holds the MOS devices and CC, and its two arrays are cells of their own.
 
+The schematic is typed out by `xschem/draw_bgr_core.tcl` from `design/sizes.tcl`, and the drawing procedures it shares with `xschem/draw_bias_dist.tcl` are in `xschem/drawing.tcl`. It is drawn in three sections. The mirror row and the cascodes are on top, and each of the three branches runs down as one column of wires into the resistor array and then the HBT array. The cascode bias, the amplifier and its tail, M13 and CC form the second section, and the start-up devices the third. Labels appear only where PB, PC, NB, A, B and VREF leave a section, and the internal nets keep their names through net names on the wires. The array symbols have their ports where the branches meet them. The bulk of a device whose bulk is not on its source (the cascodes and the input pair) leaves through the narrow lane between the drain-source line and the device text, so that its wire crosses no device text. The writer places the device records in the earlier drawing's order, because the op of bgr_top at tt_bcs_wcs_3v6_125 fails to converge with the order drawn (row 45 of `doc/design_review.rst`), so the netlist is the same line for line. Test `drawing-same-devices` in `tests/core_drawing.test` compares the netlist of the drawing, device by device, with the netlist of the earlier drawing (commit 60c3099), which is kept in `tests/cases/bgr_core_60c3099.spice`.
+
 | Port | Connection |
 |---|---|
 | VDD | 3.0 to 3.6 V supply |
@@ -383,6 +385,7 @@ The tests are tcltest files in `tests/`, run by `tests/all.tcl`. Test inputs of 
 | tests/stability.test | the phase-margin reader on synthetic curves and bad ones, the CC choice, Tian's probe on an ideal loop, the break at PB, the step figures, the signoff corners, and the core's loop at tt with the hand check |
 | tests/oppoint.test | the reader's runs: model output names, a deck with no DC solution, the core at tt with a hand check, bad command inputs, and a layout extracted at test time |
 | tests/core_writer.test | the bgr_core part of the schematic writer, each bad sizes file or schematic, and the written sizes in the netlist |
+| tests/core_drawing.test | the bgr_core drawing's netlist against the earlier drawing's, device by device, and drawings with a device taken out, a device added, a gate moved to another net and a wider device, the comparison in both orders, bad netlists, and both drawing writers against their committed schematics and on bad sizes files |
 | tests/sizer.test | the specification and each bad edit of it, the hand formulas against hand calculations, extraction from synthetic sweeps, each check just inside and just past its limit (a gate-placed node 15.1 % off, a node that drops place, a stack of drops alone), the sizer on the core at two corners, and the copy without body effect |
 | tests/figures.test | the tc and startup readers and the sine amplitude on synthetic inputs worked by hand, just inside and just past 40 ppm/C, both orders of approach, missing, garbled and short inputs, and the `figure` command |
 | tests/benches.test | the op, tc, psrr, startup and dist decks on bgr_top run as signoff assembles them, each against a hand calculation or a second simulation, and the core without its start-up circuit |
