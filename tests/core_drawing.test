@@ -195,6 +195,34 @@ test drawing-size-missing {a sizes file without M9 fails, naming M9 and the file
 } -result {1 1 {bgr_core.sch as it was
 }}
 
+# Run a copy of the core's writer with one edit of its script, returning status, output and the schematic's fate
+proc drawingOrderCase {name pattern replacement} {
+    set folder [drawingTree $name]
+    set script [file join $folder xschem draw_bgr_core.tcl]
+    if {[regsub -line -- $pattern [readText $script] $replacement text] != 1} {
+        error "drawingOrderCase $name: '$pattern' does not match one line of draw_bgr_core.tcl"
+    }
+    writeText $script $text
+    writeText [file join $folder xschem bgr_core.sch] "bgr_core.sch as it was\n"
+    lassign [run tclsh $script] status output
+    list $status $output [expr {[readText [file join $folder xschem bgr_core.sch]] eq "bgr_core.sch as it was\n"}]
+}
+
+test drawing-order-not-drawn {a device order that names an instance not drawn fails, naming it, and writes nothing} -body {
+    lassign [drawingOrderCase order-not-drawn {^(orderDevices \{.*) M9(\})$} {\1 M9 M99\2}] status output kept
+    list $status [string match "*instance 'M99' is not drawn*" $output] $kept
+} -result {1 1 1}
+
+test drawing-order-twice {a device order that names an instance twice fails and writes nothing} -body {
+    lassign [drawingOrderCase order-twice {^(orderDevices \{.*) M9(\})$} {\1 M9 M9\2}] status output kept
+    list $status [string match "*the device order names an instance twice*" $output] $kept
+} -result {1 1 1}
+
+test drawing-order-drawn-twice {a device drawn twice fails, naming it, and writes nothing} -body {
+    lassign [drawingOrderCase drawn-twice {^drawStartup$} "drawStartup\nmos nmos M9 3000 -400 0"] status output kept
+    list $status [string match "*instance 'M9' is drawn twice*" $output] $kept
+} -result {1 1 1}
+
 test drawing-sizes-absent {a missing sizes file fails, naming it} -body {
     set folder [drawingTree sizes-absent]
     file delete [file join $folder design sizes.tcl]

@@ -90,6 +90,7 @@ proc header {} {
     foreach record {G K V S E} {
         emit "$record {}"
     }
+    set ::headerLength [llength $::lines]
 }
 
 # Write the records to path
@@ -109,6 +110,9 @@ proc bulkAside {net x y side turnY toX endY} {
 
 # Move the named instances to just after the header, in the order given, which is the netlist's order
 proc orderDevices {names} {
+    if {[llength [lsort -unique $names]] != [llength $names]} {
+        error "the device order names an instance twice"
+    }
     set devices {}
     set others {}
     foreach line $::lines {
@@ -128,5 +132,5 @@ proc orderDevices {names} {
         }
         lappend ordered [dict get $devices $name]
     }
-    set ::lines [concat [lrange $others 0 6] $ordered [lrange $others 7 end]]
+    set ::lines [concat [lrange $others 0 $::headerLength-1] $ordered [lrange $others $::headerLength end]]
 }

@@ -385,7 +385,7 @@ The tests are tcltest files in `tests/`, run by `tests/all.tcl`. Test inputs of 
 | tests/stability.test | the phase-margin reader on synthetic curves and bad ones, the CC choice, Tian's probe on an ideal loop, the break at PB, the step figures, the signoff corners, and the core's loop at tt with the hand check |
 | tests/oppoint.test | the reader's runs: model output names, a deck with no DC solution, the core at tt with a hand check, bad command inputs, and a layout extracted at test time |
 | tests/core_writer.test | the bgr_core part of the schematic writer, each bad sizes file or schematic, and the written sizes in the netlist |
-| tests/core_drawing.test | the bgr_core drawing's netlist against the earlier drawing's, device by device, and drawings with a device taken out, a device added, a gate moved to another net and a wider device, the comparison in both orders, bad netlists, and both drawing writers against their committed schematics and on bad sizes files |
+| tests/core_drawing.test | the bgr_core drawing's netlist against the earlier drawing's, device by device, and drawings with a device taken out, a device added, a gate moved to another net and a wider device, the comparison in both orders, bad netlists, both drawing writers against their committed schematics, and the core's writer on bad sizes files and on a device order that names a device not drawn or one twice, or a device drawn twice |
 | tests/sizer.test | the specification and each bad edit of it, the hand formulas against hand calculations, extraction from synthetic sweeps, each check just inside and just past its limit (a gate-placed node 15.1 % off, a node that drops place, a stack of drops alone), the sizer on the core at two corners, and the copy without body effect |
 | tests/figures.test | the tc and startup readers and the sine amplitude on synthetic inputs worked by hand, just inside and just past 40 ppm/C, both orders of approach, missing, garbled and short inputs, and the `figure` command |
 | tests/benches.test | the op, tc, psrr, startup and dist decks on bgr_top run as signoff assembles them, each against a hand calculation or a second simulation, and the core without its start-up circuit |
