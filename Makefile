@@ -182,6 +182,7 @@ cace: $(CACE) build/netlist/bgr_top.spice
 		-seconds "$$(( $$(cat $(CACE_ALL)/cace.end) - $$(cat $(CACE_ALL)/cace.start) )) $$(( $$(cat $(CACE_ALL)/signoff.end) - $$(cat $(CACE_ALL)/cace.end) ))" \
 		-out doc/reports/cace.md
 
+# Run each test file in a tclsh of its own, as many at a time as nproc gives cores, and end on the totals
 test: install cace-install
 	tclsh tests/all.tcl
 

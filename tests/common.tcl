@@ -75,7 +75,10 @@ proc editedCase {base name args} {
         }
         regsub -- $pattern $text $replacement text
     }
-    set path [file join [scratch case-[file rootname $name]] $name]
+
+    # Name the folder after the test file too, because files that run side by side edit inputs of the same name
+    set test [file rootname [file tail [info script]]]
+    set path [file join [scratch case-$test-[file rootname $name]] $name]
     writeText $path $text
     return $path
 }

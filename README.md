@@ -22,7 +22,7 @@ On a fresh machine, two commands are all you need. Each one installs the Debian 
 | Command | What it does |
 |---|---|
 | `make signoff` | builds every netlist and layout from source, runs the own layout rules (the guard ring of hbt_array and the units of res_array), then runs `signoff run signoff/bgr.toml` |
-| `make test` | runs every unit test, ending with a line `N passed, N failed, N skipped` |
+| `make test` | runs every unit test, the test files side by side, ending with a line `N passed, N failed, N skipped` |
 | `make margins` | reads the margin of every device of `bgr_top` at every corner of the tool's set, with the consumers on a rail of 1.08 V and of 1.32 V (`gangmargin margins`) |
 | `make benches` | runs the op, tc, psrr, startup, dist and margin benches of signoff on the schematic of `bgr_top` at the six signoff corners, and the 40 samples of the op and dist benches at tt |
 | `make stability` | reads the phase margin of the core's loop for each CC candidate and of the distributor's loop for each CD candidate at the six signoff corners, and steps a current into each loop (`gangmargin stability`) |
@@ -369,7 +369,7 @@ The distributor's loop runs through the amplifier, the follower MF and RSET, and
 
 ## Tests
 
-The tests are tcltest files in `tests/`, run by `tests/all.tcl`. Test inputs of the project's own are in `tests/cases`, and planted faults are patches in `tests/faults`, applied to a copy of the project by the tests or by signoff. The fault `reader_best` makes the reader keep the largest margin, and signoff checks that `tests/margins.test` catches it. The fault `cc_best` makes CC sizing keep the best corner of each candidate, and `tests/stability.test` catches it. The fault `compare_loose` doubles the absolute tolerances of the CACE comparison, and `tests/cace.test` catches it. The patch `no_body_effect` takes body effect out of the hand formulas, and `tests/sizer.test` checks that the stack check then fails on the tail node. The patch `dead_core` takes the start-up circuit out of the core's schematic, and `tests/benches.test` checks that the startup bench then has no figure at ss_cold with either ramp. The patch `dead_dist` takes the kick MSK out of the distributor, and `tests/dist.test` checks that its outputs then stay dead after power-up. Each test builds its own files under `build/tests`.
+The tests are tcltest files in `tests/`, run by `tests/all.tcl`. Run without options, it first brings the netlists and layouts up to date with `make all`, because files that ask make for the same netlist at once could leave it torn for a third. It then runs each test file in a tclsh of its own (`tclsh tests/all.tcl -file NAME.test`), as many at a time as `nproc` gives cores, with the slowest files first. Each file's output is printed whole when it ends, followed by a line with its time and totals. The run ends on `N passed, N failed, N skipped` over all files, after a line naming any file that stopped before its end or gave no totals. Given any tcltest option, such as `-file margins.test`, it runs the chosen files in its own process, as signoff's fault checks do. Test inputs of the project's own are in `tests/cases`, and planted faults are patches in `tests/faults`, applied to a copy of the project by the tests or by signoff. The fault `reader_best` makes the reader keep the largest margin, and signoff checks that `tests/margins.test` catches it. The fault `cc_best` makes CC sizing keep the best corner of each candidate, and `tests/stability.test` catches it. The fault `compare_loose` doubles the absolute tolerances of the CACE comparison, and `tests/cace.test` catches it. The patch `no_body_effect` takes body effect out of the hand formulas, and `tests/sizer.test` checks that the stack check then fails on the tail node. The patch `dead_core` takes the start-up circuit out of the core's schematic, and `tests/benches.test` checks that the startup bench then has no figure at ss_cold with either ramp. The patch `dead_dist` takes the kick MSK out of the distributor, and `tests/dist.test` checks that its outputs then stay dead after power-up. Each test builds its own files under `build/tests`.
 
 | File | What it holds |
 |---|---|
