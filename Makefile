@@ -15,12 +15,15 @@ TOOLS := klayout xschem magic netgen ngspice signoff
 
 PYTHON_EXE ?= /opt/eda/bin/python3
 
+# Run recipes in bash, whose pipefail lets a pipe fail where its first command does
+SHELL := /bin/bash
+
 # Input files of the distributor, which the tool sizes and reads as it does the core
 DIST_SIZES := design/bias_dist.sizes.tcl
 DIST := -spec design/bias_dist.spec.tcl -topology design/bias_dist.topology.tcl
 TOP_TOPOLOGY := design/bgr_top.topology.tcl
 
-.PHONY: all netlists layouts rules characterise margins stability benches size size-check reports schematics install test signoff clean \
+.PHONY: all netlists layouts rules characterise margins order stability benches size size-check reports schematics install test signoff clean \
 	cace-files cace-install cace cace-check
 
 all: netlists layouts
@@ -85,10 +88,14 @@ size-check:
 	mkdir -p $(SIZE_DIR)/xschem $(SIZE_DIST_DIR)/xschem
 	cp xschem/*.sch xschem/*.sym xschem/netlist.sh $(SIZE_DIR)/xschem/
 	cp xschem/*.sch xschem/*.sym xschem/netlist.sh $(SIZE_DIST_DIR)/xschem/
-	tclsh gangmargin/bin/gangmargin size -sizes $(SIZE_DIR)/sizes.tcl -schematics $(SIZE_DIR)/xschem -out $(SIZE_DIR)/run \
-		$(if $(SAMPLES),-samples $(SAMPLES))
-	tclsh gangmargin/bin/gangmargin size $(DIST) -sizes $(SIZE_DIST_DIR)/bias_dist.sizes.tcl -schematics $(SIZE_DIST_DIR)/xschem \
-		-out $(SIZE_DIST_DIR)/run
+	@# Size both cells at once, because each spends a minute or more in Tcl alone while the other's runs can use the
+	@# cores. Each line of output is marked with its cell.
+	set -o pipefail; \
+	{ tclsh gangmargin/bin/gangmargin size -sizes $(SIZE_DIR)/sizes.tcl -schematics $(SIZE_DIR)/xschem -out $(SIZE_DIR)/run \
+		$(if $(SAMPLES),-samples $(SAMPLES)) 2>&1 | sed -u 's/^/bgr_core: /'; } & core=$$!; \
+	{ tclsh gangmargin/bin/gangmargin size $(DIST) -sizes $(SIZE_DIST_DIR)/bias_dist.sizes.tcl -schematics $(SIZE_DIST_DIR)/xschem \
+		-out $(SIZE_DIST_DIR)/run 2>&1 | sed -u 's/^/bias_dist: /'; } & dist=$$!; \
+	status=0; wait $$core || status=1; wait $$dist || status=1; exit $$status
 	@for file in design/sizes.tcl:$(SIZE_DIR)/sizes.tcl xschem/hbt_array.sch:$(SIZE_DIR)/xschem/hbt_array.sch \
 		xschem/res_array.sch:$(SIZE_DIR)/xschem/res_array.sch xschem/bgr_core.sch:$(SIZE_DIR)/xschem/bgr_core.sch \
 		$(DIST_SIZES):$(SIZE_DIST_DIR)/bias_dist.sizes.tcl xschem/rset_array.sch:$(SIZE_DIST_DIR)/xschem/rset_array.sch \
@@ -108,14 +115,18 @@ reports: build/netlist/bgr_top.spice
 	cp $(SIZE_DIR)/run/sizing.md doc/reports/sizing.md
 	cp $(SIZE_DIST_DIR)/run/size.md doc/reports/dist_size.md
 	$(MAKE) margins
-	cp build/runs/margins-1v08/margins.md doc/reports/top_margins_1v08.md
-	cp build/runs/margins-1v32/margins.md doc/reports/top_margins_1v32.md
+	cp build/runs/margins/rail-1v08/margins.md doc/reports/top_margins_1v08.md
+	cp build/runs/margins/rail-1v32/margins.md doc/reports/top_margins_1v32.md
 
 # Read the margin of every device of the block at every corner of the tool's set, with the consumers on each end
-# of their rail
+# of their rail, both rails in one run of each corner
+RAILS := 1.08 1.32
 margins: build/netlist/bgr_top.spice
-	tclsh gangmargin/bin/gangmargin margins -topology $(TOP_TOPOLOGY) -rail 1.08 -out build/runs/margins-1v08
-	tclsh gangmargin/bin/gangmargin margins -topology $(TOP_TOPOLOGY) -rail 1.32 -out build/runs/margins-1v32
+	tclsh gangmargin/bin/gangmargin margins -topology $(TOP_TOPOLOGY) -rail "$(RAILS)" -out build/runs/margins
+
+# Run the block at every corner in its own device order and in three shuffles of it, outside CI
+order: build/netlist/bgr_top.spice
+	tclsh gangmargin/bin/gangmargin order -topology $(TOP_TOPOLOGY) -rail "$(RAILS)" -seeds "1 2 3" -out build/runs/order
 
 # Run the benches on the schematic of bgr_top at the six signoff corners, the op and dist benches with their 40
 # samples at tt

@@ -5,6 +5,10 @@
 # and control lines go into both forms as written. A figure printed from several vectors gives one value
 # for each, and must be the only printed figure of its bench.
 cell bgr_top
+
+# Topology of the cell, whose nodeset every bench starts from
+topology bgr_top.topology.tcl
+
 description "Bandgap reference with its eight-output bias distributor, the top cell of the bgr block"
 pins {
     VDD {vdd power}

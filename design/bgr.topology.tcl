@@ -2,6 +2,9 @@
 
 cell bgr_core
 
+# Sizes file that gangmargin size writes, whose nodeset every op deck of the cell starts from
+sizes sizes.tcl
+
 # Bench connections of the ports
 ports {
     VDD supply

@@ -44,3 +44,10 @@ bias_dist {
     MSK {w 1e-6 l 4e-6 ng 1}
     CD {w 12e-6 l 12e-6}
 }
+
+# Hand voltages of the nets of bias_dist that follow the supply, in volts from it at the sizing corner,
+# from which every op deck of the cell starts
+nodeset {
+    PD {VDD -1.0908}
+    OD {VDD -1.0910}
+}

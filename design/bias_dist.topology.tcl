@@ -2,6 +2,9 @@
 
 cell bias_dist
 
+# Sizes file that gangmargin size writes, whose nodeset every op deck of the cell starts from
+sizes bias_dist.sizes.tcl
+
 # Bench connections of the ports
 ports {
     VDD supply

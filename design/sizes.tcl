@@ -39,3 +39,14 @@ bgr_core {
     M11 {w 0.3e-6 l 10e-6 ng 1}
     CC {w 40e-6 l 40e-6}
 }
+
+# Hand voltages of the nets of bgr_core that follow the supply, in volts from it at the sizing corner,
+# from which every op deck of the cell starts
+nodeset {
+    PL {VDD -0.9593}
+    PC {VDD -1.8475}
+    N1 {VDD -0.7057}
+    N2 {VDD -0.7057}
+    N3 {VDD -0.7057}
+    PB {VDD -1.0939}
+}

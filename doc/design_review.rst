@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table carries every finding raised against the plan of the bgr block, in the project's words. The first ten come from the first review of the plan, which was made before any design work. Row 12 is a case from a second reading of the plan, which was run as a study here, and rows 13 to 17 come from a reading of the plan after the lift changed. Rows 18 to 23 were found while the first-cut core and the op-point reader were built, rows 24 to 27 while the equation sizer was built, rows 28 to 31 in the sizing study, and row 32 while the core benches were built, each by the simulation or run that its row names. Rows 33 to 37 are findings 18 to 22 of the plan's review, from a reading of the plan after the sizing study. Rows 38 to 43 were found while bias_dist was sized and bgr_top was built, row 44 while res_array was laid out, and row 45 while the core's schematic was redrawn. The column "Covered by" names the test, run or signoff item that holds each fix. Where that does not exist yet, it says so, and the matching row of ``signoff/pending`` keeps it open.
+This table carries every finding raised against the plan of the bgr block, in the project's words. The first ten come from the first review of the plan, which was made before any design work. Row 12 is a case from a second reading of the plan, which was run as a study here, and rows 13 to 17 come from a reading of the plan after the lift changed. Rows 18 to 23 were found while the first-cut core and the op-point reader were built, rows 24 to 27 while the equation sizer was built, rows 28 to 31 in the sizing study, and row 32 while the core benches were built, each by the simulation or run that its row names. Rows 33 to 37 are findings 18 to 22 of the plan's review, from a reading of the plan after the sizing study. Rows 38 to 43 were found while bias_dist was sized and bgr_top was built, row 44 while res_array was laid out, and row 45 while the core's schematic was redrawn. Rows 46 to 55 are findings 23 to 32 of the plan's review, from readings of the plan after the kit-LVS and klayout-pex steps were added and after the order of work changed, and rows 56 and 57 were found while the operating point was made to hold in any device order. The column "Covered by" names the test, run or signoff item that holds each fix. Where that does not exist yet, it says so, and the matching row of ``signoff/pending`` keeps it open.
 
 .. list-table::
    :header-rows: 1
@@ -281,5 +281,78 @@ This table carries every finding raised against the plan of the bgr block, in th
      - The op of bgr_top at one corner converges only with the core's devices in one netlist order.
      - With the devices of bgr_core in the order of the redrawn schematic, where each branch's mirror device and cascode come together and the arrays follow the mirror row, ``gangmargin margins`` on bgr_top with the 1.08 V rail converges at 270 of the 271 corners. At tt_bcs_wcs_3v6_125 gmin and source stepping fail and the transient op stops with "Timestep too small" at Q1. The same deck with the earlier order converges. Netlist and deck order change nothing in the circuit, so the op at that corner sits close to the edge of what ngspice solves from its default start.
      - medium
-     - The drawing writer places the device records in the earlier drawing's order, so the netlist of bgr_core is the same, line for line, as the one every run so far has used. The op itself is not yet made robust, for example by a start-up guess on PB and VREF in the margins deck.
-     - Open. Test ``drawing-same-devices`` holds the devices and ``make margins`` runs the committed order at all 271 corners, but no test holds the op against another device order.
+     - Every op deck of the tool and every bench deck starts from a nodeset of the hand voltages that the sizer writes into the sizes file, each net from the rail that it follows. The drawing writer then lists the devices in the order drawn, and the earlier order is no longer held.
+     - ``make order`` runs bgr_top in its drawn order and in the shuffles of seeds 1, 2 and 3 at all 271 corners on both ends of the rail, outside CI, and every run converges at its first attempt (``doc/reports/order.md``, from ``make order`` at RUN_B). Test ``order-block`` (``tests/order.test``) runs the same orders in CI at the eleven corners that took longest there and at tt_bcs_wcs_3v6_125. Test ``drawing-same-devices`` holds the devices.
+
+   * - 46
+     - klayout-pex deletes CC.
+     - kpex 0.6.12 leaves ``--blackbox`` false by default and treats cap_cmim as a metal capacitor, so the device is deleted and only its plate capacitance is kept. bgr_core then has no cap_cmim, fails the same-devices comparison and signoff's ``extracted`` match, and CC no longer follows cornerCAP (read from kpex's help and source).
+     - high
+     - ``make kpex`` passes ``--blackbox true``, and a test holds bgr_core's klayout-pex netlist to one 40 x 40 um cap_cmim and no parallel copy of its plate capacitance.
+     - Not yet. klayout-pex is not set up (``flow:klayout_pex``).
+   * - 47
+     - klayout-pex names inner nets ``$N``.
+     - kpex writes through KLayout's netlist writer, which names an unlabelled net ``$N``, and only ports are labelled, so PB, PC, NB, TAIL and the start-up nets lose their names. The per-net comparison cannot pair them, the reader matches no M1 to M15, the start-up switches lose their exemption, and the stability bench cannot find PB. A bare ``$5`` is also read by ngspice as a comment.
+     - high
+     - Every net is renamed from the kit LVS cross-reference of the same GDS, and an unpaired net fails the step.
+     - Not yet (``flow:klayout_pex``, ``flow:klayout_lvs``).
+   * - 48
+     - Dummies on two nets fail the kit LVS.
+     - The kit deck drops only layout devices with every terminal on one net. A dummy with its gate on the other rail, or one sharing a diffusion with a working finger, survives, while the schematic holds no dummies, so the kit LVS of every MOS group reports extra devices.
+     - high
+     - Every MOS dummy stands on its own diffusion with drain, gate, source and body on its row's rail. The row generator fails on a dummy that spans two nets, and the reader recognises a dummy by every terminal on one rail.
+     - Not yet. No MOS group is laid out (``cell:bgr_core``).
+   * - 49
+     - A klayout-pex that cannot run would pass.
+     - kpex needs its own Python 3.12 venv. If the install fails, or kpex crashes or hangs, every cell would fall back to Magic and CI would pass, with the extractor changing between landings unseen.
+     - medium
+     - Each cell's extractor is committed. ``make kpex`` fails on a missing tool, a crash, a time-out, an unpaired net, or a committed klayout-pex cell that no longer passes, and prints each Magic cell that would now pass.
+     - Not yet (``flow:klayout_pex``).
+   * - 50
+     - Fault copies would simulate the clean extracted netlist.
+     - A fault build that rewrites only schematics, netlists and layouts leaves the copy's klayout-pex netlist clean, so shift_resistor would read about 1.185 V and be missed, or the row could not run because the netlist no longer matches.
+     - high
+     - A fault whose patch changes a layout rebuilds it, runs the kit LVS, and extracts a klayout-pex cell again, and the two-core CI time is measured with these runs.
+     - Not yet. The design faults are not planted (``fault:tail_triode``, ``fault:shift_resistor``, ``fault:lift_short``).
+   * - 51
+     - shift_resistor and lift_short cannot be built at the counts first planned.
+     - The res_array generator allows one resistor with an odd unit count, and R2 is 33 units. R1 at 5 units stops the build with "R1 and R2 have odd unit counts (5, 33)", and RC at 7 with "RC and R2", and signoff counts a failed build as no catch.
+     - high
+     - Even counts: R1 as 6 units gives VREF 1.0175 V at tt, and RC as 6 units leaves M4 at -103.9 mV at ss_hot_bcs. A generator test draws every fault's counts, and the faults are planted before the core's layout.
+     - Not yet (``fault:shift_resistor``, ``fault:lift_short``).
+   * - 52
+     - Nothing can read an extracted bgr_top by net name.
+     - signoff writes a flat netlist in which xcore.nb becomes xcore_nb, while the topology and the reader's keys say xcore.nb, and the reader strips only the ``__`` pieces. No device with an inner net matches, so the margin row fails without a fault, and klayout-pex spells the same nets a third way (CORE.PB).
+     - high
+     - One map in the tool from a schematic path to each extractor's spelling, used for the reader's keys, the started window, nodesets and the kpex pairing, tested on a two-level flat netlist and on the netlist that ``signoff extract`` writes.
+     - Not yet. The nodeset and the saved nets name schematic paths, and a run fails where the netlist lacks one (row 53), so an extracted bgr_top stops before its first run rather than solving from zero (``cell:bgr_top``).
+   * - 53
+     - The device-order test would pass while the nodeset silently drops out.
+     - The nodeset names schematic nodes (xdut.xcore.pb), which an extracted netlist spells otherwise, and ngspice 45 then warns "Nodeset on non-existent node" and solves from zero. The reader failed only on lines that begin "error", "simulation(s) aborted" or "transient op started".
+     - medium
+     - A run fails on any nodeset or saved node that the netlist lacks. The order test runs on the schematic now, and on the extracted netlist as soon as one exists, in the extractor's order and in seeded shuffles of it.
+     - The reader checks every nodeset and saved net against the flattened netlist before any run and fails a run whose log holds ngspice's nodeset warning (tests ``nodeset-net-not-in-netlist``, ``saved-net-not-in-netlist``, ``nodeset-log`` and ``name-pins-missing-net``). Every bench deck ends its control block with a ``let`` of every nodeset node, which voids a run without one, and signoff also stops such a deck at the nodeset card (a copy of the op deck with PB renamed, run by ``signoff sim signoff/bgr.toml op --schematic --corner tt``). The order test runs on the schematic (``order-block``). No extracted bgr_top exists yet, so the order test on an extracted netlist waits for its layout (``cell:bgr_top``).
+   * - 54
+     - The two-core budget cannot close as planned.
+     - Dropping all duplicated runs saves at most about 784 s, and an order test at every corner would add 540 to 810 s back. tail_triode is two entries, so four fault copies rebuild the layouts and extract the block.
+     - high
+     - The order test runs at a fixed list of 12 corners in CI and at all 271 outside CI. Four rebuilding entries are counted, and one complete fault copy is timed on two cores at the core's layout.
+     - CI_BUDGET
+   * - 55
+     - The resistor array's wiring never reaches a row.
+     - Every row bench simulates bgr_top's own flat extraction, and a cell's ``parasitics`` defaults to "c", so the "rc" of res_array applies only to res_array's own netlist. The row netlist holds R1 at 10,967.6 ohm against 11,086.5 ohm with its wiring, and loses R2/R1 -0.43 % and R3A/R3B +0.48 %, about -1.7 mV of VREF and 3 ppm/C.
+     - medium
+     - ``parasitics = "rc"`` on bgr_core and bgr_top, and a cell whose rows depend on wiring resistance is signed off on Magic's rc extraction unless klayout-pex carries resistance.
+     - Not yet. bgr_core and bgr_top have no layout (``cell:bgr_core``, ``cell:bgr_top``).
+   * - 56
+     - One attempt at the op does not converge in every device order, and a nodeset on every net that the hand formulas place hinders it.
+     - bgr_top in its drawn order and in the shuffles of seeds 1, 2 and 3 at all 271 corners on both rails, 1084 runs each time. With a nodeset on every placed net, the rails as a DC sweep and ngspice's default dynamic gmin stepping, four runs found no DC solution (seed 1 at ss_typ_typ_3v0_m40, seed 2 at tt_typ_bcs_3v6_m40, seed 3 at ff_typ_wcs_3v6_125 and sf_typ_typ_3v6_125). With ``gminfactor=3`` one other run failed (seed 3 at ss_wcs_wcs_3v6_27), and no run failed with both. With one op for each rail and a second attempt at ``gminfactor=3``, that nodeset needed the second attempt at seed 1, ff_typ_wcs_3v6_125, and no nodeset at the drawn tt_bcs_wcs_3v6_125. A failed run spent over 100 s in source stepping and the transient op. The nets that junctions and resistors place from ground move by up to 0.2 V with temperature, and at tt_wcs_bcs_3v0_m40 a nodeset held there made the run take 34.9 s against 2.7 s without one (one core).
+     - medium
+     - The nodeset holds only the nets that follow the supply. The reader runs a corner whose op finds no DC solution once more with ``gminfactor=3``, names it in its report, and leaves out the transient op. A bench deck gets the nodeset but no second attempt, because signoff voids a run on any ngspice error, so a first attempt that fails inside the deck would void the run anyway.
+     - ``make order`` at RUN_B: with the nodeset on the supply's nets, all 1084 runs converge at their first attempt, each shuffle within 0.002 mV of the drawn order (``doc/reports/order.md``). Tests ``second-attempt``, ``second-attempt-other-failure`` and ``no-solution-log`` hold the second attempt, and ``order-block`` the twelve corners in CI. A bench deck has no second attempt, which is a limit of the benches and not covered.
+   * - 57
+     - The tool's runs started one after another behind a long run.
+     - The runner started each ngspice run through a shell that handed the pipe to ngspice with ``exec``. ngspice's output goes to files, so the pipe ended at once, and closing it waited for that run to finish while no other run started. In ``make order`` a failing run of over 100 s at seed 2, tt_typ_bcs_3v6_m40 left one run going where four were allowed.
+     - medium
+     - The shell stays ngspice's parent, so the pipe ends when the run does.
+     - Test ``runs-beside-long`` (``tests/oppoint.test``): with two runs at a time, four short runs end while one long run goes on. A copy with ``exec`` put back ends one of them.

@@ -2,7 +2,7 @@
 package require tcltest 2.5
 namespace import ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] common.tcl]
-foreach library {dictfile corners oppoint ekv tcfit figures limits cace caceruns} {
+foreach library {dictfile corners topology oppoint ekv tcfit figures limits cace caceruns} {
     source [file join $::root gangmargin lib $library.tcl]
 }
 
@@ -12,6 +12,15 @@ set limits [file join $root signoff bgr.limits.toml]
 set corners [file join $root design corners.tcl]
 set benchesPath [file join $root design bgr.benches.tcl]
 set cell [dict get [::gangmargin::readBenches $benchesPath] cell]
+
+# Copy of the bench description with its edits, beside the topologies and sizes files that it names
+proc editedBenches {name args} {
+    set path [editedCase design/bgr.benches.tcl $name {*}$args]
+    foreach file {bgr_top.topology.tcl bgr.topology.tcl bias_dist.topology.tcl sizes.tcl bias_dist.sizes.tcl} {
+        file copy -force [file join $::root design $file] [file dirname $path]
+    }
+    return $path
+}
 
 # Write the whole set of files into a scratch folder, with any option given
 proc writeSet {name args} {
@@ -120,61 +129,61 @@ test cace-short-corner {a short form at a corner that is not a signoff corner fa
 } -result {1 1}
 
 test cace-meas-unmade {a meas figure that no meas line makes fails} -body {
-    set path [editedCase design/bgr.benches.tcl meas.tcl {meas ac psrr_1m_db find} {meas ac psrr_1meg_db find}]
+    set path [editedBenches meas.tcl {meas ac psrr_1m_db find} {meas ac psrr_1meg_db find}]
     lassign [writeSet meas -benches $path] folder status output
     list $status [string match "*benches.psrr.figures.psrr_1m_db' is a meas figure, but no meas line*" $output]
 } -result {1 1}
 
 test cace-pins-order {pins out of the symbol's order fail} -body {
-    set path [editedCase design/bgr.benches.tcl pins.tcl {VSS \{0 ground\}\n    VREF \{vref signal\}} "VREF {vref signal}\n    VSS {0 ground}"]
+    set path [editedBenches pins.tcl {VSS \{0 ground\}\n    VREF \{vref signal\}} "VREF {vref signal}\n    VSS {0 ground}"]
     lassign [writeSet pins -benches $path] folder status output
     list $status [string match "*key 'pins' lists VDD VREF VSS IOUT0 * IOUT7, but *bgr_top.sym has VDD VSS VREF IOUT0 * IOUT7 in that order" $output]
 } -result {1 1}
 
 test cace-post-unknown {a post figure of a kind that gangmargin figure lacks fails} -body {
-    set path [editedCase design/bgr.benches.tcl post.tcl {post tc\}} "post noise\x7d"]
+    set path [editedBenches post.tcl {post tc\}} "post noise\x7d"]
     lassign [writeSet post -benches $path] folder status output
     list $status [string match "*benches.tc.figures.tc_ppm' must be 'post KIND'*" $output]
 } -result {1 1}
 
 test cace-consumer-missing {sink pins without a consumer fail} -body {
-    set path [editedCase design/bgr.benches.tcl no_consumer.tcl {\nconsumer \{.*?\n\}\n} "\n"]
+    set path [editedBenches no_consumer.tcl {\nconsumer \{.*?\n\}\n} "\n"]
     lassign [writeSet consumer-missing -benches $path] folder status output
     list $status [string match "*no_consumer.tcl: pins IOUT0, *, IOUT7 are sinks, but there is no key 'consumer'*" $output]
 } -result {1 1}
 
 test cace-consumer-side {a consumer pin on a side other than node or rail fails} -body {
-    set path [editedCase design/bgr.benches.tcl side.tcl {G node} {G gate}]
+    set path [editedBenches side.tcl {G node} {G gate}]
     lassign [writeSet consumer-side -benches $path] folder status output
     list $status [string match "*side.tcl: key 'consumer.pins.G' must be node or rail, not 'gate'*" $output]
 } -result {1 1}
 
 test cace-consumer-pins {consumer pins that are not the symbol's fail} -body {
-    set path [editedCase design/bgr.benches.tcl pins_lacking.tcl { B rail\}} "\x7d"]
+    set path [editedBenches pins_lacking.tcl { B rail\}} "\x7d"]
     lassign [writeSet consumer-pins -benches $path] folder status output
     list $status [string match "*pins_lacking.tcl: key 'consumer.pins' names D, G, S, but *sg13_lv_pmos.sym has D, G, S, B*" $output]
 } -result {1 1}
 
 test cace-consumer-attribute {an attribute that the symbol's format needs and the consumer lacks fails} -body {
-    set path [editedCase design/bgr.benches.tcl no_fingers.tcl { ng 1 m 1} { m 1}]
+    set path [editedBenches no_fingers.tcl { ng 1 m 1} { m 1}]
     lassign [writeSet consumer-attribute -benches $path] folder status output
     list $status [string match "*sg13_lv_pmos.sym: the format needs @ng, which key 'consumer.attributes' lacks*" $output]
 } -result {1 1}
 
 test cace-consumer-rail {a rail without a default in volts fails} -body {
-    set path [editedCase design/bgr.benches.tcl rail.tcl {rail \{vdd12 1.2\}} {rail {vdd12 high}}]
+    set path [editedBenches rail.tcl {rail \{vdd12 1.2\}} {rail {vdd12 high}}]
     lassign [writeSet consumer-rail -benches $path] folder status output
     list $status [string match "*rail.tcl: key 'consumer.rail' must be a parameter name other than vdd and seed and its default in volts, not 'vdd12 high'*" $output]
 } -result {1 1}
 
 test cace-consumer-symbol {a consumer symbol that the kit lacks fails} -body {
-    set path [editedCase design/bgr.benches.tcl symbol.tcl {sg13_lv_pmos.sym} {sg13_lv_pfet.sym}]
+    set path [editedBenches symbol.tcl {sg13_lv_pmos.sym} {sg13_lv_pfet.sym}]
     lassign [writeSet consumer-symbol -benches $path] folder status output
     list $status [string match "*symbol.tcl: *sg13_lv_pfet.sym: symbol not found or not readable*" $output]
 } -result {1 1}
 
 test cace-spread-alone {a figure of several vectors beside another printed figure fails} -body {
-    set path [editedCase design/bgr.benches.tcl spread.tcl {idd_ua \{print idd_ua\}} {idd_ua {print idd_ua idd_ua}}]
+    set path [editedBenches spread.tcl {idd_ua \{print idd_ua\}} {idd_ua {print idd_ua idd_ua}}]
     lassign [writeSet spread -benches $path] folder status output
     list $status [string match "*key 'benches.op.figures.idd_ua' prints several vectors, so it must be the only printed figure of benches.op*" $output]
 } -result {1 1}
@@ -270,17 +279,19 @@ foreach name [dict keys [dict get $benchData benches]] {
 test cace-forms-measure-changed {a measure changed in the CACE testbench alone is found} -body {
     set netlist [string map {at=10k at=100k} [dict get $caceNetlists psrr]]
     ::gangmargin::formDifferences [readText [file join $root benches psrr.sp]] $netlist [dict get $benchData benches psrr parameters]
-} -result {{line 24: deck 'meas ac psrr_10k_db find psrr_db at=10k', CACE 'meas ac psrr_10k_db find psrr_db at=100k'}}
+} -result {{line 32: deck 'meas ac psrr_10k_db find psrr_db at=10k', CACE 'meas ac psrr_10k_db find psrr_db at=100k'}}
 
 test cace-forms-analysis-changed {an analysis changed in the plain deck alone is found} -body {
     set deck [string map {{dc temp 30 125 5} {dc temp 30 125 10}} [readText [file join $root benches tc.sp]]]
     ::gangmargin::formDifferences $deck [dict get $caceNetlists tc] [dict get $benchData benches tc parameters]
-} -result {{line 24: deck 'dc temp 30 125 10', CACE 'dc temp 30 125 5'}}
+} -result {{line 32: deck 'dc temp 30 125 10', CACE 'dc temp 30 125 5'}}
 
 test cace-forms-line-dropped {an analysis dropped from the CACE testbench is found} -body {
     set netlist [string map [list "wrdata ref.txt v(vref)\n" ""] [dict get $caceNetlists tc]]
-    ::gangmargin::formDifferences [readText [file join $root benches tc.sp]] $netlist [dict get $benchData benches tc parameters]
-} -result {{line 27: deck 'wrdata ref.txt v(vref)', CACE '.endc'} {line 28: deck '.endc', CACE ''}}
+    set differences [::gangmargin::formDifferences [readText [file join $root benches tc.sp]] $netlist \
+        [dict get $benchData benches tc parameters]]
+    list [llength $differences] [lindex $differences 0] [lindex $differences end]
+} -match glob -result {3 {line 35: deck 'wrdata ref.txt v(vref)', CACE 'let nodeset_nodes = v(xdut.xcore.pl) + *'} {line 37: deck '.endc', CACE ''}}
 
 test cace-forms-source-changed {a source changed in the CACE testbench alone is found} -body {
     set netlist [string map {{dc {vdd} ac 1} {dc {vdd} ac 2}} [dict get $caceNetlists psrr]]

@@ -7,7 +7,7 @@ set drawingCases [file join $root tests cases]
 set drawingFixture [file join $drawingCases bgr_core_60c3099.spice]
 set drawingCommitted [file join $root xschem bgr_core.sch]
 
-# Device lines of the bgr_core subcircuit of a netlist after its .subckt line, sorted and in netlist order
+# Header line and sorted device lines of the bgr_core subcircuit of a netlist
 proc drawingDevices {path} {
     if {![file readable $path]} {
         error "$path: netlist not found or not readable"
@@ -30,7 +30,7 @@ proc drawingDevices {path} {
             continue
         }
         if {[string tolower $line] eq ".ends"} {
-            return [list $header [lsort $devices] $devices]
+            return [list $header [lsort $devices]]
         }
         if {![regexp {^[XxCcRrMmQq]\S*\s} $line]} {
             error "$path: line $number: cannot read '$line' as a device"
@@ -108,10 +108,6 @@ test drawing-same-devices {the drawing's netlist holds the old drawing's devices
     lassign [drawingDevices $drawingNetlist] newHeader newDevices
     list $drawingStatus [expr {$oldHeader eq $newHeader}] [llength $newDevices] [drawingDifference $oldDevices $newDevices]
 } -result {0 1 21 {}}
-
-test drawing-same-order {the drawing's netlist keeps the old drawing's device order, in which every margins op converges} -body {
-    expr {[lindex [drawingDevices $drawingNetlist] 2] eq [lindex [drawingDevices $drawingFixture] 2]}
-} -result 1
 
 test drawing-fixture-devices {the old drawing's netlist holds 18 MOS devices, CC and the two arrays} -body {
     set devices [lindex [drawingDevices $drawingFixture] 1]
@@ -195,33 +191,18 @@ test drawing-size-missing {a sizes file without M9 fails, naming M9 and the file
 } -result {1 1 {bgr_core.sch as it was
 }}
 
-# Run a copy of the core's writer with one edit of its script, returning status, output and the schematic's fate
-proc drawingOrderCase {name pattern replacement} {
-    set folder [drawingTree $name]
+test drawing-drawn-twice {a device drawn twice fails, naming it, and writes nothing} -body {
+    set folder [drawingTree drawn-twice]
     set script [file join $folder xschem draw_bgr_core.tcl]
-    if {[regsub -line -- $pattern [readText $script] $replacement text] != 1} {
-        error "drawingOrderCase $name: '$pattern' does not match one line of draw_bgr_core.tcl"
+    if {[regsub -line -- {^drawStartup$} [readText $script] "drawStartup\nmos nmos M9 3000 -400 0" text] != 1} {
+        error "drawing-drawn-twice: drawStartup is not one line of draw_bgr_core.tcl"
     }
     writeText $script $text
     writeText [file join $folder xschem bgr_core.sch] "bgr_core.sch as it was\n"
     lassign [run tclsh $script] status output
-    list $status $output [expr {[readText [file join $folder xschem bgr_core.sch]] eq "bgr_core.sch as it was\n"}]
-}
-
-test drawing-order-not-drawn {a device order that names an instance not drawn fails, naming it, and writes nothing} -body {
-    lassign [drawingOrderCase order-not-drawn {^(orderDevices \{.*) M9(\})$} {\1 M9 M99\2}] status output kept
-    list $status [string match "*instance 'M99' is not drawn*" $output] $kept
-} -result {1 1 1}
-
-test drawing-order-twice {a device order that names an instance twice fails and writes nothing} -body {
-    lassign [drawingOrderCase order-twice {^(orderDevices \{.*) M9(\})$} {\1 M9 M9\2}] status output kept
-    list $status [string match "*the device order names an instance twice*" $output] $kept
-} -result {1 1 1}
-
-test drawing-order-drawn-twice {a device drawn twice fails, naming it, and writes nothing} -body {
-    lassign [drawingOrderCase drawn-twice {^drawStartup$} "drawStartup\nmos nmos M9 3000 -400 0"] status output kept
-    list $status [string match "*instance 'M9' is drawn twice*" $output] $kept
-} -result {1 1 1}
+    list $status [string match "*instance 'M9' is drawn twice*" $output] [readText [file join $folder xschem bgr_core.sch]]
+} -result {1 1 {bgr_core.sch as it was
+}}
 
 test drawing-sizes-absent {a missing sizes file fails, naming it} -body {
     set folder [drawingTree sizes-absent]

@@ -20,6 +20,14 @@ if {$buildStatus} {
     puts $buildOutput
 }
 
+# Put the design's sizes files beside an edited topology, whose nodeset they hold, and give its path
+proc withSizes {path} {
+    foreach file {sizes.tcl bias_dist.sizes.tcl} {
+        file copy -force [file join $::root design $file] [file dirname $path]
+    }
+    return $path
+}
+
 # Header of one tool corner
 proc header {name} {
     return [::gangmargin::cornerHeader [lindex [::gangmargin::matchCorners $::corners [list $name]] 0]]
@@ -54,7 +62,7 @@ test dist-spec {RSET sets the current with VREF across it, and CD has corners of
 } -result {RSET {kind across net VREF} 6}
 
 test dist-loop-missing {a cell without a loop net has no loop to break} -body {
-    set path [editedCase design/bias_dist.topology.tcl nolopp.tcl {\n# Net where the loop[^\n]*\nloop OUT\n} "\n"]
+    set path [withSizes [editedCase design/bias_dist.topology.tcl nolopp.tcl {\n# Net where the loop[^\n]*\nloop OUT\n} "\n"]]
     ::gangmargin::loopNet [::gangmargin::readTopology $path]
 } -returnCodes error -result {the topology of bias_dist names no loop net}
 
@@ -94,7 +102,7 @@ test dist-refuse-two-set-resistors {two resistors across the driven voltage are 
 } -match glob -result {*: key 'resistors' needs at most one resistor that sets the current, not 2}
 
 test dist-refuse-no-loop {a compensation capacitor in a cell with no loop net is refused} -body {
-    set topologyPath [editedCase design/bias_dist.topology.tcl noloop.tcl {\n# Net where the loop[^\n]*\nloop OUT\n} "\n"]
+    set topologyPath [withSizes [editedCase design/bias_dist.topology.tcl noloop.tcl {\n# Net where the loop[^\n]*\nloop OUT\n} "\n"]]
     ::gangmargin::readSpec $distSpecPath [::gangmargin::readTopology $topologyPath]
 } -returnCodes error -match glob -result {*: key 'compensation' needs a loop net in the topology of bias_dist, where the loop-gain runs break the loop}
 
@@ -223,8 +231,8 @@ foreach {name about edits expected} {
         {*nofile.topology.tcl: file not found or not readable}
 } {
     test top-refuse-$name "$about is refused with the file and key" -body {
-        # Copy both part topologies beside the edited top, where it looks for them
-        set path [editedCase design/bgr_top.topology.tcl bgr_top.topology.tcl {*}[lmap edit $edits {string map {\\n \n} $edit}]]
+        # Copy both part topologies and their sizes beside the edited top, where it looks for them
+        set path [withSizes [editedCase design/bgr_top.topology.tcl bgr_top.topology.tcl {*}[lmap edit $edits {string map {\\n \n} $edit}]]]
         foreach part {bgr.topology.tcl bias_dist.topology.tcl} {
             file copy -force [file join $::root design $part] [file dirname $path]
         }

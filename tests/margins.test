@@ -150,6 +150,19 @@ test values-infinite {a value of -inf fails} -body {
     ::gangmargin::parseValues [string map {1.196900e+00 -inf} $goodOutput]
 } -returnCodes error -result {unparsed line in the values: v(vref) = -inf, not a finite number}
 
+test values-blocks {each block between the markers reads as the values of one op, in the order printed} -body {
+    set blocks [::gangmargin::parseBlocks "$goodOutput[string map {1.196900e+00 1.197000e+00} $goodOutput]"]
+    list [llength $blocks] [lmap values $blocks {dict get $values v(vref)}]
+} -result {2 {1.196900e+00 1.197000e+00}}
+
+test values-blocks-cut {a second block without its end marker fails} -body {
+    ::gangmargin::parseBlocks "$goodOutput[string map {gangmargin-end {}} $goodOutput]"
+} -returnCodes error -match glob -result {no complete block*}
+
+test values-blocks-garbled {a garbled line in the second block fails} -body {
+    ::gangmargin::parseBlocks "$goodOutput[string map {1.196900e+00 1.19x} $goodOutput]"
+} -returnCodes error -result {unparsed line in the values: v(vref) = 1.19x}
+
 puts "margins: the values of a run folder"
 
 # Run folder as runCornerDecks leaves it, with its ngspice output and errors; none leaves no ngspice.out
@@ -180,6 +193,10 @@ test run-missing-vector {a vector that ngspice lacks fails, and is named} -body 
     ::gangmargin::cornerValues [runFolder missing "Circuit: x\ngangmargin-values\ngangmargin-end\n" \
         "Warning from checkvalid: vector xdut.nonet is not available or has zero length.\n"]
 } -returnCodes error -result {no value for xdut.nonet: ngspice has no such vector}
+
+test run-blocks-count {a run with fewer blocks than load rails fails} -body {
+    ::gangmargin::cornerBlocks [runFolder blocks $goodOutput] 2
+} -returnCodes error -result {1 blocks of values in the ngspice output, not 2 (the run stopped early)}
 
 test run-cut {a run that stopped in the middle of its values fails} -body {
     ::gangmargin::cornerValues [runFolder cut [string range $goodOutput 0 [string first v(vref) $goodOutput]+3]]
@@ -216,6 +233,17 @@ test deck-one-print {the op deck prints every vector in one line and saves only 
     list [llength $prints] [lrange [lindex $prints 0] 0 1] [llength $words] [lrange $words end-2 end] \
         [lsearch -inline [split $deck \n] save*] [llength [lsearch -all $words {@n.xdut.x3.nsg13_hv_nmos*}]]
 } -result {1 {print line} 31 {v(g) v(d2) i(vsupply)} {save v(g) v(d2) i(vsupply)} 7}
+
+test deck-rails {with two rails the op deck runs an op at each, the second after an alter of the rail, each with its block} -body {
+    set netlist [::gangmargin::readSpice [file join $::root tests cases switch_pair_magic.spice]]
+    set matched [::gangmargin::matchDevices [::gangmargin::flatten $netlist switch_pair] $switchTopology]
+    set topology $switchTopology
+    dict set topology loads [dict create rail {1.08 1.32} device {model sg13_lv_pmos w 1e-5 l 1e-6} ports D2]
+    set lines [split [::gangmargin::opDeck $topology $netlist $matched "* corner" switch_pair.spice title {G}] \n]
+    set control [lrange $lines [lsearch $lines .control] end]
+    list [lsearch -inline $lines {Vload *}] [lsearch -all -inline -regexp $control {^(op|alter .*|echo gangmargin-.*)$}] \
+        [llength [lsearch -all $control {print line *}]]
+} -result {{Vload vload 0 1.08} {op {echo gangmargin-values} {echo gangmargin-end} {alter vload dc=1.32} op {echo gangmargin-values} {echo gangmargin-end}} 2}
 
 puts "margins: values of one corner"
 

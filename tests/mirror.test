@@ -50,11 +50,12 @@ test mirror-size {the mirror is sized at two corners with no miss} -body {
     list $status [lindex [split [string trim $output] \n] end]
 } -result {0 {size_misses = 0}}
 
-test mirror-sizes-file {the sizes file holds the mirror's own section and no array} -body {
+test mirror-sizes-file {the sizes file holds the mirror's own section and a nodeset of OUT, the one net on the supply, and no array} -body {
     lassign [mirrorRun] folder
     set sizes [::gangmargin::readDictFile [file join $folder sizes.tcl]]
-    list [dict keys $sizes] [dict keys [dict get $sizes cascode_mirror]]
-} -result {cascode_mirror {M1 M2 MC1 MC2 MP}}
+    list [dict keys $sizes] [dict keys [dict get $sizes cascode_mirror]] [dict keys [dict get $sizes nodeset]] \
+        [lindex [dict get $sizes nodeset OUT] 0]
+} -result {{cascode_mirror nodeset} {M1 M2 MC1 MC2 MP} OUT VDD}
 
 test mirror-schematic {the sized schematic carries the written widths} -body {
     lassign [mirrorRun] folder

@@ -10,8 +10,8 @@ set gangmargin [file join $root gangmargin bin gangmargin]
 set cases [file join $root tests cases]
 
 # Build the core netlist through the flow
-puts "oppoint: building the bgr_core netlist with make"
-lassign [run make -C $root build/netlist/bgr_core.spice] buildStatus buildOutput
+puts "oppoint: building the bgr_core and bgr_top netlists with make"
+lassign [run make -C $root build/netlist/bgr_core.spice build/netlist/bgr_top.spice] buildStatus buildOutput
 if {$buildStatus} {
     puts $buildOutput
 }
@@ -70,13 +70,13 @@ test name-pins-magnitudes {PSP gives a PMOS its vds and vgs as magnitudes, and V
         [expr {abs([dict get $hbt vbc]) < 0.02 && [dict get $hbt vce] > 0.5}]
 } -result {1 1 1}
 
-test name-pins-missing-net {a printed net that the run lacks fails, and the vector and the run folder are named} -body {
+test name-pins-missing-net {a printed net that the netlist lacks fails before any run, and the net and the netlist are named} -body {
     set folder [scratch name_pins_missing]
     set topology {cell name_pins ports {VDD supply VSS ground} devices {MHN {role mirror model sg13_hv_nmos d HN g HN s VSS}}}
     catch {::gangmargin::measure $topology [file join $cases name_pins.spice] \
         [list tt [::gangmargin::cornerHeader [ttCorner 1.2]]] $folder 1 {HN NONET}} message
-    string map [list $folder FOLDER] $message
-} -result {tt: no value for xdut.nonet: ngspice has no such vector (log in FOLDER/tt)}
+    list [string map [list [file join $cases name_pins.spice] NETLIST] $message] [glob -nocomplain -directory $folder *]
+} -result {{NETLIST: no net NONET for the saved nodes} {}}
 
 puts "oppoint: a run without a DC solution"
 
@@ -145,6 +145,104 @@ test core-header {given a header, the reader runs that one corner as a signoff b
         -netlist $coreNetlist -header [file join $folder header.spice] -jobs 1] status output
     list $status [lastLine $output] [file exists [file join $folder tt ngspice.out]]
 } -match glob -result {0 {min_margin_mv = 160.2*} 1}
+
+puts "oppoint: bgr_top at tt with both load rails in one run, against a run of each rail"
+
+test rails-one-run {each rail of one run with two rails agrees with a run of that rail alone within 0.05 mV} -body {
+    set topology [::gangmargin::readTopology [file join $root design bgr_top.topology.tcl]]
+    set netlist [file join $root build netlist bgr_top.spice]
+    set runs [list tt [::gangmargin::cornerHeader [ttCorner 3.3]]]
+    dict set topology loads rail {1.08 1.32}
+    set both [dict get [::gangmargin::measure $topology $netlist $runs [scratch rails_both] 1] results]
+    set worst 0.0
+    foreach rail {1.08 1.32} result $both {
+        dict set topology loads rail [list $rail]
+        set alone [lindex [dict get [::gangmargin::measure $topology $netlist $runs [scratch rails_[string map {. v} $rail]] 1] results] 0]
+        set margins {}
+        foreach record [dict get $alone records] {
+            if {[dict get $record kind] eq "mos"} {
+                dict set margins [dict get $record path] [dict get $record margin]
+            }
+        }
+        foreach record [dict get $result records] {
+            if {[dict get $record kind] eq "mos"} {
+                set worst [expr {max($worst, abs([dict get $record margin] - [dict get $margins [dict get $record path]]))}]
+            }
+        }
+        set worst [expr {max($worst, 1e3 * abs([dict get $result nets VREF] - [dict get $alone nets VREF]))}]
+        lappend rails [dict get $result rail]
+    }
+    puts "oppoint: largest difference between the two-rail run and the runs of one rail [format %.4f $worst] mV"
+    list $rails [expr {$worst < 0.05}]
+} -result {{1.08 1.32} 1}
+
+puts "oppoint: runs side by side"
+
+test runs-beside-long {with two runs at a time, four short runs all end while one long run is still going} -body {
+    set folder [scratch runs_beside]
+    set short "* short run\nV1 a 0 1\nR1 a 0 1k\n.control\nop\n.endc\n.end\n"
+    set long "* long run\nV1 a 0 PULSE(0 1 0 1n 1n 1u 2u)\nR1 a b 1k\nC1 b 0 1n\n.control\ntran 1n 0.5m\n.endc\n.end\n"
+    set decks [list long $long]
+    foreach index {1 2 3 4} {
+        lappend decks short$index $short
+    }
+    set runs [dict get [::gangmargin::runCornerDecks $decks $folder 2] runs]
+    set end [lmap {name run} $runs {expr {[dict get $run started] + 1000.0 * [dict get $run seconds]}}]
+    set longEnd [lindex $end 0]
+    list [lmap {name run} $runs {dict get $run status}] [llength [lmap time [lrange $end 1 end] {expr {$time < $longEnd ? 1 : [continue]}}]]
+} -result {{0 0 0 0 0} 4}
+
+puts "oppoint: a second attempt where the first finds no DC solution"
+
+# Reader's runs with the first batch of runs replaced by runs whose logs show failed stepping, as ngspice
+# writes them where it finds no DC solution
+proc withFailedFirstRuns {script} {
+    rename ::gangmargin::runCornerDecks ::gangmargin::realRunCornerDecks
+    set ::firstBatch 1
+    proc ::gangmargin::runCornerDecks {decks outDir jobs} {
+        set ran [::gangmargin::realRunCornerDecks $decks $outDir $jobs]
+        if {$::firstBatch} {
+            set ::firstBatch 0
+            dict for {name run} [dict get $ran runs] {
+                writeText [file join [dict get $run folder] ngspice.err] "Warning: Dynamic gmin stepping failed\nWarning: source stepping failed\nError: The operating point could not be simulated successfully.\n"
+                dict set ran runs $name status 1
+            }
+        }
+        return $ran
+    }
+    set status [catch {uplevel 1 $script} result]
+    rename ::gangmargin::runCornerDecks {}
+    rename ::gangmargin::realRunCornerDecks ::gangmargin::runCornerDecks
+    return -code $status $result
+}
+
+test second-attempt {a corner whose first op finds no DC solution runs again with gminfactor=3 in a folder of its own} -body {
+    set topology [::gangmargin::readTopology [file join $root design bgr.topology.tcl]]
+    set folder [scratch second_attempt]
+    set measured [withFailedFirstRuns {
+        ::gangmargin::measure $topology $coreNetlist [list tt [::gangmargin::cornerHeader [ttCorner 3.3]]] $folder 1
+    }]
+    set outcome [dict get $measured outcomes tt]
+    list [dict get $measured retried] [dict get $outcome attempt] [file tail [dict get $outcome folder]] [dict get $measured runs] \
+        [llength [dict get $measured results]] [string match "*.option noopiter gminfactor=3*" [readText [file join $folder tt.2 deck.sp]]]
+} -result {tt 2 tt.2 2 1 1}
+
+test second-attempt-other-failure {a run that fails for another reason than failed stepping does not run again} -body {
+    set topology [::gangmargin::readTopology [file join $root design bgr.topology.tcl]]
+    dict set topology started VREF {2.0 3.0}
+    set folder [scratch second_attempt_window]
+    catch {::gangmargin::measure $topology $coreNetlist [list tt [::gangmargin::cornerHeader [ttCorner 3.3]]] $folder 1} message
+    list [string match "tt: tt: VREF is * V, outside the started window 2.0 to 3.0 V*" $message] [file exists [file join $folder tt.2]]
+} -result {1 0}
+
+test no-solution-log {the log of a run shows no DC solution where stepping failed or the transient op started, and not otherwise} -body {
+    set folder [scratch no_solution_log]
+    lmap log {"Warning: Dynamic gmin stepping failed\nWarning: source stepping failed\n" "Note: Transient op started\n"
+            "Error: The operating point could not be simulated successfully.\n" "Note: Dynamic gmin stepping completed\n"} {
+        writeText [file join $folder ngspice.err] $log
+        ::gangmargin::foundNoSolution [dict create folder $folder]
+    }
+} -result {1 1 1 0}
 
 puts "oppoint: inputs the reader must refuse"
 

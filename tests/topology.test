@@ -50,7 +50,7 @@ test topology-real {the bgr_core topology reads with 26 devices and 10 branches}
     set topology [::gangmargin::readTopology $topologyFile]
     list [dict keys $topology] [dict get $topology cell] \
         [dict size [dict get $topology devices]] [dict size [dict get $topology branches]]
-} -result {{cell ports drives loads devices started branches arrays bandgap loop source} bgr_core 26 10}
+} -result {{cell ports drives loads devices started branches arrays bandgap loop nodeset source} bgr_core 26 10}
 
 test topology-real-accessors {the real file has three switches, three HBTs, five resistors and its ports} -body {
     puts "topology: devices and ports of the real file"

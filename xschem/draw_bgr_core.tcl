@@ -166,10 +166,6 @@ drawBranches
 drawAmplifier
 drawStartup
 
-# Keep the device order of the netlist that the earlier drawing gave, because the op of bgr_top at
-# tt_bcs_wcs_3v6_125 converges in that order and fails in the order drawn here
-orderDevices {M1 M2 M3 M12 M1C M2C M3C M14 M15 M7 M8 M6 M5 M4 M13 CC x1 x2 M11 M10 M9}
-
 # Supplies
 rail VDD $vdd {-240 0 120 240 360 480 600 720 960 1440 1680 1900 2480}
 rail VSS $vss {-240 480 660 960 1200 1320 1560 1800 2480 2740}

@@ -90,11 +90,19 @@ proc header {} {
     foreach record {G K V S E} {
         emit "$record {}"
     }
-    set ::headerLength [llength $::lines]
 }
 
-# Write the records to path
+# Write the records to path, refusing an instance name drawn twice
 proc writeSchematic {path} {
+    set names {}
+    foreach line $::lines {
+        if {[regexp {^C \{[^\}]*\}(?: \S+){4} \{name=([^ \}]+)} $line -> name]} {
+            if {[dict exists $names $name]} {
+                error "instance '$name' is drawn twice"
+            }
+            dict set names $name 1
+        }
+    }
     set channel [open $path w]
     puts $channel [join $::lines \n]
     close $channel
@@ -108,29 +116,3 @@ proc bulkAside {net x y side turnY toX endY} {
     wire $net $x $y $laneX $y $laneX $turnY $toX $turnY $toX $endY
 }
 
-# Move the named instances to just after the header, in the order given, which is the netlist's order
-proc orderDevices {names} {
-    if {[llength [lsort -unique $names]] != [llength $names]} {
-        error "the device order names an instance twice"
-    }
-    set devices {}
-    set others {}
-    foreach line $::lines {
-        if {[regexp {^C \{[^\}]*\}(?: \S+){4} \{name=([^ \}]+)} $line -> name] && $name in $names} {
-            if {[dict exists $devices $name]} {
-                error "instance '$name' is drawn twice"
-            }
-            dict set devices $name $line
-        } else {
-            lappend others $line
-        }
-    }
-    set ordered {}
-    foreach name $names {
-        if {![dict exists $devices $name]} {
-            error "instance '$name' is not drawn"
-        }
-        lappend ordered [dict get $devices $name]
-    }
-    set ::lines [concat [lrange $others 0 $::headerLength-1] $ordered [lrange $others $::headerLength end]]
-}

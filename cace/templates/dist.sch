@@ -130,6 +130,17 @@ C {devices/code_shown.sym} -400 280 0 0 {name=bench only_toplevel=false value="*
 
 .option rshunt=1e13 reltol=1e-5
 
+* Start from the tool's hand voltages of the nets, so that the operating point does not hang on
+* the order of the devices in the netlist
+.nodeset v(xdut.xcore.pl)=\{vdd-0.9593\}
+.nodeset v(xdut.xcore.pc)=\{vdd-1.8475\}
+.nodeset v(xdut.xcore.n1)=\{vdd-0.7057\}
+.nodeset v(xdut.xcore.n2)=\{vdd-0.7057\}
+.nodeset v(xdut.xcore.n3)=\{vdd-0.7057\}
+.nodeset v(xdut.xcore.pb)=\{vdd-1.0939\}
+.nodeset v(xdut.xdist.pd)=\{vdd-1.0908\}
+.nodeset v(xdut.xdist.od)=\{vdd-1.0910\}
+
 .control
 set num_threads=1
 op
@@ -143,6 +154,9 @@ let iout4_ua = i(viout4) * 1e6
 let iout5_ua = i(viout5) * 1e6
 let iout6_ua = i(viout6) * 1e6
 let iout7_ua = i(viout7) * 1e6
+
+* Fail where the netlist lacks a node of the nodeset
+let nodeset_nodes = v(xdut.xcore.pl) + v(xdut.xcore.pc) + v(xdut.xcore.n1) + v(xdut.xcore.n2) + v(xdut.xcore.n3) + v(xdut.xcore.pb) + v(xdut.xdist.pd) + v(xdut.xdist.od)
 
 * Hand the figures to CACE, in SI units
 let cace_iout_ua_0 = iout0_ua * 1e-6

@@ -140,6 +140,17 @@ C {devices/code_shown.sym} -400 280 0 0 {name=bench only_toplevel=false value="*
 .csparam tstop=\{tramp + 100u\}
 .csparam tmax=\{min(10n + tramp / 1000, 1u)\}
 
+* Start from the tool's hand voltages of the nets, so that the operating point does not hang on
+* the order of the devices in the netlist
+.nodeset v(xdut.xcore.pl)=\{vdd-0.9593\}
+.nodeset v(xdut.xcore.pc)=\{vdd-1.8475\}
+.nodeset v(xdut.xcore.n1)=\{vdd-0.7057\}
+.nodeset v(xdut.xcore.n2)=\{vdd-0.7057\}
+.nodeset v(xdut.xcore.n3)=\{vdd-0.7057\}
+.nodeset v(xdut.xcore.pb)=\{vdd-1.0939\}
+.nodeset v(xdut.xdist.pd)=\{vdd-1.0908\}
+.nodeset v(xdut.xdist.od)=\{vdd-1.0910\}
+
 .control
 set num_threads=1
 
@@ -151,6 +162,9 @@ echo \\"$&vref_op $&tramp $&tstop\\" > op.txt
 * Power up from 0 V
 tran $&tmax $&tstop 0 $&tmax
 wrdata startup.txt v(vref)
+
+* Fail where the netlist lacks a node of the nodeset
+let nodeset_nodes = v(xdut.xcore.pl) + v(xdut.xcore.pc) + v(xdut.xcore.n1) + v(xdut.xcore.n2) + v(xdut.xcore.n3) + v(xdut.xcore.pb) + v(xdut.xdist.pd) + v(xdut.xdist.od)
 
 * Leave CACE an empty data file, because its script reads the figures from the run folder
 echo > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data

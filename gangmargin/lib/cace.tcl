@@ -53,7 +53,7 @@ proc ::gangmargin::symbolPins {path} {
 # Read and check a bench description
 proc ::gangmargin::readBenches {path} {
     set data [needDict [readDictFile $path] $path]
-    refuseUnknown $data $path {cell description pins consumer benches elsewhere tolerances}
+    refuseUnknown $data $path {cell description pins consumer topology benches elsewhere tolerances}
     foreach key {cell description} {
         if {[need $data $path $key] eq ""} {
             error "$path: key '$key' is empty"
@@ -112,7 +112,64 @@ proc ::gangmargin::readBenches {path} {
     dict for {row tolerance} [needDict $data $path tolerances] {
         checkTolerance $tolerance "$path: key 'tolerances.$row'"
     }
+    dict set data nodeset [benchNodeset $data $path]
     return $data
+}
+
+# Nodes and values of the nodeset of the cell's topology, at the bench's level: a port by the net of its pin,
+# an inner net under the instance Xdut
+proc ::gangmargin::benchNodeset {data path} {
+    if {![dict exists $data topology]} {
+        return {}
+    }
+    set topologyPath [file join [file dirname $path] [dict get $data topology]]
+    set topology [readTopology $topologyPath]
+    set cell [dict get $data cell]
+    if {[dict get $topology cell] ne $cell} {
+        error "$path: key 'topology' names $topologyPath, the topology of [dict get $topology cell], not of $cell"
+    }
+    set supply [portNet $topology supply]
+    set nodeset {}
+    dict for {net entry} [dict get $topology nodeset] {
+        lassign $entry rail volts
+        if {[dict exists $topology ports $net]} {
+            if {![dict exists $data pins $net]} {
+                error "$path: the nodeset of $topologyPath names port $net, which is no pin of $cell here"
+            }
+            set node [lindex [dict get $data pins $net] 0]
+        } else {
+            set node xdut.[string tolower $net]
+        }
+        if {$rail eq $supply} {
+            lappend nodeset $node [format "{vdd%+.4f}" $volts]
+        } else {
+            lappend nodeset $node [format %.4f $volts]
+        }
+    }
+    return $nodeset
+}
+
+# Nodeset cards of a bench, with the comment that gives their reason
+proc ::gangmargin::nodesetCards {benches} {
+    if {![llength [dict get $benches nodeset]]} {
+        return {}
+    }
+    set lines [list "* Start from the tool's hand voltages of the nets, so that the operating point does not hang on" \
+        "* the order of the devices in the netlist"]
+    foreach {node value} [dict get $benches nodeset] {
+        lappend lines ".nodeset v($node)=$value"
+    }
+    return $lines
+}
+
+# Control lines that void the run where the netlist lacks a node of the nodeset, because ngspice only
+# warns of such a nodeset and then solves from zero
+proc ::gangmargin::nodesetCheck {benches} {
+    if {![llength [dict get $benches nodeset]]} {
+        return {}
+    }
+    set nodes [lmap {node value} [dict get $benches nodeset] {string cat v( $node )}]
+    return [list "" "* Fail where the netlist lacks a node of the nodeset" "let nodeset_nodes = [join $nodes { + }]"]
 }
 
 # Pins that take a consumer in every bench
@@ -540,7 +597,11 @@ proc ::gangmargin::deckText {benches name benchesPath parts} {
     if {[llength $netlist]} {
         lappend lines "" {*}$netlist
     }
-    lappend lines "" ".control" "set num_threads=1" {*}[controlLines $bench]
+    set cards [nodesetCards $benches]
+    if {[llength $cards]} {
+        lappend lines "" {*}$cards
+    }
+    lappend lines "" ".control" "set num_threads=1" {*}[controlLines $bench] {*}[nodesetCheck $benches]
     dict for {figure how} [dict get $bench figures] {
         if {[lindex $how 0] eq "print"} {
             foreach vector [figureVectors $bench $figure] {
@@ -589,7 +650,7 @@ proc ::gangmargin::caceOutputLines {bench name units} {
 }
 
 # Netlist text of the CACE testbench's code block, before xschem escaping
-proc ::gangmargin::caceCode {bench name units} {
+proc ::gangmargin::caceCode {benches bench name units} {
     set lines [list "* Cell, corner and seed, which CACE fills in" ".include CACE{DUT_path}" \
         ".include CACE{templates}/../corners/CACE{corner}_CACE{models}.spice" ".option seed=CACE{seed}"]
     foreach parameter [dict get $bench parameters] {
@@ -599,7 +660,11 @@ proc ::gangmargin::caceCode {bench name units} {
     if {[llength $netlist]} {
         lappend lines "" {*}$netlist
     }
-    lappend lines "" ".control" "set num_threads=1" {*}[controlLines $bench] ""
+    set cards [nodesetCards $benches]
+    if {[llength $cards]} {
+        lappend lines "" {*}$cards
+    }
+    lappend lines "" ".control" "set num_threads=1" {*}[controlLines $bench] {*}[nodesetCheck $benches] ""
     lappend lines {*}[caceOutputLines $bench $name $units] ".endc"
     return [join $lines \n]
 }
@@ -723,7 +788,7 @@ proc ::gangmargin::testbenchText {benches name units symbolPath benchesPath part
     # Place the code block under the cell, clear of its lowest pin
     set lowest [tcl::mathfunc::max 0 {*}[lmap {pin place} $places {lindex $place 1}]]
     set codeY [expr {max(150, int($lowest) + 100)}]
-    lappend lines "C {devices/code_shown.sym} -400 $codeY 0 0 {name=bench only_toplevel=false value=\"[xschemQuoted [caceCode $bench $name $units]]\"}"
+    lappend lines "C {devices/code_shown.sym} -400 $codeY 0 0 {name=bench only_toplevel=false value=\"[xschemQuoted [caceCode $benches $bench $name $units]]\"}"
     return "[join $lines \n]\n"
 }
 

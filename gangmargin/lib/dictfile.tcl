@@ -46,6 +46,24 @@ proc ::gangmargin::needCount {data path args} {
     return $value
 }
 
+# Fetch a plain number, and one above zero
+proc ::gangmargin::needNumber {data path args} {
+    set value [need $data $path {*}$args]
+    set number [decimal $value]
+    if {$number eq ""} {
+        error "$path: key '[join $args .]' must be a number, not '$value'"
+    }
+    return $number
+}
+
+proc ::gangmargin::needPositive {data path args} {
+    set number [needNumber $data $path {*}$args]
+    if {$number <= 0} {
+        error "$path: key '[join $args .]' must be above 0, not $number"
+    }
+    return $number
+}
+
 # Fetch a key path that must hold a dict with no key given twice, or check the file's own dict
 proc ::gangmargin::needDict {data path args} {
     if {[llength $args]} {

@@ -160,6 +160,16 @@ proc ::gangmargin::baseNet {net} {
 
 # Flatten a cell into its kit devices, each with its instance path and nets at the cell's level
 proc ::gangmargin::flatten {netlist cell} {
+    return [lindex [flattenCell $netlist $cell] 0]
+}
+
+# Every net of a flattened cell at the cell's level, those of passive elements too
+proc ::gangmargin::cellNodes {netlist cell} {
+    return [lindex [flattenCell $netlist $cell] 1]
+}
+
+# Kit devices and nets of a flattened cell
+proc ::gangmargin::flattenCell {netlist cell} {
     set subckts [dict get $netlist subckts]
     set key [string tolower $cell]
     if {![dict exists $subckts $key]} {
@@ -170,12 +180,13 @@ proc ::gangmargin::flatten {netlist cell} {
         dict set map [string tolower $port] $port
     }
     set devices {}
-    flattenInto $netlist $key {} $map devices 0
-    return $devices
+    set nodes {}
+    flattenInto $netlist $key {} $map devices nodes 0
+    return [list $devices [dict keys $nodes]]
 }
 
-proc ::gangmargin::flattenInto {netlist key path map devicesVar depth} {
-    upvar 1 $devicesVar devices
+proc ::gangmargin::flattenInto {netlist key path map devicesVar nodesVar depth} {
+    upvar 1 $devicesVar devices $nodesVar nodes
     if {$depth > 20} {
         error "[dict get $netlist source]: subcircuit nesting deeper than 20 at [join $path .]"
     }
@@ -196,6 +207,9 @@ proc ::gangmargin::flattenInto {netlist key path map devicesVar depth} {
                 lappend nets $node
             }
         }
+        foreach net $nets {
+            dict set nodes $net 1
+        }
 
         if {[dict get $element kind] eq "passive"} {
             continue
@@ -214,7 +228,7 @@ proc ::gangmargin::flattenInto {netlist key path map devicesVar depth} {
             foreach port $ports net $nets {
                 dict set inner [string tolower $port] $net
             }
-            flattenInto $netlist $lowerModel [concat $path [list $instance]] $inner devices [expr {$depth + 1}]
+            flattenInto $netlist $lowerModel [concat $path [list $instance]] $inner devices nodes [expr {$depth + 1}]
             continue
         }
 
@@ -267,4 +281,65 @@ proc ::gangmargin::cellSpan {lines cell} {
         incr index
     }
     error "netlist has no subcircuit $cell with its .ends"
+}
+
+# Netlist text with the element cards of every subcircuit in an order drawn from a seed, each card kept with
+# its continuation lines, and every other line of the subcircuit ahead of the cards in its own order
+proc ::gangmargin::shuffleNetlist {text seed} {
+    if {![string is entier -strict $seed] || $seed < 1 || $seed >= 2147483647} {
+        error "seed '$seed' is not a whole number from 1 to 2147483646"
+    }
+    set state $seed
+    set lines [split $text \n]
+    set out {}
+    set body {}
+    set cards {}
+    set inside 0
+    set number 0
+    foreach line $lines {
+        incr number
+        set word [string tolower [lindex [regexp -all -inline {\S+} $line] 0]]
+        if {!$inside} {
+            lappend out $line
+            if {$word eq ".subckt"} {
+                set inside 1
+                set body {}
+                set cards {}
+            } elseif {$word eq ".ends"} {
+                error "line $number: .ends without .subckt"
+            }
+            continue
+        }
+        if {$word eq ".ends"} {
+            # Draw the cards in a Fisher-Yates shuffle on a Park-Miller sequence, which needs no global state
+            for {set index [expr {[llength $cards] - 1}]} {$index > 0} {incr index -1} {
+                set state [expr {($state * 16807) % 2147483647}]
+                set other [expr {$state % ($index + 1)}]
+                set card [lindex $cards $index]
+                lset cards $index [lindex $cards $other]
+                lset cards $other $card
+            }
+            lappend out {*}$body
+            foreach card $cards {
+                lappend out {*}$card
+            }
+            lappend out $line
+            set inside 0
+            continue
+        }
+        if {[string index $word 0] eq "+"} {
+            if {![llength $cards]} {
+                error "line $number: continuation line with no element card before it"
+            }
+            lset cards end [concat [lindex $cards end] [list $line]]
+        } elseif {$word eq "" || [string index $word 0] in {* .}} {
+            lappend body $line
+        } else {
+            lappend cards [list $line]
+        }
+    }
+    if {$inside} {
+        error "subcircuit without its .ends"
+    }
+    return [join $out \n]
 }

@@ -3,6 +3,11 @@
 namespace eval ::gangmargin {
     variable mosQuantities {vds vgs vdss vth ids gm gds}
     variable hbtQuantities {ic vbe vbc}
+
+    # Options of each attempt at a corner's op, where the attempt before found no DC solution: the default
+    # dynamic gmin stepping, then steps three times finer. Of 1084 runs of bgr_top in four device orders, each
+    # setting alone left a different few without a solution, and no run failed both.
+    variable opAttempts {{} {gminfactor=3}}
 }
 
 # Match key of a MOS device: model, gate and the unordered drain-source pair
@@ -134,19 +139,67 @@ proc ::gangmargin::benchLines {topology netlist} {
     # Load each listed output with its diode-connected device from the load rail
     if {[dict exists $topology loads] && [dict size [dict get $topology loads]]} {
         set loads [dict get $topology loads]
-        lappend lines "Vload vload 0 [dict get $loads rail]"
+        lappend lines "Vload vload 0 [lindex [dict get $loads rail] 0]"
         foreach port [dict get $loads ports] {
             set node [benchNode $port $ports]
             lappend lines "Xload_$node $node $node vload vload [dict get $loads device model] w=[dict get $loads device w] l=[dict get $loads device l] ng=1 m=1"
         }
     }
     lappend lines "xdut [join $nodes] $cell"
+
+    # Start from the hand voltages, because the op of bgr_top at tt_bcs_wcs_3v6_125 found no solution from
+    # zero with the core's devices in one netlist order
+    if {[dict exists $topology nodeset] && [dict size [dict get $topology nodeset]]} {
+        checkNetsInNetlist [cellNodes $netlist $cell] [dict keys [dict get $topology nodeset]] \
+            "nodeset of $cell" [dict get $netlist source]
+        lappend lines {*}[nodesetLines $topology]
+    }
     return $lines
+}
+
+# Nodeset cards of a bench of the cell, where the supply is the parameter vdd
+proc ::gangmargin::nodesetLines {topology} {
+    if {![dict exists $topology nodeset] || ![dict size [dict get $topology nodeset]]} {
+        return {}
+    }
+    set ports [dict get $topology ports]
+    set supply [portNet $topology supply]
+    set lines {}
+    dict for {net entry} [dict get $topology nodeset] {
+        lassign $entry rail volts
+        if {$rail eq $supply} {
+            set value [format "{vdd%+.4f}" $volts]
+        } else {
+            set value [format %.4f $volts]
+        }
+        lappend lines ".nodeset v([benchNode $net $ports])=$value"
+    }
+    return $lines
+}
+
+# Refuse a nodeset or saved net that the flattened netlist lacks, because ngspice only warns of such a
+# nodeset and then solves from zero, and prints no value for such a saved net
+#   nodes: the netlist's nets at the cell's level; nets: cell nets, with the kind of each in what
+proc ::gangmargin::checkNetsInNetlist {nodes nets what source} {
+    set known {}
+    foreach node $nodes {
+        dict set known [string tolower $node] 1
+    }
+    set missing {}
+    foreach net $nets {
+        if {![dict exists $known [string tolower $net]]} {
+            lappend missing $net
+        }
+    }
+    if {[llength $missing]} {
+        error "$source: no net [join $missing {, }] for the $what"
+    }
 }
 
 # Text of the op deck of one corner
 #   nets: further cell nets whose voltages are printed
-proc ::gangmargin::opDeck {topology netlist devices header netlistPath title {nets {}}} {
+#   options: further solver options, as gminfactor=3
+proc ::gangmargin::opDeck {topology netlist devices header netlistPath title {nets {}} {options {}}} {
     variable mosQuantities
     variable hbtQuantities
     set ports [dict get $topology ports]
@@ -154,7 +207,7 @@ proc ::gangmargin::opDeck {topology netlist devices header netlistPath title {ne
 
     # Go straight to gmin stepping, because a first Newton run from zero ran bgr_top into NaN at sf_wcs_wcs_3v6_125
     # with the consumers on a 1.08 V rail, and ngspice then aborts instead of stepping
-    lappend lines ".option noopiter"
+    lappend lines [join [concat .option noopiter $options]]
     lappend lines {*}[benchLines $topology $netlist]
 
     # List the device quantities, then the nets and the supply current
@@ -172,6 +225,7 @@ proc ::gangmargin::opDeck {topology netlist devices header netlistPath title {ne
     if {[dict exists $topology started]} {
         set nets [concat [dict keys [dict get $topology started]] $nets]
     }
+    checkNetsInNetlist [cellNodes $netlist [dict get $topology cell]] $nets "saved nodes" [dict get $netlist source]
     foreach net $nets {
         set vector "v([benchNode $net $ports])"
         if {$vector ni $saved} {
@@ -182,9 +236,29 @@ proc ::gangmargin::opDeck {topology netlist devices header netlistPath title {ne
 
     # Save the printed nodes alone. Each device query adds a vector to the op plot, and ngspice then rebuilds
     # its lookup table of the whole plot, which without a save holds every node of the resistor arrays.
-    lappend lines "" ".control" "set num_threads=1" "save [join $saved]" "op" "echo gangmargin-values"
-    lappend lines "print line [join [concat $vectors $saved]]" "echo gangmargin-end" ".endc" ".end" ""
+    # Leave out the transient op that ngspice runs where gmin and source stepping fail, because its answer is
+    # no DC solution and a failed one took over 100 s.
+    lappend lines "" ".control" "set num_threads=1" "optran 0 1 1 0 0 0" "save [join $saved]"
+
+    # Run one op for each rail in the one deck, which reads the netlist once. A DC sweep of the rail cost as
+    # much, because a third of the corners took gmin stepping again at the second rail, at -40 C up to 50 s.
+    set rails [loadRails $topology]
+    foreach rail [expr {[llength $rails] ? $rails : {{}}}] {
+        if {$rail ne [lindex $rails 0]} {
+            lappend lines "alter vload dc=$rail"
+        }
+        lappend lines op "echo gangmargin-values" "print line [join [concat $vectors $saved]]" "echo gangmargin-end"
+    }
+    lappend lines ".endc" ".end" ""
     return [join $lines \n]
+}
+
+# Voltages of the load rail, one for each op of a run, or none without loads
+proc ::gangmargin::loadRails {topology} {
+    if {![dict exists $topology loads] || ![dict size [dict get $topology loads]]} {
+        return {}
+    }
+    return [dict get $topology loads rail]
 }
 
 # Fail on any sign that ngspice found no true operating point
@@ -202,37 +276,59 @@ proc ::gangmargin::checkLog {output errors status} {
         if {[string match -nocase {*transient op started*} $line]} {
             error "ngspice did not converge: gmin and source stepping failed and it fell back on a transient op, which is no DC solution"
         }
+        if {[regexp -nocase {nodeset on non-existent node - ([^\s,]+)} $line -> node]} {
+            error "ngspice has no node $node for its nodeset, so the run started from zero"
+        }
     }
 }
 
-# Read the printed values between the markers; every line there must parse to a finite number
+# Read the printed values between the first pair of markers; every line there must parse to a finite number
 proc ::gangmargin::parseValues {output} {
-    if {![regexp -line -indices {^[ \t]*gangmargin-values[ \t]*\r?$} $output begin]
-            || ![regexp -line -indices -start [lindex $begin 1] {^[ \t]*gangmargin-end[ \t]*\r?$} $output end]} {
+    set blocks [parseBlocks $output]
+    if {![llength $blocks]} {
         error "no complete block of values in the ngspice output (the run stopped early)"
     }
-    set block [string tolower [string range $output [lindex $begin 1]+1 [lindex $end 0]-1]]
+    return [lindex $blocks 0]
+}
 
-    # Scan each line as name = value, because a regexp over the block takes about eight times as long in Tcl
-    set values {}
-    foreach line [split $block \n] {
-        switch -- [scan $line " %s = %s %s" name value extra] {
-            -1 {}
-            2 {
-                if {![string is double -strict $value]} {
-                    error "unparsed line in the values: $name = $value"
+# Values of each block between the markers, in the order printed
+proc ::gangmargin::parseBlocks {output} {
+    set blocks {}
+    set start 0
+    while {[regexp -line -indices -start $start {^[ \t]*gangmargin-values[ \t]*\r?$} $output begin]} {
+        if {![regexp -line -indices -start [lindex $begin 1] {^[ \t]*gangmargin-end[ \t]*\r?$} $output end]} {
+            error "no complete block of values in the ngspice output (the run stopped early)"
+        }
+        set block [string tolower [string range $output [lindex $begin 1]+1 [lindex $end 0]-1]]
+        set start [lindex $end 1]
+
+        # Scan each line as name = value, because a regexp over the block takes about eight times as long in Tcl
+        set values {}
+        foreach line [split $block \n] {
+            switch -- [scan $line " %s = %s %s" name value extra] {
+                -1 {}
+                2 {
+                    finiteValue $name $value
+                    dict set values $name $value
                 }
-                if {$value != $value || abs($value) > 1e308} {
-                    error "unparsed line in the values: $name = $value, not a finite number"
+                default {
+                    error "unparsed line in the values: [string trim $line]"
                 }
-                dict set values $name $value
-            }
-            default {
-                error "unparsed line in the values: [string trim $line]"
             }
         }
+        lappend blocks $values
     }
-    return $values
+    return $blocks
+}
+
+# Refuse a printed value that is no finite number
+proc ::gangmargin::finiteValue {name value} {
+    if {![string is double -strict $value]} {
+        error "unparsed line in the values: $name = $value"
+    }
+    if {$value != $value || abs($value) > 1e308} {
+        error "unparsed line in the values: $name = $value, not a finite number"
+    }
 }
 
 proc ::gangmargin::marginMv {vds vdss} {
@@ -254,10 +350,7 @@ proc ::gangmargin::cornerResult {devices topology values corner {nets {}}} {
             device [dict get $device match] role [dict get $device role] kind $kind]
         foreach quantity $quantities {
             set vector [string tolower [opVector $device $quantity]]
-            if {![dict exists $values $vector]} {
-                error "$corner: no value for $vector"
-            }
-            dict set record $quantity [dict get $values $vector]
+            dict set record $quantity [printedValue $values $vector $corner]
         }
         if {$kind eq "mos"} {
             dict set record margin [marginMv [dict get $record vds] [dict get $record vdss]]
@@ -272,11 +365,7 @@ proc ::gangmargin::cornerResult {devices topology values corner {nets {}}} {
     set started {}
     if {[dict exists $topology started]} {
         dict for {net window} [dict get $topology started] {
-            set vector "v([benchNode $net [dict get $topology ports]])"
-            if {![dict exists $values $vector]} {
-                error "$corner: no value for $vector"
-            }
-            set voltage [dict get $values $vector]
+            set voltage [printedValue $values "v([benchNode $net [dict get $topology ports]])" $corner]
             lassign $window low high
             if {$voltage < $low || $voltage > $high} {
                 error "$corner: $net is [format %.4f $voltage] V, outside the started window $low to $high V, so the operating point is not the started core"
@@ -284,21 +373,29 @@ proc ::gangmargin::cornerResult {devices topology values corner {nets {}}} {
             dict set started $net $voltage
         }
     }
-    if {![dict exists $values i(vsupply)]} {
-        error "$corner: no value for i(vsupply)"
-    }
-    set supplyCurrent [expr {-[dict get $values i(vsupply)]}]
+    set supplyCurrent [expr {-[printedValue $values i(vsupply) $corner]}]
 
     # Read the further nets
     set voltages {}
     foreach net $nets {
-        set vector "v([benchNode $net [dict get $topology ports]])"
-        if {![dict exists $values $vector]} {
-            error "$corner: no value for $vector"
-        }
-        dict set voltages $net [dict get $values $vector]
+        dict set voltages $net [printedValue $values "v([benchNode $net [dict get $topology ports]])" $corner]
     }
     return [dict create corner $corner records $records nets $started supply_current $supplyCurrent voltages $voltages]
+}
+
+# Mark a result and its records with the load rail of their op, empty for a cell without loads
+proc ::gangmargin::railResult {result rail} {
+    dict set result rail $rail
+    dict set result records [lmap record [dict get $result records] {dict replace $record rail $rail}]
+    return $result
+}
+
+# Printed value of a vector, which must be there
+proc ::gangmargin::printedValue {values vector corner} {
+    if {![dict exists $values $vector]} {
+        error "$corner: no value for $vector"
+    }
+    return [dict get $values $vector]
 }
 
 # Least margin over every MOS record that is not exempt
@@ -342,17 +439,23 @@ proc ::gangmargin::coreCount {} {
     return 1
 }
 
-# Run ngspice in each folder, at most jobs at a time
+# Run ngspice in each folder, at most jobs at a time; gives each folder's exit status, wall time in seconds and
+# start in milliseconds
 proc ::gangmargin::runDecks {folders jobs} {
     variable running
     variable status
+    variable began
     set running 0
     array unset status
+    array unset began
     set queue $folders
     while {[llength $queue] || $running} {
         while {[llength $queue] && $running < $jobs} {
             set queue [lassign $queue folder]
-            set channel [open [list | sh -c {cd "$1" && exec ngspice -b deck.sp >ngspice.out 2>ngspice.err} sh $folder] r]
+            set began($folder) [clock milliseconds]
+            # Keep the shell as ngspice's parent, so that the pipe ends when ngspice does. With exec, the pipe
+            # ended at once, and closing it then waited for the run and held back every later start.
+            set channel [open [list | sh -c {cd "$1" && ngspice -b deck.sp >ngspice.out 2>ngspice.err} sh $folder] r]
             fconfigure $channel -blocking 0
             fileevent $channel readable [list ::gangmargin::deckDone $channel $folder]
             incr running
@@ -369,6 +472,7 @@ proc ::gangmargin::runDecks {folders jobs} {
 proc ::gangmargin::deckDone {channel folder} {
     variable running
     variable status
+    variable began
     read $channel
     if {![eof $channel]} {
         return
@@ -379,7 +483,7 @@ proc ::gangmargin::deckDone {channel folder} {
         set errorCode [dict get $options -errorcode]
         set code [expr {[lindex $errorCode 0] eq "CHILDSTATUS" ? [lindex $errorCode 2] : 1}]
     }
-    set status($folder) $code
+    set status($folder) [list $code [expr {([clock milliseconds] - $began($folder)) / 1000.0}] $began($folder)]
     incr running -1
 }
 
@@ -403,6 +507,84 @@ proc ::gangmargin::writeFile {path text} {
 #   runs: list of corner name and header text pairs
 #   nets: further cell nets whose voltages each result holds
 proc ::gangmargin::measure {topology netlistPath runs outDir jobs {nets {}}} {
+    lassign [readMatched $topology $netlistPath] netlist devices
+
+    set measured [measureEach $topology $netlist $devices $runs $outDir $jobs $nets]
+    set results {}
+    dict for {corner outcome} [dict get $measured outcomes] {
+        if {[dict exists $outcome error]} {
+            error "$corner: [dict get $outcome error] (log in [dict get $outcome folder])"
+        }
+        lappend results {*}[dict get $outcome results]
+    }
+    dict set measured results $results
+    return $measured
+}
+
+# Simulate every corner and read each one's operating points, or the error that stopped it
+#   gives the devices, each corner's outcome (its folder, the run's wall time, and its results, one for each
+#   load rail, or its error), the wall time and the run count
+#   A corner whose op finds no DC solution runs again with the next options of opAttempts, in a folder
+#   CORNER.2, and its outcome names the attempt that gave it.
+proc ::gangmargin::measureEach {topology netlist devices runs outDir jobs nets} {
+    variable opAttempts
+    set netlistPath [dict get $netlist source]
+    set cell [dict get $topology cell]
+    set rails [loadRails $topology]
+    set outcomes {}
+    set seconds 0.0
+    set count 0
+    set retried {}
+    set pending $runs
+    set attempt 0
+    foreach options $opAttempts {
+        incr attempt
+        if {![llength $pending]} {
+            break
+        }
+        set decks {}
+        foreach {corner header} $pending {
+            set name [expr {$attempt == 1 ? $corner : "$corner.$attempt"}]
+            lappend decks $name [opDeck $topology $netlist $devices $header $netlistPath "gangmargin margins: $cell at $corner" \
+                $nets $options]
+        }
+        set ran [runCornerDecks $decks $outDir $jobs]
+        set seconds [expr {$seconds + [dict get $ran seconds]}]
+        incr count [dict size [dict get $ran runs]]
+
+        set again {}
+        foreach {corner header} $pending {
+            set run [dict get $ran runs [expr {$attempt == 1 ? $corner : "$corner.$attempt"}]]
+            set spent [expr {[dict get $run seconds] + ($attempt > 1 ? [dict get $outcomes $corner seconds] : 0.0)}]
+            set outcome [dict create folder [dict get $run folder] seconds $spent attempt $attempt]
+            if {[catch {
+                set results {}
+                foreach values [cornerBlocks $run [expr {max(1, [llength $rails])}]] rail [lrange $rails 0 end] {
+                    lappend results [railResult [cornerResult $devices $topology $values $corner $nets] $rail]
+                }
+                dict set outcome results $results
+            } message]} {
+                dict set outcome error $message
+                if {$attempt < [llength $opAttempts] && [foundNoSolution $run]} {
+                    lappend again $corner $header
+                    lappend retried $corner
+                }
+            }
+            dict set outcomes $corner $outcome
+        }
+        set pending $again
+    }
+    return [dict create devices $devices outcomes $outcomes seconds $seconds runs $count jobs $jobs retried $retried]
+}
+
+# Whether a run's log shows that gmin or source stepping failed, so that another attempt may find the solution
+proc ::gangmargin::foundNoSolution {run} {
+    set log [readFile [file join [dict get $run folder] ngspice.err]]
+    return [regexp -nocase {stepping failed|transient op started|operating point could not be simulated} $log]
+}
+
+# Read a netlist and match its devices to the topology's, every topology device found
+proc ::gangmargin::readMatched {topology netlistPath} {
     set netlistPath [file normalize $netlistPath]
     set netlist [readSpice $netlistPath]
     set cell [dict get $topology cell]
@@ -413,22 +595,7 @@ proc ::gangmargin::measure {topology netlistPath runs outDir jobs {nets {}}} {
         set source [expr {[dict exists $topology source] ? " of [dict get $topology source]" : ""}]
         error "$netlistPath: no device of $cell matches key $keys$source (by model, gate and drain-source nets)"
     }
-
-    set decks {}
-    foreach {corner header} $runs {
-        lappend decks $corner [opDeck $topology $netlist $devices $header $netlistPath "gangmargin margins: $cell at $corner" $nets]
-    }
-    set ran [runCornerDecks $decks $outDir $jobs]
-
-    set results {}
-    dict for {corner run} [dict get $ran runs] {
-        if {[catch {
-            lappend results [cornerResult $devices $topology [cornerValues $run] $corner $nets]
-        } message]} {
-            error "$corner: $message (log in [dict get $run folder])"
-        }
-    }
-    return [dict create devices $devices results $results seconds [dict get $ran seconds] runs [dict size [dict get $ran runs]] jobs $jobs]
+    return [list $netlist $devices]
 }
 
 # Run each named deck in a folder of its own beside the kit's ngspice set-up, jobs at a time
@@ -456,8 +623,9 @@ proc ::gangmargin::runCornerDecks {decks outDir jobs} {
     set statuses [runDecks $folders $jobs]
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
     set runs {}
-    foreach {name text} $decks {folder status} $statuses {
-        dict set runs $name [dict create folder $folder status $status]
+    foreach {name text} $decks {folder outcome} $statuses {
+        lassign $outcome status elapsed began
+        dict set runs $name [dict create folder $folder status $status seconds $elapsed started $began]
     }
     return [dict create runs $runs seconds $seconds]
 }
@@ -474,6 +642,16 @@ proc ::gangmargin::cornerValues {run} {
     }
     checkLog $output $errors [dict get $run status]
     return [parseValues $output]
+}
+
+# Values of each op of a run, one block for each load rail, after its log shows true solutions
+proc ::gangmargin::cornerBlocks {run count} {
+    cornerValues $run
+    set blocks [parseBlocks [readFile [file join [dict get $run folder] ngspice.out]]]
+    if {[llength $blocks] != $count} {
+        error "[llength $blocks] blocks of values in the ngspice output, not $count (the run stopped early)"
+    }
+    return $blocks
 }
 
 # Name of a record in the tables: its topology device, or its instance path
@@ -563,6 +741,13 @@ proc ::gangmargin::writeReport {measured topology netlistPath outDir worst limit
     set text {}
     lappend text "# Margins of $cell" ""
     lappend text "Written by gangmargin margins at [runCommit] from the netlist `$netlistPath` and the topology `[dict get $topology source]`, [dict get $measured runs] ngspice runs, [dict get $measured jobs] at a time, [format %.1f [dict get $measured seconds]] s of wall time."
+    set rail [dict get [lindex $results 0] rail]
+    if {$rail ne ""} {
+        lappend text "This report holds the op of each run with the load rail at $rail V."
+    }
+    if {[dict exists $measured retried] && [llength [dict get $measured retried]]} {
+        lappend text "The op of [join [dict get $measured retried] {, }] found no DC solution with the default gmin stepping and was run again with [lindex $::gangmargin::opAttempts 1]."
+    }
     lappend text "The margin of a MOS device is |vds| - vdss, from PSP's operating-point outputs."
     lappend text "" "Worst margin: [marginFigure [dict get $worst margin]] mV, [recordName $worst] ([dict get $worst path]) at [dict get $worst corner], with |vds| [format %.4f [expr {abs([dict get $worst vds])}]] V and vdss [format %.4f [dict get $worst vdss]] V." ""
     lappend text "## Least margin of each device" ""

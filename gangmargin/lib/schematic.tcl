@@ -378,6 +378,10 @@ proc ::gangmargin::sizesFromData {data path topology} {
             dict set sizes resistors $resistor [dict create units [needCount $data $path $array $resistor units]]
         }
     }
+    if {[dict exists $data nodeset]} {
+        lappend sections nodeset
+        dict set sizes nodeset [readNodeset $data $path $topology]
+    }
     refuseUnknown $data $path $sections
     return $sizes
 }

@@ -290,7 +290,21 @@ proc ::gangmargin::sizesText {sizes topology specPath} {
         lappend lines "    $name \{$fields\}"
     }
     lappend lines "\}"
+    if {[dict exists $sizes nodeset]} {
+        lappend lines "" {*}[nodesetText [dict get $sizes nodeset] $cell]
+    }
     return "[join $lines \n]\n"
+}
+
+# Text of the nodeset section of a sizes file
+proc ::gangmargin::nodesetText {nodeset cell} {
+    set lines [list "# Hand voltages of the nets of $cell that follow the supply, in volts from it at the sizing corner," \
+        "# from which every op deck of the cell starts" "nodeset \{"]
+    dict for {net entry} $nodeset {
+        lappend lines "    $net \{$entry\}"
+    }
+    lappend lines "\}"
+    return $lines
 }
 
 # A length in metres, to the nanometre, written in microns
@@ -743,7 +757,7 @@ proc ::gangmargin::runSize {settings} {
 # Read the inputs and check the corners against the specification's ranges
 proc ::gangmargin::sizeInputs {settings} {
     dict with settings {}
-    set topologyData [readTopology $topology]
+    set topologyData [readTopology $topology 0 0]
     set specData [readSpec $spec $topologyData]
     set chosenCorners [matchCorners $corners $corner]
     if {[dict get $specData sizing_corner] ni [lmap entry $chosenCorners {dict get $entry name}]} {
@@ -820,9 +834,13 @@ proc ::gangmargin::sizeDevices {job} {
     return [writeJobSizes $job]
 }
 
-# Write the job's chosen sizes and netlist them
+# Write the job's chosen sizes with their nodeset at the sizing corner, and netlist them
 proc ::gangmargin::writeJobSizes {job} {
     dict with job {}
+    set nodeset [handNodeset [handContext $spec $topology [dict get $chosen sizes] $sizing_model] $topology]
+    dict set chosen sizes nodeset $nodeset
+    dict set job chosen $chosen
+    dict set job topology nodeset $nodeset
     dict set job netlist [writeSized [dict get $chosen sizes] $topology $spec [dict get $settings spec] \
         [dict get $settings sizes] [dict get $settings schematics] [file join [dict get $settings out] netlist]]
     return $job

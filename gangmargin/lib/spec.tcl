@@ -11,24 +11,6 @@ namespace eval ::gangmargin {
     variable bandgapSpecKeys {vref sigma_vref area_um2 hbt tc_fit}
 }
 
-# Fetch a plain number, optionally above zero or inside a range
-proc ::gangmargin::needNumber {data path args} {
-    set value [need $data $path {*}$args]
-    set number [decimal $value]
-    if {$number eq ""} {
-        error "$path: key '[join $args .]' must be a number, not '$value'"
-    }
-    return $number
-}
-
-proc ::gangmargin::needPositive {data path args} {
-    set number [needNumber $data $path {*}$args]
-    if {$number <= 0} {
-        error "$path: key '[join $args .]' must be above 0, not $number"
-    }
-    return $number
-}
-
 # Check a low, nominal, high triple
 proc ::gangmargin::needRange {data path key} {
     set range [needDict $data $path $key]

@@ -341,6 +341,36 @@ proc ::gangmargin::handNodes {context topology} {
     return [dict create voltages $voltages placed $placed]
 }
 
+# Hand voltages of the nets that follow the supply, each given from the supply, so that one nodeset serves
+# every supply
+#   context: handContext of one corner. A net that a drop, a follower or a gate places is taken where its hand
+#   voltage moves with the supply. A net placed from ground is left out, because junctions and resistors place it
+#   and it moves by up to 0.2 V with temperature, and in the order runs of bgr_top a nodeset held there left one
+#   run without a solution at its first attempt, where the nets on the supply alone left none.
+proc ::gangmargin::handNodeset {context topology} {
+    set supply [portNet $topology supply]
+    set nodes [handNodes $context $topology]
+
+    # Raise the supply by 1 V, and take each net that moves with it
+    set raised $context
+    dict set raised vdd [expr {[dict get $context vdd] + 1.0}]
+    set raisedVoltages [dict get [handNodes $raised $topology] voltages]
+
+    set nodeset {}
+    dict for {net voltage} [dict get $nodes voltages] {
+        if {[dict get $nodes placed $net] in {rail drive}} {
+            continue
+        }
+        if {![dict exists $raisedVoltages $net]} {
+            error "net $net has a hand voltage at [dict get $context vdd] V of supply but none 1 V higher"
+        }
+        if {[dict get $raisedVoltages $net] - $voltage > 0.5} {
+            dict set nodeset $net [list $supply [format %.4f [expr {$voltage - [dict get $context vdd]}]]]
+        }
+    }
+    return $nodeset
+}
+
 # Sign of a MOS model's gate and source voltages against its bulk: -1 for a PMOS, 1 for an NMOS
 proc ::gangmargin::mosSign {model} {
     return [expr {[string match -nocase *pmos $model] ? -1.0 : 1.0}]

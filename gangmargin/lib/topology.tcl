@@ -84,12 +84,13 @@ proc ::gangmargin::checkNet {path key net} {
 }
 
 # Read and check the branch topology of a cell
-proc ::gangmargin::readTopology {path {depth 0}} {
+#   withNodeset: 0 leaves out the nodeset of the sizes file, which the sizer writes itself
+proc ::gangmargin::readTopology {path {depth 0} {withNodeset 1}} {
     set data [needDict [readDictFile $path] $path]
     if {[dict exists $data parts]} {
-        return [readComposite $data $path $depth]
+        return [readComposite $data $path $depth $withNodeset]
     }
-    refuseUnknown $data $path {cell ports drives loads started devices branches arrays bandgap loop}
+    refuseUnknown $data $path {cell ports drives loads started devices branches arrays bandgap loop sizes}
 
     set topology [dict create cell [topologyCell $data $path]]
     dict set topology ports [topologyPorts $data $path]
@@ -103,8 +104,53 @@ proc ::gangmargin::readTopology {path {depth 0}} {
     dict set topology arrays [topologyArrays $data $path $topology]
     dict set topology bandgap [topologyBandgap $data $path $topology]
     dict set topology loop [topologyLoop $data $path $topology]
+    dict set topology nodeset [expr {$withNodeset ? [topologyNodeset $data $path $topology] : {}}]
     dict set topology source $path
     return $topology
+}
+
+# Read the nodeset of the sizes file that the topology names, whose nets every op deck of the cell starts from
+proc ::gangmargin::topologyNodeset {data path topology} {
+    if {![dict exists $data sizes]} {
+        return {}
+    }
+    set sizesPath [file join [file dirname $path] [need $data $path sizes]]
+    set sizes [needDict [readDictFile $sizesPath] $sizesPath]
+    if {![dict exists $sizes nodeset]} {
+        error "$sizesPath: missing key 'nodeset', which $path takes its nodeset from; run gangmargin size"
+    }
+    return [readNodeset $sizes $sizesPath $topology]
+}
+
+# Check the nodeset section of a sizes file against the cell's topology
+proc ::gangmargin::readNodeset {data path topology} {
+    set section [needDict $data $path nodeset]
+    set cell [dict get $topology cell]
+    set rails [list [portNet $topology supply] [portNet $topology ground]]
+    set touched [touchedNets [dict get $topology devices]]
+    dict for {net entry} $section {
+        if {![string is list $entry] || [llength $entry] != 2 || [lindex $entry 0] ni $rails
+                || [decimal [lindex $entry 1]] eq ""} {
+            error "$path: key 'nodeset.$net' holds '$entry', which is not a rail of $cell ([join $rails { or }]) and the volts from it"
+        }
+        if {$net in $rails} {
+            error "$path: key 'nodeset.$net' names a rail of $cell, which its source sets"
+        }
+        if {![dict exists $touched $net]} {
+            error "$path: key 'nodeset.$net' names a net that no device of $cell touches"
+        }
+    }
+    return $section
+}
+
+# Nodeset of a part at the top cell's level, its rails taken by the top cell's rails
+proc ::gangmargin::placedNodeset {nodeset instance joins} {
+    set placed {}
+    dict for {net entry} $nodeset {
+        lassign $entry rail volts
+        dict set placed [placedNet $net $instance $joins] [list [placedNet $rail $instance $joins] $volts]
+    }
+    return $placed
 }
 
 # Check the net where the loop breaks for the loop-gain runs, if the cell has a loop
@@ -545,7 +591,7 @@ proc ::gangmargin::branchHead {topology member} {
 # and branch renamed to the top cell's level
 #   A part's port net takes the top net it is joined to, and its inner nets and its devices take the
 #   instance path, as xdist.OUT and xdist.MF, which is how the reader flattens the top cell.
-proc ::gangmargin::readComposite {data path depth} {
+proc ::gangmargin::readComposite {data path depth withNodeset} {
     if {$depth > 4} {
         error "$path: parts nested deeper than 4"
     }
@@ -563,6 +609,8 @@ proc ::gangmargin::readComposite {data path depth} {
     set devices {}
     set branches {}
     set started {}
+    set nodeset {}
+    set setBy {}
     set placed {}
     foreach instance [dict keys $parts] {
         if {![regexp {^[A-Za-z]\w*$} $instance]} {
@@ -571,7 +619,7 @@ proc ::gangmargin::readComposite {data path depth} {
         set entry [needDict $data $path parts $instance]
         refuseUnknown $entry $path {topology nets} parts $instance
         set source [file join [file dirname $path] [need $data $path parts $instance topology]]
-        set part [readTopology $source [expr {$depth + 1}]]
+        set part [readTopology $source [expr {$depth + 1}] $withNodeset]
         set joins [partJoins $data $path $instance $part $topology]
         dict set placed $instance [dict create cell [dict get $part cell] source $source]
 
@@ -589,6 +637,13 @@ proc ::gangmargin::readComposite {data path depth} {
             }
             dict set started $top $window
         }
+        dict for {net entry} [placedNodeset [dict get $part nodeset] $instance $joins] {
+            if {[dict exists $nodeset $net]} {
+                error "$path: net $net takes a nodeset from both [dict get $setBy $net] and $instance"
+            }
+            dict set nodeset $net $entry
+            dict set setBy $net $instance
+        }
     }
 
     # Take the top cell's own started windows over the parts'
@@ -604,6 +659,7 @@ proc ::gangmargin::readComposite {data path depth} {
     dict set topology arrays {}
     dict set topology bandgap {}
     dict set topology loop {}
+    dict set topology nodeset $nodeset
     dict set topology parts $placed
     dict set topology source $path
     return $topology

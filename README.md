@@ -23,7 +23,8 @@ On a fresh machine, two commands are all you need. Each one installs the Debian 
 |---|---|
 | `make signoff` | builds every netlist and layout from source, runs the own layout rules (the guard ring of hbt_array and the units of res_array), then runs `signoff run signoff/bgr.toml` |
 | `make test` | runs every unit test, the test files side by side, ending with a line `N passed, N failed, N skipped` |
-| `make margins` | reads the margin of every device of `bgr_top` at every corner of the tool's set, with the consumers on a rail of 1.08 V and of 1.32 V (`gangmargin margins`) |
+| `make margins` | reads the margin of every device of `bgr_top` at every corner of the tool's set, with the consumers on a rail of 1.08 V and of 1.32 V, both rails in one run of each corner (`gangmargin margins`) |
+| `make order` | runs `bgr_top` at every corner in its drawn device order and in three seeded shuffles of it, outside CI (`gangmargin order`) |
 | `make benches` | runs the op, tc, psrr, startup, dist and margin benches of signoff on the schematic of `bgr_top` at the six signoff corners, and the 40 samples of the op and dist benches at tt |
 | `make stability` | reads the phase margin of the core's loop for each CC candidate and of the distributor's loop for each CD candidate at the six signoff corners, and steps a current into each loop (`gangmargin stability`) |
 | `make size` | sizes the core from `design/bgr.spec.tcl` and the distributor from `design/bias_dist.spec.tcl`, and writes their sizes files and schematics (`gangmargin size`) |
@@ -78,7 +79,7 @@ The project's own rule `rules/guard_ring.py` fails unless every npn13G2 emitter 
 
 The core follows the plan. Branch A feeds Q1, branch B feeds R1 and Q2, and one lift resistor RC carries both from the joined emitters E12 to VSS. The output branch feeds R2 and Q3 with its VBE multiplier (R3A, R3B). A PMOS mirror (M1, M2, M3, M12) with cascodes (M1C, M2C, M3C) sets the branch currents from its gate PB, which the amplifier drives. The amplifier is the NMOS pair M5, M6 on the tail M4, with the PMOS loads M7, M8, and M9 to M11 start it. The schematic `xschem/bgr_core.sch` holds the MOS devices and CC, and its two arrays are cells of their own.
 
-The schematic is typed out by `xschem/draw_bgr_core.tcl` from `design/sizes.tcl`, and the drawing procedures it shares with `xschem/draw_bias_dist.tcl` are in `xschem/drawing.tcl`. It is drawn in three sections. The mirror row and the cascodes are on top, and each of the three branches runs down as one column of wires into the resistor array and then the HBT array. The cascode bias, the amplifier and its tail, M13 and CC form the second section, and the start-up devices the third. Labels appear only where PB, PC, NB, A, B and VREF leave a section, and the internal nets keep their names through net names on the wires. The array symbols have their ports where the branches meet them. The bulk of a device whose bulk is not on its source (the cascodes and the input pair) leaves through the narrow lane between the drain-source line and the device text, so that its wire crosses no device text. The writer places the device records in the earlier drawing's order, because the op of bgr_top at tt_bcs_wcs_3v6_125 fails to converge with the order drawn (row 45 of `doc/design_review.rst`), so the netlist is the same line for line. Test `drawing-same-devices` in `tests/core_drawing.test` compares the netlist of the drawing, device by device, with the netlist of the earlier drawing (commit 60c3099), which is kept in `tests/cases/bgr_core_60c3099.spice`.
+The schematic is typed out by `xschem/draw_bgr_core.tcl` from `design/sizes.tcl`, and the drawing procedures it shares with `xschem/draw_bias_dist.tcl` are in `xschem/drawing.tcl`. It is drawn in three sections. The mirror row and the cascodes are on top, and each of the three branches runs down as one column of wires into the resistor array and then the HBT array. The cascode bias, the amplifier and its tail, M13 and CC form the second section, and the start-up devices the third. Labels appear only where PB, PC, NB, A, B and VREF leave a section, and the internal nets keep their names through net names on the wires. The array symbols have their ports where the branches meet them. The bulk of a device whose bulk is not on its source (the cascodes and the input pair) leaves through the narrow lane between the drain-source line and the device text, so that its wire crosses no device text. The netlist lists the devices in the order in which they are drawn. Every op deck starts from the nodeset of the sizes file (see Device order below), so no figure depends on that order. Test `drawing-same-devices` in `tests/core_drawing.test` compares the devices of the drawing's netlist with those of the earlier drawing (commit 60c3099), which is kept in `tests/cases/bgr_core_60c3099.spice`.
 
 | Port | Connection |
 |---|---|
@@ -162,7 +163,7 @@ signoff judges the block by six benches, each run at the six signoff corners. Fi
 | dist | `benches/dist.sp` | `.op` at the corner's supply and the row's vdd12 | `iout_ua`, once for each output |
 | margin | `gangmargin margins -topology design/bgr_top.topology.tcl` | the reader's op run, with each output's consumer on a 1.08 V rail | `min_margin_mv` |
 
-Every deck shunts each node with 10 Tohm and sets reltol to 1e-5, as the reader does. The tc and startup decks write their waveforms into the run folder, and signoff's post script `gangmargin figure tc|startup` turns them into the figure (give `-dir FOLDER` to run it by hand). The box TC is (max - min) / (VREF at 27 C x 165 C), with VREF at 27 C from its own point, and a sweep that does not run from -40 to 125 C in steps of at most 5 C fails. The start-up time runs from the end of the ramp until VREF enters a band of 1 % about the `.op` value of the same deck and stays there, floored at 0. The run has no figure, and fails, if the `.op` gives VREF under 1.0 V, if VREF ends under 1.0 V or more than 1 % from the `.op` value, or if the transient stops early. The maximum step is 10 ns on the 1 us ramp and 1 us on the 1 ms ramp. Both figures are rounded up, so that rounding never brings a miss under its limit. The startup deck sets `noopiter`, because at ss_cold the transient's own operating point at 0 V of supply ran the HBT model into NaN without it.
+Every deck shunts each node with 10 Tohm and sets reltol to 1e-5, as the reader does. Every deck also starts from the nodeset of bgr_top, which the description names through its key `topology` (see Device order below), and ends its control block with a `let` of every nodeset node, so that a netlist without one of them voids the run, where ngspice alone would warn and solve from zero. The tc and startup decks write their waveforms into the run folder, and signoff's post script `gangmargin figure tc|startup` turns them into the figure (give `-dir FOLDER` to run it by hand). The box TC is (max - min) / (VREF at 27 C x 165 C), with VREF at 27 C from its own point, and a sweep that does not run from -40 to 125 C in steps of at most 5 C fails. The start-up time runs from the end of the ramp until VREF enters a band of 1 % about the `.op` value of the same deck and stays there, floored at 0. The run has no figure, and fails, if the `.op` gives VREF under 1.0 V, if VREF ends under 1.0 V or more than 1 % from the `.op` value, or if the transient stops early. The maximum step is 10 ns on the 1 us ramp and 1 us on the 1 ms ramp. Both figures are rounded up, so that rounding never brings a miss under its limit. The startup deck sets `noopiter`, because at ss_cold the transient's own operating point at 0 V of supply ran the HBT model into NaN without it.
 
 Note that the `.op` of a core without its start-up circuit still lands on the started state, so only the end of the transient shows a dead core. signoff counts a run without a figure as an error, which a `[[fault]]` entry does not take as a catch, so the dead core is held by `tests/benches.test` rather than by signoff, and the dead distributor by `tests/dist.test`.
 
@@ -301,6 +302,7 @@ The tool knows no circuit by name. Each circuit is described by its topology and
 | bandgap | the parts that only a bandgap has: the HBT pair with the larger second, the PTAT resistor, the lift, the output resistor that carries I R2, and the two resistors of the VBE multiplier |
 | loads | the bench's load on output ports: a diode-connected MOS device from each listed port to a rail at a voltage, which `-rail` of `gangmargin margins` overrides |
 | loop | the net where the loop breaks for the loop-gain runs |
+| sizes | the sizes file that the sizer writes for the cell, whose nodeset every op deck of the cell takes |
 | parts | in a top cell, each instance of a cell with its own topology and the top net on each of its ports; such a topology holds no devices or branches of its own |
 
 A branch that starts at a current-driven input has no fixed room, because its top sits wherever the drops below it put it. Its stack is therefore left out of the room check and the least spare, and its top is compared hand against simulated within the stack tolerance, as a node that a follower fixes is. The mismatch budget, the repair options, the zero-TC fit and the sizing study run only for a topology with a `bandgap` section, and the specification keys `vref`, `sigma_vref`, `area_um2`, `hbt` and `tc_fit` are refused without one. A resistor `from current` must be the PTAT resistor, and the fitted resistors must be the output and multiplier resistors. The budget takes its mirror, input and load groups from the roles of the devices, so each of these roles must sit in one group.
@@ -309,7 +311,7 @@ A top cell that names parts, as `design/bgr_top.topology.tcl` names xcore and xd
 
 A specification with a `compensation` entry and no zero-TC fit gives the corners of its loop-gain runs in the entry's own `corners` key. A resistor with the rule `across NET` sets the current: NET must be an input driven by a voltage, and the resistor must have one end on ground.
 
-The sizes file has one section for the cell and one for each array, named by their cells. `gangmargin write-schematic` writes the arrays' schematics and puts the sizes into the cell's schematic, and takes `-spec` and `-topology` as well, by default the design's own files.
+The sizes file has one section for the cell and one for each array, named by their cells, and a section `nodeset` with the hand voltage at the sizing corner of each net that follows the supply, given from the supply, as `PB {VDD -1.0939}`, which a deck at any supply writes as `{vdd-1.0939}`. A net follows the supply where a drop, a follower or a gate places it and its hand voltage moves with the supply. The sizer writes the nodeset with every sizes file and takes it for its own fit, loop-gain and op runs. `gangmargin write-schematic` writes the arrays' schematics and puts the sizes into the cell's schematic, and takes `-spec` and `-topology` as well, by default the design's own files.
 
 ## Margins
 
@@ -325,7 +327,17 @@ The sizes file has one section for the cell and one for each array, named by the
 | -out | build/runs/margins | one run folder per corner, and the reports |
 | -jobs | number of cores | ngspice runs at a time, each on one thread |
 | -limit | 50 | margin in mV below which a device is listed |
-| -rail | the topology's | voltage of the rail of the topology's loads |
+| -rail | the topology's | voltage of the rail of the topology's loads, or a list of voltages, one op of each run for each |
+
+Every deck starts from the nodeset of the cell (see Device order below). Before any run, the command fails if the netlist lacks a net of the nodeset or a net that the deck saves, and a run fails if ngspice warns of a nodeset on a node that it lacks, because ngspice then solves from zero. With several rails, each corner is one run that reads the netlist once and runs one op for each rail, the rail set by an `alter` of its source. Each rail has its own reports, in `rail-1v08` and `rail-1v32` under the run folder, and the last line is the least margin over all rails. A run whose op finds no DC solution with ngspice's default gmin stepping runs once more, in a folder CORNER.2, with steps three times finer (`gminfactor=3`), and the report names each corner that took the second attempt. The deck leaves out ngspice's transient op, which the reader never takes as a solution, because a failed one took over 100 s.
+
+| All 271 corners of bgr_top on both rails, 4 runs at a time on 4 cores | Wall time |
+|---|---|
+| one run for each rail, an op each (`-rail 1.08`, then `-rail 1.32`) | 122 s + 126 s |
+| one run with a DC sweep of the rail over both rails | 229 s |
+| one run with an op for each rail | 220 s |
+
+A DC sweep reaches its second rail by Newton iterations from the first, but 90 of the 271 corners took gmin stepping again there, and at tt_bcs_wcs_3v0_m40 the sweep took 56 s against 4 s for two ops. The times are from `gangmargin margins -topology design/bgr_top.topology.tcl -jobs 4` under `taskset -c 0-3` at 9147972 with the changes of this section, the two forms of one rail beside each other on cores 4 to 7.
 
 Each corner's deck saves only the nodes that it prints, and prints every value in one `print line` command between two echo markers, which the reader parses in one pass. Most of the print time of the earlier deck, with one `print` per vector, went to device queries rather than to the count of print commands. Each query adds a vector to the op plot, and ngspice then rebuilds its vector table, which without a save holds every node of the resistor arrays. The table gives the CPU time of one corner (tt_typ_typ_3v3_27) on the sized core netlist from `make netlists`, user and system with ngspice included, as the median of five runs interleaved on one core in one sitting at 1b7c505. The decks were timed with `/usr/bin/time -f "%U %S" taskset -c 5 ngspice -b deck.sp` in the run folder, and the command with `/usr/bin/time -f "%U %S" taskset -c 5 tclsh gangmargin/bin/gangmargin margins -corner tt_typ_typ_3v3_27 -jobs 1`, on 945d802 for the old form. The instruction counts are from one run of each deck under `valgrind --tool=callgrind`. Note that the same rows moved by up to 0.14 s between sittings on this machine, so compare rows of one sitting only.
 
@@ -340,6 +352,27 @@ Each corner's deck saves only the nodes that it prints, and prints every value i
 The last line is `min_margin_mv = N`, the least margin rounded down to 0.01 mV, and the line before it names the device and corner. The run folder holds `margins.md` (least margin of each device and of each corner), `margin_table.csv` (device by corner), `margins.csv` (every value of every MOS device) and `hbt.csv` (ic, vbe, vbc and VCE = vbe - vbc of each bipolar unit). A run fails if ngspice reports an error, falls back on a transient op, or lands outside a started window, or if a value is missing or a printed line does not parse.
 
 The signoff bench `margin` runs the same command with `-topology design/bgr_top.topology.tcl` on `$SIGNOFF_NETLIST` at each signoff corner, so it reads every device of the core and of the distributor, with each output loaded by its consumer on a 1.08 V rail, the low end, where an output's cascode has the least room. Until bgr_top is laid out, `signoff sim signoff/bgr.toml margin --schematic` runs it on the schematic. `make margins` runs it over the tool's set at both ends of the rail: every one of the 271 corners converges at each, and the block keeps at least 67.87 mV on either rail, in MR of the distributor at ff_bcs_wcs_3v0_125, whose drain the cascode bias sets whatever the consumers' node (`make margins` in the CI run at 9571229). The core alone kept at least 105.69 mV, in M4 at ss_bcs_bcs_3v0_125 (`make margins` at 6fc4cc5). `doc/reports/margins.md` holds the core's table and the hand check, and `doc/reports/top_margins_1v08.md` and `top_margins_1v32.md` the tables of bgr_top from `make margins` at 78ec4ae.
+
+## Device order
+
+An extracted netlist lists its devices in the extractor's order, and ngspice's sparse solver orders its pivots by the order of the netlist, so an operating point that converges in one order only is a fault of the run, not of the circuit. With the core's devices in the order of the redrawn schematic and no help, the op of bgr_top at tt_bcs_wcs_3v6_125 on the 1.08 V rail found no solution: gmin stepping, source stepping and the transient op all failed, after 102 s (row 45 of `doc/design_review.rst`, run again at 9147972 with the held order taken out). Every op deck of the tool and every bench deck therefore starts from a nodeset of the tool's own hand voltages. `gangmargin size` writes them into the sizes file (see Sizing above), the topology names that file through its key `sizes`, and a top cell takes the nodesets of its parts, each net under its instance. The nodeset holds the nets that follow the supply, the mirror gates and the cascode and load nets below VDD, which set the mirrors conducting and so pick the started state. It leaves out the nets that junctions and resistors place from ground, which move by up to 0.2 V with temperature. Held there too, they left one run of the 1084 of `make order` without a solution at its first attempt, where the nets on the supply alone left none (row 56 of `doc/design_review.rst`). The hand voltages lie within 30.3 mV of the op of bgr_top at tt at 3.3 and 3.6 V, the largest at PC (test `nodeset-against-op`).
+
+Where an op still finds no DC solution, `gangmargin margins` runs that corner once more with finer gmin steps (see Margins above). A bench deck gets the nodeset and no second attempt, because signoff voids a run on any ngspice error, so a first attempt that fails inside the deck would void the run anyway.
+
+`gangmargin order` runs a cell in its netlist's own order and in seeded shuffles of it, at the corners given, and holds each shuffle to the own order. A shuffle holds when its op converges in the started window at every rail and every started net and every MOS vds lies within 1 mV of the own order's. A shuffle keeps every element card of every subcircuit, with its continuation lines, and draws their order from the seed with a Fisher-Yates shuffle on a Park-Miller sequence, so the same seed gives the same netlist on any machine. The report `order.md` gives each order's failures and largest difference, and the twelve corners whose op took longest in the own order. The last line is `order_failures = N`, and the command exits 1 on any failure.
+
+| Option | Default | Meaning |
+|---|---|---|
+| -topology | design/bgr.topology.tcl | cell, ports, started windows, nodeset and loads |
+| -corners | design/corners.tcl | the tool's corner set |
+| -corner | * | glob patterns of the corners to run |
+| -netlist | build/netlist/CELL.spice | the netlist in its own order |
+| -seeds | 1 2 3 | one shuffle for each seed, from 1 to 2147483646 |
+| -rail | the topology's | voltages of the load rail, one op of each run for each, as `gangmargin margins` takes them |
+| -out | build/runs/order | the shuffled netlists, one run folder per order and corner, and `order.md` |
+| -jobs | number of cores | ngspice runs at a time, each on one thread |
+
+`make order` runs bgr_top at all 271 corners on both ends of the rail, in its drawn order and in the shuffles of seeds 1, 2 and 3, which is 1084 runs and stays outside CI. At RUN_B every one of them converged at its first attempt, and each shuffle's op lay within 0.002 mV of the drawn order's (`doc/reports/order.md`). Test `order-block` in `tests/order.test` runs the same four orders in every CI run at the eleven corners whose op took longest there and at tt_bcs_wcs_3v6_125.
 
 ## Stability
 
@@ -385,7 +418,8 @@ The tests are tcltest files in `tests/`, run by `tests/all.tcl`. Run without opt
 | tests/stability.test | the phase-margin reader on synthetic curves and bad ones, the CC choice, Tian's probe on an ideal loop, the break at PB, the step figures, the signoff corners, and the core's loop at tt with the hand check |
 | tests/oppoint.test | the reader's runs: model output names, a deck with no DC solution, the core at tt with a hand check, bad command inputs, and a layout extracted at test time |
 | tests/core_writer.test | the bgr_core part of the schematic writer, each bad sizes file or schematic, and the written sizes in the netlist |
-| tests/core_drawing.test | the bgr_core drawing's netlist against the earlier drawing's, device by device, and drawings with a device taken out, a device added, a gate moved to another net and a wider device, the comparison in both orders, bad netlists, both drawing writers against their committed schematics, and the core's writer on bad sizes files and on a device order that names a device not drawn or one twice, or a device drawn twice |
+| tests/core_drawing.test | the bgr_core drawing's netlist against the earlier drawing's, device by device, and drawings with a device taken out, a device added, a gate moved to another net and a wider device, the comparison in both orders, bad netlists, both drawing writers against their committed schematics, and the core's writer on bad sizes files and on a device drawn twice |
+| tests/order.test | shuffles of small netlists and of bgr_top, bad seeds and netlists, the comparison of a shuffle with the own order just inside and past 1 mV and in both device orders, each bad nodeset section, nodeset and saved nets that the netlist lacks, ngspice's nodeset warning, the nodeset against the op at tt, and bgr_top in its own order and in three shuffles at twelve corners on both ends of the rail |
 | tests/sizer.test | the specification and each bad edit of it, the hand formulas against hand calculations, extraction from synthetic sweeps, each check just inside and just past its limit (a gate-placed node 15.1 % off, a node that drops place, a stack of drops alone), the sizer on the core at two corners, and the copy without body effect |
 | tests/figures.test | the tc and startup readers and the sine amplitude on synthetic inputs worked by hand, just inside and just past 40 ppm/C, both orders of approach, missing, garbled and short inputs, and the `figure` command |
 | tests/benches.test | the op, tc, psrr, startup and dist decks on bgr_top run as signoff assembles them, each against a hand calculation or a second simulation, and the core without its start-up circuit |
