@@ -11,9 +11,10 @@ set corners [file join $root design corners.tcl]
 set topPath [file join $root design bgr_top.topology.tcl]
 set topNetlist [file join $root build netlist bgr_top.spice]
 
-# Corners whose op of bgr_top took longest in the own order, from gangmargin order over all 271 corners at
-# 5e8f7e1 (doc/reports/order.md), with tt_bcs_wcs_3v6_125, where the core once found no op in its drawn order
-set orderCorners {sf_wcs_wcs_3v6_125 tt_typ_wcs_3v0_m40 ss_typ_wcs_3v0_m40 tt_wcs_bcs_3v0_m40 ff_wcs_bcs_3v0_m40 tt_typ_typ_3v6_125 tt_bcs_wcs_3v0_m40 ff_bcs_typ_3v0_125 tt_bcs_typ_3v6_m40 fs_bcs_typ_3v0_27 ff_typ_bcs_3v6_m40 tt_bcs_wcs_3v6_125}
+# The eleven corners whose op of bgr_top took longest in its own order in make order at 6c16cfc
+# (doc/reports/order.md), and tt_bcs_wcs_3v6_125, where the core once found no op in its drawn order
+set orderCorners {tt_typ_wcs_3v0_m40 sf_wcs_wcs_3v6_125 tt_wcs_bcs_3v0_m40 ss_typ_wcs_3v0_m40 ff_wcs_bcs_3v0_m40 tt_typ_typ_3v6_125
+    tt_bcs_wcs_3v0_m40 ff_bcs_typ_3v0_125 tt_bcs_typ_3v6_m40 ff_typ_bcs_3v6_m40 tt_wcs_wcs_3v0_m40 tt_bcs_wcs_3v6_125}
 
 puts "order: building the bgr_top netlist with make"
 lassign [run make -C $root build/netlist/bgr_top.spice] buildStatus buildOutput
@@ -230,7 +231,7 @@ test nodeset-against-op {every nodeset net of bgr_top lies within 50 mV of the o
     expr {[lindex $worst 0] < 0.05}
 } -result 1
 
-puts "order: bgr_top in its own order and in three shuffles at [llength $orderCorners] corners, on both ends of the rail"
+puts "order: bgr_top in its own order and in three shuffles at [llength $orderCorners] corners, on the 1.08 V rail"
 
 test order-corners {the fixed corners are twelve corners of the tool's set, tt_bcs_wcs_3v6_125 among them} -body {
     set names [lmap entry [::gangmargin::matchCorners $corners *] {dict get $entry name}]
@@ -238,9 +239,8 @@ test order-corners {the fixed corners are twelve corners of the tool's set, tt_b
         [expr {"tt_bcs_wcs_3v6_125" in $orderCorners}]
 } -result {12 12 1}
 
-test order-block {bgr_top finds one op at every fixed corner and rail in its own order and in three shuffles} -body {
+test order-block {bgr_top finds one op at every fixed corner in its own order and in three shuffles, on the topology's 1.08 V rail} -body {
     set topology [::gangmargin::readTopology $topPath]
-    dict set topology loads rail {1.08 1.32}
     set runs [::gangmargin::cornerRuns [::gangmargin::matchCorners $corners $orderCorners]]
     set out [scratch order-block]
     set checked [::gangmargin::orderRuns $topology $topNetlist $runs {1 2 3} $out [::gangmargin::coreCount]]

@@ -337,7 +337,7 @@ Every deck starts from the nodeset of the cell (see Device order below). Before 
 | one run with a DC sweep of the rail over both rails | 229 s |
 | one run with an op for each rail | 220 s |
 
-A DC sweep reaches its second rail by Newton iterations from the first, but 90 of the 271 corners took gmin stepping again there, and at tt_bcs_wcs_3v0_m40 the sweep took 56 s against 4 s for two ops. The times are from `gangmargin margins -topology design/bgr_top.topology.tcl -jobs 4` under `taskset -c 0-3` at 9147972 with the changes of this section, the two forms of one rail beside each other on cores 4 to 7.
+A DC sweep reaches its second rail by Newton iterations from the first, but 90 of the 271 corners took gmin stepping again there, and at tt_bcs_wcs_3v0_m40 the sweep took 56 s against 4 s for two ops. The times are from `gangmargin margins -topology design/bgr_top.topology.tcl -jobs 4` on 9147972 with this section's changes. The two runs of one rail ran on cores 4 to 7 beside the DC sweep on cores 0 to 3, and the run with an op for each rail ran on cores 0 to 3 beside a `make order` on cores 4 to 7. The nodeset then held every placed net, not yet the nets on the supply alone.
 
 Each corner's deck saves only the nodes that it prints, and prints every value in one `print line` command between two echo markers, which the reader parses in one pass. Most of the print time of the earlier deck, with one `print` per vector, went to device queries rather than to the count of print commands. Each query adds a vector to the op plot, and ngspice then rebuilds its vector table, which without a save holds every node of the resistor arrays. The table gives the CPU time of one corner (tt_typ_typ_3v3_27) on the sized core netlist from `make netlists`, user and system with ngspice included, as the median of five runs interleaved on one core in one sitting at 1b7c505. The decks were timed with `/usr/bin/time -f "%U %S" taskset -c 5 ngspice -b deck.sp` in the run folder, and the command with `/usr/bin/time -f "%U %S" taskset -c 5 tclsh gangmargin/bin/gangmargin margins -corner tt_typ_typ_3v3_27 -jobs 1`, on 945d802 for the old form. The instruction counts are from one run of each deck under `valgrind --tool=callgrind`. Note that the same rows moved by up to 0.14 s between sittings on this machine, so compare rows of one sitting only.
 
@@ -372,7 +372,7 @@ Where an op still finds no DC solution, `gangmargin margins` runs that corner on
 | -out | build/runs/order | the shuffled netlists, one run folder per order and corner, and `order.md` |
 | -jobs | number of cores | ngspice runs at a time, each on one thread |
 
-`make order` runs bgr_top at all 271 corners on both ends of the rail, in its drawn order and in the shuffles of seeds 1, 2 and 3, which is 1084 runs and stays outside CI. At RUN_B every one of them converged at its first attempt, and each shuffle's op lay within 0.002 mV of the drawn order's (`doc/reports/order.md`). Test `order-block` in `tests/order.test` runs the same four orders in every CI run at the eleven corners whose op took longest there and at tt_bcs_wcs_3v6_125.
+`make order` runs bgr_top at all 271 corners on both ends of the rail, in its drawn order and in the shuffles of seeds 1, 2 and 3, which is 1084 runs and stays outside CI. At 6c16cfc every one of them converged at its first attempt, and each shuffle's op lay within 0.002 mV of the drawn order's (`doc/reports/order.md`). Test `order-block` in `tests/order.test` runs the same four orders in every CI run at the eleven corners whose op took longest there and at tt_bcs_wcs_3v6_125, on the 1.08 V rail alone, where the drawn order once found no op.
 
 ## Stability
 
@@ -414,12 +414,12 @@ The tests are tcltest files in `tests/`, run by `tests/all.tcl`. Run without opt
 | tests/corners.test | the tool's corner set, each bad corner file, the ngspice header, and every signoff corner in the set |
 | tests/topology.test | the branch topology and each bad topology file |
 | tests/dist.test | the distributor's topology and specification and each bad edit of them (a set resistor across a wrong net or with no end on ground, two of them, compensation without corners or with two sets), the current and the output and reference stacks worked by hand, an output's compliance stack 0.1 mV inside and past its margin, the cuts of a branch, bgr_top read from its parts and each bad join or load, the consumers' lines, the overlap of two windows in either order, the margins of bgr_top at tt, ISET against VREF / RSET and the outputs against ISET at every signoff corner, the distributor's loop at tt against the hand estimate, power-up at tt and at ss, -40 C, and the distributor without its kick |
-| tests/margins.test | picking the least margin, the 50 mV limit, matching an extracted netlist, bad netlists and bad ngspice output |
+| tests/margins.test | picking the least margin, the 50 mV limit, matching an extracted netlist, bad netlists and bad ngspice output, the values of several ops in one run and a run with fewer of them, and the deck with an op for each of two rails |
 | tests/stability.test | the phase-margin reader on synthetic curves and bad ones, the CC choice, Tian's probe on an ideal loop, the break at PB, the step figures, the signoff corners, and the core's loop at tt with the hand check |
-| tests/oppoint.test | the reader's runs: model output names, a deck with no DC solution, the core at tt with a hand check, bad command inputs, and a layout extracted at test time |
+| tests/oppoint.test | the reader's runs: model output names, a deck with no DC solution, the core at tt with a hand check, both rails of bgr_top in one run against a run of each, short runs beside a long one, the second attempt and the logs that call for it, bad command inputs, and a layout extracted at test time |
 | tests/core_writer.test | the bgr_core part of the schematic writer, each bad sizes file or schematic, and the written sizes in the netlist |
 | tests/core_drawing.test | the bgr_core drawing's netlist against the earlier drawing's, device by device, and drawings with a device taken out, a device added, a gate moved to another net and a wider device, the comparison in both orders, bad netlists, both drawing writers against their committed schematics, and the core's writer on bad sizes files and on a device drawn twice |
-| tests/order.test | shuffles of small netlists and of bgr_top, bad seeds and netlists, the comparison of a shuffle with the own order just inside and past 1 mV and in both device orders, each bad nodeset section, nodeset and saved nets that the netlist lacks, ngspice's nodeset warning, the nodeset against the op at tt, and bgr_top in its own order and in three shuffles at twelve corners on both ends of the rail |
+| tests/order.test | shuffles of small netlists and of bgr_top, bad seeds and netlists, the comparison of a shuffle with the own order just inside and past 1 mV and in both device orders, each bad nodeset section, nodeset and saved nets that the netlist lacks, ngspice's nodeset warning, the nodeset against the op at tt, and bgr_top in its own order and in three shuffles at twelve corners on the 1.08 V rail |
 | tests/sizer.test | the specification and each bad edit of it, the hand formulas against hand calculations, extraction from synthetic sweeps, each check just inside and just past its limit (a gate-placed node 15.1 % off, a node that drops place, a stack of drops alone), the sizer on the core at two corners, and the copy without body effect |
 | tests/figures.test | the tc and startup readers and the sine amplitude on synthetic inputs worked by hand, just inside and just past 40 ppm/C, both orders of approach, missing, garbled and short inputs, and the `figure` command |
 | tests/benches.test | the op, tc, psrr, startup and dist decks on bgr_top run as signoff assembles them, each against a hand calculation or a second simulation, and the core without its start-up circuit |
