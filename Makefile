@@ -80,10 +80,11 @@ size:
 	tclsh gangmargin/bin/gangmargin size
 	tclsh gangmargin/bin/gangmargin size -sizes $(DIST_SIZES) $(DIST) -out build/runs/size-dist
 
-# Size both cells into a scratch copy and fail unless the committed sizes and schematics are what the sizer writes
+# Size both cells into a scratch copy and fail unless the committed sizes and schematics are what the sizer writes.
+# The core's check reads the ops of bgr_top's margins run, which holds the same core at the same corners.
 SIZE_DIR := build/size
 SIZE_DIST_DIR := build/size-dist
-size-check:
+size-check: margins
 	rm -rf $(SIZE_DIR) $(SIZE_DIST_DIR)
 	mkdir -p $(SIZE_DIR)/xschem $(SIZE_DIST_DIR)/xschem
 	cp xschem/*.sch xschem/*.sym xschem/netlist.sh $(SIZE_DIR)/xschem/
@@ -92,7 +93,7 @@ size-check:
 	@# cores. Each line of output is marked with its cell.
 	set -o pipefail; \
 	{ tclsh gangmargin/bin/gangmargin size -sizes $(SIZE_DIR)/sizes.tcl -schematics $(SIZE_DIR)/xschem -out $(SIZE_DIR)/run \
-		$(if $(SAMPLES),-samples $(SAMPLES)) 2>&1 | sed -u 's/^/bgr_core: /'; } & core=$$!; \
+		-top $(TOP_TOPOLOGY) -ops $(MARGINS_RUN) $(if $(SAMPLES),-samples $(SAMPLES)) 2>&1 | sed -u 's/^/bgr_core: /'; } & core=$$!; \
 	{ tclsh gangmargin/bin/gangmargin size $(DIST) -sizes $(SIZE_DIST_DIR)/bias_dist.sizes.tcl -schematics $(SIZE_DIST_DIR)/xschem \
 		-out $(SIZE_DIST_DIR)/run 2>&1 | sed -u 's/^/bias_dist: /'; } & dist=$$!; \
 	status=0; wait $$core || status=1; wait $$dist || status=1; exit $$status
@@ -106,7 +107,7 @@ size-check:
 	@echo "size-check: the committed sizes and schematics are what the sizer writes"
 
 # Write doc/reports/size.md, sizing.md and dist_size.md from a size-check run that also reads a 40-sample mismatch run of the
-# committed schematic, and the margins of bgr_top at both ends of the consumers' rail
+# committed schematic, and the margins of bgr_top at both ends of the consumers' rail, both in one run of each corner
 MISMATCH_VALUES := build/signoff/bgr.sim.op/spec/values.csv
 reports: build/netlist/bgr_top.spice
 	signoff sim signoff/bgr.toml op --schematic --corner tt
@@ -114,15 +115,16 @@ reports: build/netlist/bgr_top.spice
 	cp $(SIZE_DIR)/run/size.md doc/reports/size.md
 	cp $(SIZE_DIR)/run/sizing.md doc/reports/sizing.md
 	cp $(SIZE_DIST_DIR)/run/size.md doc/reports/dist_size.md
-	$(MAKE) margins
-	cp build/runs/margins/rail-1v08/margins.md doc/reports/top_margins_1v08.md
-	cp build/runs/margins/rail-1v32/margins.md doc/reports/top_margins_1v32.md
+	tclsh gangmargin/bin/gangmargin margins -topology $(TOP_TOPOLOGY) -rail "$(RAILS)" -out build/runs/margins-rails
+	cp build/runs/margins-rails/rail-1v08/margins.md doc/reports/top_margins_1v08.md
+	cp build/runs/margins-rails/rail-1v32/margins.md doc/reports/top_margins_1v32.md
 
-# Read the margin of every device of the block at every corner of the tool's set, with the consumers on each end
-# of their rail, both rails in one run of each corner
+# Read the margin of every device of the block at every corner of the tool's set, with the consumers on the low end
+# of their rail, where every device keeps its least margin
+MARGINS_RUN := build/runs/margins
 RAILS := 1.08 1.32
 margins: build/netlist/bgr_top.spice
-	tclsh gangmargin/bin/gangmargin margins -topology $(TOP_TOPOLOGY) -rail "$(RAILS)" -out build/runs/margins
+	tclsh gangmargin/bin/gangmargin margins -topology $(TOP_TOPOLOGY) -out $(MARGINS_RUN)
 
 # Run the block at every corner in its own device order and in three shuffles of it, outside CI
 order: build/netlist/bgr_top.spice

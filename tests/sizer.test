@@ -2,7 +2,7 @@
 package require tcltest 2.5
 namespace import ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] common.tcl]
-foreach library {dictfile corners topology netlist oppoint ekv stacks spec schematic sizer} {
+foreach library {dictfile corners topology netlist oppoint ekv stacks spec schematic sizer limits} {
     source [file join $::root gangmargin lib $library.tcl]
 }
 
@@ -500,6 +500,102 @@ test size-outside-range {a corner outside the specification's supply range fails
     writeText [file join $folder bgr.spec.tcl] [string map {"max 3.6" "max 3.5"} [readText $specPath]]
     lassign [run tclsh $gangmargin size -spec [file join $folder bgr.spec.tcl] -out [file join $folder run]] status output
     list $status [string match {*has vdd 3.6, outside the supply range*} $output] [file exists [file join $folder run models]]
+} -result {1 1 0}
+
+puts "sizer: the core's ops read from a margins run of bgr_top"
+
+set topPath [file join $root design bgr_top.topology.tcl]
+set coreNetlist [file join $root build netlist bgr_core.spice]
+lassign [run make -C $root build/netlist/bgr_core.spice build/netlist/bgr_top.spice] buildStatus buildOutput
+if {$buildStatus} {
+    puts $buildOutput
+}
+
+# Run the margins of bgr_top at tt once per test process; gives the run folder
+proc topMarginsRun {} {
+    if {![info exists ::topMarginsRun]} {
+        set ::topMarginsRun [scratch part-ops-run]
+        puts "sizer: the margins of bgr_top at tt in $::topMarginsRun"
+        lassign [run tclsh $::gangmargin margins -topology $::topPath -corner tt_typ_typ_3v3_27 -jobs 1 -out $::topMarginsRun] status output
+        if {$status} {
+            error $output
+        }
+    }
+    return $::topMarginsRun
+}
+
+# Copy of the margins run with one file edited by a pattern and replacement
+proc editedRun {name file pattern replacement} {
+    set folder [scratch part-ops-$name]
+    foreach path [glob -directory [topMarginsRun] -type f *] {
+        file copy $path $folder
+    }
+    set text [readText [file join $folder $file]]
+    if {[regsub -- $pattern $text $replacement text] != 1} {
+        error "editedRun $name: '$pattern' does not match once in $file"
+    }
+    writeText [file join $folder $file] $text
+    return $folder
+}
+
+proc partAtTt {folder {netlist ""}} {
+    ::gangmargin::partResults $::topology [expr {$netlist eq "" ? $::coreNetlist : $netlist}] $::topPath $folder [list [ttCorner]]
+}
+
+test part-ops-against-own {the core's ops read from bgr_top's run agree with an op run of the core alone within 10 uV} -body {
+    set part [lindex [dict get [partAtTt [topMarginsRun]] results] 0]
+    set own [lindex [dict get [::gangmargin::measure $topology $coreNetlist [list tt [::gangmargin::cornerHeader [ttCorner]]] \
+        [scratch part-ops-own] 1 [::gangmargin::stackNets $topology]] results] 0]
+    set byDevice [::gangmargin::recordsByDevice $own]
+    set worst 0.0
+    foreach record [dict get $part records] {
+        foreach quantity [expr {[dict get $record kind] eq "mos" ? {vds vgs vdss ids} : {vbe vbc}}] {
+            set other [dict get $byDevice [dict get $record device] $quantity]
+            set worst [expr {max($worst, abs([dict get $record $quantity] - $other) / max(abs($other), 1e-3))}]
+        }
+    }
+    dict for {net volts} [dict get $own voltages] {
+        set worst [expr {max($worst, abs($volts - [dict get $part voltages $net]))}]
+    }
+    list [llength [dict get $part records]] [llength [dict get $own records]] [lsort [dict keys [dict get $part voltages]]] \
+        [lsort [dict keys [dict get $own voltages]]] [expr {$worst < 1e-5}]
+} -result [list 138 138 {A B B3 C3 D2 E12 N1 N2 N3 NB PB PC PL SU TAIL VDD VREF} {A B B3 C3 D2 E12 N1 N2 N3 NB PB PC PL SU TAIL VDD VREF} 1]
+
+test part-ops-other-cell {a run whose core is not the one sized fails, naming the run} -body {
+    set folder [editedRun other netlist.spice {XM4 TAIL NB VSS VSS sg13_hv_nmos w=28.8u} {XM4 TAIL NB VSS VSS sg13_hv_nmos w=28.9u}]
+    catch {partAtTt $folder} message
+    string match "*part-ops-other: the margins run simulated another bgr_core than the one sized in *bgr_core.spice" $message
+} -result 1
+
+test part-ops-missing-corner {a run without a corner that the sizer checks fails, naming the corner} -body {
+    set folder [editedRun corner margins.csv {tt_typ_typ_3v3_27} {tt_typ_typ_3v3_28}]
+    catch {::gangmargin::partResults $topology $coreNetlist $topPath [topMarginsRun] \
+        [::gangmargin::matchCorners [file join $root design corners.tcl] {tt_typ_typ_3v3_27 ss_bcs_bcs_3v0_125}]} message
+    string match "*part-ops-run: the margins run has no values at ss_bcs_bcs_3v0_125" $message
+} -result 1
+
+test part-ops-garbled {a garbled line of the run's values fails, naming the file and line} -body {
+    set folder [editedRun garbled nets.csv {\ntt_typ_typ_3v3_27,xcore.PB,} "\ntt_typ_typ_3v3_27,xcore.PB"]
+    catch {partAtTt $folder} message
+    string match "*nets.csv:*: unparsed line 'tt_typ_typ_3v3_27,xcore.PB*" $message
+} -result 1
+
+test part-ops-missing-file {a run without its values fails, naming the file} -body {
+    set folder [editedRun no-hbt hbt.csv {^corner} {corner}]
+    file delete [file join $folder hbt.csv]
+    catch {partAtTt $folder} message
+    string match "*hbt.csv: file not found or not readable" $message
+} -result 1
+
+test part-ops-no-part {a top cell without the sized cell as a part fails} -body {
+    catch {::gangmargin::partResults [dict replace $topology cell other_core] $coreNetlist $topPath [topMarginsRun] [list [ttCorner]]} message
+    set message
+} -match glob -result {*bgr_top.topology.tcl: 0 parts are other_core, where the ops of one are read}
+
+test part-ops-options-alone {-ops without -top fails before any run} -body {
+    set folder [scratch part-ops-alone]
+    lassign [run tclsh $gangmargin size -ops [topMarginsRun] -out [file join $folder run]] status output
+    list $status [string match {*-top and -ops come together*} $output] [file exists [file join $folder run models]]
 } -result {1 1 0}
 
 cleanupTests

@@ -724,6 +724,15 @@ proc ::gangmargin::writeReport {measured topology netlistPath outDir worst limit
     writeFile [file join $outDir margins.csv] "[join $lines \n]\n"
     writeFile [file join $outDir hbt.csv] "[join $hbtLines \n]\n"
 
+    # Write the voltage of every net the runs printed beside the started ones
+    set lines [list [csvLine {corner net volts}]]
+    foreach result $results {
+        dict for {net volts} [dict get $result voltages] {
+            lappend lines [csvLine [list [dict get $result corner] $net $volts]]
+        }
+    }
+    writeFile [file join $outDir nets.csv] "[join $lines \n]\n"
+
     # Write the device by corner table
     set table [deviceMargins $results]
     set lines [list [csvLine [concat device $corners]]]

@@ -739,7 +739,7 @@ proc ::gangmargin::writeSizeTables {outDir stackRows spreadRows shifts} {
 }
 
 # Size the cell, write its sizes and schematics, and check the sized cell at every corner
-#   settings: spec topology corners corner sizes schematics out jobs samples
+#   settings: spec topology corners corner sizes schematics out jobs samples top ops
 proc ::gangmargin::runSize {settings} {
     set started [clock milliseconds]
     set job [sizeInputs $settings]
@@ -773,6 +773,12 @@ proc ::gangmargin::sizeInputs {settings} {
     }
     if {![file isdirectory $schematics]} {
         error "$schematics: schematic folder not found"
+    }
+    if {($top eq "") != ($ops eq "")} {
+        error "-top and -ops come together: the topology of a top cell and a margins run of it"
+    }
+    if {$ops ne "" && ![file isdirectory $ops]} {
+        error "$ops: margins run folder not found"
     }
     file mkdir $out
     return [dict create settings $settings topology $topologyData spec $specData corners $chosenCorners \
@@ -926,8 +932,13 @@ proc ::gangmargin::checkSizedCell {job} {
     dict with job {}
     set jobs [dict get $settings jobs]
     set out [dict get $settings out]
-    puts "gangmargin: op runs of the sized [dict get $topology cell] at $count corners"
-    set measured [measure $topology $netlist [cornerRuns $corners] [file join $out op] $jobs [stackNets $topology]]
+    if {[dict get $settings ops] ne ""} {
+        puts "gangmargin: ops of the sized [dict get $topology cell] at $count corners from the margins run [dict get $settings ops]"
+        set measured [partResults $topology $netlist [dict get $settings top] [dict get $settings ops] $corners]
+    } else {
+        puts "gangmargin: op runs of the sized [dict get $topology cell] at $count corners"
+        set measured [measure $topology $netlist [cornerRuns $corners] [file join $out op] $jobs [stackNets $topology]]
+    }
     set geometry [netlistGeometry [dict get $measured devices]]
     set stackRows {}
     set errors {}
@@ -980,6 +991,108 @@ proc ::gangmargin::checkSizedCell {job} {
     return $job
 }
 
+# Operating points of the sized cell at each corner, read from a margins run of a top cell that holds the cell
+# as one part, in place of runs of its own, because that run has simulated the same cell at the same corners
+#   topPath: the top cell's topology; folder: its margins run, of one load rail; gives what measure gives
+proc ::gangmargin::partResults {topology netlistPath topPath folder corners} {
+    set cell [dict get $topology cell]
+    set top [readTopology $topPath]
+    set instances [lmap {instance part} [dict get $top parts] {
+        expr {[dict get $part cell] eq $cell ? $instance : [continue]}
+    }]
+    if {[llength $instances] != 1} {
+        error "$topPath: [llength $instances] parts are $cell, where the ops of one are read"
+    }
+    set instance [lindex $instances 0]
+
+    # Refuse a run of another cell than the one sized, device by device
+    set runNetlist [file join $folder netlist.spice]
+    lassign [readMatched $topology $netlistPath] netlist devices
+    set sized [lsort [lmap device $devices {list [dict get $device path] [dict get $device model] [dict get $device nets] [dict get $device params]}]]
+    set run {}
+    set lower [string tolower $instance]
+    foreach device [flatten [readSpice $runNetlist] [dict get $top cell]] {
+        if {[lindex [dict get $device path] 0] eq $lower} {
+            set nets [dict map {terminal net} [dict get $device nets] {partNet $net $lower [dict get $top parts $instance]}]
+            lappend run [list [lrange [dict get $device path] 1 end] [dict get $device model] $nets [dict get $device params]]
+        }
+    }
+    if {[lsort $run] ne $sized} {
+        error "$folder: the margins run simulated another $cell than the one sized in $netlistPath"
+    }
+
+    # Take each corner's values of the part, by the names of the part's own topology
+    set mos [csvTable [file join $folder margins.csv] {corner device path role vds vgs vdss vth ids gm gds margin_mv exempt}]
+    set hbt [csvTable [file join $folder hbt.csv] {corner device path ic vbe vbc vce}]
+    set nets [csvTable [file join $folder nets.csv] {corner net volts}]
+    set prefix $instance.
+    set byCorner {}
+    foreach row $mos {
+        if {[string match $prefix* [dict get $row device]]} {
+            dict lappend byCorner [dict get $row corner] [dict create corner [dict get $row corner] kind mos device [string range [dict get $row device] [string length $prefix] end] \
+                path [string range [dict get $row path] [string length $prefix] end] role [dict get $row role] vds [dict get $row vds] \
+                vgs [dict get $row vgs] vdss [dict get $row vdss] vth [dict get $row vth] ids [dict get $row ids] gm [dict get $row gm] \
+                gds [dict get $row gds] margin [dict get $row margin_mv] exempt [dict get $row exempt]]
+        }
+    }
+    foreach row $hbt {
+        if {[string match $prefix* [dict get $row device]]} {
+            dict lappend byCorner [dict get $row corner] [dict create corner [dict get $row corner] kind hbt device [string range [dict get $row device] [string length $prefix] end] \
+                path [string range [dict get $row path] [string length $prefix] end] role hbt ic [dict get $row ic] \
+                vbe [dict get $row vbe] vbc [dict get $row vbc] vce [dict get $row vce]]
+        }
+    }
+    set voltages {}
+    foreach row $nets {
+        set net [partNet [dict get $row net] $instance [dict get $top parts $instance]]
+        if {$net ne ""} {
+            dict set voltages [dict get $row corner] $net [dict get $row volts]
+        }
+    }
+    set results {}
+    foreach entry $corners {
+        set name [dict get $entry name]
+        if {![dict exists $byCorner $name] || ![dict exists $voltages $name]} {
+            error "$folder: the margins run has no values at $name"
+        }
+        lappend results [dict create corner $name records [dict get $byCorner $name] voltages [dict get $voltages $name] rail {}]
+    }
+    return [dict create devices $devices results $results seconds 0.0 runs 0 jobs 0 retried {}]
+}
+
+# A top cell's net as the part's own net: an inner net of the instance, or the port joined to a top net
+proc ::gangmargin::partNet {net instance part} {
+    if {[string match $instance.* $net]} {
+        return [string range $net [string length $instance.] end]
+    }
+    return [keyOf [dict get $part joins] $net]
+}
+
+# Rows of a CSV file with the header given, each a dict by the header's names
+proc ::gangmargin::csvTable {path header} {
+    if {![file readable $path]} {
+        error "$path: file not found or not readable"
+    }
+    set lines [split [string trimright [readFile $path] \n] \n]
+    if {[lindex $lines 0] ne [join $header ,]} {
+        error "$path: header '[lindex $lines 0]' is not [join $header ,]"
+    }
+    set rows {}
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        if {[catch {csvFields $line} fields] || [llength $fields] != [llength $header]} {
+            error "$path:$number: unparsed line '$line'"
+        }
+        set row {}
+        foreach key $header field $fields {
+            dict set row $key $field
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
 # Weigh the repairs of a bandgap's tail, and budget the chosen core
 proc ::gangmargin::studyBandgap {job} {
     dict with job {}
@@ -1006,8 +1119,13 @@ proc ::gangmargin::reportSize {job} {
     if {[dict exists $runs mismatch]} {
         lappend parts "[dict get $runs mismatch] resistor mismatch run"
     }
-    lappend parts "[dict get $runs tc] temperature sweeps" "[dict get $runs loop] loop-gain and closed-loop runs" \
-        "[dict get $runs op] op runs of the sized [dict get $topology cell]" "[dict get $runs area] area-scaling runs"
+    lappend parts "[dict get $runs tc] temperature sweeps" "[dict get $runs loop] loop-gain and closed-loop runs"
+    if {[dict get $settings ops] ne ""} {
+        lappend parts "the ops of the sized [dict get $topology cell] read from the margins run [dict get $settings ops]"
+    } else {
+        lappend parts "[dict get $runs op] op runs of the sized [dict get $topology cell]"
+    }
+    lappend parts "[dict get $runs area] area-scaling runs"
     set jobs [dict get $settings jobs]
     set run "gangmargin size at [runCommit], $count corners matching '[dict get $settings corner]', $total ngspice runs ([join $parts {, }]), $jobs at a time on [coreCount] cores, [format %.1f $seconds] s of wall time"
     set out [dict get $settings out]

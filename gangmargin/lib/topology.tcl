@@ -621,7 +621,7 @@ proc ::gangmargin::readComposite {data path depth withNodeset} {
         set source [file join [file dirname $path] [need $data $path parts $instance topology]]
         set part [readTopology $source [expr {$depth + 1}] $withNodeset]
         set joins [partJoins $data $path $instance $part $topology]
-        dict set placed $instance [dict create cell [dict get $part cell] source $source]
+        dict set placed $instance [dict create cell [dict get $part cell] source $source joins $joins]
 
         dict for {name device} [dict get $part devices] {
             dict set devices $instance.$name [placedDevice $device $instance $joins]

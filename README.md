@@ -23,20 +23,20 @@ On a fresh machine, two commands are all you need. Each one installs the Debian 
 |---|---|
 | `make signoff` | builds every netlist and layout from source, runs the own layout rules (the guard ring of hbt_array and the units of res_array), then runs `signoff run signoff/bgr.toml` |
 | `make test` | runs every unit test, the test files side by side, ending with a line `N passed, N failed, N skipped` |
-| `make margins` | reads the margin of every device of `bgr_top` at every corner of the tool's set, with the consumers on a rail of 1.08 V and of 1.32 V, both rails in one run of each corner (`gangmargin margins`) |
+| `make margins` | reads the margin of every device of `bgr_top` at every corner of the tool's set, with the consumers on the 1.08 V end of their rail, where every device keeps its least margin (`gangmargin margins`) |
 | `make order` | runs `bgr_top` at every corner in its drawn device order and in three seeded shuffles of it, outside CI (`gangmargin order`) |
 | `make benches` | runs the op, tc, psrr, startup, dist and margin benches of signoff on the schematic of `bgr_top` at the six signoff corners, and the 40 samples of the op and dist benches at tt |
 | `make stability` | reads the phase margin of the core's loop for each CC candidate and of the distributor's loop for each CD candidate at the six signoff corners, and steps a current into each loop (`gangmargin stability`) |
 | `make size` | sizes the core from `design/bgr.spec.tcl` and the distributor from `design/bias_dist.spec.tcl`, and writes their sizes files and schematics (`gangmargin size`) |
-| `make size-check` | sizes both cells into `build/size` and `build/size-dist` and fails unless the committed sizes and schematics are what the sizer writes |
-| `make reports` | runs the 40-sample op bench on the committed schematic, then `make size-check` with its values, and copies `size.md` and `sizing.md` into `doc/reports` |
+| `make size-check` | runs `make margins`, then sizes both cells at once into `build/size` and `build/size-dist` and fails unless the committed sizes and schematics are what the sizer writes. The core's check reads its ops from the margins run |
+| `make reports` | runs the 40-sample op bench on the committed schematic, then `make size-check` with its values, copies `size.md` and `sizing.md` into `doc/reports`, and writes the margins of `bgr_top` on both ends of the rail, one run of each corner |
 | `make cace-files` | writes the plain decks under `benches/` and the CACE datasheet and testbenches under `cace/` from `design/bgr.benches.tcl` (`gangmargin cace`) |
 | `make cace-check` | runs the CACE datasheet at tt on the schematic and holds its figures to signoff's |
 | `make cace` | runs the whole CACE datasheet at the six signoff corners, then signoff's four benches on the same corners, and writes `doc/reports/cace.md` |
 
 Both commands set `PDK=ihp-sg13g2` for their own runs, whatever your shell has.
 
-The continuous integration script `.ci/run` runs `make test`, builds everything, runs `make size-check` (both cells), `make margins` (the whole block) and `make cace-check`, runs `signoff run signoff/bgr.toml` whole and prints `signoff/pending`. It passes with an empty HOME, because xschem and CACE are given a home of their own under `build/`. `make test` also installs CACE into `build/cace-venv` when it is missing (see CACE datasheet below).
+The continuous integration script `.ci/run` runs `make test`, builds everything, runs `make size-check` (the margins of the whole block, then both cells) and `make cace-check`, runs `signoff run signoff/bgr.toml` whole and prints `signoff/pending`. It passes with an empty HOME, because xschem and CACE are given a home of their own under `build/`. `make test` also installs CACE into `build/cace-venv` when it is missing (see CACE datasheet below).
 
 | Run of `.ci/run` on a clean clone at ffa031c | Wall time | of which `make size-check` (919 and 873 ngspice runs) | of which `make margins` (2 x 271 ngspice runs) | of which `make cace-check` | of which the spec check of signoff |
 |---|---|---|---|---|---|
@@ -281,6 +281,7 @@ Each branch of the topology is cut into stacks at the nodes that rails, follower
 | -out | build/runs/size | run folders, `size.md` and `stacks.csv` |
 | -jobs | number of cores | ngspice runs at a time, each on one thread |
 | -samples | none | values.csv of a 40-sample `signoff sim ... op` run of the same core, for the budget's comparison |
+| -top, -ops | none | the topology of a top cell that holds the cell as one part, and a `gangmargin margins` run of that top cell at one load rail, whose ops the check reads in place of op runs of its own |
 
 To size the distributor, give its files: `gangmargin size -spec design/bias_dist.spec.tcl -topology design/bias_dist.topology.tcl -sizes design/bias_dist.sizes.tcl -out build/runs/size-dist`, which `make size` does. Its current is set by RSET, whose rule `across VREF` gives it the units of VREF over the specified current, and in the hand figures the current at each corner is VREF over RSET. Its outputs are held at 0.5 V, below the node of the consumer on the 1.08 V rail at every corner (0.505 V at ss and -40 C), so every output stack is sized at the bottom of its compliance. MCB takes from its list of inversion levels the one with the best least spares, and CD the least side of its list whose phase margin is at least 50 degrees at the six signoff corners, from the loop-gain runs of `gangmargin stability`. The report is `doc/reports/dist_size.md`, from `make reports`.
 
@@ -349,9 +350,11 @@ Each corner's deck saves only the nodes that it prints, and prints every value i
 | `gangmargin margins` at 945d802 | 0.89 | not counted |
 | `gangmargin margins` at 1b7c505 | 0.77 | not counted |
 
-The last line is `min_margin_mv = N`, the least margin rounded down to 0.01 mV, and the line before it names the device and corner. The run folder holds `margins.md` (least margin of each device and of each corner), `margin_table.csv` (device by corner), `margins.csv` (every value of every MOS device) and `hbt.csv` (ic, vbe, vbc and VCE = vbe - vbc of each bipolar unit). A run fails if ngspice reports an error, falls back on a transient op, or lands outside a started window, or if a value is missing or a printed line does not parse.
+The last line is `min_margin_mv = N`, the least margin rounded down to 0.01 mV, and the line before it names the device and corner. The run folder holds `margins.md` (least margin of each device and of each corner), `margin_table.csv` (device by corner), `margins.csv` (every value of every MOS device), `hbt.csv` (ic, vbe, vbc and VCE = vbe - vbc of each bipolar unit), `nets.csv` (the voltage of every branch net) and `netlist.spice`, a copy of the netlist that it ran.
 
-The signoff bench `margin` runs the same command with `-topology design/bgr_top.topology.tcl` on `$SIGNOFF_NETLIST` at each signoff corner, so it reads every device of the core and of the distributor, with each output loaded by its consumer on a 1.08 V rail, the low end, where an output's cascode has the least room. Until bgr_top is laid out, `signoff sim signoff/bgr.toml margin --schematic` runs it on the schematic. `make margins` runs it over the tool's set at both ends of the rail: every one of the 271 corners converges at each, and the block keeps at least 67.87 mV on either rail, in MR of the distributor at ff_bcs_wcs_3v0_125, whose drain the cascode bias sets whatever the consumers' node (`make margins` in the CI run at 9571229). The core alone kept at least 105.69 mV, in M4 at ss_bcs_bcs_3v0_125 (`make margins` at 6fc4cc5). `doc/reports/margins.md` holds the core's table and the hand check, and `doc/reports/top_margins_1v08.md` and `top_margins_1v32.md` the tables of bgr_top from `make margins` at 78ec4ae.
+The sizer's check of a part reads its ops from such a run, with `-top` and `-ops`, in place of op runs of its own. It first holds the run's copy of the netlist to the netlist that it sized, device by device with every parameter and net, and fails on any difference, and it fails where the run lacks a corner that it checks. `make size-check` reads the core's ops from the margins run of bgr_top, which holds the same core at the same 271 corners, so that each of these ops runs once in CI. The ops read so agree with an op run of the core alone within 10 uV (test `part-ops-against-own`), because VREF drives only gates of the distributor. The distributor's check keeps its own runs, because it holds VREF and the outputs at the voltages that it was sized for. A run fails if ngspice reports an error, falls back on a transient op, or lands outside a started window, or if a value is missing or a printed line does not parse.
+
+The signoff bench `margin` runs the same command with `-topology design/bgr_top.topology.tcl` on `$SIGNOFF_NETLIST` at each signoff corner, so it reads every device of the core and of the distributor, with each output loaded by its consumer on a 1.08 V rail, the low end, where an output's cascode has the least room. Until bgr_top is laid out, `signoff sim signoff/bgr.toml margin --schematic` runs it on the schematic. `make margins` runs it over the tool's set on the 1.08 V end of the rail alone, because a higher rail only lifts the drains of the outputs' cascodes. At every one of the 271 corners, no device's margin on the 1.32 V rail lay more than 0.1 mV, the resolution of `margins.csv`, below its margin on the 1.08 V rail (`gangmargin margins -rail "1.08 1.32"` on 9147972 with the changes of the Device order section). The block keeps at least 67.87 mV on either rail, in MR of the distributor at ff_bcs_wcs_3v0_125, whose drain the cascode bias sets whatever the consumers' node (the same run, and `make margins` in the CI run at 9571229). `make reports` still writes the tables of both rails. The core alone kept at least 105.69 mV, in M4 at ss_bcs_bcs_3v0_125 (`make margins` at 6fc4cc5). `doc/reports/margins.md` holds the core's table and the hand check, and `doc/reports/top_margins_1v08.md` and `top_margins_1v32.md` the tables of bgr_top from `make margins` at 78ec4ae.
 
 ## Device order
 
