@@ -23,7 +23,7 @@ DIST_SIZES := design/bias_dist.sizes.tcl
 DIST := -spec design/bias_dist.spec.tcl -topology design/bias_dist.topology.tcl
 TOP_TOPOLOGY := design/bgr_top.topology.tcl
 
-.PHONY: all netlists layouts rules characterise margins order stability benches size size-check reports schematics install test signoff clean \
+.PHONY: all netlists layouts rules characterise margins shuffles stability benches size size-check reports schematics install test signoff clean \
 	cace-files cace-install cace cace-check
 
 all: netlists layouts
@@ -126,9 +126,11 @@ RAILS := 1.08 1.32
 margins: build/netlist/bgr_top.spice
 	tclsh gangmargin/bin/gangmargin margins -topology $(TOP_TOPOLOGY) -out $(MARGINS_RUN)
 
-# Run the block at every corner in its own device order and in three shuffles of it, outside CI
-order: build/netlist/bgr_top.spice
-	tclsh gangmargin/bin/gangmargin order -topology $(TOP_TOPOLOGY) -rail "$(RAILS)" -seeds "1 2 3" -out build/runs/order
+# Run the block at every corner on both ends of the rail in its own device order and in five shuffles of it,
+# outside CI, and write the report into doc/reports
+shuffles: build/netlist/bgr_top.spice
+	tclsh gangmargin/bin/gangmargin order -topology $(TOP_TOPOLOGY) -rail "$(RAILS)" -seeds "1 2 3 4 5" -out build/runs/shuffles
+	cp build/runs/shuffles/order.md doc/reports/shuffles.md
 
 # Run the benches on the schematic of bgr_top at the six signoff corners, the op and dist benches with their 40
 # samples at tt

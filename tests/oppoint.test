@@ -192,17 +192,49 @@ test runs-beside-long {with two runs at a time, four short runs all end while on
     list [lmap {name run} $runs {dict get $run status}] [llength [lmap time [lrange $end 1 end] {expr {$time < $longEnd ? 1 : [continue]}}]]
 } -result {{0 0 0 0 0} 4}
 
+test runs-count {a batch of 25 runs prints its count at each tenth, with the runs that failed so far} -body {
+    set good "* good run\nV1 a 0 1\nR1 a 0 1k\n.control\nop\n.endc\n.end\n"
+    set bad "* run with an error\nV1 a 0 1\nR1 a 0 1k\n.control\nop\nlet x = v(nonode)\n.endc\n.end\n"
+    set decks {}
+    for {set index 1} {$index <= 25} {incr index} {
+        lappend decks run$index [expr {$index % 5 ? $good : $bad}]
+    }
+    ::gangmargin::runCornerDecks $decks [scratch runs_count] 1 count
+    return
+} -output {count: 3 of 25 corners, 0 failed so far
+count: 5 of 25 corners, 1 failed so far
+count: 8 of 25 corners, 1 failed so far
+count: 10 of 25 corners, 2 failed so far
+count: 13 of 25 corners, 2 failed so far
+count: 15 of 25 corners, 3 failed so far
+count: 18 of 25 corners, 3 failed so far
+count: 20 of 25 corners, 4 failed so far
+count: 23 of 25 corners, 4 failed so far
+count: 25 of 25 corners, 5 failed so far
+}
+
+test runs-count-short {a batch of 20 runs or fewer prints no count} -body {
+    set good "* good run\nV1 a 0 1\nR1 a 0 1k\n.control\nop\n.endc\n.end\n"
+    set decks {}
+    for {set index 1} {$index <= 20} {incr index} {
+        lappend decks run$index $good
+    }
+    ::gangmargin::runCornerDecks $decks [scratch runs_count_short] 2 count
+    return
+} -output {}
+
 puts "oppoint: a second attempt where the first finds no DC solution"
 
 # Reader's runs with the first batch of runs replaced by runs whose logs show failed stepping, as ngspice
 # writes them where it finds no DC solution
-proc withFailedFirstRuns {script} {
+#   batches: how many batches, from the first, fail so
+proc withFailedFirstRuns {script {batches 1}} {
     rename ::gangmargin::runCornerDecks ::gangmargin::realRunCornerDecks
-    set ::firstBatch 1
-    proc ::gangmargin::runCornerDecks {decks outDir jobs} {
-        set ran [::gangmargin::realRunCornerDecks $decks $outDir $jobs]
-        if {$::firstBatch} {
-            set ::firstBatch 0
+    set ::failingBatches $batches
+    proc ::gangmargin::runCornerDecks {decks outDir jobs {label ""}} {
+        set ran [::gangmargin::realRunCornerDecks $decks $outDir $jobs $label]
+        if {$::failingBatches > 0} {
+            incr ::failingBatches -1
             dict for {name run} [dict get $ran runs] {
                 writeText [file join [dict get $run folder] ngspice.err] "Warning: Dynamic gmin stepping failed\nWarning: source stepping failed\nError: The operating point could not be simulated successfully.\n"
                 dict set ran runs $name status 1
@@ -216,7 +248,7 @@ proc withFailedFirstRuns {script} {
     return -code $status $result
 }
 
-test second-attempt {a corner whose first op finds no DC solution runs again with gminfactor=3 in a folder of its own} -body {
+test second-attempt {a corner whose first op, at gminfactor=3, finds no DC solution runs again with ngspice's default gmin steps in a folder of its own} -body {
     set topology [::gangmargin::readTopology [file join $root design bgr.topology.tcl]]
     set folder [scratch second_attempt]
     set measured [withFailedFirstRuns {
@@ -224,8 +256,18 @@ test second-attempt {a corner whose first op finds no DC solution runs again wit
     }]
     set outcome [dict get $measured outcomes tt]
     list [dict get $measured retried] [dict get $outcome attempt] [file tail [dict get $outcome folder]] [dict get $measured runs] \
-        [llength [dict get $measured results]] [string match "*.option noopiter gminfactor=3*" [readText [file join $folder tt.2 deck.sp]]]
-} -result {tt 2 tt.2 2 1 1}
+        [llength [dict get $measured results]] [lsearch -inline [split [readText [file join $folder tt deck.sp]] \n] {.option noopiter*}] \
+        [lsearch -inline [split [readText [file join $folder tt.2 deck.sp]] \n] {.option noopiter*}]
+} -result {tt 2 tt.2 2 1 {.option noopiter gminfactor=3} {.option noopiter}}
+
+test second-attempt-fails {a corner whose second attempt finds no DC solution either fails, naming the corner and the log, and runs no third} -body {
+    set topology [::gangmargin::readTopology [file join $root design bgr.topology.tcl]]
+    set folder [scratch second_attempt_fails]
+    catch {withFailedFirstRuns {
+        ::gangmargin::measure $topology $coreNetlist [list tt [::gangmargin::cornerHeader [ttCorner 3.3]]] $folder 1
+    } 2} message
+    list [string match "tt: ngspice * (log in *second_attempt_fails/tt.2)" $message] [lsort [glob -tails -directory $folder *]]
+} -result {1 {tt tt.2}}
 
 test second-attempt-other-failure {a run that fails for another reason than failed stepping does not run again} -body {
     set topology [::gangmargin::readTopology [file join $root design bgr.topology.tcl]]

@@ -11,10 +11,10 @@ set corners [file join $root design corners.tcl]
 set topPath [file join $root design bgr_top.topology.tcl]
 set topNetlist [file join $root build netlist bgr_top.spice]
 
-# The eleven corners whose op of bgr_top took longest in its own order in make order at 6c16cfc
-# (doc/reports/order.md), and tt_bcs_wcs_3v6_125, where the core once found no op in its drawn order
-set orderCorners {tt_typ_wcs_3v0_m40 sf_wcs_wcs_3v6_125 tt_wcs_bcs_3v0_m40 ss_typ_wcs_3v0_m40 ff_wcs_bcs_3v0_m40 tt_typ_typ_3v6_125
-    tt_bcs_wcs_3v0_m40 ff_bcs_typ_3v0_125 tt_bcs_typ_3v6_m40 ff_typ_bcs_3v6_m40 tt_wcs_wcs_3v0_m40 tt_bcs_wcs_3v6_125}
+# The eleven corners whose op of bgr_top took longest in its own order in make shuffles at SHUFFLES_RUN
+# (doc/reports/shuffles.md), and tt_bcs_wcs_3v6_125, where the core once found no op in its drawn order
+set orderCorners {ss_wcs_wcs_3v6_125 sf_typ_wcs_3v0_125 tt_bcs_wcs_3v6_27 ff_typ_typ_3v0_27 sf_wcs_typ_3v6_125 fs_bcs_typ_3v0_m40
+    ff_wcs_bcs_3v0_125 tt_wcs_wcs_3v6_m40 ff_typ_bcs_3v6_27 ff_wcs_wcs_3v6_125 fs_wcs_typ_3v6_125 tt_bcs_wcs_3v6_125}
 
 puts "order: building the bgr_top netlist with make"
 lassign [run make -C $root build/netlist/bgr_top.spice] buildStatus buildOutput
@@ -90,38 +90,39 @@ test shuffle-block {a shuffle of bgr_top keeps the cards of all six subcircuits 
 
 puts "order: holding a shuffle to the own order"
 
-# Result of one rail with VREF and the vds of two devices
-proc orderResult {vref vds1 vds2 {rail 1.08}} {
-    set records [list [dict create kind mos path xcore.xm1 vds $vds1] [dict create kind mos path xcore.xm4 vds $vds2] \
+# Result of one rail with VREF and the margins of two devices, in mV
+proc orderResult {vref margin1 margin2 {rail 1.08}} {
+    set records [list [dict create kind mos path xcore.xm1 margin $margin1] [dict create kind mos path xcore.xm4 margin $margin2] \
         [dict create kind hbt path xcore.x1.xq1]]
     return [dict create rail $rail nets [dict create VREF $vref] records $records]
 }
 
 test difference-largest {the largest difference wins, in either device order} -body {
-    set reference [list [orderResult 1.185 0.682 0.323]]
-    lmap shuffled [list [orderResult 1.185 0.6825 0.3242] [orderResult 1.185 0.6832 0.3235]] {
+    set reference [list [orderResult 1.185 372.0 160.0]]
+    lmap shuffled [list [orderResult 1.185 372.05 160.12] [orderResult 1.185 372.12 160.05]] {
         set difference [::gangmargin::orderDifference $reference [list $shuffled]]
-        list [format %.4f [expr {1e3 * [dict get $difference volts]}]] [dict get $difference what]
+        list [format %.4f [dict get $difference mv]] [dict get $difference what]
     }
-} -result {{1.2000 {vds of xcore.xm4 at the 1.08 V rail}} {1.2000 {vds of xcore.xm1 at the 1.08 V rail}}}
+} -result {{0.1200 {margin of xcore.xm4 at the 1.08 V rail}} {0.1200 {margin of xcore.xm1 at the 1.08 V rail}}}
 
-test difference-net-and-rail {a started net counts, on the rail where it differs} -body {
-    set reference [list [orderResult 1.185 0.682 0.323] [orderResult 1.186 0.682 0.323 1.32]]
-    dict get [::gangmargin::orderDifference $reference [list [orderResult 1.185 0.682 0.323] [orderResult 1.1885 0.682 0.323 1.32]]] what
-} -result {VREF at the 1.32 V rail}
+test difference-net-and-rail {a started net counts, in mV, on the rail where it differs} -body {
+    set reference [list [orderResult 1.185 372.0 160.0] [orderResult 1.186 372.0 160.0 1.32]]
+    set difference [::gangmargin::orderDifference $reference [list [orderResult 1.185 372.0 160.0] [orderResult 1.1862 372.0 160.0 1.32]]]
+    list [format %.4f [dict get $difference mv]] [dict get $difference what]
+} -result {0.2000 {VREF at the 1.32 V rail}}
 
-test difference-limit {a shuffle 0.99 mV off holds and one 1.01 mV off is another state} -body {
-    lmap volts {0.99e-3 1.01e-3} {::gangmargin::sameState [dict create volts $volts what VREF]}
+test difference-limit {a shuffle 0.099 mV off holds and one 0.101 mV off is another state} -body {
+    lmap mv {0.099 0.101} {::gangmargin::sameState [dict create mv $mv what VREF]}
 } -result {1 0}
 
 test difference-rail-count {a shuffle with another count of rails fails} -body {
-    ::gangmargin::orderDifference [list [orderResult 1.185 0.682 0.323]] {}
+    ::gangmargin::orderDifference [list [orderResult 1.185 372.0 160.0]] {}
 } -returnCodes error -result {0 load rails against 1 in the drawn order}
 
 test difference-missing-device {a device that the shuffle lacks fails, and is named} -body {
-    set shuffled [orderResult 1.185 0.682 0.323]
+    set shuffled [orderResult 1.185 372.0 160.0]
     dict set shuffled records [lrange [dict get $shuffled records] 1 end]
-    ::gangmargin::orderDifference [list [orderResult 1.185 0.682 0.323]] [list $shuffled]
+    ::gangmargin::orderDifference [list [orderResult 1.185 372.0 160.0]] [list $shuffled]
 } -returnCodes error -result {no device xcore.xm1}
 
 puts "order: nodesets"
@@ -231,7 +232,7 @@ test nodeset-against-op {every nodeset net of bgr_top lies within 50 mV of the o
     expr {[lindex $worst 0] < 0.05}
 } -result 1
 
-puts "order: bgr_top in its own order and in three shuffles at [llength $orderCorners] corners, on the 1.08 V rail"
+puts "order: bgr_top in its own order and in five shuffles at [llength $orderCorners] corners, on both ends of the rail"
 
 test order-corners {the fixed corners are twelve corners of the tool's set, tt_bcs_wcs_3v6_125 among them} -body {
     set names [lmap entry [::gangmargin::matchCorners $corners *] {dict get $entry name}]
@@ -239,12 +240,13 @@ test order-corners {the fixed corners are twelve corners of the tool's set, tt_b
         [expr {"tt_bcs_wcs_3v6_125" in $orderCorners}]
 } -result {12 12 1}
 
-test order-block {bgr_top finds one op at every fixed corner in its own order and in three shuffles, on the topology's 1.08 V rail} -body {
+test order-block {bgr_top finds one op at every fixed corner on both rails in its own order and in five shuffles, with the same margins within 0.1 mV} -body {
     set topology [::gangmargin::readTopology $topPath]
+    dict set topology loads rail {1.08 1.32}
     set runs [::gangmargin::cornerRuns [::gangmargin::matchCorners $corners $orderCorners]]
     set out [scratch order-block]
-    set checked [::gangmargin::orderRuns $topology $topNetlist $runs {1 2 3} $out [::gangmargin::coreCount]]
-    set report [::gangmargin::writeOrderReport $checked $topology $topNetlist {1 2 3} $out [llength $orderCorners]]
+    set checked [::gangmargin::orderRuns $topology $topNetlist $runs {1 2 3 4 5} $out [::gangmargin::coreCount]]
+    set report [::gangmargin::writeOrderReport $checked $topology $topNetlist {1 2 3 4 5} $out [llength $orderCorners]]
     puts [readText $report]
     dict get $checked failures
 } -result {}

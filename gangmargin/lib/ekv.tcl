@@ -402,7 +402,7 @@ proc ::gangmargin::measureModels {corners classes hbtCurrent unit outDir jobs} {
         lappend decks [dict get $corner name] [sweepDeck [cornerHeader $corner] $classes $hbtCurrent $unit \
             "gangmargin size: device sweeps at [dict get $corner name]"]
     }
-    set ran [runCornerDecks $decks $outDir $jobs]
+    set ran [runCornerDecks $decks $outDir $jobs "device sweeps"]
 
     set models {}
     foreach corner $corners {

@@ -4,10 +4,11 @@ namespace eval ::gangmargin {
     variable mosQuantities {vds vgs vdss vth ids gm gds}
     variable hbtQuantities {ic vbe vbc}
 
-    # Options of each attempt at a corner's op, where the attempt before found no DC solution: the default
-    # dynamic gmin stepping, then steps three times finer. Of 1084 runs of bgr_top in four device orders, each
-    # setting alone left a different few without a solution, and no run failed both.
-    variable opAttempts {{} {gminfactor=3}}
+    # Options of each attempt at a corner's op, where the attempt before found no DC solution: dynamic gmin
+    # stepping three times finer than ngspice's default, then the default. With the default first, the cold
+    # corners of bgr_top took 10 to 16 s against 2 to 3.5 s. In a study of 1084 runs of bgr_top in four device
+    # orders, each setting alone left a different few without a solution, and no run failed both.
+    variable opAttempts {gminfactor=3 {}}
 }
 
 # Match key of a MOS device: model, gate and the unordered drain-source pair
@@ -441,13 +442,17 @@ proc ::gangmargin::coreCount {} {
 
 # Run ngspice in each folder, at most jobs at a time; gives each folder's exit status, wall time in seconds and
 # start in milliseconds
-proc ::gangmargin::runDecks {folders jobs} {
+#   label: where there are more than 20 runs, a line "LABEL: N of M corners, F failed so far" at each tenth of
+#   them, a run counted as failed where its log shows an error or no solution
+proc ::gangmargin::runDecks {folders jobs {label ""}} {
     variable running
     variable status
     variable began
+    variable progress
     set running 0
     array unset status
     array unset began
+    set progress [dict create label $label total [llength $folders] done 0 failed 0]
     set queue $folders
     while {[llength $queue] || $running} {
         while {[llength $queue] && $running < $jobs} {
@@ -484,7 +489,29 @@ proc ::gangmargin::deckDone {channel folder} {
         set code [expr {[lindex $errorCode 0] eq "CHILDSTATUS" ? [lindex $errorCode 2] : 1}]
     }
     set status($folder) [list $code [expr {([clock milliseconds] - $began($folder)) / 1000.0}] $began($folder)]
+    countRun $folder $code
     incr running -1
+}
+
+# Count a finished run, and print the count at each tenth of a long batch
+proc ::gangmargin::countRun {folder code} {
+    variable progress
+    dict with progress {
+        incr done
+        if {$code != 0 || [runFailed $folder]} {
+            incr failed
+        }
+        if {$label ne "" && $total > 20 && $done * 10 / $total > ($done - 1) * 10 / $total} {
+            puts "$label: $done of $total corners, $failed failed so far"
+            flush stdout
+        }
+    }
+}
+
+# Whether a run's log shows an error line, an aborted analysis or no DC solution
+proc ::gangmargin::runFailed {folder} {
+    set errors [readFile [file join $folder ngspice.err]]
+    return [regexp -nocase -line {^\s*error|simulation\(s\) aborted|transient op started|operating point could not be simulated} $errors]
 }
 
 proc ::gangmargin::readFile {path} {
@@ -505,11 +532,11 @@ proc ::gangmargin::writeFile {path text} {
 
 # Simulate every corner and read its operating points
 #   runs: list of corner name and header text pairs
-#   nets: further cell nets whose voltages each result holds
-proc ::gangmargin::measure {topology netlistPath runs outDir jobs {nets {}}} {
+#   nets: further cell nets whose voltages each result holds; label: the name in the count of a long batch
+proc ::gangmargin::measure {topology netlistPath runs outDir jobs {nets {}} {label margins}} {
     lassign [readMatched $topology $netlistPath] netlist devices
 
-    set measured [measureEach $topology $netlist $devices $runs $outDir $jobs $nets]
+    set measured [measureEach $topology $netlist $devices $runs $outDir $jobs $nets $label]
     set results {}
     dict for {corner outcome} [dict get $measured outcomes] {
         if {[dict exists $outcome error]} {
@@ -526,7 +553,7 @@ proc ::gangmargin::measure {topology netlistPath runs outDir jobs {nets {}}} {
 #   load rail, or its error), the wall time and the run count
 #   A corner whose op finds no DC solution runs again with the next options of opAttempts, in a folder
 #   CORNER.2, and its outcome names the attempt that gave it.
-proc ::gangmargin::measureEach {topology netlist devices runs outDir jobs nets} {
+proc ::gangmargin::measureEach {topology netlist devices runs outDir jobs nets {label margins}} {
     variable opAttempts
     set netlistPath [dict get $netlist source]
     set cell [dict get $topology cell]
@@ -548,7 +575,7 @@ proc ::gangmargin::measureEach {topology netlist devices runs outDir jobs nets} 
             lappend decks $name [opDeck $topology $netlist $devices $header $netlistPath "gangmargin margins: $cell at $corner" \
                 $nets $options]
         }
-        set ran [runCornerDecks $decks $outDir $jobs]
+        set ran [runCornerDecks $decks $outDir $jobs [expr {$attempt == 1 ? $label : "$label, second attempt"}]]
         set seconds [expr {$seconds + [dict get $ran seconds]}]
         incr count [dict size [dict get $ran runs]]
 
@@ -600,7 +627,7 @@ proc ::gangmargin::readMatched {topology netlistPath} {
 
 # Run each named deck in a folder of its own beside the kit's ngspice set-up, jobs at a time
 #   decks: name and deck text pairs; gives each run's folder and exit status, and the wall time
-proc ::gangmargin::runCornerDecks {decks outDir jobs} {
+proc ::gangmargin::runCornerDecks {decks outDir jobs {label ""}} {
     set kit [kitPath]
     set spiceinit [file join $kit libs.tech ngspice .spiceinit]
     if {![file exists $spiceinit]} {
@@ -620,7 +647,7 @@ proc ::gangmargin::runCornerDecks {decks outDir jobs} {
     }
 
     set started [clock milliseconds]
-    set statuses [runDecks $folders $jobs]
+    set statuses [runDecks $folders $jobs $label]
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
     set runs {}
     foreach {name text} $decks {folder outcome} $statuses {
@@ -755,7 +782,8 @@ proc ::gangmargin::writeReport {measured topology netlistPath outDir worst limit
         lappend text "This report holds the op of each run with the load rail at $rail V."
     }
     if {[dict exists $measured retried] && [llength [dict get $measured retried]]} {
-        lappend text "The op of [join [dict get $measured retried] {, }] found no DC solution with the default gmin stepping and was run again with [lindex $::gangmargin::opAttempts 1]."
+        set second [expr {[lindex $::gangmargin::opAttempts 1] eq "" ? "ngspice's default gmin stepping" : [lindex $::gangmargin::opAttempts 1]}]
+        lappend text "The op of [join [dict get $measured retried] {, }] found no DC solution at the first attempt ([lindex $::gangmargin::opAttempts 0]) and was run again with $second."
     }
     lappend text "The margin of a MOS device is |vds| - vdss, from PSP's operating-point outputs."
     lappend text "" "Worst margin: [marginFigure [dict get $worst margin]] mV, [recordName $worst] ([dict get $worst path]) at [dict get $worst corner], with |vds| [format %.4f [expr {abs([dict get $worst vds])}]] V and vdss [format %.4f [dict get $worst vdss]] V." ""

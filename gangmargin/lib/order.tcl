@@ -1,8 +1,9 @@
 # Operating point in any device order
 
 namespace eval ::gangmargin {
-    # Largest difference from the netlist's own order, in volts, for a shuffle to count as the same state
-    variable orderTolerance 1e-3
+    # Largest difference from the netlist's own order, in mV of a margin or of a started net, for a shuffle to
+    # count as the same state
+    variable orderTolerance 0.1
 }
 
 # Run the op of a cell in its netlist's own order and in seeded shuffles of it, and hold every shuffle to
@@ -24,7 +25,7 @@ proc ::gangmargin::orderRuns {topology netlistPath runs seeds outDir jobs} {
     foreach {order path} $orders {
         puts "gangmargin: [expr {[llength $runs] / 2}] op runs of [dict get $topology cell] in the $order order"
         lassign [readMatched $topology $path] netlist devices
-        set measured [measureEach $topology $netlist $devices $runs [file join $outDir $order] $jobs {}]
+        set measured [measureEach $topology $netlist $devices $runs [file join $outDir $order] $jobs {} "order $order"]
         dict set outcomes $order [dict get $measured outcomes]
         set seconds [expr {$seconds + [dict get $measured seconds]}]
     }
@@ -49,7 +50,7 @@ proc ::gangmargin::orderRuns {topology netlistPath runs seeds outDir jobs} {
             dict set differences $order $corner $difference
             if {![sameState $difference]} {
                 lappend failures "$order order, $corner: [dict get $difference what] differs by\
-                    [format %.3f [expr {1e3 * [dict get $difference volts]}]] mV from the drawn order, so it is another state"
+                    [format %.3f [dict get $difference mv]] mV from the drawn order, so it is another state"
             }
         }
     }
@@ -59,31 +60,31 @@ proc ::gangmargin::orderRuns {topology netlistPath runs seeds outDir jobs} {
 # Whether a shuffle's largest difference from the own order leaves it in the same state
 proc ::gangmargin::sameState {difference} {
     variable orderTolerance
-    return [expr {[dict get $difference volts] <= $orderTolerance}]
+    return [expr {[dict get $difference mv] <= $orderTolerance}]
 }
 
-# Largest difference between two runs of one corner: over every rail, each started net and the vds of each
-# MOS device, matched by instance path; gives the volts and what differs
+# Largest difference between two runs of one corner: over every rail, each started net and the margin of each
+# MOS device, matched by instance path; gives the mV and what differs
 proc ::gangmargin::orderDifference {reference results} {
     if {[llength $reference] != [llength $results]} {
         error "[llength $results] load rails against [llength $reference] in the drawn order"
     }
-    set largest [dict create volts -1.0 what none]
+    set largest [dict create mv -1.0 what none]
     foreach first $reference second $results {
         set rail [expr {[dict get $first rail] eq "" ? "" : " at the [dict get $first rail] V rail"}]
         dict for {net voltage} [dict get $first nets] {
             if {![dict exists $second nets $net]} {
                 error "no voltage of $net"
             }
-            set difference [expr {abs([dict get $second nets $net] - $voltage)}]
-            if {$difference > [dict get $largest volts]} {
-                set largest [dict create volts $difference what "$net$rail"]
+            set difference [expr {1e3 * abs([dict get $second nets $net] - $voltage)}]
+            if {$difference > [dict get $largest mv]} {
+                set largest [dict create mv $difference what "$net$rail"]
             }
         }
-        set vds {}
+        set margins {}
         foreach record [dict get $second records] {
             if {[dict get $record kind] eq "mos"} {
-                dict set vds [dict get $record path] [dict get $record vds]
+                dict set margins [dict get $record path] [dict get $record margin]
             }
         }
         foreach record [dict get $first records] {
@@ -91,12 +92,12 @@ proc ::gangmargin::orderDifference {reference results} {
                 continue
             }
             set path [dict get $record path]
-            if {![dict exists $vds $path]} {
+            if {![dict exists $margins $path]} {
                 error "no device $path"
             }
-            set difference [expr {abs([dict get $vds $path] - [dict get $record vds])}]
-            if {$difference > [dict get $largest volts]} {
-                set largest [dict create volts $difference what "vds of $path$rail"]
+            set difference [expr {abs([dict get $margins $path] - [dict get $record margin])}]
+            if {$difference > [dict get $largest mv]} {
+                set largest [dict create mv $difference what "margin of $path$rail"]
             }
         }
     }
@@ -110,8 +111,8 @@ proc ::gangmargin::writeOrderReport {checked topology netlistPath seeds outDir c
     lappend text "Written by gangmargin order at [runCommit] from the netlist `$netlistPath` and the topology\
         `[dict get $topology source]`, at $count corners in the netlist's own order and in the shuffles of seeds\
         [join $seeds {, }], [format %.1f [dict get $checked seconds]] s of wall time. A shuffle holds when its op\
-        converges in the started window and every started net and every MOS vds lies within\
-        [format %g [expr {1e3 * $::gangmargin::orderTolerance}]] mV of the own order's." ""
+        converges in the started window and every started net and the margin of every MOS device lies within\
+        [format %g $::gangmargin::orderTolerance] mV of the own order's." ""
     lappend text "| Order | Corners | Failed | Second attempts | Largest difference (mV) | Where |" "|---|---|---|---|---|---|"
     dict for {order byCorner} $outcomes {
         set failed 0
@@ -127,11 +128,11 @@ proc ::gangmargin::writeOrderReport {checked topology netlistPath seeds outDir c
         set largest "none"
         set where ""
         if {[dict exists $checked differences $order]} {
-            set volts -1.0
+            set most -1.0
             dict for {corner difference} [dict get $checked differences $order] {
-                if {[dict get $difference volts] > $volts} {
-                    set volts [dict get $difference volts]
-                    set largest [format %.4f [expr {1e3 * $volts}]]
+                if {[dict get $difference mv] > $most} {
+                    set most [dict get $difference mv]
+                    set largest [format %.4f $most]
                     set where "[dict get $difference what], $corner"
                 }
             }

@@ -426,7 +426,7 @@ proc ::gangmargin::measureAreaShifts {corners results spec topology sizes outDir
             "gangmargin size: area scaling at [dict get $corner name]"] text order
         lappend decks [dict get $corner name] $text
     }
-    set ran [runCornerDecks $decks $outDir $jobs]
+    set ran [runCornerDecks $decks $outDir $jobs "area scaling"]
 
     set shifts {}
     foreach corner $corners {
@@ -937,7 +937,7 @@ proc ::gangmargin::checkSizedCell {job} {
         set measured [partResults $topology $netlist [dict get $settings top] [dict get $settings ops] $corners]
     } else {
         puts "gangmargin: op runs of the sized [dict get $topology cell] at $count corners"
-        set measured [measure $topology $netlist [cornerRuns $corners] [file join $out op] $jobs [stackNets $topology]]
+        set measured [measure $topology $netlist [cornerRuns $corners] [file join $out op] $jobs [stackNets $topology] op]
     }
     set geometry [netlistGeometry [dict get $measured devices]]
     set stackRows {}

@@ -632,7 +632,7 @@ proc ::gangmargin::measureLoops {topology netlistPath runs sides outDir jobs} {
             lappend decks loop-[dict get $variant label]-$corner [join $lines \n]
         }
     }
-    set ran [runCornerDecks $decks $outDir $jobs]
+    set ran [runCornerDecks $decks $outDir $jobs "loop gain"]
 
     # Read each closed loop
     set closed {}
@@ -852,7 +852,7 @@ proc ::gangmargin::measureSteps {topology netlistPath runs outDir jobs} {
             "print $vector" "echo gangmargin-end" "tran $step $stop 0 $step" "wrdata step.txt $vector" ".endc" ".end" ""
         lappend decks step-$corner [join $lines \n]
     }
-    set ran [runCornerDecks $decks $outDir $jobs]
+    set ran [runCornerDecks $decks $outDir $jobs "steps"]
 
     # Read each response
     set rows {}

@@ -165,7 +165,7 @@ proc ::gangmargin::simulateTc {topology netlistText unit countSets corners outDi
                 "gangmargin size: temperature sweep of $tag at [dict get $corner name]"]
         }
     }
-    set ran [runCornerDecks $decks $outDir $jobs]
+    set ran [runCornerDecks $decks $outDir $jobs "temperature sweeps"]
 
     set results {}
     foreach tag $tags {

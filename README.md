@@ -24,7 +24,7 @@ On a fresh machine, two commands are all you need. Each one installs the Debian 
 | `make signoff` | builds every netlist and layout from source, runs the own layout rules (the guard ring of hbt_array and the units of res_array), then runs `signoff run signoff/bgr.toml` |
 | `make test` | runs every unit test, the test files side by side, ending with a line `N passed, N failed, N skipped` |
 | `make margins` | reads the margin of every device of `bgr_top` at every corner of the tool's set, with the consumers on the 1.08 V end of their rail, where every device keeps its least margin (`gangmargin margins`) |
-| `make order` | runs `bgr_top` at every corner in its drawn device order and in three seeded shuffles of it, outside CI (`gangmargin order`) |
+| `make shuffles` | runs `bgr_top` at every corner on both ends of the rail in its drawn device order and in five seeded shuffles of it, outside CI, and writes `doc/reports/shuffles.md` (`gangmargin order`) |
 | `make benches` | runs the op, tc, psrr, startup, dist and margin benches of signoff on the schematic of `bgr_top` at the six signoff corners, and the 40 samples of the op and dist benches at tt |
 | `make stability` | reads the phase margin of the core's loop for each CC candidate and of the distributor's loop for each CD candidate at the six signoff corners, and steps a current into each loop (`gangmargin stability`) |
 | `make size` | sizes the core from `design/bgr.spec.tcl` and the distributor from `design/bias_dist.spec.tcl`, and writes their sizes files and schematics (`gangmargin size`) |
@@ -330,7 +330,7 @@ The sizes file has one section for the cell and one for each array, named by the
 | -limit | 50 | margin in mV below which a device is listed |
 | -rail | the topology's | voltage of the rail of the topology's loads, or a list of voltages, one op of each run for each |
 
-Every deck starts from the nodeset of the cell (see Device order below). Before any run, the command fails if the netlist lacks a net of the nodeset or a net that the deck saves, and a run fails if ngspice warns of a nodeset on a node that it lacks, because ngspice then solves from zero. With several rails, each corner is one run that reads the netlist once and runs one op for each rail, the rail set by an `alter` of its source. Each rail has its own reports, in `rail-1v08` and `rail-1v32` under the run folder, and the last line is the least margin over all rails. A run whose op finds no DC solution with ngspice's default gmin stepping runs once more, in a folder CORNER.2, with steps three times finer (`gminfactor=3`), and the report names each corner that took the second attempt. The deck leaves out ngspice's transient op, which the reader never takes as a solution, because a failed one took over 100 s.
+Every deck starts from the nodeset of the cell (see Device order below). Before any run, the command fails if the netlist lacks a net of the nodeset or a net that the deck saves, and a run fails if ngspice warns of a nodeset on a node that it lacks, because ngspice then solves from zero. With several rails, each corner is one run that reads the netlist once and runs one op for each rail, the rail set by an `alter` of its source. Each rail has its own reports, in `rail-1v08` and `rail-1v32` under the run folder, and the last line is the least margin over all rails. Each op uses dynamic gmin stepping three times finer than ngspice's default (`gminfactor=3`), because with the default the cold corners of bgr_top took 10 to 16 s against 2 to 3.5 s. A corner whose op finds no DC solution so runs once more, in a folder CORNER.2, with the default steps, and the report names each corner that took the second attempt. In a study of 1084 runs of bgr_top in four device orders, with a nodeset then on every placed net, each setting alone left a different few without a solution, and no run failed both (row 56 of `doc/design_review.rst`). The deck leaves out ngspice's transient op, which the reader never takes as a solution, because a failed one took over 100 s.
 
 | All 271 corners of bgr_top on both rails, 4 runs at a time on 4 cores | Wall time |
 |---|---|
@@ -338,7 +338,7 @@ Every deck starts from the nodeset of the cell (see Device order below). Before 
 | one run with a DC sweep of the rail over both rails | 229 s |
 | one run with an op for each rail | 220 s |
 
-A DC sweep reaches its second rail by Newton iterations from the first, but 90 of the 271 corners took gmin stepping again there, and at tt_bcs_wcs_3v0_m40 the sweep took 56 s against 4 s for two ops. The times are from `gangmargin margins -topology design/bgr_top.topology.tcl -jobs 4` on 9147972 with this section's changes. The two runs of one rail ran on cores 4 to 7 beside the DC sweep on cores 0 to 3, and the run with an op for each rail ran on cores 0 to 3 beside a `make order` on cores 4 to 7. The nodeset then held every placed net, not yet the nets on the supply alone.
+A DC sweep reaches its second rail by Newton iterations from the first, but 90 of the 271 corners took gmin stepping again there, and at tt_bcs_wcs_3v0_m40 the sweep took 56 s against 4 s for two ops. The times are from `gangmargin margins -topology design/bgr_top.topology.tcl -jobs 4` on 9147972 with this section's changes. The two runs of one rail ran on cores 4 to 7 beside the DC sweep on cores 0 to 3, and the run with an op for each rail ran on cores 0 to 3 beside a run of `gangmargin order` on cores 4 to 7. The nodeset then held every placed net, not yet the nets on the supply alone.
 
 Each corner's deck saves only the nodes that it prints, and prints every value in one `print line` command between two echo markers, which the reader parses in one pass. Most of the print time of the earlier deck, with one `print` per vector, went to device queries rather than to the count of print commands. Each query adds a vector to the op plot, and ngspice then rebuilds its vector table, which without a save holds every node of the resistor arrays. The table gives the CPU time of one corner (tt_typ_typ_3v3_27) on the sized core netlist from `make netlists`, user and system with ngspice included, as the median of five runs interleaved on one core in one sitting at 1b7c505. The decks were timed with `/usr/bin/time -f "%U %S" taskset -c 5 ngspice -b deck.sp` in the run folder, and the command with `/usr/bin/time -f "%U %S" taskset -c 5 tclsh gangmargin/bin/gangmargin margins -corner tt_typ_typ_3v3_27 -jobs 1`, on 945d802 for the old form. The instruction counts are from one run of each deck under `valgrind --tool=callgrind`. Note that the same rows moved by up to 0.14 s between sittings on this machine, so compare rows of one sitting only.
 
@@ -358,11 +358,11 @@ The signoff bench `margin` runs the same command with `-topology design/bgr_top.
 
 ## Device order
 
-An extracted netlist lists its devices in the extractor's order, and ngspice's sparse solver orders its pivots by the order of the netlist, so an operating point that converges in one order only is a fault of the run, not of the circuit. With the core's devices in the order of the redrawn schematic and no help, the op of bgr_top at tt_bcs_wcs_3v6_125 on the 1.08 V rail found no solution: gmin stepping, source stepping and the transient op all failed, after 102 s (row 45 of `doc/design_review.rst`, run again at 9147972 with the held order taken out). Every op deck of the tool and every bench deck therefore starts from a nodeset of the tool's own hand voltages. `gangmargin size` writes them into the sizes file (see Sizing above), the topology names that file through its key `sizes`, and a top cell takes the nodesets of its parts, each net under its instance. The nodeset holds the nets that follow the supply, the mirror gates and the cascode and load nets below VDD, which set the mirrors conducting and so pick the started state. It leaves out the nets that junctions and resistors place from ground, which move by up to 0.2 V with temperature. Held there too, they left one run of the 1084 of `make order` without a solution at its first attempt, where the nets on the supply alone left none (row 56 of `doc/design_review.rst`). The hand voltages lie within 30.3 mV of the op of bgr_top at tt at 3.3 and 3.6 V, the largest at PC (test `nodeset-against-op`).
+An extracted netlist lists its devices in the extractor's order, and ngspice's sparse solver orders its pivots by the order of the netlist, so an operating point that converges in one order only is a fault of the run, not of the circuit. With the core's devices in the order of the redrawn schematic and no help, the op of bgr_top at tt_bcs_wcs_3v6_125 on the 1.08 V rail found no solution: gmin stepping, source stepping and the transient op all failed, after 102 s (row 45 of `doc/design_review.rst`, run again at 9147972 with the held order taken out). Every op deck of the tool and every bench deck therefore starts from a nodeset of the tool's own hand voltages. `gangmargin size` writes them into the sizes file (see Sizing above), the topology names that file through its key `sizes`, and a top cell takes the nodesets of its parts, each net under its instance. The nodeset holds the nets that follow the supply, the mirror gates and the cascode and load nets below VDD, which set the mirrors conducting and so pick the started state. It leaves out the nets that junctions and resistors place from ground, which move by up to 0.2 V with temperature. Held there too, they left one of 1084 runs of `gangmargin order` over three shuffles without a solution at its first attempt, where the nets on the supply alone left none (row 56 of `doc/design_review.rst`). The hand voltages lie within 30.3 mV of the op of bgr_top at tt at 3.3 and 3.6 V, the largest at PC (test `nodeset-against-op`).
 
-Where an op still finds no DC solution, `gangmargin margins` runs that corner once more with finer gmin steps (see Margins above). A bench deck gets the nodeset and no second attempt, because signoff voids a run on any ngspice error, so a first attempt that fails inside the deck would void the run anyway.
+Where an op still finds no DC solution, `gangmargin margins` runs that corner once more with ngspice's default gmin steps (see Margins above). A bench deck gets the nodeset and no second attempt, because signoff voids a run on any ngspice error, so a first attempt that fails inside the deck would void the run anyway.
 
-`gangmargin order` runs a cell in its netlist's own order and in seeded shuffles of it, at the corners given, and holds each shuffle to the own order. A shuffle holds when its op converges in the started window at every rail and every started net and every MOS vds lies within 1 mV of the own order's. A shuffle keeps every element card of every subcircuit, with its continuation lines, and draws their order from the seed with a Fisher-Yates shuffle on a Park-Miller sequence, so the same seed gives the same netlist on any machine. The report `order.md` gives each order's failures and largest difference, and the twelve corners whose op took longest in the own order. The last line is `order_failures = N`, and the command exits 1 on any failure.
+`gangmargin order` runs a cell in its netlist's own order and in seeded shuffles of it, at the corners given, and holds each shuffle to the own order. A shuffle holds when its op converges in the started window at every rail and every started net and the margin of every MOS device lie within 0.1 mV of the own order's. A shuffle keeps every element card of every subcircuit, with its continuation lines, and draws their order from the seed with a Fisher-Yates shuffle on a Park-Miller sequence, so the same seed gives the same netlist on any machine. The report `order.md` gives each order's failures and largest difference, and the twelve corners whose op took longest in the own order. The last line is `order_failures = N`, and the command exits 1 on any failure.
 
 | Option | Default | Meaning |
 |---|---|---|
@@ -370,12 +370,12 @@ Where an op still finds no DC solution, `gangmargin margins` runs that corner on
 | -corners | design/corners.tcl | the tool's corner set |
 | -corner | * | glob patterns of the corners to run |
 | -netlist | build/netlist/CELL.spice | the netlist in its own order |
-| -seeds | 1 2 3 | one shuffle for each seed, from 1 to 2147483646 |
+| -seeds | 1 2 3 4 5 | one shuffle for each seed, from 1 to 2147483646 |
 | -rail | the topology's | voltages of the load rail, one op of each run for each, as `gangmargin margins` takes them |
-| -out | build/runs/order | the shuffled netlists, one run folder per order and corner, and `order.md` |
+| -out | build/runs/shuffles | the shuffled netlists, one run folder per order and corner, and `order.md` |
 | -jobs | number of cores | ngspice runs at a time, each on one thread |
 
-`make order` runs bgr_top at all 271 corners on both ends of the rail, in its drawn order and in the shuffles of seeds 1, 2 and 3, which is 1084 runs and stays outside CI. At 6c16cfc every one of them converged at its first attempt, and each shuffle's op lay within 0.002 mV of the drawn order's (`doc/reports/order.md`). Test `order-block` in `tests/order.test` runs the same four orders in every CI run at the eleven corners whose op took longest there and at tt_bcs_wcs_3v6_125, on the 1.08 V rail alone, where the drawn order once found no op.
+`make shuffles` runs bgr_top at all 271 corners on both ends of the rail, in its drawn order and in the shuffles of seeds 1 to 5, which is 1626 runs and stays outside CI, and copies its report to `doc/reports/shuffles.md`. At SHUFFLES_RUN every one of them converged at its first attempt, and each shuffle's margins lay within 0.0032 mV of the drawn order's. Test `order-block` in `tests/order.test` runs the same six orders on both rails in every CI run at the eleven corners whose op took longest there and at tt_bcs_wcs_3v6_125, where the drawn order once found no op.
 
 ## Stability
 
@@ -419,10 +419,10 @@ The tests are tcltest files in `tests/`, run by `tests/all.tcl`. Run without opt
 | tests/dist.test | the distributor's topology and specification and each bad edit of them (a set resistor across a wrong net or with no end on ground, two of them, compensation without corners or with two sets), the current and the output and reference stacks worked by hand, an output's compliance stack 0.1 mV inside and past its margin, the cuts of a branch, bgr_top read from its parts and each bad join or load, the consumers' lines, the overlap of two windows in either order, the margins of bgr_top at tt, ISET against VREF / RSET and the outputs against ISET at every signoff corner, the distributor's loop at tt against the hand estimate, power-up at tt and at ss, -40 C, and the distributor without its kick |
 | tests/margins.test | picking the least margin, the 50 mV limit, matching an extracted netlist, bad netlists and bad ngspice output, the values of several ops in one run and a run with fewer of them, and the deck with an op for each of two rails |
 | tests/stability.test | the phase-margin reader on synthetic curves and bad ones, the CC choice, Tian's probe on an ideal loop, the break at PB, the step figures, the signoff corners, and the core's loop at tt with the hand check |
-| tests/oppoint.test | the reader's runs: model output names, a deck with no DC solution, the core at tt with a hand check, both rails of bgr_top in one run against a run of each, short runs beside a long one, the second attempt and the logs that call for it, bad command inputs, and a layout extracted at test time |
+| tests/oppoint.test | the reader's runs: model output names, a deck with no DC solution, the core at tt with a hand check, both rails of bgr_top in one run against a run of each, short runs beside a long one, the count of a long batch, the second attempt, its failure and the logs that call for it, bad command inputs, and a layout extracted at test time |
 | tests/core_writer.test | the bgr_core part of the schematic writer, each bad sizes file or schematic, and the written sizes in the netlist |
 | tests/core_drawing.test | the bgr_core drawing's netlist against the earlier drawing's, device by device, and drawings with a device taken out, a device added, a gate moved to another net and a wider device, the comparison in both orders, bad netlists, both drawing writers against their committed schematics, and the core's writer on bad sizes files and on a device drawn twice |
-| tests/order.test | shuffles of small netlists and of bgr_top, bad seeds and netlists, the comparison of a shuffle with the own order just inside and past 1 mV and in both device orders, each bad nodeset section, nodeset and saved nets that the netlist lacks, ngspice's nodeset warning, the nodeset against the op at tt, and bgr_top in its own order and in three shuffles at twelve corners on the 1.08 V rail |
+| tests/order.test | shuffles of small netlists and of bgr_top, bad seeds and netlists, the comparison of a shuffle's margins with the own order's just inside and past 0.1 mV and in both device orders, each bad nodeset section, nodeset and saved nets that the netlist lacks, ngspice's nodeset warning, the nodeset against the op at tt, and bgr_top in its own order and in five shuffles at twelve corners on both ends of the rail |
 | tests/sizer.test | the specification and each bad edit of it, the hand formulas against hand calculations, extraction from synthetic sweeps, each check just inside and just past its limit (a gate-placed node 15.1 % off, a node that drops place, a stack of drops alone), the sizer on the core at two corners, and the copy without body effect |
 | tests/figures.test | the tc and startup readers and the sine amplitude on synthetic inputs worked by hand, just inside and just past 40 ppm/C, both orders of approach, missing, garbled and short inputs, and the `figure` command |
 | tests/benches.test | the op, tc, psrr, startup and dist decks on bgr_top run as signoff assembles them, each against a hand calculation or a second simulation, and the core without its start-up circuit |
