@@ -282,7 +282,7 @@ This table carries every finding raised against the plan of the bgr block, in th
      - With the devices of bgr_core in the order of the redrawn schematic, where each branch's mirror device and cascode come together and the arrays follow the mirror row, ``gangmargin margins`` on bgr_top with the 1.08 V rail converges at 270 of the 271 corners. At tt_bcs_wcs_3v6_125 gmin and source stepping fail and the transient op stops with "Timestep too small" at Q1. The same deck with the earlier order converges. Netlist and deck order change nothing in the circuit, so the op at that corner sits close to the edge of what ngspice solves from its default start.
      - medium
      - Every op deck of the tool and every bench deck starts from a nodeset of the hand voltages that the sizer writes into the sizes file, each net from the rail that it follows. The drawing writer then lists the devices in the order drawn, and the earlier order is no longer held.
-     - ``make shuffles`` runs bgr_top in its drawn order and in the shuffles of seeds 1 to 5 at all 271 corners on both ends of the rail, outside CI, and every run converges at its first attempt (``doc/reports/shuffles.md``, from ``make shuffles`` at SHUFFLES_RUN). Test ``order-block`` (``tests/order.test``) runs the same orders in CI at the eleven corners that took longest there and at tt_bcs_wcs_3v6_125, on both rails, and holds every margin within 0.1 mV of the drawn order's. Test ``drawing-same-devices`` holds the devices.
+     - ``make shuffles`` runs bgr_top in its drawn order and in the shuffles of seeds 1 to 5 at all 271 corners on both ends of the rail, outside CI, and every run converges at its first attempt (``doc/reports/shuffles.md``, from ``make shuffles`` at c330812). Test ``order-block`` (``tests/order.test``) runs the same orders in CI at the eleven corners that took longest there and at tt_bcs_wcs_3v6_125, on both rails, and holds every margin within 0.1 mV of the drawn order's. Test ``drawing-same-devices`` holds the devices.
 
    * - 46
      - klayout-pex deletes CC.
@@ -349,7 +349,7 @@ This table carries every finding raised against the plan of the bgr block, in th
      - bgr_top in its drawn order and in the shuffles of seeds 1, 2 and 3 at all 271 corners on both rails, 1084 runs each time. With a nodeset on every placed net, the rails as a DC sweep and ngspice's default dynamic gmin stepping, four runs found no DC solution (seed 1 at ss_typ_typ_3v0_m40, seed 2 at tt_typ_bcs_3v6_m40, seed 3 at ff_typ_wcs_3v6_125 and sf_typ_typ_3v6_125). With ``gminfactor=3`` one other run failed (seed 3 at ss_wcs_wcs_3v6_27), and no run failed with both. With one op for each rail and a second attempt at ``gminfactor=3``, that nodeset needed the second attempt at seed 1, ff_typ_wcs_3v6_125, and no nodeset at the drawn tt_bcs_wcs_3v6_125. A failed run spent over 100 s in source stepping and the transient op. The nets that junctions and resistors place from ground move by up to 0.2 V with temperature, and at tt_wcs_bcs_3v0_m40 a nodeset held there made the run take 34.9 s against 2.7 s without one (one core).
      - medium
      - The nodeset holds only the nets that follow the supply. The reader's op takes dynamic gmin stepping three times finer than ngspice's default (``gminfactor=3``), which also took the cold corners from 10 to 16 s down to 2 to 3.5 s, runs a corner whose op finds no DC solution once more with the default steps, names it in its report, and leaves out the transient op. A bench deck gets the nodeset but no second attempt, because signoff voids a run on any ngspice error, so a first attempt that fails inside the deck would void the run anyway.
-     - ``make shuffles`` at SHUFFLES_RUN: all 1626 runs of the drawn order and five shuffles converge at their first attempt, each shuffle's margins within 0.0032 mV of the drawn order's (``doc/reports/shuffles.md``). Tests ``second-attempt``, ``second-attempt-fails``, ``second-attempt-other-failure`` and ``no-solution-log`` hold the second attempt, and ``order-block`` the twelve corners in CI. A bench deck has no second attempt, which is a limit of the benches and not covered.
+     - ``make shuffles`` at c330812: all 1626 runs of the drawn order and five shuffles converge at their first attempt, each shuffle's margins within 0.0032 mV of the drawn order's (``doc/reports/shuffles.md``). Tests ``second-attempt``, ``second-attempt-fails``, ``second-attempt-other-failure`` and ``no-solution-log`` hold the second attempt, and ``order-block`` the twelve corners in CI. A bench deck has no second attempt, which is a limit of the benches and not covered.
    * - 57
      - The tool's runs started one after another behind a long run.
      - The runner started each ngspice run through a shell that handed the pipe to ngspice with ``exec``. ngspice's output goes to files, so the pipe ended at once, and closing it waited for that run to finish while no other run started. In a run of ``gangmargin order`` over all 271 corners, a failing run of over 100 s at seed 2, tt_typ_bcs_3v6_m40 left one run going where four were allowed.

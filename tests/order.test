@@ -11,10 +11,10 @@ set corners [file join $root design corners.tcl]
 set topPath [file join $root design bgr_top.topology.tcl]
 set topNetlist [file join $root build netlist bgr_top.spice]
 
-# The eleven corners whose op of bgr_top took longest in its own order in make shuffles at SHUFFLES_RUN
+# The eleven corners whose op of bgr_top took longest in its own order in make shuffles at c330812
 # (doc/reports/shuffles.md), and tt_bcs_wcs_3v6_125, where the core once found no op in its drawn order
-set orderCorners {ss_wcs_wcs_3v6_125 sf_typ_wcs_3v0_125 tt_bcs_wcs_3v6_27 ff_typ_typ_3v0_27 sf_wcs_typ_3v6_125 fs_bcs_typ_3v0_m40
-    ff_wcs_bcs_3v0_125 tt_wcs_wcs_3v6_m40 ff_typ_bcs_3v6_27 ff_wcs_wcs_3v6_125 fs_wcs_typ_3v6_125 tt_bcs_wcs_3v6_125}
+set orderCorners {ss_wcs_wcs_3v6_125 sf_typ_wcs_3v0_125 tt_bcs_wcs_3v6_27 ff_typ_typ_3v0_27 fs_bcs_typ_3v0_m40 sf_wcs_typ_3v6_125
+    ff_wcs_bcs_3v0_125 ff_typ_bcs_3v6_27 ff_wcs_wcs_3v6_125 tt_wcs_wcs_3v6_m40 ss_bcs_bcs_3v6_m40 tt_bcs_wcs_3v6_125}
 
 puts "order: building the bgr_top netlist with make"
 lassign [run make -C $root build/netlist/bgr_top.spice] buildStatus buildOutput

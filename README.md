@@ -375,7 +375,7 @@ Where an op still finds no DC solution, `gangmargin margins` runs that corner on
 | -out | build/runs/shuffles | the shuffled netlists, one run folder per order and corner, and `order.md` |
 | -jobs | number of cores | ngspice runs at a time, each on one thread |
 
-`make shuffles` runs bgr_top at all 271 corners on both ends of the rail, in its drawn order and in the shuffles of seeds 1 to 5, which is 1626 runs and stays outside CI, and copies its report to `doc/reports/shuffles.md`. At SHUFFLES_RUN every one of them converged at its first attempt, and each shuffle's margins lay within 0.0032 mV of the drawn order's. Test `order-block` in `tests/order.test` runs the same six orders on both rails in every CI run at the eleven corners whose op took longest there and at tt_bcs_wcs_3v6_125, where the drawn order once found no op.
+`make shuffles` runs bgr_top at all 271 corners on both ends of the rail, in its drawn order and in the shuffles of seeds 1 to 5, which is 1626 runs and stays outside CI, and copies its report to `doc/reports/shuffles.md`. At c330812 every one of them converged at its first attempt, and each shuffle's margins lay within 0.0032 mV of the drawn order's. Test `order-block` in `tests/order.test` runs the same six orders on both rails in every CI run at the eleven corners whose op took longest there and at tt_bcs_wcs_3v6_125, where the drawn order once found no op.
 
 ## Stability
 
