@@ -354,7 +354,7 @@ The last line is `min_margin_mv = N`, the least margin rounded down to 0.01 mV, 
 
 The sizer's check of a part reads its ops from such a run, with `-top` and `-ops`, in place of op runs of its own. It first holds the run's copy of the netlist to the netlist that it sized, device by device with every parameter and net, and fails on any difference, and it fails where the run lacks a corner that it checks. `make size-check` reads the core's ops from the margins run of bgr_top, which holds the same core at the same 271 corners, so that each of these ops runs once in CI. The ops read so agree with an op run of the core alone within 10 uV (test `part-ops-against-own`), because VREF drives only gates of the distributor. The distributor's check keeps its own runs, because it holds VREF and the outputs at the voltages that it was sized for. A run fails if ngspice reports an error, falls back on a transient op, or lands outside a started window, or if a value is missing or a printed line does not parse.
 
-The signoff bench `margin` runs the same command with `-topology design/bgr_top.topology.tcl` on `$SIGNOFF_NETLIST` at each signoff corner, so it reads every device of the core and of the distributor, with each output loaded by its consumer on a 1.08 V rail, the low end, where an output's cascode has the least room. Until bgr_top is laid out, `signoff sim signoff/bgr.toml margin --schematic` runs it on the schematic. `make margins` runs it over the tool's set on the 1.08 V end of the rail alone, because a higher rail only lifts the drains of the outputs' cascodes. At every one of the 271 corners, no device's margin on the 1.32 V rail lay more than 0.1 mV, the resolution of `margins.csv`, below its margin on the 1.08 V rail (`gangmargin margins -rail "1.08 1.32"` on 9147972 with the changes of the Device order section). The block keeps at least 67.87 mV on either rail, in MR of the distributor at ff_bcs_wcs_3v0_125, whose drain the cascode bias sets whatever the consumers' node (the same run, and `make margins` in the CI run at 9571229). `make reports` still writes the tables of both rails. The core alone kept at least 105.69 mV, in M4 at ss_bcs_bcs_3v0_125 (`make margins` at 6fc4cc5). `doc/reports/margins.md` holds the core's table and the hand check, and `doc/reports/top_margins_1v08.md` and `top_margins_1v32.md` the tables of bgr_top from `make margins` at 78ec4ae.
+The signoff bench `margin` runs the same command with `-topology design/bgr_top.topology.tcl` on `$SIGNOFF_NETLIST` at each signoff corner, so it reads every device of the core and of the distributor, with each output loaded by its consumer on a 1.08 V rail, the low end, where an output's cascode has the least room. Until bgr_top is laid out, `signoff sim signoff/bgr.toml margin --schematic` runs it on the schematic. `make margins` runs it over the tool's set on the 1.08 V end of the rail alone, because a higher rail only lifts the drains of the outputs' cascodes. At every one of the 271 corners, no device's margin on the 1.32 V rail lay more than 0.0012 mV below its margin on the 1.08 V rail, worked out from the vds and vdss of `margins.csv` (`gangmargin margins -rail "1.08 1.32"` at 1abd19a). The block keeps at least 67.87 mV on either rail, in MR of the distributor at ff_bcs_wcs_3v0_125, whose drain the cascode bias sets whatever the consumers' node (the same run). `make reports` still writes the tables of both rails. The margins of every device at every corner on both rails agree within 0.002 mV with those of 9147972, before the nodeset and the drawn order (`gangmargin margins -rail 1.08` and `-rail 1.32` at 9147972 against the run above). The core alone kept at least 105.69 mV, in M4 at ss_bcs_bcs_3v0_125 (`make margins` at 6fc4cc5). `doc/reports/margins.md` holds the core's table and the hand check, and `doc/reports/top_margins_1v08.md` and `top_margins_1v32.md` the tables of bgr_top from `make margins` at 78ec4ae.
 
 ## Device order
 
