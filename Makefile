@@ -23,7 +23,7 @@ DIST_SIZES := design/bias_dist.sizes.tcl
 DIST := -spec design/bias_dist.spec.tcl -topology design/bias_dist.topology.tcl
 TOP_TOPOLOGY := design/bgr_top.topology.tcl
 
-.PHONY: all netlists layouts rules characterise margins shuffles stability benches size size-check reports schematics install test signoff clean \
+.PHONY: all netlists layouts rules characterise margins models shuffles stability benches size size-check reports schematics install test signoff clean \
 	cace-files cace-install cace cace-check
 
 all: netlists layouts
@@ -74,17 +74,24 @@ characterise: all
 	signoff sim signoff/bgr.toml hbt
 	signoff sim signoff/bgr.toml hbt --corner tt --samples 300
 
+# Measure the device models of both cells at every corner, each class once, for both sizers
+MODELS := build/runs/models/models.tcl
+models:
+	tclsh gangmargin/bin/gangmargin models -cells "design/bgr.spec.tcl design/bgr.topology.tcl design/bias_dist.spec.tcl \
+		design/bias_dist.topology.tcl" -out $(dir $(MODELS))
+
 # Size the core from design/bgr.spec.tcl and the distributor from design/bias_dist.spec.tcl, writing the sizes
 # files and the schematics
-size:
-	tclsh gangmargin/bin/gangmargin size
-	tclsh gangmargin/bin/gangmargin size -sizes $(DIST_SIZES) $(DIST) -out build/runs/size-dist
+size: models
+	tclsh gangmargin/bin/gangmargin size -models $(MODELS)
+	tclsh gangmargin/bin/gangmargin size -sizes $(DIST_SIZES) $(DIST) -out build/runs/size-dist -models $(MODELS)
 
 # Size both cells into a scratch copy and fail unless the committed sizes and schematics are what the sizer writes.
-# The core's check reads the ops of bgr_top's margins run, which holds the same core at the same corners.
+# The core's check reads the ops of bgr_top's margins run, which holds the same core at the same corners, and
+# both sizers read the device models of one run.
 SIZE_DIR := build/size
 SIZE_DIST_DIR := build/size-dist
-size-check: margins
+size-check: margins models
 	rm -rf $(SIZE_DIR) $(SIZE_DIST_DIR)
 	mkdir -p $(SIZE_DIR)/xschem $(SIZE_DIST_DIR)/xschem
 	cp xschem/*.sch xschem/*.sym xschem/netlist.sh $(SIZE_DIR)/xschem/
@@ -93,9 +100,9 @@ size-check: margins
 	@# cores. Each line of output is marked with its cell.
 	set -o pipefail; \
 	{ tclsh gangmargin/bin/gangmargin size -sizes $(SIZE_DIR)/sizes.tcl -schematics $(SIZE_DIR)/xschem -out $(SIZE_DIR)/run \
-		-top $(TOP_TOPOLOGY) -ops $(MARGINS_RUN) $(if $(SAMPLES),-samples $(SAMPLES)) 2>&1 | sed -u 's/^/bgr_core: /'; } & core=$$!; \
+		-top $(TOP_TOPOLOGY) -ops $(MARGINS_RUN) -models $(MODELS) $(if $(SAMPLES),-samples $(SAMPLES)) 2>&1 | sed -u 's/^/bgr_core: /'; } & core=$$!; \
 	{ tclsh gangmargin/bin/gangmargin size $(DIST) -sizes $(SIZE_DIST_DIR)/bias_dist.sizes.tcl -schematics $(SIZE_DIST_DIR)/xschem \
-		-out $(SIZE_DIST_DIR)/run 2>&1 | sed -u 's/^/bias_dist: /'; } & dist=$$!; \
+		-out $(SIZE_DIST_DIR)/run -models $(MODELS) 2>&1 | sed -u 's/^/bias_dist: /'; } & dist=$$!; \
 	status=0; wait $$core || status=1; wait $$dist || status=1; exit $$status
 	@for file in design/sizes.tcl:$(SIZE_DIR)/sizes.tcl xschem/hbt_array.sch:$(SIZE_DIR)/xschem/hbt_array.sch \
 		xschem/res_array.sch:$(SIZE_DIR)/xschem/res_array.sch xschem/bgr_core.sch:$(SIZE_DIR)/xschem/bgr_core.sch \

@@ -323,6 +323,21 @@ test cli-bad-jobs {a run count that is not a whole number fails} -body {
     list $status [string match *-jobs* $output]
 } -result {1 1}
 
+test cli-bad-rail {a rail that is no voltage, a rail given twice and a rail for a cell without loads fail, each named} -body {
+    set top [file join $root design bgr_top.topology.tcl]
+    lmap arguments [list [list -topology $top -rail {1.08 high}] [list -topology $top -rail {1.08 1.080}] [list -rail 1.08]] {
+        lassign [run tclsh $gangmargin margins {*}$arguments -corner tt_typ_typ_3v3_27 -out [scratch cli_rail]] status output
+        list $status [lindex [split [string trim $output] \n] end]
+    }
+} -result {{1 {gangmargin: -rail must be a list of voltages, and 'high' is not one}} {1 {gangmargin: -rail gives a voltage twice: 1.08, 1.08}} {1 {gangmargin: -rail is given, but the topology of bgr_core has no loads}}}
+
+test cli-order-bad-seed {gangmargin order with a seed that is no whole number from 1 to 2147483646 fails before any run} -body {
+    set folder [scratch cli_order_seed]
+    lassign [run tclsh $gangmargin order -topology [file join $root design bgr_top.topology.tcl] -corner tt_typ_typ_3v3_27 \
+        -seeds {1 0} -out $folder] status output
+    list $status [string match "*seed '0' is not a whole number from 1 to 2147483646*" $output] [glob -nocomplain -directory $folder */deck.sp]
+} -result {1 1 {}}
+
 puts "oppoint: matching a layout extracted with signoff extract"
 
 # Build the switch_pair layout and extract it with coupling capacitors only and with rc pieces

@@ -598,4 +598,93 @@ test part-ops-options-alone {-ops without -top fails before any run} -body {
     list $status [string match {*-top and -ops come together*} $output] [file exists [file join $folder run models]]
 } -result {1 1 0}
 
+puts "sizer: device models of both cells in one run"
+
+set distSpecPath [file join $root design bias_dist.spec.tcl]
+set distTopologyPath [file join $root design bias_dist.topology.tcl]
+set coreTopologyPath [file join $root design bgr.topology.tcl]
+
+# Largest relative difference between two models of one corner, over every number they hold
+proc modelDifference {first second} {
+    set largest 0.0
+    foreach key {ut unit_ohms} {
+        set largest [expr {max($largest, abs([dict get $first $key] - [dict get $second $key]) / abs([dict get $second $key]))}]
+    }
+    dict for {class parameters} [dict get $second mos] {
+        dict for {name value} $parameters {
+            set other [dict get $first mos $class $name]
+            set largest [expr {max($largest, abs($other - $value) / max(abs($value), 1e-12))}]
+        }
+    }
+    dict for {name value} [dict get $second hbt] {
+        set largest [expr {max($largest, abs([dict get $first hbt $name] - $value) / abs($value))}]
+    }
+    return $largest
+}
+
+# Write the models of both cells at tt once per test process; gives the models file
+proc bothModels {} {
+    if {![info exists ::bothModels]} {
+        set folder [scratch models-both]
+        puts "sizer: the models of bgr_core and bias_dist at tt in $folder"
+        set ::bothModels [dict get [::gangmargin::writeModels [list $::specPath $::coreTopologyPath $::distSpecPath $::distTopologyPath] \
+            [file join $::root design corners.tcl] tt_typ_typ_3v3_27 $folder 2] path]
+    }
+    return $::bothModels
+}
+
+test models-shared {the core's models from the run of both cells agree with a sweep deck of the core's classes alone} -body {
+    set coreSpec [::gangmargin::readSpec $specPath $topology]
+    set needs [::gangmargin::modelNeeds $coreSpec $topology]
+    set shared [dict get [::gangmargin::readModels [bothModels] $needs [list [ttCorner]]] tt_typ_typ_3v3_27]
+    set own [dict get [::gangmargin::measureModels [list [ttCorner]] [dict get $needs classes] [dict get $needs hbt_current] \
+        [dict get $needs unit] [scratch models-own] 1] models tt_typ_typ_3v3_27]
+    set data [::gangmargin::readDictFile [bothModels]]
+    list [llength [dict get $needs classes]] [llength [dict get $data classes]] [expr {[modelDifference $shared $own] < 1e-6}]
+} -result {6 8 1}
+
+test models-missing-class {a models file without a class that the cell needs fails, naming the class} -body {
+    set path [file join [scratch models-class] models.tcl]
+    writeText $path [string map {{sg13_hv_nmos 1.5000e-05} {sg13_hv_nmos 1.6000e-05}} [readText [bothModels]]]
+    set needs [::gangmargin::modelNeeds [::gangmargin::readSpec $specPath $topology] $topology]
+    catch {::gangmargin::readModels $path $needs [list [ttCorner]]} message
+    string match "*models.tcl: no model of sg13_hv_nmos, l = 1.5000e-05, which the cell needs*" $message
+} -result 1
+
+test models-other-unit {a models file of another resistor unit fails, naming both} -body {
+    set needs [::gangmargin::modelNeeds [::gangmargin::readSpec $specPath $topology] $topology]
+    dict set needs unit {1e-06 2.08e-05}
+    catch {::gangmargin::readModels [bothModels] $needs [list [ttCorner]]} message
+    string match "*models.tcl: key 'unit' holds 1e-6 x 1.04e-5, where the cell needs 1e-06 x 2.08e-05" $message
+} -result 1
+
+test models-missing-corner {a models file without a corner that the cell sizes over fails, naming the corner} -body {
+    set needs [::gangmargin::modelNeeds [::gangmargin::readSpec $specPath $topology] $topology]
+    set corner [lindex [::gangmargin::matchCorners [file join $root design corners.tcl] ss_bcs_bcs_3v0_125] 0]
+    catch {::gangmargin::readModels [bothModels] $needs [list [ttCorner] $corner]} message
+    string match "*models.tcl: no models at ss_bcs_bcs_3v0_125" $message
+} -result 1
+
+test models-garbled {a garbled models file fails, naming it} -body {
+    set path [file join [scratch models-garbled] models.tcl]
+    writeText $path "models \{\n    tt_typ_typ_3v3_27 \{ut 0.0258\n"
+    set needs [::gangmargin::modelNeeds [::gangmargin::readSpec $specPath $topology] $topology]
+    catch {::gangmargin::readModels $path $needs [list [ttCorner]]} message
+    string match "*models.tcl: not a Tcl dict*" $message
+} -result 1
+
+test models-cells-disagree {two cells that ask for different resistor units fail before any run} -body {
+    set folder [scratch models-disagree]
+    set distSpec [file join $folder bias_dist.spec.tcl]
+    writeText $distSpec [string map {{l 10.4e-6} {l 20.8e-6}} [readText $distSpecPath]]
+    catch {::gangmargin::writeModels [list $specPath $coreTopologyPath $distSpec $distTopologyPath] \
+        [file join $root design corners.tcl] tt_typ_typ_3v3_27 [file join $folder run] 1} message
+    list [string match "*bias_dist.spec.tcl asks the unit *, where another cell asks *" $message] [file exists [file join $folder run]]
+} -result {1 0}
+
+test models-cells-odd {gangmargin models with cells that are not specification and topology pairs fails} -body {
+    lassign [run tclsh $gangmargin models -cells $specPath -out [scratch models-odd]] status output
+    list $status [string match {*-cells must list specification and topology pairs*} $output]
+} -result {1 1}
+
 cleanupTests

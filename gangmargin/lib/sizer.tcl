@@ -739,7 +739,7 @@ proc ::gangmargin::writeSizeTables {outDir stackRows spreadRows shifts} {
 }
 
 # Size the cell, write its sizes and schematics, and check the sized cell at every corner
-#   settings: spec topology corners corner sizes schematics out jobs samples top ops
+#   settings: spec topology corners corner sizes schematics out jobs samples top ops models
 proc ::gangmargin::runSize {settings} {
     set started [clock milliseconds]
     set job [sizeInputs $settings]
@@ -780,26 +780,126 @@ proc ::gangmargin::sizeInputs {settings} {
     if {$ops ne "" && ![file isdirectory $ops]} {
         error "$ops: margins run folder not found"
     }
+    if {$models ne "" && ![file readable $models]} {
+        error "$models: models file not found or not readable"
+    }
     file mkdir $out
     return [dict create settings $settings topology $topologyData spec $specData corners $chosenCorners \
         count [llength $chosenCorners] misses {} findings {} runs {}]
 }
 
-# Extract the device models at every corner
+# Extract the device models at every corner, or read them from a models file that holds every class of the cell
 proc ::gangmargin::sizeModels {job} {
     dict with job {}
     set jobs [dict get $settings jobs]
-    puts "gangmargin: device sweeps at $count corners, $jobs at a time"
-    set hbtCurrent [expr {[dict exists $spec hbt] ? [dict get $spec current] : ""}]
-    set unit [expr {[dict exists $spec resistors] ? [dict get $spec resistors unit] : ""}]
-    set measured [measureModels $corners [specClasses $spec $topology] $hbtCurrent \
-        [expr {$unit eq "" ? "" : [list [dict get $unit w] [dict get $unit l]]}] [file join [dict get $settings out] models] $jobs]
+    set needs [modelNeeds $spec $topology]
+    if {[dict get $settings models] ne ""} {
+        puts "gangmargin: device models of $count corners from [dict get $settings models]"
+        set measured [dict create models [readModels [dict get $settings models] $needs $corners] runs 0]
+    } else {
+        puts "gangmargin: device sweeps at $count corners, $jobs at a time"
+        set measured [measureModels $corners [dict get $needs classes] [dict get $needs hbt_current] [dict get $needs unit] \
+            [file join [dict get $settings out] models] $jobs]
+    }
     set sizing [dict get $spec sizing_corner]
     dict set job models [dict get $measured models]
     dict set job sizing_corner [lindex [matchCorners [dict get $settings corners] [list $sizing]] 0]
     dict set job sizing_model [dict get $measured models $sizing]
     dict set job runs sweeps [dict get $measured runs]
     return $job
+}
+
+# Device classes, HBT current and resistor unit whose models a cell's sizing takes; an empty current or unit
+# where the cell has no HBT or resistor rule
+proc ::gangmargin::modelNeeds {spec topology} {
+    set hbtCurrent [expr {[dict exists $spec hbt] ? [dict get $spec current] : ""}]
+    set unit {}
+    if {[dict exists $spec resistors]} {
+        set unit [list [dict get $spec resistors unit w] [dict get $spec resistors unit l]]
+    }
+    return [dict create classes [specClasses $spec $topology] hbt_current $hbtCurrent unit $unit]
+}
+
+# Measure the models of several cells at every corner in one sweep deck a corner, each class once, and write
+# them to a models file that each cell's sizing reads
+#   cells: specification and topology path pairs
+proc ::gangmargin::writeModels {cells cornersPath patterns outDir jobs} {
+    set classes {}
+    set hbtCurrent ""
+    set unit {}
+    set sources {}
+    foreach {specPath topologyPath} $cells {
+        set topology [readTopology $topologyPath 0 0]
+        set needs [modelNeeds [readSpec $specPath $topology] $topology]
+        foreach class [dict get $needs classes] {
+            if {$class ni $classes} {
+                lappend classes $class
+            }
+        }
+        foreach {key name} {hbt_current hbtCurrent unit unit} {
+            set value [dict get $needs $key]
+            if {$value ne "" && [set $name] ne "" && ![sameNumbers $value [set $name]]} {
+                error "$specPath asks the $key [join $value { x }], where another cell asks [join [set $name] { x }]"
+            }
+            if {$value ne ""} {
+                set $name $value
+            }
+        }
+        lappend sources $specPath
+    }
+    set corners [matchCorners $cornersPath $patterns]
+    puts "gangmargin: device sweeps of [llength $classes] classes at [llength $corners] corners, $jobs at a time"
+    set measured [measureModels $corners $classes $hbtCurrent $unit $outDir $jobs]
+
+    set lines [list "# Device models of every corner" "# Written by gangmargin models from [join $sources { and }]" "" \
+        "hbt_current [list $hbtCurrent]" "unit [list $unit]" "classes [list $classes]" "models \{"]
+    dict for {corner model} [dict get $measured models] {
+        lappend lines "    $corner [list $model]"
+    }
+    lappend lines "\}"
+    set path [file join $outDir models.tcl]
+    writeFile $path "[join $lines \n]\n"
+    return [dict create path $path runs [dict get $measured runs] seconds [dict get $measured seconds]]
+}
+
+# Whether two lists hold the same numbers, one for one
+proc ::gangmargin::sameNumbers {first second} {
+    if {[llength $first] != [llength $second]} {
+        return 0
+    }
+    foreach a $first b $second {
+        if {![string is double -strict $a] || ![string is double -strict $b] || $a != $b} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# Models of each corner from a models file, which must hold every class, the HBT current and the resistor unit
+# that the cell needs, at every corner it sizes over
+proc ::gangmargin::readModels {path needs corners} {
+    set data [needDict [readDictFile $path] $path]
+    refuseUnknown $data $path {hbt_current unit classes models}
+    foreach class [dict get $needs classes] {
+        if {$class ni [need $data $path classes]} {
+            error "$path: no model of [join $class {, l = }], which the cell needs; run gangmargin models with its specification"
+        }
+    }
+    foreach key {hbt_current unit} {
+        set value [dict get $needs $key]
+        if {$value ne "" && ![sameNumbers $value [need $data $path $key]]} {
+            error "$path: key '$key' holds [join [need $data $path $key] { x }], where the cell needs [join $value { x }]"
+        }
+    }
+    set models {}
+    foreach corner $corners {
+        set name [dict get $corner name]
+        if {![dict exists $data models $name]} {
+            error "$path: no models at $name"
+        }
+        dict set models $name [dict get $data models $name]
+    }
+    return $models
 }
 
 # Choose the HBT units and the group areas of a bandgap against the sigma and area targets
@@ -1115,7 +1215,7 @@ proc ::gangmargin::studyBandgap {job} {
 proc ::gangmargin::reportSize {job} {
     dict with job {}
     set total [tcl::mathop::+ {*}[dict values $runs]]
-    set parts [list "[dict get $runs sweeps] device sweeps"]
+    set parts [list [expr {[dict get $settings models] ne "" ? "the device models read from [dict get $settings models]" : "[dict get $runs sweeps] device sweeps"}]]
     if {[dict exists $runs mismatch]} {
         lappend parts "[dict get $runs mismatch] resistor mismatch run"
     }

@@ -27,8 +27,8 @@ On a fresh machine, two commands are all you need. Each one installs the Debian 
 | `make shuffles` | runs `bgr_top` at every corner on both ends of the rail in its drawn device order and in five seeded shuffles of it, outside CI, and writes `doc/reports/shuffles.md` (`gangmargin order`) |
 | `make benches` | runs the op, tc, psrr, startup, dist and margin benches of signoff on the schematic of `bgr_top` at the six signoff corners, and the 40 samples of the op and dist benches at tt |
 | `make stability` | reads the phase margin of the core's loop for each CC candidate and of the distributor's loop for each CD candidate at the six signoff corners, and steps a current into each loop (`gangmargin stability`) |
-| `make size` | sizes the core from `design/bgr.spec.tcl` and the distributor from `design/bias_dist.spec.tcl`, and writes their sizes files and schematics (`gangmargin size`) |
-| `make size-check` | runs `make margins`, then sizes both cells at once into `build/size` and `build/size-dist` and fails unless the committed sizes and schematics are what the sizer writes. The core's check reads its ops from the margins run |
+| `make size` | measures the device models of both cells in one run (`make models`, `gangmargin models`), then sizes the core from `design/bgr.spec.tcl` and the distributor from `design/bias_dist.spec.tcl`, and writes their sizes files and schematics (`gangmargin size`) |
+| `make size-check` | runs `make margins` and `make models`, then sizes both cells at once into `build/size` and `build/size-dist` and fails unless the committed sizes and schematics are what the sizer writes. Both sizers read the models of the one run, and the core's check reads its ops from the margins run |
 | `make reports` | runs the 40-sample op bench on the committed schematic, then `make size-check` with its values, copies `size.md` and `sizing.md` into `doc/reports`, and writes the margins of `bgr_top` on both ends of the rail, one run of each corner |
 | `make cace-files` | writes the plain decks under `benches/` and the CACE datasheet and testbenches under `cace/` from `design/bgr.benches.tcl` (`gangmargin cace`) |
 | `make cace-check` | runs the CACE datasheet at tt on the schematic and holds its figures to signoff's |
@@ -282,6 +282,9 @@ Each branch of the topology is cut into stacks at the nodes that rails, follower
 | -jobs | number of cores | ngspice runs at a time, each on one thread |
 | -samples | none | values.csv of a 40-sample `signoff sim ... op` run of the same core, for the budget's comparison |
 | -top, -ops | none | the topology of a top cell that holds the cell as one part, and a `gangmargin margins` run of that top cell at one load rail, whose ops the check reads in place of op runs of its own |
+| -models | none | a models file of `gangmargin models`, whose device models the sizer reads in place of its own sweeps |
+
+`gangmargin models -cells "SPEC TOPOLOGY SPEC TOPOLOGY ..."` measures the device models of several cells at every corner in one sweep deck a corner, each device class once, and writes them into `build/runs/models/models.tcl` with the HBT current and the resistor unit that they were taken at. It fails where two cells ask for different HBT currents or resistor units. A sizer given `-models` reads its models from that file and fails where the file lacks a class, a corner, its HBT current or its resistor unit. The core's models so read agree with a sweep deck of the core's own classes within 1e-6 of each number (test `models-shared`), and `make size` and `make size-check` take the models of both cells from one run, eight classes at each corner in place of six and six.
 
 To size the distributor, give its files: `gangmargin size -spec design/bias_dist.spec.tcl -topology design/bias_dist.topology.tcl -sizes design/bias_dist.sizes.tcl -out build/runs/size-dist`, which `make size` does. Its current is set by RSET, whose rule `across VREF` gives it the units of VREF over the specified current, and in the hand figures the current at each corner is VREF over RSET. Its outputs are held at 0.5 V, below the node of the consumer on the 1.08 V rail at every corner (0.505 V at ss and -40 C), so every output stack is sized at the bottom of its compliance. MCB takes from its list of inversion levels the one with the best least spares, and CD the least side of its list whose phase margin is at least 50 degrees at the six signoff corners, from the loop-gain runs of `gangmargin stability`. The report is `doc/reports/dist_size.md`, from `make reports`.
 
@@ -339,6 +342,8 @@ Every deck starts from the nodeset of the cell (see Device order below). Before 
 | one run with an op for each rail | 220 s |
 
 A DC sweep reaches its second rail by Newton iterations from the first, but 90 of the 271 corners took gmin stepping again there, and at tt_bcs_wcs_3v0_m40 the sweep took 56 s against 4 s for two ops. The times are from `gangmargin margins -topology design/bgr_top.topology.tcl -jobs 4` on 9147972 with this section's changes. The two runs of one rail ran on cores 4 to 7 beside the DC sweep on cores 0 to 3, and the run with an op for each rail ran on cores 0 to 3 beside a run of `gangmargin order` on cores 4 to 7. The nodeset then held every placed net, not yet the nets on the supply alone.
+
+A command that runs more than 20 corners, as `gangmargin margins`, `gangmargin order`, `gangmargin models` and the sizer's batches do, prints a line at each tenth of its runs, such as `margins: 136 of 271 corners, 2 failed so far`, where a run counts as failed when its log shows an error, an aborted analysis or no DC solution.
 
 Each corner's deck saves only the nodes that it prints, and prints every value in one `print line` command between two echo markers, which the reader parses in one pass. Most of the print time of the earlier deck, with one `print` per vector, went to device queries rather than to the count of print commands. Each query adds a vector to the op plot, and ngspice then rebuilds its vector table, which without a save holds every node of the resistor arrays. The table gives the CPU time of one corner (tt_typ_typ_3v3_27) on the sized core netlist from `make netlists`, user and system with ngspice included, as the median of five runs interleaved on one core in one sitting at 1b7c505. The decks were timed with `/usr/bin/time -f "%U %S" taskset -c 5 ngspice -b deck.sp` in the run folder, and the command with `/usr/bin/time -f "%U %S" taskset -c 5 tclsh gangmargin/bin/gangmargin margins -corner tt_typ_typ_3v3_27 -jobs 1`, on 945d802 for the old form. The instruction counts are from one run of each deck under `valgrind --tool=callgrind`. Note that the same rows moved by up to 0.14 s between sittings on this machine, so compare rows of one sitting only.
 
