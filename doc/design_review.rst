@@ -356,3 +356,9 @@ This table carries every finding raised against the plan of the bgr block, in th
      - medium
      - The shell stays ngspice's parent, so the pipe ends when the run does.
      - Test ``runs-beside-long`` (``tests/oppoint.test``): with two runs at a time, four short runs end while one long run goes on. A copy with ``exec`` put back ends one of them.
+   * - 58
+     - The start-up transient grew slow in the drawn device order.
+     - ngspice's default Sparse solver keeps the pivots of the first factorisation, and with the devices in the order in which they are drawn its fill-in made the 1 us ramp at ss_hot take 349 s against 28 s with KLU (one core). In the two-core CI run at 702971a the spec part of signoff took 447 s, against 259 s at ffa031c before the order changed.
+     - low
+     - The startup deck runs its ``.op`` on Sparse and switches to KLU (``option klu``) for the transient alone.
+     - ``signoff sim signoff/bgr.toml startup --schematic`` gives the same start-up time at all 12 runs with either solver (1.058 to 1.353 us for the 1 us ramp, 0 for the 1 ms ramp), and tests ``startup-healthy`` and ``startup-no-switches`` (``tests/benches.test``, ss_cold) still see the core start, and the core without its start-up circuit stay dead, with KLU.

@@ -159,7 +159,10 @@ op
 let vref_op = v(vref)
 echo \\"$&vref_op $&tramp $&tstop\\" > op.txt
 
-* Power up from 0 V
+* Power up from 0 V, with KLU in place of Sparse for the transient alone. Sparse refactors each step
+* with the pivots of the op, whose fill-in in the drawn device order made the 1 us ramp at ss_hot take
+* 349 s against 28 s. The op stays on Sparse, as in the reader's op decks, all 1626 of which converged in make shuffles.
+option klu
 tran $&tmax $&tstop 0 $&tmax
 wrdata startup.txt v(vref)
 

@@ -163,7 +163,7 @@ signoff judges the block by six benches, each run at the six signoff corners. Fi
 | dist | `benches/dist.sp` | `.op` at the corner's supply and the row's vdd12 | `iout_ua`, once for each output |
 | margin | `gangmargin margins -topology design/bgr_top.topology.tcl` | the reader's op run, with each output's consumer on a 1.08 V rail | `min_margin_mv` |
 
-Every deck shunts each node with 10 Tohm and sets reltol to 1e-5, as the reader does. Every deck also starts from the nodeset of bgr_top, which the description names through its key `topology` (see Device order below), and ends its control block with a `let` of every nodeset node, so that a netlist without one of them voids the run, where ngspice alone would warn and solve from zero. The tc and startup decks write their waveforms into the run folder, and signoff's post script `gangmargin figure tc|startup` turns them into the figure (give `-dir FOLDER` to run it by hand). The box TC is (max - min) / (VREF at 27 C x 165 C), with VREF at 27 C from its own point, and a sweep that does not run from -40 to 125 C in steps of at most 5 C fails. The start-up time runs from the end of the ramp until VREF enters a band of 1 % about the `.op` value of the same deck and stays there, floored at 0. The run has no figure, and fails, if the `.op` gives VREF under 1.0 V, if VREF ends under 1.0 V or more than 1 % from the `.op` value, or if the transient stops early. The maximum step is 10 ns on the 1 us ramp and 1 us on the 1 ms ramp. Both figures are rounded up, so that rounding never brings a miss under its limit. The startup deck sets `noopiter`, because at ss_cold the transient's own operating point at 0 V of supply ran the HBT model into NaN without it.
+Every deck shunts each node with 10 Tohm and sets reltol to 1e-5, as the reader does. Every deck also starts from the nodeset of bgr_top, which the description names through its key `topology` (see Device order below), and ends its control block with a `let` of every nodeset node, so that a netlist without one of them voids the run, where ngspice alone would warn and solve from zero. The tc and startup decks write their waveforms into the run folder, and signoff's post script `gangmargin figure tc|startup` turns them into the figure (give `-dir FOLDER` to run it by hand). The box TC is (max - min) / (VREF at 27 C x 165 C), with VREF at 27 C from its own point, and a sweep that does not run from -40 to 125 C in steps of at most 5 C fails. The start-up time runs from the end of the ramp until VREF enters a band of 1 % about the `.op` value of the same deck and stays there, floored at 0. The run has no figure, and fails, if the `.op` gives VREF under 1.0 V, if VREF ends under 1.0 V or more than 1 % from the `.op` value, or if the transient stops early. The maximum step is 10 ns on the 1 us ramp and 1 us on the 1 ms ramp. Both figures are rounded up, so that rounding never brings a miss under its limit. The startup deck sets `noopiter`, because at ss_cold the transient's own operating point at 0 V of supply ran the HBT model into NaN without it. It also switches ngspice to KLU for the transient, after its `.op` has run on the default Sparse solver: in the drawn device order Sparse's fill-in made the 1 us ramp at ss_hot take 349 s against 28 s with KLU (one core), and KLU gave the same start-up time to the nanosecond at all 12 runs of `signoff sim signoff/bgr.toml startup --schematic`. The `.op` stays on Sparse, as in the reader's op decks, all 1626 of which converged in `make shuffles` (see Device order below). A trial of KLU for the op too, whose run folder was not kept, stopped on a singular matrix in some shuffled orders.
 
 Note that the `.op` of a core without its start-up circuit still lands on the started state, so only the end of the transient shows a dead core. signoff counts a run without a figure as an error, which a `[[fault]]` entry does not take as a catch, so the dead core is held by `tests/benches.test` rather than by signoff, and the dead distributor by `tests/dist.test`.
 
