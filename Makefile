@@ -178,15 +178,20 @@ endef
 
 SIGNOFF_CACE_VALUES := build/signoff/bgr.sim.op+tc+psrr+startup+dist/spec/values.csv
 
-# Short form for CI: the datasheet at tt, and its figures against signoff's on the same schematic
+# Short form for CI: the datasheet at tt, and its figures against signoff's on the same schematic. Signoff's figures
+# come from a signoff sim at tt, or, where SIGNOFF_VALUES names the values.csv of a finished signoff run, from that
+# run's figures at tt, which cace-compare refuses unless they were judged on the schematic. CI passes the values of
+# its own signoff run, which runs every bench at tt already.
 CACE_TT := build/cace/tt
+SIGNOFF_VALUES :=
 cace-check: $(CACE) build/netlist/bgr_top.spice
 	@mkdir -p $(CACE_TT)
 	@date +%s > $(CACE_TT)/start
 	tclsh gangmargin/bin/gangmargin cace -corner tt -datasheet $(CACE_TT)/bgr_top.yaml -build $(CACE_TT)
 	$(call run_cace,$(CACE_TT)/bgr_top.yaml,$(CACE_TT)/runs,--no-plot)
-	signoff sim signoff/bgr.toml op tc psrr startup dist --schematic --corner tt
-	tclsh gangmargin/bin/gangmargin cace-compare -runs $(CACE_TT)/runs -values $(SIGNOFF_CACE_VALUES) -out $(CACE_TT)/compare.md
+	$(if $(SIGNOFF_VALUES),,signoff sim signoff/bgr.toml op tc psrr startup dist --schematic --corner tt)
+	tclsh gangmargin/bin/gangmargin cace-compare -runs $(CACE_TT)/runs -values $(or $(SIGNOFF_VALUES),$(SIGNOFF_CACE_VALUES)) \
+		-corner tt -out $(CACE_TT)/compare.md
 	@echo "cace-check: took $$(( $$(date +%s) - $$(cat $(CACE_TT)/start) )) s"
 
 # Whole datasheet at the six signoff corners, timed beside signoff sim on the same corners, with its summary in

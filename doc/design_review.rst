@@ -234,7 +234,7 @@ This table carries every finding raised against the plan of the bgr block, in th
      - A CACE testbench holds CACE placeholders that do not run before CACE fills them in, and carries its own corner models, while signoff drops a deck's models and supplies its own. margin is a command and area a layout figure. Comparing CACE on the schematic with signoff's extracted figures mixes two netlists.
      - medium
      - Each bench is described once, in ``design/bgr.benches.tcl``, and ``gangmargin cace`` writes from it both the plain deck and the CACE testbench. margin and area are not CACE testbenches, and the datasheet lists them apart. CACE is compared with ``signoff sim --schematic`` on the same schematic, within tolerances stated in the description.
-     - ``make cace-check`` in every CI run, which runs CACE at tt and ``gangmargin cace-compare`` against ``signoff sim signoff/bgr.toml op tc psrr startup --schematic --corner tt``. In ``tests/cace.test``, tests ``compare-*`` hold each tolerance just inside and just outside in both orders, tests ``cace-forms-*`` hold the two forms of each bench to the same circuit, analyses and measures, and ``cace-written`` holds the committed files to the writer. The fault ``compare_loose`` doubles the absolute tolerances and must be caught by ``compare-vref-outside``.
+     - ``make cace-check`` in every CI run, which runs CACE at tt and ``gangmargin cace-compare -corner tt`` against the figures at tt of CI's own ``signoff run signoff/bgr.toml``, judged on the schematic of bgr_top (outside CI, against ``signoff sim signoff/bgr.toml op tc psrr startup dist --schematic --corner tt``). In ``tests/cace.test``, tests ``compare-*`` hold each tolerance just inside and just outside in both orders, tests ``cace-forms-*`` hold the two forms of each bench to the same circuit, analyses and measures, and ``cace-written`` holds the committed files to the writer. The fault ``compare_loose`` doubles the absolute tolerances and must be caught by ``compare-vref-outside``.
    * - 38
      - The sizer's stacks hid the cascode of the wide-swing reference.
      - A branch was cut only at follower sources, so MRC sat in one stack with MPR from VDD to NR, while its own room is the gap between NG, the gate of MR, and NR. The sizer passed at every corner, and the reader found MRC at 43.7 mV of margin at ff_bcs_bcs_3v6_125.

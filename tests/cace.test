@@ -462,6 +462,33 @@ test signoff-values {signoff's values.csv is read with quoted places} -body {
     ::gangmargin::signoffFigures $path
 } -result {{vref tt 1.18488} {sigma_vref {tt, sigma of 40 samples} 0.0086}}
 
+# A values.csv of a whole signoff run, with the corners in the given order
+proc wholeRunValues {name order} {
+    set path [file join [scratch $name] values.csv]
+    set lines [list row,where,value,unit,netlist]
+    foreach corner $order {
+        lappend lines "vref,$corner,1.18488,V,schematic" "startup,$corner tramp=1u,1.314,us,schematic" \
+            "sigma_vref,\"$corner, sigma of 40 samples\",0.0078,V,schematic"
+    }
+    writeText $path [join $lines \n]\n
+    return $path
+}
+
+test signoff-values-corner {given a corner, only its figures are kept, whichever corner comes first} -body {
+    list [::gangmargin::signoffFigures [wholeRunValues signoff-values-tt-first {tt ss_cold tt_x}] tt] \
+        [::gangmargin::signoffFigures [wholeRunValues signoff-values-tt-last {tt_x ss_cold tt}] tt]
+} -result [lrepeat 2 {{vref tt 1.18488} {startup {tt tramp=1u} 1.314} {sigma_vref {tt, sigma of 40 samples} 0.0078}}]
+
+test signoff-values-corner-none {a corner with no figure fails} -body {
+    ::gangmargin::signoffFigures [wholeRunValues signoff-values-no-tt {ss_cold tt_x}] tt
+} -returnCodes error -match glob -result {*values.csv: no figure at corner tt}
+
+test signoff-values-corner-extracted {an extracted row at another corner is left aside, and at the corner refused} -body {
+    set path [file join [scratch signoff-values-corner-extracted] values.csv]
+    writeText $path "row,where,value,unit,netlist\nvref,tt,1.18488,V,schematic\nvref,ss_cold,1.18,V,magic\n"
+    list [::gangmargin::signoffFigures $path tt] [catch {::gangmargin::signoffFigures $path ss_cold} message] $message
+} -match glob -result {{{vref tt 1.18488}} 1 {*values.csv:3: row vref was judged on the magic netlist, not the schematic}}
+
 test signoff-values-extracted {a row judged on an extracted netlist is refused} -body {
     set path [file join [scratch signoff-extracted] values.csv]
     writeText $path "row,where,value,unit,netlist\nvref,tt,1.18488,V,magic\n"

@@ -149,15 +149,22 @@ proc ::gangmargin::figureSpans {figures spread} {
     return $kept
 }
 
-# Figures from a values.csv that signoff sim leaves: row, where and value, on the schematic only
-proc ::gangmargin::signoffFigures {path} {
+# Figures from a values.csv that signoff sim or signoff run leaves: row, where and value, on the schematic only
+#   Given a corner, only the figures of that corner, the first word of their place, which must hold one at least.
+proc ::gangmargin::signoffFigures {path {corner ""}} {
     set figures {}
     foreach entry [readSignoffValues $path] {
         dict with entry {}
+        if {$corner ne "" && [lindex [split $where " ,"] 0] ne $corner} {
+            continue
+        }
         if {$netlist ne "schematic"} {
             error "$path:$line: row $row was judged on the $netlist netlist, not the schematic"
         }
         lappend figures [list $row $where $value]
+    }
+    if {$corner ne "" && ![llength $figures]} {
+        error "$path: no figure at corner $corner"
     }
     return $figures
 }

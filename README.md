@@ -31,12 +31,12 @@ On a fresh machine, two commands are all you need. Each one installs the Debian 
 | `make size-check` | runs `make margins` and `make models`, then sizes both cells at once into `build/size` and `build/size-dist` and fails unless the committed sizes and schematics are what the sizer writes. Both sizers read the models of the one run, and the core's check reads its ops from the margins run |
 | `make reports` | runs the 40-sample op bench on the committed schematic, then `make size-check` with its values, copies `size.md` and `sizing.md` into `doc/reports`, and writes the margins of `bgr_top` on both ends of the rail, one run of each corner |
 | `make cace-files` | writes the plain decks under `benches/` and the CACE datasheet and testbenches under `cace/` from `design/bgr.benches.tcl` (`gangmargin cace`) |
-| `make cace-check` | runs the CACE datasheet at tt on the schematic and holds its figures to signoff's |
+| `make cace-check` | runs the CACE datasheet at tt on the schematic and holds its figures to signoff's, from a `signoff sim` at tt of its own or, with `SIGNOFF_VALUES=build/signoff/bgr/spec/values.csv`, from the last `signoff run` |
 | `make cace` | runs the whole CACE datasheet at the six signoff corners, then signoff's four benches on the same corners, and writes `doc/reports/cace.md` |
 
 Both commands set `PDK=ihp-sg13g2` for their own runs, whatever your shell has.
 
-The continuous integration script `.ci/run` runs `make test`, builds everything, runs `make size-check` (the margins of the whole block, then both cells) and `make cace-check`, runs `signoff run signoff/bgr.toml` whole and prints `signoff/pending`. It passes with an empty HOME, because xschem and CACE are given a home of their own under `build/`. `make test` also installs CACE into `build/cace-venv` when it is missing (see CACE datasheet below).
+The continuous integration script `.ci/run` runs `make test`, builds everything, runs `make size-check` (the margins of the whole block, then both cells), runs `signoff run signoff/bgr.toml` whole, then `make cace-check` against that run's figures at tt, and prints `signoff/pending` and the verdict as the last line. It passes with an empty HOME, because xschem and CACE are given a home of their own under `build/`. `make test` also installs CACE into `build/cace-venv` when it is missing (see CACE datasheet below).
 
 | Run of `.ci/run` on a clean clone at ffa031c | Wall time | of which `make size-check` (919 and 873 ngspice runs) | of which `make margins` (2 x 271 ngspice runs) | of which `make cace-check` | of which the spec check of signoff |
 |---|---|---|---|---|---|
@@ -223,7 +223,7 @@ Two rows have no CACE testbench. CACE does not read the datasheet's key `rows_ou
 | margin | margin.min_margin_mv | a command, `gangmargin margins`, that reads every device at each corner |
 | area | bgr_top.area_um2 | a layout figure, and bgr_top has no layout |
 
-`make cace-check`, in every CI run, writes a short form of the datasheet at tt into `build/cace/tt`, runs it on the schematic, runs `signoff sim signoff/bgr.toml op tc psrr startup dist --schematic --corner tt`, and compares the two with `gangmargin cace-compare`. A figure fails if it lies further from signoff's than its tolerance, or if either side lacks it. CACE's summaries round to three decimals, so the comparison reads the values that CACE collected from its run folders.
+`make cace-check`, in every CI run, writes a short form of the datasheet at tt into `build/cace/tt`, runs it on the schematic, runs `signoff sim signoff/bgr.toml op tc psrr startup dist --schematic --corner tt`, and compares the two with `gangmargin cace-compare -corner tt`. Given `SIGNOFF_VALUES`, the values file of a finished `signoff run`, it takes signoff's figures at tt from that file instead of a run of its own. CI does so after its `signoff run`, which runs the same benches on the same schematic at tt, so that no bench runs twice. `cace-compare` keeps the figures whose place starts with the corner, fails if none is left, and refuses any of them that signoff judged on an extracted netlist, so once bgr_top is laid out, CI must go back to the check's own `signoff sim` on the schematic (tests `signoff-values-corner*` in `tests/cace.test`). A figure fails if it lies further from signoff's than its tolerance, or if either side lacks it. CACE's summaries round to three decimals, so the comparison reads the values that CACE collected from its run folders.
 
 | Row | Tolerance |
 |---|---|
